@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan.
+They worked concrete cases by hand and with small cycle-by-cycle loop iterations, and ran no circuit. Every
+finding below was fixed in the plan, and no requirement was eased. The last column says whether the test or run
+that covers a finding exists in the project now. Where it does not, the part is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 20 8
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - exists
+   * - R1
+     - After the band search the frequency may be 1.6 % plus a band step off, with a random start phase. A bang-bang
+       loop captures only about 0.43 % at b = 1, the integral pump alone at b = 16 orbited, and slewing 10 ns at
+       6 ps a cycle takes 33 µs.
+     - blocks lock time
+     - ctrl counts fb over 256 reference cycles and drives the integral pump alone for the cycles that the known gain
+       calls for, until one count is left. The divider is aligned at the hand-off, and b scales both pumps, so the
+       ratio holds in every gear.
+     - lock_time row for N = 8 to 16 at every corner over start phases, and the logic bench case of acquisition
+       from ±6 %
+     - no (ctrl and model not built)
+   * - R2
+     - With pfet_01v8 loads, \|V_tp\| near 1 V leaves V_e below zero at the old mid-point, so the ring stalls in every
+       band.
+     - blocks range and lock
+     - Loads, square-law device and diode are pfet_01v8_lvt. The window is V_e from 0.2 to 0.6 V, and vc_mid comes
+       from a load replica.
+     - sizing sweep window table (``make sizing``), tuning table of the blocks bench at every corner
+     - yes
+   * - R3
+     - The range target used the best extraction factor, so a drawn ring would give 450 to 800 MHz. The divider was
+       rated on the ring's top, which can reach 3 GHz at ff.
+     - blocks osc_fmax at ss
+     - The bare schematic reaches 1.45 GHz at ss, 1.0 GHz with conservative wire loads, and the drawn ring measures the
+       real factor. The divider is rated over the range that the sequence can present.
+     - osc rows on the extracted ring, divider bench over its range at every corner
+     - partly (schematic tuning table and divider bench; no layout)
+   * - R4
+     - The loop bench started from a table's vctl, where 1 mV is about 2100 ppm, so 1000 ppm of start error left
+       368 ps after 50 cycles, and ctrl left reset in preset and search.
+     - blocks tr_lock_tt, tr_lock and model_agreement
+     - The start vctl is trimmed on the same deck with the pumps off to 100 ppm, ctrl leaves reset in RESUME, and the
+       run lasts twice the model's settling time (3 µs at most).
+     - loop bench, rows tr_lock_tt, tr_lock and model_agreement
+     - partly (trim and closed run exist; ctrl and the model do not)
+   * - R5
+     - Up against dn over 64 cycles balances while the loop slips by 1 to 6 %, so lock was declared 15.8 MHz off at
+       N = 16.
+     - blocks lock status
+     - Lock also needs the fb count to equal the reference count in three windows. Any count difference is loss of
+       lock.
+     - logic bench cases of a slipping loop and of calibration that cannot succeed
+     - no (ctrl not built)
+   * - R6
+     - Tuning tables of 32 bands at five points, the noise bench at every corner and a loop bench that redid all block
+       work came to about 91 minutes on 8 cores.
+     - blocks CI
+     - Band ends only with more points at the operating bands, many cases per ngspice process, noise at ss only, and
+       the loop bench characterises only its band.
+     - .ci/run prints each bench's wall time
+     - yes
+   * - R7
+     - A long-channel diode on vprop has a 2 to 6 ns time constant, so only 44 to 79 % of a step arrives when the sign
+       changes every cycle, and the ratio rises to 8 to 14 %.
+     - margin of the ratio rows
+     - The diode is drawn at the loads' length, and vprop settles within 0.5 ns with every load gate on it. ΔTp is
+       measured with the sign alternating every cycle.
+     - prop_step and int_ratio rows from the step bench
+     - yes
+   * - R8
+     - Calibration failure on an end band code rejects targets that the end band covers at another vctl.
+     - blocks lock at ss and ff
+     - Calibration fails on its outcome (no lock within 100 µs, or vctl pinned at a window end), never on an end code.
+     - logic bench cases of an end band that locks and of a target beyond every band
+     - no (ctrl not built)
+   * - R9
+     - A legal write of N or band while locked left the loop slipping with locked still high.
+     - blocks lock after a mode change
+     - A write to DIV, BAND or resume while enabled restarts from the preset, and swallow loads P and S only at
+       terminal count.
+     - logic bench case of a change of N while locked; swallow bench
+     - partly (swallow loads at terminal count; ctrl not built)
+   * - R10
+     - The plan named no sign for the pumps, and the replica's loads were not split like the ring's, which moves the
+       proportional sensitivity by 1.6 to 2 times.
+     - margin
+     - up discharges vctl and raises the diode current, and the replica's loads are split like the ring's.
+     - blocks bench prints the sign of both steps
+     - yes
+   * - R11
+     - The charge per window falls to 0.5 to 0.75 fC at the slow end of the window, and a preset switch for 200 pF in
+       1 µs would need under 830 Ω, whose leakage at 125 °C competes.
+     - margin
+     - At least 1 fC per window over the window (the filter is about 300 pF), and the preset goes through a buffer.
+     - pump bench prints the charge per window and the leakage at ss
+     - yes
