@@ -1,0 +1,246 @@
+#include "measure.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+
+namespace {
+
+std::string nanoseconds(double time)
+{
+    std::ostringstream text;
+    text.precision(9);
+    text << time * 1e9 << " ns";
+    return text.str();
+}
+
+double interpolate(double t0, double v0, double t1, double v1, double at)
+{
+    if (t1 == t0)
+        return v1;
+    return v0 + (v1 - v0) * (at - t0) / (t1 - t0);
+}
+
+}
+
+double value_at(const std::vector<double>& time, const std::vector<double>& value, double at)
+{
+    if (time.empty() || at < time.front() || at > time.back())
+        throw std::runtime_error("no sample around " + nanoseconds(at));
+    const auto upper = std::upper_bound(time.begin(), time.end(), at);
+    if (upper == time.end())
+        return value.back();
+    const auto i = static_cast<std::size_t>(upper - time.begin());
+    return interpolate(time[i - 1], value[i - 1], time[i], value[i], at);
+}
+
+Range value_range(const std::vector<double>& time, const std::vector<double>& value, const Window& window)
+{
+    double low = std::numeric_limits<double>::infinity();
+    double high = -low;
+    auto take = [&](double v) {
+        low = std::min(low, v);
+        high = std::max(high, v);
+    };
+
+    for (std::size_t i = 0; i < time.size(); ++i)
+        if (time[i] >= window.from && time[i] <= window.to)
+            take(value[i]);
+
+    // values at the window's ends, which may fall between samples
+    if (window.from >= time.front() && window.from <= time.back())
+        take(value_at(time, value, window.from));
+    if (window.to >= time.front() && window.to <= time.back())
+        take(value_at(time, value, window.to));
+
+    if (low > high)
+        throw std::runtime_error("window holds no samples");
+    return {low, high};
+}
+
+double time_mean(const std::vector<double>& time, const std::vector<double>& value, const Window& window)
+{
+    const double from = std::max(window.from, time.front());
+    const double to = std::min(window.to, time.back());
+    if (!(to > from))
+        throw std::runtime_error("window spans no time");
+
+    double area = 0.0;
+    for (std::size_t i = 1; i < time.size(); ++i) {
+        const double a = std::max(time[i - 1], from);
+        const double b = std::min(time[i], to);
+        if (!(b > a))
+            continue;
+        const double va = interpolate(time[i - 1], value[i - 1], time[i], value[i], a);
+        const double vb = interpolate(time[i - 1], value[i - 1], time[i], value[i], b);
+        area += 0.5 * (va + vb) * (b - a);
+    }
+    return area / (to - from);
+}
+
+std::vector<double> crossings(const std::vector<double>& time, const std::vector<double>& value, double level,
+                              Edge edge, const Window& window)
+{
+    // a sample equal to the level counts as above it, so a touch gives one rising and one falling crossing
+    std::vector<double> edges;
+    for (std::size_t i = 1; i < time.size(); ++i) {
+        const double v0 = value[i - 1];
+        const double v1 = value[i];
+        const bool hit = edge == Edge::rising ? (v0 < level && v1 >= level) : (v0 >= level && v1 < level);
+        if (!hit)
+            continue;
+        const double at = time[i - 1] + (time[i] - time[i - 1]) * (level - v0) / (v1 - v0);
+        if (at >= window.from && at <= window.to)
+            edges.push_back(at);
+    }
+    return edges;
+}
+
+double mean_period(const std::vector<double>& edges)
+{
+    if (edges.size() < 2)
+        throw std::runtime_error("a period needs two edges, found " + std::to_string(edges.size()));
+    return (edges.back() - edges.front()) / static_cast<double>(edges.size() - 1);
+}
+
+LockError lock_error(const std::vector<double>& ref_edges, const std::vector<double>& fb_edges, int cycles)
+{
+    if (cycles < 2)
+        throw std::runtime_error("lock needs at least 2 cycles");
+    if (ref_edges.size() < static_cast<std::size_t>(cycles))
+        throw std::runtime_error("lock needs " + std::to_string(cycles) + " ref edges, found "
+                                 + std::to_string(ref_edges.size()));
+
+    const std::vector<double> last(ref_edges.end() - cycles, ref_edges.end());
+    const double period = mean_period(last);
+
+    LockError result{0.0, 0.0, cycles};
+    for (double ref : last) {
+        const auto upper = std::lower_bound(fb_edges.begin(), fb_edges.end(), ref);
+        double nearest = std::numeric_limits<double>::infinity();
+        if (upper != fb_edges.end())
+            nearest = *upper - ref;
+        if (upper != fb_edges.begin() && std::abs(*(upper - 1) - ref) < std::abs(nearest))
+            nearest = *(upper - 1) - ref;
+        if (!(std::abs(nearest) <= 0.5 * period))
+            throw std::runtime_error("no fb edge within half a ref period of the ref edge at " + nanoseconds(ref));
+
+        result.max_abs = std::max(result.max_abs, std::abs(nearest));
+        result.mean += nearest / cycles;
+    }
+    return result;
+}
+
+std::vector<StepCycle> step_cycles(const std::vector<double>& ref_edges, const std::vector<double>& clk_edges,
+                                   const std::vector<double>& time, const std::vector<double>& sign,
+                                   double sign_level)
+{
+    std::vector<StepCycle> cycles;
+    for (std::size_t k = 0; k + 1 < ref_edges.size(); ++k) {
+        const double middle = 0.5 * (ref_edges[k] + ref_edges[k + 1]);
+        const double end = ref_edges[k + 1];
+
+        // clk edges of the second half
+        const auto first = std::lower_bound(clk_edges.begin(), clk_edges.end(), middle);
+        const auto last = std::upper_bound(first, clk_edges.end(), end);
+        if (last - first < 2)
+            throw std::runtime_error("the ref cycle at " + nanoseconds(ref_edges[k])
+                                     + " holds fewer than two clk edges in its second half");
+        const double period = (*(last - 1) - *first) / static_cast<double>(last - first - 1);
+
+        const int s = value_at(time, sign, middle) > sign_level ? 1 : -1;
+        cycles.push_back({period, s});
+    }
+    return cycles;
+}
+
+StepFit fit_step(const std::vector<StepCycle>& cycles)
+{
+    const std::size_t n = cycles.size();
+    if (n < 8)
+        throw std::runtime_error("the step fit needs 8 ref cycles, found " + std::to_string(n));
+
+    // regressors of T_k = T0 + a*k - dTp*s_k - dTi*C_k
+    std::vector<std::vector<double>> columns(4, std::vector<double>(n));
+    std::vector<double> periods(n);
+    int count_up = 0;
+    double integral = 0.0;
+    for (std::size_t k = 0; k < n; ++k) {
+        integral += cycles[k].sign;
+        count_up += cycles[k].sign > 0;
+        columns[0][k] = 1.0;
+        columns[1][k] = static_cast<double>(k);
+        columns[2][k] = -cycles[k].sign;
+        columns[3][k] = -integral;
+        periods[k] = cycles[k].period;
+    }
+    if (count_up == 0 || count_up == static_cast<int>(n))
+        throw std::runtime_error("the sign never changes over the " + std::to_string(n) + " ref cycles");
+
+    auto dot = [n](const std::vector<double>& x, const std::vector<double>& y) {
+        double sum = 0.0;
+        for (std::size_t k = 0; k < n; ++k)
+            sum += x[k] * y[k];
+        return sum;
+    };
+
+    // least squares by modified Gram-Schmidt, run twice on each column to keep Q orthogonal
+    std::vector<std::vector<double>> q;
+    double r[4][4] = {};
+    for (std::size_t j = 0; j < 4; ++j) {
+        std::vector<double> v = columns[j];
+        for (int pass = 0; pass < 2; ++pass)
+            for (std::size_t i = 0; i < j; ++i) {
+                const double projection = dot(q[i], v);
+                r[i][j] += projection;
+                for (std::size_t k = 0; k < n; ++k)
+                    v[k] -= projection * q[i][k];
+            }
+        const double norm = std::sqrt(dot(v, v));
+        if (norm <= 1e-9 * std::sqrt(dot(columns[j], columns[j])))
+            throw std::runtime_error("the sign pattern cannot separate the proportional and integral steps"
+                                     " (it needs both alternating and constant stretches)");
+        r[j][j] = norm;
+        for (double& x : v)
+            x /= norm;
+        q.push_back(v);
+    }
+
+    double c[4];
+    for (int j = 3; j >= 0; --j) {
+        double sum = dot(q[j], periods);
+        for (int i = j + 1; i < 4; ++i)
+            sum -= r[j][i] * c[i];
+        c[j] = sum / r[j][j];
+    }
+
+    double squares = 0.0;
+    for (std::size_t k = 0; k < n; ++k) {
+        double model = 0.0;
+        for (int j = 0; j < 4; ++j)
+            model += c[j] * columns[j][k];
+        squares += (periods[k] - model) * (periods[k] - model);
+    }
+
+    // standard errors from the diagonal of inv(R) * inv(R)^T
+    double inverse[4][4] = {};
+    for (int j = 0; j < 4; ++j) {
+        inverse[j][j] = 1.0 / r[j][j];
+        for (int i = j - 1; i >= 0; --i) {
+            double sum = 0.0;
+            for (int k = i + 1; k <= j; ++k)
+                sum += r[i][k] * inverse[k][j];
+            inverse[i][j] = -sum / r[i][i];
+        }
+    }
+    auto sigma = [&](int j) {
+        double sum = 0.0;
+        for (int k = j; k < 4; ++k)
+            sum += inverse[j][k] * inverse[j][k];
+        return std::sqrt(squares / static_cast<double>(n - 4) * sum);
+    };
+
+    return {c[0], c[1], c[2], c[3], std::sqrt(squares / n), sigma(2), sigma(3), static_cast<int>(n)};
+}

@@ -1,0 +1,57 @@
+#pragma once
+
+#include <limits>
+#include <vector>
+
+struct Window {
+    double from = -std::numeric_limits<double>::infinity();
+    double to = std::numeric_limits<double>::infinity();
+};
+
+enum class Edge { rising, falling };
+
+// samples
+double value_at(const std::vector<double>& time, const std::vector<double>& value, double at);
+struct Range {
+    double low;
+    double high;
+};
+
+Range value_range(const std::vector<double>& time, const std::vector<double>& value, const Window& window);
+double time_mean(const std::vector<double>& time, const std::vector<double>& value, const Window& window);
+
+// crossings
+std::vector<double> crossings(const std::vector<double>& time, const std::vector<double>& value, double level,
+                              Edge edge, const Window& window);
+double mean_period(const std::vector<double>& edges);
+
+// lock
+struct LockError {
+    double max_abs;
+    double mean;
+    int cycles;
+};
+
+LockError lock_error(const std::vector<double>& ref_edges, const std::vector<double>& fb_edges, int cycles);
+
+// step response
+struct StepCycle {
+    double period;
+    int sign;
+};
+
+struct StepFit {
+    double t0;
+    double drift;
+    double dtp;
+    double dti;
+    double rms;
+    double dtp_sigma;
+    double dti_sigma;
+    int cycles;
+};
+
+std::vector<StepCycle> step_cycles(const std::vector<double>& ref_edges, const std::vector<double>& clk_edges,
+                                   const std::vector<double>& time, const std::vector<double>& sign,
+                                   double sign_level);
+StepFit fit_step(const std::vector<StepCycle>& cycles);

@@ -1,0 +1,237 @@
+#include <cmath>
+#include <map>
+#include <sstream>
+
+#include "check.hpp"
+#include "command.hpp"
+#include "synth.hpp"
+
+namespace {
+
+struct Run {
+    int status;
+    std::map<std::string, double> values;
+    std::string out;
+    std::string err;
+
+    double value(const std::string& name) const
+    {
+        const auto found = values.find(name);
+        return found == values.end() ? std::nan("") : found->second;
+    }
+};
+
+Run run(const std::vector<std::string>& args)
+{
+    std::ostringstream out;
+    std::ostringstream err;
+    Run result{run_txmeas(args, out, err), {}, out.str(), err.str()};
+
+    std::istringstream lines(result.out);
+    std::string name;
+    std::string equals;
+    double value;
+    while (lines >> name >> equals >> value)
+        result.values[name] = value;
+    return result;
+}
+
+bool fails(const std::vector<std::string>& args, const std::string& message)
+{
+    const Run result = run(args);
+    const bool ok = result.status != 0 && result.out.empty() && result.err.find(message) != std::string::npos;
+    if (!ok)
+        std::printf("status %d, out '%s', err '%s'\n", result.status, result.out.c_str(), result.err.c_str());
+    return ok;
+}
+
+const std::string cases = CASES;
+
+void test_freq()
+{
+    const std::string file = cases + "/meas_clock.txt";
+
+    const Run rising = run({"freq", file, "v(clk)"});
+    CHECK(rising.status == 0);
+    CHECK_NEAR(rising.value("freq_mhz"), 800.0, 1e-4);
+    CHECK_NEAR(rising.value("period_ps"), 1250.0, 1e-4);
+    CHECK_NEAR(rising.value("edges"), 11, 0);
+
+    const Run falling = run({"freq", file, "v(clk)", "--falling"});
+    CHECK_NEAR(falling.value("freq_mhz"), 800.0, 1e-4);
+    CHECK_NEAR(falling.value("edges"), 10, 0);
+
+    // rising edges at 0.5 + 1.25 n ns, falling edges 0.3125 ns later
+    const Run window = run({"freq", file, "v(clk)", "--from", "0.6e-9", "--to", "5.6e-9"});
+    CHECK_NEAR(window.value("edges"), 4, 0);
+    CHECK_NEAR(window.value("freq_mhz"), 800.0, 1e-4);
+    const Run window_falling = run({"freq", file, "v(clk)", "--from", "0.6e-9", "--to", "4.6e-9", "--falling"});
+    CHECK_NEAR(window_falling.value("edges"), 4, 0);
+
+    // a level near the top moves nothing but the edge times
+    const Run high = run({"freq", file, "v(clk)", "--level", "1.7"});
+    CHECK_NEAR(high.value("freq_mhz"), 800.0, 1e-4);
+
+    const Run sine = run({"freq", file, "vdiff"});
+    CHECK_NEAR(sine.value("freq_mhz"), 400.0, 0.01);
+    CHECK_NEAR(sine.value("edges"), 6, 0);
+    CHECK_NEAR(run({"freq", file, "vdiff", "--level", "0"}).value("period_ps"), 2500.0, 0.2);
+
+    CHECK(fails({"freq", file, "v(clk)", "--from", "0.6e-9", "--to", "1.5e-9"}, "has 0 crossings"));
+    CHECK(fails({"freq", file, "v(clk)", "--from", "0.6e-9", "--to", "2.0e-9"}, "has 1 crossings"));
+    CHECK(fails({"freq", file, "v(clk)", "--level", "2.5"}, "has 0 crossings"));
+}
+
+void test_lock()
+{
+    for (const char* name : {"/meas_lock_first.txt", "/meas_lock_last.txt"}) {
+        const std::string file = cases + name;
+        const Run lock = run({"lock", file, "ref", "fb"});
+        CHECK(lock.status == 0);
+        CHECK_NEAR(lock.value("lock_err_ps"), 23.0, 1e-4);
+        CHECK_NEAR(lock.value("lock_mean_ps"), -1.1, 1e-4);
+        CHECK_NEAR(lock.value("cycles"), 10, 0);
+
+        // the two early edges are far off
+        CHECK_NEAR(run({"lock", file, "ref", "fb", "--cycles", "11"}).value("lock_err_ps"), 250.0, 1e-4);
+        CHECK_NEAR(run({"lock", file, "ref", "fb", "--cycles", "12"}).value("lock_err_ps"), 400.0, 1e-4);
+        CHECK(fails({"lock", file, "ref", "fb", "--cycles", "13"}, "lock needs 13"));
+    }
+
+    const std::string first = cases + "/meas_lock_first.txt";
+    CHECK_NEAR(run({"lock", first, "ref", "fb", "--cycles", "3"}).value("lock_err_ps"), 3.0, 1e-4);
+    CHECK_NEAR(run({"lock", cases + "/meas_lock_last.txt", "ref", "fb", "--cycles", "3"}).value("lock_err_ps"),
+               23.0, 1e-4);
+
+    // fb against a column with no edge near ref
+    CHECK(fails({"lock", cases + "/meas_clock.txt", "v(clk)", "vdiff", "--cycles", "4"}, "no fb edge"));
+    CHECK(fails({"lock", first, "ref", "fb", "--cycles", "2.5"}, "whole number"));
+}
+
+void test_step()
+{
+    const std::string file = cases + "/meas_step.txt";
+    const Run up = run({"step", file, "clk", "ref", "up"});
+    CHECK(up.status == 0);
+    CHECK_NEAR(up.value("dtp_ppm"), 300.0, 3.0);
+    CHECK_NEAR(up.value("ratio_pct"), 6.25, 0.1);
+    CHECK_NEAR(up.value("dti_ppm"), 18.75, 0.3);
+    CHECK_NEAR(up.value("t0_ps"), 2497.0, 0.01);
+    CHECK_NEAR(up.value("cycles"), 24, 0);
+    CHECK_NEAR(up.value("dtp_sign_ok"), 1, 0);
+    CHECK_NEAR(up.value("dti_sign_ok"), 1, 0);
+    CHECK_NEAR(up.value("fit_rms_ppm"), 0.0, 0.01);
+
+    const Run upb = run({"step", file, "clk", "ref", "upb"});
+    CHECK(upb.status == 0);
+    CHECK_NEAR(upb.value("dtp_ppm"), -300.0, 3.0);
+    CHECK_NEAR(upb.value("dtp_sign_ok"), 0, 0);
+    CHECK_NEAR(upb.value("dti_sign_ok"), 0, 0);
+
+    const Run level = run({"step", file, "clk", "ref", "up", "--level", "0.9"});
+    CHECK_NEAR(level.value("dtp_ppm"), up.value("dtp_ppm"), 1e-6);
+
+    // the window holds 8 cycles from the tenth ref edge on
+    const Run part = run({"step", file, "clk", "ref", "up", "--from", "181e-9", "--to", "343e-9"});
+    CHECK(part.status == 0);
+    CHECK_NEAR(part.value("cycles"), 8, 0);
+    CHECK_NEAR(part.value("dtp_ppm"), 300.0, 3.0);
+    CHECK_NEAR(part.value("ratio_pct"), 6.25, 0.1);
+
+    CHECK(fails({"step", file, "clk", "ref", "up", "--from", "181e-9", "--to", "323e-9"}, "step needs 9"));
+    CHECK(fails({"step", file, "ref", "clk", "up"}, "fewer than two clk edges"));
+
+    // patterns written by the test
+    Ring ring;
+    ring.period = 1.2493e-9;
+    ring.kp = 300e-6;
+    ring.ki = 18.75e-6;
+    ring.signs = signs_from("+-+-+-+-+-+-");
+    write(ring_case(ring, false), "gen_alternating.txt");
+    CHECK(fails({"step", "gen_alternating.txt", "clk", "ref", "up"}, "cannot separate"));
+    ring.signs = signs_from("++++++++++++");
+    write(ring_case(ring, false), "gen_one_sign.txt");
+    CHECK(fails({"step", "gen_one_sign.txt", "clk", "ref", "up"}, "column up is flat"));
+    CHECK(fails({"step", "gen_one_sign.txt", "clk", "ref", "up", "--level", "0.9"}, "sign never changes"));
+    ring.signs = signs_from("++--++--+");
+    write(ring_case(ring, false), "gen_nine.txt");
+    CHECK_NEAR(run({"step", "gen_nine.txt", "clk", "ref", "up"}).value("cycles"), 9, 0);
+    CHECK_NEAR(run({"step", "gen_nine.txt", "clk", "ref", "up", "--to", "162.5e-9"}).value("cycles"), 8, 0);
+    CHECK(fails({"step", "gen_nine.txt", "clk", "ref", "up", "--to", "142.5e-9"}, "step needs 9"));
+}
+
+void test_mean()
+{
+    const std::string file = cases + "/meas_clock.txt";
+    CHECK_NEAR(run({"mean", file, "v(clk)", "--from", "0.5e-9", "--to", "10.5e-9"}).value("mean"), 0.45, 1e-9);
+    CHECK_NEAR(run({"mean", file, "v(clk)", "--from", "3.1e-9", "--to", "3.2e-9"}).value("mean"), 1.8, 1e-9);
+    CHECK_NEAR(run({"mean", file, "v(clk)", "--from", "3e-9", "--to", "3.05e-9"}).value("mean"), 1.35, 1e-9);
+    CHECK_NEAR(run({"mean", file, "vdd"}).value("mean"), 1.8, 1e-12);
+    CHECK(fails({"freq", file, "vdd"}, "column vdd is flat"));
+
+    const std::string wrdata = cases + "/meas_wrdata.txt";
+    CHECK_NEAR(run({"mean", wrdata, "v(a)"}).value("mean"), 0.8925, 1e-6);
+    const Run freq = run({"freq", wrdata, "v(a)"});
+    CHECK_NEAR(freq.value("freq_mhz"), 200.0, 1e-4);
+    CHECK_NEAR(freq.value("edges"), 3, 0);
+    CHECK_NEAR(run({"freq", wrdata, "v(a)", "--falling"}).value("edges"), 2, 0);
+
+    CHECK(fails({"mean", file, "v(clk)", "--from", "5e-9", "--to", "5e-9"}, "--from must lie before --to"));
+    CHECK(fails({"mean", file, "v(clk)", "--to", "1e-6"}, "lies outside the data"));
+    CHECK(fails({"mean", file, "v(clk)", "--from", "-1e-9"}, "lies outside the data"));
+}
+
+void test_errors()
+{
+    CHECK(fails({"freq", cases + "/meas_absent.txt", "v(clk)"}, "cannot open"));
+    CHECK(fails({"freq", cases + "/meas_clock.txt", "v(none)"}, "no column v(none)"));
+    CHECK(fails({"mean", cases + "/meas_short_line.txt", "v(out)"}, "meas_short_line.txt:4: expected 3 fields"));
+    CHECK(fails({"mean", cases + "/meas_text_number.txt", "v(out)"}, "meas_text_number.txt:4: '9.0000000Oe-01'"));
+    CHECK(fails({"mean", cases + "/meas_header_only.txt", "v(out)"}, "header only"));
+    CHECK(fails({"mean", cases + "/meas_no_header.txt", "v(out)"}, "wr_vecnames"));
+
+    // usage
+    CHECK(fails({}, "usage"));
+    CHECK(fails({"period", cases + "/meas_clock.txt", "v(clk)"}, "unknown sub-command"));
+    CHECK(fails({"freq", cases + "/meas_clock.txt"}, "freq expects FILE COL"));
+    CHECK(fails({"freq", cases + "/meas_clock.txt", "v(clk)", "vdiff"}, "freq expects FILE COL"));
+    CHECK(fails({"mean", cases + "/meas_clock.txt", "v(clk)", "--level", "1"}, "does not apply to mean"));
+    CHECK(fails({"freq", cases + "/meas_clock.txt", "v(clk)", "--level"}, "needs a value"));
+    CHECK(fails({"freq", cases + "/meas_clock.txt", "v(clk)", "--level", "0.9V"}, "needs a number"));
+    CHECK(run({"--help"}).status == 0);
+}
+
+void test_generated_cases()
+{
+    // the committed cases still match their generator
+    const std::vector<std::pair<std::string, Waveform>> generated{
+        {"meas_clock.txt", clock_case()},
+        {"meas_lock_first.txt", lock_case(true)},
+        {"meas_lock_last.txt", lock_case(false)},
+        {"meas_step.txt", step_case()},
+    };
+    for (const auto& [name, wave] : generated) {
+        const Waveform stored = Waveform::load(cases + "/" + name);
+        bool same = stored.names() == wave.names() && stored.rows() == wave.rows();
+        for (std::size_t j = 0; same && j < wave.names().size(); ++j)
+            for (std::size_t i = 0; same && i < wave.rows(); ++i) {
+                const double a = stored.column(wave.names()[j])[i];
+                const double b = wave.column(wave.names()[j])[i];
+                same = std::abs(a - b) <= 1e-9 * std::abs(b) + 1e-15;
+            }
+        check::record(same, name + " differs from write_cases output", __FILE__, __LINE__);
+    }
+}
+
+}
+
+int main()
+{
+    check::run("freq", test_freq);
+    check::run("lock", test_lock);
+    check::run("step", test_step);
+    check::run("mean", test_mean);
+    check::run("errors", test_errors);
+    check::run("generated cases", test_generated_cases);
+    return check::summary();
+}

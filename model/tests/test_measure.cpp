@@ -1,0 +1,284 @@
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+
+#include "check.hpp"
+#include "measure.hpp"
+#include "synth.hpp"
+
+namespace {
+
+struct StepResult {
+    double dtp_ppm;
+    double dti_ppm;
+    double ratio_pct;
+    double drift_ppm;
+    double rms_ppm;
+};
+
+StepResult measure_step(const Waveform& wave, const std::string& sign)
+{
+    const Window all;
+    const auto clk = crossings(wave.time(), wave.column("clk"), 0.9, Edge::rising, all);
+    const auto ref = crossings(wave.time(), wave.column("ref"), 0.9, Edge::rising, all);
+    const StepFit fit = fit_step(step_cycles(ref, clk, wave.time(), wave.column(sign), 0.9));
+    return {1e6 * fit.dtp / fit.t0, 1e6 * fit.dti / fit.t0, 100 * fit.dti / fit.dtp, 1e6 * fit.drift / fit.t0,
+            1e6 * fit.rms / fit.t0};
+}
+
+Ring nominal_ring(const std::string& pattern)
+{
+    Ring ring;
+    ring.period = 1.2493e-9;
+    ring.kp = 300e-6;
+    ring.ki = 18.75e-6;
+    ring.signs = signs_from(pattern);
+    return ring;
+}
+
+const std::string pattern = "+-+-+-++++++-+-+-+------+-+-++--+-+-+++-+-+---";
+
+void test_crossings()
+{
+    const std::vector<double> t{0, 1, 2, 3, 4, 5};
+    const std::vector<double> v{0, 2, 0, 2, 0, 4};
+    const Window all;
+
+    const auto rising = crossings(t, v, 1.0, Edge::rising, all);
+    CHECK(rising.size() == 3);
+    CHECK_NEAR(rising[0], 0.5, 1e-15);
+    CHECK_NEAR(rising[1], 2.5, 1e-15);
+    CHECK_NEAR(rising[2], 4.25, 1e-15);
+
+    const auto falling = crossings(t, v, 1.0, Edge::falling, all);
+    CHECK(falling.size() == 2);
+    CHECK_NEAR(falling[0], 1.5, 1e-15);
+    CHECK_NEAR(falling[1], 3.5, 1e-15);
+
+    // level off the midpoint
+    const auto low = crossings(t, v, 0.5, Edge::rising, all);
+    CHECK_NEAR(low[0], 0.25, 1e-15);
+    CHECK_NEAR(low[2], 4.125, 1e-15);
+
+    // window
+    const auto inside = crossings(t, v, 1.0, Edge::rising, Window{1.0, 4.25});
+    CHECK(inside.size() == 2);
+    CHECK_NEAR(inside.front(), 2.5, 1e-15);
+
+    // a sample on the level gives one edge of each kind
+    const std::vector<double> touch{0, 1, 0};
+    CHECK(crossings({0, 1, 2}, touch, 1.0, Edge::rising, all).size() == 1);
+    CHECK(crossings({0, 1, 2}, touch, 1.0, Edge::falling, all).size() == 1);
+    CHECK(crossings({0, 1, 2, 3}, {0, 1, 1, 2}, 1.0, Edge::rising, all).size() == 1);
+
+    CHECK_NEAR(mean_period({0.5e-9, 1.75e-9, 3.0e-9, 4.25e-9}), 1.25e-9, 1e-21);
+    CHECK_THROWS(mean_period({1e-9}));
+    CHECK_THROWS(mean_period({}));
+}
+
+void test_samples()
+{
+    const std::vector<double> t{0, 1, 1.1, 4};
+    const std::vector<double> v{0, 0, 2, 2};
+
+    CHECK_NEAR(value_at(t, v, 1.05), 1.0, 1e-12);
+    CHECK_NEAR(value_at(t, v, 4.0), 2.0, 0.0);
+    CHECK_THROWS(value_at(t, v, 4.5));
+
+    const Range range = value_range(t, v, Window{});
+    CHECK_NEAR(range.low, 0.0, 0.0);
+    CHECK_NEAR(range.high, 2.0, 0.0);
+    const Range part = value_range(t, v, Window{0.0, 1.05});
+    CHECK_NEAR(part.high, 1.0, 1e-12);
+
+    // time weighted, where the plain sample average would give 1
+    CHECK_NEAR(time_mean(t, v, Window{}), 5.9 / 4, 1e-12);
+    CHECK_NEAR(time_mean(t, v, Window{0.5, 2.0}), 1.9 / 1.5, 1e-12);
+    CHECK_NEAR(time_mean(t, v, Window{1.05, 1.1}), 1.5, 1e-12);
+    CHECK_THROWS(time_mean(t, v, Window{2.0, 2.0}));
+}
+
+std::vector<double> ref_times(int count)
+{
+    std::vector<double> edges;
+    for (int k = 0; k < count; ++k)
+        edges.push_back(2e-9 + k * 20e-9);
+    return edges;
+}
+
+LockError lock_with(const std::vector<double>& offsets_ps, int cycles)
+{
+    const auto ref = ref_times(static_cast<int>(offsets_ps.size()));
+    std::vector<double> fb;
+    for (std::size_t k = 0; k < ref.size(); ++k)
+        fb.push_back(ref[k] + offsets_ps[k] * 1e-12);
+    return lock_error(ref, fb, cycles);
+}
+
+void test_lock()
+{
+    // largest error first, then last, negative and positive
+    const LockError first = lock_with({500, -17, 4, -9, 2, 6}, 5);
+    CHECK_NEAR(first.max_abs, 17e-12, 1e-18);
+    CHECK_NEAR(first.mean, -2.8e-12, 1e-18);
+    CHECK(first.cycles == 5);
+
+    const LockError last = lock_with({500, 6, 2, -9, 4, -17}, 5);
+    CHECK_NEAR(last.max_abs, 17e-12, 1e-18);
+    CHECK_NEAR(last.mean, -2.8e-12, 1e-18);
+
+    const LockError positive_first = lock_with({-500, 11, 3, -1, 2, 5}, 5);
+    CHECK_NEAR(positive_first.max_abs, 11e-12, 1e-18);
+    CHECK_NEAR(positive_first.mean, 4e-12, 1e-18);
+    const LockError positive_last = lock_with({-500, 5, 2, -1, 3, 11}, 5);
+    CHECK_NEAR(positive_last.max_abs, 11e-12, 1e-18);
+    CHECK_NEAR(positive_last.mean, 4e-12, 1e-18);
+
+    // every edge counts when asked for
+    CHECK_NEAR(lock_with({500, 6, 2, -9, 4, -17}, 6).max_abs, 500e-12, 1e-18);
+
+    // the nearer of two fb edges is taken
+    const auto ref = ref_times(4);
+    std::vector<double> fb{ref[0] + 9e-9, ref[1] - 3e-12, ref[2] - 3e-12, ref[3] - 3e-12, ref[3] + 9e-9};
+    CHECK_NEAR(lock_error(ref, fb, 3).max_abs, 3e-12, 1e-18);
+    CHECK_NEAR(lock_error(ref, fb, 3).mean, -3e-12, 1e-18);
+
+    // missing fb edges
+    CHECK_THROWS(lock_error(ref, {ref[1], ref[2]}, 3));
+    CHECK_THROWS(lock_error(ref, {}, 3));
+    CHECK_THROWS(lock_error(ref, {ref[1] + 10.5e-9, ref[2], ref[3]}, 3));
+
+    // too few ref edges
+    CHECK_THROWS(lock_error(ref, ref, 5));
+    CHECK_THROWS(lock_error(ref, ref, 1));
+}
+
+void test_fit()
+{
+    // exact data
+    const double t0 = 2.5e-9;
+    std::vector<StepCycle> cycles;
+    int integral = 0;
+    for (std::size_t k = 0; k < pattern.size(); ++k) {
+        const int sign = pattern[k] == '+' ? 1 : -1;
+        integral += sign;
+        cycles.push_back({t0 + 1e-15 * k - 0.75e-12 * sign - 0.05e-12 * integral, sign});
+    }
+    const StepFit fit = fit_step(cycles);
+    CHECK_NEAR(fit.t0, t0, 1e-21);
+    CHECK_NEAR(fit.drift, 1e-15, 1e-21);
+    CHECK_NEAR(fit.dtp, 0.75e-12, 1e-21);
+    CHECK_NEAR(fit.dti, 0.05e-12, 1e-21);
+    CHECK_NEAR(fit.rms, 0.0, 1e-21);
+    CHECK_NEAR(fit.dti_sigma, 0.0, 1e-21);
+    CHECK(fit.cycles == static_cast<int>(pattern.size()));
+
+    // patterns that cannot be fitted
+    auto cycles_of = [&](const std::string& signs) {
+        std::vector<StepCycle> list;
+        for (char c : signs)
+            list.push_back({t0, c == '+' ? 1 : -1});
+        return list;
+    };
+    CHECK_THROWS(fit_step(cycles_of("+-+-+-+-+-+-+-+-")));
+    CHECK_THROWS(fit_step(cycles_of("-+-+-+-+-+-+-+-+-")));
+    CHECK_THROWS(fit_step(cycles_of("++++++++++++")));
+    CHECK_THROWS(fit_step(cycles_of("------------")));
+    CHECK_THROWS(fit_step(cycles_of("+-++--+")));
+    CHECK_THROWS(fit_step({}));
+}
+
+void test_step()
+{
+    // 800 MHz ring with trapezoid edges
+    const Waveform wave = ring_case(nominal_ring(pattern), false);
+    const StepResult up = measure_step(wave, "up");
+    CHECK_NEAR(up.dtp_ppm, 300.0, 3.0);
+    CHECK_NEAR(up.ratio_pct, 6.25, 0.1);
+    CHECK_NEAR(up.dti_ppm, 18.75, 0.3);
+    CHECK_NEAR(up.rms_ppm, 0.0, 0.01);
+
+    // inverted sign column
+    const StepResult down = measure_step(wave, "upb");
+    CHECK_NEAR(down.dtp_ppm, -300.0, 3.0);
+    CHECK_NEAR(down.ratio_pct, 6.25, 0.1);
+
+    // a ring whose integral step has the wrong sign
+    Ring wrong = nominal_ring(pattern);
+    wrong.ki = -wrong.ki;
+    const StepResult opposite = measure_step(ring_case(wrong, false), "up");
+    CHECK_NEAR(opposite.dtp_ppm, 300.0, 3.0);
+    CHECK_NEAR(opposite.ratio_pct, -6.25, 0.1);
+
+    // slow drift of the free-running period
+    Ring drifting = nominal_ring(pattern);
+    drifting.drift = 4e-6;
+    const StepResult drifted = measure_step(ring_case(drifting, false), "up");
+    CHECK_NEAR(drifted.dtp_ppm, 300.0, 3.0);
+    CHECK_NEAR(drifted.ratio_pct, 6.25, 0.1);
+    CHECK_NEAR(drifted.drift_ppm, 4.0, 0.1);
+
+    // seeded edge jitter of 0.1 ps rms, where the fit's own standard errors must cover the scatter
+    Ring noisy = nominal_ring(pattern + pattern);
+    noisy.jitter = 0.1e-12;
+    noisy.seed = 7;
+    const Waveform noisy_wave = ring_case(noisy, false);
+    const Window all;
+    const auto clk = crossings(noisy_wave.time(), noisy_wave.column("clk"), 0.9, Edge::rising, all);
+    const auto ref = crossings(noisy_wave.time(), noisy_wave.column("ref"), 0.9, Edge::rising, all);
+    const StepFit fit = fit_step(step_cycles(ref, clk, noisy_wave.time(), noisy_wave.column("up"), 0.9));
+    CHECK_NEAR(1e6 * fit.dtp_sigma / fit.t0, 1.9, 0.6);
+    CHECK_NEAR(1e6 * fit.dti_sigma / fit.t0, 1.0, 0.3);
+    CHECK_NEAR(fit.dtp, 300e-6 * fit.t0, 3 * fit.dtp_sigma);
+    CHECK_NEAR(fit.dti, 18.75e-6 * fit.t0, 3 * fit.dti_sigma);
+    CHECK(1e6 * fit.rms / fit.t0 > 10.0 && 1e6 * fit.rms / fit.t0 < 100.0);
+
+    // written at ngspice's precision and read back
+    write(wave, "gen_step_wrdata.txt", 8, 8);
+    const StepResult reread = measure_step(Waveform::load("gen_step_wrdata.txt"), "up");
+    CHECK_NEAR(reread.dtp_ppm, 300.0, 3.0);
+    CHECK_NEAR(reread.ratio_pct, 6.25, 0.1);
+}
+
+void test_second_half()
+{
+    // the first half of every cycle is warped, so only the second halves carry the steps
+    Ring ring = nominal_ring(pattern);
+    const auto ref = ref_edges(ring);
+    const auto model = ring_edges(ring, 0.7e-9, ref.back() + 2e-9);
+    std::vector<double> clk;
+    for (double edge : model) {
+        const double phase = std::fmod(edge - ring.ref_start, ring.ref_period);
+        const double half = 0.5 * ring.ref_period;
+        clk.push_back(edge >= ring.ref_start && phase < half ? edge + 0.2 * phase * (half - phase) / half : edge);
+    }
+    std::vector<double> changes;
+    for (std::size_t k = 0; k < ring.signs.size(); ++k)
+        changes.push_back(ref[k] + 1e-9);
+    Pwl up = sign_wave(changes, ring.signs, 100e-12, 0.0, 1.8);
+    up.add(ref.back(), up.value.back());
+
+    const StepFit fit = fit_step(step_cycles(ref, clk, up.time, up.value, 0.9));
+    CHECK_NEAR(1e6 * fit.dtp / fit.t0, 300.0, 3.0);
+    CHECK_NEAR(100 * fit.dti / fit.dtp, 6.25, 0.1);
+
+    // a cycle with one clk edge in its second half
+    std::vector<double> sparse = clk;
+    sparse.erase(std::remove_if(sparse.begin(), sparse.end(),
+                                [&](double t) { return t > ref[3] + 10.5e-9 && t < ref[4]; }),
+                 sparse.end());
+    CHECK_THROWS(step_cycles(ref, sparse, up.time, up.value, 0.9));
+}
+
+}
+
+int main()
+{
+    check::run("crossings", test_crossings);
+    check::run("samples", test_samples);
+    check::run("lock", test_lock);
+    check::run("fit", test_fit);
+    check::run("step", test_step);
+    check::run("second half", test_second_half);
+    return check::summary();
+}

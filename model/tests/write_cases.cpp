@@ -1,0 +1,24 @@
+#include <cstdio>
+#include <exception>
+#include <string>
+
+#include "synth.hpp"
+
+int main(int argc, char** argv)
+{
+    if (argc != 2) {
+        std::fprintf(stderr, "usage: write_cases DIR\n");
+        return 2;
+    }
+    const std::string dir = argv[1];
+    try {
+        write(clock_case(), dir + "/meas_clock.txt");
+        write(lock_case(true), dir + "/meas_lock_first.txt");
+        write(lock_case(false), dir + "/meas_lock_last.txt");
+        write(step_case(), dir + "/meas_step.txt");
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "write_cases: %s\n", error.what());
+        return 1;
+    }
+    return 0;
+}
