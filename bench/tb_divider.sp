@@ -77,7 +77,7 @@ foreach nn 8 9 10 11 12 13 14 15 16
   tran 20p 66n
   let half = v(vdd)[0]/2
   let tvco = 1/($nn*60e6)
-  let swallow = $nn-2*floor($nn/2)
+  let swallow = $nn - 2*floor($nn/2)
 
   meas tran trel when v(ref)=$&half rise=1
   meas tran e1 when v(fb)=$&half rise=1 td=$&trel
@@ -100,10 +100,10 @@ foreach nn 8 9 10 11 12 13 14 15 16
   echo release_delay_n$nn$ns = $&delay
 
   let wrong = 0
-  if abs(count1-$nn) > 0.25
+  if abs(count1 - $nn) > 0.25
     let wrong = 1
   end
-  if abs(count2-$nn) > 0.25
+  if abs(count2 - $nn) > 0.25
     let wrong = 1
   end
   if abs(width-2) > 0.3

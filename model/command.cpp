@@ -16,7 +16,8 @@ const char* usage =
     "usage: txmeas freq FILE COL [--level V] [--from T] [--to T] [--falling]\n"
     "       txmeas lock FILE REF FB [--level V] [--from T] [--to T] [--cycles N]\n"
     "       txmeas step FILE CLK REF SIGN [--level V] [--from T] [--to T]\n"
-    "       txmeas mean FILE COL [--from T] [--to T]\n";
+    "       txmeas mean FILE COL [--from T] [--to T]\n"
+    "       txmeas edges FILE COL [--level V] [--from T] [--to T] [--falling]\n";
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -40,6 +41,7 @@ const std::map<std::string, Spec> specs = {
     {"lock", {3, "FILE REF FB", {"--level", "--from", "--to", "--cycles"}}},
     {"step", {4, "FILE CLK REF SIGN", {"--level", "--from", "--to"}}},
     {"mean", {2, "FILE COL", {"--from", "--to"}}},
+    {"edges", {2, "FILE COL", {"--level", "--from", "--to", "--falling"}}},
 };
 
 Command parse_args(const std::vector<std::string>& args)
@@ -210,6 +212,19 @@ void run_step(const Command& command, const Waveform& wave, std::ostream& out)
     print(out, "dti_sigma_ppm", 1e6 * fit.dti_sigma / fit.t0);
 }
 
+void run_edges(const Command& command, const Waveform& wave, std::ostream& out)
+{
+    const std::string& column = command.positional[1];
+    const Window window = window_of(command, wave);
+    const auto edges = edges_of(command, wave, column, window, command.falling ? Edge::falling : Edge::rising);
+    if (edges.empty())
+        throw std::runtime_error("column " + column + " has no crossing in the window");
+
+    print(out, "first_s", edges.front());
+    print(out, "last_s", edges.back());
+    print(out, "edges", static_cast<int>(edges.size()));
+}
+
 void run_mean(const Command& command, const Waveform& wave, std::ostream& out)
 {
     const std::string& column = command.positional[1];
@@ -235,6 +250,8 @@ int run_txmeas(const std::vector<std::string>& args, std::ostream& out, std::ost
             run_lock(command, wave, out);
         else if (command.name == "step")
             run_step(command, wave, out);
+        else if (command.name == "edges")
+            run_edges(command, wave, out);
         else
             run_mean(command, wave, out);
     } catch (const UsageError& error) {

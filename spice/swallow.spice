@@ -1,115 +1,229 @@
+.subckt swallow_flop clock clockb d m mb q qb vdd vss
+
+* master, open while clock is low
+xmmtn d clockb m vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal pass gate
+xmmtp d clock m vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal pass gate
+xmmfn mb m vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ slave pass gate and a few gates
+xmmfp mb m vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86   $ slave pass gate and a few gates
+xmmkpa mkp mb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ clocked keeper, minimal
+xmmkpb m clockb mkp vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ clocked keeper, minimal
+xmmknb m clock mkn vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ clocked keeper, minimal
+xmmkna mkn mb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ clocked keeper, minimal
+
+* slave, open while clock is high
+xmstn mb clock qb vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal pass gate
+xmstp mb clockb qb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal pass gate
+xmqn q qb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ counter logic and one pass gate
+xmqp q qb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86   $ counter logic and one pass gate
+xmskpa skp q vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ clocked keeper, minimal
+xmskpb qb clock skp vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ clocked keeper, minimal
+xmsknb qb clockb skn vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ clocked keeper, minimal
+xmskna skn q vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ clocked keeper, minimal
+.ends
+
+.subckt swallow_latch d en enb n q vdd vss
+xmtn d en n vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal pass gate
+xmtp d enb n vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal pass gate
+xmfn q n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ a few gates
+xmfp q n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86   $ a few gates
+xmkpa kp q vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ clocked keeper, minimal
+xmkpb n en kp vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ clocked keeper, minimal
+xmknb n enb kn vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ clocked keeper, minimal
+xmkna kn q vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ clocked keeper, minimal
+.ends
+
 .subckt swallow clk ref align p[3] p[2] p[1] p[0] s mc fb fbb win vdd vss
 
 * clock buffer
-xclkbuf clk vss vss vdd vdd clock sky130_fd_sc_hd__clkbuf_4   $ one clock pin on the prescaler output, drives 16 flops
-cwclk clk vss 5f   $ estimated wire
-cwclock clock vss 25f   $ estimated wire
+xmckan clockb clk vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ a third of the clock gates and the second stage
+xmckap clockb clk vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ a third of the clock gates and the second stage
+xmckbn clock clockb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ half of the clock gates
+xmckbp clock clockb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ half of the clock gates
+cwclk clk vss 3f   $ estimated wire
+cwclockb clockb vss 12f   $ estimated wire
+cwclock clock vss 12f   $ estimated wire
 
 * release on a ref edge, then into the clock domain
-* the hold is the state of cycle 0 with mc low, so the first period after release is 2p vco periods and
-* the divide-by-3 cycle returns from the next terminal count
-xalignb align vss vss vdd vdd alignb sky130_fd_sc_hd__inv_1
-xarm ref vdd alignb vss vss vdd vdd armed sky130_fd_sc_hd__dfrtp_1
-xsync clock armed vss vss vdd vdd run sky130_fd_sc_hd__dfxtp_1
-cwalignb alignb vss 1f   $ estimated wire
-cwarmed armed vss 3f   $ estimated wire
-cwrun run vss 3f   $ estimated wire
+* the hold is the cycle-0 state with mc low, so the first period after release is 2p vco periods
+* armed is a flop with d = 1 and a clear, built as two set-reset stages on ref
+xmrpa rpx align vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ timing set by ref, minimal
+xmrpb primed ref rpx vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal
+xmrpc primed primedb rpx vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal
+xmrna rnx ref vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal
+xmrnb primed primedb rnx vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal
+xmrnc primed align vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal
+xmrqn primedb primed vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal, pmos wider for equal edges
+xmrqp primedb primed vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal, pmos wider for equal edges
+xmapa apx armed vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal
+xmapb setb ref apx vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal
+xmapc setb primed apx vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal
+xmana anx ref vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal
+xmanb setb primed anx vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal
+xmanc setb armed vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal
+xmarpa arx align vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ one flop input, pmos pair doubled for its stack
+xmarpb armed setb arx vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ one flop input, pmos pair doubled for its stack
+xmarna armed align vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ one flop input, pmos pair doubled for its stack
+xmarnb armed setb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ one flop input, pmos pair doubled for its stack
+xrun clock clockb armed runm runmb run runb vdd vss swallow_flop
+cwprimed primed vss 1f   $ estimated wire
+cwsetb setb vss 1f   $ estimated wire
+cwarmed armed vss 2f   $ estimated wire
+cwrun run vss 1f   $ estimated wire
+cwrunb runb vss 2f   $ estimated wire
 
-* load at terminal count and all through the hold
-xload terminal run vss vss vdd vdd load sky130_fd_sc_hd__nand2b_1
-xcapture second run vss vss vdd vdd capture sky130_fd_sc_hd__nand2b_1
-cwload load vss 3f   $ estimated wire
-cwcapture capture vss 3f   $ estimated wire
-
-* p - 1 and s, taken in cycle 1, far from the ref edge at which ctrl changes them
-* p[3] needs no gate, because 8 is the only legal code with p[2:0] = 000
-xpm0 p[0] vss vss vdd vdd pm0 sky130_fd_sc_hd__inv_1
-xpm1 p[1] p[0] vss vss vdd vdd pm1 sky130_fd_sc_hd__xnor2_1
-xpz p[1] p[0] vss vss vdd vdd pz sky130_fd_sc_hd__nor2_1
-xpm2 p[2] pz vss vss vdd vdd pm2 sky130_fd_sc_hd__xor2_1
-xshadow0 clock pm0 capture vss vss vdd vdd last0 sky130_fd_sc_hd__edfxtp_1
-xshadow1 clock pm1 capture vss vss vdd vdd last1 sky130_fd_sc_hd__edfxtp_1
-xshadow2 clock pm2 capture vss vss vdd vdd last2 sky130_fd_sc_hd__edfxtp_1
-xshadows clock s capture vss vss vdd vdd swallow sky130_fd_sc_hd__edfxtp_1
-cwpm0 pm0 vss 1f   $ estimated wire
-cwpm1 pm1 vss 1f   $ estimated wire
-cwpz pz vss 1f   $ estimated wire
-cwpm2 pm2 vss 1f   $ estimated wire
-cwlast0 last0 vss 3f   $ estimated wire
-cwlast1 last1 vss 3f   $ estimated wire
-cwlast2 last2 vss 3f   $ estimated wire
+* p and s, taken from the middle of cycle 1 to the middle of cycle 2, far from the ref edge at which ctrl
+* changes them. The window is the master of the win flop, so it cannot glitch.
+* p[3] needs no latch, because 8 is the only legal code with p[2:0] = 000
+xmcappa capx winm vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ four pass gates, pmos pair doubled for its stack
+xmcappb captureb runb capx vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ four pass gates, pmos pair doubled for its stack
+xmcapna captureb winm vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ four pass gates, pmos pair doubled for its stack
+xmcapnb captureb runb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ four pass gates, pmos pair doubled for its stack
+xmcapin capture captureb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ four pass gates
+xmcapip capture captureb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86   $ four pass gates
+xshadow2 p[2] capture captureb last2 last2b vdd vss swallow_latch
+xshadow1 p[1] capture captureb last1 last1b vdd vss swallow_latch
+xshadow0 p[0] capture captureb last0 last0b vdd vss swallow_latch
+xshadows s capture captureb swallow swallowb vdd vss swallow_latch
+cwcaptureb captureb vss 2f   $ estimated wire
+cwcapture capture vss 2f   $ estimated wire
+cwlast2 last2 vss 2f   $ estimated wire
+cwlast2b last2b vss 2f   $ estimated wire
+cwlast1 last1 vss 2f   $ estimated wire
+cwlast1b last1b vss 2f   $ estimated wire
+cwlast0 last0 vss 2f   $ estimated wire
+cwlast0b last0b vss 2f   $ estimated wire
 cwswallow swallow vss 2f   $ estimated wire
 
-* program counter, p - 1 down to 0
-xnext0 count0 vss vss vdd vdd down0 sky130_fd_sc_hd__inv_1
-xnext1 count1 count0 vss vss vdd vdd down1 sky130_fd_sc_hd__xnor2_1
-xlow count1 count0 vss vss vdd vdd low sky130_fd_sc_hd__or2_1
-xnext2 count2 low vss vss vdd vdd down2 sky130_fd_sc_hd__xnor2_1
-xmux0 down0 last0 load vss vss vdd vdd next0 sky130_fd_sc_hd__mux2_1
-xmux1 down1 last1 load vss vss vdd vdd next1 sky130_fd_sc_hd__mux2_1
-xmux2 down2 last2 load vss vss vdd vdd next2 sky130_fd_sc_hd__mux2_1
-xcount0 clock next0 vss vss vdd vdd count0 sky130_fd_sc_hd__dfxtp_1
-xcount1 clock next1 vss vss vdd vdd count1 sky130_fd_sc_hd__dfxtp_1
-xcount2 clock next2 vss vss vdd vdd count2 sky130_fd_sc_hd__dfxtp_1
-cwdown0 down0 vss 1f   $ estimated wire
-cwdown1 down1 vss 1f   $ estimated wire
-cwlow low vss 1f   $ estimated wire
-cwdown2 down2 vss 1f   $ estimated wire
-cwnext0 next0 vss 1f   $ estimated wire
-cwnext1 next1 vss 1f   $ estimated wire
-cwnext2 next2 vss 1f   $ estimated wire
-cwcount0 count0 vss 4f   $ estimated wire
-cwcount1 count1 vss 4f   $ estimated wire
-cwcount2 count2 vss 4f   $ estimated wire
+* johnson counter j0 to j3, cleared to 1000 at terminal count and through the hold
+* zero holds j0 inverted, so every flop clears to 0
+* cycles 0 to 7 hold 1000 1100 1110 1111 0111 0011 0001 0000
+xmdzpa dzx load vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ writes through a pass gate, pmos pair doubled for its stack
+xmdzpb dzero j3b dzx vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ writes through a pass gate, pmos pair doubled for its stack
+xmdzna dzero load vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ writes through a pass gate, pmos pair doubled for its stack
+xmdznb dzero j3b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ writes through a pass gate, pmos pair doubled for its stack
+xmd1pa d1x load vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ writes through a pass gate, pmos pair doubled for its stack
+xmd1pb dj1 zero d1x vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ writes through a pass gate, pmos pair doubled for its stack
+xmd1na dj1 load vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ writes through a pass gate, pmos pair doubled for its stack
+xmd1nb dj1 zero vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ writes through a pass gate, pmos pair doubled for its stack
+xmd2pa d2x load vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ writes through a pass gate, pmos pair doubled for its stack
+xmd2pb dj2 j1b d2x vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ writes through a pass gate, pmos pair doubled for its stack
+xmd2na dj2 load vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ writes through a pass gate, pmos pair doubled for its stack
+xmd2nb dj2 j1b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ writes through a pass gate, pmos pair doubled for its stack
+xmd3pa d3x load vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ writes through a pass gate, pmos pair doubled for its stack
+xmd3pb dj3 j2b d3x vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ writes through a pass gate, pmos pair doubled for its stack
+xmd3na dj3 load vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ writes through a pass gate, pmos pair doubled for its stack
+xmd3nb dj3 j2b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ writes through a pass gate, pmos pair doubled for its stack
+xzero clock clockb dzero zerom zerob zero j0 vdd vss swallow_flop
+xj1 clock clockb dj1 j1next j1nextb j1 j1b vdd vss swallow_flop
+xj2 clock clockb dj2 j2next j2nextb j2 j2b vdd vss swallow_flop
+xj3 clock clockb dj3 j3next j3nextb j3 j3b vdd vss swallow_flop
+cwdzero dzero vss 1f   $ estimated wire
+cwdj1 dj1 vss 1f   $ estimated wire
+cwdj2 dj2 vss 1f   $ estimated wire
+cwdj3 dj3 vss 1f   $ estimated wire
+cwzero zero vss 3f   $ estimated wire
+cwj0 j0 vss 3f   $ estimated wire
+cwj1 j1 vss 3f   $ estimated wire
+cwj1b j1b vss 3f   $ estimated wire
+cwj2 j2 vss 3f   $ estimated wire
+cwj2b j2b vss 3f   $ estimated wire
+cwj3 j3 vss 3f   $ estimated wire
+cwj3b j3b vss 3f   $ estimated wire
+cwzerob zerob vss 3f   $ estimated wire
+cwj1nextb j1nextb vss 3f   $ estimated wire
+cwj2nextb j2nextb vss 3f   $ estimated wire
+cwj3next j3next vss 3f   $ estimated wire
+cwj3nextb j3nextb vss 3f   $ estimated wire
 
-* terminal count, registered one cycle ahead
-xone count2 count1 count0 vss vss vdd vdd one sky130_fd_sc_hd__nor3b_1
-xterminal clock one vss vss vdd vdd terminal sky130_fd_sc_hd__dfxtp_1
-cwone one vss 2f   $ estimated wire
-cwterminal terminal vss 2f   $ estimated wire
+* terminal count, 1111 for p = 4 up to 0000 for p = 8
+* decoded from the next state on the master side and retimed by a latch open while clock is high,
+* so terminal, load and mc follow the clock edge without the decode delay
+xmznn zeronext zerob vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ one pass gate and one gate
+xmznp zeronext zerob vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86   $ one pass gate and one gate
+xmt0n zeronext last0 tail0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal pass gate
+xmt0p zeronext last0b tail0 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal pass gate
+xmt0u tail0 last0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ one for p = 4
+xmt1an j1nextb last0b tail1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal pass gate
+xmt1ap j1nextb last0 tail1 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal pass gate
+xmt1bn j2nextb last0 tail1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal pass gate
+xmt1bp j2nextb last0b tail1 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal pass gate
+xmt2an tail0 last1b tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal pass gate
+xmt2ap tail0 last1 tail vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal pass gate
+xmt2bn tail1 last1 tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal pass gate
+xmt2bp tail1 last1b tail vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal pass gate
+xmtlna tlx j3next vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal, drives gates only
+xmtlnb endsb tail tlx vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal, drives gates only
+xmtlpa endsb j3next vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal, drives gates only
+xmtlpb endsb tail vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal, drives gates only
+xmtena tex zeronext vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal, drives gates only
+xmtenb endeightb j3nextb tex vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal, drives gates only
+xmtepa endeightb zeronext vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal, drives gates only
+xmtepb endeightb j3nextb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal, drives gates only
+xmt3an endsb last2 nextb vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal pass gate
+xmt3ap endsb last2b nextb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal pass gate
+xmt3bn endeightb last2b nextb vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal pass gate
+xmt3bp endeightb last2 nextb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal pass gate
+xterminal nextb clock clockb terminalb terminal vdd vss swallow_latch
+xmldna ldx terminalb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ four counter gates
+xmldnb load run ldx vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ four counter gates
+xmldpa load terminalb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ four counter gates
+xmldpb load run vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ four counter gates
+cwzeronext zeronext vss 1f   $ estimated wire
+cwtail0 tail0 vss 1f   $ estimated wire
+cwtail1 tail1 vss 1f   $ estimated wire
+cwtail tail vss 1f   $ estimated wire
+cwendsb endsb vss 1f   $ estimated wire
+cwendeightb endeightb vss 1f   $ estimated wire
+cwnextb nextb vss 1f   $ estimated wire
+cwterminalb terminalb vss 1f   $ estimated wire
+cwterminal terminal vss 1f   $ estimated wire
+cwload load vss 4f   $ estimated wire
 
 * modulus control
 * mc is high through the terminal cycle, so presc23 takes it at the edge that starts cycle 0 and
 * stretches that cycle to three ck periods. It settles within one q period of the edge before.
-xmcnext one swallow vss vss vdd vdd mcnext sky130_fd_sc_hd__and2_1
-xmc clock mcnext vss vss vdd vdd mc sky130_fd_sc_hd__dfxtp_1
-cwmcnext mcnext vss 1f   $ estimated wire
+xmmcnna mcnx terminal vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ fast edges into the mc driver
+xmmcnnb mcb swallow mcnx vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ fast edges into the mc driver
+xmmcnpa mcb terminal vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ fast edges into the mc driver
+xmmcnpb mcb swallow vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ fast edges into the mc driver
+xmmcin mc mcb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 ad=0.1885 as=0.1885 pd=1.88 ps=1.88   $ presc23 gates and their wire
+xmmcip mc mcb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ presc23 gates and their wire
+cwmcb mcb vss 1f   $ estimated wire
 cwmc mc vss 10f   $ estimated wire to presc23
 
-* cycle flags and window
-xfirst clock load vss vss vdd vdd first sky130_fd_sc_hd__dfxtp_1
-xfirstonly load first vss vss vdd vdd firstonly sky130_fd_sc_hd__and2b_1
-xsecond clock firstonly vss vss vdd vdd second sky130_fd_sc_hd__dfxtp_1
-xwin clock second vss vss vdd vdd win sky130_fd_sc_hd__dfxtp_2   $ pump_i switch gates and their wire
-cwfirst first vss 1f   $ estimated wire
-cwfirstonly firstonly vss 1f   $ estimated wire
-cwsecond second vss 2f   $ estimated wire
+* window in cycle 2, state 1100 in cycle 1
+xmwpa wx j1b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ writes through a pass gate, pmos pair doubled for its stack
+xmwpb second j2 wx vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ writes through a pass gate, pmos pair doubled for its stack
+xmwna second j1b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ writes through a pass gate, pmos pair doubled for its stack
+xmwnb second j2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ writes through a pass gate, pmos pair doubled for its stack
+xwin clock clockb second winm winmb winq winb vdd vss swallow_flop
+xmwon win winb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ pump_i switch gates and their wire
+xmwop win winb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ pump_i switch gates and their wire
+cwsecond second vss 1f   $ estimated wire
+cwwinm winm vss 2f   $ estimated wire
+cwwinb winb vss 1f   $ estimated wire
 cwwin win vss 10f   $ estimated wire to pump_i
 
-* half count, fb falls after the cycle with count = floor((p - 1)/2) + 1
-xg1 last2 last1 vss vss vdd vdd g1 sky130_fd_sc_hd__xor2_1
-xg2 last2 last1 vss vss vdd vdd g2 sky130_fd_sc_hd__and2_1
-xodd last0 vss vss vdd vdd odd sky130_fd_sc_hd__inv_1
-xe0 count0 last1 vss vss vdd vdd e0 sky130_fd_sc_hd__xor2_1
-xe1 count1 g1 vss vss vdd vdd e1 sky130_fd_sc_hd__xnor2_1
-xe2 count2 g2 vss vss vdd vdd e2 sky130_fd_sc_hd__xnor2_1
-xhalf e0 e1 e2 vss vss vdd vdd nothalf sky130_fd_sc_hd__nand3_1
-cwg1 g1 vss 1f   $ estimated wire
-cwg2 g2 vss 1f   $ estimated wire
-cwodd odd vss 1f   $ estimated wire
-cwe0 e0 vss 1f   $ estimated wire
-cwe1 e1 vss 1f   $ estimated wire
-cwe2 e2 vss 1f   $ estimated wire
-cwnothalf nothalf vss 1f   $ estimated wire
-
-* feedback, half a cycle longer for odd p so that n = 10 is not at 40 %
-xfbnext early nothalf load vss vss vdd vdd fbnext sky130_fd_sc_hd__a21o_1
-xearly clock fbnext vss vss vdd vdd early sky130_fd_sc_hd__dfxtp_1
-xlate clock early vdd vss vss vdd vdd late sky130_fd_sc_hd__dfrtn_1
-xfbx late odd early vss vss vdd vdd fbx sky130_fd_sc_hd__a21o_2
-cwfbnext fbnext vss 1f   $ estimated wire
-cwearly early vss 3f   $ estimated wire
-cwlate late vss 1f   $ estimated wire
+* feedback, high for floor(p/2) cycles and half a cycle longer for odd p so that n = 10 is not at 40 %
+* fbn is the counter bit that rises when fb falls: j2 for p = 4 and 5, j3 for 6 and 7, zero for 8
+xmh1an j2 last1b half vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal pass gate
+xmh1ap j2 last1 half vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal pass gate
+xmh1bn j3 last1 half vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal pass gate
+xmh1bp j3 last1b half vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal pass gate
+xmh2an half last2 fbn vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal pass gate
+xmh2ap half last2b fbn vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal pass gate
+xmh2bn zero last2b fbn vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal pass gate
+xmh2bp zero last2 fbn vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal pass gate
+xlate fbn clockb clock lateb late vdd vss swallow_latch
+xmxna fbx fbn xnx vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ drives the output stage
+xmxnb xnx lateb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ drives the output stage
+xmxnc xnx last0b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ drives the output stage
+xmxpa fbx fbn vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ drives the output stage
+xmxpb xpx lateb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ drives the output stage
+xmxpc fbx last0b xpx vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ drives the output stage
+cwhalf half vss 1f   $ estimated wire
+cwfbn fbn vss 2f   $ estimated wire
+cwlateb lateb vss 1f   $ estimated wire
 cwfbx fbx vss 3f   $ estimated wire
 
 * fb and fbb, one inverter and one pass gate ahead of matched drivers
