@@ -32,6 +32,7 @@ STEP = "20p"
 # tuning table
 BANDS = range(32)
 WINDOW_ENDS = (0.2, 0.6)
+VC_MID = 0.4
 
 
 FAILURE = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error|"
@@ -242,7 +243,7 @@ def tuning_control(cases):
 
 
 def tuning_cases():
-    return [(band, overdrive) for band in BANDS for overdrive in WINDOW_ENDS]
+    return [(band, overdrive) for band in BANDS for overdrive in WINDOW_ENDS] + [(band, VC_MID) for band in (0, 31)]
 
 
 def tuning_run(index):
@@ -264,6 +265,8 @@ def tuning(logs):
     overlap = min(100 * (table[band, high] - table[band + 1, low]) / (table[band, high] - table[band, low])
                   for band in BANDS if band + 1 in BANDS)
     report("band_overlap_pct", overlap, 3)
+    report("vco_bottom_mid_mhz", table[0, VC_MID])
+    report("vco_top_mid_mhz", table[31, VC_MID])
 
 
 # tb_step holds each sign for a reference cycle starting 0.5 ns after every multiple of 20 ns

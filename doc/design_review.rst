@@ -102,3 +102,61 @@ that covers a finding exists in the project now. Where it does not, the part is 
      - At least 1 fC per window over the window (the filter is about 300 pF), and the preset goes through a buffer.
      - pump bench prints the charge per window and the leakage at ss
      - yes
+
+Second reading of the plan
+--------------------------
+
+A second reading of the plan and the specification raised five more cases, also without simulation. Each was run
+on the shortest bench that shows it, or written into the description of the part that is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 20 8
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - S1
+     - A band chosen at −40 °C cannot hold its frequency at 125 °C. The device sweeps show that a load needs V_e of
+       about 0.71 V at 125 °C to carry what it carried at V_e = 0.4 V and −40 °C, beyond the window's 0.6 V. The
+       reverse move needs 0.22 V, which is inside.
+     - blocks the range over temperature without retuning
+     - vc_mid will follow temperature, from V_e of about 0.30 V at −40 °C to 0.45 V at 125 °C, so that a band
+       chosen at either end stays inside the window at the other.
+     - temperature table of ``make sizing``; a loop run that sweeps temperature is still to be built
+     - open, listed
+   * - S2
+     - With pump_en low for frequency acquisition, a pump_i that also obeys pump_en delivers nothing, so vctl stays
+       at vc_mid and the part never locks from cold.
+     - blocks lock from reset
+     - pump_i delivers in win when pump_en or fll is high, with its sign from fup while fll is high. pump_p steps
+       only while pump_en is high.
+     - bench/tb_fll.sp, row fll_pump at every corner
+     - fixed
+   * - S3
+     - No transistor bench checked the divider's count, and odd N never ran, so a late mc that turns a divide-by-3
+       into a divide-by-2 would lock the loop at the wrong frequency.
+     - blocks the output frequency
+     - cml2cmos, presc23 and swallow run together for every N from 8 to 16 at 1.2 times the top frequency, and any
+       wrong count, window width or window start is an error.
+     - bench/tb_divider.sp, row divider_count at every corner
+     - fixed
+   * - S4
+     - A count error of one in 256 cycles lets up to 0.75 % of frequency error through, beyond what the loop
+       captures at b = 4 with the lowest loop constants that the rows allow.
+     - blocks lock time
+     - Frequency acquisition aligns the divider at the start of each count window and accepts only a zero count
+       error.
+     - logic bench case of acquisition from ±6 %, with ctrl
+     - ctrl not built, listed
+   * - S5
+     - A ring sized to reach 800 MHz only at the window's end gives 533 MHz at vc_mid at ss, and acquisition must
+       then move the frequency by 50 %, which takes longer than the lock time.
+     - blocks lock time
+     - The ring is sized so that at vc_mid the top band is above 800 MHz and the bottom band below 400 MHz at every
+       corner.
+     - rows osc_top_mid and osc_bottom_mid of the blocks bench
+     - open, listed (the schematic misses both at some corners)

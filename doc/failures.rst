@@ -1,0 +1,121 @@
+Design failures
+===============
+
+Each note below is a failure met while the blocks were designed, with its cause and its fix. Every figure is from
+the schematic with estimated wire loads at tt_27C_1v80 unless a corner is named.
+
+Ring
+----
+
+Replica tails stuck at a low current
+    The first replica amplifier used pfet_01v8, whose threshold near 1 V kept its output from pulling vbn high
+    enough. The amplifier's PMOS devices are now pfet_01v8_lvt.
+
+Ring too fast with too little swing
+    With only the loads' own drain capacitance the bare ring ran near 2 GHz with about 0.1 V of swing. A fixed MOS
+    capacitor on every ring node brought band 16 at V_e = 0.4 V to 800 MHz, and halving the load unit to one finger
+    then cut the ring's power from 3.9 to 1.9 mW and halved the capacitance on vprop.
+
+Replica loop oscillating in the low bands
+    At low current the swing loop oscillated with a period of about 15 ns, and the replica node swung from 0.1 to
+    1.7 V. The amplifier's current was cut to 5 µA and an 850 fF compensation capacitor was added.
+
+Model bins missed by multi-finger devices
+    Runs without the sky130 compatibility mode (ngbehavior=hsa) picked model bins by total width and stopped with a
+    negative saturation velocity. Every run now goes through signoff, whose start-up file sets the mode. With it, a
+    device of total width w and nf fingers behaves exactly like nf single fingers. A few lvt devices with 0.42 µm
+    fingers still fell just below a bin's edge in the pumps, which now use fingers of 0.5 µm or more.
+
+Pumps
+-----
+
+Band switches leaking onto vctl
+    Gate switches copied from the ring leaked 11 nA onto vctl through off lvt devices. The square-law device in
+    pump_i now switches the drains of its band segments, which leaves 0.6 pA. The ring's own gate switches still
+    draw 11.6 nA from vctl at 27 °C, and their leakage at 125 °C is not measured yet.
+
+Square-law current starved at the fast end of the window
+    The first drain switches of the square-law segments were too narrow, and I_S fell by 18 % at V_e = 0.6 V. They
+    are now 1 µm wide for each unit.
+
+Phase detector
+--------------
+
+Offset of +74 ps
+    The sense amplifier decides about 50 ps after its own clock edge, and the ref buffer was slower than the fb
+    buffer. fb and fbb now pass through copies of the clock driver and of the sense amplifier before the input
+    pair, which tracks the amplifier's delay over corners.
+
+Offset moving over corners
+    With plain inverters as the fb delay, the offset moved by about 7 ps between ss and ff, because the sense
+    amplifier's delay changes more than an inverter's. The sense-amplifier copies and sized ref inverters brought
+    the offsets to 0.45 ps at tt, 1.35 ps at ff and −5.55 ps at ss. The ss figure still misses the 3 ps budget.
+
+Hysteresis of 3.3 ps
+    The NAND latch loaded the two sense-amplifier outputs unequally, depending on the last decision. Each output now
+    drives an identical inverter into a NOR latch, and the hysteresis is 0 at every corner.
+
+Buffer and prescaler
+--------------------
+
+Duty error at the low end of the range
+    The first cml2cmos had a 45 kΩ feedback resistor and 75 fF coupling capacitors. The inverter's Miller gain
+    divided the resistor and put the high-pass corner near 280 MHz, which gave a large phase lead at 300 to
+    400 MHz. An xhigh_po resistor of about 200 kΩ with 105 fF puts the corner near 50 MHz.
+
+Prescaler bench stopping at ss
+    With ck from a pulse source, tb_presc23 stopped with "timestep too small" at a source breakpoint at ss, 250 MHz
+    and mc = 1, while the TSPC's floating first-stage nodes sat outside the rails. The bench now takes ck from
+    cml2cmos fed by sine sources, which have no breakpoints, and the case counts 3.
+
+Divider
+-------
+
+mc one cycle late
+    The first swallow raised mc in cycle 0, but presc23 samples mc before the edge that raises q. mc is now high
+    through the terminal cycle, so cycle 0 is the divide-by-3 one. mc is held low during align, so that the cycle
+    after release is not divided by 3 by mistake.
+
+Standard-cell counters too slow to simulate
+    The first swallow held 43 standard cells, about 620 transistors and 60 % of the whole loop, and the closed loop
+    ran at about 30 ms of CPU for each 20 ps time point. The counters were rewritten in kit transistors as static
+    master-slave flops and latches with clocked keepers (255 transistors), and tb_divider fell from about 15 to
+    4 minutes of CPU a corner with the same counts.
+
+Keepers too weak in the rewritten counters
+    The first static flops held their state with plain weak inverters, and one master stuck at 0.68 V because even a
+    minimum keeper beat a two-PMOS stack through the pass gate. The keepers are now clocked.
+
+mc too slow after the rewrite
+    With the terminal count decoded from the flop outputs, mc rose 982 ps after clk at tt, too close to the end of
+    the prescaler's low phase at 960 MHz. The count is now decoded from the next state and retimed by a latch, and
+    mc rises 512 ps after clk.
+
+Divider bench skipped its window-start check
+    An expression in tb_divider read ``$nn-2`` as a variable name, so the check of the window's start never ran.
+    Spaces around the operator fixed it.
+
+Closed loop
+-----------
+
+The loop was first closed on the behavioural blocks of bench/behavioural/, and the blocks were then swapped for
+transistors one at a time, at tt, in this order: lpf, pump_i, pump_p, bbpd, cml2cmos, presc23, swallow and vco.
+
+Start vctl moved by the transistor integral pump
+    With the transistor pump_i and the behavioural pump_p, the transistor I_S was larger than the behavioural
+    diode assumed, so vprop moved against vctl and the trimmed start vctl moved by 109 mV. The behavioural pumps now
+    pass 4·I_S on isq and use the transistor α trim, so that either side can be swapped alone.
+
+Trim unable to reach 100 ppm
+    After presc23 was swapped in, the trim read fb's frequency from three edges with 20 ps time steps, and the result
+    jumped by about ±300 ppm between runs whose vctl differed by less than 0.1 mV. The trim now reads the ring's own
+    differential output over 60 ns, about 48 periods, and reaches 5 ppm in three runs.
+
+Operating point lost the start vctl
+    After swallow was swapped in, the operating point failed in gmin and source stepping, and ngspice's transient
+    fallback ignored the initial conditions. vctl started at 0.13 V and fb ran at 121 MHz. rshunt = 1e12 in the loop
+    deck lets the operating point converge with the initial conditions kept.
+
+All-transistor loop too slow for CI
+    With the standard-cell swallow, one 100 ns trim run of the whole loop took 5 to over 30 CPU minutes. With the
+    counters in kit transistors the loop runs at about 1.1 s of CPU for each ns at tt.
