@@ -269,6 +269,9 @@ def tuning(logs):
     report("vco_top_mid_mhz", table[31, VC_MID])
 
 
+# band 31 rather than 16 for 800 MHz at ss, where band 16 reaches it only beyond the window
+STEP_BAND_LOW_BITS = {"ss": 1}
+
 # tb_step holds each sign for a reference cycle starting 0.5 ns after every multiple of 20 ns
 STEP_CYCLE = 20e-9
 STEP_OFFSET = 0.5e-9
@@ -279,7 +282,7 @@ STEP_TO = 359e-9
 def step_run(_):
     if not (ROOT / STEP_DECK).exists():
         raise BenchError(f"{STEP_DECK} does not exist yet")
-    return simulate("step", compose(STEP_DECK))
+    return simulate("step", compose(STEP_DECK, params={"bd30": STEP_BAND_LOW_BITS.get(environment("SIGNOFF_PROCESS"), 0)}))
 
 
 def with_reference(source, target):

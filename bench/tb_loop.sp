@@ -63,7 +63,7 @@ cwck ck 0 20f   $ estimated wire to the corrector
 
 * rshunt keeps the floating band-switch gates from making the operating point singular. Without it
 * ngspice falls back to a transient operating point, which drops the initial condition on vctl.
-.options method=trap klu rshunt=1e12
+.options method=gear klu rshunt=1e12
 
 .tran 20p {tstop}
 

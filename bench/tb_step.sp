@@ -10,6 +10,7 @@ tb_step proportional and integral period steps of the ring through both pumps
 .param tper=1.25n
 .param ten=40n
 .param bd4=1
+.param bd30=0
 vdd vdd 0 {vdd}
 
 * signs held for whole 20 ns reference cycles: settle, six alternating, five up, five down
@@ -29,13 +30,14 @@ rwin win_src win 200
 vlo lo 0 0
 vhi hi 0 {vdd}
 
-* band 16 for 800 MHz, band 0 for 400 MHz, boost 00, alpha 1000, no preset or fll
+* band 16 (31 with bd30 = 1) for 800 MHz, band 0 for 400 MHz, boost 00, alpha 1000, no preset or fll
 vb4 band4_src 0 {bd4*vdd}
+vb30 band30_src 0 {bd30*bd4*vdd}
 rb4 band4_src band4 1k
-rb3 lo band3 1k
-rb2 lo band2 1k
-rb1 lo band1 1k
-rb0 lo band0 1k
+rb3 band30_src band3 1k
+rb2 band30_src band2 1k
+rb1 band30_src band1 1k
+rb0 band30_src band0 1k
 ra3 hi alpha3 1k
 ra2 lo alpha2 1k
 ra1 lo alpha1 1k
@@ -105,7 +107,7 @@ while m < 2
       let vs[2] = vs[1] + (fgoal[m] - fs[1])*(vs[1] - vs[0])/(fs[1] - fs[0])
     end
     let vnow = vs[i]
-    let tsearch = 14*per0 + 3e-9
+    let tsearch = 20*per0 + 3e-9
     alterparam vc0=$&vnow
     alterparam bd4=$&bandbit
     alterparam ten=1u

@@ -101,7 +101,7 @@ that covers a finding exists in the project now. Where it does not, the part is 
      - margin
      - At least 1 fC per window over the window (the filter is about 300 pF), and the preset goes through a buffer.
      - pump bench prints the charge per window and the leakage at ss
-     - yes
+     - partly (charge per window at tt, 2.1 fC at V_e = 0.2 V; leakage at 125 °C not measured)
 
 Second reading of the plan
 --------------------------

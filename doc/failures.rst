@@ -118,4 +118,15 @@ Operating point lost the start vctl
 
 All-transistor loop too slow for CI
     With the standard-cell swallow, one 100 ns trim run of the whole loop took 5 to over 30 CPU minutes. With the
-    counters in kit transistors the loop runs at about 1.1 s of CPU for each ns at tt.
+    counters in kit transistors, the whole loop bench at tt (three trim runs of 90 ns and a closed run of 690 ns)
+    took 22 minutes of wall time with other runs beside it.
+
+Closed run stopped at ss
+    With trap integration the closed run at ss_125C_1v71 stopped with "timestep too small" at a falling edge of
+    ref, 131 ns into the run. ngspice blamed the replica amplifier's MOS capacitor, and with that device replaced
+    by a MIM capacitor it blamed the pump_en source at the same instant, so no single device was the cause. The loop
+    deck now uses gear integration, the same in the trim and the closed runs, and the run goes through.
+
+Step bench without 800 MHz at ss
+    The step bench searched for 800 MHz in band 16, which reaches it at ss only with V_e of 0.63 V, beyond the
+    window, and the search failed. The bench now uses band 31 for 800 MHz at ss, as the band search would.
