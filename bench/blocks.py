@@ -300,8 +300,7 @@ def with_reference(source, target):
     return target
 
 
-def step(log):
-    deck = values(log)
+def step():
     for mhz in (800, 400):
         data = with_reference(folder() / f"tb_step_{mhz}.txt", folder() / f"step_{mhz}.txt")
         fit = measure("step", data, "v(outp)", "ref", "v(up)", "--from", STEP_FROM, "--to", STEP_TO)
@@ -310,9 +309,6 @@ def step(log):
         report(f"dtp_sign_ok_{mhz}", fit["dtp_sign_ok"], 1)
         report(f"dti_sign_ok_{mhz}", fit["dti_sign_ok"], 1)
         report(f"fit_rms_ppm_{mhz}", fit["fit_rms_ppm"], 3)
-        for name in (f"dtp_ppm_{mhz}", f"ratio_pct_{mhz}"):
-            if name in deck:
-                print(f"tb_step's own fit: {name} {deck[name]:.4g}")
 
 
 def blocks():
@@ -325,7 +321,8 @@ def blocks():
     except BenchError as error:
         failures.append(str(error))
     try:
-        step(futures[0].result())
+        futures[0].result()
+        step()
     except BenchError as error:
         failures.append(str(error))
     if failures:
