@@ -1,0 +1,126 @@
+import math
+import os
+import pathlib
+import re
+import subprocess
+
+ROOT = pathlib.Path.cwd()
+TXMEAS = ROOT / "build/model/txmeas"
+
+
+def workers():
+    """ngspice processes that one bench runs side by side. signoff runs several benches at once on one core each."""
+    return max(1, (os.cpu_count() or 2) // 4)
+
+
+FAILURE = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error|"
+                     r"unable to open input file|undefined parameter|too (few|many) parameters for subcircuit|"
+                     r"^\s*\.?meas\w*\s.*failed|=\s*failed\s*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def folder():
+    return pathlib.Path(environment("SIGNOFF_DIR"))
+
+
+def supply():
+    return float(environment("SIGNOFF_VDD"))
+
+
+def compose(deck, control=None, params=None):
+    """The deck with the corner's header and cells, its parameters overridden and, if given, a control block of ours."""
+    path = ROOT / deck
+    lines = path.read_text().split("\n")
+    body = [f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}"]
+    for line in lines[1:]:
+        include = re.match(r"(?i)\s*\.include\s+(\S+)", line)
+        if include:
+            target = (path.parent / include[1]).resolve()
+            if target.parent == ROOT / "spice" and target.name != "txclk.spice":
+                continue
+            line = f".include {target}"
+        body.append(line)
+    text = "\n".join(body)
+    own = re.search(r"(?ims)^\.control\b.*?^\.endc\b\n?", text)
+    text = re.sub(r"(?ims)^\.control\b.*?^\.endc\b\n?", "", text)
+    text = re.sub(r"(?im)^\.end\s*$", "", text)
+    if control is not None:
+        text = re.sub(r"(?im)^\.tran\b.*$", "", text)
+    overrides = {"vdd": supply(), **(params or {})}
+    text += "\n" + "\n".join(f".param {name}={value:.12g}" for name, value in overrides.items())
+    control = f".control\n{control}\n.endc\n" if control is not None else own[0] if own else ""
+    return f"{lines[0]}\n{text}\n{control}.end\n"
+
+
+def simulate(name, text):
+    """Run one deck in the run folder and return its log."""
+    deck = folder() / f"{name}.sp"
+    log = folder() / f"{name}.log"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder(), capture_output=True, text=True)
+    log.write_text(done.stdout + done.stderr)
+    failed = [line for line in (done.stdout + done.stderr).split("\n") if FAILURE.search(line)]
+    if done.returncode or failed:
+        raise BenchError(f"ngspice failed on {deck}: {(failed or [f'exit code {done.returncode}'])[0].strip()}")
+    return done.stdout
+
+
+def measure(*args):
+    if not TXMEAS.exists():
+        raise BenchError(f"{TXMEAS} is missing; build it with cmake -S model -B build/model")
+    done = subprocess.run([str(TXMEAS), *map(str, args)], capture_output=True, text=True)
+    if done.returncode:
+        raise BenchError(f"txmeas {' '.join(map(str, args))}: {done.stderr.strip()}")
+    return values(done.stdout)
+
+
+def values(text):
+    found = {}
+    for name, number in re.findall(r"(?m)^\s*(\w+)\s*=\s*(\S+)", text):
+        try:
+            found[name.lower()] = float(number)
+        except ValueError:
+            continue
+    return found
+
+
+def report(name, value, digits=4):
+    if value is None or not math.isfinite(value):
+        raise BenchError(f"{name} has no value")
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+# tables for the loop model, one folder a run
+
+def tables():
+    path = folder() / "tables"
+    path.mkdir(exist_ok=True)
+    return path
+
+
+def write_table(name, columns, rows):
+    """A whitespace-separated table with a header line of column names."""
+    lines = [" ".join(columns)]
+    for row in rows:
+        if len(row) != len(columns):
+            raise BenchError(f"table {name}: a row has {len(row)} values for {len(columns)} columns")
+        lines.append(" ".join(f"{value:.9g}" if isinstance(value, float) else str(value) for value in row))
+    (tables() / name).write_text("\n".join(lines) + "\n")
+
+
+def write_constants(name, pairs):
+    """One 'name = value' line for each constant."""
+    text = "".join(f"{key} = {value:.9g}\n" for key, value in pairs.items())
+    (tables() / name).write_text(text)
+
+

@@ -1,0 +1,61 @@
+import math
+import re
+
+from common import BenchError, compose, report, simulate, supply, workers
+
+# tuning table
+BANDS = range(32)
+WINDOW_ENDS = (0.2, 0.6)
+VC_MID = 0.4
+VCO_DECK = "bench/tb_vco.sp"
+
+
+def tuning_control(cases):
+    """Threshold of the lvt load as tb_vco takes it, then one transient for each (band, V_e)."""
+    lines = ["save v(outp) v(outn) v(vdd) v(probe_g) i(vtd)",
+             "dc vtg 0 -1.2 -0.002",
+             "let vsg_probe = v(vdd) - v(probe_g)",
+             "let i_probe = abs(i(vtd))",
+             "meas dc vsg_t find vsg_probe when i_probe=5.714e-7",
+             "let top = v(vdd)[0] - vsg_t - 0.2",
+             'set top = "$&top"']
+    for band, overdrive in cases:
+        bits = [(band >> bit) & 1 for bit in range(5)]
+        lines += [f"alter vb{bit} dc = {bits[bit] * supply():.6g}" for bit in range(5)]
+        lines += [f"let vnow = $top - {overdrive}", "alter vc dc = vnow", "alter vp dc = vnow",
+                  "tran 10p 30n",
+                  "let vdiff = v(outp) - v(outn)",
+                  "meas tran ta when vdiff=0 rise=1 td=10n",
+                  "meas tran tnext when vdiff=0 rise=2 td=10n",
+                  "meas tran tb when vdiff=0 rise=last",
+                  "let cycles = floor((tb - ta)/(tnext - ta) + 0.5)",
+                  "let f = 1e-6*cycles/(tb - ta)",
+                  f"echo tune {band} {overdrive} $&f"]
+    return "\n".join(lines)
+
+
+def tuning_cases():
+    return [(band, overdrive) for band in BANDS for overdrive in WINDOW_ENDS] + [(band, VC_MID) for band in (0, 31)]
+
+
+def tuning_run(index):
+    return simulate(f"tune{index}", compose(VCO_DECK, tuning_control(tuning_cases()[index::workers()])))
+
+
+def tuning(logs):
+    table = {}
+    for log in logs:
+        for band, overdrive, frequency in re.findall(r"(?m)^tune (\d+) (\S+) (\S+)", log):
+            table[int(band), float(overdrive)] = float(frequency)
+    if len(table) != len(tuning_cases()) or not all(math.isfinite(value) and value > 0 for value in table.values()):
+        raise BenchError(f"the tuning table has {len(table)} of {len(tuning_cases())} frequencies")
+    low, high = WINDOW_ENDS
+    for band in BANDS:
+        print(f"band {band}: {table[band, low]:.1f} to {table[band, high]:.1f} MHz")
+    report("vco_fmin_mhz", min(table[band, low] for band in BANDS))
+    report("vco_fmax_mhz", max(table[band, high] for band in BANDS))
+    overlap = min(100 * (table[band, high] - table[band + 1, low]) / (table[band, high] - table[band, low])
+                  for band in BANDS if band + 1 in BANDS)
+    report("band_overlap_pct", overlap, 3)
+    report("vco_bottom_mid_mhz", table[0, VC_MID])
+    report("vco_top_mid_mhz", table[31, VC_MID])
