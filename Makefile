@@ -3,7 +3,7 @@ BUILD ?= build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all model test sizing signoff clean
+.PHONY: all model test sizing signoff clean cosim
 
 all: model
 
@@ -13,6 +13,18 @@ model:
 
 test: model
 	ctest --test-dir $(BUILD)/model --output-on-failure
+
+# ctrl for d_cosim in the loop bench. vlnggen names its library after the first .v source, and these are
+# .sv, so the library comes out as .so and is renamed.
+COSIM_SOURCES ?= rtl/ctrl_cosim.sv rtl/ctrl.sv
+
+cosim: $(BUILD)/cosim/ctrl_cosim.so
+
+$(BUILD)/cosim/ctrl_cosim.so: $(COSIM_SOURCES)
+	rm -rf $(BUILD)/cosim
+	mkdir -p $(BUILD)/cosim
+	cd $(BUILD)/cosim && ngspice vlnggen -- --top-module ctrl_cosim $(abspath $(COSIM_SOURCES)) > vlnggen.log 2>&1
+	mv $(BUILD)/cosim/.so $@
 
 sizing:
 	$(PYTHON) sizing/sweep.py --out $(BUILD)/sizing
@@ -27,3 +39,17 @@ signoff: model
 
 clean:
 	rm -rf $(BUILD)
+
+.PHONY: lint reset logic
+
+lint:
+	verilator --lint-only -Wall rtl/ctrl_cosim.sv rtl/ctrl.sv
+	yosys -q -p 'read_verilog -sv rtl/ctrl.sv; synth -top ctrl; check -assert; select -assert-none t:$$_DLATCH_* t:$$dlatch'
+
+reset:
+	sh tb/reset.sh
+
+logic:
+	cmake -S tb -B $(BUILD)/tb -DCMAKE_BUILD_TYPE=Release
+	cmake --build $(BUILD)/tb --target logic_bench -j2
+	$(BUILD)/tb/logic_bench

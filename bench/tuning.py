@@ -1,12 +1,13 @@
 import math
 import re
 
-from common import BenchError, compose, report, simulate, supply, workers
+from common import BenchError, compose, environment, report, simulate, supply, workers, write_constants, write_table
 
 # tuning table
 BANDS = range(32)
 WINDOW_ENDS = (0.2, 0.6)
 VC_MID = 0.4
+POINTS = (0.2, 0.4, 0.6)
 VCO_DECK = "bench/tb_vco.sp"
 
 
@@ -18,7 +19,8 @@ def tuning_control(cases):
              "let i_probe = abs(i(vtd))",
              "meas dc vsg_t find vsg_probe when i_probe=5.714e-7",
              "let top = v(vdd)[0] - vsg_t - 0.2",
-             'set top = "$&top"']
+             'set top = "$&top"',
+             "echo vc_top $&top"]
     for band, overdrive in cases:
         bits = [(band >> bit) & 1 for bit in range(5)]
         lines += [f"alter vb{bit} dc = {bits[bit] * supply():.6g}" for bit in range(5)]
@@ -34,21 +36,34 @@ def tuning_control(cases):
     return "\n".join(lines)
 
 
-def tuning_cases():
-    return [(band, overdrive) for band in BANDS for overdrive in WINDOW_ENDS] + [(band, VC_MID) for band in (0, 31)]
+def tuning_cases(bands=BANDS, points=POINTS):
+    return [(band, overdrive) for band in bands for overdrive in points]
 
 
-def tuning_run(index):
-    return simulate(f"tune{index}", compose(VCO_DECK, tuning_control(tuning_cases()[index::workers()])))
+def tuning_run(index, cases=None, name="tune"):
+    cases = tuning_cases() if cases is None else cases
+    return simulate(f"{name}{index}", compose(VCO_DECK, tuning_control(cases[index::workers()])))
+
+
+def collect(logs, cases):
+    """The frequency of every case and the ring's vc_top, written to tables/tuning.txt and tables/ring.txt."""
+    table = {}
+    tops = []
+    for log in logs:
+        tops += [float(value) for value in re.findall(r"(?m)^vc_top (\S+)", log)]
+        for band, overdrive, frequency in re.findall(r"(?m)^tune (\d+) (\S+) (\S+)", log):
+            table[int(band), float(overdrive)] = float(frequency)
+    if set(table) != set(cases) or not all(math.isfinite(value) and value > 0 for value in table.values()):
+        raise BenchError(f"the tuning table has {len(table)} of {len(cases)} frequencies")
+    if not tops or max(tops) - min(tops) > 1e-6:
+        raise BenchError(f"the tuning runs disagree on vc_top: {tops}")
+    write_table("tuning.txt", ["band", "ve_v", "f_mhz"], [(band, overdrive, table[band, overdrive]) for band, overdrive in sorted(table)])
+    write_constants("ring.txt", {"vdd_v": supply(), "temp_c": float(environment("SIGNOFF_TEMP")), "vc_top_v": tops[0]})
+    return table
 
 
 def tuning(logs):
-    table = {}
-    for log in logs:
-        for band, overdrive, frequency in re.findall(r"(?m)^tune (\d+) (\S+) (\S+)", log):
-            table[int(band), float(overdrive)] = float(frequency)
-    if len(table) != len(tuning_cases()) or not all(math.isfinite(value) and value > 0 for value in table.values()):
-        raise BenchError(f"the tuning table has {len(table)} of {len(tuning_cases())} frequencies")
+    table = collect(logs, tuning_cases())
     low, high = WINDOW_ENDS
     for band in BANDS:
         print(f"band {band}: {table[band, low]:.1f} to {table[band, high]:.1f} MHz")

@@ -1,0 +1,213 @@
+Control logic
+=============
+
+ctrl is the loop's controller, written in SystemVerilog (rtl/ctrl.sv) and clocked at ref. It presets the control
+voltage, searches the band, pulls the frequency in with the integral pump, hands the pumps to the phase detector and
+watches the lock. Its reset is asserted asynchronously by rst_n and released on the second ref edge after rst_n
+rises. The design has no latch, no initial block and no delay, and it goes through the stock flow as it stands.
+
+fb is counted in its own clock domain by a 12-bit binary counter with a Gray copy, and the Gray count is read at ref
+through two flops. The detector's held sign pd_up (high for up, fb late) also passes through two flops. The first
+flop of each samples on the falling edge of ref. Once the divider is aligned, fb and the detector's decision both
+move near the rising edge of ref, so every count window opens and closes half a reference cycle away from the fb
+edge, and the sign is taken half a cycle after it settles.
+
+The port is named ref in every netlist, but ref is a keyword of SystemVerilog, so the source declares it as the
+escaped identifier ``\ref`` (an instance connects it as ``.\ref (net)``, with the space). The Verilated model calls
+it ``ref``.
+
+Sequence
+--------
+
+Times are in reference cycles of 20 ns. Cycle 0 of each phase starts at the ref edge where ctrl enters it.
+
+==============  ==========================  =======================================================
+phase           length                      outputs
+==============  ==========================  =======================================================
+preset          50 cycles (1 µs)            preset high, pumps off
+search          5 steps of 69 cycles        preset high, band on trial, align in cycles 0 and 1
+acquire         261 cycles a step           fll low, boost 1x (b = 16), align in cycles 0 and 1
+pump            13 cycles a count of error  fll high, fup high to raise the frequency, boost 1x
+hand-off        5 cycles                    align in cycles 0 and 1, pump_en from cycle 4, boost 01
+track at b = 4  3 windows of 64 cycles      pump_en high, boost 01
+track at b = 1  64-cycle windows            pump_en high, boost 00, locked after 3 windows
+==============  ==========================  =======================================================
+
+align is high for two cycles, and the divider releases its counters at the next rising edge of ref (cycle 3), so
+the first fb edge comes near the rising edge that starts cycle 4. Each count window opens at the falling edge in
+cycle 3 and spans whole reference cycles from there.
+
+The band search is a binary search at vc_mid from the top bit down. Each step sets the next bit on trial, counts fb
+over 64 cycles and keeps the bit unless the count exceeds 64, since a higher band code gives a faster ring. The
+result is the highest band that is not faster than the target at vc_mid, within one count (1.6 %), and it is
+written to BAND.
+
+Frequency acquisition counts fb over 256 cycles with the divider aligned at the start of every window, and accepts
+only a count error of zero. An aligned window counts a frequency within about ±0.2 % as exactly 256. For any other
+count, ctrl drives the integral pump alone for 13 cycles per count of error, because the pump's gain at b = 16 is
+b·r0·k0 = 300 ppm of period a cycle and one count is 3906 ppm. The error is limited to 63 counts (819 cycles) a
+step. After every change of sign of the error the pump count is halved, down to an eighth, so that a pump up to
+about twice its nominal gain still converges instead of cycling around zero.
+
+With a zero count the divider is aligned once more, so that the phase error starts within two ring periods, and the
+pumps pass to the detector at b = 4 for three windows and then at b = 1. A window in either gear whose fb count is
+not 64 returns the loop to frequency acquisition. From reset, with two acquisition windows and one short correction,
+the loop is locked about 1320 cycles (26.4 µs) after rst_n rises.
+
+Lock and loss of lock
+---------------------
+
+The lock detector runs on back-to-back windows of 64 cycles while the loop tracks at b = 1. For each window it
+compares the fb count with 64 and sums the detector's decisions (+1 for up, −1 for dn).
+
+- Lock is declared at the end of three consecutive windows in which the count is exactly 64 and \|up − dn\| ≤ 16.
+- Once locked, a window whose count is not 64 or whose \|up − dn\| is 48 or more is a loss of lock. locked falls,
+  STATUS.lost is set, and the loop returns to frequency acquisition on the same band, without a preset.
+- If no lock follows within 2048 cycles of the loss, the sequence starts again from the preset and the band search.
+
+A slipping loop gains or loses an fb edge in some window, so the count rule rejects it even when up and dn balance.
+A slip of 0.52 % or more moves a whole count within three windows.
+
+Calibration failure
+-------------------
+
+Calibration fails on its outcome, never on the band code. STATUS.cal_fail is set when either holds:
+
+- no lock within 5000 cycles (100 µs) of the start of the sequence (reset release, a restart, en set) or of a loss
+  of lock;
+- vctl is inferred to be pinned at an end of its window, when four acquisition steps in a row leave the count error
+  with the same sign and no smaller magnitude. ctrl has no comparator on vctl, and a pump that still moves the
+  ring shrinks the error at nearly every step. The logic bench acquires with the integral pump at half and at 1.7
+  times its nominal gain, about the ends that the step rows allow, without meeting this rule.
+
+On a failure the sequencer parks with the pumps off and preset high, so vctl sits at vc_mid and the band stays at
+its last value. cal_fail stays set until the next start of the sequence.
+
+RESUME
+------
+
+In RESUME the loop tracks at b = 1 from the present vctl and band, with no preset, search or acquisition. pump_en
+rises at the third ref edge after rst_n rises, and the first lock window starts 8 cycles later, once the fb counter
+runs. ctrl leaves reset in RESUME when boot_resume is high, and enters it when en is set while CTRL.resume is set.
+A loss of lock in RESUME follows the rules above.
+
+Registers
+---------
+
+The registers are 8 bits wide on an APB port at ref. pready is always high. The read data and pslverr are
+registered in the setup phase and hold through the access phase, and a write takes effect at the end of the access
+phase. pwdata bits 7 to 5 are ignored.
+
+=======  ======  =====  ===========================================================  ==============
+address  name    bits   contents                                                     reset value
+=======  ======  =====  ===========================================================  ==============
+0x0      CTRL    0      en: runs the sequence                                        1
+                 1      dcc_en: enables the duty-cycle corrector                     1
+                 2      manual: uses BAND as written and skips the search            0
+                 3      resume: starts in RESUME                                     boot_resume
+0x1      DIV     3:0    P, 4 to 8                                                    boot_p
+                 4      S, with 2P + S at most 16                                    boot_s
+0x2      BAND    4:0    band code, written in manual mode, the search result after   boot_band
+                        a search
+0x3      ALPHA   3:0    α trim of the proportional pump                              8
+0x4      STATUS  0      locked (read only)                                           0
+                 1      lost, sticky, cleared by writing 1                           0
+                 2      cal_fail, cleared at the next start of the sequence          0
+                 3      searching, high during the band search (read only)           0
+                 4      bad_write, sticky, cleared by writing 1                      0
+0x5      STATE   3:0    sequencer phase (read only): 0 idle, 1 preset, 2 search,     0
+                        3 acquire, 4 pump, 5 hand-off, 6 track at b = 4, 7 track at
+                        b = 1, 8 resume, 9 failed
+=======  ======  =====  ===========================================================  ==============
+
+A write of DIV with P outside 4 to 8 or 2P + S above 16 answers pslverr, keeps the old value and sets bad_write. An
+access to an address above 0x5, or a write to STATE, also answers pslverr, and such a write sets bad_write.
+
+A write to DIV or BAND, or a CTRL write that changes resume, restarts the sequence from the preset in the same cycle
+while en stays set, so locked falls at once. Clearing en stops the sequence with every pump off and preset low, so
+vctl holds on the filter, and setting it again starts the sequence from the preset, or in RESUME when resume is set.
+A write to ALPHA or of dcc_en and manual alone takes effect without a restart. manual is read when the preset ends.
+
+Reset values
+------------
+
+While rst_n is low every output is defined, even before the first ref edge: band, p and s follow boot_band, boot_p
+and boot_s, alpha is 8, boost is 00, and preset, pump_en, dcc_en, fll, fup, align, locked, prdata and pslverr are 0.
+pready is 1. The straps are sampled on every ref edge while the reset is held, so DIV, BAND and CTRL.resume take the
+values present at the release. The outputs take the reset values from rst_n directly as well as from the reset
+flops, because a simulator that starts with rst_n already low sees no edge on it.
+
+Co-simulation wrapper
+---------------------
+
+d_cosim reorders the ports of the module that it loads, so the co-simulated module rtl/ctrl_cosim.sv has one input
+vector ``in[29:0]`` and one output vector ``out[31:0]``. pready is tied high and left out, because the d_cosim
+shim reads output bits with a shift of a 32-bit int, which misreads any bit above 31.
+
+=========  ===========  =========  =======
+in bits    port         out bits   port
+=========  ===========  =========  =======
+0          ref          4:0        band
+1          rst_n        8:5        p
+2          fb           9          s
+3          pd_up        13:10      alpha
+8:4        boot_band    15:14      boost
+12:9       boot_p       16         preset
+13         boot_s       17         pump_en
+14         boot_resume  18         dcc_en
+15         psel         19         fll
+16         penable      20         fup
+17         pwrite       21         align
+21:18      paddr        22         locked
+29:22      pwdata       30:23      prdata
+\          \            31         pslverr
+=========  ===========  =========  =======
+
+The d_cosim instance lists its nodes from the most significant bit down: the first of the 30 input nodes is
+``in[29]`` (pwdata[7]) and the last is ``in[0]`` (ref), and the first of the 32 output nodes is ``out[31]``
+(pslverr). ``make cosim`` builds the library with ngspice's vlnggen script into build/cosim/ctrl_cosim.so. vlnggen
+names its output after a source ending in ``.v`` only, so with these sources it writes ``.so``, which is renamed.
+
+Verification
+------------
+
+``make lint`` runs ``verilator --lint-only -Wall`` on both files and a Yosys synthesis of ctrl with ``check -assert``
+and a test for latches. With Verilator 5.046 and Yosys 0.69 it reports no warning and no latch, and read_slang
+reads the source with no warning. The reserved bits pwdata[7:5] go to a signal named ``unused_write_bits``, which
+Verilator's default rule exempts from the unused-signal warning. The only message that remains is ABC's note during
+synthesis that a network is combinational. The synthesis holds 193 flops.
+
+``make reset`` (tb/reset.sh) runs the Icarus testbench tb/reset_tb.sv with every input at a known value, applies and
+releases the reset twice (once into the sequence and once into RESUME) and checks every output bit for x or z before
+the first ref edge, while the reset is held, after a change of the straps and for 400 cycles after each release. It
+also checks the reset values. It prints ``reset_unknown_bits`` and fails on any unknown bit, a wrong reset value, or
+a testbench that does not build or finish. With Icarus 13.0 it reports 0 unknown bits and 0 wrong values.
+
+``make logic`` builds the logic bench (tb/logic_bench.cpp) against the loop model with the Verilated ctrl and runs
+it on the model's nominal tables, which the model builds from the design's constants. Every case also watches each
+reference cycle for a lock that ctrl reports within 200 cycles after a slip, more than 72 cycles after a slip while
+locked, or with the phase more than 2 ns off. The bench prints one line a case, ``failures`` and ``cases``. The
+results below are from the model, in the run of ``make logic`` on this source.
+
+===================  ==============================================================================
+case                 result
+===================  ==============================================================================
+lock_n8              locked 29.0 µs after the release, band 2
+lock_n16             locked 27.2 µs after the release, band 21
+band_search          bands 2, 10 and 21 for N = 8, 11 and 16, each the highest not above the target
+acquire_plus6        from +6 % in manual band 16, two pump steps, hand-off 0.046 % off, locked at 29.3 µs
+acquire_minus6       from −6 %, two pump steps, hand-off −0.022 % off, locked at 29.3 µs
+acquire_weak_pump    from +6 % with the integral pump at half its gain, six steps, locked at 54.6 µs
+acquire_strong_pump  from −6 % with the integral pump at 1.7 times its gain, four steps, locked at 40.1 µs
+slipping             never locked in RESUME from 1 to 6 % off with no integral path, cal_fail set
+loss_phase           lost 56 cycles after a 5 ns reference phase jump, relocked after 14.1 µs
+loss_frequency       lost 56 cycles after a 1 % reference step, relocked after 19.9 µs
+change_n             N = 16 to 15 while locked, locked low at once, relocked after 26.6 µs
+calibration_failure  a ring at a quarter of its speed, cal_fail after 100.1 µs, never locked
+end_band             band 31 locks at V_e = 0.582 V, with no cal_fail
+registers            reset values, read-back, four illegal DIV writes refused, bad_write cleared
+resume               pump_en 3 cycles after the release, locked 203 cycles after it
+===================  ==============================================================================
+
+The run reports ``failures = 0`` and ``cases = 15``. A copy of ctrl that declares lock on the detector's balance
+alone fails the slipping case, which shows that the case catches the fault that the count rule removes.

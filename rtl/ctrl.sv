@@ -1,0 +1,556 @@
+// ref is a keyword of SystemVerilog, so the port is the escaped identifier \ref (the name is ref in every
+// netlist and in the Verilated model)
+module ctrl (
+    input  logic       \ref ,
+    input  logic       rst_n,
+    input  logic       fb,
+    input  logic       pd_up,
+    input  logic [4:0] boot_band,
+    input  logic [3:0] boot_p,
+    input  logic       boot_s,
+    input  logic       boot_resume,
+    input  logic       psel,
+    input  logic       penable,
+    input  logic       pwrite,
+    input  logic [3:0] paddr,
+    input  logic [7:0] pwdata,
+    output logic [7:0] prdata,
+    output logic       pready,
+    output logic       pslverr,
+    output logic [4:0] band,
+    output logic [3:0] p,
+    output logic       s,
+    output logic [3:0] alpha,
+    output logic [1:0] boost,
+    output logic       preset,
+    output logic       pump_en,
+    output logic       dcc_en,
+    output logic       fll,
+    output logic       fup,
+    output logic       align,
+    output logic       locked
+);
+
+    // sequence timing in reference cycles
+    localparam logic [9:0] PRESET_LAST = 10'd49;
+    localparam logic [9:0] ALIGN_CYCLES = 10'd2;
+    localparam logic [9:0] WINDOW_OPEN = 10'd4;
+    localparam logic [9:0] SEARCH_LAST = 10'd68;
+    localparam logic [9:0] ACQUIRE_LAST = 10'd260;
+    localparam logic [9:0] RESUME_LAST = 10'd7;
+    localparam logic [12:0] REACQUIRE_CYCLES = 13'd2048;
+    localparam logic [12:0] CAL_LAST = 13'd4999;
+
+    // counts and thresholds
+    localparam logic [11:0] SEARCH_COUNT = 12'd64;
+    localparam logic [12:0] ACQUIRE_COUNT = 13'd256;
+    localparam logic [11:0] LOCK_COUNT = 12'd64;
+    localparam logic [5:0] PUMP_ERROR_LIMIT = 6'd63;
+    localparam logic [3:0] PUMP_PER_COUNT = 4'd13;
+    localparam logic [7:0] LOCK_BALANCE = 8'd16;
+    localparam logic [7:0] LOSS_BALANCE = 8'd48;
+    localparam logic [1:0] TRACK4_WINDOWS = 2'd3;
+    localparam logic [1:0] LOCK_WINDOWS = 2'd3;
+    localparam logic [2:0] PINNED_STEPS = 3'd4;
+
+    // register addresses
+    localparam logic [3:0] ADDR_CTRL = 4'h0;
+    localparam logic [3:0] ADDR_DIV = 4'h1;
+    localparam logic [3:0] ADDR_BAND = 4'h2;
+    localparam logic [3:0] ADDR_ALPHA = 4'h3;
+    localparam logic [3:0] ADDR_STATUS = 4'h4;
+    localparam logic [3:0] ADDR_STATE = 4'h5;
+
+    typedef enum logic [3:0] {
+        IDLE    = 4'd0,
+        PRESET  = 4'd1,
+        SEARCH  = 4'd2,
+        ACQUIRE = 4'd3,
+        PUMP    = 4'd4,
+        HANDOFF = 4'd5,
+        TRACK4  = 4'd6,
+        TRACK1  = 4'd7,
+        RESUME  = 4'd8,
+        FAIL    = 4'd9
+    } state_t;
+
+    // reset synchronisers
+    logic [1:0] reset_pipe;
+    logic       reset_done;
+    logic       strap_load;
+
+    always_ff @(posedge \ref or negedge rst_n)
+        if (!rst_n) reset_pipe <= 2'b00;
+        else reset_pipe <= {reset_pipe[0], 1'b1};
+
+    assign reset_done = reset_pipe[1];
+
+    // straps are loaded on every ref edge while the reset is held, so they are sampled at its release
+    always_ff @(posedge \ref or negedge rst_n)
+        if (!rst_n) strap_load <= 1'b1;
+        else strap_load <= ~reset_pipe[0];
+
+    logic fb_reset_meta;
+    logic fb_run;
+
+    always_ff @(posedge fb or negedge rst_n)
+        if (!rst_n) begin
+            fb_reset_meta <= 1'b0;
+            fb_run <= 1'b0;
+        end else begin
+            fb_reset_meta <= 1'b1;
+            fb_run <= fb_reset_meta;
+        end
+
+    // fb edge counter in its own domain
+    logic [11:0] fb_binary;
+    logic [11:0] fb_gray;
+    logic [11:0] fb_next;
+
+    assign fb_next = fb_binary + 12'd1;
+
+    always_ff @(posedge fb or negedge fb_run)
+        if (!fb_run) begin
+            fb_binary <= '0;
+            fb_gray <= '0;
+        end else begin
+            fb_binary <= fb_next;
+            fb_gray <= fb_next ^ (fb_next >> 1);
+        end
+
+    // fb count and detector sign into ref
+    // The first stages sample on the falling edge of ref, half a cycle away from the fb edge and from the
+    // detector's decision, both of which sit near the rising edge once the divider is aligned.
+    logic [11:0] gray_meta;
+    logic [11:0] gray_sync;
+    logic        pd_meta;
+    logic        pd_sync;
+
+    always_ff @(negedge \ref or negedge reset_done)
+        if (!reset_done) begin
+            gray_meta <= '0;
+            gray_sync <= '0;
+            pd_meta <= 1'b0;
+        end else begin
+            gray_meta <= fb_gray;
+            gray_sync <= gray_meta;
+            pd_meta <= pd_up;
+        end
+
+    always_ff @(posedge \ref or negedge reset_done)
+        if (!reset_done) pd_sync <= 1'b0;
+        else pd_sync <= pd_meta;
+
+    logic [11:0] fb_count;
+
+    for (genvar i = 0; i < 12; i++) begin : gray_decode
+        assign fb_count[i] = ^gray_sync[11:i];
+    end
+
+    // registers
+    logic       enable;
+    logic       dcc_enable;
+    logic       manual;
+    logic       resume;
+    logic [3:0] divide_p;
+    logic       divide_s;
+    logic [4:0] band_code;
+    logic [3:0] alpha_trim;
+    logic       lost;
+    logic       cal_fail;
+    logic       bad_write;
+
+    state_t     state;
+    logic [9:0] cycle;
+
+    // APB
+    logic       setup_phase;
+    logic       write_access;
+    logic       access_error;
+    logic       write_done;
+    logic       address_error;
+    logic       divide_error;
+    logic [7:0] read_data;
+    logic [4:0] divide_n;
+
+    // pwdata[7:5] is reserved in every register
+    logic unused_write_bits;
+
+    assign unused_write_bits = ^pwdata[7:5];
+    assign setup_phase = psel & ~penable;
+    assign write_access = psel & penable & pwrite;
+    assign divide_n = {pwdata[3:0], 1'b0} + {4'd0, pwdata[4]};
+    assign divide_error = (paddr == ADDR_DIV) && (pwdata[3:0] < 4'd4 || pwdata[3:0] > 4'd8 || divide_n > 5'd16);
+    assign address_error = paddr > ADDR_STATE || (pwrite && paddr == ADDR_STATE);
+    assign write_done = write_access & ~access_error;
+
+    always_comb
+        case (paddr)
+            ADDR_CTRL:   read_data = {4'd0, resume, manual, dcc_enable, enable};
+            ADDR_DIV:    read_data = {3'd0, divide_s, divide_p};
+            ADDR_BAND:   read_data = {3'd0, band_code};
+            ADDR_ALPHA:  read_data = {4'd0, alpha_trim};
+            ADDR_STATUS: read_data = {3'd0, bad_write, state == SEARCH, cal_fail, lost, locked};
+            ADDR_STATE:  read_data = {4'd0, state};
+            default:     read_data = 8'd0;
+        endcase
+
+    // the response is registered in the setup phase, so it is valid through the access phase
+    always_ff @(posedge \ref or negedge reset_done)
+        if (!reset_done) begin
+            prdata <= 8'd0;
+            access_error <= 1'b0;
+        end else begin
+            prdata <= (setup_phase && !pwrite) ? read_data : 8'd0;
+            access_error <= setup_phase & (address_error | (pwrite & divide_error));
+        end
+
+    assign pslverr = access_error;
+    assign pready = 1'b1;
+
+    logic write_ctrl;
+    logic write_divide;
+    logic write_band;
+    logic write_alpha;
+    logic write_status;
+    logic enable_next;
+    logic resume_next;
+    logic restart;
+
+    assign write_ctrl = write_done && paddr == ADDR_CTRL;
+    assign write_divide = write_done && paddr == ADDR_DIV;
+    assign write_band = write_done && paddr == ADDR_BAND;
+    assign write_alpha = write_done && paddr == ADDR_ALPHA;
+    assign write_status = write_done && paddr == ADDR_STATUS;
+
+    // a write that changes the loop while it runs restarts the sequence in the same cycle
+    assign enable_next = write_ctrl ? pwdata[0] : enable;
+    assign resume_next = write_ctrl ? pwdata[3] : resume;
+    assign restart = enable && enable_next && (write_divide || write_band || resume_next != resume);
+
+    // sequencer
+    logic [4:0]  search_band;
+    logic [4:0]  search_bit;
+    logic [11:0] window_start;
+    logic [5:0]  window_cycle;
+    logic [7:0]  balance;
+    logic [1:0]  good_windows;
+    logic [1:0]  track_windows;
+    logic        pump_up;
+    logic [9:0]  pump_cycles;
+    logic [11:0] last_error;
+    logic        last_up;
+    logic        history;
+    logic [2:0]  stalls;
+    logic [1:0]  damping;
+    logic [1:0]  damping_next;
+    logic        overshoot;
+    logic [9:0]  pump_full;
+    logic [12:0] attempt_cycles;
+    logic        fresh;
+
+    state_t      state_d;
+    logic [9:0]  cycle_d;
+    logic [4:0]  search_band_d;
+    logic [4:0]  search_bit_d;
+    logic        pump_up_d;
+    logic        locked_d;
+    logic        lose;
+    logic        fail;
+    logic        start_attempt;
+    logic        active;
+
+    logic [11:0] count;
+    logic [12:0] error;
+    logic [11:0] error_size;
+    logic [5:0]  pump_error;
+    logic        stalled;
+    logic [7:0]  balance_d;
+    logic [7:0]  balance_size;
+    logic        step_end;
+    logic        last_step;
+    logic        search_done;
+    logic        too_slow;
+    logic        acquire_end;
+    logic        window_end;
+
+    assign count = fb_count - window_start;
+    assign error = {1'b0, count} - ACQUIRE_COUNT;
+    assign too_slow = error[12];
+    assign error_size = too_slow ? 12'd0 - error[11:0] : error[11:0];
+    assign pump_error = (error_size > {6'd0, PUMP_ERROR_LIMIT}) ? PUMP_ERROR_LIMIT : error_size[5:0];
+    assign stalled = history && last_up == too_slow && error_size >= last_error;
+
+    // the pump count is halved after every overshoot, so that a pump stronger than its nominal gain still
+    // converges instead of cycling around a zero count
+    assign overshoot = history && last_up != too_slow;
+    assign damping_next = (overshoot && damping != 2'd3) ? damping + 2'd1 : damping;
+    assign pump_full = {4'd0, pump_error} * {6'd0, PUMP_PER_COUNT};
+
+    assign balance_d = pd_sync ? balance + 8'd1 : balance - 8'd1;
+    assign balance_size = balance_d[7] ? 8'd0 - balance_d : balance_d;
+
+    assign step_end = state == SEARCH && cycle == SEARCH_LAST;
+    assign last_step = search_bit[0];
+    assign search_done = step_end && last_step && state_d == ACQUIRE;
+    assign acquire_end = state == ACQUIRE && cycle == ACQUIRE_LAST;
+    assign window_end = (state == TRACK4 || state == TRACK1) && window_cycle == 6'd63;
+    assign active = state != IDLE && state != FAIL;
+
+    always_comb begin
+        state_d = state;
+        cycle_d = cycle + 10'd1;
+        search_band_d = search_band;
+        search_bit_d = search_bit;
+        pump_up_d = pump_up;
+        locked_d = locked;
+        lose = 1'b0;
+        fail = 1'b0;
+        start_attempt = 1'b0;
+
+        if (!enable_next) begin
+            state_d = IDLE;
+            locked_d = 1'b0;
+        end else if (restart || state == IDLE) begin
+            if (state == IDLE && resume_next) state_d = RESUME;
+            else state_d = PRESET;
+            cycle_d = '0;
+            locked_d = 1'b0;
+            start_attempt = 1'b1;
+        end else if (active && !locked && (attempt_cycles == CAL_LAST
+                     || (acquire_end && error != 13'd0 && stalled && stalls == PINNED_STEPS - 3'd1))) begin
+            state_d = FAIL;
+            fail = 1'b1;
+        end else if (active && !locked && !fresh && attempt_cycles >= REACQUIRE_CYCLES) begin
+            state_d = PRESET;
+            cycle_d = '0;
+        end else begin
+            case (state)
+                PRESET:
+                    if (cycle == PRESET_LAST) begin
+                        if (manual) state_d = ACQUIRE;
+                        else state_d = SEARCH;
+                        cycle_d = '0;
+                        search_band_d = '0;
+                        search_bit_d = 5'b10000;
+                    end
+                SEARCH:
+                    if (step_end) begin
+                        if (count <= SEARCH_COUNT) search_band_d = search_band | search_bit;
+                        search_bit_d = search_bit >> 1;
+                        if (last_step) state_d = ACQUIRE;
+                        cycle_d = '0;
+                    end
+                ACQUIRE:
+                    if (acquire_end) begin
+                        if (error == 13'd0) state_d = HANDOFF;
+                        else state_d = PUMP;
+                        pump_up_d = too_slow;
+                        cycle_d = '0;
+                    end
+                PUMP:
+                    if (cycle == pump_cycles - 10'd1) begin
+                        state_d = ACQUIRE;
+                        cycle_d = '0;
+                    end
+                HANDOFF:
+                    if (cycle == WINDOW_OPEN) begin
+                        state_d = TRACK4;
+                        cycle_d = '0;
+                    end
+                TRACK4:
+                    if (window_end) begin
+                        if (count != LOCK_COUNT) begin
+                            state_d = ACQUIRE;
+                            cycle_d = '0;
+                        end else if (track_windows == TRACK4_WINDOWS - 2'd1) begin
+                            state_d = TRACK1;
+                        end
+                    end
+                TRACK1:
+                    if (window_end) begin
+                        if (locked) begin
+                            if (count != LOCK_COUNT || balance_size >= LOSS_BALANCE) begin
+                                state_d = ACQUIRE;
+                                cycle_d = '0;
+                                locked_d = 1'b0;
+                                lose = 1'b1;
+                            end
+                        end else if (count != LOCK_COUNT) begin
+                            state_d = ACQUIRE;
+                            cycle_d = '0;
+                        end else if (balance_size <= LOCK_BALANCE && good_windows == LOCK_WINDOWS - 2'd1) begin
+                            locked_d = 1'b1;
+                        end
+                    end
+                RESUME:
+                    if (cycle == RESUME_LAST) begin
+                        state_d = TRACK1;
+                        cycle_d = '0;
+                    end
+                default: ;
+            endcase
+        end
+
+        if (state_d == IDLE || state_d == FAIL || state_d == TRACK1 || state_d == TRACK4) cycle_d = '0;
+    end
+
+    always_ff @(posedge \ref or negedge reset_done)
+        if (!reset_done) begin
+            state <= IDLE;
+            cycle <= '0;
+            search_band <= '0;
+            search_bit <= '0;
+            window_start <= '0;
+            window_cycle <= '0;
+            balance <= '0;
+            good_windows <= '0;
+            track_windows <= '0;
+            pump_up <= 1'b0;
+            pump_cycles <= '0;
+            last_error <= '0;
+            last_up <= 1'b0;
+            history <= 1'b0;
+            stalls <= '0;
+            damping <= '0;
+            attempt_cycles <= '0;
+            fresh <= 1'b0;
+            locked <= 1'b0;
+            lost <= 1'b0;
+            cal_fail <= 1'b0;
+        end else begin
+            state <= state_d;
+            cycle <= cycle_d;
+            search_band <= search_band_d;
+            search_bit <= search_bit_d;
+            pump_up <= pump_up_d;
+            locked <= locked_d;
+
+            // count window openings
+            if ((state == SEARCH || state == ACQUIRE) && cycle == WINDOW_OPEN)
+                window_start <= fb_count;
+
+            if ((state == HANDOFF && state_d == TRACK4) || (state == RESUME && state_d == TRACK1)) begin
+                window_start <= fb_count;
+                window_cycle <= '0;
+                balance <= '0;
+                good_windows <= '0;
+                track_windows <= '0;
+            end else if (state == TRACK4 || state == TRACK1) begin
+                window_cycle <= window_cycle + 6'd1;
+                balance <= balance_d;
+                if (window_end) begin
+                    window_start <= fb_count;
+                    balance <= '0;
+                    track_windows <= track_windows + 2'd1;
+                    if (state == TRACK1 && count == LOCK_COUNT && balance_size <= LOCK_BALANCE)
+                        good_windows <= good_windows + 2'd1;
+                    else
+                        good_windows <= '0;
+                end
+            end
+
+            // acquisition steps and the pinned-vctl inference
+            if (acquire_end) begin
+                pump_cycles <= pump_full >> damping_next;
+                damping <= damping_next;
+                last_error <= error_size;
+                last_up <= too_slow;
+                history <= 1'b1;
+                stalls <= stalled ? stalls + 3'd1 : 3'd0;
+            end else if (state_d == ACQUIRE && state != PUMP && state != ACQUIRE) begin
+                history <= 1'b0;
+                stalls <= '0;
+                damping <= '0;
+            end
+
+            // attempt timer, started at each start and at each loss of lock
+            if (start_attempt || lose) attempt_cycles <= '0;
+            else if (active && !locked && attempt_cycles != 13'h1fff) attempt_cycles <= attempt_cycles + 13'd1;
+
+            if (state_d == PRESET) fresh <= 1'b1;
+            else if (lose || state_d == RESUME) fresh <= 1'b0;
+
+            if (lose) lost <= 1'b1;
+            else if (write_status && pwdata[1]) lost <= 1'b0;
+
+            if (fail) cal_fail <= 1'b1;
+            else if (start_attempt) cal_fail <= 1'b0;
+        end
+
+    // register writes
+    always_ff @(posedge \ref or negedge reset_done)
+        if (!reset_done) begin
+            enable <= 1'b1;
+            dcc_enable <= 1'b1;
+            manual <= 1'b0;
+            alpha_trim <= 4'd8;
+            bad_write <= 1'b0;
+        end else begin
+            if (write_ctrl) begin
+                enable <= pwdata[0];
+                dcc_enable <= pwdata[1];
+                manual <= pwdata[2];
+            end
+            if (write_alpha) alpha_trim <= pwdata[3:0];
+            if (write_access && access_error) bad_write <= 1'b1;
+            else if (write_status && pwdata[4]) bad_write <= 1'b0;
+        end
+
+    logic [4:0] band_drive;
+
+    always_ff @(posedge \ref )
+        if (strap_load) begin
+            resume <= boot_resume;
+            divide_p <= boot_p;
+            divide_s <= boot_s;
+            band_code <= boot_band;
+            band_drive <= boot_band;
+        end else begin
+            if (write_ctrl) resume <= pwdata[3];
+            if (write_divide) begin
+                divide_p <= pwdata[3:0];
+                divide_s <= pwdata[4];
+            end
+            if (write_band) band_code <= pwdata[4:0];
+            else if (search_done) band_code <= search_band_d;
+
+            if (state_d == SEARCH) band_drive <= search_band_d | search_bit_d;
+            else if (write_band) band_drive <= pwdata[4:0];
+            else if (search_done) band_drive <= search_band_d;
+            else band_drive <= band_code;
+        end
+
+    // outputs
+    always_ff @(posedge \ref or negedge reset_done)
+        if (!reset_done) begin
+            preset <= 1'b0;
+            align <= 1'b0;
+            fll <= 1'b0;
+            fup <= 1'b0;
+            pump_en <= 1'b0;
+            boost <= 2'b00;
+            dcc_en <= 1'b0;
+        end else begin
+            preset <= state_d == PRESET || state_d == SEARCH || state_d == FAIL;
+            align <= (state_d == SEARCH || state_d == ACQUIRE || state_d == HANDOFF) && cycle_d < ALIGN_CYCLES;
+            fll <= state_d == PUMP;
+            fup <= state_d == PUMP && pump_up_d;
+            pump_en <= state_d == TRACK4 || state_d == TRACK1 || state_d == RESUME
+                       || (state_d == HANDOFF && cycle_d == WINDOW_OPEN);
+            boost <= (state_d == ACQUIRE || state_d == PUMP) ? 2'b10
+                   : (state_d == HANDOFF || state_d == TRACK4) ? 2'b01 : 2'b00;
+            dcc_en <= dcc_enable;
+        end
+
+    // rst_n selects the reset values directly as well, because a simulator that starts with rst_n already low
+    // sees no edge on it and leaves the flops at their initial values until the first ref edge
+    logic hold_straps;
+
+    assign hold_straps = strap_load | ~rst_n;
+    assign alpha = hold_straps ? 4'd8 : alpha_trim;
+    assign band = hold_straps ? boot_band : band_drive;
+    assign p = hold_straps ? boot_p : divide_p;
+    assign s = hold_straps ? boot_s : divide_s;
+
+endmodule

@@ -1,0 +1,42 @@
+// d_cosim reorders the ports of the module that it loads, so ctrl is reached through one input and one output
+// vector. The output stays within 32 bits, because the d_cosim shim tests output bits with a shift of an int.
+// pready is tied high inside ctrl and is left out.
+module ctrl_cosim (
+    input  logic [29:0] in,
+    output logic [31:0] out
+);
+
+    logic unused_pready;
+
+    ctrl core (
+        .\ref        (in[0]),
+        .rst_n       (in[1]),
+        .fb          (in[2]),
+        .pd_up       (in[3]),
+        .boot_band   (in[8:4]),
+        .boot_p      (in[12:9]),
+        .boot_s      (in[13]),
+        .boot_resume (in[14]),
+        .psel        (in[15]),
+        .penable     (in[16]),
+        .pwrite      (in[17]),
+        .paddr       (in[21:18]),
+        .pwdata      (in[29:22]),
+        .band        (out[4:0]),
+        .p           (out[8:5]),
+        .s           (out[9]),
+        .alpha       (out[13:10]),
+        .boost       (out[15:14]),
+        .preset      (out[16]),
+        .pump_en     (out[17]),
+        .dcc_en      (out[18]),
+        .fll         (out[19]),
+        .fup         (out[20]),
+        .align       (out[21]),
+        .locked      (out[22]),
+        .prdata      (out[30:23]),
+        .pready      (unused_pready),
+        .pslverr     (out[31])
+    );
+
+endmodule

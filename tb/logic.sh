@@ -1,0 +1,20 @@
+#!/bin/sh
+# logic bench around the loop model and the Icarus reset test of ctrl, as one command bench; prints failures,
+# cases and reset_unknown_bits
+set -u
+root=$(cd "$(dirname "$0")/.." && pwd)
+build=$root/build/tb
+log=$(mktemp "${TMPDIR:-/tmp}/ctrl_logic.XXXXXX") || exit 1
+trap 'rm -f "$log"' EXIT
+
+if ! { cmake -S "$root/tb" -B "$build" -DCMAKE_BUILD_TYPE=Release && cmake --build "$build" --target logic_bench -j2; } \
+        > "$log" 2>&1; then
+    cat "$log" >&2
+    echo "logic bench: the build failed" >&2
+    exit 1
+fi
+
+status=0
+"$build/logic_bench" || status=1
+sh "$root/tb/reset.sh" || status=1
+exit $status
