@@ -1,5 +1,6 @@
 #include "command.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -16,6 +17,7 @@ const char* usage =
     "usage: txmeas freq FILE COL [--level V] [--from T] [--to T] [--falling]\n"
     "       txmeas lock FILE REF FB [--level V] [--from T] [--to T] [--cycles N]\n"
     "       txmeas step FILE CLK REF SIGN [--level V] [--from T] [--to T]\n"
+    "       txmeas settle FILE REF FB SIGN [--level V] [--from T] [--to T]\n"
     "       txmeas mean FILE COL [--from T] [--to T]\n"
     "       txmeas edges FILE COL [--level V] [--from T] [--to T] [--falling]\n";
 
@@ -40,6 +42,7 @@ const std::map<std::string, Spec> specs = {
     {"freq", {2, "FILE COL", {"--level", "--from", "--to", "--falling"}}},
     {"lock", {3, "FILE REF FB", {"--level", "--from", "--to", "--cycles"}}},
     {"step", {4, "FILE CLK REF SIGN", {"--level", "--from", "--to"}}},
+    {"settle", {4, "FILE REF FB SIGN", {"--level", "--from", "--to"}}},
     {"mean", {2, "FILE COL", {"--from", "--to"}}},
     {"edges", {2, "FILE COL", {"--level", "--from", "--to", "--falling"}}},
 };
@@ -177,6 +180,7 @@ void run_lock(const Command& command, const Waveform& wave, std::ostream& out)
     const LockError error = lock_error(ref_edges, fb_edges, cycles);
     print(out, "lock_err_ps", 1e12 * error.max_abs);
     print(out, "lock_mean_ps", 1e12 * error.mean);
+    print(out, "lock_slope_ps", 1e12 * error.slope);
     print(out, "cycles", error.cycles);
 }
 
@@ -210,6 +214,46 @@ void run_step(const Command& command, const Waveform& wave, std::ostream& out)
     print(out, "drift_ppm", 1e6 * fit.drift / fit.t0);
     print(out, "dtp_sigma_ppm", 1e6 * fit.dtp_sigma / fit.t0);
     print(out, "dti_sigma_ppm", 1e6 * fit.dti_sigma / fit.t0);
+}
+
+void run_settle(const Command& command, const Waveform& wave, std::ostream& out)
+{
+    const std::string& ref = command.positional[1];
+    const std::string& fb = command.positional[2];
+    const std::string& sign = command.positional[3];
+
+    const Window window = window_of(command, wave);
+    const auto ref_all = edges_of(command, wave, ref, window);
+    const auto fb_edges = edges_of(command, wave, fb, Window{});
+    const double sign_level = level_of(command, wave, sign, window);
+    if (ref_all.size() < 2)
+        throw std::runtime_error("column " + ref + " has " + std::to_string(ref_all.size())
+                                 + " rising crossings in the window, settle needs 10 cycles");
+
+    // each decision is read half a ref period after its edge, inside the window
+    const double half = 0.5 * mean_period(ref_all);
+    const double end = std::min(window.to, wave.time().back());
+    std::vector<double> ref_edges;
+    std::vector<double> samples;
+    for (double edge : ref_all)
+        if (edge + half <= end) {
+            ref_edges.push_back(edge);
+            samples.push_back(edge + half);
+        }
+    if (ref_edges.size() < 10)
+        throw std::runtime_error("column " + ref + " has " + std::to_string(ref_edges.size())
+                                 + " ref cycles in the window, settle needs 10");
+
+    const auto errors = phase_errors(ref_edges, fb_edges);
+    const auto signs = signs_at(wave.time(), wave.column(sign), samples, sign_level);
+    const Settling result = settling(ref_edges, errors, signs);
+
+    print(out, "t_cross_ns", 1e9 * result.t_cross);
+    print(out, "t_rec_ns", 1e9 * result.t_rec);
+    print(out, "balance_peak", result.balance_peak);
+    print(out, "balance_last10", result.balance_last10);
+    print(out, "start_err_ps", 1e12 * errors.front());
+    print(out, "cycles", result.cycles);
 }
 
 void run_edges(const Command& command, const Waveform& wave, std::ostream& out)
@@ -250,6 +294,8 @@ int run_txmeas(const std::vector<std::string>& args, std::ostream& out, std::ost
             run_lock(command, wave, out);
         else if (command.name == "step")
             run_step(command, wave, out);
+        else if (command.name == "settle")
+            run_settle(command, wave, out);
         else if (command.name == "edges")
             run_edges(command, wave, out);
         else

@@ -105,6 +105,45 @@ double mean_period(const std::vector<double>& edges)
     return (edges.back() - edges.front()) / static_cast<double>(edges.size() - 1);
 }
 
+std::vector<double> phase_errors(const std::vector<double>& ref_edges, const std::vector<double>& fb_edges)
+{
+    const double period = mean_period(ref_edges);
+    std::vector<double> errors;
+    for (double ref : ref_edges) {
+        const auto upper = std::lower_bound(fb_edges.begin(), fb_edges.end(), ref);
+        double nearest = std::numeric_limits<double>::infinity();
+        if (upper != fb_edges.end())
+            nearest = *upper - ref;
+        if (upper != fb_edges.begin() && std::abs(*(upper - 1) - ref) < std::abs(nearest))
+            nearest = *(upper - 1) - ref;
+        if (!(std::abs(nearest) <= 0.5 * period))
+            throw std::runtime_error("no fb edge within half a ref period of the ref edge at " + nanoseconds(ref));
+        errors.push_back(nearest);
+    }
+    return errors;
+}
+
+double least_squares_slope(const std::vector<double>& values)
+{
+    const std::size_t n = values.size();
+    if (n < 2)
+        throw std::runtime_error("a slope needs two values, found " + std::to_string(n));
+
+    const double middle = 0.5 * static_cast<double>(n - 1);
+    double mean = 0.0;
+    for (double value : values)
+        mean += value / static_cast<double>(n);
+
+    double product = 0.0;
+    double squares = 0.0;
+    for (std::size_t k = 0; k < n; ++k) {
+        const double offset = static_cast<double>(k) - middle;
+        product += offset * (values[k] - mean);
+        squares += offset * offset;
+    }
+    return product / squares;
+}
+
 LockError lock_error(const std::vector<double>& ref_edges, const std::vector<double>& fb_edges, int cycles)
 {
     if (cycles < 2)
@@ -114,23 +153,69 @@ LockError lock_error(const std::vector<double>& ref_edges, const std::vector<dou
                                  + std::to_string(ref_edges.size()));
 
     const std::vector<double> last(ref_edges.end() - cycles, ref_edges.end());
-    const double period = mean_period(last);
+    const auto errors = phase_errors(last, fb_edges);
 
-    LockError result{0.0, 0.0, cycles};
-    for (double ref : last) {
-        const auto upper = std::lower_bound(fb_edges.begin(), fb_edges.end(), ref);
-        double nearest = std::numeric_limits<double>::infinity();
-        if (upper != fb_edges.end())
-            nearest = *upper - ref;
-        if (upper != fb_edges.begin() && std::abs(*(upper - 1) - ref) < std::abs(nearest))
-            nearest = *(upper - 1) - ref;
-        if (!(std::abs(nearest) <= 0.5 * period))
-            throw std::runtime_error("no fb edge within half a ref period of the ref edge at " + nanoseconds(ref));
-
-        result.max_abs = std::max(result.max_abs, std::abs(nearest));
-        result.mean += nearest / cycles;
+    LockError result{0.0, 0.0, least_squares_slope(errors), cycles};
+    for (double error : errors) {
+        result.max_abs = std::max(result.max_abs, std::abs(error));
+        result.mean += error / cycles;
     }
     return result;
+}
+
+std::vector<int> signs_at(const std::vector<double>& time, const std::vector<double>& sign,
+                          const std::vector<double>& at, double level)
+{
+    std::vector<int> signs;
+    for (double t : at)
+        signs.push_back(value_at(time, sign, t) > level ? 1 : -1);
+    return signs;
+}
+
+Settling settling(const std::vector<double>& ref_edges, const std::vector<double>& errors,
+                  const std::vector<int>& signs)
+{
+    const std::size_t n = errors.size();
+    if (ref_edges.size() != n || signs.size() != n)
+        throw std::runtime_error("settling needs one phase error and one sign for each ref edge");
+    if (n < 10)
+        throw std::runtime_error("settling needs 10 ref cycles, found " + std::to_string(n));
+
+    // first sign change of the phase error, between the two edges around it
+    std::size_t k = 1;
+    while (k < n && errors[0] != 0.0 && errors[k] * errors[0] > 0.0)
+        ++k;
+    if (k == n)
+        throw std::runtime_error("the phase error never changes sign over " + std::to_string(n) + " ref cycles");
+    double t_cross = 0.0;
+    if (errors[0] != 0.0) {
+        const double fraction = errors[k - 1] / (errors[k - 1] - errors[k]);
+        t_cross = ref_edges[k - 1] + fraction * (ref_edges[k] - ref_edges[k - 1]) - ref_edges[0];
+    }
+
+    // running balance of the decisions and its first largest magnitude
+    std::vector<int> balance(n);
+    int sum = 0;
+    std::size_t peak = 0;
+    for (std::size_t i = 0; i < n; ++i) {
+        balance[i] = sum += signs[i];
+        if (std::abs(balance[i]) > std::abs(balance[peak]))
+            peak = i;
+    }
+
+    std::size_t recovered = peak + 1;
+    while (recovered < n && 4 * std::abs(balance[recovered]) > std::abs(balance[peak]))
+        ++recovered;
+    if (recovered == n)
+        throw std::runtime_error("the balance never returns to a quarter of its peak of "
+                                 + std::to_string(balance[peak]) + " after the ref edge at "
+                                 + nanoseconds(ref_edges[peak]));
+
+    int last10 = 0;
+    for (std::size_t i = n - 10; i < n; ++i)
+        last10 += signs[i];
+
+    return {t_cross, ref_edges[recovered] - ref_edges[0], balance[peak], last10, static_cast<int>(n)};
 }
 
 std::vector<StepCycle> step_cycles(const std::vector<double>& ref_edges, const std::vector<double>& clk_edges,

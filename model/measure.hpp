@@ -25,14 +25,34 @@ std::vector<double> crossings(const std::vector<double>& time, const std::vector
                               Edge edge, const Window& window);
 double mean_period(const std::vector<double>& edges);
 
+// phase error at each ref edge, from fb's nearest rising edge
+std::vector<double> phase_errors(const std::vector<double>& ref_edges, const std::vector<double>& fb_edges);
+double least_squares_slope(const std::vector<double>& values);
+
 // lock
 struct LockError {
     double max_abs;
     double mean;
+    double slope;
     int cycles;
 };
 
 LockError lock_error(const std::vector<double>& ref_edges, const std::vector<double>& fb_edges, int cycles);
+
+// settling of a reference phase step
+std::vector<int> signs_at(const std::vector<double>& time, const std::vector<double>& sign,
+                          const std::vector<double>& at, double level);
+
+struct Settling {
+    double t_cross;
+    double t_rec;
+    int balance_peak;
+    int balance_last10;
+    int cycles;
+};
+
+Settling settling(const std::vector<double>& ref_edges, const std::vector<double>& errors,
+                  const std::vector<int>& signs);
 
 // step response
 struct StepCycle {

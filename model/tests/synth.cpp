@@ -217,3 +217,78 @@ Waveform step_case()
     ring.signs = signs_from("+-+-++++-+-+----+-+-++--");
     return ring_case(ring, true);
 }
+
+Waveform settle_wave(const std::vector<double>& errors_ps, const std::vector<int>& signs)
+{
+    std::vector<double> ref;
+    std::vector<double> fb;
+    std::vector<double> changes;
+    for (std::size_t k = 0; k < errors_ps.size(); ++k) {
+        ref.push_back(2e-9 + static_cast<double>(k) * 20e-9);
+        fb.push_back(ref.back() + errors_ps[k] * 1e-12);
+        changes.push_back(ref.back() + 1e-9);
+    }
+
+    // one more ref edge, so that the last decision is held for half a period
+    ref.push_back(ref.back() + 20e-9);
+    const Pwl up = sign_wave(changes, signs, 100e-12, 0.0, 1.8);
+    return sample({"time", "v(ref)", "v(fb)", "v(up)"},
+                  {clock_wave(ref, 0.5, 100e-12, 0.0, 1.8), clock_wave(fb, 0.5, 150e-12, 0.0, 1.8), up});
+}
+
+namespace {
+
+// fb starts 100 ps early and closes 7 ps a cycle, so the error changes sign 2/7 of the way from edge 14 to 15
+std::vector<double> settle_errors(std::size_t cycles)
+{
+    std::vector<double> errors;
+    for (std::size_t k = 0; k < cycles; ++k)
+        errors.push_back(k < 15 ? -100.0 + 7.0 * static_cast<double>(k) : k % 2 ? 5.0 : -2.0);
+    return errors;
+}
+
+std::vector<int> scaled(std::vector<int> signs, int polarity)
+{
+    for (int& sign : signs)
+        sign *= polarity;
+    return signs;
+}
+
+std::vector<double> scaled(std::vector<double> errors, int polarity)
+{
+    for (double& error : errors)
+        error *= polarity;
+    return errors;
+}
+
+std::string repeated(const std::string& pattern, int times)
+{
+    std::string text;
+    for (int i = 0; i < times; ++i)
+        text += pattern;
+    return text;
+}
+
+}
+
+Waveform settle_case(bool fb_late)
+{
+    // the balance peaks at -15 on edge 14, and each ++- then wins back one, so |B| first reaches 3 on edge 46
+    const auto signs = signs_from(std::string(15, '-') + repeated("++-", 12) + "+-+-+-+-++");
+    const int polarity = fb_late ? -1 : 1;
+    return settle_wave(scaled(settle_errors(signs.size()), polarity), scaled(signs, polarity));
+}
+
+Waveform settle_no_cross_case()
+{
+    std::vector<double> errors;
+    for (int k = 0; k < 40; ++k)
+        errors.push_back(k < 20 ? -100.0 + 4.0 * k : k % 2 ? -14.0 : -20.0);
+    return settle_wave(errors, signs_from(std::string(40, '-')));
+}
+
+Waveform settle_no_recovery_case()
+{
+    const auto signs = signs_from(std::string(15, '-') + repeated("+-", 20));
+    return settle_wave(settle_errors(signs.size()), signs);
+}

@@ -50,7 +50,13 @@ Waveform ring_case(const Ring& ring, bool triangle);
 
 std::vector<int> signs_from(const std::string& pattern);
 
+// ref every 20 ns from 2 ns, fb at ref plus errors_ps, and up high for sign +1 from 1 ns after each ref edge
+Waveform settle_wave(const std::vector<double>& errors_ps, const std::vector<int>& signs);
+
 // case files of tests/cases
 Waveform clock_case();
 Waveform lock_case(bool largest_first);
 Waveform step_case();
+Waveform settle_case(bool fb_late);
+Waveform settle_no_cross_case();
+Waveform settle_no_recovery_case();

@@ -153,6 +153,140 @@ void test_lock()
     CHECK_THROWS(lock_error(ref, ref, 1));
 }
 
+void test_slope()
+{
+    CHECK_NEAR(least_squares_slope({2.0, 3.5, 5.0, 6.5}), 1.5, 1e-12);
+    CHECK_NEAR(least_squares_slope({6.5, 5.0, 3.5, 2.0}), -1.5, 1e-12);
+    CHECK_NEAR(least_squares_slope({4.0, -4.0, 4.0, -4.0, 4.0}), 0.0, 1e-12);
+    CHECK_THROWS(least_squares_slope({1.0}));
+
+    // a ramp of 1 ps a cycle under dither of +-3 ps, whose own slope over ten cycles is -2/11 ps
+    std::vector<double> offsets{300};
+    for (int k = 0; k < 10; ++k)
+        offsets.push_back(k + (k % 2 ? -3.0 : 3.0) - 4.0);
+    const LockError ramp = lock_with(offsets, 10);
+    CHECK_NEAR(ramp.slope, (1.0 - 2.0 / 11.0) * 1e-12, 1e-18);
+    CHECK_NEAR(ramp.mean, 0.5e-12, 1e-18);
+
+    std::reverse(offsets.begin() + 1, offsets.end());
+    CHECK_NEAR(lock_with(offsets, 10).slope, -(1.0 - 2.0 / 11.0) * 1e-12, 1e-18);
+}
+
+std::vector<double> edges_every(double period, std::size_t count)
+{
+    std::vector<double> edges;
+    for (std::size_t k = 0; k < count; ++k)
+        edges.push_back(2e-9 + static_cast<double>(k) * period);
+    return edges;
+}
+
+std::vector<double> picoseconds(const std::vector<double>& values)
+{
+    std::vector<double> seconds;
+    for (double value : values)
+        seconds.push_back(value * 1e-12);
+    return seconds;
+}
+
+void test_settling()
+{
+    // 60 ps early, closing 8 ps a cycle: e_7 = -4 and e_8 = +4 put the crossing half way
+    const std::vector<double> errors{-60, -52, -44, -36, -28, -20, -12, -4, 4, -1, 2, -1, 2, -1, 2, -1};
+    const auto signs = signs_from("--------++++++-+");
+    const auto ref = edges_every(20e-9, errors.size());
+    const Settling early = settling(ref, picoseconds(errors), signs);
+    CHECK_NEAR(early.t_cross, 7.5 * 20e-9, 1e-18);
+    CHECK_NEAR(early.t_rec, 13 * 20e-9, 1e-18);
+    CHECK(early.balance_peak == -8);
+    CHECK(early.balance_last10 == 4);
+    CHECK(early.cycles == 16);
+
+    // the other polarity gives the same times
+    std::vector<double> late;
+    for (double error : errors)
+        late.push_back(-error);
+    std::vector<int> flipped;
+    for (int sign : signs)
+        flipped.push_back(-sign);
+    const Settling opposite = settling(ref, picoseconds(late), flipped);
+    CHECK_NEAR(opposite.t_cross, 7.5 * 20e-9, 1e-18);
+    CHECK_NEAR(opposite.t_rec, 13 * 20e-9, 1e-18);
+    CHECK(opposite.balance_peak == 8);
+    CHECK(opposite.balance_last10 == -4);
+
+    // a balance that never gets back to 2
+    CHECK_THROWS(settling(ref, picoseconds(errors), signs_from("--------+-+-+-+-")));
+
+    // the larger peak wins, before or after a smaller one of the other sign
+    const std::vector<double> crossing = picoseconds({-30, -20, -10, 10, 5, -5, 5, -5, 5, -5, 5, -5, 5, -5, 5, -5});
+    const Settling negative_last = settling(ref, crossing, signs_from("++-------+++++++"));
+    CHECK(negative_last.balance_peak == -5);
+    CHECK_NEAR(negative_last.t_rec, 12 * 20e-9, 1e-18);
+    const Settling positive_last = settling(ref, crossing, signs_from("--+++++++-------"));
+    CHECK(positive_last.balance_peak == 5);
+    CHECK_NEAR(positive_last.t_rec, 12 * 20e-9, 1e-18);
+    const Settling negative_first = settling(ref, crossing, signs_from("-------+++++++++"));
+    CHECK(negative_first.balance_peak == -7);
+    CHECK_NEAR(negative_first.t_rec, 12 * 20e-9, 1e-18);
+    const Settling positive_first = settling(ref, crossing, signs_from("+++++++---------"));
+    CHECK(positive_first.balance_peak == 7);
+    CHECK_NEAR(positive_first.t_rec, 12 * 20e-9, 1e-18);
+
+    // a crossing exactly on an edge, and a start already on lock
+    const auto dither = signs_from("---+++-+-+-+-+-+");
+    const Settling on_edge
+        = settling(ref, picoseconds({-30, -20, -10, 0, 5, -5, 5, -5, 5, -5, 5, -5, 5, -5, 5, -5}), dither);
+    CHECK_NEAR(on_edge.t_cross, 3 * 20e-9, 1e-18);
+    CHECK_NEAR(on_edge.t_rec, 5 * 20e-9, 1e-18);
+    const Settling locked
+        = settling(ref, picoseconds({0, -5, 5, -5, 5, -5, 5, -5, 5, -5, 5, -5, 5, -5, 5, -5}), dither);
+    CHECK_NEAR(locked.t_cross, 0.0, 0.0);
+
+    // an error that never changes sign, and inputs that do not fit
+    CHECK_THROWS(settling(ref, picoseconds({-30, -20, -10, -5, -5, -5, -5, -5, -5, -5, -5, -5, -5, -5, -5, -5}),
+                          dither));
+    CHECK_THROWS(settling(ref, crossing, signs_from("---+++-+-+-+-+-")));
+    CHECK_THROWS(settling(edges_every(20e-9, 9), std::vector<double>(crossing.begin(), crossing.begin() + 9),
+                          signs_from("---+++---")));
+}
+
+// bang-bang loop at N = 16 started 100 ps early, one decision a ref cycle, no offset and no latency
+Settling recurrence(double dtp_ppm, double ratio)
+{
+    const double step = 20e-9 * dtp_ppm * 1e-6;
+    const auto ref = edges_every(20e-9, 400);
+    std::vector<double> errors;
+    std::vector<int> signs;
+    double error = -100e-12;
+    int balance = 0;
+    for (std::size_t k = 0; k < ref.size(); ++k) {
+        const int sign = error > 0.0 ? 1 : -1;
+        errors.push_back(error);
+        signs.push_back(sign);
+        balance += sign;
+        error -= step * (sign + ratio * balance);
+    }
+    return settling(ref, errors, signs);
+}
+
+double settle_error_pct(const Settling& model, const Settling& reference)
+{
+    return 100.0 * std::max(std::abs(model.t_cross - reference.t_cross) / reference.t_cross,
+                            std::abs(model.t_rec - reference.t_rec) / reference.t_rec);
+}
+
+void test_sensitivity()
+{
+    // a factor of 2 in either loop constant of the tt loop moves the figure well past 20 %
+    const Settling typical = recurrence(261.6, 0.0709);
+    CHECK_NEAR(typical.t_cross, 256.47e-9, 0.01e-9);
+    CHECK_NEAR(typical.t_rec, 600e-9, 1e-18);
+    CHECK_NEAR(settle_error_pct(recurrence(523.2, 0.0709), typical), 42.6, 0.1);
+    CHECK_NEAR(settle_error_pct(recurrence(130.8, 0.0709), typical), 66.3, 0.1);
+    CHECK_NEAR(settle_error_pct(recurrence(261.6, 0.1418), typical), 36.7, 0.1);
+    CHECK_NEAR(settle_error_pct(recurrence(261.6, 0.03545), typical), 73.3, 0.1);
+}
+
 void test_fit()
 {
     // exact data
@@ -277,6 +411,9 @@ int main()
     check::run("crossings", test_crossings);
     check::run("samples", test_samples);
     check::run("lock", test_lock);
+    check::run("slope", test_slope);
+    check::run("settling", test_settling);
+    check::run("sensitivity", test_sensitivity);
     check::run("fit", test_fit);
     check::run("step", test_step);
     check::run("second half", test_second_half);
