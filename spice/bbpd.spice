@@ -18,10 +18,10 @@ cwoutr outr vss 2f   $ estimated wire
 * reference buffer
 xmr1n refb ref vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ same input stage as fb and fbb
 xmr1p refb ref vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.1 ad=0.319 as=0.319 pd=2.78 ps=2.78   $ same input stage as fb and fbb
-xmr3n refc refb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.75 ad=0.2175 as=0.2175 pd=2.08 ps=2.08   $ sized so the offset is centred over the corners
-xmr3p refc refb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.6 ad=0.464 as=0.464 pd=3.78 ps=3.78   $ sized so the offset is centred over the corners
-xmr4n refd refc vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ sized so the offset is centred over the corners
-xmr4p refd refc vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ sized so the offset is centred over the corners
+xmr3n refc refb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.75 ad=0.2175 as=0.2175 pd=2.08 ps=2.08   $ delay sized against the fb replica path
+xmr3p refc refb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.6 ad=0.464 as=0.464 pd=3.78 ps=3.78   $ delay sized against the fb replica path
+xmr4n refd refc vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ delay sized against the fb replica path
+xmr4p refd refc vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ delay sized against the fb replica path
 xmr2n clk refd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ drives tail and precharge gates
 xmr2p clk refd vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ drives tail and precharge gates
 cwrefb refb vss 1f   $ estimated wire

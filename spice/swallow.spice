@@ -35,8 +35,8 @@ xmkna kn q vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=
 .subckt swallow clk ref align p[3] p[2] p[1] p[0] s mc fb fbb win vdd vss
 
 * clock buffer
-xmckan clockb clk vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ a third of the clock gates and the second stage
-xmckap clockb clk vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ a third of the clock gates and the second stage
+xmckan clockb clk vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ half of the clock gates and the second stage
+xmckap clockb clk vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ half of the clock gates and the second stage
 xmckbn clock clockb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ half of the clock gates
 xmckbp clock clockb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ half of the clock gates
 cwclk clk vss 3f   $ estimated wire
@@ -151,14 +151,14 @@ xmt2an tail0 last1b tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=
 xmt2ap tail0 last1 tail vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal pass gate
 xmt2bn tail1 last1 tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal pass gate
 xmt2bp tail1 last1b tail vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal pass gate
-xmtlna tlx j3next vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal, drives gates only
-xmtlnb endsb tail tlx vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal, drives gates only
-xmtlpa endsb j3next vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal, drives gates only
-xmtlpb endsb tail vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal, drives gates only
-xmtena tex zeronext vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal, drives gates only
-xmtenb endeightb j3nextb tex vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal, drives gates only
-xmtepa endeightb zeronext vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal, drives gates only
-xmtepb endeightb j3nextb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal, drives gates only
+xmtlna tlx j3next vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal, drives one pass gate
+xmtlnb endsb tail tlx vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal, drives one pass gate
+xmtlpa endsb j3next vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal, drives one pass gate
+xmtlpb endsb tail vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal, drives one pass gate
+xmtena tex zeronext vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal, drives one pass gate
+xmtenb endeightb j3nextb tex vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal, drives one pass gate
+xmtepa endeightb zeronext vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal, drives one pass gate
+xmtepb endeightb j3nextb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal, drives one pass gate
 xmt3an endsb last2 nextb vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal pass gate
 xmt3ap endsb last2b nextb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal pass gate
 xmt3bn endeightb last2b nextb vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimal pass gate

@@ -1,0 +1,493 @@
+Crossing corners
+================
+
+The sign-off corners are three fixed combinations of process, temperature and supply. tt_27C_1v80 is typical,
+ss_125C_1v71 has slow transistors with resistors and capacitors high, and ff_m40C_1v89 has fast transistors with
+both low. The specification's ranges allow every other combination too. Before the corners count as closed, each
+block's shortest bench is run once, outside CI, at the four crossings below.
+
+====================  ===========  ========================  ===========  ======
+crossing              transistors  resistors and capacitors  temperature  supply
+====================  ===========  ========================  ===========  ======
+ss_m40C_1v71          ss           high                      −40 °C       1.71 V
+ff_125C_1v71          ff           low                       125 °C       1.71 V
+ff_m40C_1v89_rc_high  ff           high                      −40 °C       1.89 V
+ss_125C_1v71_rc_low   ss           low                       125 °C       1.71 V
+====================  ===========  ========================  ===========  ======
+
+The first two are sign-off corners moved in temperature and supply with ``signoff sim --at``, and their resistors
+and capacitors stay those of the corner. The last two cross the passives against the transistors. Resistor and
+capacitor settings are keys of a corner rather than parameters, so these two are corners of their own in
+signoff/crossings/txclk_crossings.toml. That configuration includes nothing locked and repeats the three
+sign-off corners, which can be run for reference. It is not matched by ``signoff/*.toml``, and ``make signoff``
+never runs it.
+
+Benches
+-------
+
+Each block runs on the shortest bench that drives it alone with its real load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 66
+
+   * - block
+     - bench
+     - reason
+   * - bbpd
+     - bench/tb_bbpd.sp
+     - the cell's only bench, about 2 minutes
+   * - pump_i, pump_p
+     - bench/tb_pump.sp
+     - Both pumps with lpf and the ring at three points of the window, in one process of about 2.5 minutes.
+       bench/tb_step.sp gives the loop constants and is allowed 45 minutes a corner.
+   * - pump_i (fll path)
+     - bench/tb_fll.sp
+     - the fll and fup override with pump_en low, in one 60 ns transient
+   * - lpf
+     - bench/tb_lpf.sp
+     - an AC analysis and one step of the array alone
+   * - vco
+     - bench/tb_vco.sp
+     - Bands 0, 16 and 31 at the ends and the middle of the window. The blocks bench tunes all 32 bands.
+   * - cml2cmos
+     - bench/tb_cml2cmos.sp
+     - seven input cases with presc23 and the dcc input as load, under a minute
+   * - presc23
+     - bench/tb_presc23.sp
+     - Both moduli and the alternating case from 100 MHz to 1.75 GHz, about 2.5 minutes. bench/tb_divider.sp
+       runs every N through swallow at one frequency each and judges the pair rather than the prescaler's range.
+   * - swallow
+     - bench/tb_swallow.sp
+     - N = 16 and 15 from a clock source at 400 and 480 MHz, under a minute
+   * - vctl leakage
+     - bench/tb_leak.sp
+     - Every band at V_e = 0.2, 0.4 and 0.6 V with both pumps idle, one DC sweep a band, read by bench/leak.py.
+       It is run as a command bench of the crossing configuration.
+
+Judged figures
+--------------
+
+A run fails when signoff reports an error, when a judged figure is missing or is not a number, or when it lies
+outside its limit. Every other figure that a bench prints is kept and not judged. Bands 0 and 31 are the slowest
+and fastest bands, and tb_vco gives the range rows at the window's ends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 38 22 28
+
+   * - bench
+     - figure
+     - limit
+     - source
+   * - tb_bbpd
+     - sign_p10ps, sign_p100ps, sign_m10ps, sign_m100ps
+     - 1, 1, 0, 0
+     - up means fb is late
+   * - tb_bbpd
+     - t_resolve_p1ps_ns, t_resolve_m1ps_ns
+     - at most 1 ns
+     - block budget
+   * - tb_bbpd
+     - offset_ps
+     - −3 to 3 ps
+     - block budget
+   * - tb_bbpd
+     - skew_error_ps
+     - at most 0.5 ps
+     - the bench places its skews
+   * - tb_pump
+     - q_sign_ok
+     - 1
+     - up discharges vctl
+   * - tb_pump
+     - q_win_fc, q_win_fc_040, q_win_fc_060
+     - at least 1 fC
+     - charge per window
+   * - tb_pump
+     - q_dn_up_ratio, and dvprop_dn_mv_040 over dvprop_up_mv_040
+     - 0.9 to 1.1
+     - matched up and dn paths
+   * - tb_pump
+     - tau_vprop_ns_020, tau_vprop_ns_040, tau_vprop_ns_060
+     - at most 0.5 ns
+     - vprop time constant
+   * - tb_fll
+     - fll_ok
+     - 1
+     - project row fll_pump
+   * - tb_lpf
+     - lpf_c_pf, lpf_step_c_pf
+     - 200 to 400 pF
+     - filter capacitance
+   * - tb_lpf
+     - plate_m2_ratio
+     - 1.98 to 2.02
+     - m= honoured on the kit's capacitor
+   * - tb_vco
+     - f_b0_ve020_mhz, f_b31_ve060_mhz
+     - at most 400, at least 800 MHz
+     - osc_fmin, osc_fmax
+   * - tb_vco
+     - f_b0_ve040_mhz, f_b31_ve040_mhz
+     - at most 400, at least 800 MHz
+     - project rows osc_bottom_mid, osc_top_mid
+   * - tb_vco
+     - the other seven tuning points, monotonic_b16
+     - printed and positive, 1
+     - the ring oscillates and tunes
+   * - tb_cml2cmos
+     - duty_400_pct, duty_800_pct
+     - 42 to 58 %
+     - block budget
+   * - tb_cml2cmos
+     - the duty of the other five cases
+     - printed
+     - the buffer toggles
+   * - tb_presc23
+     - ratio and bad cycles of all 15 cases
+     - 2, 3 or 2.5, and 0
+     - counting
+   * - tb_swallow
+     - bad_periods, clk_per_fb for N = 16 and 15
+     - 0, 8 and 7 ± 0.125
+     - counting
+   * - tb_swallow
+     - win_clk, win_start_clk
+     - 1 ± 0.15, 2 ± 0.3 clk cycles
+     - divider_count's 0.3 and 0.6 ring periods
+   * - tb_swallow
+     - fb_duty
+     - 40 to 60 %
+     - block budget
+   * - tb_swallow
+     - mc_clk_n15, mc_max_n16
+     - 1 ± 0.15 clk cycles, at most 171 mV
+     - one divide-by-3 cycle for S = 1 and none for S = 0
+   * - leak
+     - leak_pct
+     - at most 10 %
+     - project rule on leakage onto vctl
+
+Signs at 1 and 3 ps are printed and not judged, because a skew inside the offset budget may decide either way. The
+matching limit of the pumps and the leakage rule come from the review of the first transistor loop.
+
+Running
+-------
+
+``make crossings`` runs bench/crossings.py. It starts one ``signoff sim`` for each bench and crossing, at most two
+at once (one on a machine with fewer than eight cores), each in its own folder under build/crossings/runs. It then
+judges every stored run again, writes build/crossings/summary.md and build/crossings/figures.csv, and exits
+non-zero when a crossing run failed or was never made. A stored run whose cells, bench files or configuration have
+changed since is reported stale and fails. Comments in SPICE files are left out of that comparison.
+
+The script takes these options through ``CROSSINGS_FLAGS``:
+
+===============  ==========================================================
+option           effect
+===============  ==========================================================
+--bench NAME     this bench only (repeatable)
+--crossing NAME  this crossing or sign-off corner only (repeatable)
+--reference      the three sign-off corners as well
+--summary        judge the stored runs again without running anything
+===============  ==========================================================
+
+For example, ``make crossings CROSSINGS_FLAGS="--bench tb_vco --bench leak"`` repeats the ring's benches after a
+change to the ring and keeps the other runs. All 36 runs took 28 minutes of wall time and 54 CPU minutes with two
+processes.
+
+First run
+---------
+
+The first run was made on the cells as committed in 75b3bd4, which are schematics with estimated wire loads,
+simulated by ngspice 45 through ``signoff sim``. No figure below comes from the model or from an extracted layout.
+The leakage bench was the version of bench/leak.py and bench/tb_leak.sp that was in the working tree at the time.
+tb_bbpd, tb_pump, tb_swallow and the leakage bench were also run at the sign-off corners, to tell a failure that is
+new at a crossing from one already met at a sign-off corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - bench
+     - ss_m40C_1v71
+     - ff_125C_1v71
+     - ff_m40C_1v89_rc_high
+     - ss_125C_1v71_rc_low
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_m40C_1v89
+   * - tb_bbpd
+     - fail
+     - fail
+     - fail
+     - fail
+     - pass
+     - fail
+     - fail
+   * - tb_pump
+     - fail
+     - fail
+     - fail
+     - fail
+     - fail
+     - fail
+     - fail
+   * - tb_fll
+     - pass
+     - pass
+     - pass
+     - pass
+     - not run
+     - not run
+     - not run
+   * - tb_lpf
+     - pass
+     - pass
+     - pass
+     - pass
+     - not run
+     - not run
+     - not run
+   * - tb_vco
+     - fail
+     - fail
+     - fail
+     - fail
+     - not run
+     - not run
+     - not run
+   * - tb_cml2cmos
+     - pass
+     - pass
+     - pass
+     - pass
+     - not run
+     - not run
+     - not run
+   * - tb_presc23
+     - pass
+     - pass
+     - pass
+     - pass
+     - not run
+     - not run
+     - not run
+   * - tb_swallow
+     - fail
+     - pass
+     - pass
+     - fail
+     - pass
+     - fail
+     - pass
+   * - leak
+     - pass
+     - fail
+     - pass
+     - fail
+     - fail
+     - fail
+     - pass
+
+The main figures of the same run are given below. A dash marks a bench that was not run at that corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 10 10 10 10
+
+   * - figure
+     - ss_m40C_1v71
+     - ff_125C_1v71
+     - ff_m40C_1v89_rc_high
+     - ss_125C_1v71_rc_low
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_m40C_1v89
+   * - bbpd offset (ps)
+     - −6.50
+     - 10.0 or more
+     - 1.35
+     - −5.55
+     - 0.45
+     - −5.55
+     - 1.35
+   * - bbpd slower resolution of ±1 ps (ns)
+     - 0.98
+     - 0.45
+     - 1.22
+     - 0.65
+     - 0.73
+     - 0.65
+     - 1.22
+   * - charge per window at V_e = 0.2 V (fC)
+     - 2.01
+     - 2.30
+     - 2.17
+     - 2.22
+     - 2.12
+     - 2.23
+     - 2.16
+   * - dn over up integral charge
+     - 1.126
+     - 0.925
+     - 0.941
+     - 1.108
+     - 1.019
+     - 1.109
+     - 0.941
+   * - vprop step up and dn at V_e = 0.4 V (mV)
+     - 0.540, 0.283
+     - 0.697, 0.475
+     - 0.720, 0.409
+     - 0.621, 0.408
+     - 0.642, 0.397
+     - 0.626, 0.407
+     - 0.723, 0.409
+   * - longest vprop time constant (ns)
+     - 0.21
+     - 0.36
+     - 0.21
+     - 0.30
+     - 0.25
+     - 0.30
+     - 0.21
+   * - lpf capacitance (pF)
+     - 336.6
+     - 265.3
+     - 336.6
+     - 265.3
+     - −
+     - −
+     - −
+   * - band 0 at V_e = 0.2 and 0.4 V (MHz)
+     - 365, 588
+     - 213, 347
+     - 390, 659
+     - 195, 319
+     - −
+     - −
+     - −
+   * - band 31 at V_e = 0.4 and 0.6 V (MHz)
+     - 1297, 1714
+     - 786, 1107
+     - 1478, 2080
+     - 717, 988
+     - −
+     - −
+     - −
+   * - cml2cmos duty over all cases (%)
+     - 48.4 to 48.9
+     - 50.6 to 51.4
+     - 49.6 to 50.1
+     - 50.0 to 50.2
+     - −
+     - −
+     - −
+   * - presc23 bad cycles over all cases
+     - 0
+     - 0
+     - 0
+     - 0
+     - −
+     - −
+     - −
+   * - earliest win start (clk cycles)
+     - 1.677
+     - 1.812
+     - 1.844
+     - 1.684
+     - 1.782
+     - 1.684
+     - 1.844
+   * - largest leakage onto vctl (nA)
+     - 0.024
+     - 3837
+     - 5.69
+     - 168
+     - 20.2
+     - 168
+     - 5.69
+   * - leakage over the pump's average current (%)
+     - 0.017
+     - 2494
+     - 3.76
+     - 112
+     - 13.9
+     - 112
+     - 3.76
+
+fll passed at every crossing, with 1.46 to 4.17 fC a window for fup high and 1.57 to 4.39 fC for fup low.
+
+Failures of the first run
+-------------------------
+
+Each failure is listed with what it means for the design. Whether a case is mended and kept as a row of the
+project, or listed as unmet, is decided for each one.
+
+Phase detector offset, fast and hot at low supply
+    At ff_125C_1v71 the bisection for the offset ended at +10 ps, the end of its span, and a fb edge 10 ps late was
+    decided as dn. The offset is therefore more than 10 ps, against 1.35 ps at ff_m40C_1v89. The ref delay chain
+    and the fb replica path drift apart when fast transistors run hot at low supply. The loop would lock with fb
+    more than 10 ps behind ref, which adds directly to the lock error of the tr_lock rows (30 ps) and shifts the
+    balance that the lock detector reads.
+
+Phase detector offset, slow transistors
+    The offset is −6.50 ps at ss_m40C_1v71 and −5.55 ps at ss_125C_1v71_rc_low, against 3 ps. The second equals
+    the sign-off ss corner's, which is already listed as a missed block budget. Cold makes it 1 ps worse.
+
+Phase detector resolution at 1 ps
+    At ff_m40C_1v89_rc_high a 1 ps input took 1.22 ns to resolve, against 1 ns. The sign-off ff corner gives the
+    same figure, because its 1.35 ps offset leaves a +1 ps input 0.35 ps from the threshold. The decision still
+    comes before the window, which opens two prescaler cycles after fb. Since the sign is held for the whole
+    reference cycle, the delay only moves the start of the proportional step.
+
+Phase detector bench stops slow and cold
+    At ss_m40C_1v71 tb_bbpd stopped with "timestep too small" at the falling ref edge 32 ns into its power run, so
+    bbpd_power_uw is void there. The decision and offset cases ran to the end. A copy of the bench with gear
+    integration stopped at the same instant. The cause has not been traced to the circuit or to the solver.
+
+Unequal proportional steps
+    The dn step of vprop is 0.52 to 0.68 of the up step at every crossing, and 0.57 to 0.65 at the sign-off
+    corners, against a match within 10 %. The worst case is ss_m40C_1v71, with 0.283 mV against 0.540 mV. A
+    bang-bang loop with unequal steps settles where the up and dn decisions offset the difference, which moves the
+    phase at lock and makes the proportional step depend on the pattern of decisions. This narrows the margin of the
+    prop_step and int_ratio rows. The slow and cold crossing is somewhat worse than any sign-off corner.
+
+Unequal integral charge, slow transistors
+    The dn window delivers 1.126 times the charge of the up window at ss_m40C_1v71 and 1.108 times at
+    ss_125C_1v71_rc_low (1.109 at the sign-off ss corner), against 1.1. The integral path then drifts by the
+    excess in every pair of opposite decisions, and the integral step differs by direction.
+
+Bottom band too fast at vc_mid when cold
+    Band 0 runs at 588 MHz at ss_m40C_1v71 and 659 MHz at ff_m40C_1v89_rc_high at V_e = 0.4 V, against 400 MHz.
+    The project row osc_bottom_mid is already missed at tt and ff and listed. Slow transistors miss it too when
+    cold, and the ring's resize must cover ss at −40 °C as well.
+
+Top band too slow at vc_mid when hot
+    Band 31 runs at 786 MHz at ff_125C_1v71 and 717 MHz at ss_125C_1v71_rc_low at V_e = 0.4 V, against 800 MHz
+    (osc_top_mid). The ss figure equals the sign-off corner's, which is listed. The ff figure is new. A band search
+    at vc_mid finds no band for 800 MHz there, though band 31 reaches 800 MHz at V_e of about 0.41 V, inside the
+    window. The range rows osc_fmin and osc_fmax are met at every crossing.
+
+Window start at the top of the divider's range, slow transistors
+    With a 480 MHz clock (960 MHz from the ring) win starts 1.677 clock cycles after fb at ss_m40C_1v71 and 1.684 at
+    ss_125C_1v71_rc_low, against 2 ± 0.3. The sign-off ss corner gives the same 1.684. The window is still exactly
+    one clock cycle wide, so it spans one divide-by-2 cycle and the charge per window is unchanged. It is the fb
+    edge that arrives 0.32 clock cycles (about 670 ps) later than the window's. The divider's own rule on the window
+    start has no margin left at slow corners near 1.2 times the top frequency. bench/tb_divider.sp, which applies
+    that rule through presc23, was not run at the crossings.
+
+Leakage onto vctl when hot
+    At ff_125C_1v71 the off band switches of the ring push 3837 nA into vctl in band 0 at V_e = 0.6 V, 2494 % of the
+    integral pump's average current. At ss_125C_1v71_rc_low it is 168 nA, or 112 %. The same bench gives 13.9 %
+    at tt and 112 % at the sign-off ss corner, and the cold crossings pass. Hot, vctl drifts faster than the
+    integral path corrects, and the loop cannot hold lock in the low bands. The crossings must be run again once no
+    off device of the ring has a large voltage across it on vctl or vprop.
+
+Figures not judged
+------------------
+
+At ss_m40C_1v71 the pump bench puts the preset level vc_mid at V_e = 0.237 V, near the slow end of the window, and
+vprop sits 109 mV above vctl at V_e = 0.4 V, where the other crossings give −24 to −27 mV. Neither figure has a
+limit, but both bear on the temperature-following vc_mid that is still to be built.
