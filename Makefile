@@ -11,8 +11,10 @@ model:
 	cmake -S model -B $(BUILD)/model -DCMAKE_BUILD_TYPE=Release
 	cmake --build $(BUILD)/model -j4
 
-test: model
+test: model lint
 	ctest --test-dir $(BUILD)/model --output-on-failure
+	cd bench && $(PYTHON) -m unittest discover -p 'test_*.py'
+	sh tb/reset.sh
 
 # ctrl for d_cosim in the loop bench. vlnggen names its library after the first .v source, and these are
 # .sv, so the library comes out as .so and is renamed.
@@ -29,7 +31,7 @@ $(BUILD)/cosim/ctrl_cosim.so: $(COSIM_SOURCES)
 sizing:
 	$(PYTHON) sizing/sweep.py --out $(BUILD)/sizing
 
-signoff: model
+signoff: model cosim
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -53,3 +55,8 @@ logic:
 	cmake -S tb -B $(BUILD)/tb -DCMAKE_BUILD_TYPE=Release
 	cmake --build $(BUILD)/tb --target logic_bench -j2
 	$(BUILD)/tb/logic_bench
+
+.PHONY: crossings
+
+crossings:
+	$(PYTHON) bench/crossings.py $(CROSSINGS_FLAGS)
