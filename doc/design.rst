@@ -39,6 +39,39 @@ control window          V_e from 0.2 to 0.6 V       each band's span is taken ov
 C_f                     about 300 pF                at least 1 fC a window at V_e = 0.2 V
 ======================  ==========================  =====================================================
 
+Band segments and leakage
+-------------------------
+
+In the ring, the segments are switched at their gates. A segment's gates reach vctl, or vprop for its quarter
+on vprop, through two transmission gates in series, and are pulled to vdd through two PMOS devices in series
+when the segment is off. The middle node of the pair that is off is held by a unity-gain copy of vctl inside the
+cell. An off device on vctl or vprop therefore has its gate far beyond its threshold and sees only the copy's
+offset, about 0.1 V at most (at ff, 125 °C and 1.71 V in band 0). The devices that see vdd leak into the copy,
+whose 20 µA tail sinks up to 6 µA there. The series pairs add about 10 % to vprop's time constant in the bands
+where they conduct. The longest time constant stays in band 0 at V_e = 0.2 V, where no segment conducts, and is
+unchanged at 0.41 ns at tt, 0.55 ns at ss and 0.31 ns at ff (schematic, bench/tb_leak.sp, which takes vprop's
+impedance with the pumps idle). The ss figure is above the 0.5 ns allowed for vprop, in the band where the diode
+is smallest.
+
+The net current into vctl with both pumps idle is a leakage that the integral pump must undo. It is held to
+10 % of the pump's average current at the same band and V_e, which is the charge of one window at b = 1 over a
+20 ns reference period. A positive leakage is compared with the charge of an up window and a negative one with
+that of a dn window. bench/tb_leak.sp measures the leakage at every band and at V_e = 0.2, 0.4 and 0.6 V from DC
+operating points, and bench/leak.py writes tables/leak.txt and prints leak_max_na and leak_pct. The largest
+leakage over every band and V_e is given below from the schematic, each run by bench/leak.py at one corner.
+What remains at 125 °C flows out of vctl through the junctions of the switches and of pump_i.
+
+==================================  ==================  ============
+run                                 leak_max_na (nA)    leak_pct (%)
+==================================  ==================  ============
+tt_27C_1v80                         0.027               0.015
+ss_125C_1v71                        0.36                0.31
+ff_m40C_1v89                        0.027               0.014
+ss_125C_1v71 at −40 °C              0.044               0.031
+ff_m40C_1v89 at 125 °C and 1.71 V   0.45                0.48
+tt_27C_1v80 at 125 °C               0.39                0.37
+==================================  ==================  ============
+
 Blocks
 ------
 
@@ -57,6 +90,39 @@ swallow           program and swallow counters (N = 2P + S), fb, fbb, win and di
 
 The top netlist spice/txclk.spice joins the cells. ctrl, the duty-cycle corrector and the ring's layout are not
 built yet.
+
+Settling figure
+---------------
+
+The model is compared with the transistor loop on its response to a 100 ps reference phase step at 800 MHz.
+Both runs start with the ring trimmed to 800 MHz and ref placed 100 ps behind fb, and both waveforms are read by
+``txmeas settle`` from their ref, fb and up columns. At every reference edge k from the first shifted edge on,
+e_k is fb's nearest rising edge minus the ref edge, and s_k is up sampled half a reference period after the edge,
++1 above the level (up) and −1 below it (dn). The command takes two times from these sequences:
+
+- t_cross is the time from the first ref edge to the first crossing of the lock point by e_k, interpolated
+  linearly between the two edges around it. The lock point is the mean of the last ten e_k. The proportional
+  path sets this time.
+- t_rec is the time from the first ref edge to the first edge after the balance peak at which B_k has come
+  within a quarter of the peak's distance from the end value. The balance B_k is the running sum of s_k and
+  follows the integral path's frequency offset. B_peak is its value of largest magnitude (the first one where
+  two are equal), and the end value is its mean over the last ten cycles.
+
+The lock point and the end value are used rather than zero because the detector's offset, an imbalance between
+fb and fbb, and unequal up and dn steps move the phase at which the decisions balance and the balance at which
+the integral path holds the frequency. A negative offset lets e_k settle without ever changing sign. The
+detector's offset alone is −5.55 ps at ss in tb_bbpd on the schematic. The command also prints balance_peak,
+balance_end, balance_last10 (the sum of the last ten s_k), start_err_ps (e_0) and lock_point_ps. A run whose
+balance never returns from its peak towards its end value has no settling figure and fails. A loop bench run at
+tt with pump_i's win input tied low, outside CI, failed this way: its balance peaked at −40 and ended at −37.9,
+while lock_err_ps was 11.1 ps and lock_slope_ps 0.05 ps per cycle (schematic). The agreement of the model is
+
+    settle_err_pct = 100·max(\|t_cross,model − t_cross,tr\| / t_cross,tr, \|t_rec,model − t_rec,tr\| / t_rec,tr)
+
+against the specification's 20 %. Both times respond strongly to the loop constants. In the cycle-by-cycle
+recurrence of the measurement tests, with ΔTp/T = 261.6 ppm and ΔTi/ΔTp = 7.09 % from the tt blocks bench and
+neither offset nor decision delay, a factor of 2 in ΔTp/T moves the figure by 43.4 % (doubled) and 66.1 %
+(halved), and a factor of 2 in ΔTi/ΔTp by 36.7 % and 73.3 %.
 
 Rules for the parts still to be built
 -------------------------------------

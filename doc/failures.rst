@@ -61,7 +61,8 @@ Buffer and prescaler
 Duty error at the low end of the range
     The first cml2cmos had a 45 kΩ feedback resistor and 75 fF coupling capacitors. The inverter's Miller gain
     divided the resistor and put the high-pass corner near 280 MHz, which gave a large phase lead at 300 to
-    400 MHz. An xhigh_po resistor of about 200 kΩ with 105 fF puts the corner near 50 MHz.
+    400 MHz. An xhigh_po resistor of about 260 kΩ with 105 fF puts the corner near 60 MHz (62 MHz at tt, 54 MHz at ss in
+    the crossings run of doc/crossings.rst).
 
 Prescaler bench stopping at ss
     With ck from a pulse source, tb_presc23 stopped with "timestep too small" at a source breakpoint at ss, 250 MHz

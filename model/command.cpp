@@ -252,7 +252,9 @@ void run_settle(const Command& command, const Waveform& wave, std::ostream& out)
     print(out, "t_rec_ns", 1e9 * result.t_rec);
     print(out, "balance_peak", result.balance_peak);
     print(out, "balance_last10", result.balance_last10);
+    print(out, "balance_end", result.balance_end);
     print(out, "start_err_ps", 1e12 * errors.front());
+    print(out, "lock_point_ps", 1e12 * result.lock_point);
     print(out, "cycles", result.cycles);
 }
 

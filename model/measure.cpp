@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <sstream>
 #include <stdexcept>
 #include <string>
@@ -181,41 +182,56 @@ Settling settling(const std::vector<double>& ref_edges, const std::vector<double
     if (n < 10)
         throw std::runtime_error("settling needs 10 ref cycles, found " + std::to_string(n));
 
-    // first sign change of the phase error, between the two edges around it
+    // The detector's offset moves the lock point away from zero, so the crossing is taken of the error from
+    // its mean over the last ten cycles.
+    double lock_point = 0.0;
+    for (std::size_t i = n - 10; i < n; ++i)
+        lock_point += errors[i] / 10.0;
+    std::vector<double> offsets;
+    for (double error : errors)
+        offsets.push_back(error - lock_point);
+
+    // first sign change, between the two edges around it, which the last ten cycles always hold
     std::size_t k = 1;
-    while (k < n && errors[0] != 0.0 && errors[k] * errors[0] > 0.0)
+    while (offsets[0] != 0.0 && offsets[k] * offsets[0] > 0.0)
         ++k;
-    if (k == n)
-        throw std::runtime_error("the phase error never changes sign over " + std::to_string(n) + " ref cycles");
     double t_cross = 0.0;
-    if (errors[0] != 0.0) {
-        const double fraction = errors[k - 1] / (errors[k - 1] - errors[k]);
+    if (offsets[0] != 0.0) {
+        const double fraction = offsets[k - 1] / (offsets[k - 1] - offsets[k]);
         t_cross = ref_edges[k - 1] + fraction * (ref_edges[k] - ref_edges[k - 1]) - ref_edges[0];
     }
 
-    // running balance of the decisions and its first largest magnitude
+    // running balance of the decisions, its first largest magnitude and its value at the end
     std::vector<int> balance(n);
     int sum = 0;
     std::size_t peak = 0;
+    double balance_end = 0.0;
     for (std::size_t i = 0; i < n; ++i) {
         balance[i] = sum += signs[i];
         if (std::abs(balance[i]) > std::abs(balance[peak]))
             peak = i;
+        if (i + 10 >= n)
+            balance_end += balance[i] / 10.0;
     }
 
+    // Recovery is counted towards the end value, which unequal up and dn steps hold away from zero.
+    const double excursion = std::abs(balance[peak] - balance_end);
     std::size_t recovered = peak + 1;
-    while (recovered < n && 4 * std::abs(balance[recovered]) > std::abs(balance[peak]))
+    while (recovered < n && 4.0 * std::abs(balance[recovered] - balance_end) > excursion)
         ++recovered;
-    if (recovered == n)
-        throw std::runtime_error("the balance never returns to a quarter of its peak of "
-                                 + std::to_string(balance[peak]) + " after the ref edge at "
-                                 + nanoseconds(ref_edges[peak]));
+    if (recovered == n) {
+        char text[160];
+        std::snprintf(text, sizeof text, "the balance never returns from its peak of %d towards its end value of %g",
+                      balance[peak], balance_end);
+        throw std::runtime_error(text);
+    }
 
     int last10 = 0;
     for (std::size_t i = n - 10; i < n; ++i)
         last10 += signs[i];
 
-    return {t_cross, ref_edges[recovered] - ref_edges[0], balance[peak], last10, static_cast<int>(n)};
+    return {t_cross, ref_edges[recovered] - ref_edges[0], balance[peak], last10, balance_end, lock_point,
+            static_cast<int>(n)};
 }
 
 std::vector<StepCycle> step_cycles(const std::vector<double>& ref_edges, const std::vector<double>& clk_edges,

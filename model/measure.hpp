@@ -48,6 +48,8 @@ struct Settling {
     double t_rec;
     int balance_peak;
     int balance_last10;
+    double balance_end;
+    double lock_point;
     int cycles;
 };
 

@@ -238,7 +238,8 @@ Waveform settle_wave(const std::vector<double>& errors_ps, const std::vector<int
 
 namespace {
 
-// fb starts 100 ps early and closes 7 ps a cycle, so the error changes sign 2/7 of the way from edge 14 to 15
+// fb starts 100 ps early and closes 7 ps a cycle, then settles about a lock point of 1.5 ps, which it crosses
+// half way from edge 14 to 15
 std::vector<double> settle_errors(std::size_t cycles)
 {
     std::vector<double> errors;
@@ -273,13 +274,13 @@ std::string repeated(const std::string& pattern, int times)
 
 Waveform settle_case(bool fb_late)
 {
-    // the balance peaks at -15 on edge 14, and each ++- then wins back one, so |B| first reaches 3 on edge 46
+    // the balance peaks at -15 on edge 14, and each ++- then wins back one until it ends near -2.3
     const auto signs = signs_from(std::string(15, '-') + repeated("++-", 12) + "+-+-+-+-++");
     const int polarity = fb_late ? -1 : 1;
     return settle_wave(scaled(settle_errors(signs.size()), polarity), scaled(signs, polarity));
 }
 
-Waveform settle_no_cross_case()
+Waveform settle_stalled_case()
 {
     std::vector<double> errors;
     for (int k = 0; k < 40; ++k)

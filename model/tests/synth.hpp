@@ -58,5 +58,5 @@ Waveform clock_case();
 Waveform lock_case(bool largest_first);
 Waveform step_case();
 Waveform settle_case(bool fb_late);
-Waveform settle_no_cross_case();
+Waveform settle_stalled_case();
 Waveform settle_no_recovery_case();

@@ -166,45 +166,51 @@ void test_step()
 
 void test_settle()
 {
-    // fb early: crossing 2/7 of the way from edge 14 to 15, and the balance of -15 down to -3 on edge 46
+    // fb early: the crossing of the 1.5 ps lock point half way from edge 14 to 15, and the balance, which peaks at
+    // -15 and ends at -2.3, within 3.175 of its end on edge 40
     const std::string early = cases + "/meas_settle_fb_early.txt";
     const Run run_early = run({"settle", early, "v(ref)", "v(fb)", "v(up)"});
     CHECK(run_early.status == 0);
-    CHECK_NEAR(run_early.value("t_cross_ns"), 20.0 * (14.0 + 2.0 / 7.0), 1e-4);
-    CHECK_NEAR(run_early.value("t_rec_ns"), 920.0, 1e-4);
+    CHECK_NEAR(run_early.value("t_cross_ns"), 290.0, 1e-4);
+    CHECK_NEAR(run_early.value("t_rec_ns"), 800.0, 1e-4);
+    CHECK_NEAR(run_early.value("balance_end"), -2.3, 1e-4);
     CHECK_NEAR(run_early.value("balance_peak"), -15, 0);
     CHECK_NEAR(run_early.value("balance_last10"), 2, 0);
     CHECK_NEAR(run_early.value("start_err_ps"), -100.0, 1e-4);
+    CHECK_NEAR(run_early.value("lock_point_ps"), 1.5, 1e-4);
     CHECK_NEAR(run_early.value("cycles"), 61, 0);
 
     const std::string late = cases + "/meas_settle_fb_late.txt";
     const Run run_late = run({"settle", late, "v(ref)", "v(fb)", "v(up)", "--level", "0.9"});
     CHECK(run_late.status == 0);
-    CHECK_NEAR(run_late.value("t_cross_ns"), 20.0 * (14.0 + 2.0 / 7.0), 1e-4);
-    CHECK_NEAR(run_late.value("t_rec_ns"), 920.0, 1e-4);
+    CHECK_NEAR(run_late.value("t_cross_ns"), 290.0, 1e-4);
+    CHECK_NEAR(run_late.value("t_rec_ns"), 800.0, 1e-4);
+    CHECK_NEAR(run_late.value("balance_end"), 2.3, 1e-4);
     CHECK_NEAR(run_late.value("balance_peak"), 15, 0);
     CHECK_NEAR(run_late.value("balance_last10"), -2, 0);
     CHECK_NEAR(run_late.value("start_err_ps"), 100.0, 1e-4);
+    CHECK_NEAR(run_late.value("lock_point_ps"), -1.5, 1e-4);
 
-    // ref and fb swapped, so fb's own edges are the time base and the start is 100 ps later
+    // ref and fb swapped, so fb's own edges are the time base and the start is 101.5 ps later
     const Run swapped = run({"settle", early, "v(fb)", "v(ref)", "v(up)"});
     CHECK_NEAR(swapped.value("start_err_ps"), 100.0, 1e-4);
-    CHECK_NEAR(swapped.value("t_cross_ns"), 20.0 * (14.0 + 2.0 / 7.0) + 0.1, 1e-4);
+    CHECK_NEAR(swapped.value("t_cross_ns"), 290.1015, 1e-4);
 
-    // from the third edge on, the peak is -13 and |B| first reaches 3 on edge 40
+    // from the third edge on, the peak is -13 and the end -0.3, which the balance first comes within 3.175 of on
+    // edge 40
     const Run later = run({"settle", early, "v(ref)", "v(fb)", "v(up)", "--from", "41e-9"});
-    CHECK_NEAR(later.value("t_cross_ns"), 20.0 * (12.0 + 2.0 / 7.0), 1e-4);
+    CHECK_NEAR(later.value("t_cross_ns"), 250.0, 1e-4);
     CHECK_NEAR(later.value("t_rec_ns"), 760.0, 1e-4);
     CHECK_NEAR(later.value("balance_peak"), -13, 0);
     CHECK_NEAR(later.value("cycles"), 59, 0);
 
     CHECK(fails({"settle", early, "v(ref)", "v(fb)", "v(up)", "--to", "150e-9", "--level", "0.9"}, "settle needs 10"));
     CHECK(fails({"settle", early, "v(ref)", "v(fb)", "v(dn)"}, "no column v(dn)"));
-    CHECK(fails({"settle", cases + "/meas_settle_no_cross.txt", "v(ref)", "v(fb)", "v(up)", "--level", "0.9"},
-                "never changes sign"));
-    CHECK(fails({"settle", cases + "/meas_settle_no_cross.txt", "v(ref)", "v(fb)", "v(up)"}, "column v(up) is flat"));
+    CHECK(fails({"settle", cases + "/meas_settle_stalled.txt", "v(ref)", "v(fb)", "v(up)", "--level", "0.9"},
+                "never returns from its peak of -40"));
+    CHECK(fails({"settle", cases + "/meas_settle_stalled.txt", "v(ref)", "v(fb)", "v(up)"}, "column v(up) is flat"));
     CHECK(fails({"settle", cases + "/meas_settle_no_recovery.txt", "v(ref)", "v(fb)", "v(up)"},
-                "never returns to a quarter of its peak of -15"));
+                "never returns from its peak of -15 towards its end value of -14.5"));
     CHECK(fails({"settle", cases + "/meas_settle_garbled.txt", "v(ref)", "v(fb)", "v(up)"},
                 "meas_settle_garbled.txt:5: expected 4 fields, found 3"));
     CHECK(fails({"settle", cases + "/meas_settle_absent.txt", "v(ref)", "v(fb)", "v(up)"}, "cannot open"));
@@ -262,7 +268,7 @@ void test_generated_cases()
         {"meas_step.txt", step_case()},
         {"meas_settle_fb_early.txt", settle_case(false)},
         {"meas_settle_fb_late.txt", settle_case(true)},
-        {"meas_settle_no_cross.txt", settle_no_cross_case()},
+        {"meas_settle_stalled.txt", settle_stalled_case()},
         {"meas_settle_no_recovery.txt", settle_no_recovery_case()},
     };
     for (const auto& [name, wave] : generated) {

@@ -190,16 +190,22 @@ std::vector<double> picoseconds(const std::vector<double>& values)
 
 void test_settling()
 {
-    // 60 ps early, closing 8 ps a cycle: e_7 = -4 and e_8 = +4 put the crossing half way
-    const std::vector<double> errors{-60, -52, -44, -36, -28, -20, -12, -4, 4, -1, 2, -1, 2, -1, 2, -1};
-    const auto signs = signs_from("--------++++++-+");
+    // 60 ps early, closing 8 ps a cycle, then +-4 ps about zero: e_7 = -4 and e_8 = +4 put the crossing half way
+    std::vector<double> errors{-60, -52, -44, -36, -28, -20, -12, -4};
+    for (int k = 8; k < 24; ++k)
+        errors.push_back(k % 2 ? -4.0 : 4.0);
+
+    // the balance falls to -8, climbs to -2 and ends between -3 and -2, so it is within 1.375 of -2.5 from edge 12
+    const auto signs = signs_from("--------++++++-+-+-+-+-+");
     const auto ref = edges_every(20e-9, errors.size());
     const Settling early = settling(ref, picoseconds(errors), signs);
     CHECK_NEAR(early.t_cross, 7.5 * 20e-9, 1e-18);
-    CHECK_NEAR(early.t_rec, 13 * 20e-9, 1e-18);
+    CHECK_NEAR(early.t_rec, 12 * 20e-9, 1e-18);
     CHECK(early.balance_peak == -8);
-    CHECK(early.balance_last10 == 4);
-    CHECK(early.cycles == 16);
+    CHECK(early.balance_last10 == 0);
+    CHECK_NEAR(early.balance_end, -2.5, 1e-12);
+    CHECK_NEAR(early.lock_point, 0.0, 1e-18);
+    CHECK(early.cycles == 24);
 
     // the other polarity gives the same times
     std::vector<double> late;
@@ -210,42 +216,56 @@ void test_settling()
         flipped.push_back(-sign);
     const Settling opposite = settling(ref, picoseconds(late), flipped);
     CHECK_NEAR(opposite.t_cross, 7.5 * 20e-9, 1e-18);
-    CHECK_NEAR(opposite.t_rec, 13 * 20e-9, 1e-18);
+    CHECK_NEAR(opposite.t_rec, 12 * 20e-9, 1e-18);
     CHECK(opposite.balance_peak == 8);
-    CHECK(opposite.balance_last10 == -4);
+    CHECK_NEAR(opposite.balance_end, 2.5, 1e-12);
 
-    // a balance that never gets back to 2
-    CHECK_THROWS(settling(ref, picoseconds(errors), signs_from("--------+-+-+-+-")));
+    // a balance that stays at its peak
+    CHECK_THROWS(settling(ref, picoseconds(errors), signs_from("--------+-+-+-+-+-+-+-+-")));
+
+    // a lock point of -6 ps, which the error reaches 3/4 of the way from edge 6 to 7 without crossing zero, and a
+    // balance that ends at -1.5 after a peak of -7
+    std::vector<double> below(errors.begin(), errors.begin() + 8);
+    for (int k = 8; k < 24; ++k)
+        below.push_back(k % 2 ? -9.0 : -3.0);
+    const Settling offset = settling(ref, picoseconds(below), signs_from("-------++++++-+-+-+-+-+-"));
+    CHECK_NEAR(offset.lock_point, -6e-12, 1e-18);
+    CHECK_NEAR(offset.t_cross, 6.75 * 20e-9, 1e-18);
+    CHECK_NEAR(offset.balance_end, -1.5, 1e-12);
+    CHECK_NEAR(offset.t_rec, 11 * 20e-9, 1e-18);
+    CHECK(offset.balance_last10 == 0);
 
     // the larger peak wins, before or after a smaller one of the other sign
-    const std::vector<double> crossing = picoseconds({-30, -20, -10, 10, 5, -5, 5, -5, 5, -5, 5, -5, 5, -5, 5, -5});
-    const Settling negative_last = settling(ref, crossing, signs_from("++-------+++++++"));
+    std::vector<double> crossing{-30, -20, -10, 10};
+    for (int k = 4; k < 24; ++k)
+        crossing.push_back(k % 2 ? -5.0 : 5.0);
+    crossing = picoseconds(crossing);
+    const Settling negative_last = settling(ref, crossing, signs_from("++-------+++++-+-+-+-+-+"));
     CHECK(negative_last.balance_peak == -5);
     CHECK_NEAR(negative_last.t_rec, 12 * 20e-9, 1e-18);
-    const Settling positive_last = settling(ref, crossing, signs_from("--+++++++-------"));
+    const Settling positive_last = settling(ref, crossing, signs_from("--+++++++-----+-+-+-+-+-"));
     CHECK(positive_last.balance_peak == 5);
     CHECK_NEAR(positive_last.t_rec, 12 * 20e-9, 1e-18);
-    const Settling negative_first = settling(ref, crossing, signs_from("-------+++++++++"));
+    const Settling negative_first = settling(ref, crossing, signs_from("-------+++++++++-+-+-+-+"));
     CHECK(negative_first.balance_peak == -7);
-    CHECK_NEAR(negative_first.t_rec, 12 * 20e-9, 1e-18);
-    const Settling positive_first = settling(ref, crossing, signs_from("+++++++---------"));
+    CHECK_NEAR(negative_first.t_rec, 13 * 20e-9, 1e-18);
+    const Settling positive_first = settling(ref, crossing, signs_from("+++++++---------+-+-+-+-"));
     CHECK(positive_first.balance_peak == 7);
-    CHECK_NEAR(positive_first.t_rec, 12 * 20e-9, 1e-18);
+    CHECK_NEAR(positive_first.t_rec, 13 * 20e-9, 1e-18);
 
     // a crossing exactly on an edge, and a start already on lock
+    const auto sixteen = edges_every(20e-9, 16);
     const auto dither = signs_from("---+++-+-+-+-+-+");
     const Settling on_edge
-        = settling(ref, picoseconds({-30, -20, -10, 0, 5, -5, 5, -5, 5, -5, 5, -5, 5, -5, 5, -5}), dither);
+        = settling(sixteen, picoseconds({-30, -20, -10, 0, 5, -5, 5, -5, 5, -5, 5, -5, 5, -5, 5, -5}), dither);
     CHECK_NEAR(on_edge.t_cross, 3 * 20e-9, 1e-18);
-    CHECK_NEAR(on_edge.t_rec, 5 * 20e-9, 1e-18);
+    CHECK_NEAR(on_edge.t_rec, 4 * 20e-9, 1e-18);
     const Settling locked
-        = settling(ref, picoseconds({0, -5, 5, -5, 5, -5, 5, -5, 5, -5, 5, -5, 5, -5, 5, -5}), dither);
+        = settling(sixteen, picoseconds({0, -5, 5, -5, 5, -5, 5, -5, 5, -5, 5, -5, 5, -5, 5, -5}), dither);
     CHECK_NEAR(locked.t_cross, 0.0, 0.0);
 
-    // an error that never changes sign, and inputs that do not fit
-    CHECK_THROWS(settling(ref, picoseconds({-30, -20, -10, -5, -5, -5, -5, -5, -5, -5, -5, -5, -5, -5, -5, -5}),
-                          dither));
-    CHECK_THROWS(settling(ref, crossing, signs_from("---+++-+-+-+-+-")));
+    // inputs that do not fit
+    CHECK_THROWS(settling(ref, crossing, signs_from("---+++-+-+-+-+-+-+-+-+-")));
     CHECK_THROWS(settling(edges_every(20e-9, 9), std::vector<double>(crossing.begin(), crossing.begin() + 9),
                           signs_from("---+++---")));
 }
@@ -279,10 +299,10 @@ void test_sensitivity()
 {
     // a factor of 2 in either loop constant of the tt loop moves the figure well past 20 %
     const Settling typical = recurrence(261.6, 0.0709);
-    CHECK_NEAR(typical.t_cross, 256.47e-9, 0.01e-9);
+    CHECK_NEAR(typical.t_cross, 257.46e-9, 0.01e-9);
     CHECK_NEAR(typical.t_rec, 600e-9, 1e-18);
-    CHECK_NEAR(settle_error_pct(recurrence(523.2, 0.0709), typical), 42.6, 0.1);
-    CHECK_NEAR(settle_error_pct(recurrence(130.8, 0.0709), typical), 66.3, 0.1);
+    CHECK_NEAR(settle_error_pct(recurrence(523.2, 0.0709), typical), 43.4, 0.1);
+    CHECK_NEAR(settle_error_pct(recurrence(130.8, 0.0709), typical), 66.1, 0.1);
     CHECK_NEAR(settle_error_pct(recurrence(261.6, 0.1418), typical), 36.7, 0.1);
     CHECK_NEAR(settle_error_pct(recurrence(261.6, 0.03545), typical), 73.3, 0.1);
 }

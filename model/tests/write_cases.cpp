@@ -18,7 +18,7 @@ int main(int argc, char** argv)
         write(step_case(), dir + "/meas_step.txt");
         write(settle_case(false), dir + "/meas_settle_fb_early.txt");
         write(settle_case(true), dir + "/meas_settle_fb_late.txt");
-        write(settle_no_cross_case(), dir + "/meas_settle_no_cross.txt");
+        write(settle_stalled_case(), dir + "/meas_settle_stalled.txt");
         write(settle_no_recovery_case(), dir + "/meas_settle_no_recovery.txt");
     } catch (const std::exception& error) {
         std::fprintf(stderr, "write_cases: %s\n", error.what());
