@@ -49,9 +49,9 @@ cell. An off device on vctl or vprop therefore has its gate far beyond its thres
 offset, about 0.1 V at most (at ff, 125 °C and 1.71 V in band 0). The devices that see vdd leak into the copy,
 whose 20 µA tail sinks up to 6 µA there. The series pairs add about 10 % to vprop's time constant in the bands
 where they conduct. The longest time constant stays in band 0 at V_e = 0.2 V, where no segment conducts, and is
-unchanged at 0.41 ns at tt, 0.55 ns at ss and 0.31 ns at ff (schematic, bench/tb_leak.sp, which takes vprop's
-impedance with the pumps idle). The ss figure is above the 0.5 ns allowed for vprop, in the band where the diode
-is smallest.
+unchanged at 0.41 ns at tt, 0.55 ns at ss, 0.31 ns at ff and 0.58 ns at ff with 125 °C and 1.71 V (schematic,
+bench/tb_leak.sp, which takes vprop's impedance with the pumps idle). The hot figures are above the 0.5 ns allowed
+for vprop, in the band where the diode is smallest.
 
 The net current into vctl with both pumps idle is a leakage that the integral pump must undo. It is held to
 10 % of the pump's average current at the same band and V_e, which is the charge of one window at b = 1 over a

@@ -34,34 +34,99 @@ xminv3_p bandb3 band[3] vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 
 xminv4_n bandb4 band[4] vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xminv4_p bandb4 band[4] vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* segment gates follow vctl or vprop, or are pulled to vdd
-xmc1_n ctl1 band[0] vctl vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ on-resistance times segment gate capacitance under 0.1 ns at ss
-xmc1_p ctl1 bandb0 vctl vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ lvt passes vctl up to 1 v at 1.71 v
-xmc1_u ctl1 band[0] vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmc2_n ctl2 band[1] vctl vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmc2_p ctl2 bandb1 vctl vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmc2_u ctl2 band[1] vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp2_n prop2 band[1] vprop vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp2_p prop2 bandb1 vprop vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp2_u prop2 band[1] vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmc4_n ctl4 band[2] vctl vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmc4_p ctl4 bandb2 vctl vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmc4_u ctl4 band[2] vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp4_n prop4 band[2] vprop vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp4_p prop4 bandb2 vprop vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp4_u prop4 band[2] vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmc8_n ctl8 band[3] vctl vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc8_p ctl8 bandb3 vctl vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc8_u ctl8 band[3] vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp8_n prop8 band[3] vprop vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp8_p prop8 bandb3 vprop vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp8_u prop8 band[3] vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmc16_n ctl16 band[4] vctl vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmc16_p ctl16 bandb4 vctl vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmc16_u ctl16 band[4] vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp16_n prop16 band[4] vprop vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp16_p prop16 bandb4 vprop vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp16_u prop16 band[4] vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* segment gate switches
+* each gate reaches vctl or vprop through two switches in series and vdd through two more. the middle of the off
+* pair is held at a copy of vctl, so the off devices on vctl and vprop see about 0.1 v at most, with their gates far off.
+xmc1_an cm1 band[0] vctl vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ each as wide as the single gate before, the pair adds about 10 % to vprop's time constant
+xmc1_ap cm1 bandb0 vctl vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ lvt passes vctl up to 1 v at 1.71 v
+xmc1_bn ctl1 band[0] cm1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmc1_bp ctl1 bandb0 cm1 vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmc1_hm cm1 bandb0 hold vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ middle held near vctl while the segment is off
+xmc1_hp cm1 band[0] hold vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ with a pmos beside it, since an nmos alone stops passing near 1 v at 1.71 v
+xmc1_u1 cu1 band[0] vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmc1_u2 ctl1 band[0] cu1 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmc1_hu cu1 band[0] hold vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ pull-up middle held near vctl while the segment is on
+xmc2_an cm2 band[1] vctl vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmc2_ap cm2 bandb1 vctl vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmc2_bn ctl2 band[1] cm2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmc2_bp ctl2 bandb1 cm2 vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmc2_hm cm2 bandb1 hold vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmc2_hp cm2 band[1] hold vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmc2_u1 cu2 band[1] vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmc2_u2 ctl2 band[1] cu2 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmc2_hu cu2 band[1] hold vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp2_an pm2 band[1] vprop vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp2_ap pm2 bandb1 vprop vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp2_bn prop2 band[1] pm2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp2_bp prop2 bandb1 pm2 vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp2_hm pm2 bandb1 hold vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp2_hp pm2 band[1] hold vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp2_u1 pu2 band[1] vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp2_u2 prop2 band[1] pu2 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp2_hu pu2 band[1] hold vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmc4_an cm4 band[2] vctl vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc4_ap cm4 bandb2 vctl vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc4_bn ctl4 band[2] cm4 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc4_bp ctl4 bandb2 cm4 vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc4_hm cm4 bandb2 hold vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmc4_hp cm4 band[2] hold vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmc4_u1 cu4 band[2] vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmc4_u2 ctl4 band[2] cu4 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmc4_hu cu4 band[2] hold vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp4_an pm4 band[2] vprop vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp4_ap pm4 bandb2 vprop vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp4_bn prop4 band[2] pm4 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp4_bp prop4 bandb2 pm4 vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp4_hm pm4 bandb2 hold vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp4_hp pm4 band[2] hold vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp4_u1 pu4 band[2] vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp4_u2 prop4 band[2] pu4 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp4_hu pu4 band[2] hold vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmc8_an cm8 band[3] vctl vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmc8_ap cm8 bandb3 vctl vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmc8_bn ctl8 band[3] cm8 vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmc8_bp ctl8 bandb3 cm8 vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmc8_hm cm8 bandb3 hold vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmc8_hp cm8 band[3] hold vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmc8_u1 cu8 band[3] vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmc8_u2 ctl8 band[3] cu8 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmc8_hu cu8 band[3] hold vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp8_an pm8 band[3] vprop vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp8_ap pm8 bandb3 vprop vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp8_bn prop8 band[3] pm8 vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp8_bp prop8 bandb3 pm8 vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp8_hm pm8 bandb3 hold vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp8_hp pm8 band[3] hold vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp8_u1 pu8 band[3] vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp8_u2 prop8 band[3] pu8 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp8_hu pu8 band[3] hold vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmc16_an cm16 band[4] vctl vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmc16_ap cm16 bandb4 vctl vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmc16_bn ctl16 band[4] cm16 vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmc16_bp ctl16 bandb4 cm16 vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmc16_hm cm16 bandb4 hold vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmc16_hp cm16 band[4] hold vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmc16_u1 cu16 band[4] vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmc16_u2 ctl16 band[4] cu16 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmc16_hu cu16 band[4] hold vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp16_an pm16 band[4] vprop vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp16_ap pm16 bandb4 vprop vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp16_bn prop16 band[4] pm16 vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp16_bp prop16 bandb4 pm16 vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp16_hm pm16 bandb4 hold vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp16_hp pm16 band[4] hold vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp16_u1 pu16 band[4] vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp16_u2 prop16 band[4] pu16 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp16_hu pu16 band[4] hold vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* copy of vctl for the held middles, sinking the leakage of the off switches
+xmhn hbias nbias vss vss sky130_fd_pr__nfet_01v8 l=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 10 ua from the swing reference
+xmhb hbias hbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmht htail hbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 20 ua tail sinks the 6 ua that the off switches leak at ff, 125 c and 1.71 v
+xmh1 hfold vctl htail vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ lvt input follows vctl up to 1 v at 1.71 v
+xmh2 hold hold htail vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmh3 hfold hfold vss vss sky130_fd_pr__nfet_01v8 l=1 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmh4 hold hfold vss vss sky130_fd_pr__nfet_01v8 l=1 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ring
 xstage1 outn outp p1 n1 vbn vctl vprop ctl1 ctl2 prop2 ctl4 prop4 ctl8 prop8 ctl16 prop16 vdd vss vco_stage
@@ -110,4 +175,5 @@ cwvctl vctl vss 20f
 cwvprop vprop vss 20f
 cwvbn vbn vss 10f
 cwrep rep vss 5f
+cwhold hold vss 20f
 .ends

@@ -1,0 +1,126 @@
+import math
+import re
+
+from common import BenchError, compose, report, simulate, tables, write_table
+
+LEAK_DECK = "bench/tb_leak.sp"
+BANDS = range(32)
+POINTS = (0.2, 0.4, 0.6)
+TAU_BANDS = (0, 16, 31)
+REFERENCE_PERIOD = 20e-9
+
+
+def leak_run(_=None):
+    return simulate("leak", compose(LEAK_DECK))
+
+
+def parse_leakage(log):
+    """Net current into vctl in nA for every (band, V_e), with the ring's and pump_i's shares."""
+    found = {}
+    for band, overdrive, net, ring, pump in re.findall(r"(?m)^leak (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", log):
+        try:
+            key = int(band), round(float(overdrive), 3)
+            numbers = tuple(float(value) for value in (net, ring, pump))
+        except ValueError:
+            raise BenchError(f"unreadable leakage line for band {band} at V_e = {overdrive}")
+        if key in found:
+            raise BenchError(f"band {key[0]} at V_e = {key[1]} is in the leakage log twice")
+        if not all(math.isfinite(value) for value in numbers):
+            raise BenchError(f"band {key[0]} at V_e = {key[1]} has no leakage")
+        found[key] = numbers
+    expected = {(band, overdrive) for band in BANDS for overdrive in POINTS}
+    if set(found) != expected:
+        raise BenchError(f"the leakage log has {len(set(found) & expected)} of {len(expected)} cases")
+    return found
+
+
+def parse_tau(log):
+    """vprop's time constant in ns for each (band, V_e) that the deck takes it at."""
+    found = {}
+    for band, overdrive, tau in re.findall(r"(?m)^tau (\S+) (\S+) (\S+)\s*$", log):
+        try:
+            found[int(band), round(float(overdrive), 3)] = float(tau)
+        except ValueError:
+            raise BenchError(f"unreadable time constant for band {band} at V_e = {overdrive}")
+    expected = {(band, overdrive) for band in TAU_BANDS for overdrive in POINTS}
+    if set(found) != expected or not all(math.isfinite(value) and value > 0 for value in found.values()):
+        raise BenchError(f"the leakage log has {len(set(found) & expected)} of {len(expected)} time constants of vprop")
+    return found
+
+
+def parse_charge(log):
+    """Charge in fC of one up and one dn window at b = 1 from the deck's own band 16 run, by V_e."""
+    found = {}
+    for overdrive, up, down, _ in re.findall(r"(?m)^charge (\S+) (\S+) (\S+) (\S+)\s*$", log):
+        try:
+            found[round(float(overdrive), 3)] = float(up), float(down)
+        except ValueError:
+            raise BenchError(f"unreadable charge line at V_e = {overdrive}")
+    return checked_charge(found, "the leakage deck")
+
+
+def read_pump_table(path):
+    """Charge by V_e from tables/pump.txt, taken from the row nearest band 16 since I_S*T hardly moves with band."""
+    lines = [line.split() for line in path.read_text().split("\n") if line.strip()]
+    if not lines:
+        raise BenchError(f"{path} is empty")
+    header = lines[0]
+    needed = ("band", "ve_v", "q_up_fc", "q_dn_fc")
+    if any(column not in header for column in needed):
+        raise BenchError(f"{path} lacks one of the columns {' '.join(needed)}")
+    nearest = {}
+    for words in lines[1:]:
+        if len(words) != len(header):
+            raise BenchError(f"{path} has a row of {len(words)} values for {len(header)} columns")
+        try:
+            row = {column: float(words[header.index(column)]) for column in needed}
+        except ValueError:
+            raise BenchError(f"{path} has an unreadable row: {' '.join(words)}")
+        overdrive = round(row["ve_v"], 3)
+        distance = abs(row["band"] - 16)
+        if overdrive not in nearest or distance < nearest[overdrive][0]:
+            nearest[overdrive] = distance, (row["q_up_fc"], row["q_dn_fc"])
+    return checked_charge({overdrive: charge for overdrive, (_, charge) in nearest.items()}, str(path))
+
+
+def checked_charge(found, source):
+    for overdrive in POINTS:
+        if overdrive not in found:
+            raise BenchError(f"{source} gives no window charge at V_e = {overdrive}")
+        if not all(math.isfinite(value) and value > 0 for value in found[overdrive]):
+            raise BenchError(f"{source} gives a window charge of {found[overdrive]} fC at V_e = {overdrive}")
+    return {overdrive: found[overdrive] for overdrive in POINTS}
+
+
+def worst_share(leakage, charge):
+    """Largest leakage as a percentage of the average pump current that opposes it, with its band and V_e.
+
+    A positive leakage raises vctl and is undone by up windows, a negative one by dn windows."""
+    worst = None
+    for (band, overdrive), (net, _, _) in sorted(leakage.items()):
+        up, down = charge[overdrive]
+        opposing_na = (up if net > 0 else down) * 1e-15 / REFERENCE_PERIOD * 1e9
+        share = 100 * abs(net) / opposing_na
+        if worst is None or share > worst[0]:
+            worst = share, band, overdrive
+    return worst
+
+
+def leak(log):
+    leakage = parse_leakage(log)
+    pump_table = tables() / "pump.txt"
+    charge = read_pump_table(pump_table) if pump_table.exists() else parse_charge(log)
+    print(f"window charge from {'tables/pump.txt' if pump_table.exists() else 'the deck at band 16'}")
+    write_table("leak.txt", ["band", "ve_v", "leak_na"],
+                [(band, overdrive, leakage[band, overdrive][0]) for band, overdrive in sorted(leakage)])
+    largest = max(leakage.items(), key=lambda item: abs(item[1][0]))
+    (band, overdrive), (net, ring, pump) = largest
+    print(f"largest leakage {net:.4g} nA in band {band} at V_e = {overdrive} V (ring {ring:.4g} nA, pump_i {pump:.4g} nA)")
+    share, band, overdrive = worst_share(leakage, charge)
+    print(f"largest share of the pump current in band {band} at V_e = {overdrive} V")
+    tau = parse_tau(log)
+    (band, overdrive), longest = max(tau.items(), key=lambda item: item[1])
+    print(f"longest vprop time constant in band {band} at V_e = {overdrive} V")
+    report("leak_max_na", abs(net), 4)
+    report("leak_pct", share, 4)
+    report("tau_vprop_max_ns", longest, 3)
