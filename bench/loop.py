@@ -108,7 +108,9 @@ def first_shifted_edge(data):
 # block tables and the model's step response
 
 def characterise(band):
-    """(name, run, collect) for each block bench whose table the model's step run reads."""
+    """(name, run, collect) for each block bench whose table the model's step run reads.
+
+    The model reads the tuning of every band, so the whole table is run, in one ngspice process beside the step bench."""
     try:
         import bbpd
         import leak
@@ -118,12 +120,13 @@ def characterise(band):
     except ImportError as error:
         raise BenchError(f"the model's tables need a bench module that is missing: {error}")
 
-    cases = tuning.tuning_cases(bands=[band])
+    cases = tuning.tuning_cases()
     return [("tuning", lambda: simulate("tune", compose(tuning.VCO_DECK, tuning.tuning_control(cases))),
              lambda log: tuning.collect([log], cases)),
             ("bbpd", bbpd.bbpd_run, bbpd.bbpd),
-            ("step", lambda: step.step_run(0), lambda _: step.step()),
+            ("step", lambda: step.step_run(0), step.step),
             ("pump", pump.pump_run, pump.pump),
+            ("split", lambda: None, lambda _: pump.split_steps()),
             ("leak", leak.leak_run, leak.leak)]
 
 
@@ -191,7 +194,7 @@ def loop():
     started = time.time()
     band, vstart = operating_point()
     runs = characterise(band)
-    with concurrent.futures.ThreadPoolExecutor(max(1, workers() - 1)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(workers()) as pool:
         futures = [pool.submit(run) for _, run, _ in runs]
         vstart, error, count, data = trim(band, vstart)
     collect_tables(runs, futures)

@@ -1,4 +1,7 @@
-from common import ROOT, BenchError, compose, environment, folder, measure, report, simulate, supply
+import re
+
+from common import ROOT, BenchError, compose, environment, folder, measure, report, simulate, supply, tables, values
+from common import write_table
 
 STEP_DECK = "bench/tb_step.sp"
 
@@ -12,10 +15,23 @@ STEP_FROM = 40e-9
 STEP_TO = 359e-9
 
 
+def step_bands():
+    """The bands that tb_step runs at 800 and 400 MHz at this corner."""
+    return {800: 31 if STEP_BAND_LOW_BITS.get(environment("SIGNOFF_PROCESS"), 0) else 16, 400: 0}
+
+
 def step_run(_):
     if not (ROOT / STEP_DECK).exists():
         raise BenchError(f"{STEP_DECK} does not exist yet")
     return simulate("step", compose(STEP_DECK, params={"bd30": STEP_BAND_LOW_BITS.get(environment("SIGNOFF_PROCESS"), 0)}))
+
+
+def start_vctl(log):
+    """The deck's trimmed vctl at 800 and 400 MHz, from its printed vctl_800_mv and vctl_400_mv."""
+    found = {name: float(value) for name, value in re.findall(r"(?m)^(vctl_[48]00_mv)\s*=\s*(\S+)", log)}
+    if set(found) != {"vctl_800_mv", "vctl_400_mv"}:
+        raise BenchError(f"{STEP_DECK} printed no trimmed vctl")
+    return {800: found["vctl_800_mv"] / 1000, 400: found["vctl_400_mv"] / 1000}
 
 
 def with_reference(source, target):
@@ -33,7 +49,16 @@ def with_reference(source, target):
     return target
 
 
-def step():
+def step(log):
+    """The fitted steps, with the fit's drift against the integral step (finding L2), into tables/step.txt."""
+    ring = tables() / "ring.txt"
+    if not ring.exists():
+        raise BenchError("the step table needs vc_top from tables/ring.txt, which the tuning did not write")
+    top = values(ring.read_text()).get("vc_top_v")
+    if top is None:
+        raise BenchError("tables/ring.txt gives no vc_top_v")
+    vctl = start_vctl(log)
+    rows = []
     for mhz in (800, 400):
         data = with_reference(folder() / f"tb_step_{mhz}.txt", folder() / f"step_{mhz}.txt")
         fit = measure("step", data, "v(outp)", "ref", "v(up)", "--from", STEP_FROM, "--to", STEP_TO)
@@ -42,3 +67,8 @@ def step():
         report(f"dtp_sign_ok_{mhz}", fit["dtp_sign_ok"], 1)
         report(f"dti_sign_ok_{mhz}", fit["dti_sign_ok"], 1)
         report(f"fit_rms_ppm_{mhz}", fit["fit_rms_ppm"], 3)
+        report(f"drift_ppm_{mhz}", fit["drift_ppm"], 3)
+        report(f"drift_ratio_pct_{mhz}", 100 * abs(fit["drift_ppm"]) / fit["dti_ppm"], 3)
+        rows.append((1e6 / fit["t0_ps"], step_bands()[mhz], top - vctl[mhz], fit["dtp_ppm"], fit["dti_ppm"],
+                     fit["drift_ppm"]))
+    write_table("step.txt", ["f_mhz", "band", "ve_v", "dtp_ppm", "dti_ppm", "drift_ppm"], rows)

@@ -37,15 +37,15 @@ vreset resetsource 0 pwl(0 {vdd} 1p {vdd} 2p 0 {tref-50n} 0 {tref-50n+100p} {vdd
 rreset resetsource reset 1k
 
 xpll ref align b4 b3 b2 b1 b0 p3 p2 p1 p0 s a3 a2 a1 a0 boost1 boost0 pump_en fll fup preset
-+ ck fb up vdd 0 txclk
++ ck fb up fbd upd vdd 0 txclk
 
 * ctrl input cells
 xinref ref 0 0 vlogic vlogic refin sky130_fd_sc_hd__inv_1
-xinfb fb 0 0 vlogic vlogic fbin sky130_fd_sc_hd__inv_1
-xinup up 0 0 vlogic vlogic upin sky130_fd_sc_hd__inv_1
+xinfb fbd 0 0 vlogic vlogic fbin sky130_fd_sc_hd__inv_1
+xinup upd 0 0 vlogic vlogic upin sky130_fd_sc_hd__inv_1
 cwrefin ref 0 10f   $ estimated wire to ctrl
-cwfbin fb 0 10f   $ estimated wire to ctrl
-cwupin up 0 10f   $ estimated wire to ctrl
+cwfbin fbd 0 10f   $ estimated wire to ctrl
+cwupin upd 0 10f   $ estimated wire to ctrl
 
 aread [refin fbin upin reset b4strap b3strap b2strap b1strap b0strap high low low low low high low]
 + [dref_n dfb_n dup_n drst_n dband4 dband3 dband2 dband1 dband0 dp3 dp2 dp1 dp0 ds dresume didle] toctrl

@@ -160,3 +160,50 @@ on the shortest bench that shows it, or written into the description of the part
        corner.
      - rows osc_top_mid and osc_bottom_mid of the blocks bench
      - open, listed (the schematic misses both at some corners)
+
+Findings on the first loop
+--------------------------
+
+The first transistor loop was reviewed as landed. Its netlists and benches were read, the loop bench was run at
+tt, and leakage and the divider were measured with short benches. Each finding has the test or run in its last
+column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 20 8
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - L1
+     - Off lvt transmission gates and pull-ups of the ring's band segments had vdd − vctl across them and pushed
+       523 nA into vctl at tt with 125 °C (band 16, V_e = 0.4 V), and 3.8 µA at ff with 125 °C and 1.71 V, against
+       an integral pump that averages about 100 nA. The only hot CI corner ran band 31, where every segment is on.
+     - blocks lock when hot
+     - Each segment gate reaches vctl or vprop through two transmission gates in series, and the middle of the
+       off pair is held at a buffered copy of vctl, so no off device on vctl has more than the buffer's offset
+       across it. The model takes the measured leakage.
+     - row leak_share (bench/leak.py in the blocks bench, every band at V_e = 0.2, 0.4 and 0.6 V) at every
+       corner, and the leakage bench of ``make crossings``
+     - fixed (LEAK_STATE)
+   * - L2
+     - The closed run lasted 30 reference cycles from a start within 100 ppm, and the proportional path alone
+       holds ±300 ppm, so a loop with a dead or overpowered integral path passed lock_err_ps. The step fit's free
+       drift term absorbs a constant leakage.
+     - hides L1 and any integral-path fault
+     - The loop bench prints the slope of the phase error over the last 10 cycles, the up and dn balance and the
+       settling times, and lasts twice the model's settling time. The blocks bench prints the fit's drift.
+     - rows tr_slope (±0.6 ps a cycle) and drift_800 and drift_400 (below a quarter of ΔTi/T); a loop bench run
+       with pump_i's win tied low, outside CI, lost its settling figure
+     - tests exist (SLOPE_STATE)
+   * - L3
+     - vprop stepped 0.642 mV for up and 0.397 mV for dn at tt, and the integral charge for dn was 1.11 times that
+       for up at ss.
+     - margin of the step rows and of the model's agreement
+     - Both directions are matched within 10 %.
+     - rows prop_match and int_match of the blocks bench, which prints each direction's step
+     - MATCH_STATE
+

@@ -131,3 +131,87 @@ Closed run stopped at ss
 Step bench without 800 MHz at ss
     The step bench searched for 800 MHz in band 16, which reaches it at ss only with V_e of 0.63 V, beyond the
     window, and the search failed. The bench now uses band 31 for 800 MHz at ss, as the band search would.
+
+Ring band switches (second design)
+----------------------------------
+
+Band switches leaking onto vctl when hot
+    The off lvt transmission gates and the pull-ups of the ring's segments had vdd − vctl across them. With both
+    pumps idle they put 980 nA into vctl at tt and 125 °C, 3.8 µA at ff with 125 °C and 1.71 V, and 168 nA at
+    ss_125C_1v71, against an integral pump that averages 100 to 150 nA. Each segment gate now reaches vctl or vprop
+    through two transmission gates in series, and the middle of the off pair is held at a buffered copy of vctl.
+    The worst case over the bands and the window fell to 0.45 nA (0.48 % of the pump current) at ff with 125 °C and
+    1.71 V (bench/leak.py).
+
+Middle nodes of the switches not held near 1 V
+    The first holders were NMOS only. At ff with 125 °C and 1.71 V and V_e = 0.2 V (vctl at 1.07 V) they stopped
+    passing, a middle node rose to 1.61 V, and 389 nA leaked in band 0. An lvt PMOS now sits beside each holder.
+
+Leakage operating points needing gmin stepping
+    The threshold sweep of tb_vco re-solved the whole circuit at every point, and each point needed gmin stepping
+    at the ring's balanced DC point, so the first leakage deck took 369 s at tt. A held probe and nodesets near the
+    balanced point bring it to 50 to 130 s.
+
+Controller
+----------
+
+ref rejected by every SystemVerilog parser
+    ref is a keyword of SystemVerilog. The port is declared as the escaped identifier ``\ref``, and netlists, Yosys
+    and the Verilated model still name it ref.
+
+Verilated outputs at zero before the first ref edge
+    Verilator triggers an asynchronous reset only on an edge, so with rst_n low from time zero the flops kept their
+    initial zeros and P read 0. The reset values are now also selected directly by rst_n, and the model gives ctrl
+    one falling edge of rst_n at time zero, as the loop bench does.
+
+Acquisition cycling at two counts
+    With a fixed 13 cycles of pumping a count, an integral pump 1.5 to 1.8 times its nominal gain overshot until the
+    time-out. The pump count is now halved after each change of sign.
+
+d_cosim misreading output bits above 31
+    The cosim shim tests bits with a shift of an int. The output vector is 32 bits, and pready, which is always
+    high, is left out of it.
+
+Transistor loop with ctrl
+-------------------------
+
+ctrl's fb input moving the lock point
+    ctrl's input cell and wire loaded fb but not fbb, which skewed the detector's balanced inputs and moved the lock
+    point by +23.8 ps at tt and +26.9 ps at ff. The top netlist now gives ctrl buffered copies of fb and up, and
+    buffers fbb and dn the same way.
+
+Ring stalled at the start with ctrl
+    d_cosim outputs are zero until ctrl first evaluates, so the operating point had band 0, and at ss band 31 the
+    ring stopped from 6 to 34 ns. The deck now sets initial conditions on the pins that ctrl drives high, and rst_n
+    falls at 1 ps.
+
+XSPICE tightening the truncation tolerance
+    With the bridges in, ngspice cut trtol to 1, which added 55 % more time points and moved the trimmed start vctl by
+    0.62 mV at tt. The deck sets xtrtol=7.
+
+Settling figure undefined on transistors
+    Defined against zero, neither time could be measured on healthy runs: at tt the loop locked at −6.8 ps and the
+    phase error never changed sign, and the balance settled at −6.5 to −8.5 because the up and dn steps differ.
+    Both times are now measured against the run's own lock point and end balance (doc/design.rst).
+
+Loop model
+----------
+
+Noiseless dither depending on the start
+    A first-order loop enters either a two-cycle limit cycle (2.7 ps rms) or a dn, up, up, dn cycle (4.04 ps rms),
+    depending on where it starts. The model's tests pin both known answers.
+
+Source shares of zero
+    Running a small source alone broke up the limit cycle and lowered the total below the dither. Each share is now
+    what leaving that source out removes from the total, with the other sources' draws repeated.
+
+Noise bench
+-----------
+
+Kicks that never ended
+    A PULSE source with zero width takes ngspice's default width, which is the whole run, so each kick stayed on at
+    20 µA and moved the ring's period by 0.16 %. The kicks are now PWL triangles.
+
+Cycle mean of the sensitivity lost in the kicks
+    The tail's mean from 16 kicks read 0.007 ps/fC against 0.126 ps/fC from a static current, and the ring's flicker
+    corner at 800 MHz read 5.8 kHz instead of 14 kHz. The mean now comes from ±5 µA static currents.
