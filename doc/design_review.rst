@@ -26,7 +26,7 @@ that covers a finding exists in the project now. Where it does not, the part is 
        ratio holds in every gear.
      - lock_time row for N = 8 to 16 at every corner over start phases, and the logic bench case of acquisition
        from ±6 %
-     - no (ctrl and model not built)
+     - yes (row lock_time in the blocks bench, logic bench cases of acquisition from +6 % and −6 %)
    * - R2
      - With pfet_01v8 loads, \|V_tp\| near 1 V leaves V_e below zero at the old mid-point, so the ring stalls in every
        band.
@@ -50,7 +50,7 @@ that covers a finding exists in the project now. Where it does not, the part is 
      - The start vctl is trimmed on the same deck with the pumps off to 100 ppm, ctrl leaves reset in RESUME, and the
        run lasts twice the model's settling time (3 µs at most).
      - loop bench, rows tr_lock_tt, tr_lock and model_agreement
-     - partly (trim and closed run exist; ctrl and the model do not)
+     - yes (ctrl leaves reset in RESUME in the loop bench, whose closed run lasts twice the model's settling time)
    * - R5
      - Up against dn over 64 cycles balances while the loop slips by 1 to 6 %, so lock was declared 15.8 MHz off at
        N = 16.
@@ -58,7 +58,7 @@ that covers a finding exists in the project now. Where it does not, the part is 
      - Lock also needs the fb count to equal the reference count in three windows. Any count difference is loss of
        lock.
      - logic bench cases of a slipping loop and of calibration that cannot succeed
-     - no (ctrl not built)
+     - yes (logic bench cases of a slipping loop and of calibration that cannot succeed)
    * - R6
      - Tuning tables of 32 bands at five points, the noise bench at every corner and a loop bench that redid all block
        work came to about 91 minutes on 8 cores.
@@ -80,14 +80,14 @@ that covers a finding exists in the project now. Where it does not, the part is 
      - blocks lock at ss and ff
      - Calibration fails on its outcome (no lock within 100 µs, or vctl pinned at a window end), never on an end code.
      - logic bench cases of an end band that locks and of a target beyond every band
-     - no (ctrl not built)
+     - yes
    * - R9
      - A legal write of N or band while locked left the loop slipping with locked still high.
      - blocks lock after a mode change
      - A write to DIV, BAND or resume while enabled restarts from the preset, and swallow loads P and S only at
        terminal count.
      - logic bench case of a change of N while locked; swallow bench
-     - partly (swallow loads at terminal count; ctrl not built)
+     - yes (logic bench case of a change of N while locked; swallow bench)
    * - R10
      - The plan named no sign for the pumps, and the replica's loads were not split like the ring's, which moves the
        proportional sensitivity by 1.6 to 2 times.
@@ -101,7 +101,8 @@ that covers a finding exists in the project now. Where it does not, the part is 
      - margin
      - At least 1 fC per window over the window (the filter is about 300 pF), and the preset goes through a buffer.
      - pump bench prints the charge per window and the leakage at ss
-     - partly (charge per window at tt, 2.1 fC at V_e = 0.2 V; leakage at 125 °C not measured)
+     - yes (the blocks bench prints the least charge per window, q_win_min_fc, and the leakage onto vctl at every
+       corner)
 
 Second reading of the plan
 --------------------------
@@ -126,8 +127,8 @@ on the shortest bench that shows it, or written into the description of the part
      - blocks the range over temperature without retuning
      - vc_mid will follow temperature, from V_e of about 0.30 V at −40 °C to 0.45 V at 125 °C, so that a band
        chosen at either end stays inside the window at the other.
-     - temperature table of ``make sizing``; a loop run that sweeps temperature is still to be built
-     - open, listed
+     - temperature table of ``make sizing``, and the project's row temp_hold (bench temphold at every corner)
+     - open, listed (the row misses by 89 mV at tt, 42 mV at ss and 229 mV at ff)
    * - S2
      - With pump_en low for frequency acquisition, a pump_i that also obeys pump_en delivers nothing, so vctl stays
        at vc_mid and the part never locks from cold.
@@ -151,7 +152,7 @@ on the shortest bench that shows it, or written into the description of the part
      - Frequency acquisition aligns the divider at the start of each count window and accepts only a zero count
        error.
      - logic bench case of acquisition from ±6 %, with ctrl
-     - ctrl not built, listed
+     - yes (ctrl accepts only a zero count error; logic bench cases of acquisition from ±6 %)
    * - S5
      - A ring sized to reach 800 MHz only at the window's end gives 533 MHz at vc_mid at ss, and acquisition must
        then move the frequency by 50 %, which takes longer than the lock time.
@@ -188,7 +189,8 @@ column.
        across it. The model takes the measured leakage.
      - row leak_share (bench/leak.py in the blocks bench, every band at V_e = 0.2, 0.4 and 0.6 V) at every
        corner, and the leakage bench of ``make crossings``
-     - fixed (LEAK_STATE)
+     - fixed; worst 0.45 nA (0.48 % of the pump current) at ff with 125 °C and 1.71 V, schematic, leakage bench of
+       the crossings run
    * - L2
      - The closed run lasted 30 reference cycles from a start within 100 ppm, and the proportional path alone
        holds ±300 ppm, so a loop with a dead or overpowered integral path passed lock_err_ps. The step fit's free
@@ -198,12 +200,12 @@ column.
        settling times, and lasts twice the model's settling time. The blocks bench prints the fit's drift.
      - rows tr_slope (±0.6 ps a cycle) and drift_800 and drift_400 (below a quarter of ΔTi/T); a loop bench run
        with pump_i's win tied low, outside CI, lost its settling figure
-     - tests exist (SLOPE_STATE)
+     - the rows exist and run in every CI run
    * - L3
      - vprop stepped 0.642 mV for up and 0.397 mV for dn at tt, and the integral charge for dn was 1.11 times that
        for up at ss.
      - margin of the step rows and of the model's agreement
      - Both directions are matched within 10 %.
      - rows prop_match and int_match of the blocks bench, which prints each direction's step
-     - MATCH_STATE
+     - open, listed (the prop_match row reads 61.7 % at tt in the blocks bench; int_match reads 1.8 % at tt)
 

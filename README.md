@@ -20,8 +20,8 @@ follow the buffer.
        │             │                   replica bias, band[4:0] load segments ──► cml2cmos ── ck ──► (dcc)
        │             │                                                                 │
        │          swallow ◄──── presc23 ◄──────────────────────────────────────────────┘
-       │          fb, fbb, win   ▲ mc
-       └──► (ctrl, not built yet)
+       │          fb, fbb, win   ▲ mc           ▲ align
+       └──► ctrl (SystemVerilog at ref): band, P, S, alpha, boost, fll, fup, align, preset, pump_en, APB
 ```
 
 ## Results
@@ -73,38 +73,47 @@ signoff/pending, which `make signoff` prints.
 | presc23 | spice/presc23.spice | yes | bench/tb_presc23.sp, bench/tb_divider.sp | no |
 | swallow | spice/swallow.spice | yes | bench/tb_swallow.sp, bench/tb_divider.sp | no |
 | dcc | | no | | no |
-| ctrl | | no | | no |
 
-spice/txclk.spice joins the cells into the loop. It is never a listed cell. Behavioural models of every block,
-for bench use only, are in bench/behavioural/.
+ctrl is rtl/ctrl.sv, with its register map and sequence in doc/ctrl.rst, its Icarus reset test in tb/reset.sh and its
+logic bench, closed around the loop model, in tb/logic_bench.cpp. It is co-simulated in the transistor loop through
+d_cosim (rtl/ctrl_cosim.sv). It has not been through the OpenROAD flow yet.
+
+spice/txclk.spice joins the cells into the loop and gives ctrl buffered copies of fb and up. It is never a listed
+cell. Behavioural models of every block, for bench use only, are in bench/behavioural/.
 
 ## Building and signing off
 
 The project needs these tools:
 - `signoff`, the sign-off command installed on the design machines. It is the project's sign-off: only a run whose
   last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
-- ngspice 45, the SKY130 PDK under `$PDK_ROOT`, CMake, a C++17 compiler and Python 3.
+- ngspice 45 (with vlnggen and d_cosim), the SKY130 PDK under `$PDK_ROOT`, Verilator, Icarus Verilog, Yosys,
+  CMake, a C++17 compiler, Python 3 and numpy.
 
 The two set-up commands are:
 
-    make signoff    # builds the measurement code, runs signoff run on every configuration in signoff/, prints signoff/pending
-    make test       # builds and runs the unit tests of the measurement code
+    make signoff    # builds the model and the cosim library, runs signoff run on every configuration in signoff/, prints signoff/pending
+    make test       # builds and runs the tests of the model and the measurement code, lints ctrl and runs its reset test
 
-`make sizing` writes the gm/ID, triode, delay and control-window tables of the kit's devices to build/sizing/.
-While designing, one bench runs at one corner with `signoff sim signoff/txclk.toml BENCH --corner tt_27C_1v80`.
-.ci/run installs what it uses and runs `make test` and `make signoff`.
+`make logic` runs the logic bench, `make lint` and `make reset` check ctrl, and `make crossings` runs each block's
+shortest bench at the crossing corners (doc/crossings.rst). `make sizing` writes the gm/ID, triode, delay and
+control-window tables of the kit's devices to build/sizing/. While designing, one bench runs at one corner with
+`signoff sim signoff/txclk.toml BENCH --corner tt_27C_1v80`. .ci/run installs what it uses, checks that the
+simulators and signoff are present, and runs `make test` and `make signoff`.
 
 ## Folders
 
 | folder | contents |
 |---|---|
 | spice/ | leaf cells, the top netlist and the pump cells' generators |
-| bench/ | ngspice decks, the blocks script and bench/behavioural/ |
+| rtl/ | ctrl and its cosim wrapper |
+| tb/ | the Icarus reset test and the logic bench |
+| bench/ | ngspice decks, the blocks script and its parts, their tests and bench/behavioural/ |
 | sizing/ | gm/ID and delay sweeps of the kit's devices |
-| model/ | C++ measurement library, the txmeas command and its tests |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design notes, the review table, failure notes and the sizing tables |
+| model/ | C++ loop model (txloop), measurement library (txmeas) and their tests |
+| signoff/ | the configuration, the locked limits, the pending list and the crossing corners |
+| doc/ | design notes, the review table, failure notes and the reference pages of ctrl, the model and the noise bench |
 | tests/cases/ | test inputs written by the project |
+| tests/faults/ | deliberate test bugs, applied by signoff to a copy |
 
 ## Documents
 
@@ -112,3 +121,7 @@ While designing, one bench runs at one corner with `signoff sim signoff/txclk.to
 - doc/design_review.rst: the review of the plan and the tests that cover each finding
 - doc/failures.rst: design failures with their causes and fixes
 - doc/sizing.rst: device sweeps and the control window
+- doc/ctrl.rst: ctrl's sequence, registers, reset values and cosim bit order
+- doc/model.rst: the loop model's equations, tables, noise and jitter integration
+- doc/noise.rst: the noise bench and the phase-noise estimates that feed the jitter estimate
+- doc/crossings.rst: the crossing corners and their results
