@@ -121,8 +121,13 @@ def characterise(band):
         raise BenchError(f"the model's tables need a bench module that is missing: {error}")
 
     cases = tuning.tuning_cases()
-    return [("tuning", lambda: simulate("tune", compose(tuning.VCO_DECK, tuning.tuning_control(cases))),
-             lambda log: tuning.collect([log], cases)),
+
+    def tune():
+        with concurrent.futures.ThreadPoolExecutor(workers()) as pool:
+            parts = [pool.submit(tuning.tuning_run, index, cases) for index in range(workers())]
+        return [part.result() for part in parts]
+
+    return [("tuning", tune, lambda logs: tuning.collect(logs, cases)),
             ("bbpd", bbpd.bbpd_run, bbpd.bbpd),
             ("step", lambda: step.step_run(0), step.step),
             ("pump", pump.pump_run, pump.pump),

@@ -26,36 +26,47 @@ follow the buffer.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, simulated by ngspice 45 through `signoff`.
-None is from an extracted layout, since no block is drawn yet, and none is from the loop model, which is not
-built yet.
+Every figure below comes from the CI run of `make signoff` on a clean clone of this revision (`signoff run
+signoff/txclk.toml`, benches blocks, loop and temphold), on the schematic with estimated wire loads, simulated by
+ngspice 45. None is from an extracted layout, since no block is drawn yet. Lock time and jitter are figures of the
+loop model (model/, txloop) run on tables that the same bench measured at the same corner; jitter is an estimate
+from the noise bench's impulse sensitivities and device noise, never a transient with noise.
 
-Block figures come from the blocks bench (`signoff sim signoff/txclk.toml blocks --corner CORNER`), which runs the
-tuning table of every band and the step bench (ring, pumps and filter with the sign alternating every reference
-cycle and held for stretches), fitted by txmeas. The loop figures come from the loop bench (`signoff sim
-signoff/txclk.toml loop --corner CORNER`): the whole transistor loop at 800 MHz (N = 16), its start vctl trimmed with
-the pumps off, then a closed run started 100 ps off lock. The CI run of `make signoff` repeats all of them.
+| figure | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | limit | from |
+|---|---|---|---|---|---|
+| lowest ring frequency over the bands (MHz) | 283.8 | 195.0 | 390.9 | ≤ 400 | schematic |
+| highest ring frequency over the bands (MHz) | 1467 | 991.1 | 2077 | ≥ 800 | schematic |
+| least overlap of adjacent bands (%) | 96.2 | 96.2 | 96.2 | ≥ 15 | schematic |
+| top band at vc_mid (MHz, project row) | 1057 | 719.0 | 1477 | ≥ 800 | schematic |
+| bottom band at vc_mid (MHz, project row) | 471.9 | 319.3 | 659.9 | ≤ 400 | schematic |
+| ΔTp/T at 800 MHz (ppm) | 261.9 | 226.2 | 301.3 | 210 to 390 (stretch 255 to 345) | schematic |
+| ΔTi/ΔTp at 800 MHz (%) | 7.06 | 8.79 | 7.54 | 4.375 to 8.125 | schematic |
+| ΔTp/T at 400 MHz (ppm) | 285.9 | 250.5 | 318.9 | 210 to 390 (stretch 255 to 345) | schematic |
+| ΔTi/ΔTp at 400 MHz (%) | 6.23 | 6.07 | 7.54 | 4.375 to 8.125 | schematic |
+| step fit's drift against ΔTi at 800 / 400 MHz (%, project rows) | 0.35 / 1.69 | 9.49 / 5.93 | 5.93 / 4.95 | ≤ 25 | schematic |
+| vprop step up / dn at V_e = 0.4 V (mV) | 0.642 / 0.397 | 0.627 / 0.407 | 0.723 / 0.409 | match within 10 % | schematic |
+| integral charge of one win, up / dn (fC) | 2.78 / 2.83 | 2.82 / 3.12 | 2.91 / 2.74 | match within 10 % | schematic |
+| largest leakage onto vctl (nA, and % of the pump current, project row) | 0.027 (0.015 %) | 0.36 (0.31 %) | 0.027 (0.014 %) | ≤ 10 % | schematic |
+| lock from reset, worst N and start phase (µs) | 48.2 | 46.8 | 80.3 | ≤ 50 | model |
+| integrated jitter 10 kHz to 25 MHz at 800 / 400 MHz (ps rms, estimate) | | 7.86 / 15.07 | | ≤ 15 (stretch 10) at ss | model, estimate |
+| bang-bang dither alone at 800 / 400 MHz (ps rms, noiseless run) | | 2.54 / 2.75 | | | model |
+| band chosen at one end of the temperature range, margin to the window (mV, project row) | −89.0 | −41.9 | −229 | ≥ 0 | schematic |
+| phase detector offset (ps) | 0.45 | −5.55 | 1.35 | budget 3 | schematic |
+| transistor loop with ctrl: lock error over the last 10 cycles (ps) | not finished | not finished | 9.33 | ≤ 30 | schematic |
+| transistor loop: slope of the phase error (ps a cycle, project row) | not finished | not finished | 0.056 | ±0.6 | schematic |
+| settling t_cross / t_rec, transistors (ns) | not finished | not finished | 305 / 500 | | schematic |
+| settling t_cross / t_rec, model (ns) | 295 / 680 | 293 / 1200 | 288 / 420 | | model |
+| model against transistors, settle_err_pct (%) | not finished | not finished | 16 | ≤ 20 | model and schematic |
+| supply power of the analog blocks, locked at 800 MHz (mW) | not finished | not finished | 5.01 | ≤ 20 at tt | schematic |
+| logic bench failures / cases, reset test unknown bits | 0 / 15, 0 | | | 0, ≥ 6, 0 | Verilated ctrl and model, Icarus |
 
-| figure | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | limit |
-|---|---|---|---|---|
-| lowest ring frequency over the bands (MHz) | 283.8 | 195.0 | 390.9 | ≤ 400 |
-| highest ring frequency over the bands (MHz) | 1467 | 991.1 | 2077 | ≥ 800 |
-| least overlap of adjacent bands (%) | 96.2 | 96.2 | 96.2 | ≥ 15 |
-| top band at vc_mid (MHz, project row) | 1057 | 719.0 | 1477 | ≥ 800 |
-| bottom band at vc_mid (MHz, project row) | 472 | 319.3 | 659.9 | ≤ 400 |
-| ΔTp/T at 800 MHz (ppm) | 261.6 | 226.3 | 301.2 | 210 to 390 (stretch 255 to 345) |
-| ΔTi/ΔTp at 800 MHz (%) | 7.09 | 8.79 | 7.55 | 4.375 to 8.125 |
-| ΔTp/T at 400 MHz (ppm) | 285.6 | 250.8 | 318.9 | 210 to 390 (stretch 255 to 345) |
-| ΔTi/ΔTp at 400 MHz (%) | 6.33 | 6.20 | 7.56 | 4.375 to 8.125 |
-| lock error over the last 10 reference cycles, transistor loop (ps) | 5.56 | 21.7 | 10.6 | ≤ 30 |
-| supply power of the analog blocks, locked at 800 MHz (mW) | 4.94 | 5.43 | 4.96 | ≤ 20 at tt |
-| divider count errors over N = 8 to 16 (project row) | 0 | 0 | 0 | 0 |
-| fll drives the integral pump with pump_en low (project row) | pass | pass | pass | pass |
-
-The top and bottom bands at vc_mid at tt come from bench/tb_vco.sp; the blocks bench prints them from the same
-tuning runs. The ring of the loop bench runs in band 16 at tt, band 31 at ss and band 5 at ff. At tt the loop
-started 101 ps off lock and settled with a mean error of −1.5 ps. Jitter, lock time from reset and the model's
-agreement need the loop model, and duty cycle needs the corrector, none of which is built yet.
+The closed transistor runs at tt (1.36 µs) and ss (2.4 µs, twice the model's settling time) had not finished when
+this table was written, so their loop figures are left out here rather than taken from another run. Outside CI, with
+ctrl in the loop and fbb loaded like fb, the transistor loop gave 8.9 ps at tt and 32.9 ps at ss over the last ten
+cycles. The ring of the loop bench runs in band 16 at tt, band 31 at ss and band 5 at ff. At ss the jitter at 800 MHz
+comes 76 % from the ring's own noise, 15 % from vbn and 9 % from vprop; at 400 MHz the ring gives 14.6 ps of the
+15.07 ps. Power counts every analog block, the buffer included, with ctrl on a supply of its own; the duty-cycle
+corrector is not built yet.
 
 The rows of the specification that are not met yet, and every part not built yet, are listed with their reasons in
 signoff/pending, which `make signoff` prints.
