@@ -7,6 +7,11 @@ build=$root/build/tb
 log=$(mktemp "${TMPDIR:-/tmp}/ctrl_logic.XXXXXX") || exit 1
 trap 'rm -f "$log"' EXIT
 
+# a copy of the project (signoff's fault runs) carries a cache made for another source folder
+if [ -f "$build/CMakeCache.txt" ] && ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$root/tb" "$build/CMakeCache.txt"; then
+    rm -rf "$build"
+fi
+
 if ! { cmake -S "$root/tb" -B "$build" -DCMAKE_BUILD_TYPE=Release && cmake --build "$build" --target logic_bench -j2; } \
         > "$log" 2>&1; then
     cat "$log" >&2
