@@ -52,16 +52,17 @@ from the noise bench's impulse sensitivities and device noise, never a transient
 | bang-bang dither alone at 800 / 400 MHz (ps rms, noiseless run) | | 2.54 / 2.75 | | | model |
 | band chosen at one end of the temperature range, margin to the window (mV, project row) | −89.0 | −41.9 | −229 | ≥ 0 | schematic |
 | phase detector offset (ps) | 0.45 | −5.55 | 1.35 | budget 3 | schematic |
-| transistor loop with ctrl: lock error over the last 10 cycles (ps) | not finished | not finished | 9.33 | ≤ 30 | schematic |
-| transistor loop: slope of the phase error (ps a cycle, project row) | not finished | not finished | 0.056 | ±0.6 | schematic |
-| settling t_cross / t_rec, transistors (ns) | not finished | not finished | 305 / 500 | | schematic |
+| transistor loop with ctrl: lock error over the last 10 cycles (ps) | timed out | timed out | 9.33 | ≤ 30 | schematic |
+| transistor loop: slope of the phase error (ps a cycle, project row) | timed out | timed out | 0.056 | ±0.6 | schematic |
+| settling t_cross / t_rec, transistors (ns) | timed out | timed out | 305 / 500 | | schematic |
 | settling t_cross / t_rec, model (ns) | 295 / 680 | 293 / 1200 | 288 / 420 | | model |
-| model against transistors, settle_err_pct (%) | not finished | not finished | 16 | ≤ 20 | model and schematic |
-| supply power of the analog blocks, locked at 800 MHz (mW) | not finished | not finished | 5.01 | ≤ 20 at tt | schematic |
+| model against transistors, settle_err_pct (%) | timed out | timed out | 16 | ≤ 20 | model and schematic |
+| supply power of the analog blocks, locked at 800 MHz (mW) | timed out | timed out | 5.01 | ≤ 20 at tt | schematic |
 | logic bench failures / cases, reset test unknown bits | 0 / 15, 0 | | | 0, ≥ 6, 0 | Verilated ctrl and model, Icarus |
 
-The closed transistor runs at tt (1.36 µs) and ss (2.4 µs, twice the model's settling time) had not finished when
-this table was written, so their loop figures are left out here rather than taken from another run. Outside CI, with
+In that run the loop bench at tt (closed run 1.36 µs) and ss (2.4 µs, twice the model's settling time) passed its
+limit of 60 minutes, with other jobs on the machine, so their loop figures are left out here rather than taken from
+another run; the limit is now 100 minutes. Outside CI, with
 ctrl in the loop and fbb loaded like fb, the transistor loop gave 8.9 ps at tt and 32.9 ps at ss over the last ten
 cycles. The ring of the loop bench runs in band 16 at tt, band 31 at ss and band 5 at ff. At ss the jitter at 800 MHz
 comes 76 % from the ring's own noise, 15 % from vbn and 9 % from vprop; at 400 MHz the ring gives 14.6 ps of the
