@@ -1,117 +1,103 @@
+import math
 import re
 
-from common import BenchError, compose, report, simulate, tables, write_constants, write_table
+from common import BenchError, compose, report, simulate, tables, values, write_constants, write_table
 
 PUMP_DECK = "bench/tb_pump.sp"
-LPF_DECK = "bench/tb_lpf.sp"
-BAND = 16
-POINTS = (0.2, 0.4, 0.6)
 
-
-def pump_control():
-    """tb_pump's cases at band 16, with every direction's step and its charge into vctl printed for each V_e.
-
-    The deck's win is timed to the nominal 1.25 ns period, so each charge is scaled to two periods of the point."""
-    lines = ["save v(vctl) v(vprop) v(outp) v(outn) i(vmi) i(vmq) v(vdd) v(probe_g)",
-             "op",
-             "let vc_top = v(vdd) - (v(vdd) - v(probe_g)) - 0.2",
-             'set vc_top = "$&vc_top"',
-             "echo vc_top $&vc_top",
-             "let vsup = v(vdd)",
-             'set vsup = "$&vsup"',
-             "alter rhold = 1e12",
-             "alter vpre dc = $vsup",
-             "op",
-             "let vcmid = $vc_top - v(vctl)",
-             "echo vc_mid_ve $&vcmid",
-             "alter rhold = 1k",
-             "alter vpre dc = 0"]
-    for overdrive in POINTS:
-        lines += [f"let vnow = $vc_top - {overdrive}", "alter vset dc = vnow",
-                  "tran 5p 62n",
-                  "let vd = v(outp) - v(outn)",
-                  "meas tran ta when vd=0 rise=1 td=9n",
-                  "meas tran tb when vd=0 rise=3 td=9n",
-                  "let per = (tb - ta)/2",
-                  "let nrise = 1 + floor(7.5e-9/per)",
-                  "let nplain = 1 + floor(6.5e-9/per)",
-                  "meas tran iq avg i(vmq) from=12n to=18n",
-                  "meas tran tc when vd=0 rise=$&nplain td=9n",
-                  "meas tran vplain avg v(vprop) from=ta to=tc",
-                  "meas tran tu1 when vd=0 rise=1 td=32n",
-                  "meas tran tu2 when vd=0 rise=$&nrise td=32n",
-                  "meas tran vup avg v(vprop) from=tu1 to=tu2",
-                  "meas tran td1 when vd=0 rise=1 td=53n",
-                  "meas tran td2 when vd=0 rise=$&nrise td=53n",
-                  "meas tran vdn avg v(vprop) from=td1 to=td2",
-                  "meas tran qup integ i(vmi) from=23.5n to=28n",
-                  "meas tran qdn integ i(vmi) from=44.5n to=49n",
-                  "let i_s = iq/4",
-                  "let q_up = -qup*per/1.25e-9",
-                  "let q_dn = -qdn*per/1.25e-9",
-                  "let dv_up = vplain - vup",
-                  "let dv_dn = vdn - vplain",
-                  "let f = 1e-6/per",
-                  f"echo pump {overdrive} $&i_s $&q_up $&q_dn $&dv_up $&dv_dn $&f"]
-    return "\n".join(lines)
+# the cases that tb_pump runs, and the one whose steps are printed and split in tables/step.txt
+CASES = [(band, overdrive) for band in (16, 0, 31) for overdrive in (0.2, 0.4, 0.6)]
+NOMINAL = (16, 0.4)
+COLUMNS = ("i_s_ua", "q_up_fc", "q_dn_fc", "dvprop_up_mv", "dvprop_dn_mv", "f_ring_mhz")
+CONSTANTS = ("cf_pf", "vc_mid_ve_mv", "preset_src_ua", "preset_snk_ua", "tau_vprop_ns_020", "tau_vprop_ns_040",
+             "tau_vprop_ns_060", "pump_uw_040")
 
 
 def pump_run(_=None):
-    return simulate("pump", compose(PUMP_DECK, pump_control())), simulate("lpf", compose(LPF_DECK))
+    return simulate("pump", compose(PUMP_DECK))
 
 
-def number(text, name):
-    found = re.findall(rf"(?m)^{name} (\S+)\s*$", text)
-    if len(found) != 1:
-        raise BenchError(f"{PUMP_DECK} printed {len(found)} values of {name}")
-    return float(found[0])
-
-
-def pump(logs):
-    """Pump currents, charge per window and vprop steps at band 16, into tables/pump.txt and tables/filter.txt."""
-    log, lpf_log = logs
-    rows = {}
-    for overdrive, *fields in re.findall(r"(?m)^pump (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", log):
+def pump_cases(log):
+    """The (band, V_e) lines of tb_pump: I_S, the charge of one window and the vprop step, each for up and dn."""
+    cases = {}
+    for line in re.findall(r"(?m)^pump\s.*$", log):
+        words = line.split()[1:]
         try:
-            rows[float(overdrive)] = [float(field) for field in fields]
+            numbers = [float(word) for word in words]
         except ValueError:
-            raise BenchError(f"{PUMP_DECK} printed a case that is not numbers at V_e = {overdrive} V")
-    if sorted(rows) != list(POINTS):
-        raise BenchError(f"{PUMP_DECK} gave {len(rows)} of {len(POINTS)} pump cases")
-    for overdrive, (i_s, q_up, q_dn, dv_up, dv_dn, _) in rows.items():
-        # up discharges vctl, so its charge into vctl is negative and dn's positive
-        if not (i_s > 0 and q_up < 0 < q_dn and dv_up > 0 and dv_dn > 0):
-            raise BenchError(f"the pumps step the wrong way or not at all at V_e = {overdrive} V")
+            raise BenchError(f"unreadable line from {PUMP_DECK}: {line.strip()}")
+        if len(numbers) != 2 + len(COLUMNS) or not all(math.isfinite(number) for number in numbers):
+            raise BenchError(f"unreadable line from {PUMP_DECK}: {line.strip()}")
+        case = (round(numbers[0]), round(numbers[1], 3))
+        if case in cases:
+            raise BenchError(f"{PUMP_DECK} printed band {case[0]} at V_e {case[1]} V twice")
+        cases[case] = dict(zip(COLUMNS, numbers[2:]))
+    missing = [case for case in CASES if case not in cases]
+    if missing:
+        raise BenchError(f"{PUMP_DECK} printed no line for " + ", ".join(f"band {b} at V_e {v} V" for b, v in missing))
+    return cases
 
-    lpf = re.findall(r"(?m)^lpf_c_pf\s*=\s*(\S+)", lpf_log)
-    if len(lpf) != 1:
-        raise BenchError(f"{LPF_DECK} printed no lpf_c_pf")
-    capacitance = float(lpf[0])
-    vc_mid = number(log, "vc_mid_ve")
 
+def match_pct(first, second):
+    """100*|first/second - 1| for two magnitudes, each of which must show its direction's sign."""
+    if not (first > 0 and second > 0):
+        raise BenchError(f"a step of {first:.4g} against {second:.4g} goes the wrong way or not at all")
+    return 100 * abs(first / second - 1)
+
+
+def worst_match(cases, up, down):
+    """The largest mismatch of up against dn over every case, with the case that gives it."""
+    worst = None
+    for case, row in cases.items():
+        mismatch = match_pct(row[up], row[down])
+        if worst is None or mismatch > worst[0]:
+            worst = mismatch, case
+    return worst
+
+
+def pump(log):
+    """Both pumps at every case of tb_pump, into tables/pump.txt, tables/filter.txt and tables/vprop_steps.txt."""
+    cases = pump_cases(log)
+    found = values(log)
+    missing = [name for name in CONSTANTS if name not in found]
+    if missing:
+        raise BenchError(f"{PUMP_DECK} printed no {', '.join(missing)}")
+    if not all(row["i_s_ua"] > 0 for row in cases.values()):
+        raise BenchError("the square-law device gave no current in some case")
+    preset = min(found["preset_src_ua"], found["preset_snk_ua"])
+    if not preset > 0:
+        raise BenchError(f"the preset buffer drives {preset} uA into vctl")
+
+    prop = worst_match(cases, "dvprop_up_mv", "dvprop_dn_mv")
+    charge = worst_match(cases, "q_up_fc", "q_dn_fc")
+    nominal = cases[NOMINAL]
     write_table("pump.txt", ["band", "ve_v", "i_s_ua", "q_up_fc", "q_dn_fc"],
-                [(BAND, overdrive, 1e6 * i_s, -1e15 * q_up, 1e15 * q_dn)
-                 for overdrive, (i_s, q_up, q_dn, *_) in sorted(rows.items())])
-    write_constants("filter.txt", {"cf_pf": capacitance, "vc_mid_ve_v": vc_mid})
-    write_constants("vprop_steps.txt", {"dvprop_up_v": rows[0.4][3], "dvprop_dn_v": rows[0.4][4]})
+                [(band, overdrive, cases[band, overdrive]["i_s_ua"], cases[band, overdrive]["q_up_fc"],
+                  cases[band, overdrive]["q_dn_fc"]) for band, overdrive in CASES])
+    write_constants("filter.txt", {"cf_pf": found["cf_pf"], "vc_mid_ve_v": found["vc_mid_ve_mv"] / 1000,
+                                   "preset_ua": preset})
+    write_constants("vprop_steps.txt", {"dvprop_up_v": nominal["dvprop_up_mv"] / 1000,
+                                        "dvprop_dn_v": nominal["dvprop_dn_mv"] / 1000})
 
-    i_s, q_up, q_dn, dv_up, dv_dn, _ = rows[0.4]
-    report("dvprop_up_mv", 1000 * dv_up, 4)
-    report("dvprop_dn_mv", 1000 * dv_dn, 4)
-    report("prop_match_pct", 100 * abs(dv_up / dv_dn - 1), 3)
-    report("q_up_fc", -1e15 * q_up, 4)
-    report("q_dn_fc", 1e15 * q_dn, 4)
-    report("int_match_pct", 100 * abs(-q_up / q_dn - 1), 3)
-    report("q_win_min_fc", min(min(-row[1], row[2]) for row in rows.values()) * 1e15, 4)
-    report("vc_mid_ve_mv", 1000 * vc_mid, 4)
-    report("lpf_c_pf", capacitance, 4)
+    for name in ("dvprop_up_mv", "dvprop_dn_mv", "q_up_fc", "q_dn_fc"):
+        report(name, nominal[name], 4)
+    print(f"largest vprop step mismatch in band {prop[1][0]} at V_e of {prop[1][1]} V")
+    report("prop_match_pct", prop[0], 3)
+    print(f"largest charge mismatch in band {charge[1][0]} at V_e of {charge[1][1]} V")
+    report("int_match_pct", charge[0], 3)
+    report("q_win_min_fc", min(min(row["q_up_fc"], row["q_dn_fc"]) for row in cases.values()), 4)
+    report("tau_vprop_ns", max(found[f"tau_vprop_ns_0{point}"] for point in (20, 40, 60)), 3)
+    report("vc_mid_ve_mv", found["vc_mid_ve_mv"], 4)
+    report("cf_pf", found["cf_pf"], 4)
+    report("preset_ua", preset, 4)
+    report("pump_uw", found["pump_uw_040"], 4)
 
 
 def split_steps():
     """Each direction's proportional step in tables/step.txt, the fitted mean split as the vprop steps of up and dn.
 
-    The step fit gives the mean of the two directions; the model slews at the dn step from a start with vprop on
-    vctl, so it takes them apart (finding L3)."""
+    The step fit gives the mean of the two directions, and the model slews at each direction's own step from a
+    start with vprop on vctl."""
     found = {}
     for name in ("vprop_steps.txt", "step.txt"):
         if not (tables() / name).exists():

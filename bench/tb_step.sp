@@ -23,6 +23,11 @@ vpe pe_src 0 pwl(0 0 {ten} 0 {ten+80p} {vdd})
 * two ring periods 5 ns into every cycle, timed to the nominal period
 vwin win_src 0 pulse(0 {vdd} 5n 80p 80p {2*tper-80p} 20n)
 
+* ref marks the reference cycles for the fit and drives nothing
+vref ref_src 0 pulse(0 {vdd} 0.46n 80p 80p 9.92n 20n)
+rref ref_src ref 200
+cwref ref 0 10f
+
 rup up_src up 200
 rdn dn_src dn 200
 rpe pe_src pump_en 200
@@ -63,6 +68,14 @@ vbufbias buf_bias 0 0.7
 cwoutp outp 0 10f   $ estimated wire to cml2cmos
 cwoutn outn 0 10f   $ estimated wire to cml2cmos
 
+* threshold probe, the ring's own definition of v_e (0.1 uA a square at 50 mV), servoed by a bench amplifier
+* whose output is filtered to 10 us, so that the servo adds no stiff node to the transient runs
+iprobe_t probe_d 0 0.5714u
+xprobe probe_d probe_g vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.7 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+eprobe probe_e 0 vol='v(vdd) - 0.05 + 1000*(v(probe_d) - v(vdd) + 0.05)'
+rprobe probe_e probe_g 10meg
+cprobe probe_g 0 1p
+
 .ic v(vctl)={vc0} v(xvco.p1)=1.5 v(xvco.n1)=1.7
 .options method=trap
 
@@ -70,24 +83,25 @@ cwoutn outn 0 10f   $ estimated wire to cml2cmos
 set noaskquit
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(vctl) v(vprop) v(up) v(dn) v(win) v(pump_en)
+save v(outp) v(outn) v(vctl) v(vprop) v(up) v(dn) v(win) v(pump_en) v(ref) v(vdd) v(probe_g)
 
 set curplot = new
 set scratch = $curplot
 let fgoal = vector(2)
 compose fgoal values 800e6 400e6
-let dtp = vector(2)
-let rat = vector(2)
-let tpsign = vector(2)
-let tisign = vector(2)
-let tau = vector(2)
+let settle = vector(2)
 let fmeas = vector(2)
 let vstart = vector(2)
 let fs = vector(3)
 let vs = vector(3)
-let tmp = 0
-let tauv = 0
+let vc_top = 0
 let m = 0
+
+* top of the control window by the threshold probe
+op
+let {$scratch}.vc_top = v(probe_g) - 0.2
+setplot $scratch
+
 while m < 2
   setplot $scratch
   let per0 = 1/fgoal[m]
@@ -123,7 +137,7 @@ while m < 2
   let vfin = vs[2] + (fgoal[m] - fs[2])*(vs[2] - vs[1])/(fs[2] - fs[1])
   let vstart[m] = vfin
 
-* reference run with the pumps idle, for the vprop step
+* idle run for the frequency and for vprop before the first step
   let tperv = per0
   alterparam vc0=$&vfin
   alterparam tper=$&tperv
@@ -131,98 +145,46 @@ while m < 2
   reset
   let tstepv = per0/250
   tran $&tstepv 46n
+  let vd = v(outp) - v(outn)
+  meas tran tf1 when vd=0 rise=3
+  meas tran tf2 when vd=0 rise=13
+  let {$scratch}.fmeas[{$scratch}.m] = 10/(tf2 - tf1)
   linearize v(vprop)
   set refplot = $curplot
 
-* both sign patterns
+* both sign patterns, written for the fit
   setplot $scratch
   if m = 0
     set fname = tb_step_800.txt
   else
     set fname = tb_step_400.txt
   end
-  let nedge = floor(0.99*358e-9/per0)
-  let tedge = vector(nedge)
-  set nedge_s = "$&nedge"
   alterparam ten=40n
   reset
   tran $&tstepv 360n
-  set mainplot = $curplot
-  wrdata $fname v(outp) v(outn) v(up) v(dn) v(win) v(vctl) v(vprop)
+  wrdata $fname v(outp) v(outn) v(ref) v(up) v(dn) v(win) v(vctl) v(vprop)
 
-* settling of vprop after the first step against the idle run, as the area above the step
+* settling of vprop to 10 % of the first step, against the idle run and before the first window
   linearize v(vprop)
   let dvp = v(vprop) - {$refplot}.v(vprop)
-  meas tran dvfin avg dvp from=44n to=46n
-  let unsettled = 1 - dvp/dvfin
-  meas tran tauv integ unsettled from=40.54n to=46n
-  let {$scratch}.tau[{$scratch}.m] = tauv
-
-* rising edges, then a least-squares period over every reference cycle
-  setplot $mainplot
-  let vd = v(outp) - v(outn)
-  let k = 0
-  while k < $nedge_s
-    let kk = k + 1
-    meas tran tk when vd=0 rise=$&kk
-    let {$scratch}.tedge[k] = tk
-    let k = k + 1
-  end
+  meas tran dvfin avg dvp from=43.5n to=44.9n
+  let unsettled = abs(1 - dvp/dvfin)
+  meas tran tsettle when unsettled=0.1 cross=last from=40.54n to=44.9n
+  let {$scratch}.settle[{$scratch}.m] = tsettle - 40.54e-9
   setplot $scratch
-  let sn = vector(18)*0
-  let si = vector(18)*0
-  let st = vector(18)*0
-  let sii = vector(18)*0
-  let sit = vector(18)*0
-  let k = 0
-  while k < nedge
-    let j = floor(tedge[k]/20e-9)
-    let tr = tedge[k] - 20e-9*j
-    if tr gt 1.5e-9
-      if tr lt 19.5e-9
-        let sn[j] = sn[j] + 1
-        let si[j] = si[j] + k
-        let st[j] = st[j] + tr
-        let sii[j] = sii[j] + k*k
-        let sit[j] = sit[j] + k*tr
-      end
-    end
-    let k = k + 1
-  end
-  let tcyc = (sn*sit - si*st)/(sn*sii - si*si)
-
-* alternating cycles 3 to 7, weighted so that a linear drift cancels
-  let tslow = (tcyc[3] + 2*tcyc[5] + tcyc[7])/4
-  let tfast = (tcyc[4] + tcyc[6])/2
-  let dtp[m] = (tslow - tfast)/(tslow + tfast)
-  let tpsign[m] = tfast lt tslow
-
-* constant signs, up over cycles 9 to 12 and down over 14 to 17
-  let slope_up = (-3*tcyc[9] - tcyc[10] + tcyc[11] + 3*tcyc[12])/10
-  let slope_dn = (-3*tcyc[14] - tcyc[15] + tcyc[16] + 3*tcyc[17])/10
-  let tmean = (tcyc[9] + tcyc[12] + tcyc[14] + tcyc[17])/4
-  let dti = (slope_dn - slope_up)/2/tmean
-  let rat[m] = dti/dtp[m]
-  let tisign[m] = (slope_up lt 0)*(slope_dn gt 0)
-  let fmeas[m] = 1/tcyc[2]
   let m = m + 1
 end
 
 setplot $scratch
 let vctl_800_mv = vstart[0]*1000
 let vctl_400_mv = vstart[1]*1000
+let ve_800_mv = (vc_top - vstart[0])*1000
+let ve_400_mv = (vc_top - vstart[1])*1000
 let f_800_mhz = fmeas[0]/1e6
 let f_400_mhz = fmeas[1]/1e6
-let dtp_ppm_800 = dtp[0]*1e6
-let dtp_ppm_400 = dtp[1]*1e6
-let ratio_pct_800 = rat[0]*100
-let ratio_pct_400 = rat[1]*100
-let dtp_sign_ok = tpsign[0]*tpsign[1]
-let dti_sign_ok = tisign[0]*tisign[1]
-let tau_vprop_ns_800 = tau[0]*1e9
-let tau_vprop_ns_400 = tau[1]*1e9
-print vctl_800_mv vctl_400_mv f_800_mhz f_400_mhz
-print dtp_ppm_800 ratio_pct_800 dtp_ppm_400 ratio_pct_400 dtp_sign_ok dti_sign_ok
-print tau_vprop_ns_800 tau_vprop_ns_400
+let settle_vprop_ns_800 = settle[0]*1e9
+let settle_vprop_ns_400 = settle[1]*1e9
+print vctl_800_mv vctl_400_mv ve_800_mv ve_400_mv f_800_mhz f_400_mhz
+print settle_vprop_ns_800 settle_vprop_ns_400
 .endc
 .end
