@@ -1,3 +1,5 @@
+import contextlib
+import io
 import os
 import pathlib
 import tempfile
@@ -7,87 +9,104 @@ from unittest import mock
 import pump
 from common import BenchError
 
-LPF_LOG = "lpf_c_pf = 3.0e+02\n"
+CONSTANTS = {"cf_pf": 300.0, "vc_mid_ve_mv": 364.0, "preset_src_ua": 150.0, "preset_snk_ua": 120.0,
+             "tau_vprop_ns_020": 0.33, "tau_vprop_ns_040": 0.22, "tau_vprop_ns_060": 0.16, "pump_uw_040": 1700.0}
 
 
-def pump_log(cases):
-    lines = ["vc_top 1.1", "vc_mid_ve 0.395"]
-    lines += [f"pump {ve} {i_s} {q_up} {q_dn} {dv_up} {dv_dn} 800" for ve, i_s, q_up, q_dn, dv_up, dv_dn in cases]
+def pump_log(changes=None, constants=None, skip=None):
+    """tb_pump's output with up and dn equal in every case unless a case is changed."""
+    changes = changes or {}
+    lines = [f"{name} = {value}" for name, value in {**CONSTANTS, **(constants or {})}.items() if value is not None]
+    for band, overdrive in pump.CASES:
+        if (band, overdrive) == skip:
+            continue
+        row = {"i_s_ua": 40.0, "q_up_fc": 2.0, "q_dn_fc": 2.0, "dvprop_up_mv": 0.6, "dvprop_dn_mv": 0.6,
+               "f_ring_mhz": 800.0, **changes.get((band, overdrive), {})}
+        lines.append(f"pump {band} {overdrive} " + " ".join(str(row[name]) for name in pump.COLUMNS))
     return "\n".join(lines) + "\n"
 
 
-# up discharges vctl, so its charge into vctl is negative
-GOOD = [(0.2, 5e-6, -2.0e-15, 2.1e-15, 4.8e-4, 4.0e-4),
-        (0.4, 10e-6, -2.8e-15, 2.7e-15, 6.0e-4, 5.0e-4),
-        (0.6, 20e-6, -3.5e-15, 3.6e-15, 8.0e-4, 6.4e-4)]
-
-
-class Pump(unittest.TestCase):
+class Pumps(unittest.TestCase):
     def setUp(self):
-        self.folder = tempfile.TemporaryDirectory()
-        self.environment = mock.patch.dict(os.environ, {"SIGNOFF_DIR": self.folder.name, "SIGNOFF_VDD": "1.8"})
-        self.environment.start()
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        self.folder = pathlib.Path(folder.name)
+        patch = mock.patch.dict(os.environ, {"SIGNOFF_DIR": folder.name})
+        patch.start()
+        self.addCleanup(patch.stop)
 
-    def tearDown(self):
-        self.environment.stop()
-        self.folder.cleanup()
+    def run_pump(self, log):
+        with contextlib.redirect_stdout(io.StringIO()) as out:
+            pump.pump(log)
+        figures = {}
+        for line in out.getvalue().splitlines():
+            if " = " in line:
+                name, value = line.split(" = ")
+                figures[name] = float(value)
+        return figures
 
-    def table(self, name):
-        return (pathlib.Path(self.folder.name) / "tables" / name).read_text()
+    def constants(self, name):
+        lines = (self.folder / "tables" / name).read_text().splitlines()
+        return {key: float(value) for key, value in (line.split(" = ") for line in lines)}
 
-    def test_tables_and_matching(self):
-        # at V_e = 0.4 V the up step is 1.2 times dn, and the dn charge 2.7/2.8 of up
-        with mock.patch("builtins.print") as printed:
-            pump.pump((pump_log(GOOD), LPF_LOG))
-        figures = dict(call.args[0].split(" = ") for call in printed.call_args_list if " = " in call.args[0])
-        self.assertAlmostEqual(float(figures["prop_match_pct"]), 20.0, places=1)
-        self.assertAlmostEqual(float(figures["int_match_pct"]), 100 * (2.8 / 2.7 - 1), places=1)
-        self.assertAlmostEqual(float(figures["q_win_min_fc"]), 2.0, places=3)
-        rows = self.table("pump.txt").split("\n")
+    def test_known_mismatch(self):
+        # 2.2 fC against 2.0 fC is 10 %, and a 0.6 mV step against 0.5 mV is 20 %
+        figures = self.run_pump(pump_log({(0, 0.2): {"q_up_fc": 2.2},
+                                          (31, 0.6): {"dvprop_up_mv": 0.6, "dvprop_dn_mv": 0.5}}))
+        self.assertAlmostEqual(figures["int_match_pct"], 10.0)
+        self.assertAlmostEqual(figures["prop_match_pct"], 20.0)
+        self.assertEqual(figures["q_win_min_fc"], 2.0)
+
+    def test_worst_case_in_both_orders(self):
+        first = self.run_pump(pump_log({(16, 0.2): {"q_dn_fc": 2.1}, (0, 0.6): {"q_up_fc": 2.3}}))
+        second = self.run_pump(pump_log({(16, 0.2): {"q_up_fc": 2.3}, (0, 0.6): {"q_dn_fc": 2.1}}))
+        self.assertAlmostEqual(first["int_match_pct"], 15.0)
+        self.assertAlmostEqual(second["int_match_pct"], 15.0)
+
+    def test_weaker_preset_direction_in_both_orders(self):
+        self.run_pump(pump_log())
+        self.assertEqual(self.constants("filter.txt")["preset_ua"], 120.0)
+        self.run_pump(pump_log(constants={"preset_src_ua": 120.0, "preset_snk_ua": 150.0}))
+        self.assertEqual(self.constants("filter.txt")["preset_ua"], 120.0)
+
+    def test_tables(self):
+        figures = self.run_pump(pump_log({(16, 0.4): {"dvprop_up_mv": 0.62, "dvprop_dn_mv": 0.58}}))
+        self.assertEqual(figures["dvprop_up_mv"], 0.62)
+        self.assertEqual(self.constants("filter.txt"), {"cf_pf": 300.0, "vc_mid_ve_v": 0.364, "preset_ua": 120.0})
+        self.assertEqual(self.constants("vprop_steps.txt"), {"dvprop_up_v": 0.00062, "dvprop_dn_v": 0.00058})
+        rows = (self.folder / "tables" / "pump.txt").read_text().splitlines()
         self.assertEqual(rows[0], "band ve_v i_s_ua q_up_fc q_dn_fc")
-        self.assertEqual(rows[2].split(), ["16", "0.4", "10", "2.8", "2.7"])
-        self.assertIn("cf_pf = 300", self.table("filter.txt"))
+        self.assertEqual(len(rows), 1 + len(pump.CASES))
 
-    def test_matching_in_both_orders(self):
-        # dn larger than up reads the same mismatch as up larger than dn by the same ratio
-        swapped = [(ve, i_s, -q_dn, -q_up, dv_dn, dv_up) for ve, i_s, q_up, q_dn, dv_up, dv_dn in GOOD]
-        with mock.patch("builtins.print") as printed:
-            pump.pump((pump_log(swapped), LPF_LOG))
-        figures = dict(call.args[0].split(" = ") for call in printed.call_args_list if " = " in call.args[0])
-        self.assertAlmostEqual(float(figures["prop_match_pct"]), 100 * (1 / 1.2 - 1) * -1, places=1)
-
-    def test_wrong_sign_fails(self):
-        wrong = [(ve, i_s, -q_up, -q_dn, dv_up, dv_dn) for ve, i_s, q_up, q_dn, dv_up, dv_dn in GOOD]
-        with self.assertRaises(BenchError):
-            pump.pump((pump_log(wrong), LPF_LOG))
-
-    def test_missing_case_fails(self):
-        with self.assertRaises(BenchError):
-            pump.pump((pump_log(GOOD[:2]), LPF_LOG))
-
-    def test_garbled_number_fails(self):
-        with self.assertRaises(BenchError):
-            pump.pump((pump_log(GOOD).replace("2.7e-15", "2.7x-15"), LPF_LOG))
-
-    def test_missing_capacitance_fails(self):
-        with self.assertRaises(BenchError):
-            pump.pump((pump_log(GOOD), "lpf_c_pf failed\n"))
-
-    def test_split_steps(self):
-        # a fitted mean of 300 ppm with vprop steps of 0.6 and 0.4 mV splits into 360 and 240 ppm
-        tables = pathlib.Path(self.folder.name) / "tables"
-        tables.mkdir()
-        (tables / "step.txt").write_text("f_mhz band ve_v dtp_ppm dti_ppm drift_ppm\n800 16 0.4 300 18 0\n")
-        (tables / "vprop_steps.txt").write_text("dvprop_up_v = 0.0006\ndvprop_dn_v = 0.0004\n")
+    def test_split_of_the_fitted_step(self):
+        # the fitted mean of 300 ppm is split 310 to 290 when vprop steps 0.62 mV up and 0.58 mV dn
+        self.run_pump(pump_log({(16, 0.4): {"dvprop_up_mv": 0.62, "dvprop_dn_mv": 0.58}}))
+        (self.folder / "tables" / "step.txt").write_text(
+            "f_mhz band ve_v dtp_ppm dti_ppm drift_ppm\n800 16 0.4 300 18 1\n")
         pump.split_steps()
-        row = self.table("step.txt").split("\n")[1].split()
-        self.assertAlmostEqual(float(row[6]), 360, places=6)
-        self.assertAlmostEqual(float(row[7]), 240, places=6)
+        rows = (self.folder / "tables" / "step.txt").read_text().splitlines()
+        self.assertEqual(rows[0].split()[-2:], ["dtp_up_ppm", "dtp_dn_ppm"])
+        self.assertAlmostEqual(float(rows[1].split()[-2]), 310.0)
+        self.assertAlmostEqual(float(rows[1].split()[-1]), 290.0)
 
-    def test_split_steps_without_vprop_steps_fails(self):
-        tables = pathlib.Path(self.folder.name) / "tables"
-        tables.mkdir()
-        (tables / "step.txt").write_text("f_mhz band ve_v dtp_ppm dti_ppm drift_ppm\n800 16 0.4 300 18 0\n")
+    def test_wrong_direction_fails(self):
+        with self.assertRaises(BenchError):
+            self.run_pump(pump_log({(31, 0.4): {"q_dn_fc": -2.0}}))
+        with self.assertRaises(BenchError):
+            self.run_pump(pump_log({(0, 0.2): {"dvprop_up_mv": 0.0}}))
+        with self.assertRaises(BenchError):
+            self.run_pump(pump_log(constants={"preset_snk_ua": -5.0}))
+
+    def test_missing_or_garbled_input_fails(self):
+        with self.assertRaises(BenchError):
+            self.run_pump(pump_log(skip=(0, 0.6)))
+        with self.assertRaises(BenchError):
+            self.run_pump(pump_log(constants={"cf_pf": None}))
+        with self.assertRaises(BenchError):
+            self.run_pump(pump_log({(16, 0.2): {"q_up_fc": "nan"}}))
+        with self.assertRaises(BenchError):
+            self.run_pump(pump_log() + "pump 16 0.2 40 2 2 0.6\n")
+        self.assertFalse((self.folder / "tables" / "pump.txt").exists())
         with self.assertRaises(BenchError):
             pump.split_steps()
 

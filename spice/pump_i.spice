@@ -34,7 +34,7 @@ xmu16 tu16 sq vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps
 xmgu4 su en4 tu4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ gear switches on the drains, the current sets no drop
 xmgu16 su boost[1] tu16 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmnp p0 sq vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8   $ 8 i_s/37 to the pmos side
-xmp0 p0 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8   $ 8 units of 2/1, one unit is i_s/37
+xmp0 p0 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8   $ 8 units of 2/4, one unit is i_s/37
 xmd1 sd p0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ b = 1
 xmd4 td4 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3   $ 3 more for b = 4
 xmd16 td16 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=12   $ 12 more for b = 16
@@ -84,11 +84,11 @@ xms3 rp rs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.4
 xmin vci preset vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmip vci presetb vcm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmiu vci preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmbb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 10 uA reference of the buffer tail
-xrb vbp rbb vss sky130_fd_pr__res_high_po_0p35 l=90   $ 10 uA
+xmbb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ reference of the buffer tail, 5 uA at tt since this device takes 1.3 V
+xrb vbp rbb vss sky130_fd_pr__res_high_po_0p35 l=90
 xmbe rbb preset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ off while idle
 xmbu vbp preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ tail off while idle
-xmbt bt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=30   $ 300 uA slews 300 pF by 1 V in 1 us
+xmbt bt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=30   $ 150 uA at tt, so a preset from an end of the window takes longer than 1 us
 xmb1 ba vci bt bt sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48   $ lvt input, vc_mid sits near 0.7 V
 xmb2 vctl vctl bt bt sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
 xmb3 ba ba vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74   $ mirror load sinks the full tail into vctl
