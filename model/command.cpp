@@ -18,6 +18,8 @@ const char* usage =
     "       txmeas lock FILE REF FB [--level V] [--from T] [--to T] [--cycles N]\n"
     "       txmeas step FILE CLK REF SIGN [--level V] [--from T] [--to T]\n"
     "       txmeas settle FILE REF FB SIGN [--level V] [--from T] [--to T]\n"
+    "       txmeas track FILE REF FB SIGN [--level V] [--from T] [--to T] [--margin PS]\n"
+    "       txmeas divider FILE FB WIN CLK [--level V] [--clk-level V] [--from T] [--to T]\n"
     "       txmeas mean FILE COL [--from T] [--to T]\n"
     "       txmeas edges FILE COL [--level V] [--from T] [--to T] [--falling]\n";
 
@@ -43,6 +45,8 @@ const std::map<std::string, Spec> specs = {
     {"lock", {3, "FILE REF FB", {"--level", "--from", "--to", "--cycles"}}},
     {"step", {4, "FILE CLK REF SIGN", {"--level", "--from", "--to"}}},
     {"settle", {4, "FILE REF FB SIGN", {"--level", "--from", "--to"}}},
+    {"track", {4, "FILE REF FB SIGN", {"--level", "--from", "--to", "--margin"}}},
+    {"divider", {4, "FILE FB WIN CLK", {"--level", "--clk-level", "--from", "--to"}}},
     {"mean", {2, "FILE COL", {"--from", "--to"}}},
     {"edges", {2, "FILE COL", {"--level", "--from", "--to", "--falling"}}},
 };
@@ -116,13 +120,20 @@ Window window_of(const Command& command, const Waveform& wave)
     return window;
 }
 
-double level_of(const Command& command, const Waveform& wave, const std::string& column, const Window& window)
+Range swing_of(const Waveform& wave, const std::string& column, const Window& window)
 {
-    if (command.options.count("--level"))
-        return option_number(command, "--level");
     const Range range = value_range(wave.time(), wave.column(column), window);
     if (range.low == range.high)
         throw std::runtime_error("column " + column + " is flat in the window");
+    return range;
+}
+
+double level_of(const Command& command, const Waveform& wave, const std::string& column, const Window& window,
+                const std::string& option = "--level")
+{
+    if (command.options.count(option))
+        return option_number(command, option);
+    const Range range = swing_of(wave, column, window);
     return 0.5 * (range.low + range.high);
 }
 
@@ -216,11 +227,18 @@ void run_step(const Command& command, const Waveform& wave, std::ostream& out)
     print(out, "dti_sigma_ppm", 1e6 * fit.dti_sigma / fit.t0);
 }
 
-void run_settle(const Command& command, const Waveform& wave, std::ostream& out)
+struct Decisions {
+    std::vector<double> ref_edges;
+    std::vector<double> errors;
+    std::vector<int> signs;
+};
+
+Decisions decisions_of(const Command& command, const Waveform& wave, std::size_t needed)
 {
     const std::string& ref = command.positional[1];
     const std::string& fb = command.positional[2];
     const std::string& sign = command.positional[3];
+    const std::string need = command.name + " needs " + std::to_string(needed);
 
     const Window window = window_of(command, wave);
     const auto ref_all = edges_of(command, wave, ref, window);
@@ -228,34 +246,98 @@ void run_settle(const Command& command, const Waveform& wave, std::ostream& out)
     const double sign_level = level_of(command, wave, sign, window);
     if (ref_all.size() < 2)
         throw std::runtime_error("column " + ref + " has " + std::to_string(ref_all.size())
-                                 + " rising crossings in the window, settle needs 10 cycles");
+                                 + " rising crossings in the window, " + need + " cycles");
 
     // each decision is read half a ref period after its edge, inside the window
     const double half = 0.5 * mean_period(ref_all);
     const double end = std::min(window.to, wave.time().back());
-    std::vector<double> ref_edges;
+    Decisions decisions;
     std::vector<double> samples;
     for (double edge : ref_all)
         if (edge + half <= end) {
-            ref_edges.push_back(edge);
+            decisions.ref_edges.push_back(edge);
             samples.push_back(edge + half);
         }
-    if (ref_edges.size() < 10)
-        throw std::runtime_error("column " + ref + " has " + std::to_string(ref_edges.size())
-                                 + " ref cycles in the window, settle needs 10");
+    if (decisions.ref_edges.size() < needed)
+        throw std::runtime_error("column " + ref + " has " + std::to_string(decisions.ref_edges.size())
+                                 + " ref cycles in the window, " + need);
 
-    const auto errors = phase_errors(ref_edges, fb_edges);
-    const auto signs = signs_at(wave.time(), wave.column(sign), samples, sign_level);
-    const Settling result = settling(ref_edges, errors, signs);
+    decisions.errors = phase_errors(decisions.ref_edges, fb_edges);
+    decisions.signs = signs_at(wave.time(), wave.column(sign), samples, sign_level);
+    return decisions;
+}
+
+void run_settle(const Command& command, const Waveform& wave, std::ostream& out)
+{
+    const Decisions decisions = decisions_of(command, wave, 10);
+    const Settling result = settling(decisions.ref_edges, decisions.errors, decisions.signs);
 
     print(out, "t_cross_ns", 1e9 * result.t_cross);
     print(out, "t_rec_ns", 1e9 * result.t_rec);
     print(out, "balance_peak", result.balance_peak);
     print(out, "balance_last10", result.balance_last10);
     print(out, "balance_end", result.balance_end);
-    print(out, "start_err_ps", 1e12 * errors.front());
+    print(out, "start_err_ps", 1e12 * decisions.errors.front());
     print(out, "lock_point_ps", 1e12 * result.lock_point);
     print(out, "cycles", result.cycles);
+}
+
+void run_track(const Command& command, const Waveform& wave, std::ostream& out)
+{
+    double margin = 20.0;
+    if (command.options.count("--margin")) {
+        margin = option_number(command, "--margin");
+        if (margin < 0.0)
+            throw UsageError("--margin needs a number of picoseconds, 0 or more");
+    }
+
+    const Decisions decisions = decisions_of(command, wave, 5);
+    const Tracking result = tracking(decisions.errors, decisions.signs, 1e-12 * margin);
+
+    print(out, "cycles", result.cycles);
+    print(out, "sign_errors", result.sign_errors);
+    print(out, "start_err_ps", 1e12 * result.start_err);
+    print(out, "end_err_ps", 1e12 * result.end_err);
+    print(out, "correction_ps", 1e12 * result.correction);
+}
+
+void run_divider(const Command& command, const Waveform& wave, std::ostream& out)
+{
+    const std::string& fb = command.positional[1];
+    const std::string& win = command.positional[2];
+    const std::string& clk = command.positional[3];
+
+    const Window window = window_of(command, wave);
+    for (const std::string& column : {fb, win, clk})
+        swing_of(wave, column, window);
+
+    const double fb_level = level_of(command, wave, fb, window);
+    const double win_level = level_of(command, wave, win, window);
+    const double clk_level = level_of(command, wave, clk, window, "--clk-level");
+    auto edges = [&](const std::string& column, double level, Edge edge, const Window& span) {
+        return crossings(wave.time(), wave.column(column), level, edge, span);
+    };
+    const auto fb_rises = edges(fb, fb_level, Edge::rising, window);
+    const auto clk_edges = edges(clk, clk_level, Edge::rising, window);
+    if (fb_rises.size() < 3)
+        throw std::runtime_error("column " + fb + " has " + std::to_string(fb_rises.size())
+                                 + " rising crossings in the window, divider needs 3 (two fb periods)");
+    if (clk_edges.size() < 2)
+        throw std::runtime_error("column " + clk + " has " + std::to_string(clk_edges.size())
+                                 + " rising crossings in the window, divider needs 2");
+
+    // falls and win edges are taken from the whole run, since the last win may end after the window
+    const DividerCount result = divider_count(fb_rises, edges(fb, fb_level, Edge::falling, Window{}),
+                                              edges(win, win_level, Edge::rising, Window{}),
+                                              edges(win, win_level, Edge::falling, Window{}), clk_edges);
+
+    print(out, "count_min", result.count_min);
+    print(out, "count_max", result.count_max);
+    print(out, "fb_periods", result.periods);
+    print(out, "clk_period_ps", 1e12 * result.clk_period);
+    print(out, "fb_high_cycles", result.fb_high);
+    print(out, "win_from_cycles", result.win_from);
+    print(out, "win_len_cycles", result.win_length);
 }
 
 void run_edges(const Command& command, const Waveform& wave, std::ostream& out)
@@ -298,6 +380,10 @@ int run_txmeas(const std::vector<std::string>& args, std::ostream& out, std::ost
             run_step(command, wave, out);
         else if (command.name == "settle")
             run_settle(command, wave, out);
+        else if (command.name == "track")
+            run_track(command, wave, out);
+        else if (command.name == "divider")
+            run_divider(command, wave, out);
         else if (command.name == "edges")
             run_edges(command, wave, out);
         else

@@ -53,6 +53,7 @@ Loop::Loop(const Tables& tables, const Setup& setup)
 
     update_proportional();
     start_period();
+    started_ = true;
 }
 
 Loop::~Loop() = default;
@@ -98,9 +99,11 @@ void Loop::evaluate()
 
 void Loop::apply(const Controls& next)
 {
-    const bool analog = next.band != controls_.band || next.boost != controls_.boost ||
-                        next.alpha != controls_.alpha || next.pump_en != controls_.pump_en ||
-                        next.preset != controls_.preset;
+    // ctrl's outputs before the constructor has set vctl (the band it drives out of reset, for one) reach no
+    // analog state; the constructor starts the ring once they have settled
+    const bool analog = started_ && (next.band != controls_.band || next.boost != controls_.boost ||
+                                     next.alpha != controls_.alpha || next.pump_en != controls_.pump_en ||
+                                     next.preset != controls_.preset);
     if (analog)
         integrate(now_);
     if (next.pump_en != controls_.pump_en)

@@ -168,6 +168,7 @@ private:
     double period_noise_ = 0;
     double flicker_ = 0;
     double next_ring_ = 0;
+    bool started_ = false;
     int ring_band_ = -1;
     double segment_low_ = 0;
     double segment_high_ = -1;

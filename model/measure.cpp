@@ -234,6 +234,76 @@ Settling settling(const std::vector<double>& ref_edges, const std::vector<double
             static_cast<int>(n)};
 }
 
+Tracking tracking(const std::vector<double>& errors, const std::vector<int>& signs, double margin)
+{
+    const std::size_t n = errors.size();
+    if (signs.size() != n)
+        throw std::runtime_error("tracking needs one sign for each phase error");
+    if (n < 5)
+        throw std::runtime_error("tracking needs 5 ref cycles, found " + std::to_string(n));
+    if (!(std::abs(errors.front()) > margin)) {
+        char text[160];
+        std::snprintf(text, sizeof text, "the first phase error of %g ps lies within the margin of %g ps",
+                      1e12 * errors.front(), 1e12 * margin);
+        throw std::runtime_error(text);
+    }
+
+    // a late fb (positive error) must be answered by up
+    int sign_errors = 0;
+    for (std::size_t k = 0; k < n; ++k)
+        if (std::abs(errors[k]) > margin && signs[k] != (errors[k] > 0.0 ? 1 : -1))
+            ++sign_errors;
+
+    const double direction = errors.front() > 0.0 ? 1.0 : -1.0;
+    return {static_cast<int>(n), sign_errors, errors.front(), errors.back(),
+            direction * (errors.front() - errors.back())};
+}
+
+DividerCount divider_count(const std::vector<double>& fb_rises, const std::vector<double>& fb_falls,
+                           const std::vector<double>& win_rises, const std::vector<double>& win_falls,
+                           const std::vector<double>& clk_edges)
+{
+    const std::size_t n = fb_rises.size();
+    if (n < 3)
+        throw std::runtime_error("the divider count needs 3 rising fb edges, found " + std::to_string(n));
+    const double clk_period = mean_period(clk_edges);
+
+    // first edge at or after from, and before to
+    auto first = [](const std::vector<double>& edges, double from, double to) {
+        const auto found = std::lower_bound(edges.begin(), edges.end(), from);
+        return found != edges.end() && *found < to ? *found : std::nan("");
+    };
+
+    DividerCount result{std::numeric_limits<int>::max(), 0, static_cast<int>(n - 1), clk_period, 0.0, 0.0, 0.0};
+    for (std::size_t k = 0; k + 1 < n; ++k) {
+        const double start = fb_rises[k];
+        const double end = fb_rises[k + 1];
+        const auto count = static_cast<int>(std::lower_bound(clk_edges.begin(), clk_edges.end(), end)
+                                            - std::lower_bound(clk_edges.begin(), clk_edges.end(), start));
+        result.count_min = std::min(result.count_min, count);
+        result.count_max = std::max(result.count_max, count);
+
+        const double fall = first(fb_falls, start, end);
+        const double win = first(win_rises, start, end);
+        if (std::isnan(fall) || std::isnan(win))
+            throw std::runtime_error("the fb period from " + nanoseconds(start) + " holds no "
+                                     + (std::isnan(fall) ? "fb fall" : "win rise"));
+        const double win_end = first(win_falls, win, std::numeric_limits<double>::infinity());
+        if (std::isnan(win_end))
+            throw std::runtime_error("win never falls after its rise at " + nanoseconds(win));
+
+        result.fb_high += fall - start;
+        result.win_from += win - start;
+        result.win_length += win_end - win;
+    }
+
+    const double scale = 1.0 / (static_cast<double>(n - 1) * clk_period);
+    result.fb_high *= scale;
+    result.win_from *= scale;
+    result.win_length *= scale;
+    return result;
+}
+
 std::vector<StepCycle> step_cycles(const std::vector<double>& ref_edges, const std::vector<double>& clk_edges,
                                    const std::vector<double>& time, const std::vector<double>& sign,
                                    double sign_level)

@@ -56,6 +56,32 @@ struct Settling {
 Settling settling(const std::vector<double>& ref_edges, const std::vector<double>& errors,
                   const std::vector<int>& signs);
 
+// tracking from lock
+struct Tracking {
+    int cycles;
+    int sign_errors;
+    double start_err;
+    double end_err;
+    double correction;
+};
+
+Tracking tracking(const std::vector<double>& errors, const std::vector<int>& signs, double margin);
+
+// divider count
+struct DividerCount {
+    int count_min;
+    int count_max;
+    int periods;
+    double clk_period;
+    double fb_high;
+    double win_from;
+    double win_length;
+};
+
+DividerCount divider_count(const std::vector<double>& fb_rises, const std::vector<double>& fb_falls,
+                           const std::vector<double>& win_rises, const std::vector<double>& win_falls,
+                           const std::vector<double>& clk_edges);
+
 // step response
 struct StepCycle {
     double period;

@@ -61,6 +61,18 @@ Pwl sign_wave(const std::vector<double>& changes, const std::vector<int>& signs,
     return wave;
 }
 
+Pwl pulse_wave(const std::vector<double>& starts, double width, double rise, double low, double high)
+{
+    Pwl wave;
+    for (double start : starts) {
+        wave.add(start - 0.5 * rise, low);
+        wave.add(start + 0.5 * rise, high);
+        wave.add(start + width - 0.5 * rise, high);
+        wave.add(start + width + 0.5 * rise, low);
+    }
+    return wave;
+}
+
 Pwl invert(const Pwl& wave, double low, double high)
 {
     Pwl inverted = wave;
@@ -292,4 +304,53 @@ Waveform settle_no_recovery_case()
 {
     const auto signs = signs_from(std::string(15, '-') + repeated("+-", 20));
     return settle_wave(settle_errors(signs.size()), signs);
+}
+
+Waveform divider_wave(const std::vector<int>& fb_at, const std::vector<int>& win_at)
+{
+    const double period = 1.25e-9;
+    std::vector<double> ring;
+    std::vector<double> ck;
+    for (int n = 0; n <= fb_at.back() + 10; ++n) {
+        ring.push_back(1e-9 + n * period);
+        ck.push_back(ring.back() + 0.1e-9);
+    }
+
+    auto starts = [&](const std::vector<int>& indices) {
+        std::vector<double> times;
+        for (int n : indices)
+            times.push_back(ring[static_cast<std::size_t>(n)] + 0.3e-9);
+        return times;
+    };
+    return sample({"time", "v(fb)", "v(win)", "ring", "ck"},
+                  {pulse_wave(starts(fb_at), 7 * period, 100e-12, 0.0, 1.8),
+                   pulse_wave(starts(win_at), 2 * period, 100e-12, 0.0, 1.8),
+                   triangle_wave(ring, 0.25 * period, -0.4, 0.4), clock_wave(ck, 0.5, 80e-12, 0.0, 1.8)});
+}
+
+Waveform divider_case(int win_from)
+{
+    // counts of 16, 16, 17, 16, 16 and 16
+    const std::vector<int> fb_at{0, 16, 32, 49, 65, 81, 97};
+    std::vector<int> win_at;
+    for (int n : fb_at)
+        win_at.push_back(n + win_from);
+    return divider_wave(fb_at, win_at);
+}
+
+// fb late by 45 ps and closing 10 ps a cycle into a dither of +-5 ps, with every decision right
+Waveform track_case(bool fb_late)
+{
+    const int polarity = fb_late ? 1 : -1;
+    return settle_wave(scaled(std::vector<double>{45, 35, 25, 15, 5, -5, 5, -5, 5, -5}, polarity),
+                       scaled(signs_from("+++++-+-+-"), polarity));
+}
+
+// fb late by 30 ps and drifting away 5 ps a cycle under dn decisions
+Waveform track_opposed_case()
+{
+    std::vector<double> errors;
+    for (int k = 0; k < 10; ++k)
+        errors.push_back(30.0 + 5.0 * k);
+    return settle_wave(errors, signs_from(std::string(10, '-')));
 }

@@ -24,6 +24,9 @@ Pwl triangle_wave(const std::vector<double>& edges, double half_width, double lo
 Pwl sign_wave(const std::vector<double>& changes, const std::vector<int>& signs, double rise, double low,
               double high);
 
+// high from each start for width, with linear transitions centered on both ends
+Pwl pulse_wave(const std::vector<double>& starts, double width, double rise, double low, double high);
+
 Pwl invert(const Pwl& wave, double low, double high);
 
 Waveform sample(const std::vector<std::string>& names, const std::vector<Pwl>& signals);
@@ -53,6 +56,10 @@ std::vector<int> signs_from(const std::string& pattern);
 // ref every 20 ns from 2 ns, fb at ref plus errors_ps, and up high for sign +1 from 1 ns after each ref edge
 Waveform settle_wave(const std::vector<double>& errors_ps, const std::vector<int>& signs);
 
+// ring edges every 1.25 ns from 1 ns, and fb and win pulses 0.3 ns after the ring edges of the given indices,
+// high for 7 and 2 ring periods, in the columns v(fb), v(win), ring (differential) and ck (single ended)
+Waveform divider_wave(const std::vector<int>& fb_at, const std::vector<int>& win_at);
+
 // case files of tests/cases
 Waveform clock_case();
 Waveform lock_case(bool largest_first);
@@ -60,3 +67,6 @@ Waveform step_case();
 Waveform settle_case(bool fb_late);
 Waveform settle_stalled_case();
 Waveform settle_no_recovery_case();
+Waveform divider_case(int win_from);
+Waveform track_case(bool fb_late);
+Waveform track_opposed_case();

@@ -217,6 +217,114 @@ void test_settle()
     CHECK(fails({"settle", early, "v(ref)", "v(fb)"}, "settle expects FILE REF FB SIGN"));
 }
 
+void test_track()
+{
+    const std::string late = cases + "/meas_track_fb_late.txt";
+    const Run closing = run({"track", late, "v(ref)", "v(fb)", "v(up)"});
+    CHECK(closing.status == 0);
+    CHECK_NEAR(closing.value("cycles"), 10, 0);
+    CHECK_NEAR(closing.value("sign_errors"), 0, 0);
+    CHECK_NEAR(closing.value("start_err_ps"), 45.0, 1e-4);
+    CHECK_NEAR(closing.value("end_err_ps"), -5.0, 1e-4);
+    CHECK_NEAR(closing.value("correction_ps"), 50.0, 1e-4);
+
+    const std::string early = cases + "/meas_track_fb_early.txt";
+    const Run mirrored = run({"track", early, "v(ref)", "v(fb)", "v(up)", "--level", "0.9"});
+    CHECK(mirrored.status == 0);
+    CHECK_NEAR(mirrored.value("cycles"), 10, 0);
+    CHECK_NEAR(mirrored.value("sign_errors"), 0, 0);
+    CHECK_NEAR(mirrored.value("start_err_ps"), -45.0, 1e-4);
+    CHECK_NEAR(mirrored.value("end_err_ps"), 5.0, 1e-4);
+    CHECK_NEAR(mirrored.value("correction_ps"), 50.0, 1e-4);
+
+    // ref and fb swapped, so every decision outside the margin opposes its error
+    const Run swapped = run({"track", late, "v(fb)", "v(ref)", "v(up)"});
+    CHECK_NEAR(swapped.value("sign_errors"), 3, 0);
+    CHECK_NEAR(swapped.value("start_err_ps"), -45.0, 1e-4);
+    CHECK_NEAR(run({"track", late, "v(fb)", "v(ref)", "v(up)", "--margin", "30"}).value("sign_errors"), 2, 0);
+    CHECK_NEAR(run({"track", late, "v(ref)", "v(fb)", "v(up)", "--margin", "0"}).value("sign_errors"), 0, 0);
+
+    // a loop whose decisions oppose the error, with up low throughout
+    const std::string opposed = cases + "/meas_track_opposed.txt";
+    const Run away = run({"track", opposed, "v(ref)", "v(fb)", "v(up)", "--level", "0.9"});
+    CHECK(away.status == 0);
+    CHECK_NEAR(away.value("cycles"), 10, 0);
+    CHECK_NEAR(away.value("sign_errors"), 10, 0);
+    CHECK_NEAR(away.value("end_err_ps"), 75.0, 1e-4);
+    CHECK_NEAR(away.value("correction_ps"), -45.0, 1e-4);
+    CHECK(fails({"track", opposed, "v(ref)", "v(fb)", "v(up)"}, "column v(up) is flat"));
+
+    // the fifth decision is read at 92 ns, and up stays high up to there
+    const Run five = run({"track", late, "v(ref)", "v(fb)", "v(up)", "--to", "92.5e-9", "--level", "0.9"});
+    CHECK_NEAR(five.value("cycles"), 5, 0);
+    CHECK_NEAR(five.value("correction_ps"), 40.0, 1e-4);
+    CHECK(fails({"track", late, "v(ref)", "v(fb)", "v(up)", "--to", "90e-9", "--level", "0.9"},
+                "4 ref cycles in the window, track needs 5"));
+
+    CHECK(fails({"track", late, "v(ref)", "v(fb)", "v(up)", "--margin", "50"},
+                "first phase error of 45 ps lies within the margin of 50 ps"));
+    CHECK(fails({"track", late, "v(ref)", "v(fb)", "v(up)", "--margin", "-1"}, "--margin needs a number"));
+    CHECK(fails({"track", late, "v(ref)", "v(fb)", "v(up)", "--clk-level", "0"}, "does not apply to track"));
+    CHECK(fails({"track", late, "v(ref)", "v(fb)", "v(dn)"}, "no column v(dn)"));
+    CHECK(fails({"track", cases + "/meas_track_garbled.txt", "v(ref)", "v(fb)", "v(up)"},
+                "meas_track_garbled.txt:8: time goes backwards"));
+    CHECK(fails({"track", cases + "/meas_track_absent.txt", "v(ref)", "v(fb)", "v(up)"}, "cannot open"));
+    CHECK(fails({"track", late, "v(ref)", "v(fb)"}, "track expects FILE REF FB SIGN"));
+}
+
+void test_divider()
+{
+    const std::string file = cases + "/meas_divider.txt";
+    const Run ring = run({"divider", file, "v(fb)", "v(win)", "ring"});
+    CHECK(ring.status == 0);
+    CHECK_NEAR(ring.value("count_min"), 16, 0);
+    CHECK_NEAR(ring.value("count_max"), 17, 0);
+    CHECK_NEAR(ring.value("fb_periods"), 6, 0);
+    CHECK_NEAR(ring.value("clk_period_ps"), 1250.0, 1e-4);
+    CHECK_NEAR(ring.value("fb_high_cycles"), 7.0, 1e-6);
+    CHECK_NEAR(ring.value("win_from_cycles"), 4.0, 1e-6);
+    CHECK_NEAR(ring.value("win_len_cycles"), 2.0, 1e-6);
+
+    // --level sets fb and win only, and a single-ended clk crosses its own middle
+    const Run ck = run({"divider", file, "v(fb)", "v(win)", "ck", "--level", "0.9"});
+    CHECK_NEAR(ck.value("count_max"), 17, 0);
+    CHECK_NEAR(ck.value("win_from_cycles"), 4.0, 1e-6);
+    CHECK_NEAR(run({"divider", file, "v(fb)", "v(win)", "ring", "--level", "0.9"}).value("count_min"), 16, 0);
+    CHECK_NEAR(run({"divider", file, "v(fb)", "v(win)", "ring", "--clk-level", "0"}).value("count_max"), 17, 0);
+    CHECK(fails({"divider", file, "v(fb)", "v(win)", "ck", "--clk-level", "0"}, "column ck has 0 rising crossings"));
+
+    const Run shifted = run({"divider", cases + "/meas_divider_win_late.txt", "v(fb)", "v(win)", "ring"});
+    CHECK_NEAR(shifted.value("win_from_cycles") - ring.value("win_from_cycles"), 1.0, 1e-6);
+    CHECK_NEAR(shifted.value("win_len_cycles"), 2.0, 1e-6);
+
+    // fb rises at 1.3, 21.3, 41.3 and 62.55 ns, where the period of 17 starts
+    const Run after = run({"divider", file, "v(fb)", "v(win)", "ring", "--from", "62e-9"});
+    CHECK_NEAR(after.value("count_max"), 16, 0);
+    CHECK_NEAR(after.value("fb_periods"), 3, 0);
+    CHECK_NEAR(run({"divider", file, "v(fb)", "v(win)", "ring", "--to", "42e-9"}).value("fb_periods"), 2, 0);
+    CHECK(fails({"divider", file, "v(fb)", "v(win)", "ring", "--to", "41e-9"}, "divider needs 3 (two fb periods)"));
+
+    // fb and win swapped
+    const Run swapped = run({"divider", file, "v(win)", "v(fb)", "ring"});
+    CHECK_NEAR(swapped.value("fb_high_cycles"), 2.0, 1e-6);
+    CHECK(swapped.value("win_from_cycles") > 11.9);
+
+    // one win left out, written by the test
+    write(divider_wave({0, 16, 32, 48}, {4, 36, 52}), "gen_divider_gap.txt");
+    CHECK(fails({"divider", "gen_divider_gap.txt", "v(fb)", "v(win)", "ring"},
+                "the fb period from 21.3 ns holds no win rise"));
+
+    CHECK(fails({"divider", cases + "/meas_clock.txt", "v(clk)", "vdd", "vdiff"}, "column vdd is flat"));
+    CHECK(fails({"divider", cases + "/meas_clock.txt", "v(clk)", "vdd", "vdiff", "--level", "0.9"},
+                "column vdd is flat"));
+    CHECK(fails({"divider", file, "v(fb)", "v(wn)", "ring"}, "no column v(wn)"));
+    CHECK(fails({"divider", cases + "/meas_divider_garbled.txt", "v(fb)", "v(win)", "ring"},
+                "meas_divider_garbled.txt:5: expected 5 fields, found 4"));
+    CHECK(fails({"divider", cases + "/meas_divider_absent.txt", "v(fb)", "v(win)", "ring"}, "cannot open"));
+    CHECK(fails({"divider", file, "v(fb)", "v(win)"}, "divider expects FILE FB WIN CLK"));
+    CHECK(fails({"divider", file, "v(fb)", "v(win)", "ring", "--margin", "20"}, "does not apply to divider"));
+}
+
 void test_mean()
 {
     const std::string file = cases + "/meas_clock.txt";
@@ -270,6 +378,11 @@ void test_generated_cases()
         {"meas_settle_fb_late.txt", settle_case(true)},
         {"meas_settle_stalled.txt", settle_stalled_case()},
         {"meas_settle_no_recovery.txt", settle_no_recovery_case()},
+        {"meas_divider.txt", divider_case(4)},
+        {"meas_divider_win_late.txt", divider_case(5)},
+        {"meas_track_fb_late.txt", track_case(true)},
+        {"meas_track_fb_early.txt", track_case(false)},
+        {"meas_track_opposed.txt", track_opposed_case()},
     };
     for (const auto& [name, wave] : generated) {
         const Waveform stored = Waveform::load(cases + "/" + name);
@@ -292,6 +405,8 @@ int main()
     check::run("lock", test_lock);
     check::run("step", test_step);
     check::run("settle", test_settle);
+    check::run("track", test_track);
+    check::run("divider", test_divider);
     check::run("mean", test_mean);
     check::run("errors", test_errors);
     check::run("generated cases", test_generated_cases);

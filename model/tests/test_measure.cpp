@@ -270,6 +270,110 @@ void test_settling()
                           signs_from("---+++---")));
 }
 
+void test_tracking()
+{
+    // fb late, closing into a dither inside the margin
+    const auto late = picoseconds({45, 35, 25, 15, 5, -5, 5, -5, 5, -5});
+    const auto right = signs_from("+++++-+-+-");
+    const Tracking closing = tracking(late, right, 20e-12);
+    CHECK(closing.cycles == 10);
+    CHECK(closing.sign_errors == 0);
+    CHECK_NEAR(closing.start_err, 45e-12, 1e-18);
+    CHECK_NEAR(closing.end_err, -5e-12, 1e-18);
+    CHECK_NEAR(closing.correction, 50e-12, 1e-18);
+
+    // the mirror image, fb early
+    std::vector<double> early;
+    for (double error : late)
+        early.push_back(-error);
+    std::vector<int> flipped;
+    for (int sign : right)
+        flipped.push_back(-sign);
+    const Tracking mirrored = tracking(early, flipped, 20e-12);
+    CHECK(mirrored.sign_errors == 0);
+    CHECK_NEAR(mirrored.start_err, -45e-12, 1e-18);
+    CHECK_NEAR(mirrored.correction, 50e-12, 1e-18);
+
+    // decisions against the error count only outside the margin
+    CHECK(tracking(late, flipped, 20e-12).sign_errors == 3);
+    CHECK(tracking(late, flipped, 0.0).sign_errors == 10);
+    CHECK(tracking(early, right, 30e-12).sign_errors == 2);
+
+    // a loop that runs away, in both directions
+    const auto growing = picoseconds({30, 35, 40, 45, 50, 55, 60, 65, 70, 75});
+    const Tracking away = tracking(growing, signs_from("----------"), 20e-12);
+    CHECK(away.sign_errors == 10);
+    CHECK_NEAR(away.correction, -45e-12, 1e-18);
+    std::vector<double> falling;
+    for (double error : growing)
+        falling.push_back(-error);
+    CHECK_NEAR(tracking(falling, signs_from("++++++++++"), 20e-12).correction, -45e-12, 1e-18);
+
+    // mixed errors, with the larger disagreement first and then last
+    const auto mixed = signs_from("++++++");
+    CHECK(tracking(picoseconds({60, -50, 25, 10, -30, 45}), mixed, 20e-12).sign_errors == 2);
+    CHECK(tracking(picoseconds({60, -50, 25, 10, -30, 45}), mixed, 40e-12).sign_errors == 1);
+    CHECK(tracking(picoseconds({60, -30, 25, 10, -50, 45}), mixed, 40e-12).sign_errors == 1);
+
+    // inputs that do not fit
+    CHECK_THROWS(tracking(late, right, 45e-12));
+    CHECK_THROWS(tracking(std::vector<double>(late.begin(), late.begin() + 4), signs_from("++++"), 20e-12));
+    CHECK_THROWS(tracking(late, signs_from("+++++-+-+"), 20e-12));
+}
+
+DividerCount count_with(const std::vector<double>& fb_at, double win_from)
+{
+    // a clk edge every unit of time, fb 0.3 after its edge and high for 7, win high for 2
+    std::vector<double> clk;
+    for (int n = 0; n <= fb_at.back() + 10; ++n)
+        clk.push_back(n);
+    std::vector<double> fb_rises;
+    std::vector<double> fb_falls;
+    std::vector<double> win_rises;
+    std::vector<double> win_falls;
+    for (double at : fb_at) {
+        fb_rises.push_back(at + 0.3);
+        fb_falls.push_back(at + 7.3);
+        win_rises.push_back(at + win_from + 0.3);
+        win_falls.push_back(at + win_from + 2.3);
+    }
+    return divider_count(fb_rises, fb_falls, win_rises, win_falls, clk);
+}
+
+void test_divider()
+{
+    const DividerCount normal = count_with({0, 16, 32, 49, 65}, 4);
+    CHECK(normal.count_min == 16);
+    CHECK(normal.count_max == 17);
+    CHECK(normal.periods == 4);
+    CHECK_NEAR(normal.clk_period, 1.0, 1e-12);
+    CHECK_NEAR(normal.fb_high, 7.0, 1e-12);
+    CHECK_NEAR(normal.win_from, 4.0, 1e-12);
+    CHECK_NEAR(normal.win_length, 2.0, 1e-12);
+    CHECK_NEAR(count_with({0, 16, 32, 49, 65}, 5).win_from, 5.0, 1e-12);
+
+    // a short and a long count in both orders
+    for (const auto& fb_at : {std::vector<double>{0, 16, 31, 48}, std::vector<double>{0, 17, 32, 48}}) {
+        const DividerCount mixed = count_with(fb_at, 4);
+        CHECK(mixed.count_min == 15);
+        CHECK(mixed.count_max == 17);
+    }
+
+    // a clk edge exactly on an fb edge belongs to the period that it starts
+    std::vector<double> clk;
+    for (int n = 0; n <= 40; ++n)
+        clk.push_back(n);
+    const DividerCount on_edge = divider_count({0, 16, 32}, {7, 23}, {4, 20}, {6, 22}, clk);
+    CHECK(on_edge.count_min == 16 && on_edge.count_max == 16);
+    CHECK_NEAR(on_edge.win_from, 4.0, 1e-12);
+
+    // a period without win, one period only, a win that never ends, no clk
+    CHECK_THROWS(divider_count({0, 16, 32}, {7, 23}, {4}, {6}, clk));
+    CHECK_THROWS(divider_count({0, 16}, {7}, {4}, {6}, clk));
+    CHECK_THROWS(divider_count({0, 16, 32}, {7, 23}, {4, 20}, {6}, clk));
+    CHECK_THROWS(divider_count({0, 16, 32}, {7, 23}, {4, 20}, {6, 22}, {}));
+}
+
 // bang-bang loop at N = 16 started 100 ps early, one decision a ref cycle, no offset and no latency
 Settling recurrence(double dtp_ppm, double ratio)
 {
@@ -433,6 +537,8 @@ int main()
     check::run("lock", test_lock);
     check::run("slope", test_slope);
     check::run("settling", test_settling);
+    check::run("tracking", test_tracking);
+    check::run("divider", test_divider);
     check::run("sensitivity", test_sensitivity);
     check::run("fit", test_fit);
     check::run("step", test_step);
