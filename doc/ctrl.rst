@@ -8,9 +8,10 @@ rises. The design has no latch, no initial block and no delay, and it goes throu
 
 fb is counted in its own clock domain by a 12-bit binary counter with a Gray copy, and the Gray count is read at ref
 through two flops. The detector's held sign pd_up (high for up, fb late) also passes through two flops. The first
-flop of each samples on the falling edge of ref. Once the divider is aligned, fb and the detector's decision both
-move near the rising edge of ref, so every count window opens and closes half a reference cycle away from the fb
-edge, and the sign is taken half a cycle after it settles.
+flop of each samples on the falling edge of ref and the second on the rising edge, so the Gray decode and the logic
+after it have a whole cycle. Once the divider is aligned, fb and the detector's decision both move near the rising
+edge of ref, so every count window opens and closes half a reference cycle away from the fb edge, and the sign is
+taken half a cycle after it settles.
 
 The port is named ref in every netlist, but ref is a keyword of SystemVerilog, so the source declares it as the
 escaped identifier ``\ref`` (an instance connects it as ``.\ref (net)``, with the space). The Verilated model calls
@@ -21,38 +22,81 @@ Sequence
 
 Times are in reference cycles of 20 ns. Cycle 0 of each phase starts at the ref edge where ctrl enters it.
 
-==============  ==========================  =======================================================
-phase           length                      outputs
-==============  ==========================  =======================================================
-preset          50 cycles (1 µs)            preset high, pumps off
-search          5 steps of 69 cycles        preset high, band on trial, align in cycles 0 and 1
-acquire         261 cycles a step           fll low, boost 1x (b = 16), align in cycles 0 and 1
-pump            13 cycles a count of error  fll high, fup high to raise the frequency, boost 1x
-hand-off        5 cycles                    align in cycles 0 and 1, pump_en from cycle 4, boost 01
-track at b = 4  3 windows of 64 cycles      pump_en high, boost 01
-track at b = 1  64-cycle windows            pump_en high, boost 00, locked after 3 windows
-==============  ==========================  =======================================================
+==============  =====================================  ========================================================
+phase           length                                 outputs
+==============  =====================================  ========================================================
+preset          150 cycles (3 µs)                      preset high, pumps off
+search          up to 5 steps of 70 cycles             preset high, band on trial, align in cycles 0 and 1
+acquire         a window of 70 or 262 cycles, then     fll low, boost 10 (b = 16), align in cycles 0 and 1
+                10 to 17 cycles of arithmetic
+pump            1 to 1023 cycles                       fll high, fup high to raise the frequency, boost 10
+hand-off        5 cycles                               align in cycles 0 and 1, pump_en from cycle 4, boost 01
+track at b = 4  2 or 3 windows of 64 cycles            pump_en high, boost 01
+track at b = 1  64-cycle windows                       pump_en high, boost 00, locked after 3 windows
+==============  =====================================  ========================================================
 
 align is high for two cycles, and the divider releases its counters at the next rising edge of ref (cycle 3), so
-the first fb edge comes near the rising edge that starts cycle 4. Each count window opens at the falling edge in
-cycle 3 and spans whole reference cycles from there.
+the first fb edge comes near the rising edge that starts cycle 4. Each count window of the search and of the
+acquisition opens at the falling edge in cycle 3 and spans 64 or 256 whole reference cycles from there. Its count is
+registered when it closes and acted on one cycle later.
+
+The preset is long enough for the preset buffer to bring a discharged filter to vc_mid before the first count of the
+search. The filter tables of the blocks bench give a preset current of 71 to 85 µA at the three corners, which takes
+vctl from 0 V to vc_mid in 2.6 to 3.2 µs. A vctl still on its way up makes the ring read fast, so a shorter preset
+refuses bits that the settled ring would keep.
 
 The band search is a binary search at vc_mid from the top bit down. Each step sets the next bit on trial, counts fb
-over 64 cycles and keeps the bit unless the count exceeds 64, since a higher band code gives a faster ring. The
-result is the highest band that is not faster than the target at vc_mid, within one count (1.6 %), and it is
-written to BAND.
+over 64 cycles and keeps the bit unless the count exceeds 64, since a higher band code gives a faster ring. A band's
+frequency grows less than in proportion to its 16 + band load units, which the tuning tables of the three corners
+show for every pair of bands at vc_mid, so one count also bounds the bands still open beyond the trial. The search
+stops early when this bound puts even the slowest open band at a count of 65 or more, and ends on that band, or puts
+the fastest open band below 64, and ends on that one. Otherwise it runs all five steps. The last kept trial is then
+the highest band that is not faster than the target, within one count (1.6 %), and the last refused trial is the
+band above it. The search ends on whichever of the two counted nearer 64, and writes it to BAND.
 
-Frequency acquisition counts fb over 256 cycles with the divider aligned at the start of every window, and accepts
-only a count error of zero. An aligned window counts a frequency within about ±0.2 % as exactly 256. For any other
-count, ctrl drives the integral pump alone for 13 cycles per count of error, because the pump's gain at b = 16 is
-b·r0·k0 = 300 ppm of period a cycle and one count is 3906 ppm. The error is limited to 63 counts (819 cycles) a
-step. After every change of sign of the error the pump count is halved, down to an eighth, so that a pump up to
-about twice its nominal gain still converges instead of cycling around zero.
+Frequency acquisition counts fb with the divider aligned at the start of every window and accepts only a zero count
+error in a fine window of 256 cycles, which counts a frequency within about ±0.2 % as exactly 256. A coarse window
+of 64 cycles is used first after a search that stopped early and after a pump over a period error of 20 % or more.
+When the search counted the band that it ends on, acquisition starts from that count without a window of its own.
 
-With a zero count the divider is aligned once more, so that the phase error starts within two ring periods, and the
-pumps pass to the detector at b = 4 for three windows and then at b = 1. A window in either gear whose fb count is
-not 64 returns the loop to frequency acquisition. From reset, with two acquisition windows and one short correction,
-the loop is locked about 1320 cycles (26.4 µs) after rst_n rises.
+A window with count C and error e gives the period error e/C, whatever its length, and the integral pump then runs
+alone for the period error times the gain, in cycles at b = 16 per unit of period error. The gain starts at 3333
+cycles, from b·r0·k0 = 300 ppm a cycle. The first pull of a period error of 10 % or more uses 3100 cycles instead,
+because an overshoot costs twice its length in pumping. For comparison, the model's own integral step and the step
+fit (txloop check on the tables of the three corners) put the gain at b = 16 between 234 and 389 ppm a cycle. The
+pumping is counted from the first window, or from the first fine window when the first was coarse and less than 6.3 %
+of period error had been removed by then. Once it has removed 6.3 % (1.6 % when counted from a fine window), the gain
+is learnt from that pumping and that error, and it is learnt afresh at every later window. A step pumps at most 1023
+cycles. When a step of 1.6 % or less, taken from a fine window, overshoots or leaves the error no smaller, the
+following steps are halved, down to an eighth. STATE reads acquire while the division and the product are worked
+out.
+
+With a zero count in a fine window the divider is aligned once more, so that the phase error starts within two ring
+periods, and the pumps pass to the detector at b = 4 and then at b = 1. The loop leaves b = 4 after the second window
+when up and dn balance within 16 in it, and after the third otherwise. A window in either gear whose fb count is not
+64 returns the loop to frequency acquisition. On the nominal tables the loop locks 23 to 30 µs after rst_n rises
+(txloop lock on the nominal tables, model), after one or two fine windows.
+
+Lock time from reset
+--------------------
+
+txloop lock runs ctrl in the loop model from a discharged filter at N = 8 to 16 with four start phases. The figures
+below are from the model with ``--seed 1``, on the tables that the blocks bench (``signoff sim signoff/txclk.toml
+blocks``) wrote at each corner from the schematic with estimated wire loads.
+
+============  =================  ======
+corner        worst lock_us (N)  N = 8
+============  =================  ======
+tt_27C_1v80   36.3 (9)           34.4
+ss_125C_1v71  33.0 (14)          28.8
+ff_m40C_1v89  50.9 (8)           50.9
+============  =================  ======
+
+At ff_m40C_1v89 the ring reaches 400 MHz only in band 0 at V_e = 0.21 V, and band 0 runs at 571 MHz at vc_mid, so
+the integral pump must remove a period error of 30 %. At about 300 ppm a cycle that pull alone takes some 1000
+cycles (20 µs). With the preset, one search step, two coarse windows, one fine window and the tracking the case
+needs about 40 µs, and each further fine window adds about 5.5 µs. Which fine window accepts depends on where the
+frequency falls in the count bins, so small changes of the tables move this case by a window either way.
 
 Lock and loss of lock
 ---------------------
@@ -75,7 +119,7 @@ Calibration fails on its outcome, never on the band code. STATUS.cal_fail is set
 
 - no lock within 5000 cycles (100 µs) of the start of the sequence (reset release, a restart, en set) or of a loss
   of lock;
-- vctl is inferred to be pinned at an end of its window, when four acquisition steps in a row leave the count error
+- vctl is inferred to be pinned at an end of its window, when four acquisition steps in a row leave the period error
   with the same sign and no smaller magnitude. ctrl has no comparator on vctl, and a pump that still moves the
   ring shrinks the error at nearly every step. The logic bench acquires with the integral pump at half and at 1.7
   times its nominal gain, about the ends that the step rows allow, without meeting this rule.
@@ -175,7 +219,7 @@ Verification
 and a test for latches. With Verilator 5.046 and Yosys 0.69 it reports no warning and no latch, and read_slang
 reads the source with no warning. The reserved bits pwdata[7:5] go to a signal named ``unused_write_bits``, which
 Verilator's default rule exempts from the unused-signal warning. The only message that remains is ABC's note during
-synthesis that a network is combinational. The synthesis holds 193 flops.
+synthesis that a network is combinational. The synthesis holds 350 flops.
 
 ``make reset`` (tb/reset.sh) runs the Icarus testbench tb/reset_tb.sv with every input at a known value, applies and
 releases the reset twice (once into the sequence and once into RESUME) and checks every output bit for x or z before
@@ -192,18 +236,20 @@ results below are from the model, in the run of ``make logic`` on this source.
 ===================  ==============================================================================
 case                 result
 ===================  ==============================================================================
-lock_n8              locked 29.0 µs after the release, band 2
-lock_n16             locked 27.2 µs after the release, band 21
-band_search          bands 2, 10 and 21 for N = 8, 11 and 16, each the highest not above the target
-acquire_plus6        from +6 % in manual band 16, two pump steps, hand-off 0.046 % off, locked at 29.3 µs
-acquire_minus6       from −6 %, two pump steps, hand-off −0.022 % off, locked at 29.3 µs
-acquire_weak_pump    from +6 % with the integral pump at half its gain, six steps, locked at 54.6 µs
-acquire_strong_pump  from −6 % with the integral pump at 1.7 times its gain, four steps, locked at 40.1 µs
+lock_n8              locked 28.7 µs after the release, band 3
+lock_n16             locked 23.0 µs after the release, band 21
+band_search          bands 3, 10 and 21 for N = 8, 11 and 16, each the highest not above the target or the
+                     band above it where that one counted nearer, and bands 0 and 31 after one step for a
+                     ring scaled by 2.5 at N = 8 and by 0.55 at N = 16
+acquire_plus6        from +6 % in manual band 16, three pump steps, hand-off 0.082 % off, locked at 32.0 µs
+acquire_minus6       from −6 %, two pump steps, hand-off −0.009 % off, locked at 26.8 µs
+acquire_weak_pump    from +6 % with the integral pump at half its gain, four steps, locked at 42.1 µs
+acquire_strong_pump  from −6 % with the integral pump at 1.7 times its gain, three steps, locked at 33.8 µs
 slipping             never locked in RESUME from 1 to 6 % off with no integral path, cal_fail set
-loss_phase           lost 56 cycles after a 5 ns reference phase jump, relocked after 14.1 µs
-loss_frequency       lost 56 cycles after a 1 % reference step, relocked after 19.9 µs
-change_n             N = 16 to 15 while locked, locked low at once, relocked after 26.6 µs
-calibration_failure  a ring at a quarter of its speed, cal_fail after 100.1 µs, never locked
+loss_phase           lost 56 cycles after a 5 ns reference phase jump, relocked after 12.9 µs
+loss_frequency       lost 56 cycles after a 1 % reference step, relocked after 18.8 µs
+change_n             N = 16 to 15 while locked, locked low at once, relocked after 27.7 µs
+calibration_failure  a ring at a quarter of its speed, cal_fail after 99.8 µs, never locked
 end_band             band 31 locks at V_e = 0.582 V, with no cal_fail
 registers            reset values, read-back, four illegal DIV writes refused, bad_write cleared
 resume               pump_en 3 cycles after the release, locked 203 cycles after it

@@ -32,11 +32,12 @@ module ctrl (
 );
 
     // sequence timing in reference cycles
-    localparam logic [9:0] PRESET_LAST = 10'd49;
+    localparam logic [9:0] PRESET_LAST = 10'd149;
     localparam logic [9:0] ALIGN_CYCLES = 10'd2;
     localparam logic [9:0] WINDOW_OPEN = 10'd4;
     localparam logic [9:0] SEARCH_LAST = 10'd68;
     localparam logic [9:0] ACQUIRE_LAST = 10'd260;
+    localparam logic [9:0] DIVIDE_LAST = 10'd6;
     localparam logic [9:0] RESUME_LAST = 10'd7;
     localparam logic [12:0] REACQUIRE_CYCLES = 13'd2048;
     localparam logic [12:0] CAL_LAST = 13'd4999;
@@ -44,14 +45,26 @@ module ctrl (
     // counts and thresholds
     localparam logic [11:0] SEARCH_COUNT = 12'd64;
     localparam logic [12:0] ACQUIRE_COUNT = 13'd256;
+    localparam logic [12:0] COARSE_COUNT = 13'd64;
     localparam logic [11:0] LOCK_COUNT = 12'd64;
-    localparam logic [5:0] PUMP_ERROR_LIMIT = 6'd63;
-    localparam logic [3:0] PUMP_PER_COUNT = 4'd13;
     localparam logic [7:0] LOCK_BALANCE = 8'd16;
     localparam logic [7:0] LOSS_BALANCE = 8'd48;
     localparam logic [1:0] TRACK4_WINDOWS = 2'd3;
     localparam logic [1:0] LOCK_WINDOWS = 2'd3;
     localparam logic [2:0] PINNED_STEPS = 3'd4;
+
+    // acquisition, with gains in cycles of pumping at b = 16 per unit of period error and distances in 1/4096
+    // An overshoot costs twice its length in pumping, so the first pull of a large error leans to the fast end of
+    // the gains measured at the corners.
+    localparam logic [12:0] GAIN_NOMINAL = 13'd3333;
+    localparam logic [12:0] GAIN_START = 13'd3100;
+    localparam logic [12:0] GAIN_MIN = 13'd1280;
+    localparam logic [12:0] START_DISTANCE = 13'd410;
+    localparam logic [12:0] COARSE_DISTANCE = 13'd820;
+    localparam logic [12:0] DAMP_DISTANCE = 13'd64;
+    localparam logic [13:0] LEARN_FINE = 14'd64;
+    localparam logic [13:0] LEARN_COARSE = 14'd256;
+    localparam logic [9:0] PUMP_MAX = 10'd1023;
 
     // register addresses
     localparam logic [3:0] ADDR_CTRL = 4'h0;
@@ -71,7 +84,8 @@ module ctrl (
         TRACK4  = 4'd6,
         TRACK1  = 4'd7,
         RESUME  = 4'd8,
-        FAIL    = 4'd9
+        FAIL    = 4'd9,
+        DIVIDE  = 4'd10
     } state_t;
 
     // reset synchronisers
@@ -120,7 +134,8 @@ module ctrl (
 
     // fb count and detector sign into ref
     // The first stages sample on the falling edge of ref, half a cycle away from the fb edge and from the
-    // detector's decision, both of which sit near the rising edge once the divider is aligned.
+    // detector's decision, both of which sit near the rising edge once the divider is aligned. The second stages
+    // take the rising edge, so the Gray decode and everything after it have a whole cycle.
     logic [11:0] gray_meta;
     logic [11:0] gray_sync;
     logic        pd_meta;
@@ -129,17 +144,20 @@ module ctrl (
     always_ff @(negedge \ref or negedge reset_done)
         if (!reset_done) begin
             gray_meta <= '0;
-            gray_sync <= '0;
             pd_meta <= 1'b0;
         end else begin
             gray_meta <= fb_gray;
-            gray_sync <= gray_meta;
             pd_meta <= pd_up;
         end
 
     always_ff @(posedge \ref or negedge reset_done)
-        if (!reset_done) pd_sync <= 1'b0;
-        else pd_sync <= pd_meta;
+        if (!reset_done) begin
+            gray_sync <= '0;
+            pd_sync <= 1'b0;
+        end else begin
+            gray_sync <= gray_meta;
+            pd_sync <= pd_meta;
+        end
 
     logic [11:0] fb_count;
 
@@ -191,7 +209,7 @@ module ctrl (
             ADDR_BAND:   read_data = {3'd0, band_code};
             ADDR_ALPHA:  read_data = {4'd0, alpha_trim};
             ADDR_STATUS: read_data = {3'd0, bad_write, state == SEARCH, cal_fail, lost, locked};
-            ADDR_STATE:  read_data = {4'd0, state};
+            ADDR_STATE:  read_data = {4'd0, state == DIVIDE ? ACQUIRE : state};
             default:     read_data = 8'd0;
         endcase
 
@@ -236,24 +254,59 @@ module ctrl (
     logic [7:0]  balance;
     logic [1:0]  good_windows;
     logic [1:0]  track_windows;
-    logic        pump_up;
-    logic [9:0]  pump_cycles;
-    logic [11:0] last_error;
+    logic [12:0] attempt_cycles;
+    logic        fresh;
+
+    // search counts
+    logic [11:0] kept_count;
+    logic [11:0] refused_count;
+    logic        kept_valid;
+    logic        refused_valid;
+
+    // acquisition steps
+    typedef enum logic [2:0] {
+        DISTANCE,
+        ORIGIN,
+        GAIN,
+        PRODUCT,
+        LENGTH
+    } divide_phase_t;
+
+    divide_phase_t divide_phase;
+    logic        long_window;
+    logic        step_up;
+    logic [12:0] distance;
+    logic [12:0] last_distance;
     logic        last_up;
+    logic        last_long;
+    logic [14:0] origin;
+    logic        origin_long;
+    logic [13:0] travel;
     logic        history;
     logic [2:0]  stalls;
     logic [1:0]  damping;
-    logic [1:0]  damping_next;
-    logic        overshoot;
-    logic [9:0]  pump_full;
-    logic [12:0] attempt_cycles;
-    logic        fresh;
+    logic [12:0] gain;
+    logic [13:0] pump_whole;
+    logic [9:0]  pump_cycles;
+
+    // divider, two quotient bits a cycle
+    logic [13:0] divisor;
+    logic [13:0] remainder;
+    logic [13:0] dividend_low;
+    logic [11:0] quotient;
+    logic        quotient_full;
+    logic [14:0] trial_high;
+    logic        fits_high;
+    logic [13:0] remainder_middle;
+    logic [14:0] trial_low;
+    logic        fits_low;
+    logic [13:0] remainder_next;
+    logic [12:0] divided;
 
     state_t      state_d;
     logic [9:0]  cycle_d;
     logic [4:0]  search_band_d;
     logic [4:0]  search_bit_d;
-    logic        pump_up_d;
     logic        locked_d;
     logic        lose;
     logic        fail;
@@ -261,52 +314,161 @@ module ctrl (
     logic        active;
 
     logic [11:0] count;
+    logic [11:0] window_count;
+    logic        window_close;
     logic [12:0] error;
+    logic        too_slow;
     logic [11:0] error_size;
-    logic [5:0]  pump_error;
-    logic        stalled;
     logic [7:0]  balance_d;
     logic [7:0]  balance_size;
     logic        step_end;
     logic        last_step;
     logic        search_done;
-    logic        too_slow;
     logic        acquire_end;
     logic        window_end;
 
     assign count = fb_count - window_start;
-    assign error = {1'b0, count} - ACQUIRE_COUNT;
+    assign error = {1'b0, window_count} - (long_window ? ACQUIRE_COUNT : COARSE_COUNT);
     assign too_slow = error[12];
     assign error_size = too_slow ? 12'd0 - error[11:0] : error[11:0];
-    assign pump_error = (error_size > {6'd0, PUMP_ERROR_LIMIT}) ? PUMP_ERROR_LIMIT : error_size[5:0];
-    assign stalled = history && last_up == too_slow && error_size >= last_error;
-
-    // the pump count is halved after every overshoot, so that a pump stronger than its nominal gain still
-    // converges instead of cycling around a zero count
-    assign overshoot = history && last_up != too_slow;
-    assign damping_next = (overshoot && damping != 2'd3) ? damping + 2'd1 : damping;
-    assign pump_full = {4'd0, pump_error} * {6'd0, PUMP_PER_COUNT};
 
     assign balance_d = pd_sync ? balance + 8'd1 : balance - 8'd1;
     assign balance_size = balance_d[7] ? 8'd0 - balance_d : balance_d;
 
-    assign step_end = state == SEARCH && cycle == SEARCH_LAST;
+    // search and acquisition windows are decided a cycle after they close, from a registered count, so that the
+    // Gray decode and the step arithmetic fall in different cycles
+    assign window_close = (state == SEARCH && cycle == SEARCH_LAST)
+                          || (state == ACQUIRE && cycle == (long_window ? ACQUIRE_LAST : SEARCH_LAST));
+    assign step_end = state == SEARCH && cycle == SEARCH_LAST + 10'd1;
     assign last_step = search_bit[0];
-    assign search_done = step_end && last_step && state_d == ACQUIRE;
-    assign acquire_end = state == ACQUIRE && cycle == ACQUIRE_LAST;
+    assign acquire_end = state == ACQUIRE && cycle == (long_window ? ACQUIRE_LAST : SEARCH_LAST) + 10'd1;
     assign window_end = (state == TRACK4 || state == TRACK1) && window_cycle == 6'd63;
     assign active = state != IDLE && state != FAIL;
+
+    // band search
+    // A band's frequency grows less than in proportion to its 16 + band load units, so one count bounds every band
+    // left on the far side of the trial, and the search stops once they all fall on one side of the target.
+    logic [4:0]  trial_band;
+    logic        trial_kept;
+    logic [4:0]  lowest_band;
+    logic [4:0]  highest_band;
+    logic [17:0] lowest_scaled;
+    logic [17:0] highest_scaled;
+    logic [17:0] trial_refused_scaled;
+    logic [17:0] trial_kept_scaled;
+    logic        all_faster;
+    logic        none_faster;
+    logic        search_stop;
+    logic        search_bounded;
+    logic [4:0]  search_result;
+    logic [11:0] result_count;
+    logic        result_counted;
+    logic [11:0] below_count;
+    logic [11:0] above_count;
+    logic        below_counted;
+    logic        above_counted;
+
+    assign trial_band = search_band | search_bit;
+    assign trial_kept = window_count <= SEARCH_COUNT;
+    assign lowest_band = search_band;
+    assign highest_band = trial_band | (search_bit - 5'd1);
+    assign lowest_scaled = {6'd0, window_count - 12'd1} * {12'd0, {1'b0, lowest_band} + 6'd16};
+    assign highest_scaled = {6'd0, window_count + 12'd1} * {12'd0, {1'b0, highest_band} + 6'd16};
+    assign trial_refused_scaled = ({6'd0, SEARCH_COUNT} + 18'd1) * (18'd16 + {13'd0, trial_band});
+    assign trial_kept_scaled = {6'd0, SEARCH_COUNT} * (18'd16 + {13'd0, trial_band});
+    assign all_faster = !trial_kept && lowest_scaled >= trial_refused_scaled;
+    assign none_faster = trial_kept && highest_scaled < trial_kept_scaled;
+    assign search_bounded = all_faster || (none_faster && !last_step);
+    assign search_stop = last_step || search_bounded;
+
+    // the last kept trial is the result and the last refused one the band above it, and acquisition starts from
+    // whichever of the two counted nearer the target
+    assign below_count = trial_kept ? window_count : kept_count;
+    assign below_counted = trial_kept || kept_valid;
+    assign above_count = trial_kept ? refused_count : window_count;
+    assign above_counted = !trial_kept || refused_valid;
+
+    always_comb begin
+        search_result = trial_kept ? trial_band : search_band;
+        result_count = below_count;
+        result_counted = below_counted;
+        if (all_faster) begin
+            search_result = lowest_band;
+            result_counted = 1'b0;
+        end else if (search_bounded) begin
+            search_result = highest_band;
+            result_counted = 1'b0;
+        end else if (below_counted && above_counted && above_count - SEARCH_COUNT < SEARCH_COUNT - below_count) begin
+            search_result = search_result + 5'd1;
+            result_count = above_count;
+        end
+    end
+
+    // divider
+    assign trial_high = {remainder, dividend_low[13]};
+    assign fits_high = trial_high >= {1'b0, divisor};
+    assign remainder_middle = fits_high ? trial_high[13:0] - divisor : trial_high[13:0];
+    assign trial_low = {remainder_middle, dividend_low[12]};
+    assign fits_low = trial_low >= {1'b0, divisor};
+    assign remainder_next = fits_low ? trial_low[13:0] - divisor : trial_low[13:0];
+    assign divided = quotient_full ? 13'h1fff : {quotient, fits_high};
+
+    // step arithmetic
+    // The distance is |error| / count, the period error whatever the window length. The gain is learnt from the
+    // pumping since the first window (or the first fine one) and the distance that it moved.
+    logic [11:0] entry_count;
+    logic [11:0] entry_error;
+    logic        entry_up;
+    logic        overshoot;
+    logic [14:0] offset;
+    logic [15:0] moved;
+    logic [13:0] moved_size;
+    logic [12:0] travel_size;
+    logic [13:0] travel_next;
+    logic        learn;
+    logic [12:0] gain_learned;
+    logic [13:0] pump_full;
+    logic [9:0]  pump_length;
+    logic [12:0] step_gain;
+    logic [1:0]  damping_next;
+    logic        stalled;
+    logic        length_step;
+
+    assign entry_count = state == SEARCH ? result_count : window_count;
+    assign entry_error = state != SEARCH ? error_size
+                       : result_count < SEARCH_COUNT ? SEARCH_COUNT - result_count : result_count - SEARCH_COUNT;
+    assign entry_up = state == SEARCH ? result_count < SEARCH_COUNT : too_slow;
+
+    assign overshoot = history && last_up != step_up;
+    assign offset = step_up ? {2'd0, distance} : 15'd0 - {2'd0, distance};
+    assign moved = {origin[14], origin} - {offset[14], offset};
+    assign moved_size = moved[15] ? 14'(16'd0 - moved) : moved[13:0];
+    assign travel_size = travel[13] ? 13'(14'd0 - travel) : travel[12:0];
+    assign learn = history && travel != 14'd0 && moved[15] == travel[13]
+                   && moved_size >= (origin_long ? LEARN_FINE : LEARN_COARSE);
+    assign gain_learned = divided < GAIN_MIN ? GAIN_MIN : divided;
+
+    assign length_step = state == DIVIDE && divide_phase == LENGTH;
+    assign stalled = history && !overshoot && distance >= last_distance;
+    // A small fine step that overshoots or gains nothing halves the next ones, so that the count settles on zero
+    // even where the steps straddle the zero window.
+    assign damping_next = ((overshoot || distance >= last_distance) && last_long && last_distance <= DAMP_DISTANCE
+                           && damping != 2'd3) ? damping + 2'd1 : damping;
+    assign step_gain = !history && distance >= START_DISTANCE ? GAIN_START : gain;
+    assign pump_full = pump_whole >> damping_next;
+    assign travel_next = step_up ? travel + {4'd0, pump_length} : travel - {4'd0, pump_length};
+    assign pump_length = pump_full > {4'd0, PUMP_MAX} ? PUMP_MAX : pump_full == 14'd0 ? 10'd1 : pump_full[9:0];
 
     always_comb begin
         state_d = state;
         cycle_d = cycle + 10'd1;
         search_band_d = search_band;
         search_bit_d = search_bit;
-        pump_up_d = pump_up;
         locked_d = locked;
         lose = 1'b0;
         fail = 1'b0;
         start_attempt = 1'b0;
+        search_done = 1'b0;
 
         if (!enable_next) begin
             state_d = IDLE;
@@ -318,7 +480,7 @@ module ctrl (
             locked_d = 1'b0;
             start_attempt = 1'b1;
         end else if (active && !locked && (attempt_cycles == CAL_LAST
-                     || (acquire_end && error != 13'd0 && stalled && stalls == PINNED_STEPS - 3'd1))) begin
+                     || (length_step && stalled && stalls == PINNED_STEPS - 3'd1))) begin
             state_d = FAIL;
             fail = 1'b1;
         end else if (active && !locked && !fresh && attempt_cycles >= REACQUIRE_CYCLES) begin
@@ -336,16 +498,26 @@ module ctrl (
                     end
                 SEARCH:
                     if (step_end) begin
-                        if (count <= SEARCH_COUNT) search_band_d = search_band | search_bit;
+                        if (trial_kept) search_band_d = trial_band;
                         search_bit_d = search_bit >> 1;
-                        if (last_step) state_d = ACQUIRE;
                         cycle_d = '0;
+                        if (search_stop) begin
+                            search_done = 1'b1;
+                            if (!result_counted || result_count == SEARCH_COUNT) state_d = ACQUIRE;
+                            else state_d = DIVIDE;
+                        end
                     end
                 ACQUIRE:
                     if (acquire_end) begin
-                        if (error == 13'd0) state_d = HANDOFF;
-                        else state_d = PUMP;
-                        pump_up_d = too_slow;
+                        if (error == 13'd0 && long_window) state_d = HANDOFF;
+                        else if (error != 13'd0) state_d = DIVIDE;
+                        cycle_d = '0;
+                    end
+                DIVIDE:
+                    if (length_step) begin
+                        state_d = PUMP;
+                        cycle_d = '0;
+                    end else if (cycle == DIVIDE_LAST || divide_phase == ORIGIN) begin
                         cycle_d = '0;
                     end
                 PUMP:
@@ -363,7 +535,8 @@ module ctrl (
                         if (count != LOCK_COUNT) begin
                             state_d = ACQUIRE;
                             cycle_d = '0;
-                        end else if (track_windows == TRACK4_WINDOWS - 2'd1) begin
+                        end else if (track_windows == TRACK4_WINDOWS - 2'd1
+                                     || (track_windows != 2'd0 && balance_size <= LOCK_BALANCE)) begin
                             state_d = TRACK1;
                         end
                     end
@@ -401,18 +574,37 @@ module ctrl (
             cycle <= '0;
             search_band <= '0;
             search_bit <= '0;
+            kept_count <= '0;
+            refused_count <= '0;
+            kept_valid <= 1'b0;
+            refused_valid <= 1'b0;
             window_start <= '0;
+            window_count <= '0;
             window_cycle <= '0;
             balance <= '0;
             good_windows <= '0;
             track_windows <= '0;
-            pump_up <= 1'b0;
-            pump_cycles <= '0;
-            last_error <= '0;
+            long_window <= 1'b0;
+            divide_phase <= DISTANCE;
+            step_up <= 1'b0;
+            distance <= '0;
+            last_distance <= '0;
             last_up <= 1'b0;
+            last_long <= 1'b0;
+            origin <= '0;
+            origin_long <= 1'b0;
+            travel <= '0;
             history <= 1'b0;
             stalls <= '0;
             damping <= '0;
+            gain <= GAIN_NOMINAL;
+            pump_whole <= '0;
+            pump_cycles <= '0;
+            divisor <= '0;
+            remainder <= '0;
+            dividend_low <= '0;
+            quotient <= '0;
+            quotient_full <= 1'b0;
             attempt_cycles <= '0;
             fresh <= 1'b0;
             locked <= 1'b0;
@@ -423,12 +615,37 @@ module ctrl (
             cycle <= cycle_d;
             search_band <= search_band_d;
             search_bit <= search_bit_d;
-            pump_up <= pump_up_d;
             locked <= locked_d;
 
-            // count window openings
+            // count windows
             if ((state == SEARCH || state == ACQUIRE) && cycle == WINDOW_OPEN)
                 window_start <= fb_count;
+            if (window_close)
+                window_count <= count;
+
+            // search counts
+            if (state_d == SEARCH && state != SEARCH) begin
+                kept_valid <= 1'b0;
+                refused_valid <= 1'b0;
+            end else if (step_end) begin
+                if (trial_kept) begin
+                    kept_count <= window_count;
+                    kept_valid <= 1'b1;
+                end else begin
+                    refused_count <= window_count;
+                    refused_valid <= 1'b1;
+                end
+            end
+
+            // window length
+            if ((state_d == ACQUIRE && state == PRESET) || (state_d == DIVIDE && state == SEARCH))
+                long_window <= 1'b0;
+            else if (state_d == ACQUIRE && state == SEARCH)
+                long_window <= !search_bounded;
+            else if (state_d == ACQUIRE && state == PUMP)
+                long_window <= distance < COARSE_DISTANCE;
+            else if (state_d == ACQUIRE && (state != ACQUIRE || acquire_end))
+                long_window <= 1'b1;
 
             if ((state == HANDOFF && state_d == TRACK4) || (state == RESUME && state_d == TRACK1)) begin
                 window_start <= fb_count;
@@ -450,18 +667,66 @@ module ctrl (
                 end
             end
 
-            // acquisition steps and the pinned-vctl inference
-            if (acquire_end) begin
-                pump_cycles <= pump_full >> damping_next;
-                damping <= damping_next;
-                last_error <= error_size;
-                last_up <= too_slow;
-                history <= 1'b1;
-                stalls <= stalled ? stalls + 3'd1 : 3'd0;
-            end else if (state_d == ACQUIRE && state != PUMP && state != ACQUIRE) begin
+            // fresh acquisition
+            if ((state_d == ACQUIRE || state_d == DIVIDE) && state != ACQUIRE && state != DIVIDE && state != PUMP) begin
                 history <= 1'b0;
                 stalls <= '0;
                 damping <= '0;
+                gain <= GAIN_NOMINAL;
+            end
+
+            // acquisition step
+            if (state_d == DIVIDE && state != DIVIDE) begin
+                step_up <= entry_up;
+                divide_phase <= DISTANCE;
+                divisor <= {2'd0, entry_count};
+                remainder <= {3'd0, entry_error[11:1]};
+                dividend_low <= {entry_error[0], 13'd0};
+                quotient <= '0;
+                quotient_full <= {1'b0, entry_error[11:1]} >= entry_count;
+            end else if (state == DIVIDE && (divide_phase == DISTANCE || divide_phase == GAIN)) begin
+                remainder <= remainder_next;
+                dividend_low <= dividend_low << 2;
+                quotient <= {quotient[9:0], fits_high, fits_low};
+                if (cycle == DIVIDE_LAST) begin
+                    if (divide_phase == DISTANCE) begin
+                        distance <= divided;
+                        divide_phase <= ORIGIN;
+                    end else begin
+                        gain <= gain_learned;
+                        divide_phase <= PRODUCT;
+                    end
+                end
+            end else if (state == DIVIDE && divide_phase == ORIGIN) begin
+                if (!history || (!origin_long && long_window && !learn)) begin
+                    origin <= offset;
+                    origin_long <= long_window;
+                    travel <= '0;
+                end
+                if (learn) begin
+                    divide_phase <= GAIN;
+                    divisor <= moved_size;
+                    remainder <= {2'd0, travel_size[12:1]};
+                    dividend_low <= {travel_size[0], 13'd0};
+                    quotient <= '0;
+                    quotient_full <= {2'd0, travel_size[12:1]} >= moved_size;
+                end else begin
+                    divide_phase <= PRODUCT;
+                end
+            end else if (state == DIVIDE && divide_phase == PRODUCT) begin
+                pump_whole <= 14'(({13'd0, distance} * {13'd0, step_gain}) >> 12);
+                divide_phase <= LENGTH;
+            end
+
+            if (length_step) begin
+                pump_cycles <= pump_length;
+                travel <= travel_next;
+                damping <= damping_next;
+                last_distance <= distance;
+                last_up <= step_up;
+                last_long <= long_window;
+                history <= 1'b1;
+                stalls <= stalled ? stalls + 3'd1 : 3'd0;
             end
 
             // attempt timer, started at each start and at each loss of lock
@@ -513,11 +778,11 @@ module ctrl (
                 divide_s <= pwdata[4];
             end
             if (write_band) band_code <= pwdata[4:0];
-            else if (search_done) band_code <= search_band_d;
+            else if (search_done) band_code <= search_result;
 
             if (state_d == SEARCH) band_drive <= search_band_d | search_bit_d;
             else if (write_band) band_drive <= pwdata[4:0];
-            else if (search_done) band_drive <= search_band_d;
+            else if (search_done) band_drive <= search_result;
             else band_drive <= band_code;
         end
 
@@ -535,10 +800,10 @@ module ctrl (
             preset <= state_d == PRESET || state_d == SEARCH || state_d == FAIL;
             align <= (state_d == SEARCH || state_d == ACQUIRE || state_d == HANDOFF) && cycle_d < ALIGN_CYCLES;
             fll <= state_d == PUMP;
-            fup <= state_d == PUMP && pump_up_d;
+            fup <= state_d == PUMP && step_up;
             pump_en <= state_d == TRACK4 || state_d == TRACK1 || state_d == RESUME
                        || (state_d == HANDOFF && cycle_d == WINDOW_OPEN);
-            boost <= (state_d == ACQUIRE || state_d == PUMP) ? 2'b10
+            boost <= (state_d == ACQUIRE || state_d == DIVIDE || state_d == PUMP) ? 2'b10
                    : (state_d == HANDOFF || state_d == TRACK4) ? 2'b01 : 2'b00;
             dcc_en <= dcc_enable;
         end

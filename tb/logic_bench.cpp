@@ -5,6 +5,7 @@
 #include <memory>
 #include <sstream>
 #include <string>
+#include <tuple>
 #include <vector>
 
 #include "loop.hpp"
@@ -270,7 +271,8 @@ std::string lock_from_reset(const Tables& tables, unsigned n)
     return text;
 }
 
-// the search keeps the highest band that is not faster than the target at vc_mid, within one count of 64
+// the search ends on the highest band that is not faster than the target at vc_mid, within one count of 64, or on
+// the band above it when that one counted nearer the target
 std::string band_search(const Tables& tables)
 {
     std::ostringstream text;
@@ -278,7 +280,7 @@ std::string band_search(const Tables& tables)
         Bench bench(tables, straps_for(n, 5));
         bench.release();
         bench.expect(bench.run_until([&] { return bench.controls().preset; }, 10), "no preset after reset");
-        bench.run(100);
+        bench.run(160);
         bench.expect((bench.read(address_status) & status_searching) != 0,
                      "STATUS.searching low during the search at N = " + std::to_string(n));
         bench.expect(bench.run_until([&] { return !bench.controls().preset; }, 1000),
@@ -289,15 +291,31 @@ std::string band_search(const Tables& tables)
 
         const double target = n * ref_frequency;
         const double tolerance = 1.0 / 64;
-        const double mid = tables.vc_mid_ve;
-        const bool below = tables.frequency(static_cast<int>(chosen), mid) <= target * (1 + tolerance) || chosen == 0;
-        const bool next_above = chosen == bands - 1 ||
-                                tables.frequency(static_cast<int>(chosen) + 1, mid) >= target * (1 - tolerance);
-        bench.expect(below && next_above, "band " + std::to_string(chosen) + " chosen for N = " + std::to_string(n) +
-                                              format(" (%.1f MHz at vc_mid)",
-                                                     1e-6 * tables.frequency(static_cast<int>(chosen), mid)));
+        auto offset = [&](unsigned band) {
+            return tables.frequency(static_cast<int>(band), tables.vc_mid_ve) / target - 1;
+        };
+        const bool highest_below = (offset(chosen) <= tolerance || chosen == 0) &&
+                                   (chosen == bands - 1 || offset(chosen + 1) >= -tolerance);
+        const bool nearer_above = chosen > 0 && offset(chosen) >= -tolerance && offset(chosen - 1) <= tolerance &&
+                                  std::abs(offset(chosen)) <= std::abs(offset(chosen - 1)) + tolerance;
+        bench.expect(highest_below || nearer_above,
+                     "band " + std::to_string(chosen) + " chosen for N = " + std::to_string(n) +
+                         format(" (%+.1f %% at vc_mid)", 100 * offset(chosen)));
         text << (text.tellp() > 0 ? ", " : "") << "N = " << n << " band " << chosen;
     }
+
+    // a target beyond every band at vc_mid ends the search after its first step
+    for (const auto& [n, scale, end] : {std::tuple{8u, 2.5, 0u}, std::tuple{16u, 0.55, 31u}}) {
+        Bench bench(tables, straps_for(n, 5));
+        bench.loop().scale_ring(scale);
+        bench.release();
+        bench.expect(bench.run_until([&] { return bench.controls().preset; }, 10), "no preset after reset");
+        bench.expect(bench.run_until([&] { return !bench.controls().preset; }, 150 + 2 * 70),
+                     "the search took more than one step with the ring scaled by " + format("%.2f", scale));
+        bench.expect(bench.read(address_band) == end, "band " + std::to_string(bench.read(address_band)) +
+                                                          " chosen with the ring scaled by " + format("%.2f", scale));
+    }
+    text << ", bands 0 and 31 after one step for targets beyond the bands";
     return text.str();
 }
 
@@ -316,7 +334,7 @@ std::string acquisition(const Tables& tables, double offset, double integral = 1
 
     // the restart presets vctl, then acquires with the integral pump alone
     bench.expect(bench.run_until([&] { return bench.controls().preset; }, 5), "no preset after the BAND write");
-    bench.expect(bench.run_until([&] { return !bench.controls().preset; }, 60), "preset longer than 60 cycles");
+    bench.expect(bench.run_until([&] { return !bench.controls().preset; }, 160), "preset longer than 160 cycles");
     bench.expect(bench.run_until([&] { return bench.controls().fll; }, 300), "no fll pulse after the preset");
     const Controls first = bench.controls();
     bench.expect(first.fup == (offset < 0), std::string("first fll pulse drives fup ") + (first.fup ? "high" : "low"));
