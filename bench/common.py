@@ -9,12 +9,13 @@ TXMEAS = ROOT / "build/model/txmeas"
 
 
 def workers():
-    """ngspice processes that one bench runs side by side. signoff runs several benches at once on one core each."""
-    return max(1, (os.cpu_count() or 2) // 4)
+    """ngspice processes that one bench runs side by side, at most two as the architecture sets. signoff runs
+    several benches at once on one core each."""
+    return max(1, min(2, (os.cpu_count() or 2) // 4))
 
 
 FAILURE = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error|"
-                     r"unable to open input file|undefined parameter|too (few|many) parameters for subcircuit|"
+                     r"unable to open input file|cannot open shared library|undefined parameter|too (few|many) parameters for subcircuit|"
                      r"^\s*\.?meas\w*\s.*failed|=\s*failed\s*$")
 
 
@@ -47,6 +48,10 @@ def compose(deck, control=None, params=None):
         if include:
             target = (path.parent / include[1]).resolve()
             if target.parent == ROOT / "spice" and target.name != "txclk.spice":
+                continue
+            # the bench's own parts are copied in, so that $ROOT and the parameters below reach them too
+            if target.parent == ROOT / "bench" and target.suffix == ".sp":
+                body += target.read_text().rstrip("\n").split("\n")
                 continue
             line = f".include {target}"
         body.append(line)

@@ -1,38 +1,60 @@
 import concurrent.futures
+import re
 import time
 
 from common import ROOT, BenchError, compose, environment, folder, measure, report, simulate, supply, tables, values
-from common import workers, write_constants
+from common import workers, write_constants, write_table
 from model import model_step
 
-# trim and closed run of the loop
+# The closed loop takes the specification's two-run scheme, because one run on transistors with ctrl would last
+# 30 to 70 minutes a corner. The settling run keeps detector, pumps and filter on transistors with ctrl and fits the
+# ring and divider at the corner; the transistor run starts in lock and lasts ten reference cycles.
+
 FB_HZ = 50e6
 REF_PERIOD = 20e-9
-TRIM_PPM = 20
+DIVIDE = 16
+PHASE_STEP = 100e-12
+VC_MID_VE = 0.4
+RELEASE = -50e-9
+PUMP_EN_LATE = 2e-9
+LOCK_CYCLES = 10
+MARGIN_PS = 20
+
+# trim of the start vctl with the pumps off and ctrl in reset, to the architecture's 100 ppm on transistors and
+# tighter on the fitted ring, whose runs are short
+TRIM_PPM = 100
+SETTLE_TRIM_PPM = 20
 TRIM_RUNS = 8
 TRIM_STOP = 90e-9
 TRIM_FROM = 30e-9
 TRIM_FB_FROM = 20e-9
 TRIM_STEADY_PPM = 200
-DIVIDE = 16
-PPM_PER_VOLT = -3.5e6
-PHASE_STEP = 100e-12
-RELEASE = -50e-9
-PUMP_EN_LATE = 2e-9
+PPM_PER_VOLT = -2.0e6
+
+# settling run
 CLOSED_SHORTEST = 30 * REF_PERIOD
 CLOSED_LONGEST = 3e-6
-LOCK_CYCLES = 10
-STEP = "20p"
+SETTLE_STEP = "20p"
+
+# transistor run
+TRACK_CYCLES = 10
+TRACK_STEP = "20p"
 
 LOOP_DECK = "bench/tb_loop.sp"
+SETTLE_DECK = "bench/tb_settle.sp"
 COSIM = ROOT / "build/cosim/ctrl_cosim.so"
-TRIM_SAVE = "save v(ref) v(fb) v(xpll.outp) v(xpll.outn) i(vdd)"
-TRIM_DATA = "v(ref) v(fb) ring i(vdd)"
-CLOSED_SAVE = "save v(ref) v(fb) v(up) v(pump_en) v(xpll.vctl) i(vdd)"
-CLOSED_DATA = "v(ref) v(fb) v(up) v(pump_en) v(xpll.vctl) i(vdd)"
+RING = "let ring = v(xpll.outp) - v(xpll.outn)"
+TRIM_SAVE = "save v(ref) v(fb) v(xpll.outp) v(xpll.outn) v(xpll.win) i(vdd)"
+TRIM_DATA = "v(ref) v(fb) ring v(xpll.win) i(vdd)"
+SETTLE_TRIM_SAVE = "save v(ref) v(fb) v(win)"
+SETTLE_TRIM_DATA = "v(ref) v(fb) v(win)"
+SETTLE_SAVE = "save v(ref) v(fb) v(up) v(pump_en) v(vctl)"
+SETTLE_DATA = "v(ref) v(fb) v(up) v(pump_en) v(vctl)"
+TRACK_SAVE = "save v(ref) v(fb) v(up) v(pump_en) v(xpll.outp) v(xpll.outn) v(xpll.win) i(vdd)"
+TRACK_DATA = "v(ref) v(fb) v(up) v(pump_en) ring v(xpll.win) i(vdd)"
 
 # operating band and first start vctl for 800 MHz at each process, read off the tuning table at V_e near 0.4 V
-OPERATING = {"tt": (16, 0.720), "ss": (31, 0.640), "ff": (5, 0.770)}
+OPERATING = {"tt": (16, 0.7281), "ss": (31, 0.6492), "ff": (5, 0.7905)}
 
 
 def operating_point():
@@ -46,104 +68,146 @@ def band_params(band):
     return {f"band{bit}": supply() * ((band >> bit) & 1) for bit in range(5)}
 
 
-def loop_deck(params, stop, data, save, columns, extra=()):
+def deck(path, params, stop, step, data, save, columns, extra=()):
     if not COSIM.exists():
         raise BenchError(f"{COSIM} is missing; build it with make cosim")
     # ngspice cuts trtol to 1 when XSPICE devices are present, which adds half again as many time points.
     # xtrtol keeps the default of the block benches that the model is fitted to.
-    control = ["set wr_singlescale", "set wr_vecnames", "set xtrtol=7", save, f"tran {STEP} {stop:.9g}", *extra,
+    control = ["set wr_singlescale", "set wr_vecnames", "set xtrtol=7", save, f"tran {step} {stop:.9g}", *extra,
                f"wrdata {data} {columns}"]
-    return compose(LOOP_DECK, "\n".join(control), params).replace("$ROOT", str(ROOT))
+    return compose(path, "\n".join(control), params).replace("$ROOT", str(ROOT))
 
 
-# trim with ctrl in reset
+# trims: secant steps on the start vctl until the loop runs within TRIM_PPM of 800 MHz with the pumps off
 
-def trim_run(band, vstart, index):
-    data = folder() / f"trim{index}.txt"
-    params = {"vstart": vstart, "tref": 1, **band_params(band)}
-    deck = loop_deck(params, TRIM_STOP, data.name, TRIM_SAVE, TRIM_DATA, ["let ring = v(xpll.outp) - v(xpll.outn)"])
-    simulate(f"trim{index}", deck)
-    ring = measure("freq", data, "ring", "--level", 0, "--from", TRIM_FROM, "--to", TRIM_STOP)
-    fb = measure("freq", data, "v(fb)", "--level", supply() / 2, "--from", TRIM_FB_FROM, "--to", TRIM_STOP)
-
-    # a ring still starting in the window shows as a difference between its two halves
-    middle = (TRIM_FROM + TRIM_STOP) / 2
-    halves = [measure("freq", data, "ring", "--level", 0, "--from", start, "--to", stop)["freq_mhz"]
-              for start, stop in ((TRIM_FROM, middle), (middle, TRIM_STOP))]
-    if abs(halves[1] / halves[0] - 1) > 1e-6 * TRIM_STEADY_PPM:
-        raise BenchError(f"the ring ran at {halves[0]:.3f} and then {halves[1]:.3f} MHz in the trim window")
-    if abs(ring["freq_mhz"] / fb["freq_mhz"] / DIVIDE - 1) > 0.01:
-        raise BenchError(f"fb runs at {fb['freq_mhz']:.3f} MHz against a ring of {ring['freq_mhz']:.3f} MHz, not divided by {DIVIDE}")
-    return ring["freq_mhz"] * 1e6, data
-
-
-def trim(band, vstart):
-    """Secant steps on the start vctl until the ring is within TRIM_PPM of 800 MHz with the pumps off."""
+def secant(run, vstart, slope, label, tolerance=TRIM_PPM):
     points = []
     for index in range(TRIM_RUNS):
-        frequency, data = trim_run(band, vstart, index)
+        frequency, data = run(vstart, index)
         error = 1e6 * (frequency / (DIVIDE * FB_HZ) - 1)
         points.append((vstart, error))
-        print(f"trim run {index}: vstart {vstart:.6f} V, ring {frequency / 1e6:.4f} MHz, {error:+.1f} ppm", flush=True)
-        if abs(error) <= TRIM_PPM:
+        print(f"{label} run {index}: vstart {vstart:.6f} V, ring {frequency / 1e6:.4f} MHz, {error:+.1f} ppm", flush=True)
+        if abs(error) <= tolerance:
             return vstart, error, index + 1, data
-        slope = PPM_PER_VOLT
         if len(points) > 1:
             (v0, e0), (v1, e1) = points[-2:]
             if v1 != v0 and (e1 - e0) / (v1 - v0) < 0:
                 slope = (e1 - e0) / (v1 - v0)
         vstart -= error / slope
-    raise BenchError(f"the start vctl did not trim to {TRIM_PPM} ppm in {TRIM_RUNS} runs")
+    raise BenchError(f"the {label} of the start vctl did not reach {tolerance} ppm in {TRIM_RUNS} runs")
 
 
-def first_shifted_edge(data):
-    """The first ref edge of the closed run, placed PHASE_STEP behind the trim run's last fb edge."""
-    last = measure("edges", data, "v(fb)", "--level", supply() / 2, "--from", TRIM_FB_FROM, "--to", TRIM_STOP)["last_s"]
-    first = last + PHASE_STEP
-    if first + RELEASE < TRIM_FB_FROM:
-        raise BenchError("the trim run gave no fb edge late enough to release ctrl before it")
-    return first
+def steady(data, column, level, start):
+    """The frequency over the trim window, checked against a ring still starting, which shows as unequal halves."""
+    middle = (start + TRIM_STOP) / 2
+    halves = [measure("freq", data, column, "--level", level, "--from", a, "--to", b)["freq_mhz"]
+              for a, b in ((start, middle), (middle, TRIM_STOP))]
+    if abs(halves[1] / halves[0] - 1) > 1e-6 * TRIM_STEADY_PPM:
+        raise BenchError(f"{column} ran at {halves[0]:.4f} and then {halves[1]:.4f} MHz in the trim window")
+    return measure("freq", data, column, "--level", level, "--from", start, "--to", TRIM_STOP)["freq_mhz"]
 
 
-# block tables and the model's step response
+def transistor_trim_run(band, vstart, index):
+    data = folder() / f"trim{index}.txt"
+    params = {"vstart": vstart, "tref": 1, **band_params(band)}
+    simulate(f"trim{index}", deck(LOOP_DECK, params, TRIM_STOP, "20p", data.name, TRIM_SAVE, TRIM_DATA, [RING]))
+    ring = steady(data, "ring", 0, TRIM_FROM)
+    fb = measure("freq", data, "v(fb)", "--level", supply() / 2, "--from", TRIM_FB_FROM, "--to", TRIM_STOP)
+    if abs(ring / fb["freq_mhz"] / DIVIDE - 1) > 0.01:
+        raise BenchError(f"fb runs at {fb['freq_mhz']:.3f} MHz against a ring of {ring:.3f} MHz, not divided by {DIVIDE}")
+    return ring * 1e6, data
+
+
+def divider_timing(data):
+    """Where fb and win fall in the transistor divider's cycle, in ring periods, for the fitted divider."""
+    timing = measure("divider", data, "v(fb)", "v(xpll.win)", "ring", "--level", supply() / 2, "--clk-level", 0,
+                     "--from", TRIM_FB_FROM, "--to", TRIM_STOP)
+    if timing["count_min"] != DIVIDE or timing["count_max"] != DIVIDE:
+        raise BenchError(f"the trim run counts {timing['count_min']:g} to {timing['count_max']:g} ring cycles "
+                         f"a fb period, not {DIVIDE}")
+    return {"fb_high": timing["fb_high_cycles"], "win_from": timing["win_from_cycles"],
+            "win_len": timing["win_len_cycles"]}
+
+
+# fitted ring and the model's tables, for the operating band alone
+
+def fit_ring(band, log):
+    """tables/tuning.txt and ring.txt for the operating band, and the fitted ring's parameters."""
+    import tuning
+
+    tops = [float(value) for value in re.findall(r"(?m)^vc_top (\S+)", log)]
+    points = {float(ve): float(f) for b, ve, f in re.findall(r"(?m)^tune (\d+) (\S+) (\S+)", log) if int(b) == band}
+    shares = {name: float(f) for name, f in re.findall(r"(?m)^share (\w+) (\S+)", log)}
+    loads = {name: float(c) for name, c in re.findall(r"(?m)^load (\w+) (\S+)", log)}
+    if len(tops) != 1 or sorted(points) != list(tuning.FIT_POINTS) or len(shares) != 4 or len(loads) != 2:
+        raise BenchError("the ring's fit run printed an incomplete set of tuning points, sensitivities and loads")
+    rising = [points[ve] for ve in tuning.FIT_POINTS]
+    if any(not b > a for a, b in zip(rising, rising[1:])):
+        raise BenchError(f"the tuning of band {band} does not rise with V_e: {points}")
+
+    # the ring's loads see vprop in the share phi of V_e, measured here rather than taken from the design
+    step = tuning.SHARE_STEP
+    prop = (shares["prop_plus"] - shares["prop_minus"]) / (2 * step)
+    control = (shares["ctl_plus"] - shares["ctl_minus"]) / (2 * step)
+    if not (prop > 0 and control > 0):
+        raise BenchError(f"the ring slows as V_e rises through vprop ({prop:.1f} MHz/V) or vctl ({control:.1f} MHz/V)")
+    share = prop / (prop + control)
+
+    write_table("tuning.txt", ["band", "ve_v", "f_mhz"], [(band, ve, points[ve]) for ve in tuning.FIT_POINTS])
+    write_constants("ring.txt", {"vdd_v": supply(), "temp_c": float(environment("SIGNOFF_TEMP")), "vc_top_v": tops[0]})
+    report("fit_phi", share, 4)
+    report("fit_cprop_ff", loads["cprop_ff"], 4)
+    report("fit_cctl_ff", loads["cctl_ff"], 4)
+    fitted = {"vc_top": tops[0], "phi": share, "cvctl": 1e-15 * loads["cctl_ff"], "cvprop": 1e-15 * loads["cprop_ff"]}
+    for index, ve in enumerate(tuning.FIT_POINTS, 1):
+        fitted[f"ve{index}"] = ve
+        fitted[f"f{index}"] = 1e6 * points[ve]
+    return fitted
+
 
 def characterise(band):
-    """(name, run, collect) for each block bench whose table the model's step run reads.
-
-    The model reads the tuning of every band, so the whole table is run, in one ngspice process beside the step bench."""
+    """(name, run, collect) for each block bench that the model's step run or the fitted ring reads."""
     try:
         import bbpd
         import leak
         import pump
-        import step
         import tuning
     except ImportError as error:
         raise BenchError(f"the model's tables need a bench module that is missing: {error}")
 
-    cases = tuning.tuning_cases()
-
-    def tune():
-        with concurrent.futures.ThreadPoolExecutor(workers()) as pool:
-            parts = [pool.submit(tuning.tuning_run, index, cases) for index in range(workers())]
-        return [part.result() for part in parts]
-
-    return [("tuning", tune, lambda logs: tuning.collect(logs, cases)),
+    return [("fit", lambda: simulate("fit", compose(tuning.VCO_DECK, tuning.fit_control(band))),
+             lambda log: fit_ring(band, log)),
+            ("pump", lambda: pump.pump_run(0, band), lambda log: pump.pump(log, (band,))),
             ("bbpd", bbpd.bbpd_run, bbpd.bbpd),
-            ("step", lambda: step.step_run(0), step.step),
-            ("pump", pump.pump_run, pump.pump),
-            ("split", lambda: None, lambda _: pump.split_steps()),
             ("leak", leak.leak_run, leak.leak)]
 
 
-def collect_tables(runs, futures):
-    failures = []
-    for (name, _, collect), future in zip(runs, futures):
-        try:
-            collect(future.result())
-        except BenchError as error:
-            failures.append(f"{name}: {error}")
-    if failures:
-        raise BenchError("; ".join(failures))
+def ring_steps(band, fitted):
+    """tables/step.txt at 800 MHz from the steps that the fitted ring makes with these pumps.
+
+    The settling run's ring moves by phi*slope*dvprop for a vprop step and by slope*q/C_f for a window of charge,
+    so the model is given exactly these, from the ring's share and slope and from tb_pump's steps and charge in the
+    operating band. The blocks bench measures both steps on the transistor ring (310.6 and 18.3 ppm at tt, against
+    305 and 17.6 ppm by this route)."""
+    import pump
+
+    target = DIVIDE * FB_HZ
+    ve, slope = fitted_ve(fitted, target)
+    steps = read_constants("vprop_steps.txt")
+    filter_constants = read_constants("filter.txt")
+    charges = [row for row in pump.read_rows(tables() / "pump.txt") if row["band"] == band]
+    if not charges:
+        raise BenchError(f"tables/pump.txt has no row for band {band}")
+    nearest = min(charges, key=lambda row: abs(row["ve_v"] - ve))
+    dvprop = (steps["dvprop_up_v"] + steps["dvprop_dn_v"]) / 2
+    charge = 1e-15 * (nearest["q_up_fc"] + nearest["q_dn_fc"]) / 2
+    dtp = 1e6 * fitted["phi"] * slope * dvprop / target
+    dti = 1e6 * slope * charge / (1e-12 * filter_constants["cf_pf"]) / target
+    write_table("step.txt", ["f_mhz", "band", "ve_v", "dtp_ppm", "dti_ppm", "drift_ppm"],
+                [(target / 1e6, band, ve, dtp, dti, 0.0)])
+    pump.split_steps()
+    report("ring_dtp_ppm", dtp, 4)
+    report("ring_dti_ppm", dti, 4)
 
 
 def read_constants(name):
@@ -153,16 +217,68 @@ def read_constants(name):
     return values(path.read_text())
 
 
-def write_start(band, vstart, error):
-    top = read_constants("ring.txt").get("vc_top_v")
-    if top is None:
-        raise BenchError("tables/ring.txt gives no vc_top_v")
-    write_constants("start.txt", {"band": band, "n": DIVIDE, "ve_v": top - vstart, "freq_err_ppm": error,
+# settling run: detector, pumps, filter and ctrl on transistors, ring and divider fitted
+
+def fitted_frequency(fitted, ve):
+    import tuning
+
+    points = [(fitted[f"ve{index}"], fitted[f"f{index}"]) for index in range(1, len(tuning.FIT_POINTS) + 1)]
+    upper = next((index for index in range(1, len(points) - 1) if ve < points[index][0]), len(points) - 1)
+    (ve0, f0), (ve1, f1) = points[upper - 1], points[upper]
+    return f0 + (f1 - f0) / (ve1 - ve0) * (ve - ve0), (f1 - f0) / (ve1 - ve0)
+
+
+def fitted_ve(fitted, target):
+    """V_e at which the fitted ring runs at target, with the slope there."""
+    ve = VC_MID_VE
+    for _ in range(20):
+        frequency, slope = fitted_frequency(fitted, ve)
+        ve += (target - frequency) / slope
+    return ve, slope
+
+
+def settle_trim(band, fitted, timing):
+    """The settling deck's own trim, from the vctl at which its fitted ring gives 800 MHz."""
+    common = {**band_params(band), **fitted, **timing, "tref": 1}
+
+    def run(vstart, index):
+        data = folder() / f"settle_trim{index}.txt"
+        params = {**common, "vstart": vstart}
+        simulate(f"settle_trim{index}", deck(SETTLE_DECK, params, TRIM_STOP, SETTLE_STEP, data.name,
+                                             SETTLE_TRIM_SAVE, SETTLE_TRIM_DATA))
+        # the fitted ring starts at speed, so a window of a few fb periods needs no check for a start-up
+        fb = measure("freq", data, "v(fb)", "--level", supply() / 2, "--from", TRIM_FB_FROM, "--to", TRIM_STOP)
+        return DIVIDE * 1e6 * fb["freq_mhz"], data
+
+    ve, slope = fitted_ve(fitted, DIVIDE * FB_HZ)
+    vstart = fitted["vc_top"] - ve
+    return secant(run, vstart, -1e6 * slope / (DIVIDE * FB_HZ), "settle trim", SETTLE_TRIM_PPM)
+
+
+def first_shifted_edge(data, level):
+    """The first ref edge of a closed run, placed PHASE_STEP behind the trim run's last fb edge."""
+    last = measure("edges", data, "v(fb)", "--level", level, "--from", TRIM_FB_FROM, "--to", TRIM_STOP)["last_s"]
+    first = last + PHASE_STEP
+    if first + RELEASE < TRIM_FB_FROM:
+        raise BenchError("the trim run gave no fb edge late enough to release ctrl before it")
+    return first
+
+
+def pump_enable(data, first):
+    """pump_en must rise just after the first shifted edge, so that this edge makes the first decision that acts."""
+    enable = measure("edges", data, "v(pump_en)", "--level", supply() / 2)["first_s"]
+    if not first < enable < first + PUMP_EN_LATE:
+        raise BenchError(f"pump_en rose {1e9 * (enable - first):.3f} ns after the first shifted ref edge")
+    return enable
+
+
+def write_start(band, ve, error):
+    write_constants("start.txt", {"band": band, "n": DIVIDE, "ve_v": ve, "freq_err_ppm": error,
                                   "phase_step_ps": 1e12 * PHASE_STEP, "release_ns": 1e9 * RELEASE})
 
 
 def model_settle():
-    """The model's response to the same step, read by txmeas settle like the transistor run."""
+    """The model's response to the same step, read by txmeas settle like the settling run."""
     wave = folder() / "model_step.txt"
     first = model_step(tables(), wave).get("first_ref_ns")
     if first is None:
@@ -170,61 +286,110 @@ def model_settle():
     return measure("settle", wave, "v(ref)", "v(fb)", "v(up)", "--level", supply() / 2, "--from", 1e-9 * first - 1e-9)
 
 
-# closed run
-
-def closed_run(band, vstart, first, length):
-    """The trim run again, with ref from two cycles before first and ctrl released so that it tracks from first on."""
-    tref = first - 25e-12  # the pulse crosses vdd/2 half way up its 50 ps edge
-    stop = first + length + 5e-9
-    params = {"vstart": vstart, "tref": tref, **band_params(band)}
-    simulate("closed", loop_deck(params, stop, "closed.txt", CLOSED_SAVE, CLOSED_DATA))
-    closed = folder() / "closed.txt"
-
-    # pump_en must rise just after the first shifted edge, so that this edge makes the first decision that acts
-    enable = measure("edges", closed, "v(pump_en)", "--level", supply() / 2)["first_s"]
-    if not first < enable < first + PUMP_EN_LATE:
-        raise BenchError(f"pump_en rose {1e9 * (enable - first):.3f} ns after the first shifted ref edge")
-    report("pump_en_delay_ps", 1e12 * (enable - first), 4)
-
-    end = stop - 1e-12
-    locked_from = end - (LOCK_CYCLES + 0.5) * REF_PERIOD
-    settle = measure("settle", closed, "v(ref)", "v(fb)", "v(up)", "--level", supply() / 2, "--from", first - 1e-9)
-    lock = measure("lock", closed, "v(ref)", "v(fb)", "--level", supply() / 2, "--cycles", LOCK_CYCLES,
-                   "--from", locked_from, "--to", end)
-    current = measure("mean", closed, "i(vdd)", "--from", locked_from, "--to", end)["mean"]
-    return settle, lock, -supply() * current
-
-
-def loop():
-    started = time.time()
-    band, vstart = operating_point()
-    runs = characterise(band)
-    with concurrent.futures.ThreadPoolExecutor(workers()) as pool:
-        futures = [pool.submit(run) for _, run, _ in runs]
-        vstart, error, count, data = trim(band, vstart)
-    collect_tables(runs, futures)
-    report("loop_band", band)
-    report("trim_runs", count)
-    report("trim_err_ppm", error, 3)
-    report("vstart_mv", 1000 * vstart, 6)
-
-    write_start(band, vstart, error)
+def settling_run(band, fitted, timing, vstart, data):
+    first = first_shifted_edge(data, supply() / 2)
     predicted = model_settle()
     for name in ("t_cross_ns", "t_rec_ns", "balance_last10", "lock_point_ps"):
         report(f"model_{name}", predicted[name], 4)
 
-    first = first_shifted_edge(data)
     length = min(max(2e-9 * predicted["t_rec_ns"], CLOSED_SHORTEST), CLOSED_LONGEST)
-    report("closed_ns", 1e9 * length, 4)
-    settle, lock, power = closed_run(band, vstart, first, length)
+    stop = first + length + 5e-9
+    params = {**band_params(band), **fitted, **timing, "vstart": vstart, "tref": first - 25e-12}
+    simulate("settle", deck(SETTLE_DECK, params, stop, SETTLE_STEP, "settle.txt", SETTLE_SAVE, SETTLE_DATA))
+    closed = folder() / "settle.txt"
+    report("settle_pump_en_delay_ps", 1e12 * (pump_enable(closed, first) - first), 4)
+    report("settle_ns", 1e9 * length, 4)
+
+    end = stop - 1e-12
+    settle = measure("settle", closed, "v(ref)", "v(fb)", "v(up)", "--level", supply() / 2, "--from", first - 1e-9)
+    lock = measure("lock", closed, "v(ref)", "v(fb)", "--level", supply() / 2, "--cycles", LOCK_CYCLES,
+                   "--from", end - (LOCK_CYCLES + 0.5) * REF_PERIOD, "--to", end)
+    for name in ("t_cross_ns", "t_rec_ns", "balance_peak", "balance_last10", "balance_end", "lock_point_ps"):
+        report(name, settle[name], 4)
     report("start_err_ps", settle["start_err_ps"], 3)
     report("lock_err_ps", lock["lock_err_ps"], 3)
     report("lock_mean_ps", lock["lock_mean_ps"], 3)
     report("lock_slope_ps", lock["lock_slope_ps"], 3)
-    for name in ("t_cross_ns", "t_rec_ns", "balance_peak", "balance_last10", "balance_end", "lock_point_ps"):
-        report(name, settle[name], 4)
-
     differences = [abs(predicted[name] - settle[name]) / settle[name] for name in ("t_cross_ns", "t_rec_ns")]
     report("settle_err_pct", 100 * max(differences), 3)
-    report("power_mw", 1000 * power, 3)
+
+
+# transistor run: ten reference cycles from the trimmed state, ref moved by the same step
+
+def transistor_run(band, vstart, data):
+    first = first_shifted_edge(data, supply() / 2)
+    stop = first + (TRACK_CYCLES + 0.75) * REF_PERIOD
+    params = {"vstart": vstart, "tref": first - 25e-12, **band_params(band)}
+    simulate("track", deck(LOOP_DECK, params, stop, TRACK_STEP, "track.txt", TRACK_SAVE, TRACK_DATA, [RING]))
+    run = folder() / "track.txt"
+    report("tr_pump_en_delay_ps", 1e12 * (pump_enable(run, first) - first), 4)
+
+    level = supply() / 2
+    track = measure("track", run, "v(ref)", "v(fb)", "v(up)", "--level", level, "--from", first - 1e-9,
+                    "--margin", MARGIN_PS)
+    count = measure("divider", run, "v(fb)", "v(xpll.win)", "ring", "--level", level, "--clk-level", 0,
+                    "--from", first - 1e-9)
+    current = measure("mean", run, "i(vdd)", "--from", first, "--to", stop - 1e-12)["mean"]
+    report("tr_cycles", track["cycles"], 3)
+    report("tr_start_err_ps", track["start_err_ps"], 4)
+    report("tr_end_err_ps", track["end_err_ps"], 4)
+    report("tr_correction_ps", track["correction_ps"], 4)
+    report("tr_sign_errors", track["sign_errors"], 3)
+    report("tr_count_min", count["count_min"], 3)
+    report("tr_count_max", count["count_max"], 3)
+    report("tr_count_err", max(abs(count["count_min"] - DIVIDE), abs(count["count_max"] - DIVIDE)), 3)
+    report("power_mw", -1000 * supply() * current, 4)
+
+
+def loop():
+    started = time.time()
+    band, vguess = operating_point()
+    parts = characterise(band)
+    trimmed = concurrent.futures.Future()
+
+    def transistors():
+        try:
+            trimmed.set_result(secant(lambda v, i: transistor_trim_run(band, v, i), vguess, PPM_PER_VOLT, "trim"))
+        except BaseException as error:
+            trimmed.set_exception(error)
+            raise
+        vstart, _, _, data = trimmed.result()
+        transistor_run(band, vstart, data)
+
+    def settling(runs):
+        failures = []
+        results = {}
+        for name, _, collect in parts:
+            try:
+                results[name] = collect(runs[name].result())
+            except BenchError as error:
+                failures.append(f"{name}: {error}")
+        if failures:
+            raise BenchError("; ".join(failures))
+
+        ring_steps(band, results["fit"])
+
+        vtrim, terror, tcount, tdata = trimmed.result()
+        report("trim_runs", tcount)
+        report("trim_err_ppm", terror, 3)
+        report("vstart_mv", 1000 * vtrim, 6)
+        timing = divider_timing(tdata)
+        for name, value in timing.items():
+            report(f"fit_{name}_cycles", value, 4)
+
+        vstart, error, count, data = settle_trim(band, results["fit"], timing)
+        report("settle_trim_runs", count)
+        report("settle_trim_err_ppm", error, 3)
+        write_start(band, results["fit"]["vc_top"] - vstart, error)
+        settling_run(band, results["fit"], timing, vstart, data)
+
+    # the settling task is queued last, so that it only waits on tasks that have started
+    report("loop_band", band)
+    with concurrent.futures.ThreadPoolExecutor(workers()) as pool:
+        chain = pool.submit(transistors)
+        runs = {name: pool.submit(run) for name, run, _ in parts}
+        settle = pool.submit(settling, runs)
+    failures = [str(future.exception()) for future in (chain, settle) if future.exception()]
+    if failures:
+        raise BenchError("; ".join(dict.fromkeys(failures)))
     report("loop_wall_min", (time.time() - started) / 60, 3)

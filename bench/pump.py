@@ -5,19 +5,26 @@ from common import BenchError, compose, report, simulate, tables, values, write_
 
 PUMP_DECK = "bench/tb_pump.sp"
 
-# the cases that tb_pump runs, and the one whose steps are printed and split in tables/step.txt
-CASES = [(band, overdrive) for band in (16, 0, 31) for overdrive in (0.2, 0.4, 0.6)]
-NOMINAL = (16, 0.4)
+# the bands that tb_pump runs by default, the first of which gives the steps that are printed and split in
+# tables/step.txt
+BANDS = (16, 0, 31)
+POINTS = (0.2, 0.4, 0.6)
+NOMINAL_VE = 0.4
 COLUMNS = ("i_s_ua", "q_up_fc", "q_dn_fc", "dvprop_up_mv", "dvprop_dn_mv", "f_ring_mhz")
 CONSTANTS = ("cf_pf", "vc_mid_ve_mv", "preset_src_ua", "preset_snk_ua", "tau_vprop_ns_020", "tau_vprop_ns_040",
              "tau_vprop_ns_060", "pump_uw_040")
 
 
-def pump_run(_=None):
-    return simulate("pump", compose(PUMP_DECK))
+def pump_run(_=None, band=None):
+    """tb_pump in its three bands, or in one band alone."""
+    return simulate("pump", compose(PUMP_DECK, params=None if band is None else {"tableband": band}))
 
 
-def pump_cases(log):
+def cases_of(bands):
+    return [(band, overdrive) for band in bands for overdrive in POINTS]
+
+
+def pump_cases(log, bands=BANDS):
     """The (band, V_e) lines of tb_pump: I_S, the charge of one window and the vprop step, each for up and dn."""
     cases = {}
     for line in re.findall(r"(?m)^pump\s.*$", log):
@@ -32,10 +39,27 @@ def pump_cases(log):
         if case in cases:
             raise BenchError(f"{PUMP_DECK} printed band {case[0]} at V_e {case[1]} V twice")
         cases[case] = dict(zip(COLUMNS, numbers[2:]))
-    missing = [case for case in CASES if case not in cases]
+    missing = [case for case in cases_of(bands) if case not in cases]
     if missing:
         raise BenchError(f"{PUMP_DECK} printed no line for " + ", ".join(f"band {b} at V_e {v} V" for b, v in missing))
     return cases
+
+
+def read_rows(path):
+    """The rows of tables/pump.txt as dicts of numbers."""
+    if not path.exists():
+        raise BenchError(f"{path} was not written")
+    lines = [line.split() for line in path.read_text().split("\n") if line.strip()]
+    header = lines[0] if lines else []
+    rows = []
+    for words in lines[1:]:
+        try:
+            rows.append(dict(zip(header, (float(word) for word in words), strict=True)))
+        except ValueError:
+            raise BenchError(f"{path} has an unreadable row: {' '.join(words)}")
+    if not rows or any(column not in header for column in ("band", "ve_v", "q_up_fc", "q_dn_fc")):
+        raise BenchError(f"{path} has no rows or lacks a column")
+    return rows
 
 
 def match_pct(first, second):
@@ -55,9 +79,9 @@ def worst_match(cases, up, down):
     return worst
 
 
-def pump(log):
+def pump(log, bands=BANDS):
     """Both pumps at every case of tb_pump, into tables/pump.txt, tables/filter.txt and tables/vprop_steps.txt."""
-    cases = pump_cases(log)
+    cases = pump_cases(log, bands)
     found = values(log)
     missing = [name for name in CONSTANTS if name not in found]
     if missing:
@@ -70,10 +94,10 @@ def pump(log):
 
     prop = worst_match(cases, "dvprop_up_mv", "dvprop_dn_mv")
     charge = worst_match(cases, "q_up_fc", "q_dn_fc")
-    nominal = cases[NOMINAL]
+    nominal = cases[bands[0], NOMINAL_VE]
     write_table("pump.txt", ["band", "ve_v", "i_s_ua", "q_up_fc", "q_dn_fc"],
                 [(band, overdrive, cases[band, overdrive]["i_s_ua"], cases[band, overdrive]["q_up_fc"],
-                  cases[band, overdrive]["q_dn_fc"]) for band, overdrive in CASES])
+                  cases[band, overdrive]["q_dn_fc"]) for band, overdrive in cases_of(bands)])
     write_constants("filter.txt", {"cf_pf": found["cf_pf"], "vc_mid_ve_v": found["vc_mid_ve_mv"] / 1000,
                                    "preset_ua": preset})
     write_constants("vprop_steps.txt", {"dvprop_up_v": nominal["dvprop_up_mv"] / 1000,

@@ -13,6 +13,9 @@ tb_pump pump currents, charge per window and proportional step in each direction
 .param bd2=0
 .param bd1=0
 .param bd0=0
+* a band of 0 to 31 runs the table in that band alone, -1 in bands 16, 0 and 31
+.param tableband=-1
+.csparam tableband={tableband}
 vdd vdd 0 {vdd}
 vddp vddp 0 {vdd}
 
@@ -174,15 +177,22 @@ print tau_vprop_ns_020 tau_vprop_ns_040 tau_vprop_ns_060 pump_uw_020 pump_uw_040
 * bands and overdrives of the table, each with a window of exactly two ring periods
 let bands = vector(9)
 let ves = vector(9)
+let cases = 9
 compose bands values 16 16 16 0 0 0 31 31 31
 compose ves values 0.2 0.4 0.6 0.2 0.4 0.6 0.2 0.4 0.6
+if tableband >= 0
+  let cases = 3
+  let bands[0] = tableband
+  let bands[1] = tableband
+  let bands[2] = tableband
+end
 let qupv = vector(9)
 let qdnv = vector(9)
 let dvupv = vector(9)
 let dvdnv = vector(9)
 let per = 0
 let c = 0
-while c < 9
+while c < cases
   setplot $scratch
   let vnow = vc_top - ves[c]
   let bandnow = bands[c]
@@ -250,7 +260,7 @@ while c < 9
   let c = c + 1
 end
 
-* band 16 alone, for the block's own checks
+* the first band alone, for the block's own checks
 setplot $scratch
 let q_win_fc = qupv[0]
 if qdnv[0] lt qupv[0]

@@ -17,7 +17,7 @@ def pump_log(changes=None, constants=None, skip=None):
     """tb_pump's output with up and dn equal in every case unless a case is changed."""
     changes = changes or {}
     lines = [f"{name} = {value}" for name, value in {**CONSTANTS, **(constants or {})}.items() if value is not None]
-    for band, overdrive in pump.CASES:
+    for band, overdrive in pump.cases_of(pump.BANDS):
         if (band, overdrive) == skip:
             continue
         row = {"i_s_ua": 40.0, "q_up_fc": 2.0, "q_dn_fc": 2.0, "dvprop_up_mv": 0.6, "dvprop_dn_mv": 0.6,
@@ -76,7 +76,7 @@ class Pumps(unittest.TestCase):
         self.assertEqual(self.constants("vprop_steps.txt"), {"dvprop_up_v": 0.00062, "dvprop_dn_v": 0.00058})
         rows = (self.folder / "tables" / "pump.txt").read_text().splitlines()
         self.assertEqual(rows[0], "band ve_v i_s_ua q_up_fc q_dn_fc")
-        self.assertEqual(len(rows), 1 + len(pump.CASES))
+        self.assertEqual(len(rows), 1 + len(pump.cases_of(pump.BANDS)))
 
     def test_split_of_the_fitted_step(self):
         # the fitted mean of 300 ppm is split 310 to 290 when vprop steps 0.62 mV up and 0.58 mV dn

@@ -94,8 +94,8 @@ built yet.
 Settling figure
 ---------------
 
-The model is compared with the transistor loop on its response to a 100 ps reference phase step at 800 MHz.
-Both runs start with the ring trimmed to 800 MHz and ref placed 100 ps behind fb, and both waveforms are read by
+The model is compared with the loop on its response to a 100 ps reference phase step at 800 MHz. Both runs
+start with the ring trimmed to 800 MHz and ref placed 100 ps behind fb, and both waveforms are read by
 ``txmeas settle`` from their ref, fb and up columns. At every reference edge k from the first shifted edge on,
 e_k is fb's nearest rising edge minus the ref edge, and s_k is up sampled half a reference period after the edge,
 +1 above the level (up) and −1 below it (dn). The command takes two times from these sequences:
@@ -123,6 +123,32 @@ against the specification's 20 %. Both times respond strongly to the loop consta
 recurrence of the measurement tests, with ΔTp/T = 261.6 ppm and ΔTi/ΔTp = 7.09 % from the tt blocks bench and
 neither offset nor decision delay, a factor of 2 in ΔTp/T moves the figure by 43.4 % (doubled) and 66.1 %
 (halved), and a factor of 2 in ΔTi/ΔTp by 36.7 % and 73.3 %.
+
+Two closed runs
+---------------
+
+One closed run on transistors with ctrl lasts 30 to 70 minutes a corner (1.4 µs at tt and 2.4 µs at ss with
+10 to 20 ps steps), so the loop bench follows the specification's two-run scheme, and each of its figures comes
+from one of the two runs.
+
+The settling run (bench/tb_settle.sp) keeps bbpd, pump_i, pump_p and lpf on transistors as txclk_core, with ctrl
+through d_cosim and the same kit cells around it. A fitted ring and divider (bench/behavioural/fit_ring.sp) stand in
+for vco, cml2cmos, presc23 and swallow. The ring's frequency follows its five tuning points in the operating band
+(V_e from 0.2 to 0.6 V), with V_e = vc_top − (1 − φ)·vctl − φ·vprop. The share φ and the gate loads on vctl and
+vprop are measured on the transistor ring at vc_mid in the same run, and fb's high time and win's place and length
+are read by ``txmeas divider`` from the transistor trim run. fb, fbb and win leave through copies of swallow's
+output drivers, because the detector's decision point moves with the edges that it sees. The model's tuning table
+for the comparison is the same five points, and its steps are the ones that the fitted ring makes with these pumps:
+ΔTp/T = φ·S·Δv_prop/f and ΔTi/T = S·q_win/(C_f·f), with the slope S at 800 MHz, Δv_prop and q_win from tb_pump in
+the operating band and C_f from the same run (305 and 17.6 ppm at tt, where the step bench gives 310.6 and 18.3 ppm
+on the transistor ring). The run lasts twice the model's t_rec (0.6 to 3 µs) and gives lock_err_ps, lock_slope_ps
+and the settling figure.
+
+The transistor run (bench/tb_loop.sp) is the whole loop on transistors with ctrl, started in lock from the trimmed
+vctl with the same 100 ps step, for ten reference cycles. ``txmeas track`` reads e_k and s_k as above and counts
+the decisions that disagree with the sign of an error beyond 20 ps (a late fb must give up), and gives the
+correction sign(e_0)·(e_0 − e_last). ``txmeas divider`` counts the ring cycles in every fb period, rise to rise.
+The run also gives power_mw.
 
 Rules for the parts still to be built
 -------------------------------------
