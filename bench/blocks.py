@@ -18,7 +18,7 @@ from common import BenchError, environment, tables, workers
 
 def simulations():
     """Every ngspice run of the blocks bench as (name, function, argument), the longest first."""
-    runs = [("step", step.step_run, 0)]
+    runs = [(f"step{mhz}", lambda mhz: step.step_run(0, (mhz,)), mhz) for mhz in (800, 400)]
     if environment("SIGNOFF_PROCESS") == model.JITTER_PROCESS:
         runs.append(("noise", noise.noise_run, 0))
     runs += [(f"tune{index}", tuning.tuning_run, index) for index in range(workers())]
@@ -42,9 +42,9 @@ def blocks():
             failures.append(str(error))
 
     post([name for name in futures if name.startswith("tune")], tuning.tuning)
-    post(["step"], step.step)
+    post(["step800", "step400"], lambda logs: step.step("\n".join(logs)))
     post(["pump"], pump.pump)
-    post(["step"], lambda _: pump.split_steps())
+    post(["step800"], lambda _: pump.split_steps())
     post(["bbpd"], bbpd.bbpd)
     post(["leak"], leak.leak)
     if "noise" in futures:

@@ -16,10 +16,17 @@ def step_bands():
     return {800: 31 if STEP_BAND_LOW_BITS.get(environment("SIGNOFF_PROCESS"), 0) else 16, 400: 0}
 
 
-def step_run(_=None):
+def step_run(_=None, frequencies=(800, 400)):
+    """tb_step at the given targets, 800 and 400 MHz or either alone, in one ngspice process."""
     if not (ROOT / STEP_DECK).exists():
         raise BenchError(f"{STEP_DECK} does not exist yet")
-    return simulate("step", compose(STEP_DECK, params={"bd30": int(step_bands()[800] == 31)}))
+    order = [800, 400]
+    if not frequencies or list(frequencies) != [mhz for mhz in order if mhz in frequencies]:
+        raise BenchError(f"{STEP_DECK} runs 800 and 400 MHz or either alone, not {frequencies}")
+    params = {"bd30": int(step_bands()[800] == 31), "targetfrom": order.index(frequencies[0]),
+              "targetto": order.index(frequencies[-1]) + 1}
+    name = "step" if len(frequencies) == 2 else f"step{frequencies[0]}"
+    return simulate(name, compose(STEP_DECK, params=params))
 
 
 def drift_ratio_pct(fit):
@@ -29,16 +36,17 @@ def drift_ratio_pct(fit):
     return 100 * abs(fit["drift_ppm"]) / fit["dti_ppm"]
 
 
-def step(log=None):
+def step(log=None, frequencies=(800, 400)):
     """Steps fitted by txmeas from the waveforms and ref that tb_step wrote, into tables/step.txt."""
     if log is None:
-        path = folder() / "step.log"
-        if not path.exists():
+        paths = [folder() / "step.log"] if (folder() / "step.log").exists() else \
+            [folder() / f"step{mhz}.log" for mhz in frequencies]
+        if not all(path.exists() for path in paths):
             raise BenchError(f"{STEP_DECK} left no log")
-        log = path.read_text()
+        log = "\n".join(path.read_text() for path in paths)
     found = values(log)
     rows = []
-    for mhz in (800, 400):
+    for mhz in frequencies:
         data = folder() / f"tb_step_{mhz}.txt"
         if not data.exists():
             raise BenchError(f"{STEP_DECK} wrote no {data.name}")

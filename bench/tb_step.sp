@@ -11,6 +11,10 @@ tb_step proportional and integral period steps of the ring through both pumps
 .param ten=40n
 .param bd4=1
 .param bd30=0
+* the targets from targetfrom to targetto - 1 of 800 and 400 MHz, so that each can run in a process of its own
+.param targetfrom=0 targetto=2
+.csparam targetfrom={targetfrom}
+.csparam targetto={targetto}
 vdd vdd 0 {vdd}
 
 * signs held for whole 20 ns reference cycles: settle, six alternating, five up, five down
@@ -95,14 +99,14 @@ let vstart = vector(2)
 let fs = vector(3)
 let vs = vector(3)
 let vc_top = 0
-let m = 0
+let m = targetfrom
 
 * top of the control window by the threshold probe
 op
 let {$scratch}.vc_top = v(probe_g) - 0.2
 setplot $scratch
 
-while m < 2
+while m < targetto
   setplot $scratch
   let per0 = 1/fgoal[m]
   let bandbit = 1 - m
@@ -184,7 +188,11 @@ let f_800_mhz = fmeas[0]/1e6
 let f_400_mhz = fmeas[1]/1e6
 let settle_vprop_ns_800 = settle[0]*1e9
 let settle_vprop_ns_400 = settle[1]*1e9
-print vctl_800_mv vctl_400_mv ve_800_mv ve_400_mv f_800_mhz f_400_mhz
-print settle_vprop_ns_800 settle_vprop_ns_400
+if targetfrom = 0
+  print vctl_800_mv ve_800_mv f_800_mhz settle_vprop_ns_800
+end
+if targetto = 2
+  print vctl_400_mv ve_400_mv f_400_mhz settle_vprop_ns_400
+end
 .endc
 .end

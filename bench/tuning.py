@@ -7,37 +7,52 @@ from common import BenchError, compose, environment, report, simulate, supply, w
 BANDS = range(32)
 WINDOW_ENDS = (0.2, 0.6)
 VC_MID = 0.4
-POINTS = (0.2, 0.4, 0.6)
 VCO_DECK = "bench/tb_vco.sp"
 
 
+def threshold_lines():
+    """Threshold of the lvt load as tb_vco takes it, and vc_top from it."""
+    return ["dc vtg 0 -1.2 -0.002",
+            "let vsg_probe = v(vdd) - v(probe_g)",
+            "let i_probe = abs(i(vtd))",
+            "meas dc vsg_t find vsg_probe when i_probe=5.714e-7",
+            "let top = v(vdd)[0] - vsg_t - 0.2",
+            'set top = "$&top"',
+            "echo vc_top $&top"]
+
+
+def band_lines(band):
+    bits = [(band >> bit) & 1 for bit in range(5)]
+    return [f"alter vb{bit} dc = {bits[bit] * supply():.6g}" for bit in range(5)]
+
+
+def frequency_lines(label, vctl="vnow", vprop="vnow"):
+    return [f"alter vc dc = {vctl}", f"alter vp dc = {vprop}",
+            "tran 10p 30n",
+            "let vdiff = v(outp) - v(outn)",
+            "meas tran ta when vdiff=0 rise=1 td=10n",
+            "meas tran tnext when vdiff=0 rise=2 td=10n",
+            "meas tran tb when vdiff=0 rise=last",
+            "let cycles = floor((tb - ta)/(tnext - ta) + 0.5)",
+            "let f = 1e-6*cycles/(tb - ta)",
+            f"echo {label} $&f"]
+
+
 def tuning_control(cases):
-    """Threshold of the lvt load as tb_vco takes it, then one transient for each (band, V_e)."""
-    lines = ["save v(outp) v(outn) v(vdd) v(probe_g) i(vtd)",
-             "dc vtg 0 -1.2 -0.002",
-             "let vsg_probe = v(vdd) - v(probe_g)",
-             "let i_probe = abs(i(vtd))",
-             "meas dc vsg_t find vsg_probe when i_probe=5.714e-7",
-             "let top = v(vdd)[0] - vsg_t - 0.2",
-             'set top = "$&top"',
-             "echo vc_top $&top"]
+    """One transient for each (band, V_e)."""
+    lines = ["save v(outp) v(outn) v(vdd) v(probe_g) i(vtd)", *threshold_lines()]
     for band, overdrive in cases:
-        bits = [(band >> bit) & 1 for bit in range(5)]
-        lines += [f"alter vb{bit} dc = {bits[bit] * supply():.6g}" for bit in range(5)]
-        lines += [f"let vnow = $top - {overdrive}", "alter vc dc = vnow", "alter vp dc = vnow",
-                  "tran 10p 30n",
-                  "let vdiff = v(outp) - v(outn)",
-                  "meas tran ta when vdiff=0 rise=1 td=10n",
-                  "meas tran tnext when vdiff=0 rise=2 td=10n",
-                  "meas tran tb when vdiff=0 rise=last",
-                  "let cycles = floor((tb - ta)/(tnext - ta) + 0.5)",
-                  "let f = 1e-6*cycles/(tb - ta)",
-                  f"echo tune {band} {overdrive} $&f"]
+        lines += band_lines(band) + [f"let vnow = $top - {overdrive}"]
+        lines += frequency_lines(f"tune {band} {overdrive}")
     return "\n".join(lines)
 
 
-def tuning_cases(bands=BANDS, points=POINTS):
-    return [(band, overdrive) for band in bands for overdrive in points]
+def tuning_cases(bands=BANDS, points=WINDOW_ENDS, middles=(BANDS[0], BANDS[-1])):
+    """Every band at the ends of its window, where f is close to linear in V_e between them, and the end bands
+    at vc_mid as well."""
+    cases = [(band, overdrive) for band in bands for overdrive in points]
+    cases += [(band, VC_MID) for band in middles]
+    return sorted(cases)
 
 
 def tuning_run(index, cases=None, name="tune"):
@@ -74,3 +89,33 @@ def tuning(logs):
     report("band_overlap_pct", overlap, 3)
     report("vco_bottom_mid_mhz", table[0, VC_MID])
     report("vco_top_mid_mhz", table[31, VC_MID])
+
+
+# the operating band alone, for the loop bench's model and its fitted ring
+
+FIT_POINTS = (0.2, 0.3, 0.4, 0.5, 0.6)
+SHARE_STEP = 0.01
+LOAD_HZ = 10e6
+
+
+def fit_control(band):
+    """Tuning points of one band, the ring's sensitivities to vctl and vprop apart at vc_mid, and its small-signal
+    gate loads on both at vc_mid, from the ring's operating point with the ring held still."""
+    lines = ["save v(outp) v(outn) v(vdd) v(probe_g) i(vtd) v(vctl) v(vprop) i(vmeasc) i(vp)",
+             *threshold_lines(), *band_lines(band)]
+    for overdrive in FIT_POINTS:
+        lines += [f"let vnow = $top - {overdrive}", *frequency_lines(f"tune {band} {overdrive}")]
+    # a let vector belongs to the plot that was current, so vmid is set again after each analysis
+    middle = f"let vmid = $top - {VC_MID}"
+    for name, vctl, vprop in (("prop_plus", "vmid", f"vmid - {SHARE_STEP}"), ("prop_minus", "vmid", f"vmid + {SHARE_STEP}"),
+                              ("ctl_plus", f"vmid - {SHARE_STEP}", "vmid"), ("ctl_minus", f"vmid + {SHARE_STEP}", "vmid")):
+        lines += [middle, *frequency_lines(f"share {name}", vctl, vprop)]
+    lines += [middle, "alter vc dc = vmid", "alter vp dc = vmid", "alter @vp[acmag] = 1", "alter @vc[acmag] = 0",
+              f"ac lin 1 {LOAD_HZ:g} {LOAD_HZ:g}",
+              f"let cprop = 1e15*imag(-i(vp)/v(vprop))/(2*pi*{LOAD_HZ:g})",
+              "echo load cprop_ff $&cprop",
+              "alter @vp[acmag] = 0", "alter @vc[acmag] = 1",
+              f"ac lin 1 {LOAD_HZ:g} {LOAD_HZ:g}",
+              f"let cctl = 1e15*imag(i(vmeasc)/v(vctl))/(2*pi*{LOAD_HZ:g})",
+              "echo load cctl_ff $&cctl"]
+    return "\n".join(lines)
