@@ -162,8 +162,11 @@ preset and the trim of the loop bench run with both low.
 
 The band search must leave room for temperature. The sizing sweeps show that a load which carries a given
 conductance at V_e = 0.4 V and −40 °C needs V_e of about 0.71 V at 125 °C, and the reverse move needs about 0.22 V.
-The preset level vc_mid will therefore follow temperature, from V_e of about 0.30 V at −40 °C to about 0.45 V at
-125 °C, so that a band chosen at either end of the range stays inside the control window at the other.
+The preset level vc_mid therefore follows temperature, from V_e of 0.22 to 0.25 V at −40 °C to 0.51 to 0.56 V at
+125 °C over the process corners (1.7 mV/°C from a PNP reference), so that a band chosen at either end of the range
+stays inside the control window at the other. The margin is 10.9, 25.3 and 5.8 mV at tt, ss and ff (temphold runs
+th3_CORNER of this work, schematic), and at tt and ff it is set by band 0, which reaches 400 MHz at −40 °C only at
+V_e of 0.211 and 0.206 V.
 
 Frequency acquisition aligns the divider at the start of each 256-cycle count window and accepts only a zero count
 error. A one-count acceptance would let an error of up to 0.75 % through, beyond what the loop captures at b = 4

@@ -168,9 +168,49 @@ Acquisition cycling at two counts
     With a fixed 13 cycles of pumping a count, an integral pump 1.5 to 1.8 times its nominal gain overshot until the
     time-out. The pump count is now halved after each change of sign.
 
+Band search misled by a short preset
+    The preset lasted 1 µs, while the preset buffer's 71 to 85 µA needs 2.6 to 3.2 µs to bring a discharged filter
+    to vc_mid, so the first trial read the ring fast and refused the top bit. At ss every N from 12 to 16 ended in
+    band 15 and took up to 81.1 µs to lock (model, blocks runs of this work). The preset now lasts 3 µs.
+
+Acquisition slow on large frequency errors
+    Each acquisition step was a 256-cycle window followed by at most 63 counts of pumping at 13 cycles a count, so a
+    pull of 13 to 30 % at ff with N = 8 to 10 took four to six windows and 62.6 to 65.0 µs. The period error is now
+    computed from the count, pumped with a gain learnt from the pulls so far, in 64-cycle windows while the error is
+    large. ff with N = 8 still needs 50.9 µs, because band 0 runs at 571 MHz at vc_mid there.
+
+Wrapped search bound
+    A 5-bit sum of 16 + band wrapped, and tt with N = 16 chose band 31. The sum is 6 bits wide.
+
 d_cosim misreading output bits above 31
     The cosim shim tests bits with a shift of an int. The output vector is 32 bits, and pready, which is always
     high, is left out of it.
+
+Pumps (second design)
+---------------------
+
+Unequal proportional steps (review finding L3)
+    pump_p stepped vprop by 0.642 mV for up and 0.397 mV for dn (61.7 %), and the integral charge for dn was 1.11
+    times that for up at ss. Its mirrors were single multi-finger devices of different total widths, and the kit
+    shifts a device's threshold at ss and ff by an amount that depends on its total width, while the step mirrors'
+    length of 1 µm gave drain-voltage errors in weak inversion. Every ratio is now built of repeated identical units,
+    with length 4 µm in the step mirrors. The blocks bench gives prop_match_pct 4.67, 2.76 and 3.51 % and
+    int_match_pct 5.46, 3.22 and 8.22 % at tt, ss and ff (runs blk_CORNER of this work, schematic).
+
+vc_mid fixed against temperature
+    pump_i's preset level followed the ring's threshold but not its loss of mobility, so a band chosen at −40 °C
+    needed V_e outside the window at 125 °C: the temperature hold missed by 89, 42 and 229 mV at tt, ss and ff. The
+    second design lowered a load replica by a current from a PNP reference, 298 to 454 mV of V_e from −40 to 125 °C
+    at tt, and still missed by 27.6, 15.9 and 68.0 mV (temphold runs th_CORNER, schematic). Its slope of 0.95 mV/°C
+    was too shallow for the 0.3 V that the ring needs when hot, and its spread of 74 mV between ss and ff at −40 °C
+    came mostly from the self-biased pair that held the two PNPs together, whose second drain followed vdd. The third
+    design holds the PNPs with a differential stage, cascodes the output sink and sets r1/r2 = 9.1 and r1/r3 = 0.095
+    for 1.7 mV/°C. The margins are 10.9, 25.3 and 5.8 mV (th3_CORNER).
+
+Reference settling on a false state
+    The kit's xhigh_po resistor turns negative beyond about 70 V across it, and the operating point of the reference
+    settled with qb at −940 V at ff and 5 °C, which put vc_mid at V_e of 0.93 V. Junction diodes on qa and qb hold
+    both above −0.6 V, and 102 operating points from −40 to 125 °C at the three corners settle correctly.
 
 Transistor loop with ctrl
 -------------------------
@@ -193,6 +233,28 @@ Settling figure undefined on transistors
     Defined against zero, neither time could be measured on healthy runs: at tt the loop locked at −6.8 ps and the
     phase error never changed sign, and the balance settled at −6.5 to −8.5 because the up and dn steps differ.
     Both times are now measured against the run's own lock point and end balance (doc/design.rst).
+
+Phase of the fitted ring set by its operating point
+    The settling run's fitted ring keeps its phase as a node charged by a current, with a large resistor to ground
+    for the operating point. At the operating point that resistor set the phase to 1.2·10¹⁰ cycles, where the
+    simulator's relative tolerance is a million cycles, so the phase hardly integrated and the loop barely moved for
+    eight reference cycles (model_agreement read 44.9 % at tt). The phase source is now off at the operating point.
+
+ctrl's library missing in an included deck
+    After the ctrl periphery moved into bench/loop_ctrl.sp, its d_cosim path kept the literal $ROOT, which the bench
+    replaces only in the deck it writes. ngspice printed "Cannot open shared library" and ran on without ctrl. The
+    bench now copies its own included parts into the deck, and treats that message as a failed run.
+
+Detector offset in the loop beyond its bench's figure
+    With the fitted divider driving fb and fbb through kit inverters, the settling runs locked at +13.6, −0.5 and
+    +19.6 ps at tt, ss and ff. With copies of swallow's own drivers they lock at +1.6, −12.3 and +5.4 ps, while
+    tb_bbpd, which drives all three inputs through 200 Ω with 75 ps edges, gives offsets of 0.45, −5.55 and 1.35 ps.
+    The detector's decision point moves by about 12 ps with the edges of fb against those of ref. The model takes the
+    bench's offset, so at ss its lock point is −3.6 ps against −12.3 ps, and model_agreement reads 47.6 % there
+    (11.5 % at tt and 13.6 % at ff, loop runs loop2_CORNER of this work). Not mended yet. tb_bbpd driven as the loop
+    drives the detector, tried outside CI at ss, found the offset beyond its search span of ±10 ps, with fb 10 ps
+    early still deciding up. The detector's ref input should see edges matched to fb's, and its bench should drive
+    it as the loop does.
 
 Loop model
 ----------
