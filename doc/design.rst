@@ -162,15 +162,15 @@ preset and the trim of the loop bench run with both low.
 
 The band search must leave room for temperature. The sizing sweeps show that a load which carries a given
 conductance at V_e = 0.4 V and −40 °C needs V_e of about 0.71 V at 125 °C, and the reverse move needs about 0.22 V.
-The preset level vc_mid therefore follows temperature, from V_e of 0.22 to 0.25 V at −40 °C to 0.51 to 0.56 V at
-125 °C over the process corners (1.7 mV/°C from a PNP reference), so that a band chosen at either end of the range
-stays inside the control window at the other. The margin is 10.9, 25.3 and 5.8 mV at tt, ss and ff (temphold runs
-th3_CORNER of this work, schematic), and at tt and ff it is set by band 0, which reaches 400 MHz at −40 °C only at
-V_e of 0.211 and 0.206 V.
+The preset level vc_mid therefore follows temperature. The PNP reference in pump_i moves its V_e from 0.298 V at
+−40 °C to 0.454 V at 125 °C at tt (0.95 mV/°C), which is too shallow: a band chosen at one end misses the window at
+the other by 27.6, 15.9 and 68.0 mV at tt, ss and ff (temphold runs th_CORNER of this work, schematic). The cases
+need vc_mid's V_e at or below about 0.275 V at −40 °C and at or above about 0.475 V at 125 °C at every process
+corner, which is at least 1.2 mV/°C.
 
-Frequency acquisition aligns the divider at the start of each 256-cycle count window and accepts only a zero count
-error. A one-count acceptance would let an error of up to 0.75 % through, beyond what the loop captures at b = 4
-with the row's lowest loop constants.
+Frequency acquisition aligns the divider at the start of every count window, counts in 64-cycle windows while the
+error is large, and accepts only a zero count error in a 256-cycle window. A one-count acceptance would let an error
+of up to 0.75 % through, beyond what the loop captures at b = 4 with the row's lowest loop constants.
 
 The ring is sized so that at vc_mid, at every corner, the top band is above 800 MHz and the bottom band below
 400 MHz, and not only at the ends of the control window. Otherwise the frequency step after the search could be

@@ -50,7 +50,8 @@ that covers a finding exists in the project now. Where it does not, the part is 
      - The start vctl is trimmed on the same deck with the pumps off to 100 ppm, ctrl leaves reset in RESUME, and the
        run lasts twice the model's settling time (3 µs at most).
      - loop bench, rows tr_lock_tt, tr_lock and model_agreement
-     - yes (ctrl leaves reset in RESUME in the loop bench, whose closed run lasts twice the model's settling time)
+     - yes (ctrl leaves reset in RESUME in both runs of the loop bench; the settling run, with the ring and divider
+       fitted at the corner, lasts twice the model's settling time, and the transistor run ten reference cycles)
    * - R5
      - Up against dn over 64 cycles balances while the loop slips by 1 to 6 %, so lock was declared 15.8 MHz off at
        N = 16.
@@ -207,5 +208,6 @@ column.
      - margin of the step rows and of the model's agreement
      - Both directions are matched within 10 %.
      - rows prop_match and int_match of the blocks bench, which prints each direction's step
-     - open, listed (the prop_match row reads 61.7 % at tt in the blocks bench; int_match reads 1.8 % at tt)
+     - fixed; every ratio of pump_p and pump_i is built of repeated identical units, and prop_match reads 4.67,
+       2.76 and 3.51 % and int_match 5.46, 3.22 and 8.22 % at tt, ss and ff (blocks runs of this work, schematic)
 

@@ -200,17 +200,20 @@ Unequal proportional steps (review finding L3)
 vc_mid fixed against temperature
     pump_i's preset level followed the ring's threshold but not its loss of mobility, so a band chosen at −40 °C
     needed V_e outside the window at 125 °C: the temperature hold missed by 89, 42 and 229 mV at tt, ss and ff. The
-    second design lowered a load replica by a current from a PNP reference, 298 to 454 mV of V_e from −40 to 125 °C
-    at tt, and still missed by 27.6, 15.9 and 68.0 mV (temphold runs th_CORNER, schematic). Its slope of 0.95 mV/°C
-    was too shallow for the 0.3 V that the ring needs when hot, and its spread of 74 mV between ss and ff at −40 °C
-    came mostly from the self-biased pair that held the two PNPs together, whose second drain followed vdd. The third
-    design holds the PNPs with a differential stage, cascodes the output sink and sets r1/r2 = 9.1 and r1/r3 = 0.095
-    for 1.7 mV/°C. The margins are 10.9, 25.3 and 5.8 mV (th3_CORNER).
+    second design lowers a load replica by a current from a PNP reference, 298 to 454 mV of V_e from −40 to 125 °C
+    at tt, and still misses by 27.6, 15.9 and 68.0 mV (temphold runs th_CORNER, schematic). Its slope of 0.95 mV/°C
+    is too shallow for the 0.3 V that the ring needs when hot, and its spread of 74 mV between ss and ff at −40 °C
+    comes mostly from the self-biased pair that holds the two PNPs together, whose second drain follows vdd.
 
-Reference settling on a false state
-    The kit's xhigh_po resistor turns negative beyond about 70 V across it, and the operating point of the reference
-    settled with qb at −940 V at ff and 5 °C, which put vc_mid at V_e of 0.93 V. Junction diodes on qa and qb hold
-    both above −0.6 V, and 102 operating points from −40 to 125 °C at the three corners settle correctly.
+Third vc_mid design without an operating point in the loop
+    A third design held the PNPs with a differential stage, cascoded the output sink, set r1/r2 = 9.1 and
+    r1/r3 = 0.095 for 1.7 mV/°C, and added junction diodes on the PNP emitters, because the kit's xhigh_po resistor
+    turns negative beyond about 70 V across it and the reference's operating point had settled with qb at −940 V at
+    ff and 5 °C. The temperature hold then read +10.9, +25.3 and +5.8 mV at tt, ss and ff (temphold runs
+    th3_CORNER). In the whole loop deck at ff_m40C_1v89, however, the operating point failed in gmin and source
+    stepping, and the transistor trim run was still running after 27 CPU minutes in a CI run on a clean clone, where
+    the second design needs 2.6 minutes. The cell is back at the second design, and the third is kept aside until
+    the loop deck's operating point converges with it.
 
 Transistor loop with ctrl
 -------------------------

@@ -1,9 +1,9 @@
 txclk loop model
 ================
 
-The loop model is an event-driven C++17 simulator of the whole loop with the Verilated ctrl inside it. It reads
-the tables that the block benches write at one corner and nothing else, and it proves lock from reset, estimates
-jitter and gives the response to a reference phase step for comparison with the transistor loop. Its events are
+The loop model is an event-driven C++17 simulator of the whole loop with the Verilated ctrl inside it. It reads the
+tables that the block benches write at one corner and nothing else, and it proves lock from reset, estimates jitter
+and gives the response to a reference phase step for comparison with the loop bench's settling run. Its events are
 the rising edges of the ring, the rising and falling edges of ref, and the sampling and settling of each bbpd
 decision. Between events the state is held, except vctl, which is integrated for leakage and the preset at every
 event. The library is model/loop.cpp, model/tables.cpp, model/noise.cpp and model/runs.cpp, and the command is
@@ -60,7 +60,9 @@ Tables
 Every table is measured at the corner of the run and written into $SIGNOFF_DIR/tables/ by the benches. A missing
 file, column or constant, a row with the wrong number of fields and a value that is not a finite number each stop
 the model with the file, line and column named. The loop bench characterises its operating band alone, so tuning.txt
-and leak.txt may give only some bands, and a run stops with the band named when it reaches a band that they lack.
+and pump.txt give one band, and its step.txt holds the steps that the settling run's fitted ring makes with the
+pumps (doc/design.rst). A run stops with the band named when it reaches a band that the tables lack. ctrl's outputs
+before the model has set vctl (the band it drives for one evaluation out of reset, for one) reach no analog state.
 
 ============  ==========================================  ==========================================================
 file          content                                     use in the model
@@ -114,7 +116,7 @@ command.
 The step response starts the ring at the V_e that gives n·50 MHz·(1 + freq_err_ppm) in the start band, with ctrl
 in reset, its straps set to that band and N, and boot_resume high. The shifted ref follows the sixth fb edge of the
 free ring by phase_step_ps and runs on that grid from the reset release on, so ctrl sees the same ref edges as in
-the transistor loop bench. rst_n rises at the release and ctrl resumes tracking. With --held, pump_en is forced
+the loop bench's runs. rst_n rises at the release and ctrl resumes tracking. With --held, pump_en is forced
 high at b = 1 at the release instead. The wave file has the header time v(ref) v(fb) v(up) with levels 0 and vdd_v,
 each edge drawn 1 ps wide around its time, and txmeas settle computes the settling times from it. The default run
 is 150 reference cycles.

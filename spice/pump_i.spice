@@ -59,40 +59,26 @@ xcdummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ 0.2 pF holds dummy th
 
 * vc_mid, a load replica lowered by a reference current, on at all times so that it is settled when preset rises
 xmr ra ra vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.7 nf=20 ad=1.45 as=1.595 pd=15.8 ps=17.38   $ load length, weak inversion holds it 50 mV under the ring's threshold
-xr1 ra vcm vss sky130_fd_pr__res_xhigh_po_0p35 l=44   $ drop of 0.52 V at -40 C and 0.80 V at 125 C, v_e near 0.23 and 0.53 V
-xmrc vcm rk rm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4   $ cascode, vcm spans 0.56 to 0.92 V over the corners
-xmrs rm rn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4   $ small gates, vcm settles within 5 us of start-up
+xr1 ra vcm vss sky130_fd_pr__res_xhigh_po_0p35 l=44   $ v_e near 0.30 V at -40 C and 0.45 V at 125 C
+xmrs vcm rn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
 
 * reference current, vbe/r3 + delta vbe/r2 in each branch
 xqa vss vss qa sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqb vss vss qe sky130_fd_pr__pnp_05v5_W3p40L3p40 m=8
-xr2 qb qe vss sky130_fd_pr__res_xhigh_po_0p35 l=4.88   $ ptat share, r1/r2 = 9.1
-xr3a qa vss vss sky130_fd_pr__res_xhigh_po_0p35 l=465   $ ctat share, r1/r3 = 0.095 leaves the drop rising 1.7 mV/C
-xr3b qb vss vss sky130_fd_pr__res_xhigh_po_0p35 l=465
-
-* junctions that hold qa and qb above -0.6 V, because the kit's xhigh_po body turns negative beyond about 70 V
-* across xr2, and without them the operating point at ff and 5 C settled with qb at -940 V
-xdqa vss qa sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
-xdqb vss qb sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
-
-* amplifier holding qa and qb together
-* a differential stage rather than a self-biased pair, whose second drain followed vdd and moved the drop by 15 mV
-* between 1.71 and 1.89 V at ss and -40 C
-xmqa rp qa ot vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=5   $ a quarter wider than mqb, so the loop has no state with both pnps off
-xmqb ox qb ot vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4   $ weak inversion, the 7 to 10 mV offset moves 0.2 mV over the corners
-xmla ox ox vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ current density of mpa, so ox and rp sit together
-xmlb rp ox vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmt ot rn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2   $ half the mirror current leaves the tail 0.2 V at 125 C
-xmpa qa rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4   $ gates on rp give the loop its dominant pole
-xmpb qb rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
-xmpc rk rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
-xmrn rn rn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-xmrk rk rk rn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4   $ cascode gate one vgs above rn
+xr2 qb qe vss sky130_fd_pr__res_xhigh_po_0p35 l=7.3
+xr3a qa vss vss sky130_fd_pr__res_xhigh_po_0p35 l=130   $ ctat share sets the slope over temperature
+xr3b qb vss vss sky130_fd_pr__res_xhigh_po_0p35 l=130
+xmqa rg rg qa vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4   $ weak inversion, qa and qb held equal
+xmqb rp rg qb vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5   $ a quarter wider than mqa, so the loop has no state with both pnps off
+xmpa rg rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
+xmpb rp rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
+xmpc rn rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
+xmrn rn rn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
 
 * start-up of the reference
-xmst1 rs vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ 0.4 uA
-xmst2 rs qa vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmst3 rp rs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ pulls rp down until qa reaches a pnp's vbe
+xms1 rs vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ 0.4 uA
+xms2 rs qa vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms3 rp rs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ pulls the mirror on until qa reaches a pnp's vbe
 
 * preset buffer, its input held high while idle so that no current leaks onto vctl
 xmin vci preset vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -137,7 +123,6 @@ cwdisb disb vss 2f
 cwchg chg vss 2f
 cwchgb chgb vss 2f
 cwvcm vcm vss 3f
-cwrp rp vss 5f
 cwvci vci vss 3f
 cwba ba vss 3f
 .ends

@@ -26,11 +26,16 @@ follow the buffer.
 
 ## Results
 
-Every figure below comes from the CI run of `make signoff` on a clean clone of this revision (`signoff run
-signoff/txclk.toml`, benches blocks, loop and temphold), on the schematic with estimated wire loads, simulated by
-ngspice 45. None is from an extracted layout, since no block is drawn yet. Lock time and jitter are figures of the
-loop model (model/, txloop) run on tables that the same bench measured at the same corner; jitter is an estimate
-from the noise bench's impulse sensitivities and device noise, never a transient with noise.
+The figures below come from runs of this revision's benches with `signoff sim`, one bench at one corner at a time,
+on the schematic with estimated wire loads, simulated by ngspice 45: the blocks bench in runs blk_CORNER, the loop
+bench in runs loop2_CORNER and the temperature hold in runs th_CORNER. None is from an extracted layout, since no
+block is drawn yet. Lock time and jitter are figures of the loop model (model/, txloop) run on the tables of the
+blocks runs, reduced to the bench's tuning cases (every band at V_e = 0.2 and 0.6 V, the end bands at 0.4 V as
+well), with ctrl as committed; jitter is an estimate from the noise bench's impulse sensitivities and device noise,
+never a transient with noise. The loop bench follows the specification's two-run scheme (doc/design.rst), and each
+of its figures names its run. A whole `make signoff` on a clean clone was started with a later design of vc_mid,
+which left the loop bench's transistor run at ff without an operating point (doc/failures.rst), so it gives no
+figure here.
 
 | figure | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | limit | from |
 |---|---|---|---|---|---|
@@ -39,35 +44,34 @@ from the noise bench's impulse sensitivities and device noise, never a transient
 | least overlap of adjacent bands (%) | 96.2 | 96.2 | 96.2 | ≥ 15 | schematic |
 | top band at vc_mid (MHz, project row) | 1057 | 719.0 | 1477 | ≥ 800 | schematic |
 | bottom band at vc_mid (MHz, project row) | 471.9 | 319.3 | 659.9 | ≤ 400 | schematic |
-| ΔTp/T at 800 MHz (ppm) | 261.9 | 226.2 | 301.3 | 210 to 390 (stretch 255 to 345) | schematic |
-| ΔTi/ΔTp at 800 MHz (%) | 7.06 | 8.79 | 7.54 | 4.375 to 8.125 | schematic |
-| ΔTp/T at 400 MHz (ppm) | 285.9 | 250.5 | 318.9 | 210 to 390 (stretch 255 to 345) | schematic |
-| ΔTi/ΔTp at 400 MHz (%) | 6.23 | 6.07 | 7.54 | 4.375 to 8.125 | schematic |
-| step fit's drift against ΔTi at 800 / 400 MHz (%, project rows) | 0.35 / 1.69 | 9.49 / 5.93 | 5.93 / 4.95 | ≤ 25 | schematic |
-| vprop step up / dn at V_e = 0.4 V (mV) | 0.642 / 0.397 | 0.627 / 0.407 | 0.723 / 0.409 | match within 10 % | schematic |
-| integral charge of one win, up / dn (fC) | 2.78 / 2.83 | 2.82 / 3.12 | 2.91 / 2.74 | match within 10 % | schematic |
-| largest leakage onto vctl (nA, and % of the pump current, project row) | 0.027 (0.015 %) | 0.36 (0.31 %) | 0.027 (0.014 %) | ≤ 10 % | schematic |
-| lock from reset, worst N and start phase (µs) | 48.2 | 46.8 | 80.3 | ≤ 50 | model |
-| integrated jitter 10 kHz to 25 MHz at 800 / 400 MHz (ps rms, estimate) | | 7.86 / 15.07 | | ≤ 15 (stretch 10) at ss | model, estimate |
-| bang-bang dither alone at 800 / 400 MHz (ps rms, noiseless run) | | 2.54 / 2.75 | | | model |
-| band chosen at one end of the temperature range, margin to the window (mV, project row) | −89.0 | −41.9 | −229 | ≥ 0 | schematic |
-| phase detector offset (ps) | 0.45 | −5.55 | 1.35 | budget 3 | schematic |
-| transistor loop with ctrl: lock error over the last 10 cycles (ps) | timed out | timed out | 9.33 | ≤ 30 | schematic |
-| transistor loop: slope of the phase error (ps a cycle, project row) | timed out | timed out | 0.056 | ±0.6 | schematic |
-| settling t_cross / t_rec, transistors (ns) | timed out | timed out | 305 / 500 | | schematic |
-| settling t_cross / t_rec, model (ns) | 295 / 680 | 293 / 1200 | 288 / 420 | | model |
-| model against transistors, settle_err_pct (%) | timed out | timed out | 16 | ≤ 20 | model and schematic |
-| supply power of the analog blocks, locked at 800 MHz (mW) | timed out | timed out | 5.01 | ≤ 20 at tt | schematic |
+| ΔTp/T at 800 MHz (ppm) | 310.6 | 290.5 | 312.9 | 210 to 390 (stretch 255 to 345) | schematic |
+| ΔTi/ΔTp at 800 MHz (%) | 5.89 | 7.34 | 6.79 | 4.375 to 8.125 | schematic |
+| ΔTp/T at 400 MHz (ppm) | 335.9 | 323.4 | 324.6 | 210 to 390 (stretch 255 to 345) | schematic |
+| ΔTi/ΔTp at 400 MHz (%) | 5.70 | 5.33 | 7.50 | 4.375 to 8.125 | schematic |
+| step fit's drift against ΔTi at 800 / 400 MHz (%, project rows) | 2.23 / 1.09 | 6.38 / 4.67 | 2.45 / 3.22 | ≤ 25 | schematic |
+| vprop step up / dn at V_e = 0.4 V (mV) | 0.617 / 0.615 | 0.663 / 0.668 | 0.592 / 0.584 | | schematic |
+| worst mismatch of the vprop steps / of the window charges (%, project rows) | 4.67 / 5.46 | 2.76 / 3.22 | 3.51 / 8.22 | ≤ 10 | schematic |
+| largest leakage onto vctl (nA, and % of the pump current, project row) | 0.064 (0.037 %) | 0.20 (0.16 %) | 0.064 (0.036 %) | ≤ 10 % | schematic |
+| lock from reset, worst N and start phase (µs) | 36.3 | 33.0 | 45.8 | ≤ 50 | model |
+| integrated jitter 10 kHz to 25 MHz at 800 / 400 MHz (ps rms, estimate) | | 7.30 / 12.94 | | ≤ 15 (stretch 10) at ss | model, estimate |
+| bang-bang dither alone at 800 / 400 MHz (ps rms, noiseless run) | | 3.61 / 3.75 | | | model |
+| band chosen at one end of the temperature range, margin to the window (mV, project row) | −27.6 | −15.9 | −68.0 | ≥ 0 | schematic |
+| phase detector offset in tb_bbpd (ps) | 0.45 | −5.55 | 1.35 | budget 3 | schematic |
+| settling run: lock error over the last 10 cycles (ps) | 5.92 | 14.6 | 12.6 | ≤ 30 | schematic, fitted ring and divider |
+| settling run: slope of the phase error (ps a cycle, project row) | −0.20 | −0.14 | 0.22 | ±0.6 | schematic, fitted ring and divider |
+| settling run: lock point (ps) | 1.57 | −12.3 | 5.43 | | schematic, fitted ring and divider |
+| settling t_cross / t_rec, settling run (ns) | 250 / 520 | 216 / 420 | 256 / 440 | | schematic, fitted ring and divider |
+| settling t_cross / t_rec, model (ns) | 244 / 580 | 238 / 620 | 253 / 500 | | model |
+| model against the settling run, settle_err_pct (%) | 11.5 | 47.6 | 13.6 | ≤ 20 | model and schematic |
+| transistor run: ring cycles a fb period, wrong decisions, correction in 10 cycles (ps) | 16, 0, 70.5 | 16, 0, 69.1 | 16, 0, 72.6 | 16, 0, ≥ 20 | schematic |
+| supply power of the analog blocks, transistor run at 800 MHz (mW) | 4.69 | 5.07 | 4.75 | ≤ 20 at tt | schematic |
 | logic bench failures / cases, reset test unknown bits | 0 / 15, 0 | | | 0, ≥ 6, 0 | Verilated ctrl and model, Icarus |
 
-In that run the loop bench at tt (closed run 1.36 µs) and ss (2.4 µs, twice the model's settling time) passed its
-limit of 60 minutes, with other jobs on the machine, so their loop figures are left out here rather than taken from
-another run; the limit is now 100 minutes. Outside CI, with
-ctrl in the loop and fbb loaded like fb, the transistor loop gave 8.9 ps at tt and 32.9 ps at ss over the last ten
-cycles. The ring of the loop bench runs in band 16 at tt, band 31 at ss and band 5 at ff. At ss the jitter at 800 MHz
-comes 76 % from the ring's own noise, 15 % from vbn and 9 % from vprop; at 400 MHz the ring gives 14.6 ps of the
-15.07 ps. Power counts every analog block, the buffer included, with ctrl on a supply of its own; the duty-cycle
-corrector is not built yet.
+The ring of the loop bench runs in band 16 at tt, band 31 at ss and band 5 at ff. At ss the jitter at 800 MHz comes
+81 % from the ring's own noise, 12 % from vbn and 7 % from vprop, and at 400 MHz 82 % from the ring and 15 % from
+vprop. Power counts every analog block, the buffer included, with ctrl on a supply of its own; the duty-cycle
+corrector is not built yet. The settling run's lock point differs from the model's at ss because the detector's
+offset in the loop is larger than on its bench (doc/failures.rst).
 
 The rows of the specification that are not met yet, and every part not built yet, are listed with their reasons in
 signoff/pending, which `make signoff` prints.
@@ -118,7 +122,7 @@ simulators and signoff are present, and runs `make test` and `make signoff`.
 
 | folder | contents |
 |---|---|
-| spice/ | leaf cells, the top netlist and the pump cells' generators |
+| spice/ | leaf cells and the top netlist |
 | rtl/ | ctrl and its cosim wrapper |
 | tb/ | the Icarus reset test and the logic bench |
 | bench/ | ngspice decks, the blocks script and its parts, their tests and bench/behavioural/ |
