@@ -27,15 +27,14 @@ follow the buffer.
 ## Results
 
 The figures below come from runs of this revision's benches with `signoff sim`, one bench at one corner at a time,
-on the schematic with estimated wire loads, simulated by ngspice 45: the blocks bench in runs blk_CORNER, the loop
-bench in runs loop2_CORNER and the temperature hold in runs th_CORNER. None is from an extracted layout, since no
-block is drawn yet. Lock time and jitter are figures of the loop model (model/, txloop) run on the tables of the
-blocks runs, reduced to the bench's tuning cases (every band at V_e = 0.2 and 0.6 V, the end bands at 0.4 V as
-well), with ctrl as committed; jitter is an estimate from the noise bench's impulse sensitivities and device noise,
-never a transient with noise. The loop bench follows the specification's two-run scheme (doc/design.rst), and each
-of its figures names its run. A whole `make signoff` on a clean clone was started with a later design of vc_mid,
-which left the loop bench's transistor run at ff without an operating point (doc/failures.rst), so it gives no
-figure here.
+on the schematic with estimated wire loads, simulated by ngspice 45: the blocks bench in runs b_CORNER on a clean
+clone, the loop bench in runs loop2_CORNER (ff again in run l_ff on the clean clone, with the same figures) and the
+temperature hold in runs th_CORNER. None is from an extracted layout, since no block is drawn yet. Lock time and
+jitter are figures of the loop model (model/, txloop) run by the blocks bench on the tables that it measured at the
+same corner; jitter is an estimate from the noise bench's impulse sensitivities and device noise, never a transient
+with noise. The loop bench follows the specification's two-run scheme (doc/design.rst), and each of its figures
+names its run. A whole `make signoff` on a clean clone was started with a later design of vc_mid, which left the
+loop bench's transistor run at ff without an operating point (doc/failures.rst), so it gives no figure here.
 
 | figure | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | limit | from |
 |---|---|---|---|---|---|
