@@ -19,18 +19,27 @@ def txloop(*args):
     done = subprocess.run([str(TXLOOP), *map(str, args)], capture_output=True, text=True)
     figures = []
     for name, number in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout):
+        if number == "failed":
+            figures.append((name, None))
+            continue
         try:
             figures.append((name, float(number)))
         except ValueError:
             raise BenchError(f"txloop {args[0]} printed {name} = {number}")
     failure = f"txloop {args[0]}: {done.stderr.strip() or f'exit code {done.returncode}'}" if done.returncode else ""
+    if not done.returncode and done.stderr.strip():
+        print(done.stderr.strip(), flush=True)
     return figures, failure
 
 
 def run(*args, digits=4):
+    """Print txloop's figures; one that it measured as failed (a case that never locked) is printed as failed."""
     figures, failure = txloop(*args)
     for name, value in figures:
-        report(name, value, digits)
+        if value is None:
+            print(f"{name} = failed", flush=True)
+        else:
+            report(name, value, digits)
     if failure:
         raise BenchError(failure)
     return dict(figures)

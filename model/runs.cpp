@@ -70,7 +70,7 @@ std::vector<LockCase> lock_cases(const Tables& tables, std::uint64_t seed)
             try {
                 cases.push_back(lock_case(tables, n, phase, delay, 0.0));
             } catch (const std::exception& error) {
-                cases.push_back({n, phase, false, 0, error.what()});
+                cases.push_back({n, phase, false, 0, error.what(), true});
             }
         }
     return cases;

@@ -14,6 +14,7 @@ struct LockCase {
     bool locked;
     double time;
     std::string failure;
+    bool broken = false;   // the run itself stopped, for example on a table it could not use
 };
 
 constexpr int lock_phases = 4;

@@ -81,28 +81,35 @@ void print(const std::string& name, double value, int digits = 6)
 
 int lock(const Options& options)
 {
+    // a case that never locks is a measured failure, printed as such; only a run that stopped ends in an error
     const Tables tables = Tables::load(options.get("--tables"));
     const auto cases = lock_cases(tables, static_cast<std::uint64_t>(options.number("--seed")));
-    std::vector<std::string> failures;
+    std::vector<std::string> unlocked, broken;
     for (int n = 8; n <= 16; ++n) {
         std::vector<LockCase> mine;
         for (const auto& item : cases)
             if (item.n == n) {
                 mine.push_back(item);
                 const std::string name = "n" + std::to_string(n) + "_p" + std::to_string(item.phase);
-                if (item.locked)
+                if (item.locked) {
                     print("lock_case_us_" + name, 1e6 * item.time);
-                else
-                    failures.push_back("lock case " + name + ": " + item.failure);
+                    continue;
+                }
+                std::printf("lock_case_us_%s = failed\n", name.c_str());
+                (item.broken ? broken : unlocked).push_back("lock case " + name + ": " + item.failure);
             }
         const Worst result = worst(mine);
-        if (!result.failed)
+        if (result.failed)
+            std::printf("lock_us = failed\n");
+        else
             print("lock_us", 1e6 * result.value);
     }
     std::fflush(stdout);
-    for (const auto& failure : failures)
+    for (const auto& failure : unlocked)
         std::fprintf(stderr, "txloop: %s\n", failure.c_str());
-    return failures.empty() ? 0 : 1;
+    for (const auto& failure : broken)
+        std::fprintf(stderr, "txloop: %s\n", failure.c_str());
+    return broken.empty() ? 0 : 1;
 }
 
 int step(const Options& options)
