@@ -113,6 +113,23 @@ def tables():
     return path
 
 
+def read_rows(path, columns=("band", "ve_v", "q_up_fc", "q_dn_fc")):
+    """The rows of a table written by write_table as dicts of numbers; it must hold the named columns."""
+    if not path.exists():
+        raise BenchError(f"{path} was not written")
+    lines = [line.split() for line in path.read_text().split("\n") if line.strip()]
+    header = lines[0] if lines else []
+    rows = []
+    for words in lines[1:]:
+        try:
+            rows.append(dict(zip(header, (float(word) for word in words), strict=True)))
+        except ValueError:
+            raise BenchError(f"{path} has an unreadable row: {' '.join(words)}")
+    if not rows or any(column not in header for column in columns):
+        raise BenchError(f"{path} has no rows or lacks one of the columns {' '.join(columns)}")
+    return rows
+
+
 def write_table(name, columns, rows):
     """A whitespace-separated table with a header line of column names."""
     lines = [" ".join(columns)]

@@ -1,7 +1,7 @@
 import math
 import re
 
-from common import BenchError, compose, report, simulate, tables, write_table
+from common import BenchError, compose, read_rows, report, simulate, tables, write_table
 
 LEAK_DECK = "bench/tb_leak.sp"
 BANDS = range(32)
@@ -61,21 +61,8 @@ def parse_charge(log):
 
 def read_pump_table(path):
     """Charge by V_e from tables/pump.txt, taken from the row nearest band 16 since I_S*T hardly moves with band."""
-    lines = [line.split() for line in path.read_text().split("\n") if line.strip()]
-    if not lines:
-        raise BenchError(f"{path} is empty")
-    header = lines[0]
-    needed = ("band", "ve_v", "q_up_fc", "q_dn_fc")
-    if any(column not in header for column in needed):
-        raise BenchError(f"{path} lacks one of the columns {' '.join(needed)}")
     nearest = {}
-    for words in lines[1:]:
-        if len(words) != len(header):
-            raise BenchError(f"{path} has a row of {len(words)} values for {len(header)} columns")
-        try:
-            row = {column: float(words[header.index(column)]) for column in needed}
-        except ValueError:
-            raise BenchError(f"{path} has an unreadable row: {' '.join(words)}")
+    for row in read_rows(path):
         overdrive = round(row["ve_v"], 3)
         distance = abs(row["band"] - 16)
         if overdrive not in nearest or distance < nearest[overdrive][0]:

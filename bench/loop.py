@@ -3,7 +3,7 @@ import re
 import time
 
 from common import ROOT, BenchError, compose, environment, folder, measure, report, simulate, supply, tables, values
-from common import workers, write_constants, write_table
+from common import read_rows, workers, write_constants, write_table
 from model import model_step
 
 # The closed loop takes the specification's two-run scheme, because one run on transistors with ctrl would last
@@ -195,7 +195,7 @@ def ring_steps(band, fitted):
     ve, slope = fitted_ve(fitted, target)
     steps = read_constants("vprop_steps.txt")
     filter_constants = read_constants("filter.txt")
-    charges = [row for row in pump.read_rows(tables() / "pump.txt") if row["band"] == band]
+    charges = [row for row in read_rows(tables() / "pump.txt") if row["band"] == band]
     if not charges:
         raise BenchError(f"tables/pump.txt has no row for band {band}")
     nearest = min(charges, key=lambda row: abs(row["ve_v"] - ve))

@@ -45,23 +45,6 @@ def pump_cases(log, bands=BANDS):
     return cases
 
 
-def read_rows(path):
-    """The rows of tables/pump.txt as dicts of numbers."""
-    if not path.exists():
-        raise BenchError(f"{path} was not written")
-    lines = [line.split() for line in path.read_text().split("\n") if line.strip()]
-    header = lines[0] if lines else []
-    rows = []
-    for words in lines[1:]:
-        try:
-            rows.append(dict(zip(header, (float(word) for word in words), strict=True)))
-        except ValueError:
-            raise BenchError(f"{path} has an unreadable row: {' '.join(words)}")
-    if not rows or any(column not in header for column in ("band", "ve_v", "q_up_fc", "q_dn_fc")):
-        raise BenchError(f"{path} has no rows or lacks a column")
-    return rows
-
-
 def match_pct(first, second):
     """100*|first/second - 1| for two magnitudes, each of which must show its direction's sign."""
     if not (first > 0 and second > 0):
