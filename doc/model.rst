@@ -110,8 +110,10 @@ Lock from reset runs every N from 8 to 16 with four start phases of ref, the fir
 point in each quarter of the reference period. The filter starts discharged at vctl = 0 V, ctrl is held in reset
 for four reference cycles with boot_band = 16 and P and S for N, and lock_us is the time from the release to the
 rise of locked. A case fails when locked does not rise within 100 µs, falls again within 10 µs, or when fb and ref
-differ by more than one edge over those 10 µs. lock_us is the worst case of each N, and any failed case fails the
-command.
+differ by more than one edge over those 10 µs. lock_us is the worst case of each N. A failed case is printed as
+``lock_case_us_nN_pK = failed`` with its reason, and its N as ``lock_us = failed``, which fails the lock_time row
+while the blocks bench goes on to its other figures. Only a case that stops on an error, such as a table that
+cannot be read, fails the command.
 
 The step response starts the ring at the V_e that gives n·50 MHz·(1 + freq_err_ppm) in the start band, with ctrl
 in reset, its straps set to that band and N, and boot_resume high. The shifted ref follows the sixth fb edge of the
