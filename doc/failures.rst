@@ -262,6 +262,13 @@ Detector offset in the loop beyond its bench's figure
 Loop model
 ----------
 
+An unlocked case taken for a crash
+    With the filter at a tenth of its plates (the circuit fault), no lock case at ss locked within 100 µs, and
+    ``txloop lock`` ended with an error, so the blocks bench stopped before its jitter and signoff read the run as a
+    crash rather than a caught fault. A case that never locks is now printed as a failed figure and the bench goes
+    on. On a patched clean clone the blocks bench at ss then gave jitter_400 = 19.39 ps against 15 and no value for
+    lock_time (run fault_ss of this work, schematic).
+
 Noiseless dither depending on the start
     A first-order loop enters either a two-cycle limit cycle (2.7 ps rms) or a dn, up, up, dn cycle (4.04 ps rms),
     depending on where it starts. The model's tests pin both known answers.
