@@ -9,9 +9,10 @@ TXMEAS = ROOT / "build/model/txmeas"
 
 
 def workers():
-    """ngspice processes that one bench runs side by side, at most two as the architecture sets. signoff runs
-    several benches at once on one core each."""
-    return max(1, min(2, (os.cpu_count() or 2) // 4))
+    """ngspice processes that one bench runs side by side: two, the most that the architecture allows, or one on a
+    single core. signoff runs as many benches at once as there are cores, so the machine stays busy either way, and a
+    bench that runs alone, as a fault's does, keeps two cores busy even on a 2-core machine."""
+    return max(1, min(2, os.cpu_count() or 1))
 
 
 FAILURE = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error|"

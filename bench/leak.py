@@ -11,7 +11,8 @@ REFERENCE_PERIOD = 20e-9
 
 
 def leak_run(_=None):
-    return simulate("leak", compose(LEAK_DECK))
+    """tb_leak without its own window charge, which the benches take from tb_pump's table."""
+    return simulate("leak", compose(LEAK_DECK, params={"charge": 0}))
 
 
 def parse_leakage(log):
@@ -96,7 +97,12 @@ def worst_share(leakage, charge):
 def leak(log):
     leakage = parse_leakage(log)
     pump_table = tables() / "pump.txt"
-    charge = read_pump_table(pump_table) if pump_table.exists() else parse_charge(log)
+    if pump_table.exists():
+        charge = read_pump_table(pump_table)
+    elif re.search(r"(?m)^charge ", log):
+        charge = parse_charge(log)
+    else:
+        raise BenchError("the share of the pump current needs tables/pump.txt, which tb_pump writes first")
     print(f"window charge from {'tables/pump.txt' if pump_table.exists() else 'the deck at band 16'}")
     write_table("leak.txt", ["band", "ve_v", "leak_na"],
                 [(band, overdrive, leakage[band, overdrive][0]) for band, overdrive in sorted(leakage)])

@@ -3,6 +3,7 @@ import math
 import pathlib
 import re
 
+import tuning
 from common import BenchError, compose, environment, folder, report, simulate, supply, write_table
 
 ISF_DECK = "bench/tb_isf.sp"
@@ -142,10 +143,7 @@ def isf_control(devices):
               "let fq = vector(4)", f"let hv = vector({len(HELD)})"]
 
     # threshold of the lvt load, as the tuning table takes it
-    lines += ["dc vtg 0 -1.2 -0.002",
-              "let vsg_probe = v(vdd) - v(probe_g)",
-              "let i_probe = abs(i(vtd))",
-              "meas dc vsg_t find vsg_probe when i_probe=5.714e-7",
+    lines += [*tuning.sweep_lines(),
               "let {$scratch}.vc_top = v(vdd)[0] - vsg_t - 0.2",
               "setplot $scratch",
               'echo "noise 0 vc_top $&vc_top"']

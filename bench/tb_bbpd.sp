@@ -28,7 +28,7 @@ cwdn dn 0 10f $ estimated wire
 xlup up 0 0 vdd vdd upl sky130_fd_sc_hd__inv_1
 xldn dn 0 0 vdd vdd dnl sky130_fd_sc_hd__inv_1
 
-.options method=trap
+.options method=trap klu
 .tran 2p 25.2013n 0 2p
 
 .control
@@ -133,7 +133,7 @@ foreach label p1ps m1ps p3ps m3ps p10ps m10ps p100ps m100ps
 end
 echo "skew_error_ps = $&worst_error"
 
-* offset by bisection, once after each last decision
+* offset by bisection to 0.02 ps, once after each last decision
 let pass = 0
 while pass lt 2
   let low = -10
@@ -141,7 +141,7 @@ while pass lt 2
   let first = 2n + priors[pass]*1e-12
   let first_end = first + edge
   let step = 0
-  while step lt 14
+  while step lt 10
     let middle = (low + high)/2
     let second = 22n + (middle - skew_zero)*1e-12
     let second_end = second + edge

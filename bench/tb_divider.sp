@@ -62,7 +62,7 @@ xmbp fbbi fbb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.1 ad=0.319 as=0.319 pd=
 xmwn winb win vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmwp winb win vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-.options method=trap
+.options method=trap klu
 .tran 20p 66n
 
 .control

@@ -7,6 +7,9 @@ tb_leak leakage onto vctl with both pumps idle, and the charge of one window
 
 .param vdd=1.8
 .param vhold0=0.7
+* 1 takes the window charge in a transient of its own; the benches read it from tb_pump's table instead
+.param charge=1
+.csparam charge={charge}
 vdd vdd 0 {vdd}
 
 * vctl held by the bench, so i(vhold) is the net current into vctl
@@ -73,7 +76,7 @@ eprobe probe_g 0 vol='v(vdd) - 0.05 + 1000*(v(probe_d) - v(vdd) + 0.05)'
 .nodeset v(xvco.p3)={vdd-0.15} v(xvco.n3)={vdd-0.15} v(outp)={vdd-0.15} v(outn)={vdd-0.15}
 .nodeset v(xvco.rep)={vdd-0.4} v(xvco.vbn)=0.85 v(xvco.ao)={vdd-0.57} v(xvco.am)={vdd-0.48}
 .ic v(xvco.p1)=1.5 v(xvco.n1)=1.7
-.options method=trap
+.options method=trap klu
 
 .control
 set noaskquit
@@ -90,21 +93,23 @@ echo "vc_top $top"
 destroy
 
 * charge of one up and one dn window at band 16, scaled from the 2.5 ns window to two ring periods
-foreach ve 0.2 0.4 0.6
-  alter vhold dc = $top - $ve
-  tran 10p 30n
-  let vdiff = v(outp) - v(outn)
-  meas tran ta when vdiff=0 rise=1 td=8n
-  meas tran tnext when vdiff=0 rise=2 td=8n
-  meas tran tb when vdiff=0 rise=last
-  meas tran qup integ i(vmi) from=9.5n to=14n
-  meas tran qdn integ i(vmi) from=21.5n to=26n
-  let period = (tb - ta)/floor((tb - ta)/(tnext - ta) + 0.5)
-  let q_up_fc = qup*2*period/2.5e-9*1e15
-  let q_dn_fc = -qdn*2*period/2.5e-9*1e15
-  let period_ps = period*1e12
-  echo "charge $ve $&q_up_fc $&q_dn_fc $&period_ps"
-  destroy
+if charge > 0
+  foreach ve 0.2 0.4 0.6
+    alter vhold dc = $top - $ve
+    tran 10p 30n
+    let vdiff = v(outp) - v(outn)
+    meas tran ta when vdiff=0 rise=1 td=8n
+    meas tran tnext when vdiff=0 rise=2 td=8n
+    meas tran tb when vdiff=0 rise=last
+    meas tran qup integ i(vmi) from=9.5n to=14n
+    meas tran qdn integ i(vmi) from=21.5n to=26n
+    let period = (tb - ta)/floor((tb - ta)/(tnext - ta) + 0.5)
+    let q_up_fc = qup*2*period/2.5e-9*1e15
+    let q_dn_fc = -qdn*2*period/2.5e-9*1e15
+    let period_ps = period*1e12
+    echo "charge $ve $&q_up_fc $&q_dn_fc $&period_ps"
+    destroy
+  end
 end
 
 * time constant of vprop with every load gate on it, at the lowest, middle and top band

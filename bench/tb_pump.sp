@@ -91,7 +91,7 @@ rprobe probe_e probe_g 10meg
 cprobe probe_g 0 1p
 
 .ic v(xvco.p1)=1.5 v(xvco.n1)=1.7
-.options method=trap
+.options method=trap klu
 
 .control
 set noaskquit
@@ -212,7 +212,7 @@ while c < cases
 * ring period with the pumps idle
   alterparam twin=2.42n
   reset
-  tran 10p 30n
+  tran 10p 25n
   let vd = v(outp) - v(outn)
   meas tran ta when vd=0 rise=2 td=8n
   meas tran tb when vd=0 rise=3 td=8n

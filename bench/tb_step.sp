@@ -81,7 +81,7 @@ rprobe probe_e probe_g 10meg
 cprobe probe_g 0 1p
 
 .ic v(vctl)={vc0} v(xvco.p1)=1.5 v(xvco.n1)=1.7
-.options method=trap
+.options method=trap klu
 
 .control
 set noaskquit
@@ -93,8 +93,6 @@ set curplot = new
 set scratch = $curplot
 let fgoal = vector(2)
 compose fgoal values 800e6 400e6
-let settle = vector(2)
-let fmeas = vector(2)
 let vstart = vector(2)
 let fs = vector(3)
 let vs = vector(3)
@@ -141,20 +139,10 @@ while m < targetto
   let vfin = vs[2] + (fgoal[m] - fs[2])*(vs[2] - vs[1])/(fs[2] - fs[1])
   let vstart[m] = vfin
 
-* idle run for the frequency and for vprop before the first step
   let tperv = per0
   alterparam vc0=$&vfin
   alterparam tper=$&tperv
-  alterparam ten=1u
-  reset
-  let tstepv = per0/250
-  tran $&tstepv 46n
-  let vd = v(outp) - v(outn)
-  meas tran tf1 when vd=0 rise=3
-  meas tran tf2 when vd=0 rise=13
-  let {$scratch}.fmeas[{$scratch}.m] = 10/(tf2 - tf1)
-  linearize v(vprop)
-  set refplot = $curplot
+  let tstepv = 10e-12
 
 * both sign patterns, written for the fit
   setplot $scratch
@@ -168,13 +156,6 @@ while m < targetto
   tran $&tstepv 360n
   wrdata $fname v(outp) v(outn) v(ref) v(up) v(dn) v(win) v(vctl) v(vprop)
 
-* settling of vprop to 10 % of the first step, against the idle run and before the first window
-  linearize v(vprop)
-  let dvp = v(vprop) - {$refplot}.v(vprop)
-  meas tran dvfin avg dvp from=43.5n to=44.9n
-  let unsettled = abs(1 - dvp/dvfin)
-  meas tran tsettle when unsettled=0.1 cross=last from=40.54n to=44.9n
-  let {$scratch}.settle[{$scratch}.m] = tsettle - 40.54e-9
   setplot $scratch
   let m = m + 1
 end
@@ -184,15 +165,11 @@ let vctl_800_mv = vstart[0]*1000
 let vctl_400_mv = vstart[1]*1000
 let ve_800_mv = (vc_top - vstart[0])*1000
 let ve_400_mv = (vc_top - vstart[1])*1000
-let f_800_mhz = fmeas[0]/1e6
-let f_400_mhz = fmeas[1]/1e6
-let settle_vprop_ns_800 = settle[0]*1e9
-let settle_vprop_ns_400 = settle[1]*1e9
 if targetfrom = 0
-  print vctl_800_mv ve_800_mv f_800_mhz settle_vprop_ns_800
+  print vctl_800_mv ve_800_mv
 end
 if targetto = 2
-  print vctl_400_mv ve_400_mv f_400_mhz settle_vprop_ns_400
+  print vctl_400_mv ve_400_mv
 end
 .endc
 .end

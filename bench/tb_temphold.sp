@@ -68,7 +68,7 @@ eprobe probe_g 0 vol='v(vdd) - 0.05 + 1000*(v(probe_d) - v(vdd) + 0.05)'
 .nodeset v(xvco.p3)={vdd-0.15} v(xvco.n3)={vdd-0.15} v(outp)={vdd-0.15} v(outn)={vdd-0.15}
 .nodeset v(xvco.rep)={vdd-0.4} v(xvco.vbn)=0.85 v(xvco.ao)={vdd-0.57} v(xvco.am)={vdd-0.48}
 .ic v(xvco.p1)=1.5 v(xvco.n1)=1.7
-.options method=trap
+.options method=trap klu
 
 .control
 set noaskquit

@@ -46,14 +46,21 @@ vtd probe_d vdd -0.05
 xprobe probe_d probe_g vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.7 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ic v(xdut.p1)=1.5 v(xdut.n1)=1.7
-.options method=trap
+.options method=trap klu
 
 .control
 set noaskquit
 save v(outp) v(outn) i(vdd) v(vdd) v(probe_g) i(vtd) i(vmeasc) i(vp)
 
 * threshold at 0.1 uA per square, which is where the load current at 0.4 V extrapolates to zero
-dc vtg 0 -1.2 -0.002
+* in 20 mV steps, then 1 mV steps around the crossing, since every point needs gmin steps
+dc vtg 0 -1.2 -0.02
+let vsg_probe = v(vdd) - v(probe_g)
+let i_probe = abs(i(vtd))
+meas dc vsg_c find vsg_probe when i_probe=5.714e-7
+let probe_from = 0.02 - vsg_c
+let probe_to = -0.02 - vsg_c
+dc vtg $&probe_from $&probe_to -0.001
 let vsg_probe = v(vdd) - v(probe_g)
 let i_probe = abs(i(vtd))
 meas dc vsg_t find vsg_probe when i_probe=5.714e-7
@@ -61,8 +68,8 @@ let supply = v(vdd)[0]
 
 set curplot = new
 set scratch = $curplot
-let vtp = dc1.vsg_t
-let vsup = dc1.supply
+let vtp = dc2.vsg_t
+let vsup = dc2.supply
 let vtp_mv = vtp*1000
 print vtp_mv
 let vc_top = vsup - vtp - 0.2

@@ -124,6 +124,13 @@ class Report(unittest.TestCase):
         self.assertIn("leak_pct = 8", printed.getvalue())
         self.assertIn("tau_vprop_max_ns = 0.2", printed.getvalue())
 
+    def test_no_charge_anywhere_fails(self):
+        # the benches run tb_leak without its own charge, so the pump table must be there
+        folder = tempfile.mkdtemp()
+        with mock.patch.dict(os.environ, {"SIGNOFF_DIR": folder}), contextlib.redirect_stdout(io.StringIO()):
+            with self.assertRaisesRegex(BenchError, "tables/pump.txt"):
+                leak.leak(leakage_log({}, charge=()))
+
 
 if __name__ == "__main__":
     unittest.main()

@@ -10,12 +10,24 @@ VC_MID = 0.4
 VCO_DECK = "bench/tb_vco.sp"
 
 
+def sweep_lines():
+    """V_SG of the lvt probe at its threshold current: a 20 mV sweep over the whole range, then 1 mV steps over
+    40 mV around the crossing. Every point solves the whole deck, and the ring's unstable operating point needs
+    gmin steps at each, so a single 2 mV sweep over the range took minutes."""
+    lines = []
+    for sweep, name in (("0 -1.2 -0.02", "vsg_c"), ("$&probe_from $&probe_to -0.001", "vsg_t")):
+        lines += [f"dc vtg {sweep}",
+                  "let vsg_probe = v(vdd) - v(probe_g)",
+                  "let i_probe = abs(i(vtd))",
+                  f"meas dc {name} find vsg_probe when i_probe=5.714e-7"]
+        if name == "vsg_c":
+            lines += ["let probe_from = 0.02 - vsg_c", "let probe_to = -0.02 - vsg_c"]
+    return lines
+
+
 def threshold_lines():
     """Threshold of the lvt load as tb_vco takes it, and vc_top from it."""
-    return ["dc vtg 0 -1.2 -0.002",
-            "let vsg_probe = v(vdd) - v(probe_g)",
-            "let i_probe = abs(i(vtd))",
-            "meas dc vsg_t find vsg_probe when i_probe=5.714e-7",
+    return [*sweep_lines(),
             "let top = v(vdd)[0] - vsg_t - 0.2",
             'set top = "$&top"',
             "echo vc_top $&top"]
@@ -26,12 +38,24 @@ def band_lines(band):
     return [f"alter vb{bit} dc = {bits[bit] * supply():.6g}" for bit in range(5)]
 
 
-def frequency_lines(label, vctl="vnow", vprop="vnow"):
+# the tuning table's transient, and the fitted ring's
+TABLE_RUN = ("10p", "24n", "8n")
+FIT_RUN = ("10p", "30n", "10n")
+
+
+def frequency_lines(label, vctl="vnow", vprop="vnow", run=TABLE_RUN):
+    """The ring's frequency from its whole cycles after the run's start-up time.
+
+    The step stays at 10 ps. With 20 ps the table read 0.3 % low at 1.46 GHz and 0.6 % low at 2.07 GHz, and that
+    was enough to move the model's worst lock at ff from 45.8 to 50.9 us, past the lock_time row; fitted to such
+    points, the loop bench's settling run at tt recovered in 440 ns instead of 520 ns and the model's agreement went
+    from 11.5 to 31.8 % (runs new_blocks_ff_m40C_1v89 and new_loop_tt_27C_1v80 of this work, schematic)."""
+    step, stop, start = run
     return [f"alter vc dc = {vctl}", f"alter vp dc = {vprop}",
-            "tran 10p 30n",
+            f"tran {step} {stop}",
             "let vdiff = v(outp) - v(outn)",
-            "meas tran ta when vdiff=0 rise=1 td=10n",
-            "meas tran tnext when vdiff=0 rise=2 td=10n",
+            f"meas tran ta when vdiff=0 rise=1 td={start}",
+            f"meas tran tnext when vdiff=0 rise=2 td={start}",
             "meas tran tb when vdiff=0 rise=last",
             "let cycles = floor((tb - ta)/(tnext - ta) + 0.5)",
             "let f = 1e-6*cycles/(tb - ta)",
@@ -104,12 +128,12 @@ def fit_control(band):
     lines = ["save v(outp) v(outn) v(vdd) v(probe_g) i(vtd) v(vctl) v(vprop) i(vmeasc) i(vp)",
              *threshold_lines(), *band_lines(band)]
     for overdrive in FIT_POINTS:
-        lines += [f"let vnow = $top - {overdrive}", *frequency_lines(f"tune {band} {overdrive}")]
+        lines += [f"let vnow = $top - {overdrive}", *frequency_lines(f"tune {band} {overdrive}", run=FIT_RUN)]
     # a let vector belongs to the plot that was current, so vmid is set again after each analysis
     middle = f"let vmid = $top - {VC_MID}"
     for name, vctl, vprop in (("prop_plus", "vmid", f"vmid - {SHARE_STEP}"), ("prop_minus", "vmid", f"vmid + {SHARE_STEP}"),
                               ("ctl_plus", f"vmid - {SHARE_STEP}", "vmid"), ("ctl_minus", f"vmid + {SHARE_STEP}", "vmid")):
-        lines += [middle, *frequency_lines(f"share {name}", vctl, vprop)]
+        lines += [middle, *frequency_lines(f"share {name}", vctl, vprop, FIT_RUN)]
     lines += [middle, "alter vc dc = vmid", "alter vp dc = vmid", "alter @vp[acmag] = 1", "alter @vc[acmag] = 0",
               f"ac lin 1 {LOAD_HZ:g} {LOAD_HZ:g}",
               f"let cprop = 1e15*imag(-i(vp)/v(vprop))/(2*pi*{LOAD_HZ:g})",

@@ -287,3 +287,24 @@ Kicks that never ended
 Cycle mean of the sensitivity lost in the kicks
     The tail's mean from 16 kicks read 0.007 ps/fC against 0.126 ps/fC from a static current, and the ring's flicker
     corner at 800 MHz read 5.8 kHz instead of 14 kHz. The mean now comes from ±5 µA static currents.
+
+Bench time
+----------
+
+Blocks bench past its time-out in CI
+    The landing CI of the last stop ran 16 ngspice processes on a machine that gave each about half a core, and the
+    blocks bench at ss and ff had not finished after its 60 minutes, so their rows had no value and the filter fault
+    seemed to catch nothing (its row failed without the fault too). Run alone here, the blocks bench did not finish
+    in 60 minutes at any corner either, beside the loop bench and the temperature hold. The largest waste was the
+    threshold probe's sweep of 600 points, which each tuning run, the fitted ring and the noise bench's first run
+    began with: the ring's operating point needs gmin steps at every point, so the sweep took minutes. It is now a
+    20 mV sweep and a 1 mV sweep over 40 mV around the crossing. The tuning table's transients are 24 ns instead of
+    30 ns, the step bench no longer makes an idle run that only its own settling printout used, and measures 800 MHz
+    at a 10 ps step as it measures 400 MHz, the detector's offset search stops at 0.02 ps, the leakage deck no
+    longer simulates the window charge that the benches take from the pump table, and the decks of the ring, pumps,
+    detector and divider use KLU. A tuning run of 33 cases went from 1323 to 383 s, the fitted ring from 489 to
+    165 s and the step bench at 800 MHz from 950 to 557 CPU seconds, with the figures unchanged (runs base_CORNER,
+    new_CORNER and new3_CORNER of this work). A 20 ps step was tried for the tuning table and dropped, since it moved
+    the model's lock at ff past its row (bench/tuning.py). The blocks and loop benches may now run 100 minutes, and
+    every bench runs two processes on any machine of two cores or more, so that the fault's lone blocks run at the
+    end uses two cores on a 2-core machine.
