@@ -38,18 +38,21 @@ def band_lines(band):
     return [f"alter vb{bit} dc = {bits[bit] * supply():.6g}" for bit in range(5)]
 
 
-# the tuning table's transient, and the fitted ring's
-TABLE_RUN = ("10p", "24n", "8n")
-FIT_RUN = ("10p", "30n", "10n")
+# the tuning table's transient and the fitted ring's, both a 10 ps step over 30 ns
+TABLE_RUN = ("10p", "30n", "10n")
+FIT_RUN = TABLE_RUN
 
 
 def frequency_lines(label, vctl="vnow", vprop="vnow", run=TABLE_RUN):
     """The ring's frequency from its whole cycles after the run's start-up time.
 
-    The step stays at 10 ps. With 20 ps the table read 0.3 % low at 1.46 GHz and 0.6 % low at 2.07 GHz, and that
-    was enough to move the model's worst lock at ff from 45.8 to 50.9 us, past the lock_time row; fitted to such
-    points, the loop bench's settling run at tt recovered in 440 ns instead of 520 ns and the model's agreement went
-    from 11.5 to 31.8 % (runs new_blocks_ff_m40C_1v89 and new_loop_tt_27C_1v80 of this work, schematic)."""
+    Shorter runs were tried and dropped, because the model's lock at ff for N = 8 sits at the bottom band's end of
+    the window and moves with the table's last digits. With a 20 ps step the table read 0.3 % low at 1.46 GHz and
+    0.6 % low at 2.07 GHz, and the worst lock at ff went from 45.8 to 50.9 us; with the 10 ps step over 24 ns from
+    8 ns, band 0 at V_e = 0.2 V read 0.025 % higher at ff and the lock went to 51.2 us, past the lock_time row.
+    Fitted to the 20 ps points, the loop bench's settling run at tt recovered in 440 ns instead of 520 ns and the
+    model's agreement went from 11.5 to 31.8 % (runs new_blocks_ff_m40C_1v89, new_loop_tt_27C_1v80 and the CI run
+    ci_f133275 of this work, schematic)."""
     step, stop, start = run
     return [f"alter vc dc = {vctl}", f"alter vp dc = {vprop}",
             f"tran {step} {stop}",

@@ -211,3 +211,41 @@ column.
      - fixed; every ratio of pump_p and pump_i is built of repeated identical units, and prop_match reads 4.67,
        2.76 and 3.51 % and int_match 5.46, 3.22 and 8.22 % at tt, ss and ff (blocks runs of this work, schematic)
 
+   * - L4
+     - The step bench's own estimate and the txmeas fit disagreed at ff and 400 MHz (2.79 % against 7.56 %).
+     - trust in the ratio rows
+     - The deck's own estimate is gone and the steps come from the txmeas fit alone, whose least-squares fit is
+       tested on cycles with a known answer.
+     - ctest test_measure (the fit on exact cycles, and patterns that cannot be fitted)
+     - fixed
+   * - L5
+     - The detector's offset of −5.55 ps at ss misses its 3 ps budget.
+     - margin of the model's agreement at ss
+     - Not mended yet.
+     - tb_bbpd in the blocks and loop benches prints bbpd_offset_ps at every corner
+     - open, listed (bbpd_offset)
+   * - L6
+     - Comments that did not match their devices (swallow's ``xmrqp``).
+     - readability of the cells
+     - The comments of bbpd, cml2cmos and swallow were corrected against their devices; the other cells' comments
+       were not read again for this finding.
+     - none beyond reading those three cells
+     - fixed in bbpd, cml2cmos and swallow
+   * - L7
+     - pump_i.spice and pump_p.spice were written by generators while the other cells are hand-written.
+     - the cells' sources
+     - Both cells are hand-written with the reasons for their sizes beside the devices, and the generators are
+       removed.
+     - the cells themselves; spice/gen/ no longer exists
+     - fixed
+   * - L8
+     - CI took 36 minutes against its 30-minute aim, and the landing CI of the last stop ended with the blocks
+       bench at ss and ff past its 60-minute time-out.
+     - CI's 120-minute limit, above all on a 2-core machine
+     - The threshold sweep that began every tuning, fit and noise run went from 600 points with gmin steps to about
+       100, the step bench at 800 MHz uses the 10 ps step of 400 MHz, unused idle and charge runs are gone, the
+       blocks and loop benches may run 100 minutes, and every bench runs two processes on any machine of two cores
+       (doc/failures.rst, Bench time).
+     - .ci/run prints every bench's wall time and its own; a whole run on a clean clone of f133275 took about
+       95 minutes on 8 cores, every blocks bench finishing inside its time-out (run ci_f133275)
+     - open, listed (ci_time): far from the 30-minute aim, and a 2-core machine would pass 120 minutes

@@ -294,17 +294,20 @@ Bench time
 Blocks bench past its time-out in CI
     The landing CI of the last stop ran 16 ngspice processes on a machine that gave each about half a core, and the
     blocks bench at ss and ff had not finished after its 60 minutes, so their rows had no value and the filter fault
-    seemed to catch nothing (its row failed without the fault too). Run alone here, the blocks bench did not finish
-    in 60 minutes at any corner either, beside the loop bench and the temperature hold. The largest waste was the
-    threshold probe's sweep of 600 points, which each tuning run, the fitted ring and the noise bench's first run
-    began with: the ring's operating point needs gmin steps at every point, so the sweep took minutes. It is now a
-    20 mV sweep and a 1 mV sweep over 40 mV around the crossing. The tuning table's transients are 24 ns instead of
-    30 ns, the step bench no longer makes an idle run that only its own settling printout used, and measures 800 MHz
-    at a 10 ps step as it measures 400 MHz, the detector's offset search stops at 0.02 ps, the leakage deck no
-    longer simulates the window charge that the benches take from the pump table, and the decks of the ring, pumps,
-    detector and divider use KLU. A tuning run of 33 cases went from 1323 to 383 s, the fitted ring from 489 to
-    165 s and the step bench at 800 MHz from 950 to 557 CPU seconds, with the figures unchanged (runs base_CORNER,
-    new_CORNER and new3_CORNER of this work). A 20 ps step was tried for the tuning table and dropped, since it moved
-    the model's lock at ff past its row (bench/tuning.py). The blocks and loop benches may now run 100 minutes, and
+    seemed to catch nothing (its row failed without the fault too). Run here beside the loop bench and the
+    temperature hold, the blocks bench did not finish in 60 minutes at any corner either (runs base_CORNER of this
+    work). The largest waste was the threshold probe's sweep of 600 points, which each tuning run, the fitted ring
+    and the noise bench's first run began with: the ring's operating point needs gmin steps at every point, so the
+    sweep alone took about 5 minutes of a loaded core. It is now a 20 mV sweep and a 1 mV sweep over 40 mV around
+    the crossing, which gives the same vc_top. The step bench no longer makes an idle run that only its own
+    settling printout used, and measures 800 MHz at the 10 ps step that it uses at 400 MHz; the detector's offset
+    search stops at 0.02 ps; the leakage deck no longer simulates a window charge that the benches take from the
+    pump table; the decks of the ring, pumps, detector and divider use KLU, which gave the same figures and up to
+    15 % less time. A tuning run of 33 cases at tt went from 1323 to 474 s on a loaded machine (runs
+    base_blocks_tt_27C_1v80 and new4_blocks_tt_27C_1v80), and the step bench at 800 MHz from 950 to 571 CPU
+    seconds at tt (runs step250 and step125). The 10 ps
+    step moves ΔTi/ΔTp at 800 MHz from 5.894 to 5.866 % at tt, from 7.342 to 7.227 % at ss and from 6.791 to
+    7.003 % at ff, within the rows. Shorter or coarser tuning runs were tried and dropped, because they moved the
+    model's lock at ff past its row (bench/tuning.py). The blocks and loop benches may now run 100 minutes, and
     every bench runs two processes on any machine of two cores or more, so that the fault's lone blocks run at the
-    end uses two cores on a 2-core machine.
+    end keeps both cores of a 2-core machine busy.
