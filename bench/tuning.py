@@ -14,15 +14,10 @@ def sweep_lines():
     """V_SG of the lvt probe at its threshold current: a 20 mV sweep over the whole range, then 1 mV steps over
     40 mV around the crossing. Every point solves the whole deck, and the ring's unstable operating point needs
     gmin steps at each, so a single 2 mV sweep over the range took minutes."""
-    lines = []
-    for sweep, name in (("0 -1.2 -0.02", "vsg_c"), ("$&probe_from $&probe_to -0.001", "vsg_t")):
-        lines += [f"dc vtg {sweep}",
-                  "let vsg_probe = v(vdd) - v(probe_g)",
-                  "let i_probe = abs(i(vtd))",
-                  f"meas dc {name} find vsg_probe when i_probe=5.714e-7"]
-        if name == "vsg_c":
-            lines += ["let probe_from = 0.02 - vsg_c", "let probe_to = -0.02 - vsg_c"]
-    return lines
+    probe = ["let vsg_probe = v(vdd) - v(probe_g)", "let i_probe = abs(i(vtd))"]
+    return ["dc vtg 0 -1.2 -0.02", *probe, "meas dc vsg_c find vsg_probe when i_probe=5.714e-7",
+            "let probe_from = 0.02 - vsg_c", "let probe_to = -0.02 - vsg_c",
+            "dc vtg $&probe_from $&probe_to -0.001", *probe, "meas dc vsg_t find vsg_probe when i_probe=5.714e-7"]
 
 
 def threshold_lines():
@@ -38,13 +33,8 @@ def band_lines(band):
     return [f"alter vb{bit} dc = {bits[bit] * supply():.6g}" for bit in range(5)]
 
 
-# the tuning table's transient and the fitted ring's, both a 10 ps step over 30 ns
-TABLE_RUN = ("10p", "30n", "10n")
-FIT_RUN = TABLE_RUN
-
-
-def frequency_lines(label, vctl="vnow", vprop="vnow", run=TABLE_RUN):
-    """The ring's frequency from its whole cycles after the run's start-up time.
+def frequency_lines(label, vctl="vnow", vprop="vnow"):
+    """The ring's frequency from its whole cycles after 10 ns of a 10 ps, 30 ns run, for the table and the fit.
 
     Shorter runs were tried and dropped, because the model's lock at ff for N = 8 sits at the bottom band's end of
     the window and moves with the table's last digits. With a 20 ps step the table read 0.3 % low at 1.46 GHz and
@@ -53,12 +43,11 @@ def frequency_lines(label, vctl="vnow", vprop="vnow", run=TABLE_RUN):
     Fitted to the 20 ps points, the loop bench's settling run at tt recovered in 440 ns instead of 520 ns and the
     model's agreement went from 11.5 to 31.8 % (runs new_blocks_ff_m40C_1v89, new_loop_tt_27C_1v80 and the CI run
     ci_f133275 of this work, schematic)."""
-    step, stop, start = run
     return [f"alter vc dc = {vctl}", f"alter vp dc = {vprop}",
-            f"tran {step} {stop}",
+            "tran 10p 30n",
             "let vdiff = v(outp) - v(outn)",
-            f"meas tran ta when vdiff=0 rise=1 td={start}",
-            f"meas tran tnext when vdiff=0 rise=2 td={start}",
+            "meas tran ta when vdiff=0 rise=1 td=10n",
+            "meas tran tnext when vdiff=0 rise=2 td=10n",
             "meas tran tb when vdiff=0 rise=last",
             "let cycles = floor((tb - ta)/(tnext - ta) + 0.5)",
             "let f = 1e-6*cycles/(tb - ta)",
@@ -131,12 +120,12 @@ def fit_control(band):
     lines = ["save v(outp) v(outn) v(vdd) v(probe_g) i(vtd) v(vctl) v(vprop) i(vmeasc) i(vp)",
              *threshold_lines(), *band_lines(band)]
     for overdrive in FIT_POINTS:
-        lines += [f"let vnow = $top - {overdrive}", *frequency_lines(f"tune {band} {overdrive}", run=FIT_RUN)]
+        lines += [f"let vnow = $top - {overdrive}", *frequency_lines(f"tune {band} {overdrive}")]
     # a let vector belongs to the plot that was current, so vmid is set again after each analysis
     middle = f"let vmid = $top - {VC_MID}"
     for name, vctl, vprop in (("prop_plus", "vmid", f"vmid - {SHARE_STEP}"), ("prop_minus", "vmid", f"vmid + {SHARE_STEP}"),
                               ("ctl_plus", f"vmid - {SHARE_STEP}", "vmid"), ("ctl_minus", f"vmid + {SHARE_STEP}", "vmid")):
-        lines += [middle, *frequency_lines(f"share {name}", vctl, vprop, FIT_RUN)]
+        lines += [middle, *frequency_lines(f"share {name}", vctl, vprop)]
     lines += [middle, "alter vc dc = vmid", "alter vp dc = vmid", "alter @vp[acmag] = 1", "alter @vc[acmag] = 0",
               f"ac lin 1 {LOAD_HZ:g} {LOAD_HZ:g}",
               f"let cprop = 1e15*imag(-i(vp)/v(vprop))/(2*pi*{LOAD_HZ:g})",
