@@ -357,7 +357,8 @@ def leak_bench():
         print(f"leak: the leakage bench is missing: {error}", file=sys.stderr)
         return 1
     try:
-        leak.leak(leak.leak_run())
+        # a crossing runs no tb_pump in the same folder, so the deck measures its own window charge
+        leak.leak(leak.leak_run(charge=True))
     except BenchError as error:
         print(f"leak: {error}", file=sys.stderr)
         return 1

@@ -10,9 +10,9 @@ TAU_BANDS = (0, 16, 31)
 REFERENCE_PERIOD = 20e-9
 
 
-def leak_run(_=None):
-    """tb_leak without its own window charge, which the benches take from tb_pump's table."""
-    return simulate("leak", compose(LEAK_DECK, params={"charge": 0}))
+def leak_run(_=None, charge=False):
+    """tb_leak, with its own window charge only where no tb_pump table of the same run is at hand."""
+    return simulate("leak", compose(LEAK_DECK, params={"charge": int(charge)}))
 
 
 def parse_leakage(log):

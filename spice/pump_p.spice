@@ -19,21 +19,55 @@ xmd2 vprop dg2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.7 nf=2 ad=0.29 as=0.5
 xmd4 vprop dg4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 xmd8 vprop dg8 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
 xmd16 vprop dg16 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.7 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22
-xmdg1_n dg1 band[0] vprop vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ gate switch sized like the ring's
-xmdg1_p dg1 bandb0 vprop vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmdg1_u dg1 band[0] vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmdg2_n dg2 band[1] vprop vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmdg2_p dg2 bandb1 vprop vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmdg2_u dg2 band[1] vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmdg4_n dg4 band[2] vprop vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdg4_p dg4 bandb2 vprop vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdg4_u dg4 band[2] vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmdg8_n dg8 band[3] vprop vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmdg8_p dg8 bandb3 vprop vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmdg8_u dg8 band[3] vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmdg16_n dg16 band[4] vprop vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmdg16_p dg16 bandb4 vprop vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmdg16_u dg16 band[4] vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* segment gate switches
+* each gate reaches vprop through two switches in series and vdd through two more. the middle of the off
+* pair is held at a copy of vprop, so the off devices on vprop see only its offset, with their gates far off.
+xmdg1_an dm1 band[0] vprop vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ each as wide as the single gate before, so vprop's load in band 0 is unchanged
+xmdg1_ap dm1 bandb0 vprop vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ lvt passes vprop up to 1.1 v at 1.71 v
+xmdg1_bn dg1 band[0] dm1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdg1_bp dg1 bandb0 dm1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdg1_hm dm1 bandb0 hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ middle held near vprop while the segment is off
+xmdg1_hp dm1 band[0] hold vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ with a pmos beside it, since an nmos alone stops passing near 1 v at 1.71 v
+xmdg1_u1 du1 band[0] vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as wide as the pair, so the pair's leakage at 125 c leaves the off gate within a few mv of vdd
+xmdg1_u2 dg1 band[0] du1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdg1_hu du1 band[0] hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ pull-up middle held near vprop while the segment is on
+xmdg2_an dm2 band[1] vprop vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmdg2_ap dm2 bandb1 vprop vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmdg2_bn dg2 band[1] dm2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmdg2_bp dg2 bandb1 dm2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmdg2_hm dm2 bandb1 hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdg2_hp dm2 band[1] hold vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdg2_u1 du2 band[1] vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmdg2_u2 dg2 band[1] du2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmdg2_hu du2 band[1] hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdg4_an dm4 band[2] vprop vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdg4_ap dm4 bandb2 vprop vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdg4_bn dg4 band[2] dm4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdg4_bp dg4 bandb2 dm4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdg4_hm dm4 bandb2 hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdg4_hp dm4 band[2] hold vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdg4_u1 du4 band[2] vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdg4_u2 dg4 band[2] du4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdg4_hu du4 band[2] hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdg8_an dm8 band[3] vprop vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdg8_ap dm8 bandb3 vprop vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdg8_bn dg8 band[3] dm8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdg8_bp dg8 bandb3 dm8 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdg8_hm dm8 bandb3 hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdg8_hp dm8 band[3] hold vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdg8_u1 du8 band[3] vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdg8_u2 dg8 band[3] du8 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdg8_hu du8 band[3] hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdg16_an dm16 band[4] vprop vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdg16_ap dm16 bandb4 vprop vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdg16_bn dg16 band[4] dm16 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdg16_bp dg16 bandb4 dm16 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdg16_hm dm16 bandb4 hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdg16_hp dm16 band[4] hold vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdg16_u1 du16 band[4] vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdg16_u2 dg16 band[4] du16 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdg16_hu du16 band[4] hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * c copy of i_s into the diode
 * every ratio is made of repeated identical units, because the kit shifts a device's threshold at ss and ff by an
@@ -89,6 +123,15 @@ xmf3 fa fa vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4
 xmf4 dummy fa vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xcdummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ 0.2 pF holds dummy through a steering edge
 
+* copy of vprop for the held middles, taken from dummy so that vprop carries no more gates
+xrh hb vss vss sky130_fd_pr__res_xhigh_po_0p35 l=70   $ about 2.7 ua from the supply, since a share of i_s is too small in band 0 when hot
+xmhb hb hb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmht htail hb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4   $ 11 ua tail sinks the 3.5 ua that the off switches leak into hold at ff, 125 c and 1.71 v
+xmh1 hfold dummy htail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ lvt input follows dummy up to 1.1 v at 1.71 v
+xmh2 hold hold htail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmh3 hfold hfold vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmh4 hold hfold vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * controls
 xupe up pump_en vss vss vdd vdd upe sky130_fd_sc_hd__and2_1
 xdneb dn pump_en vss vss vdd vdd dneb sky130_fd_sc_hd__nand2_1   $ dneb straight from a gate, so the dn switch acts like the up switch
@@ -111,6 +154,7 @@ cwp1 p1 vss 5f
 cwsu su vss 2f
 cwsd sd vss 2f
 cwdummy dummy vss 3f
+cwhold hold vss 10f
 cwupe upe vss 2f
 cwupeb upeb vss 2f
 cwdne dne vss 2f
