@@ -53,6 +53,15 @@ unchanged at 0.41 ns at tt, 0.55 ns at ss, 0.31 ns at ff and 0.58 ns at ff with 
 bench/tb_leak.sp, which takes vprop's impedance with the pumps idle). The hot figures are above the 0.5 ns allowed
 for vprop, in the band where the diode is smallest.
 
+pump_p's diode segments are switched at their gates in the same way, with the middle of an off pair held by a
+follower of the steering dummy, which sits at vprop, so that vprop carries no more gates. The follower's tail comes
+from a resistor rather than from I_S, whose share is too small in band 0 when hot. What still reaches vprop with
+both pumps idle is the off segments' own channel current, since an off segment has vdd − vprop across it. In band 0
+at V_e = 0.2 V, where every segment is off, it is 1.5 nA at tt, 46 nA at ss_125C_1v71 and 1.05 µA at ff with 125 °C
+and 1.71 V (bench/tb_vprop_leak.sp, schematic, runs vprop_leak_CORNER_new of this work). At the hot ff point that is
+1.0 % of the diode's current and moves vprop by 2.5 mV. vprop is held by the diode rather than integrated, so the
+leakage is a small offset that the integral path takes up, not a drift.
+
 The net current into vctl with both pumps idle is a leakage that the integral pump must undo. It is held to
 10 % of the pump's average current at the same band and V_e, which is the charge of one window at b = 1 over a
 20 ns reference period. A positive leakage is compared with the charge of an up window and a negative one with

@@ -187,7 +187,9 @@ column.
      - blocks lock when hot
      - Each segment gate reaches vctl or vprop through two transmission gates in series, and the middle of the
        off pair is held at a buffered copy of vctl, so no off device on vctl has more than the buffer's offset
-       across it. The model takes the measured leakage.
+       across it. The model takes the measured leakage. pump_p's diode segments are switched the same way on vprop,
+       where the off segments' own 1.05 µA remains at ff with 125 °C and 1.71 V (bench/tb_vprop_leak.sp, listed as
+       vprop_leakage).
      - row leak_share (bench/leak.py in the blocks bench, every band at V_e = 0.2, 0.4 and 0.6 V) at every
        corner, and the leakage bench of ``make crossings``
      - fixed; worst 0.45 nA (0.48 % of the pump current) at ff with 125 °C and 1.71 V, schematic, leakage bench of

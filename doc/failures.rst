@@ -205,6 +205,15 @@ vc_mid fixed against temperature
     is too shallow for the 0.3 V that the ring needs when hot, and its spread of 74 mV between ss and ff at −40 °C
     comes mostly from the self-biased pair that holds the two PNPs together, whose second drain follows vdd.
 
+Diode segment switches leaking onto vprop when hot
+    The gate switches of pump_p's off diode segments had vdd − vprop across them, as the ring's had across vctl.
+    With both pumps idle they put 16 nA onto vprop at tt, 172 nA at ss_125C_1v71 and 4.0 µA at ff with 125 °C and
+    1.71 V in band 0 at V_e = 0.2 V, 2.9 µA of it through the switches (bench/tb_vprop_leak.sp, schematic). They are
+    now held pairs as in the ring, and 1.5 nA, 46 nA and 1.05 µA remain, the off segments' own channel current. The
+    series pairs hide part of the segments' gate capacitance, so vprop's time constant is shorter in the bands where
+    segments conduct (0.29 against 0.36 ns in band 16 at V_e = 0.2 V and tt, tb_pump) and unchanged in band 0. The
+    steps and charges of tb_pump at tt moved by less than 0.05 %.
+
 Third vc_mid design without an operating point in the loop
     A third design held the PNPs with a differential stage, cascoded the output sink, set r1/r2 = 9.1 and
     r1/r3 = 0.095 for 1.7 mV/°C, and added junction diodes on the PNP emitters, because the kit's xhigh_po resistor
@@ -258,6 +267,25 @@ Detector offset in the loop beyond its bench's figure
     drives the detector, tried outside CI at ss, found the offset beyond its search span of ±10 ps, with fb 10 ps
     early still deciding up. The detector's ref input should see edges matched to fb's, and its bench should drive
     it as the loop does.
+
+Slow dn decisions near the lock point at ss
+    In the settling run at ss (run ci_f133275, schematic) up came 0.64 to 0.74 ns after ref, while dn came 0.94 to
+    2.8 ns after it, and twice 6.1 and 8.9 ns after it, once win had opened. pump_i then integrated the previous
+    decision, while the up sample that the settling figure reads half a reference period later showed the new one,
+    so the balance ended at −4.5 although vctl came back to within one step of its start. Counted from vctl's steps
+    instead, t_rec is 480 ns, against 420 ns from up and 620 ns in the model (580 ns with the model's detector
+    offset set to the run's lock point of −12.26 ps). bench/tb_bbpd_loop.sp drives the detector through copies of
+    swallow's output drivers, with the loop's ref source and txclk_core's pumps as its load. At ss a dn decision
+    takes 3.18 ns at −18 ps, 1.06 ns at −20 ps and 0.72 ns at −30 ps, and up decisions take 0.67 to 0.73 ns at −16
+    and −14 ps (run bbpdloop_ss of this work, stopped after these six skews). At tt dn decisions from −30 to −16 ps
+    take 0.52 to 0.54 ns (run bbpdloop_tt, stopped after these five). With fb and fbb driven as tb_bbpd drives them
+    instead, complementary ramps through 200 Ω, dn still took 1.21 ns at −18 ps at ss (run v2_ss), so the divider's
+    drivers are not the cause. Before fb's edge inr is high and inl low, so dr discharges from the start of an
+    evaluation and outr leads. When the inputs cross just after clk, outl must overtake outr through xmnl, whose
+    gate outr has already pulled down, and at ss that takes up to nanoseconds. Doubling the four regeneration
+    devices made tb_bbpd slower at ss (1.05 against 0.65 ns at −1 ps, run exp4_bbpd_ss) and was dropped. Not mended.
+    The model takes one decision delay for every decision, and the sampler needs inputs that settle before its
+    regeneration starts.
 
 Loop model
 ----------

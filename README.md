@@ -83,9 +83,9 @@ signoff/pending, which `make signoff` prints.
 
 | cell | file | schematic | bench | layout |
 |---|---|---|---|---|
-| bbpd | spice/bbpd.spice | yes | bench/tb_bbpd.sp | no |
+| bbpd | spice/bbpd.spice | yes | bench/tb_bbpd.sp, bench/tb_bbpd_loop.sp | no |
 | pump_i | spice/pump_i.spice | yes | bench/tb_pump.sp, bench/tb_step.sp | no |
-| pump_p | spice/pump_p.spice | yes | bench/tb_pump.sp, bench/tb_step.sp | no |
+| pump_p | spice/pump_p.spice | yes | bench/tb_pump.sp, bench/tb_step.sp, bench/tb_vprop_leak.sp | no |
 | lpf | spice/lpf.spice | yes | bench/tb_lpf.sp | no |
 | vco | spice/vco.spice | yes | bench/tb_vco.sp | no |
 | cml2cmos | spice/cml2cmos.spice | yes | bench/tb_cml2cmos.sp | no |
