@@ -39,8 +39,9 @@ Each block runs on the shortest bench that drives it alone with its real load.
      - the cell's only bench, about 2 minutes
    * - pump_i, pump_p
      - bench/tb_pump.sp
-     - Both pumps with lpf and the ring at three points of the window, in one process of about 2.5 minutes.
-       bench/tb_step.sp gives the loop constants and is allowed 45 minutes a corner.
+     - Both pumps with lpf and the ring in bands 0, 16 and 31 at three points of the window, in one process of
+       17 to 21 minutes beside other runs. bench/tb_step.sp gives the loop constants and is allowed 45 minutes a
+       corner.
    * - pump_i (fll path)
      - bench/tb_fll.sp
      - the fll and fup override with pump_en low, in one 60 ns transient
@@ -491,3 +492,115 @@ Figures not judged
 At ss_m40C_1v71 the pump bench puts the preset level vc_mid at V_e = 0.237 V, near the slow end of the window, and
 vprop sits 109 mV above vctl at V_e = 0.4 V, where the other crossings give −24 to −27 mV. Neither figure has a
 limit, but both bear on the temperature-following vc_mid that is still to be built.
+
+Second run
+----------
+
+The second run was made on the cells of ab78253, with the ring's held band switches, the second pump design and
+pump_p's held switches, as schematics with estimated wire loads simulated by ngspice 45 through ``signoff sim``.
+No figure below comes from the model or from an extracted layout. The detector, ring, buffer, prescaler, divider
+and filter runs were started on 5b42486, whose files for those benches are the same as in ab78253, and the pump,
+fll and leakage runs were made again on ab78253. ``--summary``, run in a checkout of ab78253, judged none of the
+36 runs stale. Two pump runs first passed the configuration's 30-minute time-out while a sign-off run shared the
+machine and were run again. The four pump runs that passed took 16.6 to 21.1 minutes. The sign-off corners were not run here, since the
+blocks bench runs the same benches there in CI. The runs took 179 CPU minutes.
+
+====================  ============  ============  =====================  ====================
+bench                 ss_m40C_1v71  ff_125C_1v71  ff_m40C_1v89_rc_high   ss_125C_1v71_rc_low
+====================  ============  ============  =====================  ====================
+tb_bbpd               fail (2)      fail (2)      fail (1)               fail (1)
+tb_pump               pass          pass          pass                   pass
+tb_fll                pass          pass          pass                   pass
+tb_lpf                pass          pass          pass                   pass
+tb_vco                fail (1)      fail (1)      fail (1)               fail (1)
+tb_cml2cmos           pass          pass          pass                   pass
+tb_presc23            pass          pass          pass                   pass
+tb_swallow            fail (1)      pass          pass                   fail (1)
+leak                  pass          pass          pass                   pass
+====================  ============  ============  =====================  ====================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - figure
+     - ss_m40C_1v71
+     - ff_125C_1v71
+     - ff_m40C_1v89_rc_high
+     - ss_125C_1v71_rc_low
+   * - bbpd offset (ps)
+     - −6.50
+     - 9.99
+     - 1.36
+     - −5.56
+   * - bbpd slower resolution of ±1 ps (ns)
+     - 0.98
+     - 0.45
+     - 1.22
+     - 0.65
+   * - charge per window at V_e = 0.2 V (fC)
+     - 2.13
+     - 1.93
+     - 1.74
+     - 2.19
+   * - dn over up integral charge
+     - 0.967
+     - 0.973
+     - 0.948
+     - 0.982
+   * - dn over up vprop step at V_e = 0.4 V
+     - 0.996
+     - 1.011
+     - 0.989
+     - 1.004
+   * - vprop time constant at V_e = 0.2 V, band 16 (ns)
+     - 0.27
+     - 0.38
+     - 0.25
+     - 0.33
+   * - longest vprop time constant (ns)
+     - 0.35
+     - 0.66
+     - 0.36
+     - 0.66
+   * - band 0 at V_e = 0.2 and 0.4 V (MHz)
+     - 365, 588
+     - 214, 348
+     - 390, 659
+     - 195, 319
+   * - band 31 at V_e = 0.4 and 0.6 V (MHz)
+     - 1297, 1714
+     - 786, 1107
+     - 1478, 2080
+     - 717, 988
+   * - earliest win start (clk cycles)
+     - 1.677
+     - 1.812
+     - 1.844
+     - 1.684
+   * - largest leakage onto vctl (nA)
+     - 0.0818
+     - 0.147
+     - 0.0644
+     - 0.201
+   * - leakage over the pump's average current (%)
+     - 0.0714
+     - 0.156
+     - 0.0359
+     - 0.159
+   * - fll charge a window, fup high and low (fC)
+     - −1.63, 1.54
+     - −3.97, 4.01
+     - −3.25, 3.10
+     - −2.53, 2.48
+
+The pumps now meet their matching and the leakage its rule at every crossing. The largest leakage onto vctl is
+0.147 nA at ff_125C_1v71 (0.156 % of the pump's average current), where the first run gave 3837 nA. The integral
+charges of dn and up differ by 1.8 to 5.2 % and the vprop steps by 0.4 to 1.1 %. fll passed at every crossing, with
+−1.63 to −3.97 fC a window for fup high and 1.54 to 4.01 fC for fup low.
+
+The detector, the ring and the divider are the cells of the first run, and their figures and failures are the
+same: the detector's offset at ss_m40C_1v71 (−6.50 ps), ff_125C_1v71 (+10 ps or more, with a fb edge 10 ps late
+decided as dn) and ss_125C_1v71_rc_low (−5.56 ps), its 1.22 ns resolution of a 1 ps input at ff_m40C_1v89_rc_high
+and the stop of its power run at ss_m40C_1v71, the bands at vc_mid at all four crossings, and the window start at
+the top of the divider's range at the two slow crossings. Each stays listed in signoff/pending.

@@ -192,8 +192,8 @@ column.
        vprop_leakage).
      - row leak_share (bench/leak.py in the blocks bench, every band at V_e = 0.2, 0.4 and 0.6 V) at every
        corner, and the leakage bench of ``make crossings``
-     - fixed; worst 0.45 nA (0.48 % of the pump current) at ff with 125 °C and 1.71 V, schematic, leakage bench of
-       the crossings run
+     - fixed; worst 0.147 nA (0.156 % of the pump current) at ff with 125 °C and 1.71 V, schematic, leakage bench
+       of the second crossings run (doc/crossings.rst)
    * - L2
      - The closed run lasted 30 reference cycles from a start within 100 ppm, and the proportional path alone
        holds ±300 ppm, so a loop with a dead or overpowered integral path passed lock_err_ps. The step fit's free

@@ -26,19 +26,15 @@ follow the buffer.
 
 ## Results
 
-The figures below come from runs of the benches with `signoff sim`, one bench at one corner at a time, on the
-schematic with estimated wire loads, simulated by ngspice 45: the blocks bench in runs b_CORNER on a clean clone,
-the loop bench in runs loop2_CORNER (ff again in run l_ff on the clean clone, with the same figures) and the
-temperature hold in runs th_CORNER. The rows marked new4 come from runs new4_blocks_CORNER of this revision's
-blocks bench, whose step bench now measures 800 MHz at a 10 ps step; the other figures of those runs, and every
-figure of the loop bench, the temperature hold and the divider in the whole .ci/run on a clean clone of f133275
-(run ci_f133275), are the same as in the earlier runs, but for the model's t_cross at tt (247 against
-244 ns). None is from an extracted layout, since no block is drawn yet. Lock time and
+The figures below come from `signoff run signoff/txclk.toml --only spec` on a clean clone of ab78253 (run
+val_ab78253, on this 8-core machine with other runs beside it), which runs the blocks, loop, temperature-hold,
+divider and fll benches at every corner and the logic bench once. The whole .ci/run on a clean clone of
+d069459 (run ci_d069459) gave the same figures. They are figures of the schematic with estimated
+wire loads, simulated by ngspice 45. None is from an extracted layout, since no block is drawn yet. Lock time and
 jitter are figures of the loop model (model/, txloop) run by the blocks bench on the tables that it measured at the
-same corner; jitter is an estimate from the noise bench's impulse sensitivities and device noise, never a transient
-with noise. The loop bench follows the specification's two-run scheme (doc/design.rst), and each of its figures
-names its run. A whole `make signoff` on a clean clone was started with a later design of vc_mid, which left the
-loop bench's transistor run at ff without an operating point (doc/failures.rst), so it gives no figure here.
+same corner. Jitter is an estimate from the noise bench's impulse sensitivities and device noise, never a transient
+with noise. The loop bench follows the specification's two-run scheme (doc/design.rst), and each of its rows names
+the run that it comes from.
 
 | figure | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | limit | from |
 |---|---|---|---|---|---|
@@ -47,34 +43,35 @@ loop bench's transistor run at ff without an operating point (doc/failures.rst),
 | least overlap of adjacent bands (%) | 96.2 | 96.2 | 96.2 | ≥ 15 | schematic |
 | top band at vc_mid (MHz, project row) | 1057 | 719.0 | 1477 | ≥ 800 | schematic |
 | bottom band at vc_mid (MHz, project row) | 471.9 | 319.3 | 659.9 | ≤ 400 | schematic |
-| ΔTp/T at 800 MHz (ppm, runs new4) | 310.4 | 290.8 | 313.1 | 210 to 390 (stretch 255 to 345) | schematic |
-| ΔTi/ΔTp at 800 MHz (%, runs new4) | 5.87 | 7.23 | 7.00 | 4.375 to 8.125 | schematic |
-| ΔTp/T at 400 MHz (ppm) | 335.9 | 323.4 | 324.6 | 210 to 390 (stretch 255 to 345) | schematic |
-| ΔTi/ΔTp at 400 MHz (%) | 5.70 | 5.33 | 7.50 | 4.375 to 8.125 | schematic |
-| step fit's drift against ΔTi at 800 / 400 MHz (%, project rows, runs new4) | 2.38 / 1.09 | 5.49 / 4.67 | 1.33 / 3.22 | ≤ 25 | schematic |
+| ΔTp/T at 800 MHz (ppm) | 310.6 | 290.9 | 313.3 | 210 to 390 (stretch 255 to 345) | schematic |
+| ΔTi/ΔTp at 800 MHz (%) | 5.84 | 7.21 | 6.89 | 4.375 to 8.125 | schematic |
+| ΔTp/T at 400 MHz (ppm) | 336.0 | 323.3 | 324.5 | 210 to 390 (stretch 255 to 345) | schematic |
+| ΔTi/ΔTp at 400 MHz (%) | 5.69 | 5.33 | 7.51 | 4.375 to 8.125 | schematic |
+| step fit's drift against ΔTi at 800 / 400 MHz (%, project rows) | 2.34 / 1.06 | 5.42 / 4.65 | 1.77 / 3.28 | ≤ 25 | schematic |
 | vprop step up / dn at V_e = 0.4 V (mV) | 0.617 / 0.615 | 0.663 / 0.668 | 0.592 / 0.584 | | schematic |
-| worst mismatch of the vprop steps / of the window charges (%, project rows) | 4.67 / 5.46 | 2.76 / 3.22 | 3.51 / 8.22 | ≤ 10 | schematic |
+| worst mismatch of the vprop steps / of the window charges (%, project rows) | 4.67 / 5.46 | 2.76 / 3.22 | 3.49 / 8.21 | ≤ 10 | schematic |
 | largest leakage onto vctl (nA, and % of the pump current, project row) | 0.064 (0.037 %) | 0.20 (0.16 %) | 0.064 (0.036 %) | ≤ 10 % | schematic |
-| lock from reset, worst N and start phase (µs, runs new4) | 36.3 | 33.0 | 45.8 | ≤ 50 | model |
-| integrated jitter 10 kHz to 25 MHz at 800 / 400 MHz (ps rms, estimate, run new4) | | 7.26 / 12.85 | | ≤ 15 (stretch 10) at ss | model, estimate |
-| bang-bang dither alone at 800 / 400 MHz (ps rms, noiseless run, run new4) | | 3.62 / 3.75 | | | model |
-| band chosen at one end of the temperature range, margin to the window (mV, project row) | −27.6 | −15.9 | −68.0 | ≥ 0 | schematic |
-| phase detector offset in tb_bbpd (ps, runs new4) | 0.46 | −5.56 | 1.36 | budget 3 | schematic |
-| settling run: lock error over the last 10 cycles (ps) | 5.92 | 14.6 | 12.6 | ≤ 30 | schematic, fitted ring and divider |
-| settling run: slope of the phase error (ps a cycle, project row) | −0.20 | −0.14 | 0.22 | ±0.6 | schematic, fitted ring and divider |
-| settling run: lock point (ps) | 1.57 | −12.3 | 5.43 | | schematic, fitted ring and divider |
-| settling t_cross / t_rec, settling run (ns) | 250 / 520 | 216 / 420 | 256 / 440 | | schematic, fitted ring and divider |
-| settling t_cross / t_rec, model (ns, run ci_f133275) | 247 / 580 | 238 / 620 | 253 / 500 | | model |
-| model against the settling run, settle_err_pct (%) | 11.5 | 47.6 | 13.6 | ≤ 20 | model and schematic |
-| transistor run: ring cycles a fb period, wrong decisions, correction in 10 cycles (ps) | 16, 0, 70.5 | 16, 0, 69.1 | 16, 0, 72.6 | 16, 0, ≥ 20 | schematic |
-| supply power of the analog blocks, transistor run at 800 MHz (mW) | 4.69 | 5.07 | 4.75 | ≤ 20 at tt | schematic |
+| lock from reset, worst N and start phase (µs) | 36.3 | 33.0 | 45.8 | ≤ 50 | model |
+| integrated jitter 10 kHz to 25 MHz at 800 / 400 MHz (ps rms, estimate) | | 7.25 / 12.88 | | ≤ 15 (stretch 10) at ss | model, estimate |
+| bang-bang dither alone at 800 / 400 MHz (ps rms, noiseless run) | | 3.61 / 3.75 | | | model |
+| band chosen at one end of the temperature range, margin to the window (mV, project row) | −27.5 | −15.9 | −67.5 | ≥ 0 | schematic |
+| phase detector offset in tb_bbpd (ps) | 0.46 | −5.56 | 1.36 | budget 3 | schematic |
+| settling run: lock error over the last 10 cycles (ps) | 6.23 | 16.3 | 12.8 | ≤ 30 | schematic, fitted ring and divider |
+| settling run: slope of the phase error (ps a cycle, project row) | 0.28 | −0.15 | 0.34 | ±0.6 | schematic, fitted ring and divider |
+| settling run: lock point (ps) | 1.93 | −13.9 | 4.11 | | schematic, fitted ring and divider |
+| settling t_cross / t_rec, settling run (ns) | 256 / 520 | 218 / 440 | 241 / 520 | | schematic, fitted ring and divider |
+| settling t_cross / t_rec, model (ns) | 247 / 580 | 236 / 620 | 243 / 480 | | model |
+| model against the settling run, settle_err_pct (%) | 11.5 | 40.9 | 7.69 | ≤ 20 | model and schematic |
+| transistor run: ring cycles a fb period, wrong decisions, correction in 10 cycles (ps) | 16, 0, 69.6 | 16, 0, 69.0 | 16, 0, 71.4 | 16, 0, ≥ 20 | schematic |
+| supply power of the analog blocks, transistor run at 800 MHz (mW) | 4.71 | 5.08 | 4.77 | ≤ 20 at tt | schematic |
 | logic bench failures / cases, reset test unknown bits | 0 / 15, 0 | | | 0, ≥ 6, 0 | Verilated ctrl and model, Icarus |
 
 The ring of the loop bench runs in band 16 at tt, band 31 at ss and band 5 at ff. At ss the jitter at 800 MHz comes
 81 % from the ring's own noise, 12 % from vbn and 7 % from vprop, and at 400 MHz 82 % from the ring and 15 % from
 vprop. Power counts every analog block, the buffer included, with ctrl on a supply of its own; the duty-cycle
-corrector is not built yet. The settling run's lock point differs from the model's at ss because the detector's
-offset in the loop is larger than on its bench (doc/failures.rst).
+corrector is not built yet. At ss the settling run and the model disagree because the detector locks at −13.9 ps in
+the loop against −5.56 ps on its bench, and because its dn decisions near that point take up to 7.6 ns there, so
+that pump_i sometimes integrates the previous decision (doc/failures.rst).
 
 The rows of the specification that are not met yet, and every part not built yet, are listed with their reasons in
 signoff/pending, which `make signoff` prints.
@@ -119,9 +116,9 @@ The two set-up commands are:
 shortest bench at the crossing corners (doc/crossings.rst). `make sizing` writes the gm/ID, triode, delay and
 control-window tables of the kit's devices to build/sizing/. While designing, one bench runs at one corner with
 `signoff sim signoff/txclk.toml BENCH --corner tt_27C_1v80`. .ci/run installs what it uses, checks that the
-simulators and signoff are present, and runs `make test` and `make signoff`. A whole .ci/run took about 95
-minutes on 8 cores (run ci_f133275), far from its 30-minute aim; a 2-core machine would need more than 120
-(signoff/pending, ci_time).
+simulators and signoff are present, and runs `make test` and `make signoff`. A whole .ci/run on a clean clone of d069459 took
+5871 s on 8 cores with crossing runs beside it (run ci_d069459), and the landing CI of 5b42486 took 4916 s, far
+from the 30-minute aim. A 2-core machine would need more than 120 minutes (signoff/pending, ci_time).
 
 ## Folders
 
