@@ -90,7 +90,7 @@ foreach target -30 -24 -20 -18 -16 -14 -12 -10 -6 0 6
     meas tran after find v(up) at=44.9n
     let decision = after gt vhalf
     if decision ne (before gt vhalf)
-      let pass = 2
+      let pass = 3
     else
       let prior = -100
       let pass = pass + 1
@@ -99,13 +99,19 @@ foreach target -30 -24 -20 -18 -16 -14 -12 -10 -6 0 6
   meas tran tref when v(ref)=$&vhalf rise=2
   meas tran tfb when v(fb)=$&vhalf rise=2
   let skew = (tfb - tref)*1e12
-  if decision gt 0
-    meas tran tout when v(up)=$&vhalf rise=1 td=40n
+
+  * a skew that decided alike after both priors has no transition to time
+  if pass eq 3
+    if decision gt 0
+      meas tran tout when v(up)=$&vhalf rise=1 td=40n
+    else
+      meas tran tout when v(up)=$&vhalf fall=1 td=40n
+    end
+    let resolve = (tout - tref)*1e9
+    echo "case skew_ps $&skew up $&decision t_resolve_ns $&resolve"
   else
-    meas tran tout when v(up)=$&vhalf fall=1 td=40n
+    echo "case skew_ps $&skew up $&decision t_resolve_ns none"
   end
-  let resolve = (tout - tref)*1e9
-  echo "case skew_ps $&skew up $&decision t_resolve_ns $&resolve"
 end
 .endc
 .end
