@@ -35,7 +35,7 @@ signoff: model cosim
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
-	  $(PYTHON) bench/walltime.py $(BUILD)/signoff/$$(basename $$config .toml) || status=1; \
+	  $(PYTHON) bench/benchtime.py $(BUILD)/signoff/$$(basename $$config .toml) || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

@@ -13,7 +13,7 @@ import pump
 import step
 import temphold
 import tuning
-from common import BenchError, environment, tables, workers
+from common import BenchError, environment, tables, times, workers
 
 
 def simulations():
@@ -72,6 +72,8 @@ def main():
     except BenchError as error:
         print(f"blocks: {error}", file=sys.stderr)
         return 1
+    finally:
+        times()
     return 0
 
 

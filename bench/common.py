@@ -2,17 +2,20 @@ import math
 import os
 import pathlib
 import re
+import resource
 import subprocess
+import time
 
 ROOT = pathlib.Path.cwd()
 TXMEAS = ROOT / "build/model/txmeas"
 
 
 def workers():
-    """ngspice processes that one bench runs side by side: two, the most that the architecture allows, or one on a
-    single core. signoff runs as many benches at once as there are cores, so the machine stays busy either way, and a
-    bench that runs alone, as a fault's does, keeps two cores busy even on a 2-core machine."""
-    return max(1, min(2, os.cpu_count() or 1))
+    """ngspice processes that one bench runs side by side: half the cores that this process may use, at least two
+    and never more than the cores. signoff runs several benches at once, so half keeps the machine busy without
+    crowding it, and a bench that runs alone, as a fault's does, still takes several cores."""
+    cores = len(os.sched_getaffinity(0))
+    return max(1, min(cores, max(2, cores // 2)))
 
 
 FAILURE = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error|"
@@ -22,6 +25,18 @@ FAILURE = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\
 
 class BenchError(Exception):
     pass
+
+
+STARTED = time.monotonic()
+
+
+def times():
+    """Wall and CPU seconds of this bench so far, the CPU of its ngspice runs and model commands included."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    print(f"bench_wall_s = {time.monotonic() - STARTED:.0f}", flush=True)
+    print(f"bench_cpu_s = {cpu:.0f}", flush=True)
 
 
 def environment(name):

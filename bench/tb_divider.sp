@@ -125,6 +125,9 @@ tran 20p 50n
 meas tran idiv avg i(vdiv) from=20e-9 to=50e-9
 let power = idiv*v(vdd)[0]*1e3
 echo divider_power_mw = $&power
+
+* ngspice's own analysis time, which the bench time report reads
+rusage time
 .endc
 
 .end

@@ -71,5 +71,8 @@ let q_fll_fast_fc = -q_fast*1e15/2
 let q_fll_slow_fc = -q_slow*1e15/2
 let fll_ok = (q_fll_fast_fc lt -0.5)*(q_fll_slow_fc gt 0.5)*(abs(q_idle_fc) lt 0.2)
 print q_idle_fc q_fll_fast_fc q_fll_slow_fc fll_ok
+
+* ngspice's own analysis time, which the bench time report reads
+rusage time
 .endc
 .end
