@@ -3,7 +3,6 @@ import math
 import pathlib
 import re
 
-import tuning
 from common import BenchError, compose, environment, folder, report, simulate, supply, write_table
 
 ISF_DECK = "bench/tb_isf.sp"
@@ -134,7 +133,7 @@ def spectrum(output):
 def isf_control(devices):
     saves = " ".join(f"v({node})" for node in HELD)
     lines = ["set noaskquit", "set sqrnoise", "set wr_singlescale", "set wr_vecnames",
-             f"save v(outp) v(outn) v(vdd) v(probe_g) i(vtd) i(vring) v(xvco.vbn) {saves}",
+             f"save v(outp) v(outn) v(vdd) v(probe_g) i(vring) v(xvco.vbn) {saves}",
              "set curplot = new", "set scratch = $curplot", f"let vsup = {supply():.6g}"]
     lines += [f"let {name} = 0" for name in ("vc_top", "fnow", "code", "trial", "bit", "vnow", "dv", "vfin", "f0",
                                              "vbn0", "pring", "period_now", "first_now", "stop_now", "level",
@@ -143,8 +142,8 @@ def isf_control(devices):
               "let fq = vector(4)", f"let hv = vector({len(HELD)})"]
 
     # threshold of the lvt load, as the tuning table takes it
-    lines += [*tuning.sweep_lines(),
-              "let {$scratch}.vc_top = v(vdd)[0] - vsg_t - 0.2",
+    lines += ["op",
+              "let {$scratch}.vc_top = v(probe_g) - 0.2",
               "setplot $scratch",
               'echo "noise 0 vc_top $&vc_top"']
 

@@ -46,10 +46,14 @@ cwck ck 0 20f   $ estimated wire to presc23 and the corrector
 vbnhold bn_src 0 {vbn0}
 rbnhold bn_src xvco.vbn {rbn} noisy=0
 
-* threshold probe of the lvt load
-vtg probe_g vdd 0
-vtd probe_d vdd -0.05
+* threshold probe as the pump and step benches define it (0.1 uA a square at 50 mV), servoed by a bench
+* amplifier whose output is filtered to 10 us, so that one operating point gives it and the transients see no
+* stiff node
+iprobe_t probe_d 0 0.5714u
 xprobe probe_d probe_g vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.7 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+eprobe probe_e 0 vol='v(vdd) - 0.05 + 1000*(v(probe_d) - v(vdd) + 0.05)'
+rprobe probe_e probe_g 10meg
+cprobe probe_g 0 1p
 
 .ic v(xvco.p1)=1.5 v(xvco.n1)=1.7
 .options method=trap

@@ -40,36 +40,31 @@ vbufbias buf_bias 0 0.7
 cwoutp outp 0 10f   $ estimated wire to cml2cmos
 cwoutn outn 0 10f   $ estimated wire to cml2cmos
 
-* threshold probe
-vtg probe_g vdd 0
-vtd probe_d vdd -0.05
+* threshold probe as the pump and step benches define it (0.1 uA a square at 50 mV), servoed by a bench
+* amplifier whose output is filtered to 10 us, so that one operating point gives it and the transients see no
+* stiff node
+iprobe_t probe_d 0 0.5714u
 xprobe probe_d probe_g vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.7 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+eprobe probe_e 0 vol='v(vdd) - 0.05 + 1000*(v(probe_d) - v(vdd) + 0.05)'
+rprobe probe_e probe_g 10meg
+cprobe probe_g 0 1p
 
 .ic v(xdut.p1)=1.5 v(xdut.n1)=1.7
 .options method=trap klu
 
 .control
 set noaskquit
-save v(outp) v(outn) i(vdd) v(vdd) v(probe_g) i(vtd) i(vmeasc) i(vp)
+save v(outp) v(outn) i(vdd) v(vdd) v(probe_g) i(vmeasc) i(vp)
 
-* threshold at 0.1 uA per square, which is where the load current at 0.4 V extrapolates to zero
-* in 20 mV steps, then 1 mV steps around the crossing, since every point needs gmin steps
-dc vtg 0 -1.2 -0.02
-let vsg_probe = v(vdd) - v(probe_g)
-let i_probe = abs(i(vtd))
-meas dc vsg_c find vsg_probe when i_probe=5.714e-7
-let probe_from = 0.02 - vsg_c
-let probe_to = -0.02 - vsg_c
-dc vtg $&probe_from $&probe_to -0.001
-let vsg_probe = v(vdd) - v(probe_g)
-let i_probe = abs(i(vtd))
-meas dc vsg_t find vsg_probe when i_probe=5.714e-7
-let supply = v(vdd)[0]
+* top of the control window by the threshold probe
+op
+let vtp = v(vdd) - v(probe_g)
+let supply = v(vdd)
 
 set curplot = new
 set scratch = $curplot
-let vtp = dc2.vsg_t
-let vsup = dc2.supply
+let vtp = op1.vtp
+let vsup = op1.supply
 let vtp_mv = vtp*1000
 print vtp_mv
 let vc_top = vsup - vtp - 0.2

@@ -10,20 +10,10 @@ VC_MID = 0.4
 VCO_DECK = "bench/tb_vco.sp"
 
 
-def sweep_lines():
-    """V_SG of the lvt probe at its threshold current: a 20 mV sweep over the whole range, then 1 mV steps over
-    40 mV around the crossing. Every point solves the whole deck, and the ring's unstable operating point needs
-    gmin steps at each, so a single 2 mV sweep over the range took minutes."""
-    probe = ["let vsg_probe = v(vdd) - v(probe_g)", "let i_probe = abs(i(vtd))"]
-    return ["dc vtg 0 -1.2 -0.02", *probe, "meas dc vsg_c find vsg_probe when i_probe=5.714e-7",
-            "let probe_from = 0.02 - vsg_c", "let probe_to = -0.02 - vsg_c",
-            "dc vtg $&probe_from $&probe_to -0.001", *probe, "meas dc vsg_t find vsg_probe when i_probe=5.714e-7"]
-
-
 def threshold_lines():
-    """Threshold of the lvt load as tb_vco takes it, and vc_top from it."""
-    return [*sweep_lines(),
-            "let top = v(vdd)[0] - vsg_t - 0.2",
+    """vc_top from the threshold probe, which its servo sets in one operating point."""
+    return ["op",
+            "let top = v(probe_g) - 0.2",
             'set top = "$&top"',
             "echo vc_top $&top"]
 
@@ -56,7 +46,7 @@ def frequency_lines(label, vctl="vnow", vprop="vnow"):
 
 def tuning_control(cases):
     """One transient for each (band, V_e)."""
-    lines = ["save v(outp) v(outn) v(vdd) v(probe_g) i(vtd)", *threshold_lines()]
+    lines = ["save v(outp) v(outn) v(vdd) v(probe_g)", *threshold_lines()]
     for band, overdrive in cases:
         lines += band_lines(band) + [f"let vnow = $top - {overdrive}"]
         lines += frequency_lines(f"tune {band} {overdrive}")
@@ -117,7 +107,7 @@ LOAD_HZ = 10e6
 def fit_control(band):
     """Tuning points of one band, the ring's sensitivities to vctl and vprop apart at vc_mid, and its small-signal
     gate loads on both at vc_mid, from the ring's operating point with the ring held still."""
-    lines = ["save v(outp) v(outn) v(vdd) v(probe_g) i(vtd) v(vctl) v(vprop) i(vmeasc) i(vp)",
+    lines = ["save v(outp) v(outn) v(vdd) v(probe_g) v(vctl) v(vprop) i(vmeasc) i(vp)",
              *threshold_lines(), *band_lines(band)]
     for overdrive in FIT_POINTS:
         lines += [f"let vnow = $top - {overdrive}", *frequency_lines(f"tune {band} {overdrive}")]
