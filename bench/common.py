@@ -4,18 +4,42 @@ import pathlib
 import re
 import resource
 import subprocess
+import threading
 import time
 
 ROOT = pathlib.Path.cwd()
 TXMEAS = ROOT / "build/model/txmeas"
 
 
+def cores():
+    return len(os.sched_getaffinity(0))
+
+
 def workers():
-    """ngspice processes that one bench runs side by side: half the cores that this process may use, at least two
-    and never more than the cores. signoff runs several benches at once, so half keeps the machine busy without
-    crowding it, and a bench that runs alone, as a fault's does, still takes several cores."""
-    cores = len(os.sched_getaffinity(0))
-    return max(1, min(cores, max(2, cores // 2)))
+    """Threads that one bench runs its ngspice decks from: one for each core that this process may use. Each new
+    run still waits for a free core (free_core), so benches that signoff runs side by side share the cores, while a
+    bench that runs alone, as a fault's does, takes all of them."""
+    return cores()
+
+
+def running_simulations():
+    count = 0
+    for entry in os.scandir("/proc"):
+        if entry.name.isdigit():
+            try:
+                count += pathlib.Path(entry.path, "comm").read_text().strip() == "ngspice"
+            except OSError:
+                continue
+    return count
+
+
+LAUNCH = threading.Lock()
+
+
+def free_core():
+    """Wait until fewer ngspice processes run on the machine than this bench may use cores."""
+    while running_simulations() >= cores():
+        time.sleep(1)
 
 
 FAILURE = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error|"
@@ -88,12 +112,16 @@ def simulate(name, text):
     deck = folder() / f"{name}.sp"
     log = folder() / f"{name}.log"
     deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder(), capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
-    failed = [line for line in (done.stdout + done.stderr).split("\n") if FAILURE.search(line)]
-    if done.returncode or failed:
-        raise BenchError(f"ngspice failed on {deck}: {(failed or [f'exit code {done.returncode}'])[0].strip()}")
-    return done.stdout
+    with LAUNCH:
+        free_core()
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder(), stdout=subprocess.PIPE,
+                                   stderr=subprocess.PIPE, text=True)
+    stdout, stderr = process.communicate()
+    log.write_text(stdout + stderr)
+    failed = [line for line in (stdout + stderr).split("\n") if FAILURE.search(line)]
+    if process.returncode or failed:
+        raise BenchError(f"ngspice failed on {deck}: {(failed or [f'exit code {process.returncode}'])[0].strip()}")
+    return stdout
 
 
 def measure(*args):
