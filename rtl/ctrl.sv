@@ -58,11 +58,16 @@ module ctrl (
     // the gains measured at the corners.
     localparam logic [12:0] GAIN_NOMINAL = 13'd3333;
     localparam logic [12:0] GAIN_START = 13'd3100;
-    localparam logic [12:0] GAIN_MIN = 13'd1280;
+    localparam logic [12:0] GAIN_MIN = 13'd640;
     localparam logic [12:0] START_DISTANCE = 13'd410;
-    localparam logic [12:0] COARSE_DISTANCE = 13'd820;
+    localparam logic [12:0] COARSE_DISTANCE = 13'd128;
     localparam logic [12:0] DAMP_DISTANCE = 13'd64;
-    localparam logic [13:0] LEARN_FINE = 14'd64;
+    localparam logic [11:0] RESOLVED_COUNTS = 12'd2;
+
+    // a period error of half the period at vc_mid puts the target at V_e = 0.2 or 0.6 V for a ring whose frequency
+    // is proportional to V_e
+    localparam logic [12:0] WINDOW_DISTANCE = 13'd2048;
+    localparam logic [13:0] LEARN_FINE = 14'd32;
     localparam logic [13:0] LEARN_COARSE = 14'd256;
     localparam logic [9:0] PUMP_MAX = 10'd1023;
 
@@ -283,6 +288,8 @@ module ctrl (
     logic        origin_long;
     logic [13:0] travel;
     logic        history;
+    logic        resolved;
+    logic        from_mid;
     logic [2:0]  stalls;
     logic [1:0]  damping;
     logic [12:0] gain;
@@ -432,6 +439,7 @@ module ctrl (
     logic [12:0] step_gain;
     logic [1:0]  damping_next;
     logic        stalled;
+    logic        outside_window;
     logic        length_step;
 
     assign entry_count = state == SEARCH ? result_count : window_count;
@@ -449,11 +457,13 @@ module ctrl (
     assign gain_learned = divided < GAIN_MIN ? GAIN_MIN : divided;
 
     assign length_step = state == DIVIDE && divide_phase == LENGTH;
-    assign stalled = history && !overshoot && distance >= last_distance;
-    // A small fine step that overshoots or gains nothing halves the next ones, so that the count settles on zero
-    // even where the steps straddle the zero window.
-    assign damping_next = ((overshoot || distance >= last_distance) && last_long && last_distance <= DAMP_DISTANCE
-                           && damping != 2'd3) ? damping + 2'd1 : damping;
+    // A count error of one cannot show whether a small step moved the ring, so only larger errors count as stalls.
+    assign stalled = history && resolved && !overshoot && distance >= last_distance;
+    // A small fine step that overshoots halves the next ones, so that the count settles on zero even where the
+    // steps straddle the zero window.
+    assign damping_next = (overshoot && last_long && last_distance <= DAMP_DISTANCE && damping != 2'd3)
+                          ? damping + 2'd1 : damping;
+    assign outside_window = state == DIVIDE && divide_phase == ORIGIN && from_mid && distance > WINDOW_DISTANCE;
     assign step_gain = !history && distance >= START_DISTANCE ? GAIN_START : gain;
     assign pump_full = pump_whole >> damping_next;
     assign travel_next = step_up ? travel + {4'd0, pump_length} : travel - {4'd0, pump_length};
@@ -480,7 +490,7 @@ module ctrl (
             locked_d = 1'b0;
             start_attempt = 1'b1;
         end else if (active && !locked && (attempt_cycles == CAL_LAST
-                     || (length_step && stalled && stalls == PINNED_STEPS - 3'd1))) begin
+                     || (length_step && stalled && stalls == PINNED_STEPS - 3'd1) || outside_window)) begin
             state_d = FAIL;
             fail = 1'b1;
         end else if (active && !locked && !fresh && attempt_cycles >= REACQUIRE_CYCLES) begin
@@ -595,6 +605,8 @@ module ctrl (
             origin_long <= 1'b0;
             travel <= '0;
             history <= 1'b0;
+            resolved <= 1'b0;
+            from_mid <= 1'b0;
             stalls <= '0;
             damping <= '0;
             gain <= GAIN_NOMINAL;
@@ -678,6 +690,7 @@ module ctrl (
             // acquisition step
             if (state_d == DIVIDE && state != DIVIDE) begin
                 step_up <= entry_up;
+                resolved <= entry_error >= RESOLVED_COUNTS;
                 divide_phase <= DISTANCE;
                 divisor <= {2'd0, entry_count};
                 remainder <= {3'd0, entry_error[11:1]};
@@ -698,7 +711,9 @@ module ctrl (
                     end
                 end
             end else if (state == DIVIDE && divide_phase == ORIGIN) begin
-                if (!history || (!origin_long && long_window && !learn)) begin
+                // each gain is learnt from the pumping since the last one, so a first pull that ran into a rail
+                // does not bias the later steps
+                if (!history || learn || (!origin_long && long_window)) begin
                     origin <= offset;
                     origin_long <= long_window;
                     travel <= '0;
@@ -732,6 +747,9 @@ module ctrl (
             // attempt timer, started at each start and at each loss of lock
             if (start_attempt || lose) attempt_cycles <= '0;
             else if (active && !locked && attempt_cycles != 13'h1fff) attempt_cycles <= attempt_cycles + 13'd1;
+
+            if (state_d == PRESET) from_mid <= 1'b1;
+            else if (state_d == PUMP || pump_en) from_mid <= 1'b0;
 
             if (state_d == PRESET) fresh <= 1'b1;
             else if (lose || state_d == RESUME) fresh <= 1'b0;

@@ -43,6 +43,10 @@ constexpr long loss_limit = 140;
 constexpr long slip_grace = 72;
 constexpr long lock_quiet = 200;
 
+// control window in V_e
+constexpr double window_low = 0.2;
+constexpr double window_high = 0.6;
+
 struct Straps {
     unsigned band = 16;
     unsigned p = 8;
@@ -485,6 +489,110 @@ std::string change_n(const Tables& tables)
            std::to_string(bench.controls().band);
 }
 
+// where the target lies in the control window of some band of the scaled ring, and at what V_e there
+struct Reach {
+    bool inside;
+    int band;
+    double ve;
+};
+
+Reach reach(const Tables& tables, double target, double scale)
+{
+    Reach best{false, -1, 0};
+    for (int band = 0; band < bands; ++band) {
+        if (!tables.has_band(band))
+            continue;
+        const double ve = tables.ve_for(band, target / scale);
+        const bool inside = ve >= window_low && ve <= window_high;
+        if (best.band < 0 || (inside && !best.inside) ||
+            (inside == best.inside && std::abs(ve - tables.vc_mid_ve) < std::abs(best.ve - tables.vc_mid_ve)))
+            best = {inside, band, ve};
+    }
+    return best;
+}
+
+struct GridPoint {
+    double ring;
+    double integral;
+    unsigned n;
+};
+
+// lock from reset over ring speed, integral gain and N: a target inside the control window of some band must lock
+// and hold, and one outside it must end in cal_fail without a lock
+std::string lock_grid(const Tables& tables)
+{
+    std::vector<GridPoint> grid;
+    const std::vector<double> integrals = {0.5, 0.7, 0.9, 1.1, 1.3, 1.5, 1.7};
+    for (double ring : {0.45, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6})
+        for (double integral : integrals)
+            for (unsigned n = 8; n <= 16; ++n)
+                grid.push_back({ring, integral, n});
+
+    // Beyond 1.6 times the speed the bottom band's pull at half the gain needs more than 100 us of pumping at
+    // b = 16, so the fast side is taken only where 400 MHz lies below the bottom band's window.
+    for (double integral : integrals)
+        grid.push_back({2.5, integral, 8});
+
+    std::vector<std::string> misses;
+    int locks = 0;
+    int failures = 0;
+    double slowest = 0;
+    std::string slowest_at;
+    double ve_low = 1e9;
+    double ve_high = -1e9;
+    for (std::size_t index = 0; index < grid.size(); ++index) {
+        const GridPoint& point = grid[index];
+        const std::string at = format("ring %.2f", point.ring) + format(", integral %.1f", point.integral) +
+                               ", N = " + std::to_string(point.n);
+        const Reach target = reach(tables, point.n * ref_frequency, point.ring);
+        const double phase = (index % 4 + 0.5) / 4 * ref_period;
+
+        Bench bench(tables, straps_for(point.n), 0.0, phase);
+        bench.loop().scale_ring(point.ring);
+        bench.loop().scale_integral(point.integral);
+        bench.release();
+        bench.run_until_status(status_locked | status_cal_fail, calibration_limit + 100);
+        const unsigned status = bench.read(address_status);
+        const double time = bench.since_release() * ref_period * 1e6;
+        try {
+            if (target.inside) {
+                bench.expect((status & status_cal_fail) == 0, format("cal_fail at %.1f us", time));
+                bench.expect((status & status_locked) != 0, "no lock within 100 us");
+                const State state = bench.loop().state();
+                hold_lock(bench, 1000);
+                bench.expect_no_false_lock();
+                ++locks;
+                if (time > slowest) {
+                    slowest = time;
+                    slowest_at = at;
+                }
+                ve_low = std::min(ve_low, state.ve);
+                ve_high = std::max(ve_high, state.ve);
+            } else {
+                bench.expect(!bench.ever_locked() && (status & status_locked) == 0,
+                             format("locked at %.1f us", time) + " outside the window");
+                bench.expect((status & status_cal_fail) != 0, "no cal_fail within 100 us");
+                ++failures;
+            }
+        } catch (const CaseFailure& failure) {
+            misses.push_back(at + format(" (V_e %.3f V", target.ve) + " in band " + std::to_string(target.band) +
+                             "): " + failure.what());
+        }
+    }
+
+    std::ostringstream text;
+    if (!misses.empty()) {
+        text << misses.size() << " of " << grid.size() << " points missed";
+        for (const auto& miss : misses)
+            text << "; " << miss;
+        throw CaseFailure(text.str());
+    }
+    text << grid.size() << " points, " << locks << " locked (slowest " << format("%.1f us", slowest) << " at "
+         << slowest_at << format(", V_e %.3f", ve_low) << format(" to %.3f V", ve_high) << "), " << failures
+         << " outside the window ended in cal_fail";
+    return text.str();
+}
+
 // a ring a quarter of the nominal speed cannot reach 800 MHz in any band, even with vctl at ground
 std::string calibration_failure(const Tables& tables)
 {
@@ -501,6 +609,43 @@ std::string calibration_failure(const Tables& tables)
     bench.expect_no_false_lock();
     return "cal_fail after " + format("%.1f us", at * ref_period * 1e6) + " in band " +
            std::to_string(bench.controls().band);
+}
+
+// with the integral pump dead, vctl never answers the acquisition steps, as at a rail
+std::string pinned(const Tables& tables)
+{
+    const unsigned n = 16;
+    Bench bench(tables, straps_for(n));
+    bench.loop().scale_ring(n * ref_frequency * 1.06 / tables.frequency(16, tables.vc_mid_ve));
+    bench.loop().scale_integral(0);
+    bench.release();
+    bench.run(3);
+    bench.expect(!bench.write(address_ctrl, ctrl_en | ctrl_dcc_en | ctrl_manual), "CTRL write refused");
+    bench.expect(!bench.write(address_band, 16), "BAND write refused");
+    const long start = bench.cycle();
+    bench.expect(bench.run_until([&] { return bench.controls().preset; }, 5), "no preset after the BAND write");
+    bench.expect(bench.run_until([&] { return !bench.controls().preset; }, 160), "preset longer than 160 cycles");
+
+    // the sequencer parks with preset high
+    int steps = 0;
+    bool fll = false;
+    bench.run_until(
+        [&] {
+            const Controls controls = bench.controls();
+            if (controls.fll && !fll)
+                ++steps;
+            fll = controls.fll;
+            return controls.preset || controls.pump_en;
+        },
+        calibration_limit);
+    const long at = bench.cycle() - start;
+    bench.expect((bench.read(address_status) & status_cal_fail) != 0, "no cal_fail after the steps");
+    bench.expect(bench.read(address_state) == state_fail, "sequencer not parked after cal_fail");
+    bench.expect(steps == 4, std::to_string(steps) + " fll steps before cal_fail");
+    bench.expect(!bench.ever_locked(), "locked with a dead integral pump");
+    bench.expect_no_false_lock();
+    return "cal_fail " + format("%.1f us", at * ref_period * 1e6) + " after the BAND write, after " +
+           std::to_string(steps) + " fll steps, never locked";
 }
 
 // band 31 reaches 800 MHz only near the fast end of the control window
@@ -639,6 +784,8 @@ int main()
         {"loss_frequency", loss_frequency},
         {"change_n", change_n},
         {"calibration_failure", calibration_failure},
+        {"lock_grid", lock_grid},
+        {"pinned", pinned},
         {"end_band", end_band},
         {"registers", registers},
         {"resume", resume},
