@@ -1,12 +1,14 @@
 * Supplies, straps, ref, reset and ctrl through d_cosim with its kit input and output cells: the part that
 * the loop bench's two closed runs share (bench/tb_loop.sp on transistors, bench/tb_settle.sp for settling).
-* The deck that includes it sets vdd, band4 to band0 and tref, and holds the loop between these nets.
+* The deck that includes it sets vdd, band4 to band0 and tref, and holds the loop between these nets. The relock
+* strap stays low unless a run sets relock to the supply.
 
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 vlogic vlogic 0 {vdd}
 
-* straps: band from the parameters (16 by default), P = 8, S = 0, resume
+* straps: band from the parameters (16 by default), P = 8, S = 0, resume, and relock, which takes precedence
+.param relock=0
 vhigh high 0 {vdd}
 vlow low 0 0
 vband4 b4strap 0 {band4}
@@ -14,6 +16,7 @@ vband3 b3strap 0 {band3}
 vband2 b2strap 0 {band2}
 vband1 b1strap 0 {band1}
 vband0 b0strap 0 {band0}
+vrelock relockstrap 0 {relock}
 
 * ref: one early edge arms the swallow counters, then 50 MHz from two cycles before tref
 varm refarm 0 pulse(0 {vdd} 1n 50p 50p 2n 1)
@@ -34,14 +37,14 @@ cwrefin ref 0 10f   $ estimated wire to ctrl
 cwfbin fbd 0 10f   $ estimated wire to ctrl
 cwupin upd 0 10f   $ estimated wire to ctrl
 
-aread [refin fbin upin reset b4strap b3strap b2strap b1strap b0strap high low low low low high low]
-+ [dref_n dfb_n dup_n drst_n dband4 dband3 dband2 dband1 dband0 dp3 dp2 dp1 dp0 ds dresume didle] toctrl
+aread [refin fbin upin reset b4strap b3strap b2strap b1strap b0strap high low low low low high relockstrap low]
++ [dref_n dfb_n dup_n drst_n dband4 dband3 dband2 dband1 dband0 dp3 dp2 dp1 dp0 ds dresume drelock didle] toctrl
 .model toctrl adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 
 * ctrl, most significant bit first, with the register port idle and every output to a pin inverted here and
 * again by its kit inverter
 actrl [didle didle didle didle didle didle didle didle didle didle didle didle didle didle didle
-+ dresume ds dp3 dp2 dp1 dp0 dband4 dband3 dband2 dband1 dband0 ~dup_n ~dfb_n drst_n ~dref_n]
++ drelock dresume ds dp3 dp2 dp1 dp0 dband4 dband3 dband2 dband1 dband0 ~dup_n ~dfb_n drst_n ~dref_n]
 + [qpslverr qprdata7 qprdata6 qprdata5 qprdata4 qprdata3 qprdata2 qprdata1 qprdata0 qlocked ~qalign ~qfup ~qfll
 + qdcc_en ~qpump_en ~qpreset ~qboost1 ~qboost0 ~qa3 ~qa2 ~qa1 ~qa0 ~qs ~qp3 ~qp2 ~qp1 ~qp0
 + ~qband4 ~qband3 ~qband2 ~qband1 ~qband0] ctrl

@@ -73,6 +73,7 @@ void Loop::evaluate()
     model.boot_p = pins_.boot_p & 15;
     model.boot_s = pins_.boot_s;
     model.boot_resume = pins_.boot_resume;
+    model.boot_relock = pins_.boot_relock;
     model.psel = pins_.psel;
     model.penable = pins_.penable;
     model.pwrite = pins_.pwrite;
@@ -108,6 +109,8 @@ void Loop::apply(const Controls& next)
         integrate(now_);
     if (next.pump_en != controls_.pump_en)
         note(Signal::pump_en, next.pump_en);
+    if (next.locked != controls_.locked)
+        note(Signal::locked, next.locked);
     controls_ = next;
     if (analog) {
         update_proportional();

@@ -35,6 +35,7 @@ struct Pins {
     unsigned boot_p = 8;
     bool boot_s = false;
     bool boot_resume = false;
+    bool boot_relock = false;
     bool psel = false;
     bool penable = false;
     bool pwrite = false;
@@ -97,7 +98,7 @@ struct State {
     Apb apb;
 };
 
-enum class Signal { ref, fb, up, win, pump_en };
+enum class Signal { ref, fb, up, win, pump_en, locked };
 
 struct Transition {
     double time;

@@ -90,8 +90,9 @@ Worst worst(const std::vector<LockCase>& cases)
 
 // step response
 
-StepResponse step_response(const Tables& tables, const Start& start, long cycles, bool held)
+StepResponse step_response(const Tables& tables, const Start& start, long cycles, StepEntry entry)
 {
+    const bool held = entry == StepEntry::held;
     StepResponse response;
     response.ve = tables.ve_for(start.band, start.n * ref_frequency * (1 + start.freq_err));
 
@@ -100,7 +101,8 @@ StepResponse step_response(const Tables& tables, const Start& start, long cycles
     setup.pins.boot_band = static_cast<unsigned>(start.band);
     setup.pins.boot_p = static_cast<unsigned>(start.n / 2);
     setup.pins.boot_s = start.n % 2;
-    setup.pins.boot_resume = true;
+    setup.pins.boot_resume = entry != StepEntry::relock;
+    setup.pins.boot_relock = entry == StepEntry::relock;
     setup.held.band = setup.pins.boot_band;
     setup.held.p = setup.pins.boot_p;
     setup.held.s = setup.pins.boot_s;
@@ -162,7 +164,7 @@ void write_wave(const std::string& path, const StepResponse& response, double vd
     const auto& all = response.transitions;
     std::vector<std::size_t> groups;
     for (std::size_t i = 0; i < all.size(); ++i)
-        if (all[i].signal != Signal::win && all[i].signal != Signal::pump_en &&
+        if ((all[i].signal == Signal::ref || all[i].signal == Signal::fb || all[i].signal == Signal::up) &&
             (groups.empty() || all[i].time > all[groups.back()].time))
             groups.push_back(i);
 

@@ -42,7 +42,10 @@ struct StepResponse {
     double end;
 };
 
-StepResponse step_response(const Tables& tables, const Start& start, long cycles, bool held);
+// ctrl leaves reset in RESUME or at the hand-off of a relock, or pump_en is held high at b = 1 instead
+enum class StepEntry { resume, relock, held };
+
+StepResponse step_response(const Tables& tables, const Start& start, long cycles, StepEntry entry);
 void write_wave(const std::string& path, const StepResponse& response, double vdd);
 
 // closed loop at one output frequency with the controls held at b = 1

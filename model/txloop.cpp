@@ -13,7 +13,7 @@ namespace {
 
 const char* usage =
     "usage: txloop lock --tables DIR --seed S\n"
-    "       txloop step --tables DIR --wave FILE [--cycles K] [--held]\n"
+    "       txloop step --tables DIR --wave FILE [--cycles K] [--held | --relock]\n"
     "       txloop jitter --tables DIR --freq MHZ --seed S [--cycles K]\n"
     "       txloop check --tables DIR\n"
     "       txloop nominal --out DIR\n";
@@ -22,6 +22,7 @@ struct Options {
     std::string command;
     std::map<std::string, std::string> values;
     bool held = false;
+    bool relock = false;
 
     const std::string& get(const std::string& name) const
     {
@@ -48,7 +49,7 @@ Options parse(int argc, char** argv)
 {
     static const std::map<std::string, std::vector<std::string>> allowed = {
         {"lock", {"--tables", "--seed"}},
-        {"step", {"--tables", "--wave", "--cycles", "--held"}},
+        {"step", {"--tables", "--wave", "--cycles", "--held", "--relock"}},
         {"jitter", {"--tables", "--freq", "--seed", "--cycles"}},
         {"check", {"--tables"}},
         {"nominal", {"--out"}},
@@ -63,8 +64,10 @@ Options parse(int argc, char** argv)
         const std::string name = argv[i];
         if (std::find(names.begin(), names.end(), name) == names.end())
             throw std::invalid_argument(name + " does not apply to " + options.command);
-        if (name == "--held") {
-            options.held = true;
+        if (name == "--held" || name == "--relock") {
+            (name == "--held" ? options.held : options.relock) = true;
+            if (options.held && options.relock)
+                throw std::invalid_argument("--held and --relock exclude each other");
             continue;
         }
         if (i + 1 >= argc)
@@ -120,7 +123,8 @@ int step(const Options& options)
     const long cycles = options.number("--cycles", 150);
     if (cycles < 10)
         throw std::invalid_argument("--cycles must be 10 or more");
-    const StepResponse response = step_response(tables, start, cycles, options.held);
+    const StepEntry entry = options.held ? StepEntry::held : options.relock ? StepEntry::relock : StepEntry::resume;
+    const StepResponse response = step_response(tables, start, cycles, entry);
     write_wave(options.get("--wave"), response, tables.vdd);
     print("first_ref_ns", 1e9 * response.first_ref, 12);
     print("release_ns", 1e9 * response.release, 12);
@@ -129,6 +133,21 @@ int step(const Options& options)
             print("pump_en_ns", 1e9 * item.time, 12);
             break;
         }
+
+    // a lock that falls again within the run is printed with the count of its falls
+    int falls = 0;
+    double locked = -1;
+    for (const auto& item : response.transitions)
+        if (item.signal == Signal::locked) {
+            if (item.level && locked < 0)
+                locked = item.time;
+            else if (!item.level && locked >= 0)
+                ++falls;
+        }
+    if (locked >= 0) {
+        print("locked_ns", 1e9 * locked, 12);
+        print("lock_falls", falls);
+    }
     print("start_ve_v", response.ve);
     print("table_ve_v", start.ve);
     print("cycles", static_cast<double>(cycles));

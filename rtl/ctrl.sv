@@ -9,6 +9,7 @@ module ctrl (
     input  logic [3:0] boot_p,
     input  logic       boot_s,
     input  logic       boot_resume,
+    input  logic       boot_relock,
     input  logic       psel,
     input  logic       penable,
     input  logic       pwrite,
@@ -175,6 +176,7 @@ module ctrl (
     logic       dcc_enable;
     logic       manual;
     logic       resume;
+    logic       relock;
     logic [3:0] divide_p;
     logic       divide_s;
     logic [4:0] band_code;
@@ -209,7 +211,7 @@ module ctrl (
 
     always_comb
         case (paddr)
-            ADDR_CTRL:   read_data = {4'd0, resume, manual, dcc_enable, enable};
+            ADDR_CTRL:   read_data = {3'd0, relock, resume, manual, dcc_enable, enable};
             ADDR_DIV:    read_data = {3'd0, divide_s, divide_p};
             ADDR_BAND:   read_data = {3'd0, band_code};
             ADDR_ALPHA:  read_data = {4'd0, alpha_trim};
@@ -238,6 +240,7 @@ module ctrl (
     logic write_status;
     logic enable_next;
     logic resume_next;
+    logic relock_next;
     logic restart;
 
     assign write_ctrl = write_done && paddr == ADDR_CTRL;
@@ -249,7 +252,9 @@ module ctrl (
     // a write that changes the loop while it runs restarts the sequence in the same cycle
     assign enable_next = write_ctrl ? pwdata[0] : enable;
     assign resume_next = write_ctrl ? pwdata[3] : resume;
-    assign restart = enable && enable_next && (write_divide || write_band || resume_next != resume);
+    assign relock_next = write_ctrl ? pwdata[4] : relock;
+    assign restart = enable && enable_next
+                     && (write_divide || write_band || resume_next != resume || relock_next != relock);
 
     // sequencer
     logic [4:0]  search_band;
@@ -484,7 +489,9 @@ module ctrl (
             state_d = IDLE;
             locked_d = 1'b0;
         end else if (restart || state == IDLE) begin
-            if (state == IDLE && resume_next) state_d = RESUME;
+            // a relock enters at the hand-off from the present vctl and band
+            if (state == IDLE && relock_next) state_d = HANDOFF;
+            else if (state == IDLE && resume_next) state_d = RESUME;
             else state_d = PRESET;
             cycle_d = '0;
             locked_d = 1'b0;
@@ -752,7 +759,7 @@ module ctrl (
             else if (state_d == PUMP || pump_en) from_mid <= 1'b0;
 
             if (state_d == PRESET) fresh <= 1'b1;
-            else if (lose || state_d == RESUME) fresh <= 1'b0;
+            else if (lose || state_d == RESUME || (state == IDLE && state_d == HANDOFF)) fresh <= 1'b0;
 
             if (lose) lost <= 1'b1;
             else if (write_status && pwdata[1]) lost <= 1'b0;
@@ -785,12 +792,16 @@ module ctrl (
     always_ff @(posedge \ref )
         if (strap_load) begin
             resume <= boot_resume;
+            relock <= boot_relock;
             divide_p <= boot_p;
             divide_s <= boot_s;
             band_code <= boot_band;
             band_drive <= boot_band;
         end else begin
-            if (write_ctrl) resume <= pwdata[3];
+            if (write_ctrl) begin
+                resume <= pwdata[3];
+                relock <= pwdata[4];
+            end
             if (write_divide) begin
                 divide_p <= pwdata[3:0];
                 divide_s <= pwdata[4];

@@ -2,7 +2,7 @@
 // vector. The output stays within 32 bits, because the d_cosim shim tests output bits with a shift of an int.
 // pready is tied high inside ctrl and is left out.
 module ctrl_cosim (
-    input  logic [29:0] in,
+    input  logic [30:0] in,
     output logic [31:0] out
 );
 
@@ -17,11 +17,12 @@ module ctrl_cosim (
         .boot_p      (in[12:9]),
         .boot_s      (in[13]),
         .boot_resume (in[14]),
-        .psel        (in[15]),
-        .penable     (in[16]),
-        .pwrite      (in[17]),
-        .paddr       (in[21:18]),
-        .pwdata      (in[29:22]),
+        .boot_relock (in[15]),
+        .psel        (in[16]),
+        .penable     (in[17]),
+        .pwrite      (in[18]),
+        .paddr       (in[22:19]),
+        .pwdata      (in[30:23]),
         .band        (out[4:0]),
         .p           (out[8:5]),
         .s           (out[9]),

@@ -9,6 +9,7 @@
 #include <vector>
 
 #include "loop.hpp"
+#include "runs.hpp"
 #include "tables.hpp"
 
 namespace {
@@ -27,6 +28,7 @@ constexpr unsigned ctrl_en = 1;
 constexpr unsigned ctrl_dcc_en = 2;
 constexpr unsigned ctrl_manual = 4;
 constexpr unsigned ctrl_resume = 8;
+constexpr unsigned ctrl_relock = 16;
 
 constexpr unsigned status_locked = 1;
 constexpr unsigned status_lost = 2;
@@ -52,6 +54,7 @@ struct Straps {
     unsigned p = 8;
     bool s = false;
     bool resume = false;
+    bool relock = false;
 };
 
 class CaseFailure : public std::exception {
@@ -84,6 +87,7 @@ public:
         setup.pins.boot_p = straps.p;
         setup.pins.boot_s = straps.s;
         setup.pins.boot_resume = straps.resume;
+        setup.pins.boot_relock = straps.relock;
         setup.vctl = vctl;
         setup.first_ref = first_ref;
         loop_ = std::make_unique<Loop>(tables_, setup);
@@ -97,6 +101,14 @@ public:
     long cycle() const { return cycles_; }
     long slips() const { return slips_; }
     bool ever_locked() const { return ever_locked_; }
+
+    // largest phase error of an fb edge since the last call
+    double peak_error()
+    {
+        const double peak = peak_error_;
+        peak_error_ = 0;
+        return peak;
+    }
 
     void release(long held_cycles = 4)
     {
@@ -178,6 +190,7 @@ private:
     long balance_ = 0;
     bool slip_reported_ = false;
     long window_edges_ = 0;
+    double peak_error_ = 0;
     double window_first_ = 0;
     double window_last_ = 0;
     std::vector<std::string> violations_;
@@ -191,6 +204,8 @@ private:
             slip_reported_ = false;
         }
         last_error_ = cycle.error;
+        if (std::isfinite(cycle.error))
+            peak_error_ = std::max(peak_error_, std::abs(cycle.error));
         if (window_edges_ == 0)
             window_first_ = cycle.time;
         window_last_ = cycle.time;
@@ -720,8 +735,27 @@ std::string registers(const Tables& tables)
     bench.expect(!bench.write(address_ctrl, ctrl_en | ctrl_dcc_en), "CTRL write refused");
     bench.expect(bench.run_until([&] { return bench.controls().preset; }, 4), "no restart when en is set");
     bench.expect(bench.run_until_locked(calibration_limit), "no lock after en is set again");
+
+    // setting relock restarts from the preset, and en set again with relock enters at the hand-off
+    bench.expect(!bench.write(address_ctrl, ctrl_en | ctrl_dcc_en | ctrl_relock), "CTRL write refused");
+    bench.expect(bench.run_until([&] { return bench.controls().preset; }, 4), "no restart when relock is set");
+    bench.expect(bench.run_until_locked(calibration_limit), "no lock after relock is set");
+    bench.expect(!bench.write(address_ctrl, ctrl_dcc_en | ctrl_relock), "CTRL write refused");
+    bench.run(2);
+    bench.expect(!bench.write(address_ctrl, ctrl_en | ctrl_dcc_en | ctrl_relock), "CTRL write refused");
+    bool preset = false;
+    bench.expect(bench.run_until(
+                     [&] {
+                         preset = preset || bench.controls().preset || bench.controls().fll;
+                         return bench.controls().pump_en;
+                     },
+                     8),
+                 "no hand-off within 8 cycles of en with relock");
+    bench.expect(!preset, "en with relock went through a preset or an acquisition");
+    bench.expect(bench.run_until_locked(1000), "no lock within 1000 cycles of en with relock");
     bench.expect_no_false_lock();
-    return "reset values, read-back, four illegal DIV writes refused, bad_write cleared, en off and on";
+    return "reset values, read-back, four illegal DIV writes refused, bad_write cleared, en off and on, relock set "
+           "and entered with en";
 }
 
 // the transistor loop bench's start: in lock within 100 ppm with ref 100 ps late
@@ -752,6 +786,73 @@ std::string resume(const Tables& tables)
     bench.expect_no_false_lock();
     return "pump_en " + std::to_string(pump_en) + " cycles after the release, locked after " + std::to_string(locked) +
            " cycles";
+}
+
+// a relock from the largest error that acquisition hands off, at start phases across one ring period: the hand-off
+// sequence alone, with no preset, search, acquisition or loss of lock
+std::string relock(const Tables& tables)
+{
+    const int phases = 8;
+    long fastest = calibration_limit;
+    long slowest = 0;
+    double worst = 0;
+    std::string worst_at;
+    for (unsigned n : {8u, 16u})
+        for (double offset : {0.002, -0.002})
+            for (int phase = 0; phase < phases; ++phase) {
+                const double target = n * ref_frequency;
+                const std::string at = "N = " + std::to_string(n) + format(", %+.1f %%", 100 * offset) +
+                                       ", phase " + std::to_string(phase);
+                const int band = operating_band(tables, target);
+                Straps straps = straps_for(n, static_cast<unsigned>(band));
+                straps.relock = true;
+                const double ring_period = 1 / (target * (1 + offset));
+                Bench bench(tables, straps, vctl_for(tables, band, target * (1 + offset)), phase * ring_period / phases);
+                bench.release();
+
+                int aligns = 0;
+                bool align = false;
+                bool geared = false;
+                bool disturbed = false;
+                bool was_locked = false;
+                double peak = 0;
+                bench.run_until(
+                    [&] {
+                        const Controls controls = bench.controls();
+                        if (controls.align && !align) {
+                            ++aligns;
+                            bench.peak_error();
+                        }
+                        align = controls.align;
+                        disturbed = disturbed || controls.preset || controls.fll || controls.band != straps.band;
+                        if (controls.pump_en && controls.boost == 1)
+                            geared = true;
+                        was_locked = controls.locked;
+                        return controls.locked;
+                    },
+                    1000);
+                peak = bench.peak_error();
+                bench.expect(was_locked, "no lock within 1000 cycles of the release at " + at);
+                bench.expect(!disturbed, "the relock went through a preset, an acquisition or a band change at " + at);
+                bench.expect(aligns == 1, std::to_string(aligns) + " alignments of the divider at " + at);
+                bench.expect(geared, "no tracking at b = 4 before the lock at " + at);
+                const long locked = bench.since_release();
+                hold_lock(bench, 1000);
+                const unsigned status = bench.read(address_status);
+                bench.expect((status & (status_lost | status_cal_fail)) == 0, "lost or cal_fail set at " + at);
+                bench.expect_no_false_lock();
+                bench.expect(bench.read(address_ctrl) == (ctrl_en | ctrl_dcc_en | ctrl_relock),
+                             "CTRL.relock not taken from the strap at " + at);
+                fastest = std::min(fastest, locked);
+                slowest = std::max(slowest, locked);
+                if (peak > worst) {
+                    worst = peak;
+                    worst_at = at;
+                }
+            }
+    return "locked " + std::to_string(fastest) + " to " + std::to_string(slowest) +
+           " cycles after the release from +0.2 and -0.2 % at N = 8 and 16 and 8 phases each, largest phase error " +
+           format("%.2f ns", 1e9 * worst) + " at " + worst_at;
 }
 
 struct Case {
@@ -789,6 +890,7 @@ int main()
         {"end_band", end_band},
         {"registers", registers},
         {"resume", resume},
+        {"relock", relock},
     };
 
     int failures = 0;

@@ -10,6 +10,7 @@ module reset_tb;
     logic [3:0] boot_p = 4'd7;
     logic       boot_s = 1'b1;
     logic       boot_resume = 1'b0;
+    logic       boot_relock = 1'b0;
     logic       psel = 1'b0;
     logic       penable = 1'b0;
     logic       pwrite = 1'b0;
@@ -34,7 +35,7 @@ module reset_tb;
 
     ctrl dut (
         .\ref (ref_clock), .rst_n, .fb, .pd_up, .boot_band, .boot_p, .boot_s, .boot_resume,
-        .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
+        .boot_relock, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
         .band, .p, .s, .alpha, .boost, .preset, .pump_en, .dcc_en, .fll, .fup, .align, .locked
     );
 
@@ -139,6 +140,19 @@ module reset_tb;
         rst_n = 1'b1;
         repeat (400) @(negedge ref_clock) begin
             check_known("after a release into resume");
+            pd_up = ~pd_up;
+        end
+
+        // and with a relock from straps
+        rst_n = 1'b0;
+        boot_resume = 1'b0;
+        boot_relock = 1'b1;
+        #1 check_known("with reset applied a third time");
+        check_reset_values("with reset applied a third time");
+        repeat (4) @(negedge ref_clock) check_known("with reset held");
+        rst_n = 1'b1;
+        repeat (400) @(negedge ref_clock) begin
+            check_known("after a release into a relock");
             pd_up = ~pd_up;
         end
 
