@@ -18,6 +18,7 @@ struct LockCase {
 };
 
 constexpr int lock_phases = 4;
+constexpr int lock_sets = 3;
 constexpr double lock_timeout = 100e-6;
 constexpr double lock_hold = 10e-6;
 

@@ -86,21 +86,27 @@ int lock(const Options& options)
 {
     // a case that never locks is a measured failure, printed as such; only a run that stopped ends in an error
     const Tables tables = Tables::load(options.get("--tables"));
-    const auto cases = lock_cases(tables, static_cast<std::uint64_t>(options.number("--seed")));
+    const auto seed = static_cast<std::uint64_t>(options.number("--seed"));
+    std::vector<std::vector<LockCase>> sets;
+    for (int set = 0; set < lock_sets; ++set)
+        sets.push_back(lock_cases(tables, seed + static_cast<std::uint64_t>(set)));
+
     std::vector<std::string> unlocked, broken;
     for (int n = 8; n <= 16; ++n) {
         std::vector<LockCase> mine;
-        for (const auto& item : cases)
-            if (item.n == n) {
-                mine.push_back(item);
-                const std::string name = "n" + std::to_string(n) + "_p" + std::to_string(item.phase);
-                if (item.locked) {
-                    print("lock_case_us_" + name, 1e6 * item.time);
-                    continue;
+        for (int set = 0; set < lock_sets; ++set)
+            for (const auto& item : sets[static_cast<std::size_t>(set)])
+                if (item.n == n) {
+                    mine.push_back(item);
+                    const std::string name = "n" + std::to_string(n) + "_s" + std::to_string(seed + set) + "_p" +
+                                             std::to_string(item.phase);
+                    if (item.locked) {
+                        print("lock_case_us_" + name, 1e6 * item.time);
+                        continue;
+                    }
+                    std::printf("lock_case_us_%s = failed\n", name.c_str());
+                    (item.broken ? broken : unlocked).push_back("lock case " + name + ": " + item.failure);
                 }
-                std::printf("lock_case_us_%s = failed\n", name.c_str());
-                (item.broken ? broken : unlocked).push_back("lock case " + name + ": " + item.failure);
-            }
         const Worst result = worst(mine);
         if (result.failed)
             std::printf("lock_us = failed\n");
