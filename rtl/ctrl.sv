@@ -295,6 +295,9 @@ module ctrl (
     logic        history;
     logic        resolved;
     logic        from_mid;
+    logic        gain_known;
+    logic        one_count;
+    logic        final_step;
     logic [2:0]  stalls;
     logic [1:0]  damping;
     logic [12:0] gain;
@@ -539,7 +542,7 @@ module ctrl (
                     end
                 PUMP:
                     if (cycle == pump_cycles - 10'd1) begin
-                        state_d = ACQUIRE;
+                        state_d = final_step ? HANDOFF : ACQUIRE;
                         cycle_d = '0;
                     end
                 HANDOFF:
@@ -614,6 +617,9 @@ module ctrl (
             history <= 1'b0;
             resolved <= 1'b0;
             from_mid <= 1'b0;
+            gain_known <= 1'b0;
+            one_count <= 1'b0;
+            final_step <= 1'b0;
             stalls <= '0;
             damping <= '0;
             gain <= GAIN_NOMINAL;
@@ -689,6 +695,7 @@ module ctrl (
             // fresh acquisition
             if ((state_d == ACQUIRE || state_d == DIVIDE) && state != ACQUIRE && state != DIVIDE && state != PUMP) begin
                 history <= 1'b0;
+                gain_known <= 1'b0;
                 stalls <= '0;
                 damping <= '0;
                 gain <= GAIN_NOMINAL;
@@ -698,6 +705,7 @@ module ctrl (
             if (state_d == DIVIDE && state != DIVIDE) begin
                 step_up <= entry_up;
                 resolved <= entry_error >= RESOLVED_COUNTS;
+                one_count <= state == ACQUIRE && long_window && entry_error == 12'd1;
                 divide_phase <= DISTANCE;
                 divisor <= {2'd0, entry_count};
                 remainder <= {3'd0, entry_error[11:1]};
@@ -726,6 +734,7 @@ module ctrl (
                     travel <= '0;
                 end
                 if (learn) begin
+                    gain_known <= 1'b1;
                     divide_phase <= GAIN;
                     divisor <= moved_size;
                     remainder <= {2'd0, travel_size[12:1]};
@@ -741,6 +750,7 @@ module ctrl (
             end
 
             if (length_step) begin
+                final_step <= one_count && gain_known && damping_next == 2'd0;
                 pump_cycles <= pump_length;
                 travel <= travel_next;
                 damping <= damping_next;

@@ -102,6 +102,9 @@ public:
     long slips() const { return slips_; }
     bool ever_locked() const { return ever_locked_; }
 
+    // largest frequency error at which the pumps passed to the detector
+    double handoff_error() const { return handoff_error_; }
+
     // largest phase error of an fb edge since the last call
     double peak_error()
     {
@@ -191,6 +194,9 @@ private:
     bool slip_reported_ = false;
     long window_edges_ = 0;
     double peak_error_ = 0;
+    double handoff_error_ = 0;
+    double before_handoff_ = 0;
+    bool pump_en_ = false;
     double window_first_ = 0;
     double window_last_ = 0;
     std::vector<std::string> violations_;
@@ -218,6 +224,12 @@ private:
         const State state = loop.state();
         balance_ += state.decision;
         const bool locked = state.controls.locked;
+
+        if (state.controls.pump_en && !pump_en_ && std::abs(before_handoff_) > std::abs(handoff_error_))
+            handoff_error_ = before_handoff_;
+        pump_en_ = state.controls.pump_en;
+        if (!pump_en_)
+            before_handoff_ = state.frequency / (state.n * ref_frequency) - 1;
 
         if (locked && !locked_) {
             locked_since_ = cycles_;
@@ -555,6 +567,7 @@ std::string lock_grid(const Tables& tables)
     std::string slowest_at;
     double ve_low = 1e9;
     double ve_high = -1e9;
+    double handoff = 0;
     for (std::size_t index = 0; index < grid.size(); ++index) {
         const GridPoint& point = grid[index];
         const std::string at = format("ring %.2f", point.ring) + format(", integral %.1f", point.integral) +
@@ -583,6 +596,8 @@ std::string lock_grid(const Tables& tables)
                 }
                 ve_low = std::min(ve_low, state.ve);
                 ve_high = std::max(ve_high, state.ve);
+                if (std::abs(bench.handoff_error()) > std::abs(handoff))
+                    handoff = bench.handoff_error();
             } else {
                 bench.expect(!bench.ever_locked() && (status & status_locked) == 0,
                              format("locked at %.1f us", time) + " outside the window");
@@ -603,7 +618,8 @@ std::string lock_grid(const Tables& tables)
         throw CaseFailure(text.str());
     }
     text << grid.size() << " points, " << locks << " locked (slowest " << format("%.1f us", slowest) << " at "
-         << slowest_at << format(", V_e %.3f", ve_low) << format(" to %.3f V", ve_high) << "), " << failures
+         << slowest_at << format(", V_e %.3f", ve_low) << format(" to %.3f V", ve_high)
+         << format(", largest hand-off error %+.3f %%", 100 * handoff) << "), " << failures
          << " outside the window ended in cal_fail";
     return text.str();
 }
@@ -788,8 +804,9 @@ std::string resume(const Tables& tables)
            " cycles";
 }
 
-// a relock from the largest error that acquisition hands off, at start phases across one ring period: the hand-off
-// sequence alone, with no preset, search, acquisition or loss of lock
+// a relock from the largest errors that acquisition hands off, a zero count in a fine window (0.2 %) and the step
+// that corrects a count of one (0.35 %), at start phases across one ring period: the hand-off sequence alone, with
+// no preset, search, acquisition or loss of lock
 std::string relock(const Tables& tables)
 {
     const int phases = 8;
@@ -798,10 +815,10 @@ std::string relock(const Tables& tables)
     double worst = 0;
     std::string worst_at;
     for (unsigned n : {8u, 16u})
-        for (double offset : {0.002, -0.002})
+        for (double offset : {0.002, -0.002, 0.0035, -0.0035})
             for (int phase = 0; phase < phases; ++phase) {
                 const double target = n * ref_frequency;
-                const std::string at = "N = " + std::to_string(n) + format(", %+.1f %%", 100 * offset) +
+                const std::string at = "N = " + std::to_string(n) + format(", %+.2f %%", 100 * offset) +
                                        ", phase " + std::to_string(phase);
                 const int band = operating_band(tables, target);
                 Straps straps = straps_for(n, static_cast<unsigned>(band));
@@ -851,7 +868,7 @@ std::string relock(const Tables& tables)
                 }
             }
     return "locked " + std::to_string(fastest) + " to " + std::to_string(slowest) +
-           " cycles after the release from +0.2 and -0.2 % at N = 8 and 16 and 8 phases each, largest phase error " +
+           " cycles after the release from +-0.2 and +-0.35 % at N = 8 and 16 and 8 phases each, largest phase error " +
            format("%.2f ns", 1e9 * worst) + " at " + worst_at;
 }
 
