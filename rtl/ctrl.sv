@@ -542,7 +542,8 @@ module ctrl (
                     end
                 PUMP:
                     if (cycle == pump_cycles - 10'd1) begin
-                        state_d = final_step ? HANDOFF : ACQUIRE;
+                        if (final_step) state_d = HANDOFF;
+                        else state_d = ACQUIRE;
                         cycle_d = '0;
                     end
                 HANDOFF:
