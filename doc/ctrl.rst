@@ -17,6 +17,27 @@ The port is named ref in every netlist, but ref is a keyword of SystemVerilog, s
 escaped identifier ``\ref`` (an instance connects it as ``.\ref (net)``, with the space). The Verilated model calls
 it ``ref``.
 
+Ports
+-----
+
+================================================  =========  =======================================================
+port                                              direction  use
+================================================  =========  =======================================================
+ref, rst_n                                        in         reference clock and asynchronous reset
+fb                                                in         divided clock, counted in its own domain
+pd_up                                             in         held sign of the detector, high for up (fb late)
+boot_band[4:0], boot_p[3:0], boot_s               in         straps, the reset values of BAND and DIV
+boot_resume, boot_relock                          in         straps, the reset values of CTRL.resume and CTRL.relock
+psel, penable, pwrite, paddr[3:0], pwdata[7:0]    in         APB port at ref
+prdata[7:0], pready, pslverr                      out        APB response
+band[4:0], p[3:0], s, alpha[3:0]                  out        ring band, divider ratio and α trim
+boost[1:0]                                        out        pump gear, 00 for b = 1, 01 for b = 4, 10 for b = 16
+preset, pump_en, dcc_en                           out        vctl preset, pumps to the detector, duty correction
+fll, fup, align                                   out        integral pump driven by ctrl, its sign (high to raise
+                                                             the frequency), and divider alignment to ref
+locked                                            out        lock status
+================================================  =========  =======================================================
+
 Sequence
 --------
 
@@ -54,49 +75,58 @@ the fastest open band below 64, and ends on that one. Otherwise it runs all five
 the highest band that is not faster than the target, within one count (1.6 %), and the last refused trial is the
 band above it. The search ends on whichever of the two counted nearer 64, and writes it to BAND.
 
-Frequency acquisition counts fb with the divider aligned at the start of every window and accepts only a zero count
-error in a fine window of 256 cycles, which counts a frequency within about ±0.2 % as exactly 256. A coarse window
-of 64 cycles is used first after a search that stopped early and after a pump over a period error of 20 % or more.
-When the search counted the band that it ends on, acquisition starts from that count without a window of its own.
+Frequency acquisition counts fb with the divider aligned at the start of every window. A fine window of 256 cycles
+counts a frequency within about ±0.2 % as exactly 256. A coarse window of 64 cycles is used instead after a search
+that stopped early and after a step from a period error of 3.1 % (two counts of 64) or more, because the step's
+gain error alone would leave several fine counts. When the search counted the band that it ends on, acquisition
+starts from that count without a window of its own.
 
 A window with count C and error e gives the period error e/C, whatever its length, and the integral pump then runs
 alone for the period error times the gain, in cycles at b = 16 per unit of period error. The gain starts at 3333
 cycles, from b·r0·k0 = 300 ppm a cycle. The first pull of a period error of 10 % or more uses 3100 cycles instead,
 because an overshoot costs twice its length in pumping. For comparison, the model's own integral step and the step
-fit (txloop check on the tables of the three corners) put the gain at b = 16 between 234 and 389 ppm a cycle. The
-pumping is counted from the first window, or from the first fine window when the first was coarse and less than 6.3 %
-of period error had been removed by then. Once it has removed 6.3 % (1.6 % when counted from a fine window), the gain
-is learnt from that pumping and that error, and it is learnt afresh at every later window. A step pumps at most 1023
-cycles. When a step of 1.6 % or less, taken from a fine window, overshoots or leaves the error no smaller, the
-following steps are halved, down to an eighth. STATE reads acquire while the division and the product are worked
-out.
+fit put the gain at b = 16 between 234 and 390 ppm a cycle (txloop check on the tables that the blocks bench wrote
+at the three corners, model). The gain is learnt from the pumping since a reference window and the period error
+that it removed, once that error is 6.3 % from a coarse reference or 0.78 % (two counts) from a fine one. The
+reference is the first window, then the first fine window, and then each window at which the gain was learnt, so
+every estimate comes from the latest steps and a first pull that ran vctl into a rail does not bias the later ones.
+A learnt gain is at least 640 cycles, and a step pumps at most 1023 cycles. When a step of 1.6 % or less, taken from
+a fine window, overshoots, the following steps are halved, down to an eighth. STATE reads acquire while the
+division and the product are worked out.
 
-With a zero count in a fine window the divider is aligned once more, so that the phase error starts within two ring
-periods, and the pumps pass to the detector at b = 4 and then at b = 1. The loop leaves b = 4 after the second window
-when up and dn balance within 16 in it, and after the third otherwise. A window in either gear whose fb count is not
-64 returns the loop to frequency acquisition. On the nominal tables the loop locks 23 to 30 µs after rst_n rises
-(txloop lock on the nominal tables, model), after one or two fine windows.
+A zero count in a fine window ends the acquisition. So does a fine count of one, once the gain has been learnt and
+no fine step has overshot: one last step at that gain corrects it, and the hand-off follows the pump without a
+further window. That step leaves up to half a count plus its own gain error, and over the lock grid of the logic
+bench the pumps pass to the detector within ±0.33 % (model). This is inside what the loop captures at b = 4, about
+0.6 % with the lowest loop constants that the step rows allow, and the relock case pulls in from ±0.35 %.
+
+At the hand-off the divider is aligned once more, so that the phase error starts within two ring periods, and the
+pumps pass to the detector at b = 4 and then at b = 1. The loop leaves b = 4 after the second window when up and dn
+balance within 16 in it, and after the third otherwise. A window in either gear whose fb count is not 64 returns
+the loop to frequency acquisition. On the nominal tables the loop locks 23 to 30 µs after rst_n rises (txloop lock
+on the nominal tables, model), after one or two fine windows.
 
 Lock time from reset
 --------------------
 
-txloop lock runs ctrl in the loop model from a discharged filter at N = 8 to 16 with four start phases. The figures
-below are from the model with ``--seed 1``, on the tables that the blocks bench (``signoff sim signoff/txclk.toml
-blocks``) wrote at each corner from the schematic with estimated wire loads.
+txloop lock runs ctrl in the loop model from a discharged filter at N = 8 to 16, in three sets of four start phases.
+The figures below are from the model with ``--seed 1`` (sets of seeds 1, 2 and 3), on the tables that the blocks
+bench (``signoff sim signoff/txclk.toml blocks``) wrote at each corner from the schematic with estimated wire loads.
 
 ============  =================  ======
 corner        worst lock_us (N)  N = 8
 ============  =================  ======
-tt_27C_1v80   36.3 (9)           34.4
-ss_125C_1v71  33.0 (14)          28.8
-ff_m40C_1v89  50.9 (8)           50.9
+tt_27C_1v80   34.4 (14)          29.2
+ss_125C_1v71  33.8 (16)          33.7
+ff_m40C_1v89  41.7 (8)           41.7
 ============  =================  ======
 
 At ff_m40C_1v89 the ring reaches 400 MHz only in band 0 at V_e = 0.21 V, and band 0 runs at 571 MHz at vc_mid, so
-the integral pump must remove a period error of 30 %. At about 300 ppm a cycle that pull alone takes some 1000
-cycles (20 µs). With the preset, one search step, two coarse windows, one fine window and the tracking the case
-needs about 40 µs, and each further fine window adds about 5.5 µs. Which fine window accepts depends on where the
-frequency falls in the count bins, so small changes of the tables move this case by a window either way.
+the integral pump must remove a period error of 30 %. The worst case takes the preset (3 µs), one search step, a
+coarse window, a pull of 943 cycles (19 µs), a second coarse window and a short step, one fine window with a count
+of one, the last step, and 6.4 to 7.7 µs of tracking, about 42 µs in all. Each fine window costs about 5.4 µs, and
+where the frequency falls in the count bins decides whether the fine window reads zero, one or more, so small changes
+of the tables move this case by a fine window either way.
 
 Lock and loss of lock
 ---------------------
@@ -115,25 +145,43 @@ A slip of 0.52 % or more moves a whole count within three windows.
 Calibration failure
 -------------------
 
-Calibration fails on its outcome, never on the band code. STATUS.cal_fail is set when either holds:
+Calibration fails on its outcome, never on the band code. ctrl has no comparator on vctl, so it judges the window
+from counts. STATUS.cal_fail is set when any of these holds:
 
 - no lock within 5000 cycles (100 µs) of the start of the sequence (reset release, a restart, en set) or of a loss
   of lock;
-- vctl is inferred to be pinned at an end of its window, when four acquisition steps in a row leave the period error
-  with the same sign and no smaller magnitude. ctrl has no comparator on vctl, and a pump that still moves the
-  ring shrinks the error at nearly every step. The logic bench acquires with the integral pump at half and at 1.7
-  times its nominal gain, about the ends that the step rows allow, without meeting this rule.
+- the first count after the preset, taken at vc_mid in the band that the search chose (or in the manual band),
+  shows a period error above one half, that is a target below half or above 1.5 times that band's frequency at
+  vc_mid. For a ring whose frequency is proportional to V_e, with vc_mid at V_e = 0.4 V, the target then lies
+  beyond V_e = 0.2 or 0.6 V. On the tables that the blocks bench wrote at the three corners, band 0 leaves the
+  window at 0.59 to 0.68 times its frequency at vc_mid and band 31 at 1.33 to 1.61 times, so the rule refuses no
+  target that these rings reach inside the window, except above 1.5 times in band 31 at ff_m40C_1v89, where that
+  band runs at 1294 MHz at vc_mid and never has to pull up;
+- vctl is inferred to be pinned, when four acquisition steps in a row leave a count error of two or more with the
+  same sign and no smaller period error. A count error of one cannot show whether a small step moved the ring, so
+  such a step is never a stall.
 
 On a failure the sequencer parks with the pumps off and preset high, so vctl sits at vc_mid and the band stays at
 its last value. cal_fail stays set until the next start of the sequence.
 
-RESUME
-------
+RESUME and relock
+-----------------
 
-In RESUME the loop tracks at b = 1 from the present vctl and band, with no preset, search or acquisition. pump_en
-rises at the third ref edge after rst_n rises, and the first lock window starts 8 cycles later, once the fb counter
-runs. ctrl leaves reset in RESUME when boot_resume is high, and enters it when en is set while CTRL.resume is set.
-A loss of lock in RESUME follows the rules above.
+Two entries start from the present vctl and band, with no preset, search or acquisition. ctrl leaves reset through
+one of them when its strap is high, and enters it when en is set while its CTRL bit is set. When both are set, the
+relock is used.
+
+In RESUME the loop tracks at b = 1 at once. pump_en rises at the third ref edge after rst_n rises, and the first
+lock window starts 8 cycles later, once the fb counter runs.
+
+A relock (boot_relock, CTRL.relock) is the warm start after a power-down that kept the band and vctl. It enters the
+sequence at the hand-off, exactly as a fine window with a zero count would: the divider is aligned in cycles 0 and 1
+after the third ref edge, pump_en rises in cycle 4 at b = 4, and the loop then tracks at b = 1 with the lock
+detector. It therefore pulls in from any error that acquisition hands off (within ±0.35 %). A window in either gear
+whose count is not 64 returns the loop to frequency acquisition on the same band.
+
+A loss of lock after either entry follows the rules above. Neither entry starts from the preset, so if no lock
+follows within 2048 cycles of the entry, the sequence starts again from the preset and the band search.
 
 Registers
 ---------
@@ -149,6 +197,7 @@ address  name    bits   contents                                                
                  1      dcc_en: enables the duty-cycle corrector                     1
                  2      manual: uses BAND as written and skips the search            0
                  3      resume: starts in RESUME                                     boot_resume
+                 4      relock: starts at the hand-off                               boot_relock
 0x1      DIV     3:0    P, 4 to 8                                                    boot_p
                  4      S, with 2P + S at most 16                                    boot_s
 0x2      BAND    4:0    band code, written in manual mode, the search result after   boot_band
@@ -167,9 +216,10 @@ address  name    bits   contents                                                
 A write of DIV with P outside 4 to 8 or 2P + S above 16 answers pslverr, keeps the old value and sets bad_write. An
 access to an address above 0x5, or a write to STATE, also answers pslverr, and such a write sets bad_write.
 
-A write to DIV or BAND, or a CTRL write that changes resume, restarts the sequence from the preset in the same cycle
-while en stays set, so locked falls at once. Clearing en stops the sequence with every pump off and preset low, so
-vctl holds on the filter, and setting it again starts the sequence from the preset, or in RESUME when resume is set.
+A write to DIV or BAND, or a CTRL write that changes resume or relock, restarts the sequence from the preset in the
+same cycle while en stays set, so locked falls at once. Clearing en stops the sequence with every pump off and
+preset low, so vctl holds on the filter, and setting it again starts the sequence from the preset, or through
+RESUME or a relock when one of them is set.
 A write to ALPHA or of dcc_en and manual alone takes effect without a restart. manual is read when the preset ends.
 
 Reset values
@@ -177,15 +227,15 @@ Reset values
 
 While rst_n is low every output is defined, even before the first ref edge: band, p and s follow boot_band, boot_p
 and boot_s, alpha is 8, boost is 00, and preset, pump_en, dcc_en, fll, fup, align, locked, prdata and pslverr are 0.
-pready is 1. The straps are sampled on every ref edge while the reset is held, so DIV, BAND and CTRL.resume take the
-values present at the release. The outputs take the reset values from rst_n directly as well as from the reset
-flops, because a simulator that starts with rst_n already low sees no edge on it.
+pready is 1. The straps are sampled on every ref edge while the reset is held, so DIV, BAND, CTRL.resume and
+CTRL.relock take the values present at the release. The outputs take the reset values from rst_n directly as well
+as from the reset flops, because a simulator that starts with rst_n already low sees no edge on it.
 
 Co-simulation wrapper
 ---------------------
 
 d_cosim reorders the ports of the module that it loads, so the co-simulated module rtl/ctrl_cosim.sv has one input
-vector ``in[29:0]`` and one output vector ``out[31:0]``. pready is tied high and left out, because the d_cosim
+vector ``in[30:0]`` and one output vector ``out[31:0]``. pready is tied high and left out, because the d_cosim
 shim reads output bits with a shift of a 32-bit int, which misreads any bit above 31.
 
 =========  ===========  =========  =======
@@ -199,18 +249,21 @@ in bits    port         out bits   port
 12:9       boot_p       16         preset
 13         boot_s       17         pump_en
 14         boot_resume  18         dcc_en
-15         psel         19         fll
-16         penable      20         fup
-17         pwrite       21         align
-21:18      paddr        22         locked
-29:22      pwdata       30:23      prdata
-\          \            31         pslverr
+15         boot_relock  19         fll
+16         psel         20         fup
+17         penable      21         align
+18         pwrite       22         locked
+22:19      paddr        30:23      prdata
+30:23      pwdata       31         pslverr
 =========  ===========  =========  =======
 
-The d_cosim instance lists its nodes from the most significant bit down: the first of the 30 input nodes is
-``in[29]`` (pwdata[7]) and the last is ``in[0]`` (ref), and the first of the 32 output nodes is ``out[31]``
-(pslverr). ``make cosim`` builds the library with ngspice's vlnggen script into build/cosim/ctrl_cosim.so. vlnggen
-names its output after a source ending in ``.v`` only, so with these sources it writes ``.so``, which is renamed.
+The d_cosim instance lists its nodes from the most significant bit down: the first of the 31 input nodes is
+``in[30]`` (pwdata[7]) and the last is ``in[0]`` (ref), and the first of the 32 output nodes is ``out[31]``
+(pslverr). bench/loop_ctrl.sp drives boot_relock from the deck parameter relock, 0 V unless a run sets it to the
+supply, and ties boot_resume high, so every run leaves reset in RESUME unless it asks for a relock.
+
+``make cosim`` builds the library with ngspice's vlnggen script into build/cosim/ctrl_cosim.so. vlnggen names its
+output after a source ending in ``.v`` only, so with these sources it writes ``.so``, which is renamed.
 
 Verification
 ------------
@@ -219,10 +272,10 @@ Verification
 and a test for latches. With Verilator 5.046 and Yosys 0.69 it reports no warning and no latch, and read_slang
 reads the source with no warning. The reserved bits pwdata[7:5] go to a signal named ``unused_write_bits``, which
 Verilator's default rule exempts from the unused-signal warning. The only message that remains is ABC's note during
-synthesis that a network is combinational. The synthesis holds 350 flops.
+synthesis that a network is combinational. The synthesis holds 356 flops.
 
 ``make reset`` (tb/reset.sh) runs the Icarus testbench tb/reset_tb.sv with every input at a known value, applies and
-releases the reset twice (once into the sequence and once into RESUME) and checks every output bit for x or z before
+releases the reset three times (into the sequence, into RESUME and into a relock) and checks every output bit for x or z before
 the first ref edge, while the reset is held, after a change of the straps and for 400 cycles after each release. It
 also checks the reset values. It prints ``reset_unknown_bits`` and fails on any unknown bit, a wrong reset value, or
 a testbench that does not build or finish. With Icarus 13.0 it reports 0 unknown bits and 0 wrong values.
@@ -241,19 +294,40 @@ lock_n16             locked 23.0 µs after the release, band 21
 band_search          bands 3, 10 and 21 for N = 8, 11 and 16, each the highest not above the target or the
                      band above it where that one counted nearer, and bands 0 and 31 after one step for a
                      ring scaled by 2.5 at N = 8 and by 0.55 at N = 16
-acquire_plus6        from +6 % in manual band 16, three pump steps, hand-off 0.082 % off, locked at 32.0 µs
-acquire_minus6       from −6 %, two pump steps, hand-off −0.009 % off, locked at 26.8 µs
-acquire_weak_pump    from +6 % with the integral pump at half its gain, four steps, locked at 42.1 µs
-acquire_strong_pump  from −6 % with the integral pump at 1.7 times its gain, three steps, locked at 33.8 µs
+acquire_plus6        from +6 % in manual band 16, three pump steps, hand-off 0.106 % off, locked at 23.6 µs
+acquire_minus6       from −6 %, two pump steps, hand-off −0.009 % off, locked at 22.9 µs
+acquire_weak_pump    from +6 % with the integral pump at half its gain, five steps, locked at 38.9 µs
+acquire_strong_pump  from −6 % with the integral pump at 1.7 times its gain, three steps, locked at 26.2 µs
 slipping             never locked in RESUME from 1 to 6 % off with no integral path, cal_fail set
 loss_phase           lost 56 cycles after a 5 ns reference phase jump, relocked after 12.9 µs
 loss_frequency       lost 56 cycles after a 1 % reference step, relocked after 18.8 µs
 change_n             N = 16 to 15 while locked, locked low at once, relocked after 27.7 µs
-calibration_failure  a ring at a quarter of its speed, cal_fail after 99.8 µs, never locked
+calibration_failure  a ring at a quarter of its speed, cal_fail after 6.2 µs from the first count at vc_mid,
+                     never locked
+lock_grid            763 points, 735 locked (slowest 85.8 µs, at a ring 1.6 times fast with half the integral
+                     gain at N = 8), 28 outside the window ended in cal_fail, no miss
+pinned               a dead integral pump in manual band 16 from +6 %, cal_fail after four steps (26.6 µs)
 end_band             band 31 locks at V_e = 0.582 V, with no cal_fail
-registers            reset values, read-back, four illegal DIV writes refused, bad_write cleared
+registers            reset values, read-back, four illegal DIV writes refused, bad_write cleared, en cleared and
+                     set, relock set and entered with en
 resume               pump_en 3 cycles after the release, locked 203 cycles after it
+relock               locked 328 to 520 cycles after the release from ±0.2 and ±0.35 %, no preset, acquisition
+                     or loss, largest phase error 2.99 ns after the alignment
 ===================  ==============================================================================
 
-The run reports ``failures = 0`` and ``cases = 15``. A copy of ctrl that declares lock on the detector's balance
-alone fails the slipping case, which shows that the case catches the fault that the count rule removes.
+The lock grid runs lock from reset from a discharged filter at every combination of a ring scaled by 0.45, 0.6 to
+1.6 in steps of 0.1, an integral pump scaled by 0.5 to 1.7 in steps of 0.2, and N = 8 to 16, with the start phase
+stepping through the four quarters of the reference period. It adds a ring 2.5 times fast at N = 8 for each gain,
+where 400 MHz lies below the bottom band's window. Targets that a ring faster than 1.6 times reaches in band 0 are
+left out, because at half the gain their pull needs more than 100 µs of pumping at b = 16. Note that a scaled ring
+also scales the integral step, because the pump's window lasts two ring periods, so the grid spans 0.2 to 3.8 times
+the nominal step. For
+each point the bench finds from the tables whether some band reaches the target inside the control window (V_e from
+0.2 to 0.6 V). Such a point must lock, hold for 1000 cycles within 100 ppm and show no false lock, and any other
+point must end in cal_fail without a lock. Every point that does neither is listed with its ring, gain, N, the V_e
+and band that the tables give, and what happened. The largest frequency error at a hand-off over the grid is
++0.322 %.
+
+The run reports ``failures = 0`` and ``cases = 18`` in about 3 s of CPU time. A copy of ctrl that declares lock
+on the detector's balance alone (tests/faults/ctrl_lock_on_balance.patch) fails the slipping case, which shows that
+the case catches the fault that the count rule removes.

@@ -178,8 +178,9 @@ need vc_mid's V_e at or below about 0.275 V at −40 °C and at or above about 0
 corner, which is at least 1.2 mV/°C.
 
 Frequency acquisition aligns the divider at the start of every count window, counts in 64-cycle windows while the
-error is large, and accepts only a zero count error in a 256-cycle window. A one-count acceptance would let an error
-of up to 0.75 % through, beyond what the loop captures at b = 4 with the row's lowest loop constants.
+error is large, and ends on a zero count error in a 256-cycle window, or on a count of one that a last step at a
+learnt gain corrects (doc/ctrl.rst). Accepting a count of one without that step would let an error of up to 0.75 %
+through, beyond what the loop captures at b = 4 with the row's lowest loop constants.
 
 The ring is sized so that at vc_mid, at every corner, the top band is above 800 MHz and the bottom band below
 400 MHz, and not only at the ends of the control window. Otherwise the frequency step after the search could be

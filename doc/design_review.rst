@@ -151,9 +151,10 @@ on the shortest bench that shows it, or written into the description of the part
        captures at b = 4 with the lowest loop constants that the rows allow.
      - blocks lock time
      - Frequency acquisition aligns the divider at the start of each count window and accepts only a zero count
-       error.
+       error, or a count of one that a last step at a learnt gain corrects.
      - logic bench case of acquisition from ±6 %, with ctrl
-     - yes (ctrl accepts only a zero count error; logic bench cases of acquisition from ±6 %)
+     - yes (hand-off within ±0.33 % over the logic bench's lock grid; logic bench cases of acquisition from ±6 %
+       and of the relock from ±0.35 %)
    * - S5
      - A ring sized to reach 800 MHz only at the window's end gives 533 MHz at vc_mid at ss, and acquisition must
        then move the frequency by 50 %, which takes longer than the lock time.

@@ -94,9 +94,9 @@ command                                             prints
 ==================================================  ================================================================
 txloop check --tables DIR                           dti_model_ppm_F beside dti_fit_ppm_F and drift_model_ppm_F
                                                     beside drift_fit_ppm_F at each row of step.txt
-txloop lock --tables DIR --seed S                   lock_case_us_nN_pK for every case, then lock_us for each N
-txloop step --tables DIR --wave FILE [--cycles K]   first_ref_ns, release_ns, pump_en_ns, start_ve_v and the wave
-[--held]                                            file
+txloop lock --tables DIR --seed S                   lock_case_us_nN_sJ_pK for every case, then lock_us for each N
+txloop step --tables DIR --wave FILE [--cycles K]   first_ref_ns, release_ns, pump_en_ns, locked_ns and
+[--held | --relock]                                 lock_falls when locked rose, start_ve_v and the wave file
 txloop jitter --tables DIR --freq MHZ --seed S      jitter_ps_F, dither_ps_F, and source_ps_F_NAME and
 [--cycles K]                                        share_pct_F_NAME for each source
 txloop nominal --out DIR                            writes the nominal tables with a start.txt for a 100 ps step
@@ -106,20 +106,23 @@ The model's own ΔTi/T at a row of step.txt is ∂f/∂V_e · Q/C_f / f with Q t
 its drift is ∂f/∂V_e · I_leak/(C_f · 50 MHz) / f. A large difference from the fit points at a table that does not
 agree with the others.
 
-Lock from reset runs every N from 8 to 16 with four start phases of ref, the first ref edge falling at a seeded
-point in each quarter of the reference period. The filter starts discharged at vctl = 0 V, ctrl is held in reset
-for four reference cycles with boot_band = 16 and P and S for N, and lock_us is the time from the release to the
-rise of locked. A case fails when locked does not rise within 100 µs, falls again within 10 µs, or when fb and ref
-differ by more than one edge over those 10 µs. lock_us is the worst case of each N. A failed case is printed as
-``lock_case_us_nN_pK = failed`` with its reason, and its N as ``lock_us = failed``, which fails the lock_time row
-while the blocks bench goes on to its other figures. Only a case that stops on an error, such as a table that
+Lock from reset runs every N from 8 to 16 in three sets of four start phases of ref. The set with seed J (S, S + 1
+and S + 2) puts the first ref edge at a point drawn from J in each quarter of the reference period, so the set of
+seed S is the same from one run to the next. The filter starts discharged at vctl = 0 V, ctrl is held in reset for
+four reference cycles with boot_band = 16 and P and S for N, and lock_us is the time from the release to the rise
+of locked. A case fails when locked does not rise within 100 µs, falls again within 10 µs, or when fb and ref
+differ by more than one edge over those 10 µs. lock_us is the worst of the twelve cases of each N. A failed case
+is printed as ``lock_case_us_nN_sJ_pK = failed`` with its reason, and its N as ``lock_us = failed``, which fails
+the lock_time row while the blocks bench goes on to its other figures. Only a case that stops on an error, such as a table that
 cannot be read, fails the command.
 
 The step response starts the ring at the V_e that gives n·50 MHz·(1 + freq_err_ppm) in the start band, with ctrl
 in reset, its straps set to that band and N, and boot_resume high. The shifted ref follows the sixth fb edge of the
 free ring by phase_step_ps and runs on that grid from the reset release on, so ctrl sees the same ref edges as in
-the loop bench's runs. rst_n rises at the release and ctrl resumes tracking. With --held, pump_en is forced
-high at b = 1 at the release instead. The wave file has the header time v(ref) v(fb) v(up) with levels 0 and vdd_v,
+the loop bench's runs. rst_n rises at the release and ctrl resumes tracking. With --relock, boot_relock is high
+instead of boot_resume, so ctrl aligns the divider and hands the pumps to the detector at b = 4 and then at b = 1,
+as after acquisition, from the frequency error of start.txt. With --held, pump_en is forced high at b = 1 at the
+release instead. locked_ns is the first rise of locked within the run, and lock_falls counts its falls after it. The wave file has the header time v(ref) v(fb) v(up) with levels 0 and vdd_v,
 each edge drawn 1 ps wide around its time, and txmeas settle computes the settling times from it. The default run
 is 150 reference cycles.
 
@@ -190,7 +193,7 @@ first-order loop entered from a 100 ps step             error alternating across
                                                         k0·(T_ref − 2·delay) for delays of 1 and 0.2 ns
 first-order loop started on lock                        cycle dn, up, up, dn of rms √((k0(T_ref − d))² + (k0·d)²)/√2
 preset from 0 V, leakage of 100 nA                      1 V/µs into 300 pF, 3.33 mV in 10 µs
-lock from reset through ctrl at N = 8 and 16           locked within 5 to 50 µs
+lock from reset through ctrl at N = 8 and 16            locked within 5 to 50 µs
 both pumps of the wrong sign                            runaway or lock on the wrong edge, and no lock through ctrl
 white noise at −90 dBc/Hz, 800 MHz, free ring           5.59 ps rms between fb edges at N = 16
 flicker noise of corner 1 MHz                           A·ln 10 in each of two decades within 15 %
@@ -198,8 +201,10 @@ spectrum of ±3 ps, a 5 ps sine and 2 ps white noise     3 ps, 3.54 ps and 2 ps 
 worst case in both orders, with a failed case           the larger value, and the failed case wherever it is
 ======================================================  ===================================================================
 
-The txloop tests run each command on the nominal tables, run txmeas settle on both step waves, and check that an
-absent tables folder, a frequency that noise.txt lacks, a wrong option and a garbled number fail with a message.
+The txloop tests run each command on the nominal tables, run txmeas settle on the waves of RESUME and of the held
+pumps, check that a relock raises pump_en four cycles after its entry and locks without a fall, and check that an
+absent tables folder, a frequency that noise.txt lacks, a wrong option, both --held and --relock, and a garbled
+number fail with a message.
 loop_rate prints the ring edges a second of a held loop, a loop with noise, and ctrl from reset to lock, and asserts
 nothing about time.
 
