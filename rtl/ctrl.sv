@@ -64,13 +64,13 @@ module ctrl (
     localparam logic [12:0] COARSE_DISTANCE = 13'd128;
     localparam logic [12:0] DAMP_DISTANCE = 13'd64;
     localparam logic [11:0] RESOLVED_COUNTS = 12'd2;
+    localparam logic [13:0] LEARN_FINE = 14'd32;
+    localparam logic [13:0] LEARN_COARSE = 14'd256;
+    localparam logic [9:0] PUMP_MAX = 10'd1023;
 
     // a period error of half the period at vc_mid puts the target at V_e = 0.2 or 0.6 V for a ring whose frequency
     // is proportional to V_e
     localparam logic [12:0] WINDOW_DISTANCE = 13'd2048;
-    localparam logic [13:0] LEARN_FINE = 14'd32;
-    localparam logic [13:0] LEARN_COARSE = 14'd256;
-    localparam logic [9:0] PUMP_MAX = 10'd1023;
 
     // register addresses
     localparam logic [3:0] ADDR_CTRL = 4'h0;
@@ -430,7 +430,7 @@ module ctrl (
 
     // step arithmetic
     // The distance is |error| / count, the period error whatever the window length. The gain is learnt from the
-    // pumping since the first window (or the first fine one) and the distance that it moved.
+    // pumping since a reference window and the distance that it moved.
     logic [11:0] entry_count;
     logic [11:0] entry_error;
     logic        entry_up;
@@ -750,6 +750,7 @@ module ctrl (
                 divide_phase <= LENGTH;
             end
 
+            // a fine count of one at a learnt gain is corrected by a last step, and the hand-off follows it
             if (length_step) begin
                 final_step <= one_count && gain_known && damping_next == 2'd0;
                 pump_cycles <= pump_length;
