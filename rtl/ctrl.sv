@@ -9,6 +9,7 @@ module ctrl (
     input  logic [3:0] boot_p,
     input  logic       boot_s,
     input  logic       boot_resume,
+    input  logic       boot_relock,
     input  logic       psel,
     input  logic       penable,
     input  logic       pwrite,
@@ -58,13 +59,18 @@ module ctrl (
     // the gains measured at the corners.
     localparam logic [12:0] GAIN_NOMINAL = 13'd3333;
     localparam logic [12:0] GAIN_START = 13'd3100;
-    localparam logic [12:0] GAIN_MIN = 13'd1280;
+    localparam logic [12:0] GAIN_MIN = 13'd640;
     localparam logic [12:0] START_DISTANCE = 13'd410;
-    localparam logic [12:0] COARSE_DISTANCE = 13'd820;
+    localparam logic [12:0] COARSE_DISTANCE = 13'd128;
     localparam logic [12:0] DAMP_DISTANCE = 13'd64;
-    localparam logic [13:0] LEARN_FINE = 14'd64;
+    localparam logic [11:0] RESOLVED_COUNTS = 12'd2;
+    localparam logic [13:0] LEARN_FINE = 14'd32;
     localparam logic [13:0] LEARN_COARSE = 14'd256;
     localparam logic [9:0] PUMP_MAX = 10'd1023;
+
+    // a period error of half the period at vc_mid puts the target at V_e = 0.2 or 0.6 V for a ring whose frequency
+    // is proportional to V_e
+    localparam logic [12:0] WINDOW_DISTANCE = 13'd2048;
 
     // register addresses
     localparam logic [3:0] ADDR_CTRL = 4'h0;
@@ -170,6 +176,7 @@ module ctrl (
     logic       dcc_enable;
     logic       manual;
     logic       resume;
+    logic       relock;
     logic [3:0] divide_p;
     logic       divide_s;
     logic [4:0] band_code;
@@ -204,7 +211,7 @@ module ctrl (
 
     always_comb
         case (paddr)
-            ADDR_CTRL:   read_data = {4'd0, resume, manual, dcc_enable, enable};
+            ADDR_CTRL:   read_data = {3'd0, relock, resume, manual, dcc_enable, enable};
             ADDR_DIV:    read_data = {3'd0, divide_s, divide_p};
             ADDR_BAND:   read_data = {3'd0, band_code};
             ADDR_ALPHA:  read_data = {4'd0, alpha_trim};
@@ -233,6 +240,7 @@ module ctrl (
     logic write_status;
     logic enable_next;
     logic resume_next;
+    logic relock_next;
     logic restart;
 
     assign write_ctrl = write_done && paddr == ADDR_CTRL;
@@ -244,7 +252,9 @@ module ctrl (
     // a write that changes the loop while it runs restarts the sequence in the same cycle
     assign enable_next = write_ctrl ? pwdata[0] : enable;
     assign resume_next = write_ctrl ? pwdata[3] : resume;
-    assign restart = enable && enable_next && (write_divide || write_band || resume_next != resume);
+    assign relock_next = write_ctrl ? pwdata[4] : relock;
+    assign restart = enable && enable_next
+                     && (write_divide || write_band || resume_next != resume || relock_next != relock);
 
     // sequencer
     logic [4:0]  search_band;
@@ -283,6 +293,11 @@ module ctrl (
     logic        origin_long;
     logic [13:0] travel;
     logic        history;
+    logic        resolved;
+    logic        from_mid;
+    logic        gain_known;
+    logic        one_count;
+    logic        final_step;
     logic [2:0]  stalls;
     logic [1:0]  damping;
     logic [12:0] gain;
@@ -415,7 +430,7 @@ module ctrl (
 
     // step arithmetic
     // The distance is |error| / count, the period error whatever the window length. The gain is learnt from the
-    // pumping since the first window (or the first fine one) and the distance that it moved.
+    // pumping since a reference window and the distance that it moved.
     logic [11:0] entry_count;
     logic [11:0] entry_error;
     logic        entry_up;
@@ -432,6 +447,7 @@ module ctrl (
     logic [12:0] step_gain;
     logic [1:0]  damping_next;
     logic        stalled;
+    logic        outside_window;
     logic        length_step;
 
     assign entry_count = state == SEARCH ? result_count : window_count;
@@ -449,11 +465,13 @@ module ctrl (
     assign gain_learned = divided < GAIN_MIN ? GAIN_MIN : divided;
 
     assign length_step = state == DIVIDE && divide_phase == LENGTH;
-    assign stalled = history && !overshoot && distance >= last_distance;
-    // A small fine step that overshoots or gains nothing halves the next ones, so that the count settles on zero
-    // even where the steps straddle the zero window.
-    assign damping_next = ((overshoot || distance >= last_distance) && last_long && last_distance <= DAMP_DISTANCE
-                           && damping != 2'd3) ? damping + 2'd1 : damping;
+    // A count error of one cannot show whether a small step moved the ring, so only larger errors count as stalls.
+    assign stalled = history && resolved && !overshoot && distance >= last_distance;
+    // A small fine step that overshoots halves the next ones, so that the count settles on zero even where the
+    // steps straddle the zero window.
+    assign damping_next = (overshoot && last_long && last_distance <= DAMP_DISTANCE && damping != 2'd3)
+                          ? damping + 2'd1 : damping;
+    assign outside_window = state == DIVIDE && divide_phase == ORIGIN && from_mid && distance > WINDOW_DISTANCE;
     assign step_gain = !history && distance >= START_DISTANCE ? GAIN_START : gain;
     assign pump_full = pump_whole >> damping_next;
     assign travel_next = step_up ? travel + {4'd0, pump_length} : travel - {4'd0, pump_length};
@@ -474,13 +492,15 @@ module ctrl (
             state_d = IDLE;
             locked_d = 1'b0;
         end else if (restart || state == IDLE) begin
-            if (state == IDLE && resume_next) state_d = RESUME;
+            // a relock enters at the hand-off from the present vctl and band
+            if (state == IDLE && relock_next) state_d = HANDOFF;
+            else if (state == IDLE && resume_next) state_d = RESUME;
             else state_d = PRESET;
             cycle_d = '0;
             locked_d = 1'b0;
             start_attempt = 1'b1;
         end else if (active && !locked && (attempt_cycles == CAL_LAST
-                     || (length_step && stalled && stalls == PINNED_STEPS - 3'd1))) begin
+                     || (length_step && stalled && stalls == PINNED_STEPS - 3'd1) || outside_window)) begin
             state_d = FAIL;
             fail = 1'b1;
         end else if (active && !locked && !fresh && attempt_cycles >= REACQUIRE_CYCLES) begin
@@ -522,7 +542,8 @@ module ctrl (
                     end
                 PUMP:
                     if (cycle == pump_cycles - 10'd1) begin
-                        state_d = ACQUIRE;
+                        if (final_step) state_d = HANDOFF;
+                        else state_d = ACQUIRE;
                         cycle_d = '0;
                     end
                 HANDOFF:
@@ -595,6 +616,11 @@ module ctrl (
             origin_long <= 1'b0;
             travel <= '0;
             history <= 1'b0;
+            resolved <= 1'b0;
+            from_mid <= 1'b0;
+            gain_known <= 1'b0;
+            one_count <= 1'b0;
+            final_step <= 1'b0;
             stalls <= '0;
             damping <= '0;
             gain <= GAIN_NOMINAL;
@@ -670,6 +696,7 @@ module ctrl (
             // fresh acquisition
             if ((state_d == ACQUIRE || state_d == DIVIDE) && state != ACQUIRE && state != DIVIDE && state != PUMP) begin
                 history <= 1'b0;
+                gain_known <= 1'b0;
                 stalls <= '0;
                 damping <= '0;
                 gain <= GAIN_NOMINAL;
@@ -678,6 +705,8 @@ module ctrl (
             // acquisition step
             if (state_d == DIVIDE && state != DIVIDE) begin
                 step_up <= entry_up;
+                resolved <= entry_error >= RESOLVED_COUNTS;
+                one_count <= state == ACQUIRE && long_window && entry_error == 12'd1;
                 divide_phase <= DISTANCE;
                 divisor <= {2'd0, entry_count};
                 remainder <= {3'd0, entry_error[11:1]};
@@ -698,12 +727,15 @@ module ctrl (
                     end
                 end
             end else if (state == DIVIDE && divide_phase == ORIGIN) begin
-                if (!history || (!origin_long && long_window && !learn)) begin
+                // each gain is learnt from the pumping since the last one, so a first pull that ran into a rail
+                // does not bias the later steps
+                if (!history || learn || (!origin_long && long_window)) begin
                     origin <= offset;
                     origin_long <= long_window;
                     travel <= '0;
                 end
                 if (learn) begin
+                    gain_known <= 1'b1;
                     divide_phase <= GAIN;
                     divisor <= moved_size;
                     remainder <= {2'd0, travel_size[12:1]};
@@ -718,7 +750,9 @@ module ctrl (
                 divide_phase <= LENGTH;
             end
 
+            // a fine count of one at a learnt gain is corrected by a last step, and the hand-off follows it
             if (length_step) begin
+                final_step <= one_count && gain_known && damping_next == 2'd0;
                 pump_cycles <= pump_length;
                 travel <= travel_next;
                 damping <= damping_next;
@@ -733,8 +767,11 @@ module ctrl (
             if (start_attempt || lose) attempt_cycles <= '0;
             else if (active && !locked && attempt_cycles != 13'h1fff) attempt_cycles <= attempt_cycles + 13'd1;
 
+            if (state_d == PRESET) from_mid <= 1'b1;
+            else if (state_d == PUMP || pump_en) from_mid <= 1'b0;
+
             if (state_d == PRESET) fresh <= 1'b1;
-            else if (lose || state_d == RESUME) fresh <= 1'b0;
+            else if (lose || state_d == RESUME || (state == IDLE && state_d == HANDOFF)) fresh <= 1'b0;
 
             if (lose) lost <= 1'b1;
             else if (write_status && pwdata[1]) lost <= 1'b0;
@@ -767,12 +804,16 @@ module ctrl (
     always_ff @(posedge \ref )
         if (strap_load) begin
             resume <= boot_resume;
+            relock <= boot_relock;
             divide_p <= boot_p;
             divide_s <= boot_s;
             band_code <= boot_band;
             band_drive <= boot_band;
         end else begin
-            if (write_ctrl) resume <= pwdata[3];
+            if (write_ctrl) begin
+                resume <= pwdata[3];
+                relock <= pwdata[4];
+            end
             if (write_divide) begin
                 divide_p <= pwdata[3:0];
                 divide_s <= pwdata[4];

@@ -9,6 +9,7 @@
 #include <vector>
 
 #include "loop.hpp"
+#include "runs.hpp"
 #include "tables.hpp"
 
 namespace {
@@ -27,6 +28,7 @@ constexpr unsigned ctrl_en = 1;
 constexpr unsigned ctrl_dcc_en = 2;
 constexpr unsigned ctrl_manual = 4;
 constexpr unsigned ctrl_resume = 8;
+constexpr unsigned ctrl_relock = 16;
 
 constexpr unsigned status_locked = 1;
 constexpr unsigned status_lost = 2;
@@ -43,11 +45,16 @@ constexpr long loss_limit = 140;
 constexpr long slip_grace = 72;
 constexpr long lock_quiet = 200;
 
+// control window in V_e
+constexpr double window_low = 0.2;
+constexpr double window_high = 0.6;
+
 struct Straps {
     unsigned band = 16;
     unsigned p = 8;
     bool s = false;
     bool resume = false;
+    bool relock = false;
 };
 
 class CaseFailure : public std::exception {
@@ -80,6 +87,7 @@ public:
         setup.pins.boot_p = straps.p;
         setup.pins.boot_s = straps.s;
         setup.pins.boot_resume = straps.resume;
+        setup.pins.boot_relock = straps.relock;
         setup.vctl = vctl;
         setup.first_ref = first_ref;
         loop_ = std::make_unique<Loop>(tables_, setup);
@@ -93,6 +101,17 @@ public:
     long cycle() const { return cycles_; }
     long slips() const { return slips_; }
     bool ever_locked() const { return ever_locked_; }
+
+    // largest frequency error at which the pumps passed to the detector
+    double handoff_error() const { return handoff_error_; }
+
+    // largest phase error of an fb edge since the last call
+    double peak_error()
+    {
+        const double peak = peak_error_;
+        peak_error_ = 0;
+        return peak;
+    }
 
     void release(long held_cycles = 4)
     {
@@ -174,6 +193,10 @@ private:
     long balance_ = 0;
     bool slip_reported_ = false;
     long window_edges_ = 0;
+    double peak_error_ = 0;
+    double handoff_error_ = 0;
+    double before_handoff_ = 0;
+    bool pump_en_ = false;
     double window_first_ = 0;
     double window_last_ = 0;
     std::vector<std::string> violations_;
@@ -187,6 +210,8 @@ private:
             slip_reported_ = false;
         }
         last_error_ = cycle.error;
+        if (std::isfinite(cycle.error))
+            peak_error_ = std::max(peak_error_, std::abs(cycle.error));
         if (window_edges_ == 0)
             window_first_ = cycle.time;
         window_last_ = cycle.time;
@@ -199,6 +224,12 @@ private:
         const State state = loop.state();
         balance_ += state.decision;
         const bool locked = state.controls.locked;
+
+        if (state.controls.pump_en && !pump_en_ && std::abs(before_handoff_) > std::abs(handoff_error_))
+            handoff_error_ = before_handoff_;
+        pump_en_ = state.controls.pump_en;
+        if (!pump_en_)
+            before_handoff_ = state.frequency / (state.n * ref_frequency) - 1;
 
         if (locked && !locked_) {
             locked_since_ = cycles_;
@@ -485,6 +516,114 @@ std::string change_n(const Tables& tables)
            std::to_string(bench.controls().band);
 }
 
+// where the target lies in the control window of some band of the scaled ring, and at what V_e there
+struct Reach {
+    bool inside;
+    int band;
+    double ve;
+};
+
+Reach reach(const Tables& tables, double target, double scale)
+{
+    Reach best{false, -1, 0};
+    for (int band = 0; band < bands; ++band) {
+        if (!tables.has_band(band))
+            continue;
+        const double ve = tables.ve_for(band, target / scale);
+        const bool inside = ve >= window_low && ve <= window_high;
+        if (best.band < 0 || (inside && !best.inside) ||
+            (inside == best.inside && std::abs(ve - tables.vc_mid_ve) < std::abs(best.ve - tables.vc_mid_ve)))
+            best = {inside, band, ve};
+    }
+    return best;
+}
+
+struct GridPoint {
+    double ring;
+    double integral;
+    unsigned n;
+};
+
+// lock from reset over ring speed, integral gain and N: a target inside the control window of some band must lock
+// and hold, and one outside it must end in cal_fail without a lock
+std::string lock_grid(const Tables& tables)
+{
+    std::vector<GridPoint> grid;
+    const std::vector<double> integrals = {0.5, 0.7, 0.9, 1.1, 1.3, 1.5, 1.7};
+    for (double ring : {0.45, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6})
+        for (double integral : integrals)
+            for (unsigned n = 8; n <= 16; ++n)
+                grid.push_back({ring, integral, n});
+
+    // Beyond 1.6 times the speed the bottom band's pull at half the gain needs more than 100 us of pumping at
+    // b = 16, so the fast side is taken only where 400 MHz lies below the bottom band's window.
+    for (double integral : integrals)
+        grid.push_back({2.5, integral, 8});
+
+    std::vector<std::string> misses;
+    int locks = 0;
+    int failures = 0;
+    double slowest = 0;
+    std::string slowest_at;
+    double ve_low = 1e9;
+    double ve_high = -1e9;
+    double handoff = 0;
+    for (std::size_t index = 0; index < grid.size(); ++index) {
+        const GridPoint& point = grid[index];
+        const std::string at = format("ring %.2f", point.ring) + format(", integral %.1f", point.integral) +
+                               ", N = " + std::to_string(point.n);
+        const Reach target = reach(tables, point.n * ref_frequency, point.ring);
+        const double phase = (index % 4 + 0.5) / 4 * ref_period;
+
+        Bench bench(tables, straps_for(point.n), 0.0, phase);
+        bench.loop().scale_ring(point.ring);
+        bench.loop().scale_integral(point.integral);
+        bench.release();
+        bench.run_until_status(status_locked | status_cal_fail, calibration_limit + 100);
+        const unsigned status = bench.read(address_status);
+        const double time = bench.since_release() * ref_period * 1e6;
+        try {
+            if (target.inside) {
+                bench.expect((status & status_cal_fail) == 0, format("cal_fail at %.1f us", time));
+                bench.expect((status & status_locked) != 0, "no lock within 100 us");
+                const State state = bench.loop().state();
+                hold_lock(bench, 1000);
+                bench.expect_no_false_lock();
+                ++locks;
+                if (time > slowest) {
+                    slowest = time;
+                    slowest_at = at;
+                }
+                ve_low = std::min(ve_low, state.ve);
+                ve_high = std::max(ve_high, state.ve);
+                if (std::abs(bench.handoff_error()) > std::abs(handoff))
+                    handoff = bench.handoff_error();
+            } else {
+                bench.expect(!bench.ever_locked() && (status & status_locked) == 0,
+                             format("locked at %.1f us", time) + " outside the window");
+                bench.expect((status & status_cal_fail) != 0, "no cal_fail within 100 us");
+                ++failures;
+            }
+        } catch (const CaseFailure& failure) {
+            misses.push_back(at + format(" (V_e %.3f V", target.ve) + " in band " + std::to_string(target.band) +
+                             "): " + failure.what());
+        }
+    }
+
+    std::ostringstream text;
+    if (!misses.empty()) {
+        text << misses.size() << " of " << grid.size() << " points missed";
+        for (const auto& miss : misses)
+            text << "; " << miss;
+        throw CaseFailure(text.str());
+    }
+    text << grid.size() << " points, " << locks << " locked (slowest " << format("%.1f us", slowest) << " at "
+         << slowest_at << format(", V_e %.3f", ve_low) << format(" to %.3f V", ve_high)
+         << format(", largest hand-off error %+.3f %%", 100 * handoff) << "), " << failures
+         << " outside the window ended in cal_fail";
+    return text.str();
+}
+
 // a ring a quarter of the nominal speed cannot reach 800 MHz in any band, even with vctl at ground
 std::string calibration_failure(const Tables& tables)
 {
@@ -501,6 +640,43 @@ std::string calibration_failure(const Tables& tables)
     bench.expect_no_false_lock();
     return "cal_fail after " + format("%.1f us", at * ref_period * 1e6) + " in band " +
            std::to_string(bench.controls().band);
+}
+
+// with the integral pump dead, vctl never answers the acquisition steps, as at a rail
+std::string pinned(const Tables& tables)
+{
+    const unsigned n = 16;
+    Bench bench(tables, straps_for(n));
+    bench.loop().scale_ring(n * ref_frequency * 1.06 / tables.frequency(16, tables.vc_mid_ve));
+    bench.loop().scale_integral(0);
+    bench.release();
+    bench.run(3);
+    bench.expect(!bench.write(address_ctrl, ctrl_en | ctrl_dcc_en | ctrl_manual), "CTRL write refused");
+    bench.expect(!bench.write(address_band, 16), "BAND write refused");
+    const long start = bench.cycle();
+    bench.expect(bench.run_until([&] { return bench.controls().preset; }, 5), "no preset after the BAND write");
+    bench.expect(bench.run_until([&] { return !bench.controls().preset; }, 160), "preset longer than 160 cycles");
+
+    // the sequencer parks with preset high
+    int steps = 0;
+    bool fll = false;
+    bench.run_until(
+        [&] {
+            const Controls controls = bench.controls();
+            if (controls.fll && !fll)
+                ++steps;
+            fll = controls.fll;
+            return controls.preset || controls.pump_en;
+        },
+        calibration_limit);
+    const long at = bench.cycle() - start;
+    bench.expect((bench.read(address_status) & status_cal_fail) != 0, "no cal_fail after the steps");
+    bench.expect(bench.read(address_state) == state_fail, "sequencer not parked after cal_fail");
+    bench.expect(steps == 4, std::to_string(steps) + " fll steps before cal_fail");
+    bench.expect(!bench.ever_locked(), "locked with a dead integral pump");
+    bench.expect_no_false_lock();
+    return "cal_fail " + format("%.1f us", at * ref_period * 1e6) + " after the BAND write, after " +
+           std::to_string(steps) + " fll steps, never locked";
 }
 
 // band 31 reaches 800 MHz only near the fast end of the control window
@@ -575,8 +751,27 @@ std::string registers(const Tables& tables)
     bench.expect(!bench.write(address_ctrl, ctrl_en | ctrl_dcc_en), "CTRL write refused");
     bench.expect(bench.run_until([&] { return bench.controls().preset; }, 4), "no restart when en is set");
     bench.expect(bench.run_until_locked(calibration_limit), "no lock after en is set again");
+
+    // setting relock restarts from the preset, and en set again with relock enters at the hand-off
+    bench.expect(!bench.write(address_ctrl, ctrl_en | ctrl_dcc_en | ctrl_relock), "CTRL write refused");
+    bench.expect(bench.run_until([&] { return bench.controls().preset; }, 4), "no restart when relock is set");
+    bench.expect(bench.run_until_locked(calibration_limit), "no lock after relock is set");
+    bench.expect(!bench.write(address_ctrl, ctrl_dcc_en | ctrl_relock), "CTRL write refused");
+    bench.run(2);
+    bench.expect(!bench.write(address_ctrl, ctrl_en | ctrl_dcc_en | ctrl_relock), "CTRL write refused");
+    bool preset = false;
+    bench.expect(bench.run_until(
+                     [&] {
+                         preset = preset || bench.controls().preset || bench.controls().fll;
+                         return bench.controls().pump_en;
+                     },
+                     8),
+                 "no hand-off within 8 cycles of en with relock");
+    bench.expect(!preset, "en with relock went through a preset or an acquisition");
+    bench.expect(bench.run_until_locked(1000), "no lock within 1000 cycles of en with relock");
     bench.expect_no_false_lock();
-    return "reset values, read-back, four illegal DIV writes refused, bad_write cleared, en off and on";
+    return "reset values, read-back, four illegal DIV writes refused, bad_write cleared, en off and on, relock set "
+           "and entered with en";
 }
 
 // the transistor loop bench's start: in lock within 100 ppm with ref 100 ps late
@@ -609,6 +804,74 @@ std::string resume(const Tables& tables)
            " cycles";
 }
 
+// a relock from the largest errors that acquisition hands off, a zero count in a fine window (0.2 %) and the step
+// that corrects a count of one (0.35 %), at start phases across one ring period: the hand-off sequence alone, with
+// no preset, search, acquisition or loss of lock
+std::string relock(const Tables& tables)
+{
+    const int phases = 8;
+    long fastest = calibration_limit;
+    long slowest = 0;
+    double worst = 0;
+    std::string worst_at;
+    for (unsigned n : {8u, 16u})
+        for (double offset : {0.002, -0.002, 0.0035, -0.0035})
+            for (int phase = 0; phase < phases; ++phase) {
+                const double target = n * ref_frequency;
+                const std::string at = "N = " + std::to_string(n) + format(", %+.2f %%", 100 * offset) +
+                                       ", phase " + std::to_string(phase);
+                const int band = operating_band(tables, target);
+                Straps straps = straps_for(n, static_cast<unsigned>(band));
+                straps.relock = true;
+                const double ring_period = 1 / (target * (1 + offset));
+                Bench bench(tables, straps, vctl_for(tables, band, target * (1 + offset)), phase * ring_period / phases);
+                bench.release();
+
+                int aligns = 0;
+                bool align = false;
+                bool geared = false;
+                bool disturbed = false;
+                bool was_locked = false;
+                double peak = 0;
+                bench.run_until(
+                    [&] {
+                        const Controls controls = bench.controls();
+                        if (controls.align && !align) {
+                            ++aligns;
+                            bench.peak_error();
+                        }
+                        align = controls.align;
+                        disturbed = disturbed || controls.preset || controls.fll || controls.band != straps.band;
+                        if (controls.pump_en && controls.boost == 1)
+                            geared = true;
+                        was_locked = controls.locked;
+                        return controls.locked;
+                    },
+                    1000);
+                peak = bench.peak_error();
+                bench.expect(was_locked, "no lock within 1000 cycles of the release at " + at);
+                bench.expect(!disturbed, "the relock went through a preset, an acquisition or a band change at " + at);
+                bench.expect(aligns == 1, std::to_string(aligns) + " alignments of the divider at " + at);
+                bench.expect(geared, "no tracking at b = 4 before the lock at " + at);
+                const long locked = bench.since_release();
+                hold_lock(bench, 1000);
+                const unsigned status = bench.read(address_status);
+                bench.expect((status & (status_lost | status_cal_fail)) == 0, "lost or cal_fail set at " + at);
+                bench.expect_no_false_lock();
+                bench.expect(bench.read(address_ctrl) == (ctrl_en | ctrl_dcc_en | ctrl_relock),
+                             "CTRL.relock not taken from the strap at " + at);
+                fastest = std::min(fastest, locked);
+                slowest = std::max(slowest, locked);
+                if (peak > worst) {
+                    worst = peak;
+                    worst_at = at;
+                }
+            }
+    return "locked " + std::to_string(fastest) + " to " + std::to_string(slowest) +
+           " cycles after the release from +-0.2 and +-0.35 % at N = 8 and 16 and 8 phases each, largest phase error " +
+           format("%.2f ns", 1e9 * worst) + " at " + worst_at;
+}
+
 struct Case {
     const char* name;
     std::function<std::string(const Tables&)> run;
@@ -639,9 +902,12 @@ int main()
         {"loss_frequency", loss_frequency},
         {"change_n", change_n},
         {"calibration_failure", calibration_failure},
+        {"lock_grid", lock_grid},
+        {"pinned", pinned},
         {"end_band", end_band},
         {"registers", registers},
         {"resume", resume},
+        {"relock", relock},
     };
 
     int failures = 0;
