@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <map>
 #include <stdexcept>
 
 namespace {
@@ -196,12 +197,25 @@ void write_wave(const std::string& path, const StepResponse& response, double vd
 
 int operating_band(const Tables& tables, double frequency)
 {
-    int best = -1;
-    for (int band = 0; band < bands; ++band)
-        if (tables.has_band(band) && (best < 0 || std::abs(tables.ve_for(band, frequency) - tables.vc_mid_ve) <
-                                                      std::abs(tables.ve_for(best, frequency) - tables.vc_mid_ve)))
-            best = band;
-    return best;
+    // ctrl's band search at the preset level: a trial band is kept unless it runs faster than the target, and the
+    // search ends on the nearer of the last kept band and the band above it
+    const auto at_preset = [&](int band) {
+        if (!tables.has_band(band))
+            throw std::runtime_error("the band search needs the tuning of band " + std::to_string(band));
+        return tables.frequency(band, tables.vc_mid_ve);
+    };
+    std::map<int, double> found;
+    int band = 0;
+    for (int bit = bands / 2; bit >= 1; bit /= 2) {
+        const int trial = band | bit;
+        found[trial] = at_preset(trial);
+        if (found[trial] <= frequency)
+            band = trial;
+    }
+    const int above = band + 1;
+    if (!found.count(band) || !found.count(above))
+        return band;
+    return found[above] - frequency < frequency - found[band] ? above : band;
 }
 
 double jitter(const Tables& tables, const std::vector<NoiseSource>& sources, double frequency, std::uint64_t seed,

@@ -49,7 +49,7 @@ enum class StepEntry { resume, relock, held };
 StepResponse step_response(const Tables& tables, const Start& start, long cycles, StepEntry entry);
 void write_wave(const std::string& path, const StepResponse& response, double vdd);
 
-// closed loop at one output frequency with the controls held at b = 1
+// the band that ctrl's search picks for a frequency, and the closed loop there with the controls held at b = 1
 int operating_band(const Tables& tables, double frequency);
 double jitter(const Tables& tables, const std::vector<NoiseSource>& sources, double frequency, std::uint64_t seed,
               long cycles);

@@ -240,12 +240,14 @@ Tables Tables::load(const std::string& folder)
         throw std::runtime_error("pump.txt: no band has two V_e points");
 
     // filter
-    const auto filter = read_constants(file(folder, "filter.txt"), {"cf_pf", "vc_mid_ve_v"});
+    const auto filter = read_constants(file(folder, "filter.txt"), {"cf_pf", "vc_mid_ve_v", "preset_ua"});
     tables.cf = 1e-12 * filter.at("cf_pf");
     tables.vc_mid_ve = filter.at("vc_mid_ve_v");
-    tables.preset_current = filter.count("preset_ua") ? 1e-6 * filter.at("preset_ua") : 300e-6;
+    tables.preset_current = 1e-6 * filter.at("preset_ua");
     if (tables.cf <= 0)
         throw std::runtime_error("filter.txt: cf_pf must be positive");
+    if (tables.preset_current <= 0)
+        throw std::runtime_error("filter.txt: preset_ua must be positive");
 
     // step fit
     const std::string step_path = file(folder, "step.txt");
