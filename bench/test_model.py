@@ -31,20 +31,20 @@ class Lock(unittest.TestCase):
                 return printed.getvalue(), figures
 
     def test_locked(self):
-        printed, figures = self.run_lock("lock_case_us_n8_p0 = 12.5\nlock_us = 12.5\n")
+        printed, figures = self.run_lock("lock_case_us_n8_s1_p0 = 12.5\nlock_us = 12.5\n")
         self.assertEqual(figures["lock_us"], 12.5)
         self.assertIn("lock_us = 12.5\n", printed)
 
     def test_unlocked_case_is_a_failed_figure(self):
         # a loop that never locks is a measured failure, so the bench goes on to its other figures
-        printed, figures = self.run_lock("lock_case_us_n16_p0 = failed\nlock_us = failed\n",
+        printed, figures = self.run_lock("lock_case_us_n16_s1_p0 = failed\nlock_us = failed\n",
                                          "txloop: lock case n16_p0: locked never rose within 100 us\n")
         self.assertIsNone(figures["lock_us"])
         self.assertIn("lock_us = failed\n", printed)
         self.assertIn("never rose", printed)
 
     def test_stopped_run_is_an_error(self):
-        printed, error = self.run_lock("lock_us = failed\n", "txloop: lock case n8_p0: cannot open tuning.txt\n", 1)
+        printed, error = self.run_lock("lock_us = failed\n", "txloop: lock case n8_s1_p0: cannot open tuning.txt\n", 1)
         self.assertIsInstance(error, BenchError)
         self.assertIn("cannot open", str(error))
 
