@@ -7,20 +7,21 @@ SIGNS = {"p10ps": 1, "m10ps": 0, "p100ps": 1, "m100ps": 0}
 DELAY_CASES = ("p3ps", "m3ps")
 
 
-def bbpd_run(_=None):
-    return simulate("bbpd", compose(BBPD_DECK))
+def bbpd_run(_=None, full=True):
+    """tb_bbpd whole, or only its offset and decision delay, which are all that the loop model reads."""
+    return simulate("bbpd", compose(BBPD_DECK, params=None if full else {"fullset": 0}))
 
 
-def bbpd(log):
+def bbpd(log, full=True):
     """Offset and decision delay of the phase detector, written to tables/bbpd.txt."""
     found = values(log)
-    names = ["offset_ps", "hysteresis_ps"] + [f"sign_{case}" for case in SIGNS]
+    names = ["offset_ps", "hysteresis_ps"] + [f"sign_{case}" for case in SIGNS if full]
     names += [f"t_resolve_{case}_ns" for case in DELAY_CASES]
     missing = [name for name in names if name not in found]
     if missing:
         raise BenchError(f"{BBPD_DECK} printed no {', '.join(missing)}")
 
-    wrong = [case for case, sign in SIGNS.items() if found[f"sign_{case}"] != sign]
+    wrong = [case for case, sign in SIGNS.items() if full and found[f"sign_{case}"] != sign]
     if wrong:
         raise BenchError(f"the phase detector decides the wrong way at {', '.join(wrong)}")
 

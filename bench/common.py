@@ -111,12 +111,20 @@ def simulate(name, text):
     """Run one deck in the run folder and return its log."""
     deck = folder() / f"{name}.sp"
     log = folder() / f"{name}.log"
+    errors = folder() / f"{name}.err"
     deck.write_text(text)
     with LAUNCH:
         free_core()
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder(), stdout=subprocess.PIPE,
-                                   stderr=subprocess.PIPE, text=True)
-    stdout, stderr = process.communicate()
+        with open(log, "w") as out, open(errors, "w") as err:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder(), stdout=out, stderr=err)
+
+    # reaped here rather than by Popen, so that the run's own CPU time can be printed
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    print(f"run {name}: {usage.ru_utime + usage.ru_stime:.1f} CPU s", flush=True)
+    stdout = log.read_text(errors="replace")
+    stderr = errors.read_text(errors="replace")
+    errors.unlink()
     log.write_text(stdout + stderr)
     failed = [line for line in (stdout + stderr).split("\n") if FAILURE.search(line)]
     if process.returncode or failed:

@@ -1,7 +1,7 @@
 import math
 import re
 
-from common import BenchError, compose, read_rows, report, simulate, tables, write_table
+from common import BenchError, compose, read_rows, report, simulate, supply, tables, write_table
 
 LEAK_DECK = "bench/tb_leak.sp"
 BANDS = range(32)
@@ -15,7 +15,33 @@ def leak_run(_=None, charge=False):
     return simulate("leak", compose(LEAK_DECK, params={"charge": int(charge)}))
 
 
-def parse_leakage(log):
+def band_control(band):
+    """tb_leak's sweep of the net current into vctl in one band alone, for the loop bench's model."""
+    lines = ["set noaskquit", "set num_threads=1", "save v(vdd) v(probe_g) i(vhold) i(vmi) i(vmv)",
+             "op", "let low = v(probe_g) - 0.2 - 0.6", "let high = v(probe_g) - 0.2 - 0.19",
+             'set low = "$&low"', 'set high = "$&high"', "destroy"]
+    lines += [f"alter vb{bit} dc = {supply() * ((band >> bit) & 1):.6g}" for bit in range(5)]
+    lines += ["dc vhold $low $high 0.2",
+              "let net = i(vhold)*1e9", "let ring = -i(vmv)*1e9", "let pump = -i(vmi)*1e9"]
+    for index, overdrive in enumerate(reversed(POINTS)):
+        lines += [f"let net_na = net[{index}]", f"let ring_na = ring[{index}]", f"let pump_na = pump[{index}]",
+                  f'echo "leak {band} {overdrive} $&net_na $&ring_na $&pump_na"']
+    return "\n".join(lines)
+
+
+def leak_band_run(band):
+    return simulate("leak", compose(LEAK_DECK, band_control(band)))
+
+
+def leak_band(log, band):
+    """tables/leak.txt for one band, with its largest leakage over the window."""
+    leakage = parse_leakage(log, (band,))
+    write_table("leak.txt", ["band", "ve_v", "leak_na"],
+                [(band, overdrive, leakage[band, overdrive][0]) for band, overdrive in sorted(leakage)])
+    report("leak_band_max_na", max(abs(net) for net, _, _ in leakage.values()), 4)
+
+
+def parse_leakage(log, bands=BANDS):
     """Net current into vctl in nA for every (band, V_e), with the ring's and pump_i's shares."""
     found = {}
     for band, overdrive, net, ring, pump in re.findall(r"(?m)^leak (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", log):
@@ -29,7 +55,7 @@ def parse_leakage(log):
         if not all(math.isfinite(value) for value in numbers):
             raise BenchError(f"band {key[0]} at V_e = {key[1]} has no leakage")
         found[key] = numbers
-    expected = {(band, overdrive) for band in BANDS for overdrive in POINTS}
+    expected = {(band, overdrive) for band in bands for overdrive in POINTS}
     if set(found) != expected:
         raise BenchError(f"the leakage log has {len(set(found) & expected)} of {len(expected)} cases")
     return found

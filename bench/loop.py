@@ -1,5 +1,6 @@
 import concurrent.futures
 import re
+import shutil
 import time
 
 from common import ROOT, BenchError, compose, environment, folder, measure, report, simulate, supply, tables, values
@@ -14,7 +15,9 @@ FB_HZ = 50e6
 REF_PERIOD = 20e-9
 DIVIDE = 16
 PHASE_STEP = 100e-12
+STEPS = (PHASE_STEP, -PHASE_STEP)
 VC_MID_VE = 0.4
+WINDOW = (0.2, 0.6)
 RELEASE = -50e-9
 PUMP_EN_LATE = 2e-9
 LOCK_CYCLES = 10
@@ -34,6 +37,7 @@ PPM_PER_VOLT = -2.0e6
 # settling run
 CLOSED_SHORTEST = 30 * REF_PERIOD
 CLOSED_LONGEST = 3e-6
+RECOVERY_SPAN = 4
 SETTLE_STEP = "20p"
 
 # transistor run
@@ -53,15 +57,38 @@ SETTLE_DATA = "v(ref) v(fb) v(up) v(pump_en) v(vctl)"
 TRACK_SAVE = "save v(ref) v(fb) v(up) v(pump_en) v(xpll.outp) v(xpll.outn) v(xpll.win) i(vdd)"
 TRACK_DATA = "v(ref) v(fb) v(up) v(pump_en) ring v(xpll.win) i(vdd)"
 
-# operating band and first start vctl for 800 MHz at each process, read off the tuning table at V_e near 0.4 V
-OPERATING = {"tt": (16, 0.7281), "ss": (31, 0.6492), "ff": (5, 0.7905)}
+
+# operating band: ctrl's search with vctl at the preset level, each trial band run on the transistor ring
+
+def search_control(band, ve):
+    import tuning
+
+    lines = ["save v(outp) v(outn) v(vdd) v(probe_g)", *tuning.threshold_lines(), *tuning.band_lines(band),
+             f"let vnow = $top - {ve:.6f}"]
+    return "\n".join(lines + tuning.frequency_lines(f"search {band}"))
+
+
+def trial_frequency(band, ve):
+    import tuning
+
+    log = simulate(f"search{band}", compose(tuning.VCO_DECK, search_control(band, ve)))
+    found = re.findall(rf"(?m)^search {band} (\S+)\s*$", log)
+    try:
+        frequency = float(found[-1])
+    except (IndexError, ValueError):
+        raise BenchError(f"the search run of band {band} printed no frequency") from None
+    print(f"search: band {band} at V_e {ve:.4f} V runs at {frequency:.2f} MHz", flush=True)
+    return frequency
 
 
 def operating_point():
-    process = environment("SIGNOFF_PROCESS")
-    if process not in OPERATING:
-        raise BenchError(f"no operating band for process {process}")
-    return OPERATING[process]
+    """The band that ctrl's search ends on for 800 MHz, and the preset V_e that it searches at."""
+    import search
+
+    top, mid = search.preset_level()
+    preset = top - mid
+    band = search.search_band(lambda trial: trial_frequency(trial, preset), DIVIDE * FB_HZ / 1e6)
+    return band, preset
 
 
 def band_params(band):
@@ -80,7 +107,8 @@ def deck(path, params, stop, step, data, save, columns, extra=()):
 
 # trims: secant steps on the start vctl until the loop runs within TRIM_PPM of 800 MHz with the pumps off
 
-def secant(run, vstart, slope, label, tolerance=TRIM_PPM):
+def secant(run, vstart, slope, label, tolerance=TRIM_PPM, first_step=None):
+    """first_step(vstart, frequency), if given, sets the second vstart in place of the slope."""
     points = []
     for index in range(TRIM_RUNS):
         frequency, data = run(vstart, index)
@@ -93,7 +121,7 @@ def secant(run, vstart, slope, label, tolerance=TRIM_PPM):
             (v0, e0), (v1, e1) = points[-2:]
             if v1 != v0 and (e1 - e0) / (v1 - v0) < 0:
                 slope = (e1 - e0) / (v1 - v0)
-        vstart -= error / slope
+        vstart = first_step(vstart, frequency) if first_step and index == 0 else vstart - error / slope
     raise BenchError(f"the {label} of the start vctl did not reach {tolerance} ppm in {TRIM_RUNS} runs")
 
 
@@ -105,6 +133,18 @@ def steady(data, column, level, start):
     if abs(halves[1] / halves[0] - 1) > 1e-6 * TRIM_STEADY_PPM:
         raise BenchError(f"{column} ran at {halves[0]:.4f} and then {halves[1]:.4f} MHz in the trim window")
     return measure("freq", data, column, "--level", level, "--from", start, "--to", TRIM_STOP)["freq_mhz"]
+
+
+def scaled_step(fitted):
+    """The transistor loop's ring runs a few percent off the fit deck's, which loads it differently, so the second
+    trim run takes the vctl at which the fitted ring, scaled by the first run's ratio, gives 800 MHz."""
+
+    def step(vstart, frequency):
+        fitted_frequency_there, _ = fitted_frequency(fitted, fitted["vc_top"] - vstart)
+        ve, _ = fitted_ve(fitted, DIVIDE * FB_HZ * fitted_frequency_there / frequency)
+        return fitted["vc_top"] - ve
+
+    return step
 
 
 def transistor_trim_run(band, vstart, index):
@@ -165,8 +205,7 @@ def fit_ring(band, log):
     return fitted
 
 
-def characterise(band):
-    """(name, run, collect) for each block bench that the model's step run or the fitted ring reads."""
+def block_modules():
     try:
         import bbpd
         import leak
@@ -174,12 +213,7 @@ def characterise(band):
         import tuning
     except ImportError as error:
         raise BenchError(f"the model's tables need a bench module that is missing: {error}")
-
-    return [("fit", lambda: simulate("fit", compose(tuning.VCO_DECK, tuning.fit_control(band))),
-             lambda log: fit_ring(band, log)),
-            ("pump", lambda: pump.pump_run(0, band), lambda log: pump.pump(log, (band,))),
-            ("bbpd", bbpd.bbpd_run, bbpd.bbpd),
-            ("leak", leak.leak_run, leak.leak)]
+    return bbpd, leak, pump, tuning
 
 
 def ring_steps(band, fitted):
@@ -255,10 +289,10 @@ def settle_trim(band, fitted, timing):
     return secant(run, vstart, -1e6 * slope / (DIVIDE * FB_HZ), "settle trim", SETTLE_TRIM_PPM)
 
 
-def first_shifted_edge(data, level):
-    """The first ref edge of a closed run, placed PHASE_STEP behind the trim run's last fb edge."""
+def first_shifted_edge(data, level, step=PHASE_STEP):
+    """The first ref edge of a closed run, placed step behind the trim run's last fb edge."""
     last = measure("edges", data, "v(fb)", "--level", level, "--from", TRIM_FB_FROM, "--to", TRIM_STOP)["last_s"]
-    first = last + PHASE_STEP
+    first = last + step
     if first + RELEASE < TRIM_FB_FROM:
         raise BenchError("the trim run gave no fb edge late enough to release ctrl before it")
     return first
@@ -277,41 +311,100 @@ def write_start(band, ve, error):
                                   "phase_step_ps": 1e12 * PHASE_STEP, "release_ns": 1e9 * RELEASE})
 
 
-def model_settle():
-    """The model's response to the same step, read by txmeas settle like the settling run."""
-    wave = folder() / "model_step.txt"
-    first = model_step(tables(), wave).get("first_ref_ns")
+def suffix(step):
+    return "" if step == PHASE_STEP else f"_{'m' if step < 0 else 'p'}{round(1e12 * abs(step))}ps"
+
+
+def step_tables(step):
+    """tables/ for PHASE_STEP, else a copy whose start.txt names this step, so that both signs can run at once."""
+    if step == PHASE_STEP:
+        return tables()
+    copy = folder() / f"tables{suffix(step)}"
+    shutil.rmtree(copy, ignore_errors=True)
+    shutil.copytree(tables(), copy)
+    start = (copy / "start.txt").read_text()
+    shifted = re.sub(r"(?m)^phase_step_ps = \S+$", f"phase_step_ps = {1e12 * step:.9g}", start)
+    if shifted == start:
+        raise BenchError("tables/start.txt gives no phase_step_ps")
+    (copy / "start.txt").write_text(shifted)
+    return copy
+
+
+def dn_weight(band, ve):
+    """A dn window's charge over an up window's in the operating band at V_e, from tables/pump.txt."""
+    rows = sorted((row["ve_v"], row["q_up_fc"], row["q_dn_fc"]) for row in read_rows(tables() / "pump.txt")
+                  if row["band"] == band)
+    if len(rows) < 2:
+        raise BenchError(f"tables/pump.txt has fewer than two rows for band {band}")
+    upper = next((index for index in range(1, len(rows) - 1) if ve < rows[index][0]), len(rows) - 1)
+    (ve0, up0, dn0), (ve1, up1, dn1) = rows[upper - 1], rows[upper]
+    fraction = min(max((ve - ve0) / (ve1 - ve0), 0.0), 1.0)
+    return (dn0 + fraction * (dn1 - dn0)) / (up0 + fraction * (up1 - up0))
+
+
+def settle_measure(wave, start, weight, stop=None):
+    window = ["--from", start] + ([] if stop is None else ["--to", stop])
+    return measure("settle", wave, "v(ref)", "v(fb)", "v(up)", "--level", supply() / 2, *window, "--dn-weight", weight)
+
+
+def model_settle(step=PHASE_STEP, weight=1.0, length=None):
+    """The model's response to the same step, read by txmeas settle like the settling run, over length from the
+    first shifted edge if given, since the fitted recovery and the lock point depend on the window."""
+    wave = folder() / f"model_step{suffix(step)}.txt"
+    first = model_step(step_tables(step), wave).get("first_ref_ns")
     if first is None:
         raise BenchError("txloop step printed no first_ref_ns")
-    return measure("settle", wave, "v(ref)", "v(fb)", "v(up)", "--level", supply() / 2, "--from", 1e-9 * first - 1e-9)
+    stop = None if length is None else 1e-9 * first + length + 5e-9
+    return settle_measure(wave, 1e-9 * first - 1e-9, weight, stop)
 
 
-def settling_run(band, fitted, timing, vstart, data):
-    first = first_shifted_edge(data, supply() / 2)
-    predicted = model_settle()
-    for name in ("t_cross_ns", "t_rec_ns", "balance_last10", "lock_point_ps"):
-        report(f"model_{name}", predicted[name], 4)
+def settling_run(band, fitted, timing, vstart, data, step=PHASE_STEP):
+    """One settling run and the model on the same step; the figures of a step other than PHASE_STEP carry its sign
+    in their names (t_rec_ns_m100ps), and settle_err_pct of each step is returned."""
+    tag = suffix(step)
+    first = first_shifted_edge(data, supply() / 2, step)
+    weight = dn_weight(band, fitted_ve(fitted, DIVIDE * FB_HZ)[0])
+    report(f"settle_dn_weight{tag}", weight, 5)
+    recovery = 1e-9 * model_settle(step, weight)["tau_rec_ns"]
+    length = min(max(RECOVERY_SPAN * recovery, CLOSED_SHORTEST), CLOSED_LONGEST)
+    predicted = model_settle(step, weight, length)
+    for name in ("t_cross_ns", "t_rec_ns", "tau_rec_ns", "balance_last10", "lock_point_ps"):
+        report(f"model_{name}{tag}", predicted[name], 4)
 
-    length = min(max(2e-9 * predicted["t_rec_ns"], CLOSED_SHORTEST), CLOSED_LONGEST)
     stop = first + length + 5e-9
     params = {**band_params(band), **fitted, **timing, "vstart": vstart, "tref": first - 25e-12}
-    simulate("settle", deck(SETTLE_DECK, params, stop, SETTLE_STEP, "settle.txt", SETTLE_SAVE, SETTLE_DATA))
-    closed = folder() / "settle.txt"
-    report("settle_pump_en_delay_ps", 1e12 * (pump_enable(closed, first) - first), 4)
-    report("settle_ns", 1e9 * length, 4)
+    simulate(f"settle{tag}", deck(SETTLE_DECK, params, stop, SETTLE_STEP, f"settle{tag}.txt", SETTLE_SAVE,
+                                  SETTLE_DATA))
+    closed = folder() / f"settle{tag}.txt"
+    report(f"settle_pump_en_delay_ps{tag}", 1e12 * (pump_enable(closed, first) - first), 4)
+    report(f"settle_ns{tag}", 1e9 * length, 4)
 
     end = stop - 1e-12
-    settle = measure("settle", closed, "v(ref)", "v(fb)", "v(up)", "--level", supply() / 2, "--from", first - 1e-9)
+    settle = settle_measure(closed, first - 1e-9, weight)
     lock = measure("lock", closed, "v(ref)", "v(fb)", "--level", supply() / 2, "--cycles", LOCK_CYCLES,
                    "--from", end - (LOCK_CYCLES + 0.5) * REF_PERIOD, "--to", end)
-    for name in ("t_cross_ns", "t_rec_ns", "balance_peak", "balance_last10", "balance_end", "lock_point_ps"):
-        report(name, settle[name], 4)
-    report("start_err_ps", settle["start_err_ps"], 3)
-    report("lock_err_ps", lock["lock_err_ps"], 3)
-    report("lock_mean_ps", lock["lock_mean_ps"], 3)
-    report("lock_slope_ps", lock["lock_slope_ps"], 3)
-    differences = [abs(predicted[name] - settle[name]) / settle[name] for name in ("t_cross_ns", "t_rec_ns")]
-    report("settle_err_pct", 100 * max(differences), 3)
+    for name in ("t_cross_ns", "t_rec_ns", "tau_rec_ns", "balance_peak", "balance_last10", "balance_end",
+                 "lock_point_ps"):
+        report(f"{name}{tag}", settle[name], 4)
+    report(f"start_err_ps{tag}", settle["start_err_ps"], 3)
+    report(f"lock_err_ps{tag}", lock["lock_err_ps"], 3)
+    report(f"lock_mean_ps{tag}", lock["lock_mean_ps"], 3)
+    report(f"lock_slope_ps{tag}", lock["lock_slope_ps"], 3)
+    differences = [abs(predicted[name] - settle[name]) / settle[name] for name in ("t_cross_ns", "tau_rec_ns")]
+    return 100 * max(differences)
+
+
+def settling_runs(band, fitted, timing, vstart, data):
+    """The settling run on a step of each sign, side by side, with the model's agreement the worse of the two."""
+    with concurrent.futures.ThreadPoolExecutor(len(STEPS)) as pool:
+        runs = {step: pool.submit(settling_run, band, fitted, timing, vstart, data, step) for step in STEPS}
+    failures = [str(run.exception()) for run in runs.values() if run.exception()]
+    if failures:
+        raise BenchError("; ".join(failures))
+    errors = {step: run.result() for step, run in runs.items()}
+    report("settle_err_pct_pos", errors[PHASE_STEP], 3)
+    report("settle_err_pct_neg", errors[-PHASE_STEP], 3)
+    report("settle_err_pct", max(errors.values()), 3)
 
 
 # transistor run: ten reference cycles from the trimmed state, ref moved by the same step
@@ -343,31 +436,36 @@ def transistor_run(band, vstart, data):
 
 def loop():
     started = time.time()
-    band, vguess = operating_point()
-    parts = characterise(band)
+    bbpd, leak, pump, tuning = block_modules()
     trimmed = concurrent.futures.Future()
 
-    def transistors():
+    def transistors(band, fitted, vguess, vc_top):
         try:
-            trimmed.set_result(secant(lambda v, i: transistor_trim_run(band, v, i), vguess, PPM_PER_VOLT, "trim"))
+            result = secant(lambda v, i: transistor_trim_run(band, v, i), vguess, PPM_PER_VOLT, "trim",
+                            first_step=scaled_step(fitted))
+            ve = vc_top - result[0]
+            report("trim_ve_mv", 1000 * ve, 5)
+            if not WINDOW[0] <= ve <= WINDOW[1]:
+                raise BenchError(f"the trimmed V_e of {ve:.4f} V in band {band} lies outside the control window "
+                                 f"of {WINDOW[0]} to {WINDOW[1]} V")
+            trimmed.set_result(result)
         except BaseException as error:
             trimmed.set_exception(error)
             raise
-        vstart, _, _, data = trimmed.result()
+        vstart, _, _, data = result
         transistor_run(band, vstart, data)
 
-    def settling(runs):
+    def settling(band, fitted, collects):
         failures = []
-        results = {}
-        for name, _, collect in parts:
+        for name, run, collect in collects:
             try:
-                results[name] = collect(runs[name].result())
+                collect(run.result())
             except BenchError as error:
                 failures.append(f"{name}: {error}")
         if failures:
             raise BenchError("; ".join(failures))
 
-        ring_steps(band, results["fit"])
+        ring_steps(band, fitted)
 
         vtrim, terror, tcount, tdata = trimmed.result()
         report("trim_runs", tcount)
@@ -377,18 +475,31 @@ def loop():
         for name, value in timing.items():
             report(f"fit_{name}_cycles", value, 4)
 
-        vstart, error, count, data = settle_trim(band, results["fit"], timing)
+        vstart, error, count, data = settle_trim(band, fitted, timing)
         report("settle_trim_runs", count)
         report("settle_trim_err_ppm", error, 3)
-        write_start(band, results["fit"]["vc_top"] - vstart, error)
-        settling_run(band, results["fit"], timing, vstart, data)
+        write_start(band, fitted["vc_top"] - vstart, error)
+        settling_runs(band, fitted, timing, vstart, data)
 
-    # the settling task is queued last, so that it only waits on tasks that have started
-    report("loop_band", band)
+    # the band search and the fit run one after the other, and the rest waits on them, except the detector
     with concurrent.futures.ThreadPoolExecutor(workers()) as pool:
-        chain = pool.submit(transistors)
-        runs = {name: pool.submit(run) for name, run, _ in parts}
-        settle = pool.submit(settling, runs)
+        detector = pool.submit(bbpd.bbpd_run, 0, False)
+        band, preset = operating_point()
+        report("loop_band", band)
+        report("preset_ve_mv", 1000 * preset, 5)
+        leakage = pool.submit(leak.leak_band_run, band)
+        fitted = fit_ring(band, simulate("fit", compose(tuning.VCO_DECK, tuning.fit_control(band))))
+        ve, _ = fitted_ve(fitted, DIVIDE * FB_HZ)
+        report("fit_ve_mv", 1000 * ve, 5)
+
+        # longest first: the transistor run's chain, the pumps, then the settling chain that waits on them
+        chain = pool.submit(transistors, band, fitted, fitted["vc_top"] - ve, fitted["vc_top"])
+        points = pump.table_points(ve)
+        pumps = pool.submit(pump.pump_run, 0, band, points)
+        collects = [("pump", pumps, lambda log: pump.pump(log, (band,), points)),
+                    ("bbpd", detector, lambda log: bbpd.bbpd(log, False)),
+                    ("leak", leakage, lambda log: leak.leak_band(log, band))]
+        settle = pool.submit(settling, band, fitted, collects)
     failures = [str(future.exception()) for future in (chain, settle) if future.exception()]
     if failures:
         raise BenchError("; ".join(dict.fromkeys(failures)))

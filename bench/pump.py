@@ -15,16 +15,27 @@ CONSTANTS = ("cf_pf", "vc_mid_ve_mv", "preset_src_ua", "preset_snk_ua", "tau_vpr
              "tau_vprop_ns_060", "pump_uw_040")
 
 
-def pump_run(_=None, band=None):
-    """tb_pump in its three bands, or in one band alone."""
-    return simulate("pump", compose(PUMP_DECK, params=None if band is None else {"tableband": band}))
+def pump_run(_=None, band=None, points=POINTS):
+    """tb_pump in its three bands, or in one band alone at some of the table's points."""
+    params = {} if band is None else {"tableband": band}
+    if tuple(points) != POINTS:
+        params.update({"tablelow": min(points) - 0.001, "tablehigh": max(points) + 0.001})
+    return simulate("pump", compose(PUMP_DECK, params=params or None))
 
 
-def cases_of(bands):
-    return [(band, overdrive) for band in bands for overdrive in POINTS]
+def table_points(ve):
+    """The table's points that the loop model reads at V_e: the two around it, and all three near the middle one,
+    where the model's V_e may cross it. NOMINAL_VE, whose vprop steps go into the model, is always among them."""
+    if abs(ve - NOMINAL_VE) < 0.02:
+        return POINTS
+    return (POINTS[0], NOMINAL_VE) if ve < NOMINAL_VE else (NOMINAL_VE, POINTS[-1])
 
 
-def pump_cases(log, bands=BANDS):
+def cases_of(bands, points=POINTS):
+    return [(band, overdrive) for band in bands for overdrive in points]
+
+
+def pump_cases(log, bands=BANDS, points=POINTS):
     """The (band, V_e) lines of tb_pump: I_S, the charge of one window and the vprop step, each for up and dn."""
     cases = {}
     for line in re.findall(r"(?m)^pump\s.*$", log):
@@ -39,7 +50,7 @@ def pump_cases(log, bands=BANDS):
         if case in cases:
             raise BenchError(f"{PUMP_DECK} printed band {case[0]} at V_e {case[1]} V twice")
         cases[case] = dict(zip(COLUMNS, numbers[2:]))
-    missing = [case for case in cases_of(bands) if case not in cases]
+    missing = [case for case in cases_of(bands, points) if case not in cases]
     if missing:
         raise BenchError(f"{PUMP_DECK} printed no line for " + ", ".join(f"band {b} at V_e {v} V" for b, v in missing))
     return cases
@@ -62,9 +73,9 @@ def worst_match(cases, up, down):
     return worst
 
 
-def pump(log, bands=BANDS):
+def pump(log, bands=BANDS, points=POINTS):
     """Both pumps at every case of tb_pump, into tables/pump.txt, tables/filter.txt and tables/vprop_steps.txt."""
-    cases = pump_cases(log, bands)
+    cases = pump_cases(log, bands, points)
     found = values(log)
     missing = [name for name in CONSTANTS if name not in found]
     if missing:
@@ -80,7 +91,7 @@ def pump(log, bands=BANDS):
     nominal = cases[bands[0], NOMINAL_VE]
     write_table("pump.txt", ["band", "ve_v", "i_s_ua", "q_up_fc", "q_dn_fc"],
                 [(band, overdrive, cases[band, overdrive]["i_s_ua"], cases[band, overdrive]["q_up_fc"],
-                  cases[band, overdrive]["q_dn_fc"]) for band, overdrive in cases_of(bands)])
+                  cases[band, overdrive]["q_dn_fc"]) for band, overdrive in cases_of(bands, points)])
     write_constants("filter.txt", {"cf_pf": found["cf_pf"], "vc_mid_ve_v": found["vc_mid_ve_mv"] / 1000,
                                    "preset_ua": preset})
     write_constants("vprop_steps.txt", {"dvprop_up_v": nominal["dvprop_up_mv"] / 1000,

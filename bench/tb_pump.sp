@@ -13,9 +13,14 @@ tb_pump pump currents, charge per window and proportional step in each direction
 .param bd2=0
 .param bd1=0
 .param bd0=0
-* a band of 0 to 31 runs the table in that band alone, -1 in bands 16, 0 and 31
+* a band of 0 to 31 runs the table in that band alone, -1 in bands 16, 0 and 31, at the V_e points from
+* tablelow to tablehigh
 .param tableband=-1
+.param tablelow=0
+.param tablehigh=1
 .csparam tableband={tableband}
+.csparam tablelow={tablelow}
+.csparam tablehigh={tablehigh}
 vdd vdd 0 {vdd}
 vddp vddp 0 {vdd}
 
@@ -194,69 +199,73 @@ let per = 0
 let c = 0
 while c < cases
   setplot $scratch
-  let vnow = vc_top - ves[c]
-  let bandnow = bands[c]
-  let b4 = floor(bandnow/16)
-  let b3 = floor(bandnow/8) - 2*floor(bandnow/16)
-  let b2 = floor(bandnow/4) - 2*floor(bandnow/8)
-  let b1 = floor(bandnow/2) - 2*floor(bandnow/4)
-  let b0 = bandnow - 2*floor(bandnow/2)
-  let venow = ves[c]
-  alterparam vset0=$&vnow
-  alterparam bd4=$&b4
-  alterparam bd3=$&b3
-  alterparam bd2=$&b2
-  alterparam bd1=$&b1
-  alterparam bd0=$&b0
+  let inside = (ves[c] ge tablelow)*(ves[c] le tablehigh)
+  if inside gt 0
+    setplot $scratch
+    let vnow = vc_top - ves[c]
+    let bandnow = bands[c]
+    let b4 = floor(bandnow/16)
+    let b3 = floor(bandnow/8) - 2*floor(bandnow/16)
+    let b2 = floor(bandnow/4) - 2*floor(bandnow/8)
+    let b1 = floor(bandnow/2) - 2*floor(bandnow/4)
+    let b0 = bandnow - 2*floor(bandnow/2)
+    let venow = ves[c]
+    alterparam vset0=$&vnow
+    alterparam bd4=$&b4
+    alterparam bd3=$&b3
+    alterparam bd2=$&b2
+    alterparam bd1=$&b1
+    alterparam bd0=$&b0
 
 * ring period with the pumps idle
-  alterparam twin=2.42n
-  reset
-  tran 10p 25n
-  let vd = v(outp) - v(outn)
-  meas tran ta when vd=0 rise=2 td=8n
-  meas tran tb when vd=0 rise=3 td=8n
-  let {$scratch}.per = tb - ta
-  setplot $scratch
-  let twinv = 2*per
-  let nper = 1 + floor(7e-9/per)
-  let qto = 23e-9 + twinv + 1.5e-9
-  let qend = qto + 30e-9
-  set nper_s = "$&nper"
-  set qto_s = "$&qto"
-  set qend_s = "$&qend"
-  set band_s = "$&bandnow"
-  set ve_s = "$&venow"
-  alterparam twin=$&twinv
+    alterparam twin=2.42n
+    reset
+    tran 10p 25n
+    let vd = v(outp) - v(outn)
+    meas tran ta when vd=0 rise=2 td=8n
+    meas tran tb when vd=0 rise=3 td=8n
+    let {$scratch}.per = tb - ta
+    setplot $scratch
+    let twinv = 2*per
+    let nper = 1 + floor(7e-9/per)
+    let qto = 23e-9 + twinv + 1.5e-9
+    let qend = qto + 30e-9
+    set nper_s = "$&nper"
+    set qto_s = "$&qto"
+    set qend_s = "$&qend"
+    set band_s = "$&bandnow"
+    set ve_s = "$&venow"
+    alterparam twin=$&twinv
 
 * up then dn, vprop averaged over whole ring periods, charge over each window
-  reset
-  tran 10p 80n
-  let vd = v(outp) - v(outn)
-  meas tran iq avg i(vmq) from=12n to=18n
-  meas tran pa when vd=0 rise=1 td=9n
-  meas tran pb when vd=0 rise=$nper_s td=9n
-  meas tran vplain avg v(vprop) from=pa to=pb
-  meas tran ua when vd=0 rise=1 td=37n
-  meas tran ub when vd=0 rise=$nper_s td=37n
-  meas tran vup avg v(vprop) from=ua to=ub
-  meas tran da when vd=0 rise=1 td=67n
-  meas tran db when vd=0 rise=$nper_s td=67n
-  meas tran vdn avg v(vprop) from=da to=db
-  meas tran qup integ i(vmi) from=22.5n to=$qto_s
-  meas tran qdn integ i(vmi) from=52.5n to=$qend_s
-  let i_s_ua = iq/4*1e6
-  let q_up_fc = qup*1e15
-  let q_dn_fc = -qdn*1e15
-  let dvprop_up_mv = (vplain - vup)*1000
-  let dvprop_dn_mv = (vdn - vplain)*1000
-  let f_ring_mhz = 1e-6/{$scratch}.per
-  echo pump $band_s $ve_s $&i_s_ua $&q_up_fc $&q_dn_fc $&dvprop_up_mv $&dvprop_dn_mv $&f_ring_mhz
-  let {$scratch}.qupv[{$scratch}.c] = q_up_fc
-  let {$scratch}.qdnv[{$scratch}.c] = q_dn_fc
-  let {$scratch}.dvupv[{$scratch}.c] = dvprop_up_mv
-  let {$scratch}.dvdnv[{$scratch}.c] = dvprop_dn_mv
-  setplot $scratch
+    reset
+    tran 10p 80n
+    let vd = v(outp) - v(outn)
+    meas tran iq avg i(vmq) from=12n to=18n
+    meas tran pa when vd=0 rise=1 td=9n
+    meas tran pb when vd=0 rise=$nper_s td=9n
+    meas tran vplain avg v(vprop) from=pa to=pb
+    meas tran ua when vd=0 rise=1 td=37n
+    meas tran ub when vd=0 rise=$nper_s td=37n
+    meas tran vup avg v(vprop) from=ua to=ub
+    meas tran da when vd=0 rise=1 td=67n
+    meas tran db when vd=0 rise=$nper_s td=67n
+    meas tran vdn avg v(vprop) from=da to=db
+    meas tran qup integ i(vmi) from=22.5n to=$qto_s
+    meas tran qdn integ i(vmi) from=52.5n to=$qend_s
+    let i_s_ua = iq/4*1e6
+    let q_up_fc = qup*1e15
+    let q_dn_fc = -qdn*1e15
+    let dvprop_up_mv = (vplain - vup)*1000
+    let dvprop_dn_mv = (vdn - vplain)*1000
+    let f_ring_mhz = 1e-6/{$scratch}.per
+    echo pump $band_s $ve_s $&i_s_ua $&q_up_fc $&q_dn_fc $&dvprop_up_mv $&dvprop_dn_mv $&f_ring_mhz
+    let {$scratch}.qupv[{$scratch}.c] = q_up_fc
+    let {$scratch}.qdnv[{$scratch}.c] = q_dn_fc
+    let {$scratch}.dvupv[{$scratch}.c] = dvprop_up_mv
+    let {$scratch}.dvdnv[{$scratch}.c] = dvprop_dn_mv
+    setplot $scratch
+  end
   let c = c + 1
 end
 

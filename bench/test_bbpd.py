@@ -27,9 +27,9 @@ class Detector(unittest.TestCase):
         patch.start()
         self.addCleanup(patch.stop)
 
-    def table(self, log):
+    def table(self, log, full=True):
         with contextlib.redirect_stdout(io.StringIO()) as out:
-            bbpd.bbpd(log)
+            bbpd.bbpd(log, full)
         table = dict(line.split(" = ") for line in (self.folder / "tables/bbpd.txt").read_text().splitlines())
         return {name: float(value) for name, value in table.items()}, out.getvalue()
 
@@ -49,6 +49,13 @@ class Detector(unittest.TestCase):
     def test_offset_at_the_end_of_the_search_fails(self):
         with self.assertRaises(BenchError):
             self.table(detector_log(offset_ps=9.9994))
+
+    def test_loop_set_needs_no_signs(self):
+        table, _ = self.table(detector_log(sign_p10ps=None, sign_m10ps=None, sign_p100ps=None, sign_m100ps=None),
+                                 full=False)
+        self.assertEqual(table, {"offset_ps": -5.55, "delay_ns": 0.557})
+        with self.assertRaises(BenchError):
+            self.table(detector_log(t_resolve_p3ps_ns=None), full=False)
 
     def test_missing_or_garbled_figure_fails(self):
         with self.assertRaises(BenchError):

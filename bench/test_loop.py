@@ -84,6 +84,21 @@ class Tables(unittest.TestCase):
         self.assertAlmostEqual(values["dtp_up_ppm"], 340.0, places=6)
         self.assertAlmostEqual(values["dtp_dn_ppm"], 300.0, places=6)
 
+    def test_dn_weight_between_points(self):
+        (self.folder / "tables").mkdir(exist_ok=True)
+        (self.folder / "tables" / "pump.txt").write_text("band ve_v i_s_ua q_up_fc q_dn_fc\n19 0.2 20 2 1.8\n"
+                                                         "19 0.4 40 3 2.8\n5 0.3 30 1 1\n")
+        self.assertAlmostEqual(loop.dn_weight(19, 0.3), 2.3 / 2.5)
+        self.assertAlmostEqual(loop.dn_weight(19, 0.5), 2.8 / 3)
+        with self.assertRaises(BenchError):
+            loop.dn_weight(5, 0.3)
+
+    def test_second_trim_from_the_scaled_fit(self):
+        # a ring 2 % fast everywhere needs the V_e at which the fitted ring gives 800/1.02 MHz
+        fitted = loop.fit_ring(16, fit_log())
+        vstart = loop.scaled_step(fitted)(fitted["vc_top"] - 0.4, 816e6)
+        self.assertAlmostEqual(fitted["vc_top"] - vstart, 0.4 - (800 - 800 / 1.02) / 1500)
+
     def test_ring_steps_need_the_band(self):
         fitted = loop.fit_ring(16, fit_log())
         tables = self.folder / "tables"

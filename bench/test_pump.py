@@ -26,6 +26,14 @@ def pump_log(changes=None, constants=None, skip=None):
     return "\n".join(lines) + "\n"
 
 
+class TablePoints(unittest.TestCase):
+    def test_points_around_ve(self):
+        self.assertEqual(pump.table_points(0.35), (0.2, 0.4))
+        self.assertEqual(pump.table_points(0.45), (0.4, 0.6))
+        self.assertEqual(pump.table_points(0.39), pump.POINTS)
+        self.assertEqual(pump.table_points(0.7), (0.4, 0.6))
+
+
 class Pumps(unittest.TestCase):
     def setUp(self):
         folder = tempfile.TemporaryDirectory()

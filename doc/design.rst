@@ -103,19 +103,30 @@ built yet.
 Settling figure
 ---------------
 
-The model is compared with the loop on its response to a 100 ps reference phase step at 800 MHz. Both runs
-start with the ring trimmed to 800 MHz and ref placed 100 ps behind fb, and both waveforms are read by
-``txmeas settle`` from their ref, fb and up columns. At every reference edge k from the first shifted edge on,
+The model is compared with the loop on its response to a reference phase step of +100 ps and of −100 ps at
+800 MHz. Both runs start with the ring trimmed to 800 MHz and ref placed 100 ps behind or ahead of fb, and both
+waveforms are read by ``txmeas settle`` from their ref, fb and up columns over the same span from the first
+shifted edge. At every reference edge k from the first shifted edge on,
 e_k is fb's nearest rising edge minus the ref edge, and s_k is up sampled half a reference period after the edge,
 +1 above the level (up) and −1 below it (dn). The command takes two times from these sequences:
 
 - t_cross is the time from the first ref edge to the first crossing of the lock point by e_k, interpolated
   linearly between the two edges around it. The lock point is the mean of the last ten e_k. The proportional
   path sets this time.
-- t_rec is the time from the first ref edge to the first edge after the balance peak at which B_k has come
-  within a quarter of the peak's distance from the end value. The balance B_k is the running sum of s_k and
-  follows the integral path's frequency offset. B_peak is its value of largest magnitude (the first one where
-  two are equal), and the end value is its mean over the last ten cycles.
+- tau_rec is the time constant of the integral path's return. The weighted balance W_k is the running sum of
+  +1 for each up and −w for each dn, where w is a dn window's charge over an up window's in the operating band
+  at the start V_e (tables/pump.txt, ``--dn-weight``), so W_k follows the charge on the filter and holds still
+  in lock. From its value of largest magnitude on, (W_k − W_end)/(W_peak − W_end) is fitted by least squares
+  to exp(−(t_k − t_peak)/tau_rec), with W_end its mean over the last ten cycles. A fit that ends at either end
+  of its span (a tenth of a cycle to ten times the run) fails.
+
+The command also prints t_rec, the time from the first ref edge to the first edge after the peak of the plain
+balance B_k (the running sum of s_k) at which B_k has come within a quarter of the peak's distance from its end
+value. t_rec was the settling figure's second time until the step of both signs was run. B_k moves in whole
+counts and, with unequal up and dn windows, drifts in lock by about one count in 30 to 60 cycles, so the
+quarter threshold falls where B_k moves one count in several cycles and its end value depends on the run's
+length. At tt the model gave t_rec = 580 ns for +100 ps and 800 ns for −100 ps from mirror-image balances that
+ended at −2.3 in both cases (loop bench tables of main at tt, schematic).
 
 The lock point and the end value are used rather than zero because the detector's offset, an imbalance between
 fb and fbb, and unequal up and dn steps move the phase at which the decisions balance and the balance at which
@@ -124,14 +135,17 @@ detector's offset alone is −5.55 ps at ss in tb_bbpd on the schematic. The com
 balance_end, balance_last10 (the sum of the last ten s_k), start_err_ps (e_0) and lock_point_ps. A run whose
 balance never returns from its peak towards its end value has no settling figure and fails. A loop bench run at
 tt with pump_i's win input tied low, outside CI, failed this way: its balance peaked at −40 and ended at −37.9,
-while lock_err_ps was 11.1 ps and lock_slope_ps 0.05 ps per cycle (schematic). The agreement of the model is
+while lock_err_ps was 11.1 ps and lock_slope_ps 0.05 ps per cycle (schematic). The agreement of the model for each step is
 
-    settle_err_pct = 100·max(\|t_cross,model − t_cross,tr\| / t_cross,tr, \|t_rec,model − t_rec,tr\| / t_rec,tr)
+    settle_err_pct = 100·max(\|t_cross,model − t_cross,tr\| / t_cross,tr, \|tau_rec,model − tau_rec,tr\| / tau_rec,tr)
 
-against the specification's 20 %. Both times respond strongly to the loop constants. In the cycle-by-cycle
-recurrence of the measurement tests, with ΔTp/T = 261.6 ppm and ΔTi/ΔTp = 7.09 % from the tt blocks bench and
-neither offset nor decision delay, a factor of 2 in ΔTp/T moves the figure by 43.4 % (doubled) and 66.1 %
-(halved), and a factor of 2 in ΔTi/ΔTp by 36.7 % and 73.3 %.
+and the loop bench prints settle_err_pct_pos and settle_err_pct_neg for the two signs and settle_err_pct as the
+worse of them, against the specification's 20 %. Both times respond strongly to the loop constants. In the
+cycle-by-cycle recurrence of the measurement tests, with ΔTp/T = 261.6 ppm and ΔTi/ΔTp = 7.09 % from the tt
+blocks bench and neither offset nor decision delay, a factor of 2 in ΔTp/T moves t_cross and t_rec together by
+43.4 % (doubled) and 66.1 % (halved), and a factor of 2 in ΔTi/ΔTp by 36.7 % and 73.3 %. With dn windows of 0.9
+times an up window's charge, tau_rec is 280 and 291 ns for the two signs, and a factor of 2 in the proportional
+step alone moves it to 517 and 163 ns, and in the integral step alone to 152 and 531 ns.
 
 Two closed runs
 ---------------
@@ -150,8 +164,20 @@ output drivers, because the detector's decision point moves with the edges that 
 for the comparison is the same five points, and its steps are the ones that the fitted ring makes with these pumps:
 ΔTp/T = φ·S·Δv_prop/f and ΔTi/T = S·q_win/(C_f·f), with the slope S at 800 MHz, Δv_prop and q_win from tb_pump in
 the operating band and C_f from the same run (305 and 17.6 ppm at tt, where the step bench gives 310.6 and 18.3 ppm
-on the transistor ring). The run lasts twice the model's t_rec (0.6 to 3 µs) and gives lock_err_ps, lock_slope_ps
-and the settling figure.
+on the transistor ring). The run lasts four times the model's tau_rec from a model run of 150 cycles (0.6 to 3 µs),
+and the model's waveform is read over the same span from its own first shifted edge, because the fitted time
+constant and the lock point depend on the span. The run gives lock_err_ps, lock_slope_ps and the settling figure. The run of the −100 ps step starts from the same trimmed state and prints its figures
+with the suffix _m100ps, and the rows of the specification other than the settling figure are read from the
++100 ps run.
+
+The operating band is the one that ctrl's band search ends on at the corner. Each trial band runs on the
+transistor ring (bench/tb_vco.sp) with vctl and vprop at the preset level vc_mid from pump_i's preset buffer, the
+search keeps a trial band unless it runs faster than 800 MHz, and it ends on the nearer of the last kept band and
+the band above. The first start vctl is the one at which the band's fitted tuning gives 800 MHz, and the
+transistor trim must leave V_e within the control window of 0.2 to 0.6 V, or the bench fails. The bench prints
+loop_band, preset_ve_mv and trim_ve_mv. The pump, detector and leakage runs characterise only what the model's
+step run reads: tb_pump in the operating band at the table points around its V_e, tb_bbpd's offset and decision
+delay, and tb_leak's sweep in the operating band.
 
 The transistor run (bench/tb_loop.sp) is the whole loop on transistors with ctrl, started in lock from the trimmed
 vctl with the same 100 ps step, for ten reference cycles. ``txmeas track`` reads e_k and s_k as above and counts

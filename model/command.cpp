@@ -17,7 +17,7 @@ const char* usage =
     "usage: txmeas freq FILE COL [--level V] [--from T] [--to T] [--falling]\n"
     "       txmeas lock FILE REF FB [--level V] [--from T] [--to T] [--cycles N]\n"
     "       txmeas step FILE CLK REF SIGN [--level V] [--from T] [--to T]\n"
-    "       txmeas settle FILE REF FB SIGN [--level V] [--from T] [--to T]\n"
+    "       txmeas settle FILE REF FB SIGN [--level V] [--from T] [--to T] [--dn-weight W]\n"
     "       txmeas track FILE REF FB SIGN [--level V] [--from T] [--to T] [--margin PS]\n"
     "       txmeas divider FILE FB WIN CLK [--level V] [--clk-level V] [--from T] [--to T]\n"
     "       txmeas mean FILE COL [--from T] [--to T]\n"
@@ -44,7 +44,7 @@ const std::map<std::string, Spec> specs = {
     {"freq", {2, "FILE COL", {"--level", "--from", "--to", "--falling"}}},
     {"lock", {3, "FILE REF FB", {"--level", "--from", "--to", "--cycles"}}},
     {"step", {4, "FILE CLK REF SIGN", {"--level", "--from", "--to"}}},
-    {"settle", {4, "FILE REF FB SIGN", {"--level", "--from", "--to"}}},
+    {"settle", {4, "FILE REF FB SIGN", {"--level", "--from", "--to", "--dn-weight"}}},
     {"track", {4, "FILE REF FB SIGN", {"--level", "--from", "--to", "--margin"}}},
     {"divider", {4, "FILE FB WIN CLK", {"--level", "--clk-level", "--from", "--to"}}},
     {"mean", {2, "FILE COL", {"--from", "--to"}}},
@@ -269,8 +269,15 @@ Decisions decisions_of(const Command& command, const Waveform& wave, std::size_t
 
 void run_settle(const Command& command, const Waveform& wave, std::ostream& out)
 {
+    double weight = 1.0;
+    if (command.options.count("--dn-weight")) {
+        weight = option_number(command, "--dn-weight");
+        if (!(weight > 0.0))
+            throw UsageError("--dn-weight needs a positive ratio of dn to up charge");
+    }
     const Decisions decisions = decisions_of(command, wave, 10);
     const Settling result = settling(decisions.ref_edges, decisions.errors, decisions.signs);
+    const double tau_rec = recovery_constant(decisions.ref_edges, decisions.signs, weight);
 
     print(out, "t_cross_ns", 1e9 * result.t_cross);
     print(out, "t_rec_ns", 1e9 * result.t_rec);
@@ -280,6 +287,7 @@ void run_settle(const Command& command, const Waveform& wave, std::ostream& out)
     print(out, "start_err_ps", 1e12 * decisions.errors.front());
     print(out, "lock_point_ps", 1e12 * result.lock_point);
     print(out, "cycles", result.cycles);
+    print(out, "tau_rec_ns", 1e9 * tau_rec);
 }
 
 void run_track(const Command& command, const Waveform& wave, std::ostream& out)

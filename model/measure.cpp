@@ -173,6 +173,73 @@ std::vector<int> signs_at(const std::vector<double>& time, const std::vector<dou
     return signs;
 }
 
+double recovery_constant(const std::vector<double>& ref_edges, const std::vector<int>& signs, double dn_weight)
+{
+    const std::size_t n = signs.size();
+    if (ref_edges.size() != n || n < 20)
+        throw std::runtime_error("the recovery fit needs one sign for each ref edge and 20 cycles");
+    if (!(dn_weight > 0.0))
+        throw std::runtime_error("the dn weight must be positive");
+
+    // The plain count of decisions drifts in lock when up and dn windows carry unequal charge, and a threshold
+    // on it falls where it moves a count in several cycles. The charge-weighted balance holds still in lock, and
+    // its return from the peak is fitted as one exponential towards its mean over the last ten cycles.
+    std::vector<double> balance(n);
+    double sum = 0.0;
+    std::size_t peak = 0;
+    double end = 0.0;
+    for (std::size_t i = 0; i < n; ++i) {
+        balance[i] = sum += signs[i] > 0 ? 1.0 : -dn_weight;
+        if (std::abs(balance[i]) > std::abs(balance[peak]))
+            peak = i;
+        if (i + 10 >= n)
+            end += balance[i] / 10.0;
+    }
+    if (peak + 10 >= n)
+        throw std::runtime_error("the weighted balance peaks within the last ten cycles");
+    const double excursion = balance[peak] - end;
+    if (std::abs(excursion) < 1.0)
+        throw std::runtime_error("the weighted balance moves less than one decision from its end value");
+
+    auto misfit = [&](double tau) {
+        double total = 0.0;
+        for (std::size_t i = peak; i < n; ++i) {
+            const double miss = (balance[i] - end) / excursion - std::exp(-(ref_edges[i] - ref_edges[peak]) / tau);
+            total += miss * miss;
+        }
+        return total;
+    };
+
+    // a grid of 50 points a decade from a tenth of a cycle to ten times the run, then golden sections
+    const double period = (ref_edges.back() - ref_edges.front()) / static_cast<double>(n - 1);
+    const double low = 0.1 * period;
+    const double high = 10.0 * (ref_edges.back() - ref_edges.front());
+    const int points = static_cast<int>(std::ceil(50.0 * std::log10(high / low)));
+    int best = 0;
+    double best_misfit = misfit(low);
+    for (int k = 1; k <= points; ++k) {
+        const double value = misfit(low * std::pow(high / low, static_cast<double>(k) / points));
+        if (value < best_misfit) {
+            best_misfit = value;
+            best = k;
+        }
+    }
+    if (best == 0 || best == points)
+        throw std::runtime_error("the recovery fit ends at the edge of its span of time constants");
+    double a = std::log(low) + (best - 1) * std::log(high / low) / points;
+    double b = std::log(low) + (best + 1) * std::log(high / low) / points;
+    const double golden = 0.5 * (std::sqrt(5.0) - 1.0);
+    for (int step = 0; step < 60; ++step) {
+        const double c = b - golden * (b - a);
+        const double d = a + golden * (b - a);
+        if (misfit(std::exp(c)) < misfit(std::exp(d)))
+            b = d;
+        else
+            a = c;
+    }
+    return std::exp(0.5 * (a + b));
+}
+
 Settling settling(const std::vector<double>& ref_edges, const std::vector<double>& errors,
                   const std::vector<int>& signs)
 {

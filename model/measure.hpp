@@ -56,6 +56,9 @@ struct Settling {
 Settling settling(const std::vector<double>& ref_edges, const std::vector<double>& errors,
                   const std::vector<int>& signs);
 
+// time constant of the balance's return, with each dn decision weighted by a dn window's charge over an up one's
+double recovery_constant(const std::vector<double>& ref_edges, const std::vector<int>& signs, double dn_weight);
+
 // tracking from lock
 struct Tracking {
     int cycles;

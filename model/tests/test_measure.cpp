@@ -411,6 +411,46 @@ void test_sensitivity()
     CHECK_NEAR(settle_error_pct(recurrence(261.6, 0.03545), typical), 73.3, 0.1);
 }
 
+// the same loop with a dn window of weight times an up window's charge, started 100 ps off on either side
+double unequal_recovery(double start, double dtp_ppm, double ratio, double weight)
+{
+    const double step = 20e-9 * dtp_ppm * 1e-6;
+    const auto ref = edges_every(20e-9, 400);
+    std::vector<int> signs;
+    double error = start;
+    double integral = 0.0;
+    for (std::size_t k = 0; k < ref.size(); ++k) {
+        const int sign = error > 0.0 ? 1 : -1;
+        signs.push_back(sign);
+        integral += sign > 0 ? 1.0 : -weight;
+        error -= step * (sign + ratio * integral);
+    }
+    return recovery_constant(ref, signs, weight);
+}
+
+void test_recovery()
+{
+    // unequal windows make the plain count drift in lock; weighted, both signs give one time constant
+    const double early = unequal_recovery(-100e-12, 261.6, 0.0709, 0.9);
+    const double late = unequal_recovery(100e-12, 261.6, 0.0709, 0.9);
+    CHECK(std::abs(early / late - 1.0) < 0.05);
+
+    // a factor of 2 in the proportional step alone (the ratio goes the other way) or in the integral step alone
+    // moves it by more than a third
+    for (const double factor : {2.0, 0.5}) {
+        CHECK(std::abs(unequal_recovery(-100e-12, 261.6 * factor, 0.0709 / factor, 0.9) / early - 1.0) > 1.0 / 3.0);
+        CHECK(std::abs(unequal_recovery(-100e-12, 261.6, 0.0709 * factor, 0.9) / early - 1.0) > 1.0 / 3.0);
+    }
+
+    // too short, a weight of zero, and a balance that never leaves its end value
+    CHECK_THROWS(recovery_constant(edges_every(20e-9, 19), std::vector<int>(19, 1), 1.0));
+    CHECK_THROWS(unequal_recovery(-100e-12, 261.6, 0.0709, 0.0));
+    std::vector<int> dither;
+    for (int k = 0; k < 40; ++k)
+        dither.push_back(k % 2 ? 1 : -1);
+    CHECK_THROWS(recovery_constant(edges_every(20e-9, 40), dither, 1.0));
+}
+
 void test_fit()
 {
     // exact data
@@ -537,6 +577,7 @@ int main()
     check::run("lock", test_lock);
     check::run("slope", test_slope);
     check::run("settling", test_settling);
+    check::run("recovery", test_recovery);
     check::run("tracking", test_tracking);
     check::run("divider", test_divider);
     check::run("sensitivity", test_sensitivity);
