@@ -59,9 +59,9 @@ Tables
 
 Every table is measured at the corner of the run and written into $SIGNOFF_DIR/tables/ by the benches. A missing
 file, column or constant, a row with the wrong number of fields and a value that is not a finite number each stop
-the model with the file, line and column named. The loop bench characterises its operating band alone, so tuning.txt
-and pump.txt give one band, and its step.txt holds the steps that the settling run's fitted ring makes with the
-pumps (doc/design.rst). A run stops with the band named when it reaches a band that the tables lack. ctrl's outputs
+the model with the file, line and column named. The loop bench characterises its operating band alone, so tuning.txt,
+pump.txt and leak.txt give one band, pump.txt only at the table points around the operating V_e, and its step.txt
+holds the steps that the settling run's fitted ring makes with the pumps (doc/design.rst). A run stops with the band named when it reaches a band that the tables lack. ctrl's outputs
 before the model has set vctl (the band it drives for one evaluation out of reset, for one) reach no analog state.
 
 ============  ==========================================  ==========================================================
@@ -118,7 +118,7 @@ cannot be read, fails the command.
 
 The step response starts the ring at the V_e that gives n·50 MHz·(1 + freq_err_ppm) in the start band, with ctrl
 in reset, its straps set to that band and N, and boot_resume high. The shifted ref follows the sixth fb edge of the
-free ring by phase_step_ps and runs on that grid from the reset release on, so ctrl sees the same ref edges as in
+free ring by phase_step_ps, which is negative for a ref ahead of fb, and runs on that grid from the reset release on, so ctrl sees the same ref edges as in
 the loop bench's runs. rst_n rises at the release and ctrl resumes tracking. With --relock, boot_relock is high
 instead of boot_resume, so ctrl aligns the divider and hands the pumps to the detector at b = 4 and then at b = 1,
 as after acquisition, from the frequency error of start.txt. With --held, pump_en is forced high at b = 1 at the
