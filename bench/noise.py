@@ -1,18 +1,21 @@
+import array
 import cmath
 import math
 import pathlib
 import re
+import sys
 
 from common import BenchError, compose, environment, folder, report, simulate, supply, write_table
+from search import BITS, preset_level, search_band
 
 ISF_DECK = "bench/tb_isf.sp"
 NOISE_DECK = "bench/tb_noise.sp"
 
-# operating points, found as the loop would find them at ss
+# operating points, found as ctrl would find them at ss
 TARGETS_MHZ = (800, 400)
 REFERENCE_HZ = 50e6
-VC_MID_VE = 0.4
-SEARCH_RUNS = 4
+VE_WINDOW = (0.2, 0.6)
+SEARCH_RUNS = 3
 GAIN_STEP = 0.005
 STATIC_CURRENT = 5e-6
 START_PERIODS = 30
@@ -45,7 +48,7 @@ OFFSET = 1e6
 CHECK_MHZ = 800
 CHECK_DEVICES = {"load": "xvco.xstage1.xloadp.", "input": "xvco.xstage1.xminn.", "tail": "xvco.xstage1.xmtail."}
 CHECK_PERIODS = 300
-CHECK_SAMPLES = 32
+CHECK_SAMPLES = 16
 
 
 # netlist pieces
@@ -130,14 +133,14 @@ def spectrum(output):
     return [f"noise {output} vc {sweep}", "destroy $curplot"]
 
 
-def isf_control(devices):
+def isf_control(devices, ve_mid):
     saves = " ".join(f"v({node})" for node in HELD)
     lines = ["set noaskquit", "set sqrnoise", "set wr_singlescale", "set wr_vecnames",
              f"save v(outp) v(outn) v(vdd) v(probe_g) i(vring) v(xvco.vbn) {saves}",
              "set curplot = new", "set scratch = $curplot", f"let vsup = {supply():.6g}"]
     lines += [f"let {name} = 0" for name in ("vc_top", "fnow", "code", "trial", "bit", "vnow", "dv", "vfin", "f0",
                                              "vbn0", "pring", "period_now", "first_now", "stop_now", "level",
-                                             "s_load", "s_input", "s_tail", "sample_now")]
+                                             "fkept", "fabove", "fchosen", "s_load", "s_input", "s_tail", "sample_now")]
     lines += [f"let fs = vector({SEARCH_RUNS})", f"let vs = vector({SEARCH_RUNS})", "let fg = vector(6)",
               "let fq = vector(4)", f"let hv = vector({len(HELD)})"]
 
@@ -145,7 +148,7 @@ def isf_control(devices):
     lines += ["op",
               "let {$scratch}.vc_top = v(probe_g) - 0.2",
               "setplot $scratch",
-              'echo "noise 0 vc_top $&vc_top"']
+              'echo "noise 0 vc_top $&vc_top"', f'echo "noise 0 ve_mid {ve_mid:.6g}"']
 
     for mhz in TARGETS_MHZ:
         period = 1e-6 / mhz
@@ -155,29 +158,34 @@ def isf_control(devices):
                   *[f"alterparam sigma_{kind} = 0" for kind in CHECK_DEVICES], "reset", "setplot $scratch",
                   f"let ftarget = {mhz}e6"]
 
-        # band search at vc_mid, the largest band that does not exceed the target
-        lines += ["let code = 0", "let bit = 16", "while bit ge 1", "let trial = code + bit", *set_band("trial"),
-                  f"let vnow = vc_top - {VC_MID_VE}", "alter vc dc = vnow", "alter vp dc = vnow",
-                  *measure_frequency(period, 32, coarse),
-                  "if fnow le ftarget", "let code = trial", "end", "let bit = floor(bit/2)", "end",
+        # band search at vc_mid as ctrl's, ending on the nearer of the last kept band and the band above it
+        lines += ["let code = 0", "let bit = 16", "let fkept = 0", "let fabove = 0",
+                  f"let vnow = vc_top - {ve_mid:.6g}", "alter vc dc = vnow", "alter vp dc = vnow",
+                  "while bit ge 1", "let trial = code + bit", *set_band("trial"),
+                  *measure_frequency(period, 24, coarse), f'echo "noise {mhz} trial $&trial $&fnow"',
+                  "if fnow le ftarget", "let code = trial", "let fkept = fnow", "else", "let fabove = fnow", "end",
+                  "let bit = floor(bit/2)", "end",
+                  "let fchosen = fkept", "if fkept gt 0", "if fabove gt 0", "if fabove - ftarget lt ftarget - fkept",
+                  "let code = code + 1", "let fchosen = fabove", "end", "end", "end",
                   *set_band("code"), f'echo "noise {mhz} band $&code"']
 
-        # secant search of vctl
-        lines += [f"let vs[0] = vc_top - {VC_MID_VE}", f"let vs[1] = vc_top - {VC_MID_VE + 0.05}", "let i = 0",
+        # secant search of vctl from vc_mid, where the band search has measured the chosen band unless it is band 0
+        lines += [f"let vs[0] = vc_top - {ve_mid:.6g}", f"let vs[1] = vc_top - {ve_mid + 0.05:.6g}", "let i = 0",
                   f"while i lt {SEARCH_RUNS}",
                   "if i gt 1", "let ia = i - 1", "let ib = i - 2",
                   "let dv = (ftarget - fs[ia])*(vs[ia] - vs[ib])/(fs[ia] - fs[ib])",
                   "if dv gt 0.1", "let dv = 0.1", "end", "if dv lt -0.1", "let dv = -0.1", "end",
                   "let vs[i] = vs[ia] + dv", "end",
-                  "let vnow = vs[i]", "alter vc dc = vnow", "alter vp dc = vnow",
-                  *measure_frequency(period, 24, coarse),
+                  "let vnow = vs[i]", "alter vc dc = vnow", "alter vp dc = vnow", "let fnow = 0",
+                  "if i eq 0", "let fnow = fchosen", "end",
+                  "if fnow eq 0", *measure_frequency(period, 20, coarse), "end",
                   "let fs[i] = fnow", f'echo "noise {mhz} search $&vnow $&fnow"', "let i = i + 1", "end",
                   f"let ia = {SEARCH_RUNS - 1}", f"let ib = {SEARCH_RUNS - 2}",
                   "let vfin = vs[ia] + (ftarget - fs[ia])*(vs[ia] - vs[ib])/(fs[ia] - fs[ib])"]
 
         # free run for the frequency, vbn, the ring's power and the held nodes over a cycle
         lines += ["alter vc dc = vfin", "alter vp dc = vfin",
-                  f"tran {fine:.4g} {40 * period:.6g} 0 {fine:.4g}",
+                  f"tran {fine:.4g} {33 * period:.6g} 0 {fine:.4g}",
                   "let vd = v(outp) - v(outn)",
                   "meas tran ta when vd=0 rise=10",
                   "meas tran tb when vd=0 rise=30",
@@ -201,14 +209,14 @@ def isf_control(devices):
             if source == "vbnhold" and sign > 0:
                 lines.append("alter rbnhold = 1")
             lines += [f"let level = {centre} + {sign * GAIN_STEP}", f"alter {source} dc = level",
-                      *measure_frequency(period, 16, coarse), f"let fg[{index}] = fnow",
+                      *measure_frequency(period, 14, coarse), f"let fg[{index}] = fnow",
                       f"alter {source} dc = {centre}"]
         lines += ["alter rbnhold = 1e12", f'echo "noise {mhz} gains $&fg"']
 
         # static currents into p1 and the first tail
         for index, (source, sign) in enumerate((("istatic_p1", 1), ("istatic_p1", -1), ("istatic_tail", 1),
                                                  ("istatic_tail", -1))):
-            lines += [f"alter {source} dc = {sign * STATIC_CURRENT:.6g}", *measure_frequency(period, 16, coarse),
+            lines += [f"alter {source} dc = {sign * STATIC_CURRENT:.6g}", *measure_frequency(period, 14, coarse),
                       f"let fq[{index}] = fnow", f"alter {source} dc = 0"]
         lines.append(f'echo "noise {mhz} statics $&fq"')
 
@@ -277,7 +285,7 @@ def results(log):
             raise BenchError(f"noise: unreadable result '{key} {rest}' at {mhz} MHz") from None
         if not numbers or not all(math.isfinite(value) for value in numbers):
             raise BenchError(f"noise: unreadable result '{key} {rest}' at {mhz} MHz")
-        if key == "search":
+        if key in ("search", "trial"):
             found.setdefault((int(mhz), key), []).append(numbers)
         else:
             found[int(mhz), key] = numbers
@@ -315,23 +323,38 @@ def read_columns(path):
 
 
 def read_raw(path):
-    """An ASCII rawfile of one plot, as a dict of vectors."""
+    """A rawfile of one real plot, ASCII or binary, as a dict of vectors."""
     if not path.exists():
         raise BenchError(f"noise: {path.name} was not written")
-    head, _, body = path.read_text().partition("\nValues:\n")
+    data = path.read_bytes()
+    binary = data.find(b"\nBinary:\n")
+    ascii_values = data.find(b"\nValues:\n")
+    marker = binary if binary >= 0 else ascii_values
+    if marker < 0:
+        raise BenchError(f"noise: {path.name} is not a complete rawfile")
+    head = data[:marker].decode("latin-1")
+    body = data[marker + len(b"\nBinary:\n" if binary >= 0 else b"\nValues:\n"):]
     count = re.search(r"(?m)^No\. Variables:\s*(\d+)", head)
     points = re.search(r"(?m)^No\. Points:\s*(\d+)", head)
     names = re.findall(r"(?m)^\t\d+\t(\S+)\t", head)
-    if not body or not count or not points or len(names) != int(count[1]):
+    if not body or not count or not points or len(names) != int(count[1]) or "Flags: real" not in head:
         raise BenchError(f"noise: {path.name} is not a complete rawfile")
-    numbers = body.split()
-    size = int(count[1]) + 1
-    if len(numbers) != size * int(points[1]):
-        raise BenchError(f"noise: {path.name} holds {len(numbers)} numbers for {int(points[1])} points")
+    size, rows = int(count[1]), int(points[1])
+    if binary >= 0:
+        numbers = array.array("d")
+        if len(body) != 8 * size * rows:
+            raise BenchError(f"noise: {path.name} holds {len(body)} bytes for {rows} points")
+        numbers.frombytes(body)
+        if sys.byteorder != "little":
+            numbers.byteswap()
+        return {name: list(numbers[k::size]) for k, name in enumerate(names)}
+    words = body.split()
+    if len(words) != (size + 1) * rows:
+        raise BenchError(f"noise: {path.name} holds {len(words)} numbers for {rows} points")
     vectors = {name: [] for name in names}
     try:
-        for point in range(int(points[1])):
-            for name, value in zip(names, numbers[point * size + 1:(point + 1) * size]):
+        for point in range(rows):
+            for name, value in zip(names, words[point * (size + 1) + 1:(point + 1) * (size + 1)]):
                 vectors[name].append(float(value))
     except ValueError:
         raise BenchError(f"noise: {path.name} holds a value that is not a number") from None
@@ -578,39 +601,42 @@ def ring_devices():
     return devices
 
 
-def vector_list(name, vectors):
-    """A nutmeg list variable, built a few names to a line."""
-    lines = [f"set {name} = ( )"]
-    for k in range(0, len(vectors), 8):
-        lines.append(f"set {name} = ( ${name} {' '.join(vectors[k:k + 8])} )")
-    return lines
-
-
 def written(output, name):
+    """A noise sweep written as a whole plot, since ngspice looks up a list of named vectors far more slowly than it
+    writes them all."""
     return [*spectrum(output), f"write {name}", "destroy $curplot", "setplot $scratch"]
 
 
-def noise_control(plans, devices):
-    lines = ["set noaskquit", "set sqrnoise", "set wr_singlescale", "set wr_vecnames", "set filetype=ascii",
-             "set curplot = new", "set scratch = $curplot", f"let vsup = {supply():.6g}", "let vpa = 0",
-             "let vpb = 0"]
-    lines += vector_list("flicker", [f"{device}.1overf" for device in devices]) + vector_list("total", devices)
+def held_ring(mhz, plan, voltages):
+    """The operating point of a plan with vctl, vprop and vbn held and the ring held at the given voltages."""
+    lines = [f"* {mhz} MHz", f"alterparam vc0 = {plan['vfin']:.9g}"]
+    lines += [f"alterparam {name} = {value:.6g}" for name, value in band_levels(plan["band"]).items()]
+    lines += ["reset", "alter rc = 1e-3", f"alter vp dc = {plan['vfin']:.9g}", "alter rp = 1e-3",
+              f"alter vbnhold dc = {plan['vbn0']:.9g}", "alter rbnhold = 1e-3"]
+    lines += [f"alter rhold{k} = 1e-3" for k in range(len(HELD))]
+    return lines + [f"alter vhold{k} dc = {value:.9g}" for k, value in enumerate(voltages)]
+
+
+def ring_control(plans):
+    """The ring's own devices at each point of the cycle, in tb_isf, whose smaller circuit ngspice solves about
+    three times faster than tb_noise; vctl, vprop and vbn are held, so the pumps would add nothing."""
+    lines = ["set noaskquit", "set sqrnoise", "set filetype=binary", "set curplot = new", "set scratch = $curplot"]
     output = f"v(sense{len(HELD)})"
     for mhz, plan in plans.items():
-        lines += [f"* {mhz} MHz", f"alterparam vc0 = {plan['vfin']:.9g}"]
-        lines += [f"alterparam {name} = {value:.6g}" for name, value in band_levels(plan["band"]).items()]
-        lines += ["reset", "alter rc = 1e-3", f"alter vp dc = {plan['vfin']:.9g}", "alter rp = 1e-3",
-                  f"alter vbnhold dc = {plan['vbn0']:.9g}", "alter rbnhold = 1e-3"]
-        lines += [f"alter rhold{k} = 1e-3" for k in range(len(HELD))]
-
-        # the ring's own devices, with vctl, vprop and vbn held
+        lines += held_ring(mhz, plan, plan["points"][0])
         for j, (voltages, weights) in enumerate(zip(plan["points"], plan["weights"])):
             lines += [f"alter vhold{k} dc = {value:.9g}" for k, value in enumerate(voltages)]
             for sense, values in weights.items():
                 lines += [f"alter hsense{k} gain = {value:.9g}" for k, value in enumerate(values)]
-                vectors = "onoise_spectrum $flicker" + (" $total" if sense == "h" else "")
-                lines += [*spectrum(output), f"wrdata ring_{mhz}_{j:02d}_{sense}.txt {vectors}", "destroy $curplot",
-                          "setplot $scratch"]
+                lines += written(output, f"ring_{mhz}_{j:02d}_{sense}.raw")
+    return "\n".join(lines)
+
+
+def noise_control(plans):
+    lines = ["set noaskquit", "set sqrnoise", "set filetype=binary", "set curplot = new", "set scratch = $curplot",
+             f"let vsup = {supply():.6g}", "let vpa = 0", "let vpb = 0"]
+    for mhz, plan in plans.items():
+        lines += held_ring(mhz, plan, plan["points"][-1])
 
         # vbn, vprop for either sign, and how vprop follows vctl
         lines += ["alter rbnhold = 1e12", *written("v(xvco.vbn)", f"vbn_{mhz}.raw"), "alter rbnhold = 1e-3",
@@ -631,14 +657,24 @@ def noise_control(plans, devices):
 
 # phase noise
 
-def split_noise(vectors):
-    """Frequencies, and the white and flicker parts of a noise plot's output noise (V^2/Hz)."""
+def split_noise(vectors, name="a noise plot"):
+    """Frequencies, and the white and flicker parts of a noise plot's output noise (V^2/Hz).
+
+    A transistor whose channel noise is listed must list its flicker noise too, and the flicker part must be
+    positive, so that a plot that lost its 1/f vectors fails rather than entering as white noise alone.
+    """
     if "frequency" not in vectors or "onoise_spectrum" not in vectors:
-        raise BenchError("noise: a noise plot lacks its frequency or onoise_spectrum")
+        raise BenchError(f"noise: {name} lacks its frequency or onoise_spectrum")
+    missing = [vector[:-3] for vector in vectors
+               if vector.startswith("onoise.") and vector.endswith(".id") and vector[:-3] + ".1overf" not in vectors]
+    if missing:
+        raise BenchError(f"noise: {name} has no 1/f vector for {len(missing)} transistors, {missing[0]} the first")
     flicker = [0.0] * len(vectors["frequency"])
-    for name, values in vectors.items():
-        if name.startswith("onoise") and name.endswith("1overf"):
+    for vector, values in vectors.items():
+        if vector.startswith("onoise") and vector.endswith("1overf"):
             flicker = [a + b for a, b in zip(flicker, values)]
+    if not all(value > 0 for value in flicker):
+        raise BenchError(f"noise: {name} has no 1/f noise")
     return vectors["frequency"], [total - part for total, part in zip(vectors["onoise_spectrum"], flicker)], flicker
 
 
@@ -705,13 +741,13 @@ def ring_noise(mhz, plan, devices):
     frequencies = list(NOISE_FREQUENCIES)
     middle = frequencies.index(OFFSET)
     scale = plan["scale"]
-    white = 0.0
+    white = total_flicker = 0.0
     means = {device: [0.0] * len(frequencies) for device in devices}
     groups = {}
     for j in range(PHASES):
-        runs = {sense: read_columns(folder() / f"ring_{mhz}_{j:02d}_{sense}.txt") for sense in ("h", "g", "hg")}
+        runs = {sense: read_raw(folder() / f"ring_{mhz}_{j:02d}_{sense}.raw") for sense in ("h", "g", "hg")}
         for sense, run in runs.items():
-            name = f"ring_{mhz}_{j:02d}_{sense}.txt"
+            name = f"ring_{mhz}_{j:02d}_{sense}.raw"
             needed = ["onoise_spectrum"] + [f"{device}.1overf" for device in devices] + (devices if sense == "h" else [])
             if any(vector not in run for vector in needed):
                 raise BenchError(f"noise: {name} lacks a device of the vco")
@@ -726,6 +762,9 @@ def ring_noise(mhz, plan, devices):
             share = groups.setdefault(device_group(device), [0.0, 0.0])
             share[0] += (runs["h"][device][middle] - h[middle]) / PHASES
         white += (runs["h"]["onoise_spectrum"][middle] - flicker_here) / PHASES
+        total_flicker += flicker_here
+    if not total_flicker > 0:
+        raise BenchError(f"noise: the ring's devices have no 1/f noise at {mhz} MHz")
     flicker = [sum(means[device][k] ** 2 for device in devices) for k in range(len(frequencies))]
     for device in devices:
         groups[device_group(device)][1] += means[device][middle] ** 2
@@ -763,32 +802,57 @@ def noise_check(mhz, found, shape, lags):
     return sum(variances) / len(variances) / period, predicted / 2
 
 
+# operating points
+
+def operating_point(found, mhz):
+    """The band, checked against ctrl's search over the same trials, and the trimmed V_e (V)."""
+    trials = {int(band): frequency / 1e6 for band, frequency in need(found, mhz, "trial", len(BITS))}
+    band = int(need(found, mhz, "band"))
+
+    def measured(trial):
+        if trial not in trials:
+            raise BenchError(f"noise: the band search at {mhz} MHz did not measure band {trial}")
+        return trials[trial]
+
+    if search_band(measured, mhz) != band:
+        raise BenchError(f"noise: the band search at {mhz} MHz ended on band {band}, where ctrl's ends on "
+                         f"{search_band(measured, mhz)}")
+    ve = need(found, 0, "vc_top") - need(found, mhz, "vfin")
+    if not VE_WINDOW[0] <= ve <= VE_WINDOW[1]:
+        raise BenchError(f"noise: V_e trimmed to {ve:.3f} V at {mhz} MHz, outside {VE_WINDOW[0]} to {VE_WINDOW[1]} V")
+    return band, ve
+
+
 # bench entry points
 
 def isf_run():
+    top, mid = preset_level("noise_preset")
     quiet = {f"sigma_{kind}": 0 for kind in CHECK_DEVICES}
-    deck = compose(ISF_DECK, isf_control(ring_devices()), {**band_levels(31), "tsample": 1, **quiet})
+    deck = compose(ISF_DECK, isf_control(ring_devices(), top - mid), {**band_levels(31), "tsample": 1, **quiet})
     return simulate("isf", with_netlist(deck, held_lines() + seeded_lines() + kick_lines()))
 
 
 def device_run(isf_log):
     found = results(isf_log)
+    for mhz in TARGETS_MHZ:
+        operating_point(found, mhz)
     plans = {mhz: plan_of(mhz, found, isf(mhz, found)) for mhz in TARGETS_MHZ}
-    deck = compose(NOISE_DECK, noise_control(plans, ring_devices()), band_levels(31))
-    return simulate("noise", with_netlist(deck, held_lines()))
+    ring = compose(ISF_DECK, ring_control(plans), band_levels(31))
+    deck = compose(NOISE_DECK, noise_control(plans), band_levels(31))
+    return simulate("ring", with_netlist(ring, held_lines())), simulate("noise", with_netlist(deck, held_lines()))
 
 
 def noise_run(_=None):
-    """The two ngspice runs in turn, since the second is held at the points and weights that the first gives."""
+    """The ISF run and then the two noise runs, since these are held at the points and weights that it gives."""
     if environment("SIGNOFF_PROCESS") != "ss":
         raise BenchError("noise: the noise bench runs at the slow corner only")
     isf_log = isf_run()
-    return isf_log, device_run(isf_log)
+    return (isf_log, *device_run(isf_log))
 
 
 def noise(logs):
     """Figures and tables/noise.txt from the logs of noise_run."""
-    found = {**results(logs[0]), **results(logs[1])}
+    found = {key: value for log in logs for key, value in results(log).items()}
     devices = ring_devices()
     rows = []
     for mhz in TARGETS_MHZ:
@@ -802,8 +866,11 @@ def noise(logs):
         high, low = need(found, mhz, "track", 2)
         track = (high - low) / (2 * GAIN_STEP)
         power = need(found, mhz, "pring")
-        print(f"noise {mhz} MHz: band {plan['band']}, V_e {need(found, 0, 'vc_top') - plan['vfin']:.4f} V, "
-              f"ring {frequency / 1e6:.3f} MHz, ring power {1e3 * power:.3f} mW")
+        band, ve = operating_point(found, mhz)
+        print(f"noise {mhz} MHz: band {band} from the search at vc_mid (V_e {need(found, 0, 've_mid'):.4f} V), "
+              f"V_e {ve:.4f} V, ring {frequency / 1e6:.3f} MHz, ring power {1e3 * power:.3f} mW")
+        report(f"noise_band_{mhz}", band)
+        report(f"noise_ve_mv_{mhz}", 1e3 * ve)
         print(f"noise {mhz} MHz: gains {gain_vctl / 1e6:.1f} (vctl), {gain_vprop / 1e6:.1f} (vprop), "
               f"{gain_vbn / 1e6:.1f} (vbn) MHz/V, vprop follows vctl by {track:.3f}")
         for name, kicked in zip(("p1", "tail"), shape["kick_means"]):
@@ -825,11 +892,13 @@ def noise(logs):
 
         # sources outside the ring, vctl weighted by the share of each reference cycle that win takes
         duty = 2 * REFERENCE_HZ / frequency
-        frequencies, white_idle, flicker_idle = split_noise(read_raw(folder() / f"vctl_idle_{mhz}.raw"))
-        _, white_win, flicker_win = split_noise(read_raw(folder() / f"vctl_win_{mhz}.raw"))
-        _, white_up, flicker_up = split_noise(read_raw(folder() / f"vprop_up_{mhz}.raw"))
-        _, white_dn, flicker_dn = split_noise(read_raw(folder() / f"vprop_dn_{mhz}.raw"))
-        _, white_vbn, flicker_vbn = split_noise(read_raw(folder() / f"vbn_{mhz}.raw"))
+        plots = {name: split_noise(read_raw(folder() / f"{name}_{mhz}.raw"), f"{name}_{mhz}.raw")
+                 for name in ("vctl_idle", "vctl_win", "vprop_up", "vprop_dn", "vbn")}
+        frequencies, white_idle, flicker_idle = plots["vctl_idle"]
+        _, white_win, flicker_win = plots["vctl_win"]
+        _, white_up, flicker_up = plots["vprop_up"]
+        _, white_dn, flicker_dn = plots["vprop_dn"]
+        _, white_vbn, flicker_vbn = plots["vbn"]
         sources = {
             "vprop": (gain_vprop, [(a + b) / 2 for a, b in zip(white_up, white_dn)],
                       [(a + b) / 2 for a, b in zip(flicker_up, flicker_dn)]),

@@ -66,14 +66,15 @@ def search_bands(frequencies, targets):
     return {key: search.result() for key, search in searches.items()}
 
 
-def preset_level():
-    """vc_top and the preset level vc_mid (V) at the corner, from pump_i's preset buffer with vctl released."""
+def preset_level(name="preset"):
+    """vc_top and the preset level vc_mid (V) at the corner, from pump_i's preset buffer with vctl released, in a
+    run of the given name."""
     control = ["save v(vdd) v(vctl) v(probe_g)",
                "alter rhold = 50", "alter vpre dc = 0", "op",
                "let top = v(probe_g) - 0.2", 'set top = "$&top"',
                "alter rhold = 1e12", f"alter vpre dc = {supply():.6g}", "op",
                "let mid = v(vctl)", "echo preset $top $&mid"]
-    log = simulate("preset", compose(PRESET_DECK, "\n".join(control)))
+    log = simulate(name, compose(PRESET_DECK, "\n".join(control)))
     found = re.findall(r"(?m)^preset (\S+) (\S+)\s*$", log)
     try:
         top, mid = (float(value) for value in found[-1])

@@ -1,6 +1,8 @@
+import array
 import math
 import os
 import pathlib
+import sys
 import tempfile
 import unittest
 from unittest import mock
@@ -139,6 +141,38 @@ class PhaseNoise(unittest.TestCase):
         self.assertEqual(flicker, [3.5, 1.5])
         self.assertEqual(white, [1.5, 1.5])
 
+    def test_lost_flicker_fails(self):
+        # a plot without 1/f vectors, one whose transistor lists channel noise alone, and one with zero flicker
+        plain = {"frequency": [1e5, 1e6], "onoise_spectrum": [5.0, 3.0], "onoise.m.x1.m1": [4.0, 2.0],
+                 "onoise.m.x1.m1.id": [4.0, 2.0]}
+        partial = {**plain, "onoise_r.x2_1overf": [0.5, 0.5]}
+        silent = {**plain, "onoise.m.x1.m1.1overf": [0.0, 0.0]}
+        for vectors in (plain, partial, silent):
+            with self.assertRaises(BenchError):
+                noise.split_noise(vectors)
+
+
+class OperatingPoint(unittest.TestCase):
+    def found(self, trials, band, vfin):
+        return {(0, "vc_top"): [1.1], (800, "trial"): [[b, f * 1e6] for b, f in trials], (800, "band"): [band],
+                (800, "vfin"): [vfin]}
+
+    def test_nearer_band_above(self):
+        # band 23 kept at 790 MHz, band 24 refused at 803 MHz, which is nearer, so ctrl ends on 24
+        trials = [(16, 700), (24, 803), (20, 760), (22, 780), (23, 790)]
+        self.assertEqual(noise.operating_point(self.found(trials, 24, 0.7), 800)[0], 24)
+        with self.assertRaises(BenchError):
+            noise.operating_point(self.found(trials, 23, 0.7), 800)
+
+    def test_window(self):
+        trials = [(16, 700), (24, 780), (28, 790), (30, 795), (31, 798)]
+        band, ve = noise.operating_point(self.found(trials, 31, 0.7), 800)
+        self.assertEqual(band, 31)
+        self.assertAlmostEqual(ve, 0.4, places=12)
+        for vfin in (0.45, 0.95):
+            with self.assertRaises(BenchError):
+                noise.operating_point(self.found(trials, 31, vfin), 800)
+
 
 class Files(unittest.TestCase):
     def setUp(self):
@@ -168,6 +202,21 @@ class Files(unittest.TestCase):
         for name in ("short.raw", "garbled.raw", "missing.raw"):
             with self.assertRaises(BenchError):
                 noise.read_raw(self.path / name)
+
+    def test_binary_rawfile(self):
+        values = array.array("d", [1e5, 2e-16, 3e-17, 1e6, 1e-16, 2e-17])
+        if sys.byteorder != "little":
+            values.byteswap()
+        head = ("Title: t\nPlotname: Noise Spectral Density Curves\nFlags: real\nNo. Variables: 3\nNo. Points: 2\n"
+                "Variables:\n\t0\tfrequency\tfrequency grid=3\n\t1\tonoise_spectrum\tvoltage^2-density\n"
+                "\t2\tonoise.m.x1.m1.1overf\tvoltage^2-density\nBinary:\n")
+        (self.path / "good.raw").write_bytes(head.encode() + values.tobytes())
+        vectors = noise.read_raw(self.path / "good.raw")
+        self.assertEqual(vectors["frequency"], [1e5, 1e6])
+        self.assertEqual(vectors["onoise.m.x1.m1.1overf"], [3e-17, 2e-17])
+        (self.path / "short.raw").write_bytes(head.encode() + values.tobytes()[:-8])
+        with self.assertRaises(BenchError):
+            noise.read_raw(self.path / "short.raw")
 
     def test_results(self):
         log = 'noise 800 f0 8.0e+08\n"noise 800 gains 1 2 3 4 5 6"\nnoise 800 search 0.6 7e8\nnoise 800 search 0.61 8e8\n'
