@@ -33,12 +33,12 @@ vctl then bring the ring to the target, starting at vc_mid in the chosen band, w
 measured it. V_e is taken from the threshold probe of the tuning table, and the bench fails when the trimmed V_e
 lies outside the control window of 0.2 to 0.6 V. The band and both values of V_e are printed.
 
-=========  ====  ==============  ===============  ================  ================
-frequency  band  V_e at vc_mid   trimmed V_e (V)  ring power (mW)   ring (MHz)
-=========  ====  ==============  ===============  ================  ================
-800 MHz    31    0.420           0.455            2.094             800.71
-400 MHz    4     0.420           0.417            0.856             400.40
-=========  ====  ==============  ===============  ================  ================
+=========  ====  =================  ===============  ================  ================
+frequency  band  V_e at vc_mid (V)  trimmed V_e (V)  ring power (mW)   ring (MHz)
+=========  ====  =================  ===============  ================  ================
+800 MHz    31    0.420              0.455            2.094             800.71
+400 MHz    4     0.420              0.417            0.856             400.40
+=========  ====  =================  ===============  ================  ================
 
 The ring runs in bench/tb_isf.sp with vctl on the lpf cell through 50 Ω, vprop through 1 kΩ for the output
 resistance of the pump_p diode, and cml2cmos with an inverter load on its output.
