@@ -5,6 +5,7 @@ import time
 from common import ROOT, BenchError, compose, environment, folder, measure, report, simulate, supply, tables, values
 from common import read_rows, workers, write_constants, write_table
 from model import model_step
+import pullin
 
 # The closed loop takes the specification's two-run scheme, because one run on transistors with ctrl would last
 # 30 to 70 minutes a corner. The settling run keeps detector, pumps and filter on transistors with ctrl and fits the
@@ -382,6 +383,7 @@ def loop():
         report("settle_trim_err_ppm", error, 3)
         write_start(band, results["fit"]["vc_top"] - vstart, error)
         settling_run(band, results["fit"], timing, vstart, data)
+        pullin.pullin(band, results["fit"], timing, vstart, data)
 
     # the settling task is queued last, so that it only waits on tasks that have started
     report("loop_band", band)
