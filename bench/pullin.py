@@ -247,8 +247,10 @@ def figures(run, first, stop, width, model, model_first, model_edges, model_erro
 
     locked, falls, point = lock_track(errors, width)
     report("pullin_lock_point_ps", 1e12 * point, 4)
+    # a run that never locks leaves pullin_hold unmeasured, which fails it, and keeps the other rows' figures
     if locked is None:
-        raise BenchError(f"the pull-in run never held its phase within {1e12 * width:.1f} ps of its end for "
-                         f"{WINDOW} cycles")
+        print(f"the pull-in run never held its phase within {1e12 * width:.1f} ps of its end for {WINDOW} cycles, "
+              "so it gives no time to lock and no count of falls", flush=True)
+        return
     report("pullin_lock_ns", 1e9 * (edges[locked] - first), 4)
     report("pullin_lock_falls", falls, 3)

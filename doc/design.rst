@@ -180,19 +180,18 @@ Lock is judged on the phase errors e_k from the first decision on. The lock poin
 and the lock width is two proportional steps at b = 4, 2·4·ΔTp/T·T_ref (48.8 ps at tt), because each decision
 moves the phase by one step a cycle and acts one cycle late. The loop is locked from the first cycle that starts
 ten consecutive cycles within the width of the lock point, and each later return beyond the width is a fall. A run
-that never locks fails the bench. ctrl's own locked output needs two or three 64-cycle windows at b = 4 and three at
-b = 1, about 6.6 µs after the first decision, so it does not rise within the run. The model's time by the same phase
+that never locks prints neither a time to lock nor a count of falls, so pullin_hold fails as unmeasured. ctrl's own locked output needs two or three 64-cycle windows at b = 4 and three at
+b = 1, 6.4 to 7.7 µs after the first decision in the model, so it does not rise within the run. The model's time by the same phase
 rule (model_pullin_lock_ns) and its locked output (model_pullin_locked_ns, with model_pullin_locked_falls) are
 printed beside the run's pullin_lock_ns.
 
-=============  ======================  =============  ====================================================
-row            figure                  bound          reason
-=============  ======================  =============  ====================================================
-pullin_slope   pullin_slope_ps         ±0.6 ps        the settling run's bound on the slope over the last
-                                                      ten cycles
-pullin_balance pullin_balance          ±0.5           mean decision over the last ten cycles
-pullin_hold    pullin_lock_falls       0              no fall after the loop is first locked
-=============  ======================  =============  ====================================================
+==============  =================  ========  ===========================================================
+row             figure             bound     reason
+==============  =================  ========  ===========================================================
+pullin_slope    pullin_slope_ps    ±0.6 ps   the settling run's bound on the slope over the last ten cycles
+pullin_balance  pullin_balance     ±0.5      mean decision over the last ten cycles, derived below
+pullin_hold     pullin_lock_falls  0         no fall after the loop is first locked
+==============  =================  ========  ===========================================================
 
 A mean decision m over the last ten cycles holds a frequency offset of m·b·ΔTp/T on the proportional path. At
 b = 4 that is at most 0.12 % at tt (4 × 305 ppm), below the start error, so with no integral path no mean can hold
