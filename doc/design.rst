@@ -159,45 +159,77 @@ the decisions that disagree with the sign of an error beyond 20 ps (a late fb mu
 correction sign(e_0)·(e_0 − e_last). ``txmeas divider`` counts the ring cycles in every fb period, rise to rise.
 The run also gives power_mw.
 
+Pull-in run
+-----------
+
 Both runs above start within what the proportional path holds alone. The pull-in run (bench/pullin.py) tests the
-hand-off that ctrl relies on after frequency acquisition. It uses the settling run's deck and enters ctrl through
-its relock (strap boot_relock, deck parameter relock at the supply), so that ctrl aligns the divider and passes the
-pumps to the detector at b = 4 from the present vctl. It starts 0.35 % away from 800 MHz, beyond the largest error
-that acquisition hands off. The sign is the one whose correction the detector's offset opposes. tables/bbpd.txt
-gives the offset as the skew at which the decision flips, and a negative offset decides up at zero skew, which raises
-the frequency. The ring therefore starts 0.35 % fast when the offset is negative and 0.35 % slow otherwise. The
-start vctl is the settle trim's, moved by the change of V_e that the fitted ring needs for the start frequency, and
-the run prints the start error that fb shows before ctrl leaves reset (pullin_start_err_ppm).
+hand-off from frequency acquisition to the detector, which ctrl relies on. It uses the settling run's testbench and
+enters ctrl through its relock (strap boot_relock, deck parameter relock at the supply), so that ctrl aligns the
+divider and passes the pumps to the detector at b = 4 from the present vctl. It starts 0.35 % away from 800 MHz,
+beyond the largest error that acquisition hands off. The sign is the one whose correction the detector's offset
+opposes. tables/bbpd.txt gives the offset as the skew at which the decision flips, and a negative offset decides up
+at zero skew, which raises the frequency. The ring therefore starts fast when the offset is negative (ss) and slow
+otherwise (tt and ff). The start vctl is the settle trim's, moved by the change of V_e that the fitted ring needs for
+the start frequency, and the run prints the error that fb shows before the pumps take over (pullin_start_err_ppm).
 
 The model runs first, as ``txloop step --relock`` on the loop bench's own tables with the start error written into
 a copy of start.txt. The fitted divider has no align input, so ref is placed on the fitted divider's edges such
 that the first decision (the ref edge at which pump_en rises, four cycles after the relock's third ref edge) sees
-the phase error that the model's alignment leaves (pullin_first_err_ps against model_pullin_first_err_ps). From that
-decision the run lasts 1.25 times the model's time to lock plus 20 reference cycles, at least 40 cycles and at most
-3 µs, because the transistor loop may lock later than the model.
+the phase error that the model's alignment leaves. From that decision the run lasts 1.25 times the model's time to
+lock plus 20 reference cycles, at least 40 cycles and at most 3 µs, because the loop on transistors may lock later
+than the model.
 
 Lock is judged on the phase errors e_k from the first decision on. The lock point is the mean of the last ten e_k,
 and the lock width is two proportional steps at b = 4, 2·4·ΔTp/T·T_ref (48.8 ps at tt), because each decision
 moves the phase by one step a cycle and acts one cycle late. The loop is locked from the first cycle that starts
 ten consecutive cycles within the width of the lock point, and each later return beyond the width is a fall. A run
-that never locks prints neither a time to lock nor a count of falls, so pullin_hold fails as unmeasured. ctrl's own locked output needs two or three 64-cycle windows at b = 4 and three at
-b = 1, 6.4 to 7.7 µs after the first decision in the model, so it does not rise within the run. The model's time by the same phase
-rule (model_pullin_lock_ns) and its locked output (model_pullin_locked_ns, with model_pullin_locked_falls) are
-printed beside the run's pullin_lock_ns.
+that never locks prints neither a time to lock nor a count of falls, so pullin_hold fails as unmeasured. ctrl's own
+locked output needs two or three 64-cycle windows at b = 4 and three at b = 1, 6.4 to 7.7 µs after the first
+decision in the model, so it does not rise within the run. The model's time by the same phase rule
+(model_pullin_lock_ns) and its locked output (model_pullin_locked_ns) are printed beside the run's pullin_lock_ns.
 
-==============  =================  ========  ===========================================================
+==============  =================  ========  ==========================================================
 row             figure             bound     reason
-==============  =================  ========  ===========================================================
+==============  =================  ========  ==========================================================
 pullin_slope    pullin_slope_ps    ±0.6 ps   the settling run's bound on the slope over the last ten cycles
 pullin_balance  pullin_balance     ±0.5      mean decision over the last ten cycles, derived below
 pullin_hold     pullin_lock_falls  0         no fall after the loop is first locked
-==============  =================  ========  ===========================================================
+==============  =================  ========  ==========================================================
 
 A mean decision m over the last ten cycles holds a frequency offset of m·b·ΔTp/T on the proportional path. At
 b = 4 that is at most 0.12 % at tt (4 × 305 ppm), below the start error, so with no integral path no mean can hold
 the loop. Its phase then runs off, and every decision takes the same sign (m = ±1). With the integral path working,
 vctl holds the frequency and the decisions dither about zero, where a limit cycle of four cycles leaves at most two
 unmatched decisions in ten (\|m\| ≤ 0.2). The bound of 0.5 lies halfway between that dither and a pinned sign.
+
+The slope bound was set for the settling run at b = 1. At b = 4 the limit cycle moves the phase by about 24 ps a
+cycle, and the slope of that dither over ten cycles exceeds 0.6 ps in about two windows of three. Over the locked
+windows of the model's relock at ff (36 windows) it ranged from −2.97 to +2.12 ps a cycle, and over those of the run
+at ff (17 windows) from −1.13 to +2.18 ps. pullin_slope is missed at tt for this reason, where the model gives
+1.65 ps on the same window.
+
+The figures below are from the loop bench (``signoff sim signoff/txclk.toml loop``) at each corner in the runs of
+this work, on the schematic with the fitted ring and divider, beside the model's relock from the same start.
+
+=======================================  ============  ==============  =============
+figure                                   tt_27C_1v80   ss_125C_1v71    ff_m40C_1v89
+=======================================  ============  ==============  =============
+detector offset (ps)                     +0.46         −5.56           +1.36
+start error, pullin_start_err_ppm        −3595         +3334           −3615
+first phase error, run / model (ps)      191 / 181     893 / 867       200 / 181
+time to lock, run / model (ns)           1360 / 1340   2280 / 2320     1540 / 1380
+model's locked output (µs)               6.42          6.42            7.70
+falls, run / model                       0 / 0         0 / 0           0 / 0
+pullin_slope_ps, run / model             0.954 / 1.65  −0.049 / 0.020  0.386 / 0.851
+pullin_balance, run / model              −0.2 / −0.2   +0.2 / +0.2     −0.2 / 0
+lock width (ps)                          48.8          45.1            48.7
+run length from the first decision (ns)  2075          3000            2125
+run's analysis time (s)                  263           360             283
+=======================================  ============  ==============  =============
+
+At ss the start vctl gives 0.333 % rather than 0.35 %, still above the largest hand-off of the logic bench
+(+0.322 %), and the model's lock time sets a run of 3.3 µs, which the 3 µs limit shortens. The run still locks
+0.72 µs before its end.
 
 Rules for the parts still to be built
 -------------------------------------
