@@ -134,25 +134,27 @@ def place_ref(frequency, delay, divide, error, handoff, earliest):
 
 
 def model_pullin(band_tables, sign, cycles, level, period):
-    """txloop's relock from the same start, as (figures, ref edges, errors, signs) from its first decision."""
+    """txloop's relock from the same start, as (its figures, first decision, ref edges, errors, signs)."""
     own = folder() / "pullin_tables"
     shutil.rmtree(own, ignore_errors=True)
     shutil.copytree(band_tables, own)
     text = (band_tables / "start.txt").read_text()
+    if "freq_err_ppm" not in values(text):
+        raise BenchError("tables/start.txt gives no freq_err_ppm")
     lines = [f"freq_err_ppm = {sign * 1e6 * START_ERROR:.9g}" if line.startswith("freq_err_ppm") else line
              for line in text.split("\n")]
     (own / "start.txt").write_text("\n".join(lines))
 
     wave = folder() / "model_pullin.txt"
-    figures, failure = txloop("step", "--tables", own, "--wave", wave, "--cycles", cycles, "--relock")
+    printed, failure = txloop("step", "--tables", own, "--wave", wave, "--cycles", cycles, "--relock")
     if failure:
         raise BenchError(failure)
-    figures = dict(figures)
-    if figures.get("pump_en_ns") is None:
+    printed = dict(printed)
+    if printed.get("pump_en_ns") is None:
         raise BenchError("txloop step --relock printed no pump_en_ns")
     time, ref, fb, up = read_wave(wave, ("v(ref)", "v(fb)", "v(up)"))
-    first = 1e-9 * figures["pump_en_ns"]
-    return (figures, first, *decisions(time, ref, fb, up, level, first - 1e-9, period))
+    first = 1e-9 * printed["pump_en_ns"]
+    return (printed, first, *decisions(time, ref, fb, up, level, first - 1e-9, period))
 
 
 def pullin(band, fitted, timing, vstart, data):
