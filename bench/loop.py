@@ -6,6 +6,7 @@ import time
 from common import ROOT, BenchError, compose, environment, folder, measure, report, simulate, supply, tables, values
 from common import read_rows, workers, write_constants, write_table
 from model import model_step
+import pullin
 
 # The closed loop takes the specification's two-run scheme, because one run on transistors with ctrl would last
 # 30 to 70 minutes a corner. The settling run keeps detector, pumps and filter on transistors with ctrl and fits the
@@ -479,7 +480,12 @@ def loop():
         report("settle_trim_runs", count)
         report("settle_trim_err_ppm", error, 3)
         write_start(band, fitted["vc_top"] - vstart, error)
-        settling_runs(band, fitted, timing, vstart, data)
+
+        # the pull-in starts from the settle trim alone, so it runs beside the settling runs
+        with concurrent.futures.ThreadPoolExecutor(1) as side:
+            pulled = side.submit(pullin.pullin, band, fitted, timing, vstart, data)
+            settling_runs(band, fitted, timing, vstart, data)
+        pulled.result()
 
     # the band search and the fit run one after the other, and the rest waits on them, except the detector
     with concurrent.futures.ThreadPoolExecutor(workers()) as pool:
