@@ -235,8 +235,9 @@ at ff (36 windows) it ranged from −2.97 to +2.12 ps a cycle, and over those of
 to +2.18 ps, and the first runs of this work read 0.954 ps at tt against 1.65 ps in the model. The bound is therefore
 scaled with the gear to ±2.4 ps, and the slope is fitted over the last 20 cycles, over which the model's locked
 b = 4 span (165 cycles from 3 to 6.3 µs, loop bench tables of these runs) gave at most 0.31, 1.31 and 0.16 ps a
-cycle at tt, ff and ss, against 0.69, 3.12 and 0.67 ps over ten cycles. A dead integral pump moves the phase by
-48.8 ps a cycle at tt (below).
+cycle at tt, ff and ss, against 0.69, 3.12 and 0.67 ps over ten cycles. A loop bench run at tt outside CI, with pump_i's two steering
+switches onto vctl moved to its dummy in the pull-in run's cells, read a slope of 48.8 ps a cycle and a balance of
++1 (every decision up), and never locked (schematic, fitted ring and divider).
 
 The figures below are from the loop bench (``signoff sim signoff/txclk.toml loop``) at each corner in the runs of
 this work, on the schematic with the fitted ring and divider, beside the model's relock from the same start.
