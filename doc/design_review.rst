@@ -252,3 +252,114 @@ column.
      - .ci/run prints every bench's wall time and its own; a whole run on a clean clone of f133275 took about
        95 minutes on 8 cores, every blocks bench finishing inside its time-out (run ci_f133275)
      - open, listed (ci_time): far from the 30-minute aim, and a 2-core machine would pass 120 minutes
+
+Findings on the corners work
+----------------------------
+
+The logic, model and corners work was reviewed as landed: its netlists, benches, ctrl and model were read, a clean
+clone ran the whole of CI, and the loop bench ran at four points that CI does not run. Each finding has the test or
+run in its last column. T6 to T10 belong to the ring's redesign and the detector's sampler, which come later, and
+are listed here with what covers them now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 20 8
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - T1
+     - CI took 57, 82 and then 96 minutes on 8 cores, and a clean clone took 486 CPU-minutes, which a 2-core machine
+       cannot finish within 120 minutes. The filter fault reruns the whole blocks bench at ss.
+     - nothing lands on a 2-core machine
+     - Each ngspice run starts only on a free core, and a bench's workers follow the cores it may use. The blocks
+       bench takes its step and pump runs in the bands that ctrl picks, with shorter runs, tuning runs at 50 steps
+       of each band's own period and no separate ring-timing runs; the noise bench runs its held-ring noise in the
+       faster deck and writes binary plots; the loop bench characterises only its band and what its model reads
+       (doc/failures.rst, Bench time).
+     - .ci/run prints its wall time and the CPU time of all it ran, and every bench its own wall and CPU time
+     - CI_T1
+   * - T2
+     - Both closed runs start inside what the proportional path holds alone, and no transistor run tests the
+       pull-in from ctrl's hand-off.
+     - an integral-path fault passes CI at ss
+     - A pull-in run: the settling deck entered through ctrl's relock (align, then b = 4) from 0.35 % off, against
+       the detector's offset (doc/design.rst, Pull-in run).
+     - rows pullin_slope, pullin_balance and pullin_hold of the loop bench at every corner; a loop bench run at tt
+       outside CI with pump_i's steering switches onto vctl moved to its dummy in the pull-in run read a slope of
+       48.8 ps a cycle and a balance of +1, and never locked, so it fails all three rows
+     - CI_T2
+   * - T3
+     - The jitter estimate's self-checks gated nothing, and a noise plot without 1/f vectors entered as zero
+       flicker.
+     - jitter rows pass on a broken estimate
+     - Rows on the seeded check (0.67 to 1.33, four times its 8.2 % run-length spread) and on the impulse
+       sensitivity's linearity (within 5 %); a missing 1/f vector fails the bench (doc/noise.rst).
+     - rows noise_check_800, isf_linearity_800 and isf_linearity_400 at ss; a copy with the prediction doubled read
+       0.436, and one without 1/f vectors failed the bench (outside CI)
+     - CI_T3
+   * - T4
+     - The loop bench's band and first vctl and the blocks bench's step and pump bands were committed numbers.
+     - loop rows at an operating point that ctrl would not choose
+     - Every bench that needs an operating point takes it from ctrl's band search at the corner's preset level
+       (bench/search.py), as does the model's jitter run, and fails when the trimmed V_e lies outside 0.2 to
+       0.6 V. The loop now runs in band 19 at tt and band 9 at ff, where it ran in bands 16 and 5.
+     - the blocks, noise and loop benches print their bands and V_e at every corner
+     - CI_T4
+   * - T5
+     - ctrl raised cal_fail on a healthy ring once the fine window's count error sat in the one-count bin.
+     - no lock from reset after a gain change
+     - Only a count error of two or more counts toward a stall (doc/ctrl.rst).
+     - logic bench cases pinned and lock_grid (763 points, 735 locked, 28 outside the window in cal_fail, no miss)
+     - fixed
+   * - T6
+     - The detector's sampler regenerates on weak current near its threshold, so dn decisions take up to 7.6 ns in
+       the loop at ss and pump_i integrates the previous decision.
+     - model_agreement and bbpd_offset at ss
+     - A sampler with a defined aperture, ref and fb through identical paths. Not built yet.
+     - bench/tb_bbpd_loop.sp (a design bench that no row runs); model_agreement
+     - open, listed (model_agreement, bbpd_offset)
+   * - T7
+     - The band code spans 2.24 times at vc_mid where the corners need 4.1 times, and an extracted ring would miss
+       osc_fmax at ss.
+     - osc rows fail on the drawn ring
+     - The ring's redesign for its layout.
+     - rows osc_top_mid and osc_bottom_mid on the schematic
+     - open, listed (osc_top_mid, osc_bottom_mid, layout)
+   * - T8
+     - vc_mid follows an additive temperature law where the loads need a conductance law.
+     - a band chosen cold loses lock hot
+     - A triode replica of the load forced to a resistor's conductance, in the ring's redesign.
+     - row temp_hold
+     - open, listed (temp_hold)
+   * - T9
+     - vprop's time constant and the pumps' power share one cause, the loads' length.
+     - vprop_time_constant and pump_power budgets
+     - The diode follows the loads in the ring's redesign.
+     - tb_pump's time constant and power at every corner
+     - open, listed (vprop_time_constant, pump_power)
+   * - T10
+     - The tracking of ΔTi/ΔTp is shown only at the two operating points.
+     - ratio rows after a temperature drift
+     - Step bench at V_e = 0.2 and 0.6 V in the end bands at both temperature ends, in the ring's redesign.
+     - ``make crossings`` (not yet extended)
+     - open
+   * - T11
+     - Worst lock from reset was 45.8 µs at ff against 50 µs, on one set of start phases.
+     - lock_time at ff has no margin
+     - lock_us is the worst over three sets of start phases, and ctrl hands off after a last step at a gain learnt
+       from the first pump step (doc/ctrl.rst).
+     - row lock_time, worst over N = 8 to 16 and three phase sets
+     - CI_T11
+   * - T12
+     - model_agreement depended on the step's sign (29 % for −100 ps against 11.5 % for +100 ps at tt), because
+       the plain balance drifts in lock with unequal up and dn charges, so its quarter threshold fell where the
+       balance moved one count in several cycles.
+     - model_agreement may pass by the sign chosen
+     - The settling figure takes the fitted time constant of the charge-weighted balance's return, and both signs
+       run, the worse judged (doc/design.rst, Settling figure).
+     - row model_agreement over both signs
+     - CI_T12

@@ -287,6 +287,32 @@ Slow dn decisions near the lock point at ss
     The model takes one decision delay for every decision, and the sampler needs inputs that settle before its
     regeneration starts.
 
+Settling figure depending on the step's sign
+    On the loop bench's tables at tt the model gave t_rec = 580 ns for a +100 ps step and 800 ns for −100 ps, from
+    mirror-image balances. The plain balance counts up and dn decisions alike, while a dn window carries 0.967 of
+    an up window's charge at tt, so in lock it drifts by about one count in 30 to 60 cycles. Its end value then
+    depends on the run's length, and the quarter threshold falls where it moves one count in several cycles. Two
+    runs at tt whose start vctl differed by 0.14 µV flipped one decision and moved t_rec at −100 ps from 780 to
+    1820 ns. Zeroing the model's detector offset or delay moved its recovery by less than 1 %. The settling figure
+    now takes the fitted time constant of the charge-weighted balance, and both signs run (doc/design.rst). On the
+    transistor run the return itself depends on the sign: tau_rec is 231 ns after +100 ps and 362 ns after −100 ps
+    at tt, against 292 and 303 ns in the model (runs final_CORNER of the loop work, schematic with the fitted ring
+    and divider), and 180 against 338 ns at ss. Late dn decisions near the threshold, as at ss above, are the
+    likely cause and are not proven. model_agreement, judged on the worse sign, read 26.4, 22.1 and 58.4 % at tt, ff
+    and ss in those runs, where the old figure on the same runs read 11.1, 14.3 and 40.9 %. It is listed.
+
+Loop band moved by ctrl's search
+    With the band taken from ctrl's search at the preset level rather than from a committed table, the loop runs in
+    band 19 at tt and band 9 at ff instead of 16 and 5 (band 18 ran at 786.5 MHz and band 19 at 803.1 MHz at tt).
+    The transistor loop's ring runs about 2 % faster than the fit deck's at the same vctl, so the first trim now
+    scales the fitted step by the first run's error and takes two or three runs instead of one.
+
+Pull-in slope beyond the settling bound at b = 4
+    The pull-in run's first rows took the settling run's bound of ±0.6 ps a cycle over ten cycles. At b = 4 the
+    dither alone tilts a ten-cycle fit by up to 3.12 ps a cycle in the model's locked span at ff, and the run at tt
+    read 0.954 ps. The bound now scales with the gear (±2.4 ps) and the slope is fitted over 20 cycles
+    (doc/design.rst, Pull-in run).
+
 Loop model
 ----------
 
@@ -315,6 +341,13 @@ Kicks that never ended
 Cycle mean of the sensitivity lost in the kicks
     The tail's mean from 16 kicks read 0.007 ps/fC against 0.126 ps/fC from a static current, and the ring's flicker
     corner at 800 MHz read 5.8 kHz instead of 14 kHz. The mean now comes from ±5 µA static currents.
+
+Seeded check lower with a longer hold
+    To cut the noise bench's time the seeded check holds each noise sample for a sixteenth of a period instead of a
+    thirty-second. noise_check_ratio_800 went from 0.963 to 0.871, a little beyond its 8.2 % run-length spread.
+    Over seeds 1 to 3 the shorter hold gave 0.963, 1.008 and 0.943 (mean 0.971) and the longer one 0.871, 0.943 and
+    0.935 (mean 0.916), so the longer hold reads about 6 % lower, inside the row's 0.67 to 1.33 (blocks runs at ss
+    of the noise work, schematic).
 
 Bench time
 ----------
