@@ -10,45 +10,66 @@ import loop
 import model
 import noise
 import pump
+import search
 import step
 import temphold
 import tuning
-from common import BenchError, environment, tables, times, workers
+from common import BenchError, environment, report, tables, times, workers
 
 
-def simulations():
-    """Every ngspice run of the blocks bench as (name, function, argument), the longest first."""
-    runs = [(f"step{mhz}", lambda mhz: step.step_run(0, (mhz,)), mhz) for mhz in (800, 400)]
-    if environment("SIGNOFF_PROCESS") == model.JITTER_PROCESS:
-        runs.append(("noise", noise.noise_run, 0))
-    runs += [(f"tune{index}", tuning.tuning_run, index) for index in range(workers())]
-    runs += [("pump", pump.pump_run, 0), ("leak", leak.leak_run, 0), ("bbpd", bbpd.bbpd_run, 0)]
-    return runs
+def operating_points(table, top, middle):
+    """The band and the tuning table's V_e of each target, as ctrl's search picks the band at the preset level."""
+    preset = top - middle
+    bands = step.operating_bands(table, preset)
+    report("preset_ve_mv", 1000 * preset, 4)
+    for mhz, band in bands.items():
+        report(f"band_{mhz}", band, 2)
+    return bands, {mhz: step.band_overdrive(table, band, mhz) for mhz, band in bands.items()}
 
 
 def blocks():
-    runs = simulations()
-    with concurrent.futures.ThreadPoolExecutor(workers()) as pool:
-        futures = {name: pool.submit(function, argument) for name, function, argument in runs}
-
-    # figures and tables, in the order that they depend on each other
     failures = []
+    futures = {}
+    with concurrent.futures.ThreadPoolExecutor(workers()) as pool:
+        # longest first; the step and pump runs wait for the tuning table and the preset level
+        if environment("SIGNOFF_PROCESS") == model.JITTER_PROCESS:
+            futures["noise"] = pool.submit(noise.noise_run, 0)
+        for index in range(workers()):
+            futures[f"tune{index}"] = pool.submit(tuning.tuning_run, index)
+        futures["preset"] = pool.submit(search.preset_level)
+        futures["bbpd"] = pool.submit(bbpd.bbpd_run, 0)
+        futures["leak"] = pool.submit(leak.leak_run, 0)
 
-    def post(names, function):
+        bands = pump_bands = None
         try:
-            logs = [futures[name].result() for name in names]
-            function(logs if len(logs) > 1 or names[0].startswith("tune") else logs[0])
+            table = tuning.tuning([futures[f"tune{index}"].result() for index in range(workers())])
+            bands, overdrives = operating_points(table, *futures["preset"].result())
+            pump_bands = list(dict.fromkeys(bands.values()))
+            futures["step800"] = pool.submit(step.step_run, 0, (800,), bands, overdrives)
+            for band in pump_bands:
+                futures[f"pump{band}"] = pool.submit(pump.pump_run, 0, band, pump.ring_periods(table, band),
+                                                     f"pump{band}")
+            futures["step400"] = pool.submit(step.step_run, 0, (400,), bands, overdrives)
         except BenchError as error:
             failures.append(str(error))
 
-    post([name for name in futures if name.startswith("tune")], tuning.tuning)
-    post(["step800", "step400"], lambda logs: step.step("\n".join(logs)))
-    post(["pump"], pump.pump)
-    post(["step800"], lambda _: pump.split_steps())
-    post(["bbpd"], bbpd.bbpd)
-    post(["leak"], leak.leak)
+    # figures and tables, in the order that they depend on each other
+    def post(names, function):
+        try:
+            function([futures[name].result() for name in names])
+        except BenchError as error:
+            failures.append(str(error))
+
+    if bands is None:
+        failures.append("the step and pump runs have no band without the tuning table and the preset level")
+    else:
+        post(["step800", "step400"], lambda logs: step.step("\n".join(logs), bands=bands))
+        post([f"pump{band}" for band in pump_bands], lambda logs: pump.pump("\n".join(logs), pump_bands))
+        post(["step800"], lambda _: pump.split_steps())
+    post(["bbpd"], lambda logs: bbpd.bbpd(logs[0]))
+    post(["leak"], lambda logs: leak.leak(logs[0]))
     if "noise" in futures:
-        post(["noise"], noise.noise)
+        post(["noise"], lambda logs: noise.noise(logs[0]))
     try:
         model.model_blocks(tables())
     except BenchError as error:

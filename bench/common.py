@@ -4,6 +4,7 @@ import pathlib
 import re
 import resource
 import subprocess
+import tempfile
 import threading
 import time
 
@@ -108,16 +109,22 @@ def compose(deck, control=None, params=None):
 
 
 def simulate(name, text):
-    """Run one deck in the run folder and return its log."""
+    """Run one deck in the run folder and return its log; the run's CPU time is printed."""
     deck = folder() / f"{name}.sp"
     log = folder() / f"{name}.log"
     deck.write_text(text)
-    with LAUNCH:
-        free_core()
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder(), stdout=subprocess.PIPE,
-                                   stderr=subprocess.PIPE, text=True)
-    stdout, stderr = process.communicate()
+    with open(log, "w") as out, tempfile.TemporaryFile("w+") as errors:
+        with LAUNCH:
+            free_core()
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder(), stdout=out, stderr=errors, text=True)
+        # wait4 rather than communicate, for the run's own CPU time
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        errors.seek(0)
+        stderr = errors.read()
+    stdout = log.read_text()
     log.write_text(stdout + stderr)
+    print(f"ngspice run {name}: {usage.ru_utime + usage.ru_stime:.1f} CPU s", flush=True)
     failed = [line for line in (stdout + stderr).split("\n") if FAILURE.search(line)]
     if process.returncode or failed:
         raise BenchError(f"ngspice failed on {deck}: {(failed or [f'exit code {process.returncode}'])[0].strip()}")

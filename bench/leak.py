@@ -50,25 +50,25 @@ def parse_tau(log):
 
 
 def parse_charge(log):
-    """Charge in fC of one up and one dn window at b = 1 from the deck's own band 16 run, by V_e."""
+    """Charge in fC of one up and one dn window at b = 1 from the deck's own band 16 run, by band and V_e."""
     found = {}
     for overdrive, up, down, _ in re.findall(r"(?m)^charge (\S+) (\S+) (\S+) (\S+)\s*$", log):
         try:
             found[round(float(overdrive), 3)] = float(up), float(down)
         except ValueError:
             raise BenchError(f"unreadable charge line at V_e = {overdrive}")
-    return checked_charge(found, "the leakage deck")
+    return {16: checked_charge(found, "the leakage deck")}
 
 
 def read_pump_table(path):
-    """Charge by V_e from tables/pump.txt, taken from the row nearest band 16 since I_S*T hardly moves with band."""
-    nearest = {}
+    """Charge by band and V_e from tables/pump.txt, for each band that it holds at every V_e of the leakage."""
+    bands = {}
     for row in read_rows(path):
-        overdrive = round(row["ve_v"], 3)
-        distance = abs(row["band"] - 16)
-        if overdrive not in nearest or distance < nearest[overdrive][0]:
-            nearest[overdrive] = distance, (row["q_up_fc"], row["q_dn_fc"])
-    return checked_charge({overdrive: charge for overdrive, (_, charge) in nearest.items()}, str(path))
+        bands.setdefault(round(row["band"]), {})[round(row["ve_v"], 3)] = row["q_up_fc"], row["q_dn_fc"]
+    complete = {band: found for band, found in bands.items() if all(overdrive in found for overdrive in POINTS)}
+    if not complete:
+        raise BenchError(f"{path} holds no band at every V_e of {', '.join(map(str, POINTS))} V")
+    return {band: checked_charge(found, f"{path} in band {band}") for band, found in sorted(complete.items())}
 
 
 def checked_charge(found, source):
@@ -83,10 +83,12 @@ def checked_charge(found, source):
 def worst_share(leakage, charge):
     """Largest leakage as a percentage of the average pump current that opposes it, with its band and V_e.
 
-    A positive leakage raises vctl and is undone by up windows, a negative one by dn windows."""
+    A positive leakage raises vctl and is undone by up windows, a negative one by dn windows. The charge is taken
+    from the measured band nearest to each band, since I_S*T hardly moves with band."""
     worst = None
     for (band, overdrive), (net, _, _) in sorted(leakage.items()):
-        up, down = charge[overdrive]
+        nearest = min(charge, key=lambda measured: (abs(measured - band), measured))
+        up, down = charge[nearest][overdrive]
         opposing_na = (up if net > 0 else down) * 1e-15 / REFERENCE_PERIOD * 1e9
         share = 100 * abs(net) / opposing_na
         if worst is None or share > worst[0]:
@@ -103,7 +105,8 @@ def leak(log):
         charge = parse_charge(log)
     else:
         raise BenchError("the share of the pump current needs tables/pump.txt, which tb_pump writes first")
-    print(f"window charge from {'tables/pump.txt' if pump_table.exists() else 'the deck at band 16'}")
+    print(f"window charge from {'tables/pump.txt' if pump_table.exists() else 'the deck'} in band "
+          f"{', '.join(map(str, charge))}")
     write_table("leak.txt", ["band", "ve_v", "leak_na"],
                 [(band, overdrive, leakage[band, overdrive][0]) for band, overdrive in sorted(leakage)])
     largest = max(leakage.items(), key=lambda item: abs(item[1][0]))

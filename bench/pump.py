@@ -5,9 +5,6 @@ from common import BenchError, compose, report, simulate, tables, values, write_
 
 PUMP_DECK = "bench/tb_pump.sp"
 
-# the bands that tb_pump runs by default, the first of which gives the steps that are printed and split in
-# tables/step.txt
-BANDS = (16, 0, 31)
 POINTS = (0.2, 0.4, 0.6)
 NOMINAL_VE = 0.4
 COLUMNS = ("i_s_ua", "q_up_fc", "q_dn_fc", "dvprop_up_mv", "dvprop_dn_mv", "f_ring_mhz")
@@ -15,16 +12,32 @@ CONSTANTS = ("cf_pf", "vc_mid_ve_mv", "preset_src_ua", "preset_snk_ua", "tau_vpr
              "tau_vprop_ns_060", "pump_uw_040")
 
 
-def pump_run(_=None, band=None):
-    """tb_pump in its three bands, or in one band alone."""
-    return simulate("pump", compose(PUMP_DECK, params=None if band is None else {"tableband": band}))
+def pump_run(_=None, band=None, periods=None, name="pump"):
+    """tb_pump in one band; periods in s by V_e set its windows, or else the deck times the ring in a run of its own."""
+    if band is None:
+        raise BenchError(f"{PUMP_DECK} needs its band")
+    params = {"tableband": band}
+    if periods is not None:
+        if set(periods) != set(POINTS) or not all(period > 0 for period in periods.values()):
+            raise BenchError(f"{PUMP_DECK} needs a ring period at each of {POINTS} V, not {periods}")
+        params.update({f"tper0{round(100 * overdrive):02d}": periods[overdrive] for overdrive in POINTS})
+    return simulate(name, compose(PUMP_DECK, params=params))
+
+
+def ring_periods(table, band):
+    """The ring's period in s at each V_e of tb_pump in one band, from the tuning table, linear between its points.
+
+    These only time the windows: the deck scales each window's charge to two periods of the ring that it runs."""
+    from tuning import band_frequency
+
+    return {overdrive: 1e-6 / band_frequency(table, band, overdrive) for overdrive in POINTS}
 
 
 def cases_of(bands):
     return [(band, overdrive) for band in bands for overdrive in POINTS]
 
 
-def pump_cases(log, bands=BANDS):
+def pump_cases(log, bands):
     """The (band, V_e) lines of tb_pump: I_S, the charge of one window and the vprop step, each for up and dn."""
     cases = {}
     for line in re.findall(r"(?m)^pump\s.*$", log):
@@ -62,8 +75,10 @@ def worst_match(cases, up, down):
     return worst
 
 
-def pump(log, bands=BANDS):
-    """Both pumps at every case of tb_pump, into tables/pump.txt, tables/filter.txt and tables/vprop_steps.txt."""
+def pump(log, bands):
+    """Both pumps at every case of tb_pump, into tables/pump.txt, tables/filter.txt and tables/vprop_steps.txt.
+
+    The first band gives the steps that are printed and split in tables/step.txt."""
     cases = pump_cases(log, bands)
     found = values(log)
     missing = [name for name in CONSTANTS if name not in found]

@@ -1,30 +1,50 @@
-from common import ROOT, BenchError, compose, environment, folder, measure, report, simulate, values, write_table
+from common import ROOT, BenchError, compose, folder, measure, report, simulate, values, write_table
+from search import search_band
+from tuning import band_frequency
 
 STEP_DECK = "bench/tb_step.sp"
-
-# band 31 rather than 16 for 800 MHz at ss, where band 16 reaches it only beyond the window
-STEP_BAND_LOW_BITS = {"ss": 1}
+TARGETS_MHZ = (800, 400)
+WINDOW = (0.2, 0.6)
 
 # from the first cycle with the pumps on to the last whole one
-STEP_FROM = 40e-9
-STEP_TO = 359e-9
+STEP_FROM = 20e-9
+STEP_TO = 261e-9
 FIT = ("dtp_ppm", "ratio_pct", "dti_ppm", "t0_ps", "drift_ppm", "dtp_sign_ok", "dti_sign_ok", "fit_rms_ppm")
 
 
-def step_bands():
-    """The bands that tb_step runs at 800 and 400 MHz at this corner."""
-    return {800: 31 if STEP_BAND_LOW_BITS.get(environment("SIGNOFF_PROCESS"), 0) else 16, 400: 0}
+def band_overdrive(table, band, mhz):
+    """V_e at which the tuning table puts mhz in one band, linear between its points and beyond its ends."""
+    points = sorted((ve, f) for (b, ve), f in table.items() if b == band)
+    if len(points) < 2:
+        raise BenchError(f"the tuning table has fewer than two points in band {band}")
+    for (low_ve, low_f), (high_ve, high_f) in zip(points, points[1:]):
+        if mhz <= high_f:
+            break
+    return low_ve + (high_ve - low_ve) * (mhz - low_f) / (high_f - low_f)
 
 
-def step_run(_=None, frequencies=(800, 400)):
-    """tb_step at the given targets, 800 and 400 MHz or either alone, in one ngspice process."""
+def operating_bands(table, preset_ve):
+    """The band that ctrl's search picks for each target with vctl at the preset level, from the tuning table.
+
+    The table holds every band at the ends of the control window, so each trial band's frequency at the preset
+    V_e is interpolated between them (bands 0 and 31 also hold V_e = 0.4 V)."""
+    return {mhz: search_band(lambda band: band_frequency(table, band, preset_ve), mhz) for mhz in TARGETS_MHZ}
+
+
+def step_run(_=None, frequencies=TARGETS_MHZ, bands=None, overdrives=None):
+    """tb_step at the given targets, 800 and 400 MHz or either alone, in one ngspice process, each in its band
+    from its V_e in the tuning table (the trim's start)."""
     if not (ROOT / STEP_DECK).exists():
         raise BenchError(f"{STEP_DECK} does not exist yet")
-    order = [800, 400]
+    order = list(TARGETS_MHZ)
     if not frequencies or list(frequencies) != [mhz for mhz in order if mhz in frequencies]:
         raise BenchError(f"{STEP_DECK} runs 800 and 400 MHz or either alone, not {frequencies}")
-    params = {"bd30": int(step_bands()[800] == 31), "targetfrom": order.index(frequencies[0]),
-              "targetto": order.index(frequencies[-1]) + 1}
+    if bands is None or overdrives is None or any(mhz not in bands or mhz not in overdrives for mhz in frequencies):
+        raise BenchError(f"{STEP_DECK} needs the band and the table's V_e of {', '.join(map(str, frequencies))} MHz")
+    params = {"targetfrom": order.index(frequencies[0]), "targetto": order.index(frequencies[-1]) + 1}
+    for mhz in frequencies:
+        params[f"band{mhz}"] = bands[mhz]
+        params[f"ve{mhz}"] = overdrives[mhz]
     name = "step" if len(frequencies) == 2 else f"step{frequencies[0]}"
     return simulate(name, compose(STEP_DECK, params=params))
 
@@ -36,8 +56,21 @@ def drift_ratio_pct(fit):
     return 100 * abs(fit["drift_ppm"]) / fit["dti_ppm"]
 
 
-def step(log=None, frequencies=(800, 400)):
+def trimmed_overdrive(found, mhz):
+    """V_e in V that the deck trimmed to for mhz, which must lie inside the control window."""
+    if f"ve_{mhz}_mv" not in found:
+        raise BenchError(f"{STEP_DECK} printed no ve_{mhz}_mv")
+    overdrive = found[f"ve_{mhz}_mv"] / 1000
+    if not WINDOW[0] <= overdrive <= WINDOW[1]:
+        raise BenchError(f"{mhz} MHz needs V_e = {overdrive:.4f} V in its band, outside the control window of "
+                         f"{WINDOW[0]} to {WINDOW[1]} V")
+    return overdrive
+
+
+def step(log=None, frequencies=TARGETS_MHZ, bands=None):
     """Steps fitted by txmeas from the waveforms and ref that tb_step wrote, into tables/step.txt."""
+    if bands is None or any(mhz not in bands for mhz in frequencies):
+        raise BenchError(f"the step fit needs the band of each of {', '.join(map(str, frequencies))} MHz")
     if log is None:
         paths = [folder() / "step.log"] if (folder() / "step.log").exists() else \
             [folder() / f"step{mhz}.log" for mhz in frequencies]
@@ -50,8 +83,7 @@ def step(log=None, frequencies=(800, 400)):
         data = folder() / f"tb_step_{mhz}.txt"
         if not data.exists():
             raise BenchError(f"{STEP_DECK} wrote no {data.name}")
-        if f"ve_{mhz}_mv" not in found:
-            raise BenchError(f"{STEP_DECK} printed no ve_{mhz}_mv")
+        overdrive = trimmed_overdrive(found, mhz)
         fit = measure("step", data, "v(outp)", "v(ref)", "v(up)", "--from", STEP_FROM, "--to", STEP_TO)
         missing = [name for name in FIT if name not in fit]
         if missing:
@@ -64,6 +96,6 @@ def step(log=None, frequencies=(800, 400)):
         report(f"fit_rms_ppm_{mhz}", fit["fit_rms_ppm"], 3)
         report(f"drift_ppm_{mhz}", fit["drift_ppm"], 3)
         report(f"drift_ratio_pct_{mhz}", drift_ratio_pct(fit), 3)
-        rows.append((1e6 / fit["t0_ps"], step_bands()[mhz], found[f"ve_{mhz}_mv"] / 1000, fit["dtp_ppm"],
-                     fit["dti_ppm"], fit["drift_ppm"]))
+        report(f"step_ve_mv_{mhz}", 1000 * overdrive, 4)
+        rows.append((1e6 / fit["t0_ps"], bands[mhz], overdrive, fit["dtp_ppm"], fit["dti_ppm"], fit["drift_ppm"]))
     write_table("step.txt", ["f_mhz", "band", "ve_v", "dtp_ppm", "dti_ppm", "drift_ppm"], rows)

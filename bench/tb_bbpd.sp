@@ -3,6 +3,12 @@ tb_bbpd sign, resolution, offset, kickback and power of the bang-bang detector
 .include ../spice/bbpd.spice
 .param vdd=1.8
 .param edge=75p
+* 1 runs every case, 0 leaves out the 1 ps skews, the kickback and the power, which the blocks bench does not read
+.param full=1
+.csparam full={full}
+* bisection steps of the offset from its 20 ps span
+.param steps=10
+.csparam steps={steps}
 
 vdd vdd 0 {vdd}
 vpd vdd_pd 0 {vdd}
@@ -90,50 +96,53 @@ let skew_zero = (tfb - tref)*1e12
 let worst_error = 0
 let index = 0
 foreach label p1ps m1ps p3ps m3ps p10ps m10ps p100ps m100ps
-  let target = skews[index]
-  let prior = 100 - 200*(target gt 0)
-  let first = 2n + prior*1e-12
-  let first_end = first + edge
-  let second = 22n + (target - skew_zero)*1e-12
-  let second_end = second + edge
-  alter @vfbs[pwl] = [ 0 0 $&first 0 $&first_end $&vsup 12.5n $&vsup 12.575n 0 $&second 0 $&second_end $&vsup 32.5n $&vsup 32.575n 0 ]
-  alter @vfbbs[pwl] = [ 0 $&vsup $&first $&vsup $&first_end 0 12.5n 0 12.575n $&vsup $&second $&vsup $&second_end 0 32.5n 0 32.575n $&vsup ]
-  destroy all
-  tran 2p 25.2013n 0 2p
-  meas tran tref when v(ref)=$&vhalf rise=1 td=21n
-  meas tran tfb when v(fb)=$&vhalf rise=1 td=21n
-  meas tran vup find v(up) at=25.1n
-  let decision = vup gt vhalf
-  let error = abs((tfb - tref)*1e12 - target)
-  if error gt worst_error
-    let worst_error = error
-  end
-
-  * the outputs only move when the decision differs from the last one
-  if decision eq (prior gt 0)
-    let prior = -prior
+  let wanted = (full gt 0) + (index gt 1)
+  if wanted gt 0
+    let target = skews[index]
+    let prior = 100 - 200*(target gt 0)
     let first = 2n + prior*1e-12
     let first_end = first + edge
+    let second = 22n + (target - skew_zero)*1e-12
+    let second_end = second + edge
     alter @vfbs[pwl] = [ 0 0 $&first 0 $&first_end $&vsup 12.5n $&vsup 12.575n 0 $&second 0 $&second_end $&vsup 32.5n $&vsup 32.575n 0 ]
     alter @vfbbs[pwl] = [ 0 $&vsup $&first $&vsup $&first_end 0 12.5n 0 12.575n $&vsup $&second $&vsup $&second_end 0 32.5n 0 32.575n $&vsup ]
     destroy all
     tran 2p 25.2013n 0 2p
+    meas tran tref when v(ref)=$&vhalf rise=1 td=21n
+    meas tran tfb when v(fb)=$&vhalf rise=1 td=21n
     meas tran vup find v(up) at=25.1n
+    let decision = vup gt vhalf
+    let error = abs((tfb - tref)*1e12 - target)
+    if error gt worst_error
+      let worst_error = error
+    end
+
+    * the outputs only move when the decision differs from the last one
+    if decision eq (prior gt 0)
+      let prior = -prior
+      let first = 2n + prior*1e-12
+      let first_end = first + edge
+      alter @vfbs[pwl] = [ 0 0 $&first 0 $&first_end $&vsup 12.5n $&vsup 12.575n 0 $&second 0 $&second_end $&vsup 32.5n $&vsup 32.575n 0 ]
+      alter @vfbbs[pwl] = [ 0 $&vsup $&first $&vsup $&first_end 0 12.5n 0 12.575n $&vsup $&second $&vsup $&second_end 0 32.5n 0 32.575n $&vsup ]
+      destroy all
+      tran 2p 25.2013n 0 2p
+      meas tran vup find v(up) at=25.1n
+    end
+    meas tran tref when v(ref)=$&vhalf rise=1 td=21n
+    if vup gt vhalf
+      meas tran tout when v(up)=$&vhalf rise=1 td=21n
+    else
+      meas tran tout when v(dn)=$&vhalf rise=1 td=21n
+    end
+    let resolve = (tout - tref)*1e9
+    echo "sign_{$label} = $&decision"
+    echo "t_resolve_{$label}_ns = $&resolve"
   end
-  meas tran tref when v(ref)=$&vhalf rise=1 td=21n
-  if vup gt vhalf
-    meas tran tout when v(up)=$&vhalf rise=1 td=21n
-  else
-    meas tran tout when v(dn)=$&vhalf rise=1 td=21n
-  end
-  let resolve = (tout - tref)*1e9
-  echo "sign_{$label} = $&decision"
-  echo "t_resolve_{$label}_ns = $&resolve"
   let index = index + 1
 end
 echo "skew_error_ps = $&worst_error"
 
-* offset by bisection to 0.02 ps, once after each last decision
+* offset by bisection, to 0.02 ps in 10 steps, once after each last decision
 let pass = 0
 while pass lt 2
   let low = -10
@@ -141,7 +150,7 @@ while pass lt 2
   let first = 2n + priors[pass]*1e-12
   let first_end = first + edge
   let step = 0
-  while step lt 10
+  while step lt steps
     let middle = (low + high)/2
     let second = 22n + (middle - skew_zero)*1e-12
     let second_end = second + edge
@@ -165,38 +174,42 @@ let hysteresis = offsets[1] - offsets[0]
 echo "offset_ps = $&offset"
 echo "hysteresis_ps = $&hysteresis"
 
-* kickback onto the divider outputs while they are settled
-let index = 0
-foreach case early late
-  let first = 2n - kick_skews[index]*1e-12
+* kickback and power, which the blocks bench does not read
+if full gt 0
+
+  * kickback onto the divider outputs while they are settled
+  let index = 0
+  foreach case early late
+    let first = 2n - kick_skews[index]*1e-12
+    let first_end = first + edge
+    let second = 22n + (kick_skews[index] - skew_zero)*1e-12
+    let second_end = second + edge
+    alter @vfbs[pwl] = [ 0 0 $&first 0 $&first_end $&vsup 12.5n $&vsup 12.575n 0 $&second 0 $&second_end $&vsup 32.5n $&vsup 32.575n 0 ]
+    alter @vfbbs[pwl] = [ 0 $&vsup $&first $&vsup $&first_end 0 12.5n 0 12.575n $&vsup $&second $&vsup $&second_end 0 32.5n 0 32.575n $&vsup ]
+    destroy all
+    tran 2p 25.2013n 0 2p
+    meas tran kfb pp v(fb) from=21.6n to=22.8n
+    meas tran kfbb pp v(fbb) from=21.6n to=22.8n
+    let kick_fb = kfb*1e3
+    let kick_fbb = kfbb*1e3
+    echo "kick_fb_{$case}_mv = $&kick_fb"
+    echo "kick_fbb_{$case}_mv = $&kick_fbb"
+    let index = index + 1
+  end
+
+  * power over one reference cycle with a change of decision
+  let first = 2n - 100p
   let first_end = first + edge
-  let second = 22n + (kick_skews[index] - skew_zero)*1e-12
+  let second = 22n + (10 - skew_zero)*1e-12
   let second_end = second + edge
   alter @vfbs[pwl] = [ 0 0 $&first 0 $&first_end $&vsup 12.5n $&vsup 12.575n 0 $&second 0 $&second_end $&vsup 32.5n $&vsup 32.575n 0 ]
   alter @vfbbs[pwl] = [ 0 $&vsup $&first $&vsup $&first_end 0 12.5n 0 12.575n $&vsup $&second $&vsup $&second_end 0 32.5n 0 32.575n $&vsup ]
   destroy all
-  tran 2p 25.2013n 0 2p
-  meas tran kfb pp v(fb) from=21.6n to=22.8n
-  meas tran kfbb pp v(fbb) from=21.6n to=22.8n
-  let kick_fb = kfb*1e3
-  let kick_fbb = kfbb*1e3
-  echo "kick_fb_{$case}_mv = $&kick_fb"
-  echo "kick_fbb_{$case}_mv = $&kick_fbb"
-  let index = index + 1
+  tran 2p 41.0013n 0 2p
+  meas tran ipd avg i(vpd) from=21n to=41n
+  let power = -ipd*vsup*1e6
+  echo "bbpd_power_uw = $&power"
 end
-
-* power over one reference cycle with a change of decision
-let first = 2n - 100p
-let first_end = first + edge
-let second = 22n + (10 - skew_zero)*1e-12
-let second_end = second + edge
-alter @vfbs[pwl] = [ 0 0 $&first 0 $&first_end $&vsup 12.5n $&vsup 12.575n 0 $&second 0 $&second_end $&vsup 32.5n $&vsup 32.575n 0 ]
-alter @vfbbs[pwl] = [ 0 $&vsup $&first $&vsup $&first_end 0 12.5n 0 12.575n $&vsup $&second $&vsup $&second_end 0 32.5n 0 32.575n $&vsup ]
-destroy all
-tran 2p 41.0013n 0 2p
-meas tran ipd avg i(vpd) from=21n to=41n
-let power = -ipd*vsup*1e6
-echo "bbpd_power_uw = $&power"
 .endc
 
 .end

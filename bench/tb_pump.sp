@@ -13,9 +13,14 @@ tb_pump pump currents, charge per window and proportional step in each direction
 .param bd2=0
 .param bd1=0
 .param bd0=0
-* a band of 0 to 31 runs the table in that band alone, -1 in bands 16, 0 and 31
-.param tableband=-1
+* the band of the table, and the ring's period at each V_e of the table from the bench's tuning table, or 0 to
+* time the ring in a run of its own
+.param tableband=16
+.param tper020=0 tper040=0 tper060=0
 .csparam tableband={tableband}
+.csparam tper020={tper020}
+.csparam tper040={tper040}
+.csparam tper060={tper060}
 vdd vdd 0 {vdd}
 vddp vddp 0 {vdd}
 
@@ -174,28 +179,24 @@ let pump_uw_040 = power[1]
 let pump_uw_060 = power[2]
 print tau_vprop_ns_020 tau_vprop_ns_040 tau_vprop_ns_060 pump_uw_020 pump_uw_040 pump_uw_060
 
-* bands and overdrives of the table, each with a window of exactly two ring periods
-let bands = vector(9)
-let ves = vector(9)
-let cases = 9
-compose bands values 16 16 16 0 0 0 31 31 31
-compose ves values 0.2 0.4 0.6 0.2 0.4 0.6 0.2 0.4 0.6
-if tableband >= 0
-  let cases = 3
-  let bands[0] = tableband
-  let bands[1] = tableband
-  let bands[2] = tableband
-end
-let qupv = vector(9)
-let qdnv = vector(9)
-let dvupv = vector(9)
-let dvdnv = vector(9)
+* overdrives of the table in its band, the charge of each window scaled to exactly two ring periods
+let ves = vector(3)
+let cases = 3
+compose ves values 0.2 0.4 0.6
+let pers = vector(3)
+let pers[0] = tper020
+let pers[1] = tper040
+let pers[2] = tper060
+let qupv = vector(3)
+let qdnv = vector(3)
+let dvupv = vector(3)
+let dvdnv = vector(3)
 let per = 0
 let c = 0
+let bandnow = tableband
 while c < cases
   setplot $scratch
   let vnow = vc_top - ves[c]
-  let bandnow = bands[c]
   let b4 = floor(bandnow/16)
   let b3 = floor(bandnow/8) - 2*floor(bandnow/16)
   let b2 = floor(bandnow/4) - 2*floor(bandnow/8)
@@ -209,19 +210,30 @@ while c < cases
   alterparam bd1=$&b1
   alterparam bd0=$&b0
 
-* ring period with the pumps idle
-  alterparam twin=2.42n
-  reset
-  tran 10p 25n
-  let vd = v(outp) - v(outn)
-  meas tran ta when vd=0 rise=2 td=8n
-  meas tran tb when vd=0 rise=3 td=8n
-  let {$scratch}.per = tb - ta
-  setplot $scratch
+* ring period with the pumps idle, unless the tuning table gives it
+  let per = pers[c]
+  if per <= 0
+    alterparam twin=2.42n
+    reset
+    tran 10p 25n
+    let vd = v(outp) - v(outn)
+    meas tran ta when vd=0 rise=2 td=8n
+    meas tran tb when vd=0 rise=3 td=8n
+    let {$scratch}.per = tb - ta
+    setplot $scratch
+  end
   let twinv = 2*per
   let nper = 1 + floor(7e-9/per)
   let qto = 23e-9 + twinv + 1.5e-9
   let qend = qto + 30e-9
+  let tstepv = per/125
+  if tstepv < 10e-12
+    let tstepv = 10e-12
+  end
+  let tstopv = 68e-9 + (nper + 1)*per
+  if tstopv < qend + 1e-9
+    let tstopv = qend + 1e-9
+  end
   set nper_s = "$&nper"
   set qto_s = "$&qto"
   set qend_s = "$&qend"
@@ -229,14 +241,16 @@ while c < cases
   set ve_s = "$&venow"
   alterparam twin=$&twinv
 
-* up then dn, vprop averaged over whole ring periods, charge over each window
+* up then dn, vprop averaged over whole ring periods, charge over each window, at 125 steps a ring period but
+* never finer than 10 ps
   reset
-  tran 10p 80n
+  tran $&tstepv $&tstopv
   let vd = v(outp) - v(outn)
   meas tran iq avg i(vmq) from=12n to=18n
   meas tran pa when vd=0 rise=1 td=9n
   meas tran pb when vd=0 rise=$nper_s td=9n
   meas tran vplain avg v(vprop) from=pa to=pb
+  let ring_per = (pb - pa)/($nper_s - 1)
   meas tran ua when vd=0 rise=1 td=37n
   meas tran ub when vd=0 rise=$nper_s td=37n
   meas tran vup avg v(vprop) from=ua to=ub
@@ -246,11 +260,11 @@ while c < cases
   meas tran qup integ i(vmi) from=22.5n to=$qto_s
   meas tran qdn integ i(vmi) from=52.5n to=$qend_s
   let i_s_ua = iq/4*1e6
-  let q_up_fc = qup*1e15
-  let q_dn_fc = -qdn*1e15
+  let q_up_fc = qup*1e15*2*ring_per/{$scratch}.twinv
+  let q_dn_fc = -qdn*1e15*2*ring_per/{$scratch}.twinv
   let dvprop_up_mv = (vplain - vup)*1000
   let dvprop_dn_mv = (vdn - vplain)*1000
-  let f_ring_mhz = 1e-6/{$scratch}.per
+  let f_ring_mhz = 1e-6/ring_per
   echo pump $band_s $ve_s $&i_s_ua $&q_up_fc $&q_dn_fc $&dvprop_up_mv $&dvprop_dn_mv $&f_ring_mhz
   let {$scratch}.qupv[{$scratch}.c] = q_up_fc
   let {$scratch}.qdnv[{$scratch}.c] = q_dn_fc

@@ -8,20 +8,30 @@ tb_step proportional and integral period steps of the ring through both pumps
 .param vdd=1.8
 .param vc0=0.787
 .param tper=1.25n
-.param ten=40n
+.param ten=20n
 .param bd4=1
-.param bd30=0
+.param bd3=0
+.param bd2=0
+.param bd1=0
+.param bd0=0
+* the band of each target and the V_e where the bench's tuning table puts it, the trim's start
+.param band800=16 band400=0
+.param ve800=0.45 ve400=0.5
+.csparam band800={band800}
+.csparam band400={band400}
+.csparam ve800={ve800}
+.csparam ve400={ve400}
 * the targets from targetfrom to targetto - 1 of 800 and 400 MHz, so that each can run in a process of its own
 .param targetfrom=0 targetto=2
 .csparam targetfrom={targetfrom}
 .csparam targetto={targetto}
 vdd vdd 0 {vdd}
 
-* signs held for whole 20 ns reference cycles: settle, six alternating, five up, five down
-vup up_src 0 pwl(0 0 40.5n 0 40.58n {vdd} 60.5n {vdd} 60.58n 0 80.5n 0 80.58n {vdd} 100.5n {vdd} 100.58n 0
-+ 120.5n 0 120.58n {vdd} 140.5n {vdd} 140.58n 0 160.5n 0 160.58n {vdd} 260.5n {vdd} 260.58n 0)
-vdn dn_src 0 pwl(0 0 60.5n 0 60.58n {vdd} 80.5n {vdd} 80.58n 0 100.5n 0 100.58n {vdd} 120.5n {vdd} 120.58n 0
-+ 140.5n 0 140.58n {vdd} 160.5n {vdd} 160.58n 0 260.5n 0 260.58n {vdd})
+* signs held for whole 20 ns reference cycles: settle, four alternating, four up, four down
+vup up_src 0 pwl(0 0 20.5n 0 20.58n {vdd} 40.5n {vdd} 40.58n 0 60.5n 0 60.58n {vdd} 80.5n {vdd} 80.58n 0
++ 100.5n 0 100.58n {vdd} 180.5n {vdd} 180.58n 0)
+vdn dn_src 0 pwl(0 0 40.5n 0 40.58n {vdd} 60.5n {vdd} 60.58n 0 80.5n 0 80.58n {vdd} 100.5n {vdd} 100.58n 0
++ 180.5n 0 180.58n {vdd})
 vpe pe_src 0 pwl(0 0 {ten} 0 {ten+80p} {vdd})
 
 * two ring periods 5 ns into every cycle, timed to the nominal period
@@ -39,14 +49,17 @@ rwin win_src win 200
 vlo lo 0 0
 vhi hi 0 {vdd}
 
-* band 16 (31 with bd30 = 1) for 800 MHz, band 0 for 400 MHz, boost 00, alpha 1000, no preset or fll
+* band set by the control block for each target, boost 00, alpha 1000, no preset or fll
 vb4 band4_src 0 {bd4*vdd}
-vb30 band30_src 0 {bd30*bd4*vdd}
+vb3 band3_src 0 {bd3*vdd}
+vb2 band2_src 0 {bd2*vdd}
+vb1 band1_src 0 {bd1*vdd}
+vb0 band0_src 0 {bd0*vdd}
 rb4 band4_src band4 1k
-rb3 band30_src band3 1k
-rb2 band30_src band2 1k
-rb1 band30_src band1 1k
-rb0 band30_src band0 1k
+rb3 band3_src band3 1k
+rb2 band2_src band2 1k
+rb1 band1_src band1 1k
+rb0 band0_src band0 1k
 ra3 hi alpha3 1k
 ra2 lo alpha2 1k
 ra1 lo alpha1 1k
@@ -93,9 +106,15 @@ set curplot = new
 set scratch = $curplot
 let fgoal = vector(2)
 compose fgoal values 800e6 400e6
+let bands = vector(2)
+let bands[0] = band800
+let bands[1] = band400
+let ves = vector(2)
+let ves[0] = ve800
+let ves[1] = ve400
 let vstart = vector(2)
-let fs = vector(3)
-let vs = vector(3)
+let fs = vector(2)
+let vs = vector(2)
 let vc_top = 0
 let m = targetfrom
 
@@ -107,28 +126,37 @@ setplot $scratch
 while m < targetto
   setplot $scratch
   let per0 = 1/fgoal[m]
-  let bandbit = 1 - m
+  let bandnow = bands[m]
+  let b4 = floor(bandnow/16)
+  let b3 = floor(bandnow/8) - 2*floor(bandnow/16)
+  let b2 = floor(bandnow/4) - 2*floor(bandnow/8)
+  let b1 = floor(bandnow/2) - 2*floor(bandnow/4)
+  let b0 = bandnow - 2*floor(bandnow/2)
+  alterparam bd4=$&b4
+  alterparam bd3=$&b3
+  alterparam bd2=$&b2
+  alterparam bd1=$&b1
+  alterparam bd0=$&b0
 
-* vctl for the target frequency, pumps idle, two secant steps from the ring's table value
+* 125 steps a ring period at either target, 10 ps at 800 MHz
+  let tstepv = per0/125
+
+* vctl for the target frequency, pumps idle, one secant step from the tuning table's value
   let i = 0
-  while i < 3
+  while i < 2
     setplot $scratch
     if i = 0
-      let vs[0] = 0.72
+      let vs[0] = vc_top - ves[m]
     end
     if i = 1
       let vs[1] = vs[0] + 0.01
     end
-    if i = 2
-      let vs[2] = vs[1] + (fgoal[m] - fs[1])*(vs[1] - vs[0])/(fs[1] - fs[0])
-    end
     let vnow = vs[i]
     let tsearch = 20*per0 + 3e-9
     alterparam vc0=$&vnow
-    alterparam bd4=$&bandbit
     alterparam ten=1u
     reset
-    tran 10p $&tsearch
+    tran $&tstepv $&tsearch
     let vd = v(outp) - v(outn)
     meas tran ta when vd=0 rise=3
     meas tran tb when vd=0 rise=13
@@ -136,13 +164,12 @@ while m < targetto
     setplot $scratch
     let i = i + 1
   end
-  let vfin = vs[2] + (fgoal[m] - fs[2])*(vs[2] - vs[1])/(fs[2] - fs[1])
+  let vfin = vs[1] + (fgoal[m] - fs[1])*(vs[1] - vs[0])/(fs[1] - fs[0])
   let vstart[m] = vfin
 
   let tperv = per0
   alterparam vc0=$&vfin
   alterparam tper=$&tperv
-  let tstepv = 10e-12
 
 * both sign patterns, written for the fit
   setplot $scratch
@@ -151,9 +178,9 @@ while m < targetto
   else
     set fname = tb_step_400.txt
   end
-  alterparam ten=40n
+  alterparam ten=20n
   reset
-  tran $&tstepv 360n
+  tran $&tstepv 262n
   wrdata $fname v(outp) v(outn) v(ref) v(up) v(dn) v(win) v(vctl) v(vprop)
 
   setplot $scratch

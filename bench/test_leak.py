@@ -89,13 +89,25 @@ class PumpTable(unittest.TestCase):
         path.write_text(text)
         return path
 
-    def test_nearest_band_to_16(self):
+    def test_bands_with_every_point(self):
         path = self.write("band ve_v i_s_ua q_up_fc q_dn_fc\n"
                           "0 0.2 1 9 9\n16 0.2 4 1.5 1.6\n31 0.2 8 7 7\n"
                           "16 0.4 8 2.5 2.6\n16 0.6 12 3.5 3.6\n")
         charge = leak.read_pump_table(path)
-        self.assertEqual(charge[0.2], (1.5, 1.6))
-        self.assertEqual(charge[0.6], (3.5, 3.6))
+        self.assertEqual(list(charge), [16])
+        self.assertEqual(charge[16][0.2], (1.5, 1.6))
+        self.assertEqual(charge[16][0.6], (3.5, 3.6))
+
+    def test_share_from_the_nearest_band(self):
+        # band 2 takes band 4's 1 fC (50 nA) and band 20 takes band 16's 2 fC (100 nA), 10 nA of leakage each
+        path = self.write("band ve_v i_s_ua q_up_fc q_dn_fc\n"
+                          + "".join(f"{band} {ve} 4 {q} {q}\n" for band, q in ((4, 1.0), (16, 2.0))
+                                    for ve in (0.2, 0.4, 0.6)))
+        charge = leak.read_pump_table(path)
+        low = leak.worst_share(leak.parse_leakage(leakage_log({(2, 0.2): 10.0})), charge)
+        high = leak.worst_share(leak.parse_leakage(leakage_log({(20, 0.2): 10.0})), charge)
+        self.assertAlmostEqual(low[0], 20.0)
+        self.assertAlmostEqual(high[0], 10.0)
 
     def test_missing_point_or_column_fails(self):
         with self.assertRaises(BenchError):

@@ -9,6 +9,7 @@ from unittest import mock
 import pump
 from common import BenchError
 
+BANDS = (16, 0, 31)
 CONSTANTS = {"cf_pf": 300.0, "vc_mid_ve_mv": 364.0, "preset_src_ua": 150.0, "preset_snk_ua": 120.0,
              "tau_vprop_ns_020": 0.33, "tau_vprop_ns_040": 0.22, "tau_vprop_ns_060": 0.16, "pump_uw_040": 1700.0}
 
@@ -17,7 +18,7 @@ def pump_log(changes=None, constants=None, skip=None):
     """tb_pump's output with up and dn equal in every case unless a case is changed."""
     changes = changes or {}
     lines = [f"{name} = {value}" for name, value in {**CONSTANTS, **(constants or {})}.items() if value is not None]
-    for band, overdrive in pump.cases_of(pump.BANDS):
+    for band, overdrive in pump.cases_of(BANDS):
         if (band, overdrive) == skip:
             continue
         row = {"i_s_ua": 40.0, "q_up_fc": 2.0, "q_dn_fc": 2.0, "dvprop_up_mv": 0.6, "dvprop_dn_mv": 0.6,
@@ -37,7 +38,7 @@ class Pumps(unittest.TestCase):
 
     def run_pump(self, log):
         with contextlib.redirect_stdout(io.StringIO()) as out:
-            pump.pump(log)
+            pump.pump(log, BANDS)
         figures = {}
         for line in out.getvalue().splitlines():
             if " = " in line:
@@ -76,7 +77,7 @@ class Pumps(unittest.TestCase):
         self.assertEqual(self.constants("vprop_steps.txt"), {"dvprop_up_v": 0.00062, "dvprop_dn_v": 0.00058})
         rows = (self.folder / "tables" / "pump.txt").read_text().splitlines()
         self.assertEqual(rows[0], "band ve_v i_s_ua q_up_fc q_dn_fc")
-        self.assertEqual(len(rows), 1 + len(pump.cases_of(pump.BANDS)))
+        self.assertEqual(len(rows), 1 + len(pump.cases_of(BANDS)))
 
     def test_split_of_the_fitted_step(self):
         # the fitted mean of 300 ppm is split 310 to 290 when vprop steps 0.62 mV up and 0.58 mV dn

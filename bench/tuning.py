@@ -9,6 +9,11 @@ WINDOW_ENDS = (0.2, 0.6)
 VC_MID = 0.4
 VCO_DECK = "bench/tb_vco.sp"
 
+# steps a ring period in the tuning runs, never finer than 10 ps. At ss the table read 0.03 % below the 10 ps runs
+# on average and 0.048 % at most (band 15 at V_e = 0.6 V), where 50 steps read up to 0.15 % below in three bands
+# (runs ref_ss and dev1_ss of this work, schematic).
+STEPS = 100
+
 
 def threshold_lines():
     """vc_top from the threshold probe, which its servo sets in one operating point."""
@@ -23,8 +28,9 @@ def band_lines(band):
     return [f"alter vb{bit} dc = {bits[bit] * supply():.6g}" for bit in range(5)]
 
 
-def frequency_lines(label, vctl="vnow", vprop="vnow"):
-    """The ring's frequency from its whole cycles after 10 ns of a 10 ps, 30 ns run, for the table and the fit.
+def frequency_lines(label, vctl="vnow", vprop="vnow", steps=None):
+    """The ring's frequency from its whole cycles after 10 ns of a 30 ns run, at 10 ps for the loop bench's fit, or
+    with steps a ring period (found by a coarse run first) but never finer than 10 ps, for the tuning table.
 
     Shorter runs were tried and dropped, because the model's lock at ff for N = 8 sits at the bottom band's end of
     the window and moves with the table's last digits. With a 20 ps step the table read 0.3 % low at 1.46 GHz and
@@ -33,15 +39,27 @@ def frequency_lines(label, vctl="vnow", vprop="vnow"):
     Fitted to the 20 ps points, the loop bench's settling run at tt recovered in 440 ns instead of 520 ns and the
     model's agreement went from 11.5 to 31.8 % (runs new_blocks_ff_m40C_1v89, new_loop_tt_27C_1v80 and the CI run
     ci_f133275 of this work, schematic)."""
-    return [f"alter vc dc = {vctl}", f"alter vp dc = {vprop}",
-            "tran 10p 30n",
-            "let vdiff = v(outp) - v(outn)",
-            "meas tran ta when vdiff=0 rise=1 td=10n",
-            "meas tran tnext when vdiff=0 rise=2 td=10n",
-            "meas tran tb when vdiff=0 rise=last",
-            "let cycles = floor((tb - ta)/(tnext - ta) + 0.5)",
-            "let f = 1e-6*cycles/(tb - ta)",
-            f"echo {label} $&f"]
+    lines = [f"alter vc dc = {vctl}", f"alter vp dc = {vprop}"]
+    if steps is None:
+        lines.append("tran 10p 30n")
+    else:
+        # the coarse run only sets the step, so its period may be a few percent off
+        lines += ["tran 200p 14n",
+                  "let vdiff = v(outp) - v(outn)",
+                  "meas tran ca when vdiff=0 rise=1 td=2n",
+                  "meas tran cb when vdiff=0 rise=2 td=2n",
+                  f"let tstep = (cb - ca)/{steps}",
+                  "if tstep < 10e-12",
+                  "  let tstep = 10e-12",
+                  "end",
+                  "tran $&tstep 30n"]
+    return lines + ["let vdiff = v(outp) - v(outn)",
+                    "meas tran ta when vdiff=0 rise=1 td=10n",
+                    "meas tran tnext when vdiff=0 rise=2 td=10n",
+                    "meas tran tb when vdiff=0 rise=last",
+                    "let cycles = floor((tb - ta)/(tnext - ta) + 0.5)",
+                    "let f = 1e-6*cycles/(tb - ta)",
+                    f"echo {label} $&f"]
 
 
 def tuning_control(cases):
@@ -49,7 +67,7 @@ def tuning_control(cases):
     lines = ["save v(outp) v(outn) v(vdd) v(probe_g)", *threshold_lines()]
     for band, overdrive in cases:
         lines += band_lines(band) + [f"let vnow = $top - {overdrive}"]
-        lines += frequency_lines(f"tune {band} {overdrive}")
+        lines += frequency_lines(f"tune {band} {overdrive}", steps=STEPS)
     return "\n".join(lines)
 
 
@@ -61,9 +79,21 @@ def tuning_cases(bands=BANDS, points=WINDOW_ENDS, middles=(BANDS[0], BANDS[-1]))
     return sorted(cases)
 
 
+def shares(cases, count):
+    """The cases split into count runs of about equal length, each case weighted by its steps, which grow with the
+    ring's frequency, roughly (16 + band)*V_e."""
+    runs = [[] for _ in range(count)]
+    loads = [0.0] * count
+    for band, overdrive in sorted(cases, key=lambda case: (-(16 + case[0]) * case[1], case)):
+        lightest = loads.index(min(loads))
+        runs[lightest].append((band, overdrive))
+        loads[lightest] += (16 + band) * overdrive
+    return [sorted(run) for run in runs]
+
+
 def tuning_run(index, cases=None, name="tune"):
     cases = tuning_cases() if cases is None else cases
-    return simulate(f"{name}{index}", compose(VCO_DECK, tuning_control(cases[index::workers()])))
+    return simulate(f"{name}{index}", compose(VCO_DECK, tuning_control(shares(cases, workers())[index])))
 
 
 def collect(logs, cases):
@@ -95,6 +125,18 @@ def tuning(logs):
     report("band_overlap_pct", overlap, 3)
     report("vco_bottom_mid_mhz", table[0, VC_MID])
     report("vco_top_mid_mhz", table[31, VC_MID])
+    return table
+
+
+def band_frequency(table, band, overdrive):
+    """f in MHz of one band at V_e from the tuning table, linear between the V_e points that it holds."""
+    points = sorted((ve, f) for (b, ve), f in table.items() if b == band)
+    if len(points) < 2:
+        raise BenchError(f"the tuning table has fewer than two points in band {band}")
+    for (low_ve, low_f), (high_ve, high_f) in zip(points, points[1:]):
+        if overdrive <= high_ve:
+            break
+    return low_f + (high_f - low_f) * (overdrive - low_ve) / (high_ve - low_ve)
 
 
 # the operating band alone, for the loop bench's model and its fitted ring
