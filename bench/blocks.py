@@ -45,11 +45,12 @@ def blocks():
             table = tuning.tuning([futures[f"tune{index}"].result() for index in range(workers())])
             bands, overdrives = operating_points(table, *futures["preset"].result())
             pump_bands = list(dict.fromkeys(bands.values()))
-            futures["step800"] = pool.submit(step.step_run, 0, (800,), bands, overdrives)
-            for band in pump_bands:
-                futures[f"pump{band}"] = pool.submit(pump.pump_run, 0, band, pump.ring_periods(table, band),
-                                                     f"pump{band}")
-            futures["step400"] = pool.submit(step.step_run, 0, (400,), bands, overdrives)
+            # a target's runs are the longer the faster its band
+            for mhz in step.TARGETS_MHZ:
+                futures[f"step{mhz}"] = pool.submit(step.step_run, 0, (mhz,), bands, overdrives)
+                if f"pump{bands[mhz]}" not in futures:
+                    futures[f"pump{bands[mhz]}"] = pool.submit(pump.pump_run, 0, bands[mhz],
+                                                               pump.ring_periods(table, bands[mhz]), f"pump{bands[mhz]}")
         except BenchError as error:
             failures.append(str(error))
 

@@ -112,5 +112,23 @@ class Pumps(unittest.TestCase):
             pump.split_steps()
 
 
+
+class Periods(unittest.TestCase):
+    def test_periods_from_the_tuning_table(self):
+        # 500 MHz at 0.2 V and 1000 MHz at 0.6 V give 750 MHz at 0.4 V
+        periods = pump.ring_periods({(5, 0.2): 500.0, (5, 0.6): 1000.0, (6, 0.2): 1.0, (6, 0.6): 2.0}, 5)
+        self.assertAlmostEqual(periods[0.2], 2e-9)
+        self.assertAlmostEqual(periods[0.4], 1e-6 / 750)
+        self.assertAlmostEqual(periods[0.6], 1e-9)
+
+    def test_run_needs_band_and_every_period(self):
+        with self.assertRaises(BenchError):
+            pump.pump_run(0)
+        with self.assertRaises(BenchError):
+            pump.pump_run(0, 5, {0.2: 2e-9, 0.6: 1e-9})
+        with self.assertRaises(BenchError):
+            pump.pump_run(0, 5, {0.2: 2e-9, 0.4: 0.0, 0.6: 1e-9})
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -99,6 +99,12 @@ class Bands(unittest.TestCase):
         self.assertEqual(bands[800], 20)
         self.assertEqual(bands[400], 7)
 
+    def test_tuning_runs_hold_every_case_once(self):
+        cases = tuning.tuning_cases()
+        runs = tuning.shares(cases, 8)
+        self.assertEqual(len(runs), 8)
+        self.assertEqual(sorted(case for run in runs for case in run), cases)
+
     def test_run_needs_band_and_overdrive(self):
         with self.assertRaises(BenchError):
             step.step_run(0, (800,), {800: 20}, None)
