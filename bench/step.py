@@ -7,8 +7,8 @@ TARGETS_MHZ = (800, 400)
 WINDOW = (0.2, 0.6)
 
 # from the first cycle with the pumps on to the last whole one
-STEP_FROM = 20e-9
-STEP_TO = 261e-9
+STEP_FROM = 40e-9
+STEP_TO = 281e-9
 FIT = ("dtp_ppm", "ratio_pct", "dti_ppm", "t0_ps", "drift_ppm", "dtp_sign_ok", "dti_sign_ok", "fit_rms_ppm")
 
 

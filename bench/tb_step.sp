@@ -8,7 +8,7 @@ tb_step proportional and integral period steps of the ring through both pumps
 .param vdd=1.8
 .param vc0=0.787
 .param tper=1.25n
-.param ten=20n
+.param ten=40n
 .param bd4=1
 .param bd3=0
 .param bd2=0
@@ -28,10 +28,10 @@ tb_step proportional and integral period steps of the ring through both pumps
 vdd vdd 0 {vdd}
 
 * signs held for whole 20 ns reference cycles: settle, four alternating, four up, four down
-vup up_src 0 pwl(0 0 20.5n 0 20.58n {vdd} 40.5n {vdd} 40.58n 0 60.5n 0 60.58n {vdd} 80.5n {vdd} 80.58n 0
-+ 100.5n 0 100.58n {vdd} 180.5n {vdd} 180.58n 0)
-vdn dn_src 0 pwl(0 0 40.5n 0 40.58n {vdd} 60.5n {vdd} 60.58n 0 80.5n 0 80.58n {vdd} 100.5n {vdd} 100.58n 0
-+ 180.5n 0 180.58n {vdd})
+vup up_src 0 pwl(0 0 40.5n 0 40.58n {vdd} 60.5n {vdd} 60.58n 0 80.5n 0 80.58n {vdd} 100.5n {vdd} 100.58n 0
++ 120.5n 0 120.58n {vdd} 200.5n {vdd} 200.58n 0)
+vdn dn_src 0 pwl(0 0 60.5n 0 60.58n {vdd} 80.5n {vdd} 80.58n 0 100.5n 0 100.58n {vdd} 120.5n {vdd} 120.58n 0
++ 200.5n 0 200.58n {vdd})
 vpe pe_src 0 pwl(0 0 {ten} 0 {ten+80p} {vdd})
 
 * two ring periods 5 ns into every cycle, timed to the nominal period
@@ -152,15 +152,15 @@ while m < targetto
       let vs[1] = vs[0] + 0.01
     end
     let vnow = vs[i]
-    let tsearch = 20*per0 + 3e-9
+    let tsearch = 12*per0 + 3e-9
     alterparam vc0=$&vnow
     alterparam ten=1u
     reset
     tran $&tstepv $&tsearch
     let vd = v(outp) - v(outn)
     meas tran ta when vd=0 rise=3
-    meas tran tb when vd=0 rise=13
-    let {$scratch}.fs[{$scratch}.i] = 10/(tb - ta)
+    meas tran tb when vd=0 rise=11
+    let {$scratch}.fs[{$scratch}.i] = 8/(tb - ta)
     setplot $scratch
     let i = i + 1
   end
@@ -178,9 +178,9 @@ while m < targetto
   else
     set fname = tb_step_400.txt
   end
-  alterparam ten=20n
+  alterparam ten=40n
   reset
-  tran $&tstepv 262n
+  tran $&tstepv 282n
   wrdata $fname v(outp) v(outn) v(ref) v(up) v(dn) v(win) v(vctl) v(vprop)
 
   setplot $scratch
