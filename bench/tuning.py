@@ -9,10 +9,12 @@ WINDOW_ENDS = (0.2, 0.6)
 VC_MID = 0.4
 VCO_DECK = "bench/tb_vco.sp"
 
-# steps a ring period in the tuning runs, never finer than 10 ps. At ss the table read 0.03 % below the 10 ps runs
-# on average and 0.048 % at most (band 15 at V_e = 0.6 V), where 50 steps read up to 0.15 % below in three bands
-# (runs ref_ss and dev1_ss of this work, schematic).
+# steps a ring period in the tuning runs, never finer than 10 ps, and the factor by which a step set from the coarse
+# run may exceed that before the case is run again. At ss the table read 0.03 % below the 10 ps runs on average and
+# 0.048 % at most (band 15 at V_e = 0.6 V), where 50 steps read up to 0.15 % below in three bands (runs ref_ss and
+# final_ss of this work, schematic).
 STEPS = 100
+COARSEST = 1.35
 
 
 def threshold_lines():
@@ -40,25 +42,28 @@ def frequency_lines(label, vctl="vnow", vprop="vnow", steps=None):
     model's agreement went from 11.5 to 31.8 % (runs new_blocks_ff_m40C_1v89, new_loop_tt_27C_1v80 and the CI run
     ci_f133275 of this work, schematic)."""
     lines = [f"alter vc dc = {vctl}", f"alter vp dc = {vprop}"]
+    measure = ["let vdiff = v(outp) - v(outn)",
+               "meas tran ta when vdiff=0 rise=1 td=10n",
+               "meas tran tnext when vdiff=0 rise=2 td=10n",
+               "meas tran tb when vdiff=0 rise=last",
+               "let cycles = floor((tb - ta)/(tnext - ta) + 0.5)",
+               "let f = 1e-6*cycles/(tb - ta)"]
     if steps is None:
-        lines.append("tran 10p 30n")
-    else:
-        # the coarse run only sets the step, so its period may be a few percent off
-        lines += ["tran 200p 14n",
-                  "let vdiff = v(outp) - v(outn)",
-                  "meas tran ca when vdiff=0 rise=1 td=2n",
-                  "meas tran cb when vdiff=0 rise=2 td=2n",
-                  f"let tstep = (cb - ca)/{steps}",
-                  "if tstep < 10e-12",
-                  "  let tstep = 10e-12",
-                  "end",
-                  "tran $&tstep 30n"]
-    return lines + ["let vdiff = v(outp) - v(outn)",
-                    "meas tran ta when vdiff=0 rise=1 td=10n",
-                    "meas tran tnext when vdiff=0 rise=2 td=10n",
-                    "meas tran tb when vdiff=0 rise=last",
-                    "let cycles = floor((tb - ta)/(tnext - ta) + 0.5)",
-                    "let f = 1e-6*cycles/(tb - ta)",
+        return lines + ["tran 10p 30n", *measure, f"echo {label} $&f"]
+
+    # The coarse run's first cycles run up to 30 % long, and its crossings are at times far off, so a run whose
+    # step proves coarser than the ring's measured period allows is run again at that period.
+    step = [f"let stepnow = tper/{steps}", "if stepnow < 10e-12", "  let stepnow = 10e-12", "end",
+            'set stepnow = "$&stepnow"']
+    return lines + ["tran 200p 14n",
+                    "let vdiff = v(outp) - v(outn)",
+                    "meas tran ca when vdiff=0 rise=1 td=2n",
+                    "meas tran cb when vdiff=0 rise=2 td=2n",
+                    "let tper = cb - ca", *step,
+                    "tran $stepnow 30n", *measure,
+                    "let tper = (tb - ta)/cycles",
+                    f"let coarse = $stepnow gt {COARSEST}*tper/{steps}",
+                    "if coarse", *[f"  {line}" for line in step + ["tran $stepnow 30n", *measure]], "end",
                     f"echo {label} $&f"]
 
 
