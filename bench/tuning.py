@@ -62,7 +62,7 @@ def frequency_lines(label, vctl="vnow", vprop="vnow", steps=None):
                     "let tper = cb - ca", *step,
                     "tran $stepnow 30n", *measure,
                     "let tper = (tb - ta)/cycles",
-                    f"let coarse = $stepnow gt {COARSEST}*tper/{steps}",
+                    f"let coarse = ($stepnow gt {COARSEST}*tper/{steps})*($stepnow gt 10e-12)",
                     "if coarse", *[f"  {line}" for line in step + ["tran $stepnow 30n", *measure]], "end",
                     f"echo {label} $&f"]
 
