@@ -489,7 +489,7 @@ def loop():
 
     # the band search and the fit run one after the other, and the rest waits on them, except the detector
     with concurrent.futures.ThreadPoolExecutor(workers()) as pool:
-        detector = pool.submit(bbpd.bbpd_run, 0, False)
+        detector = pool.submit(bbpd.bbpd_run)
         band, preset = operating_point()
         report("loop_band", band)
         report("preset_ve_mv", 1000 * preset, 5)
@@ -500,10 +500,10 @@ def loop():
 
         # longest first: the transistor run's chain, the pumps, then the settling chain that waits on them
         chain = pool.submit(transistors, band, fitted, fitted["vc_top"] - ve, fitted["vc_top"])
-        points = pump.table_points(ve)
-        pumps = pool.submit(pump.pump_run, 0, band, points)
-        collects = [("pump", pumps, lambda log: pump.pump(log, (band,), points)),
-                    ("bbpd", detector, lambda log: bbpd.bbpd(log, False)),
+        periods = {overdrive: 1 / fitted_frequency(fitted, overdrive)[0] for overdrive in pump.POINTS}
+        pumps = pool.submit(pump.pump_run, 0, band, periods)
+        collects = [("pump", pumps, lambda log: pump.pump(log, (band,))),
+                    ("bbpd", detector, bbpd.bbpd),
                     ("leak", leakage, lambda log: leak.leak_band(log, band))]
         settle = pool.submit(settling, band, fitted, collects)
     failures = [str(future.exception()) for future in (chain, settle) if future.exception()]

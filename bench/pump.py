@@ -5,9 +5,6 @@ from common import BenchError, compose, report, simulate, tables, values, write_
 
 PUMP_DECK = "bench/tb_pump.sp"
 
-# the bands that tb_pump runs by default, the first of which gives the steps that are printed and split in
-# tables/step.txt
-BANDS = (16, 0, 31)
 POINTS = (0.2, 0.4, 0.6)
 NOMINAL_VE = 0.4
 COLUMNS = ("i_s_ua", "q_up_fc", "q_dn_fc", "dvprop_up_mv", "dvprop_dn_mv", "f_ring_mhz")
@@ -15,27 +12,32 @@ CONSTANTS = ("cf_pf", "vc_mid_ve_mv", "preset_src_ua", "preset_snk_ua", "tau_vpr
              "tau_vprop_ns_060", "pump_uw_040")
 
 
-def pump_run(_=None, band=None, points=POINTS):
-    """tb_pump in its three bands, or in one band alone at some of the table's points."""
-    params = {} if band is None else {"tableband": band}
-    if tuple(points) != POINTS:
-        params.update({"tablelow": min(points) - 0.001, "tablehigh": max(points) + 0.001})
-    return simulate("pump", compose(PUMP_DECK, params=params or None))
+def pump_run(_=None, band=None, periods=None, name="pump"):
+    """tb_pump in one band; periods in s by V_e set its windows, or else the deck times the ring in a run of its own."""
+    if band is None:
+        raise BenchError(f"{PUMP_DECK} needs its band")
+    params = {"tableband": band}
+    if periods is not None:
+        if set(periods) != set(POINTS) or not all(period > 0 for period in periods.values()):
+            raise BenchError(f"{PUMP_DECK} needs a ring period at each of {POINTS} V, not {periods}")
+        params.update({f"tper0{round(100 * overdrive):02d}": periods[overdrive] for overdrive in POINTS})
+    return simulate(name, compose(PUMP_DECK, params=params))
 
 
-def table_points(ve):
-    """The table's points that the loop model reads at V_e: the two around it, and all three near the middle one,
-    where the model's V_e may cross it. NOMINAL_VE, whose vprop steps go into the model, is always among them."""
-    if abs(ve - NOMINAL_VE) < 0.02:
-        return POINTS
-    return (POINTS[0], NOMINAL_VE) if ve < NOMINAL_VE else (NOMINAL_VE, POINTS[-1])
+def ring_periods(table, band):
+    """The ring's period in s at each V_e of tb_pump in one band, from the tuning table, linear between its points.
+
+    These only time the windows: the deck scales each window's charge to two periods of the ring that it runs."""
+    from tuning import band_frequency
+
+    return {overdrive: 1e-6 / band_frequency(table, band, overdrive) for overdrive in POINTS}
 
 
-def cases_of(bands, points=POINTS):
-    return [(band, overdrive) for band in bands for overdrive in points]
+def cases_of(bands):
+    return [(band, overdrive) for band in bands for overdrive in POINTS]
 
 
-def pump_cases(log, bands=BANDS, points=POINTS):
+def pump_cases(log, bands):
     """The (band, V_e) lines of tb_pump: I_S, the charge of one window and the vprop step, each for up and dn."""
     cases = {}
     for line in re.findall(r"(?m)^pump\s.*$", log):
@@ -50,7 +52,7 @@ def pump_cases(log, bands=BANDS, points=POINTS):
         if case in cases:
             raise BenchError(f"{PUMP_DECK} printed band {case[0]} at V_e {case[1]} V twice")
         cases[case] = dict(zip(COLUMNS, numbers[2:]))
-    missing = [case for case in cases_of(bands, points) if case not in cases]
+    missing = [case for case in cases_of(bands) if case not in cases]
     if missing:
         raise BenchError(f"{PUMP_DECK} printed no line for " + ", ".join(f"band {b} at V_e {v} V" for b, v in missing))
     return cases
@@ -73,9 +75,11 @@ def worst_match(cases, up, down):
     return worst
 
 
-def pump(log, bands=BANDS, points=POINTS):
-    """Both pumps at every case of tb_pump, into tables/pump.txt, tables/filter.txt and tables/vprop_steps.txt."""
-    cases = pump_cases(log, bands, points)
+def pump(log, bands):
+    """Both pumps at every case of tb_pump, into tables/pump.txt, tables/filter.txt and tables/vprop_steps.txt.
+
+    The first band gives the steps that are printed and split in tables/step.txt."""
+    cases = pump_cases(log, bands)
     found = values(log)
     missing = [name for name in CONSTANTS if name not in found]
     if missing:
@@ -91,7 +95,7 @@ def pump(log, bands=BANDS, points=POINTS):
     nominal = cases[bands[0], NOMINAL_VE]
     write_table("pump.txt", ["band", "ve_v", "i_s_ua", "q_up_fc", "q_dn_fc"],
                 [(band, overdrive, cases[band, overdrive]["i_s_ua"], cases[band, overdrive]["q_up_fc"],
-                  cases[band, overdrive]["q_dn_fc"]) for band, overdrive in cases_of(bands, points)])
+                  cases[band, overdrive]["q_dn_fc"]) for band, overdrive in cases_of(bands)])
     write_constants("filter.txt", {"cf_pf": found["cf_pf"], "vc_mid_ve_v": found["vc_mid_ve_mv"] / 1000,
                                    "preset_ua": preset})
     write_constants("vprop_steps.txt", {"dvprop_up_v": nominal["dvprop_up_mv"] / 1000,

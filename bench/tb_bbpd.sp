@@ -3,9 +3,12 @@ tb_bbpd sign, resolution, offset, kickback and power of the bang-bang detector
 .include ../spice/bbpd.spice
 .param vdd=1.8
 .param edge=75p
-* 0 runs only what the loop model reads: the offset and the decision delay at 3 ps
-.param fullset=1
-.csparam fullset={fullset}
+* 1 runs every case, 0 leaves out the 1 ps skews, the kickback and the power, which the blocks bench does not read
+.param full=1
+.csparam full={full}
+* bisection steps of the offset from its 20 ps span
+.param steps=10
+.csparam steps={steps}
 
 vdd vdd 0 {vdd}
 vpd vdd_pd 0 {vdd}
@@ -93,7 +96,7 @@ let skew_zero = (tfb - tref)*1e12
 let worst_error = 0
 let index = 0
 foreach label p1ps m1ps p3ps m3ps p10ps m10ps p100ps m100ps
-  let wanted = (fullset gt 0) + (index eq 2) + (index eq 3)
+  let wanted = (full gt 0) + (index gt 1)
   if wanted gt 0
     let target = skews[index]
     let prior = 100 - 200*(target gt 0)
@@ -139,7 +142,7 @@ foreach label p1ps m1ps p3ps m3ps p10ps m10ps p100ps m100ps
 end
 echo "skew_error_ps = $&worst_error"
 
-* offset by bisection to 0.02 ps, once after each last decision
+* offset by bisection, to 0.02 ps in 10 steps, once after each last decision
 let pass = 0
 while pass lt 2
   let low = -10
@@ -147,7 +150,7 @@ while pass lt 2
   let first = 2n + priors[pass]*1e-12
   let first_end = first + edge
   let step = 0
-  while step lt 10
+  while step lt steps
     let middle = (low + high)/2
     let second = 22n + (middle - skew_zero)*1e-12
     let second_end = second + edge
@@ -171,8 +174,10 @@ let hysteresis = offsets[1] - offsets[0]
 echo "offset_ps = $&offset"
 echo "hysteresis_ps = $&hysteresis"
 
-if fullset gt 0
-* kickback onto the divider outputs while they are settled
+* kickback and power, which the blocks bench does not read
+if full gt 0
+
+  * kickback onto the divider outputs while they are settled
   let index = 0
   foreach case early late
     let first = 2n - kick_skews[index]*1e-12
@@ -192,7 +197,7 @@ if fullset gt 0
     let index = index + 1
   end
 
-* power over one reference cycle with a change of decision
+  * power over one reference cycle with a change of decision
   let first = 2n - 100p
   let first_end = first + edge
   let second = 22n + (10 - skew_zero)*1e-12

@@ -9,6 +9,7 @@ from unittest import mock
 import pump
 from common import BenchError
 
+BANDS = (16, 0, 31)
 CONSTANTS = {"cf_pf": 300.0, "vc_mid_ve_mv": 364.0, "preset_src_ua": 150.0, "preset_snk_ua": 120.0,
              "tau_vprop_ns_020": 0.33, "tau_vprop_ns_040": 0.22, "tau_vprop_ns_060": 0.16, "pump_uw_040": 1700.0}
 
@@ -17,21 +18,13 @@ def pump_log(changes=None, constants=None, skip=None):
     """tb_pump's output with up and dn equal in every case unless a case is changed."""
     changes = changes or {}
     lines = [f"{name} = {value}" for name, value in {**CONSTANTS, **(constants or {})}.items() if value is not None]
-    for band, overdrive in pump.cases_of(pump.BANDS):
+    for band, overdrive in pump.cases_of(BANDS):
         if (band, overdrive) == skip:
             continue
         row = {"i_s_ua": 40.0, "q_up_fc": 2.0, "q_dn_fc": 2.0, "dvprop_up_mv": 0.6, "dvprop_dn_mv": 0.6,
                "f_ring_mhz": 800.0, **changes.get((band, overdrive), {})}
         lines.append(f"pump {band} {overdrive} " + " ".join(str(row[name]) for name in pump.COLUMNS))
     return "\n".join(lines) + "\n"
-
-
-class TablePoints(unittest.TestCase):
-    def test_points_around_ve(self):
-        self.assertEqual(pump.table_points(0.35), (0.2, 0.4))
-        self.assertEqual(pump.table_points(0.45), (0.4, 0.6))
-        self.assertEqual(pump.table_points(0.39), pump.POINTS)
-        self.assertEqual(pump.table_points(0.7), (0.4, 0.6))
 
 
 class Pumps(unittest.TestCase):
@@ -45,7 +38,7 @@ class Pumps(unittest.TestCase):
 
     def run_pump(self, log):
         with contextlib.redirect_stdout(io.StringIO()) as out:
-            pump.pump(log)
+            pump.pump(log, BANDS)
         figures = {}
         for line in out.getvalue().splitlines():
             if " = " in line:
@@ -84,7 +77,7 @@ class Pumps(unittest.TestCase):
         self.assertEqual(self.constants("vprop_steps.txt"), {"dvprop_up_v": 0.00062, "dvprop_dn_v": 0.00058})
         rows = (self.folder / "tables" / "pump.txt").read_text().splitlines()
         self.assertEqual(rows[0], "band ve_v i_s_ua q_up_fc q_dn_fc")
-        self.assertEqual(len(rows), 1 + len(pump.cases_of(pump.BANDS)))
+        self.assertEqual(len(rows), 1 + len(pump.cases_of(BANDS)))
 
     def test_split_of_the_fitted_step(self):
         # the fitted mean of 300 ppm is split 310 to 290 when vprop steps 0.62 mV up and 0.58 mV dn
@@ -117,6 +110,24 @@ class Pumps(unittest.TestCase):
         self.assertFalse((self.folder / "tables" / "pump.txt").exists())
         with self.assertRaises(BenchError):
             pump.split_steps()
+
+
+
+class Periods(unittest.TestCase):
+    def test_periods_from_the_tuning_table(self):
+        # 500 MHz at 0.2 V and 1000 MHz at 0.6 V give 750 MHz at 0.4 V
+        periods = pump.ring_periods({(5, 0.2): 500.0, (5, 0.6): 1000.0, (6, 0.2): 1.0, (6, 0.6): 2.0}, 5)
+        self.assertAlmostEqual(periods[0.2], 2e-9)
+        self.assertAlmostEqual(periods[0.4], 1e-6 / 750)
+        self.assertAlmostEqual(periods[0.6], 1e-9)
+
+    def test_run_needs_band_and_every_period(self):
+        with self.assertRaises(BenchError):
+            pump.pump_run(0)
+        with self.assertRaises(BenchError):
+            pump.pump_run(0, 5, {0.2: 2e-9, 0.6: 1e-9})
+        with self.assertRaises(BenchError):
+            pump.pump_run(0, 5, {0.2: 2e-9, 0.4: 0.0, 0.6: 1e-9})
 
 
 if __name__ == "__main__":

@@ -176,8 +176,8 @@ search keeps a trial band unless it runs faster than 800 MHz, and it ends on the
 the band above. The first start vctl is the one at which the band's fitted tuning gives 800 MHz, and the
 transistor trim must leave V_e within the control window of 0.2 to 0.6 V, or the bench fails. The bench prints
 loop_band, preset_ve_mv and trim_ve_mv. The pump, detector and leakage runs characterise only what the model's
-step run reads: tb_pump in the operating band at the table points around its V_e, tb_bbpd's offset and decision
-delay, and tb_leak's sweep in the operating band.
+step run reads: tb_pump in the operating band, with its windows timed from the fitted ring, tb_bbpd's signs,
+offset and decision delay as the blocks bench runs it, and tb_leak's sweep in the operating band.
 
 The transistor run (bench/tb_loop.sp) is the whole loop on transistors with ctrl, started in lock from the trimmed
 vctl with the same 100 ps step, for ten reference cycles. ``txmeas track`` reads e_k and s_k as above and counts
