@@ -12,8 +12,9 @@ START_ERROR = 0.0035
 GEAR = 4
 HANDOFF_CYCLES = 4
 WINDOW = 10
-# the slope is fitted over twice the window, because at b = 4 the dither alone tilts a ten-cycle fit by up to 3 ps
-SLOPE_WINDOW = 20
+# the end slope and balance take twice the window, because at b = 4 the dither alone tilts a ten-cycle fit by up
+# to 3 ps a cycle
+END_WINDOW = 20
 LOCK_STEPS = 2
 MODEL_CYCLES = 600
 SHORTEST_CYCLES = 40
@@ -226,21 +227,21 @@ def figures(run, first, stop, width, model, model_first, model_edges, model_erro
     end = stop - 1e-12
     held = measure("lock", run, "v(ref)", "v(fb)", "--level", level, "--cycles", WINDOW,
                    "--from", end - (WINDOW + 0.5) * period, "--to", end)
-    tilt = measure("lock", run, "v(ref)", "v(fb)", "--level", level, "--cycles", SLOPE_WINDOW,
-                   "--from", end - (SLOPE_WINDOW + 0.5) * period, "--to", end)
+    tilt = measure("lock", run, "v(ref)", "v(fb)", "--level", level, "--cycles", END_WINDOW,
+                   "--from", end - (END_WINDOW + 0.5) * period, "--to", end)
     report("pullin_first_err_ps", 1e12 * errors[0], 4)
     report("model_pullin_first_err_ps", 1e12 * model_errors[0], 4)
     report("pullin_cycles", len(errors), 3)
     report("pullin_lock_err_ps", held["lock_err_ps"], 3)
     report("pullin_lock_mean_ps", held["lock_mean_ps"], 3)
     report("pullin_slope_ps", tilt["lock_slope_ps"], 3)
-    report("pullin_balance", end_balance(signs), 3)
+    report("pullin_balance", end_balance(signs, END_WINDOW), 3)
     report("pullin_lock_width_ps", 1e12 * width, 3)
     model_end = model_first + end - first
     model_held = measure("lock", folder() / "model_pullin.txt", "v(ref)", "v(fb)", "--level", level, "--cycles",
-                         SLOPE_WINDOW, "--from", model_end - (SLOPE_WINDOW + 0.5) * period, "--to", model_end)
+                         END_WINDOW, "--from", model_end - (END_WINDOW + 0.5) * period, "--to", model_end)
     report("model_pullin_slope_ps", model_held["lock_slope_ps"], 3)
-    report("model_pullin_balance", end_balance(model_signs[:len(signs)]), 3)
+    report("model_pullin_balance", end_balance(model_signs[:len(signs)], END_WINDOW), 3)
 
     # the model judged on the same number of cycles; its own lock flag needs three windows at b = 1
     model_locked, model_falls, _ = lock_track(model_errors[:len(errors)], width)

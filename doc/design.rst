@@ -218,15 +218,17 @@ decision in the model, so it does not rise within the run. The model's time by t
 row             figure             bound     reason
 ==============  =================  ========  ==========================================================
 pullin_slope    pullin_slope_ps    ±2.4 ps   slope over the last 20 cycles, the settling run's bound at b = 4
-pullin_balance  pullin_balance     ±0.5      mean decision over the last ten cycles, derived below
+pullin_balance  pullin_balance     ±0.5      mean decision over the last 20 cycles, derived below
 pullin_hold     pullin_lock_falls  0         no fall after the loop is first locked
 ==============  =================  ========  ==========================================================
 
-A mean decision m over the last ten cycles holds a frequency offset of m·b·ΔTp/T on the proportional path. At
+A mean decision m over the last 20 cycles holds a frequency offset of m·b·ΔTp/T on the proportional path. At
 b = 4 that is at most 0.12 % at tt (4 × 305 ppm), below the start error, so with no integral path no mean can hold
 the loop. Its phase then runs off, and every decision takes the same sign (m = ±1). With the integral path working,
 vctl holds the frequency and the decisions dither about zero, where a limit cycle of four cycles leaves at most two
-unmatched decisions in ten (\|m\| ≤ 0.2). The bound of 0.5 lies halfway between that dither and a pinned sign.
+unmatched decisions in 20 (\|m\| ≤ 0.1) once the integral path has settled. The bound of 0.5 lies halfway between
+that dither and a pinned sign. Over ten cycles the first run at tt after the loop's band moved to 19 read −0.4, with
+the integral path still settling, so the balance is taken over the same 20 cycles as the slope.
 
 The settling run's slope bound of 0.6 ps a cycle is a tenth of the proportional step at b = 1 (about 6 ps a
 reference cycle at 800 MHz). At b = 4 the limit cycle moves the phase by about 24 ps a cycle, and the slope of that
