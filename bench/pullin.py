@@ -199,8 +199,22 @@ def pullin(band, fitted, timing, vstart, data):
 
     # align is not wired in the fitted divider, so ref is placed where the model's alignment left fb
     params = {**loop.band_params(band), **fitted, **timing, "vstart": vpull, "tref": tref, "relock": supply()}
-    log = simulate("pullin", loop.deck(loop.SETTLE_DECK, params, stop, loop.SETTLE_STEP, "pullin.txt",
-                                       loop.SETTLE_SAVE, loop.SETTLE_DATA, ["rusage time"]))
+    text = loop.deck(loop.SETTLE_DECK, params, stop, loop.SETTLE_STEP, "pullin.txt", loop.SETTLE_SAVE,
+                     loop.SETTLE_DATA, ["rusage time"])
+    # at ff the operating point failed to converge from vprop's default guess, and the transient operating point
+    # that ngspice then took put vctl at 0.742 V against an initial condition of 0.846 V
+    if text.count("\n.control\n") != 1:
+        raise BenchError("the pull-in deck has no single control block to set vprop's guess before")
+    text = text.replace("\n.control\n", f"\n.nodeset v(vprop)={vpull:.9g}\n.control\n")
+    log = simulate("pullin", text)
+    start = read_wave(folder() / "pullin.txt", ("v(vctl)",))[1][0]
+    report("pullin_vctl_start_mv", 1000 * start, 5)
+
+    # a run from the wrong vctl gives no figures, so that every pull-in row fails while the other rows stand
+    if abs(start - vpull) > 1e-3:
+        print(f"the pull-in run started with vctl at {start:.4f} V against {vpull:.4f} V, so it gives no figures",
+              flush=True)
+        return
     run = folder() / "pullin.txt"
     analysis = re.search(r"(?m)^Total analysis time \(seconds\) = (\S+)", log)
     if not analysis:
