@@ -17,10 +17,11 @@ WINDOW = 10
 END_WINDOW = 20
 LOCK_STEPS = 2
 MODEL_CYCLES = 600
-SHORTEST_CYCLES = 40
-LONGEST = 3e-6
+SHORTEST_CYCLES = 60
+LONGEST = 3.6e-6
 LENGTH_SCALE = 1.25
-HOLD_CYCLES = 20
+# after lock the integral path's overshoot keeps the decisions one-sided for up to about 50 cycles
+HOLD_CYCLES = 50
 EARLIEST_RELEASE = 30e-9
 REF_DELAY = 25e-12
 

@@ -56,7 +56,7 @@ class Lock(unittest.TestCase):
 
 class Timing(unittest.TestCase):
     def test_length_follows_the_model(self):
-        self.assertAlmostEqual(pullin.run_length(1.2e-6, PERIOD), 1.25 * 1.2e-6 + 20 * PERIOD)
+        self.assertAlmostEqual(pullin.run_length(1.2e-6, PERIOD), 1.25 * 1.2e-6 + pullin.HOLD_CYCLES * PERIOD)
 
     def test_length_bounds(self):
         self.assertAlmostEqual(pullin.run_length(0.1e-6, PERIOD), pullin.SHORTEST_CYCLES * PERIOD)

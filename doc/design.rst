@@ -202,8 +202,11 @@ The model runs first, as ``txloop step --relock`` on the loop bench's own tables
 a copy of start.txt. The fitted divider has no align input, so ref is placed on the fitted divider's edges such
 that the first decision (the ref edge at which pump_en rises, four cycles after the relock's third ref edge) sees
 the phase error that the model's alignment leaves. From that decision the run lasts 1.25 times the model's time to
-lock plus 20 reference cycles, at least 40 cycles and at most 3 µs, because the loop on transistors may lock later
-than the model.
+lock plus 50 reference cycles, at least 60 cycles and at most 3.6 µs, because the loop on transistors may lock later
+than the model, and because after the phase first holds the integral path's overshoot keeps the decisions
+one-sided for up to about 50 cycles. A run at ff that ended 28 cycles after its lock read a balance of −0.5 over
+its last 20 cycles, where the model's balance at ff came back from −0.4 to within 0.1 of zero 50 cycles after its
+lock.
 
 Lock is judged on the phase errors e_k from the first decision on. The lock point is the mean of the last ten e_k,
 and the lock width is two proportional steps at b = 4, 2·4·ΔTp/T·T_ref (48.8 ps at tt), because each decision
@@ -261,8 +264,8 @@ run's analysis time (s)                  263           360             283
 =======================================  ============  ==============  =============
 
 At ss the start vctl gives 0.333 % rather than 0.35 %, still above the largest hand-off of the logic bench
-(+0.322 %), and the model's lock time sets a run of 3.3 µs, which the 3 µs limit shortens. The run still locks
-0.72 µs before its end.
+(+0.322 %), and the model's lock time set a run of 3.3 µs, which the 3 µs limit of these runs shortened. The run still
+locked 0.72 µs before its end.
 
 Rules for the parts still to be built
 -------------------------------------

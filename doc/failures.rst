@@ -372,3 +372,27 @@ Blocks bench past its time-out in CI
     model's lock at ff past its row (bench/tuning.py). The blocks and loop benches may now run 100 minutes, and
     every bench runs two processes on any machine of two cores or more, so that the fault's lone blocks run at the
     end keeps both cores of a 2-core machine busy.
+
+CI past what a 2-core machine finishes
+    A clean clone took 486 CPU-minutes and 111 minutes on 8 cores with other runs beside it. Each ngspice run now
+    waits for a free core on the machine, and a bench's workers follow the cores that it may use, so that benches
+    side by side share the cores. The blocks bench runs tb_pump in one band a process, with the windows timed from
+    the tuning table instead of a ring-timing run of its own, and each run stops once its last reading is taken.
+    tb_step keeps its 40 ns settling and fits 12 cycles (4 alternating, 4 up and 4 down) at 125 steps a ring
+    period. A 20 ns settling was tried and dropped, because the first fitted cycle at ff and 400 MHz was 16 ppm off.
+    The tuning runs take about 100 steps a ring period, found from a coarse run, and never less than 10 ps, and a
+    case whose step proved too coarse runs again at its measured period (the coarse period read band 25 at
+    V_e = 0.6 V 12.5 % low at tt before that rule). The table moved by at most 0.048, 0.045 and 0.058 % against the
+    10 ps table at ss, tt and ff. The detector's bench leaves out the 1 ps skews, kickback and power, which no row
+    reads, and bisects its offset in 8 steps to 0.08 ps. The noise bench runs its 144 held-ring noise analyses in
+    the faster deck, writes whole binary plots, holds the seeded check's noise for a sixteenth of a period and
+    measures for fewer periods where the figures need fewer. The loop bench runs tb_pump, tb_bbpd and tb_leak in its
+    own band alone. CPU seconds of the blocks bench went from 1729, 1263 and 1275 to 1167, 764 and 780 at ss, tt and
+    ff (runs ref_CORNER and final2_ss, final3_tt and final3_ff of the blocks work), with the noise part at ss from
+    about 500 to 319 s. The step and pump bands moved to the ones that ctrl's search picks (18 and 0 at tt, 31 and 4
+    at ss, 8 and 0 at ff), and with them ΔTp/T at 800 MHz moved from 310.6 to 327.5 ppm at tt and ΔTi/ΔTp at
+    400 MHz from 7.51 to 6.99 % at ff, where fitting 12 cycles instead of 15 raised the fit's standard error of the
+    ratio from 0.28 to 0.46 points. The worst lock from reset at ff moved from 40.7 to 41.7 µs with the new table
+    (model). The loop bench's cuts saved about 150 CPU seconds a corner, and its new runs (the −100 ps settling run
+    of about 180 s and the pull-in run of 240 to 360 s) added more, so it takes CI_LOOP CPU seconds a corner.
+    CI_TOTALS
