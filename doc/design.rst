@@ -244,28 +244,30 @@ cycle at tt, ff and ss, against 0.69, 3.12 and 0.67 ps over ten cycles. A loop b
 switches onto vctl moved to its dummy in the pull-in run's cells, read a slope of 48.8 ps a cycle and a balance of
 +1 (every decision up), and never locked (schematic, fitted ring and divider).
 
-The figures below are from the loop bench (``signoff sim signoff/txclk.toml loop``) at each corner in the runs of
-this work, on the schematic with the fitted ring and divider, beside the model's relock from the same start.
+The figures below are from the loop bench at each corner in the whole CI run ci_937b207, on the schematic with the
+fitted ring and divider, beside the model's relock from the same start.
 
 =======================================  ============  ==============  =============
 figure                                   tt_27C_1v80   ss_125C_1v71    ff_m40C_1v89
 =======================================  ============  ==============  =============
-detector offset (ps)                     +0.46         −5.56           +1.36
-start error, pullin_start_err_ppm        −3595         +3334           −3615
-first phase error, run / model (ps)      191 / 181     893 / 867       200 / 181
-time to lock, run / model (ns)           1360 / 1340   2280 / 2320     1540 / 1380
-model's locked output (µs)               6.42          6.42            7.70
+detector offset (ps)                     +0.43         −5.59           +1.37
+start error, pullin_start_err_ppm        −3635         +3334           −3590
+first phase error, run / model (ps)      192 / 181     893 / 867       199 / 181
+time to lock, run / model (ns)           1320 / 1320   2280 / 2320     1400 / 1100
+model's locked output (µs)               7.70          6.42            6.42
 falls, run / model                       0 / 0         0 / 0           0 / 0
-10-cycle slope, run / model (ps)         0.954 / 1.65  −0.049 / 0.020  0.386 / 0.851
-pullin_balance, run / model              −0.2 / −0.2   +0.2 / +0.2     −0.2 / 0
-lock width (ps)                          48.8          45.1            48.7
-run length from the first decision (ns)  2075          3000            2125
-run's analysis time (s)                  263           360             283
+pullin_slope_ps, run / model             −0.096 / 0.72 −0.002 / −0.095 0.118 / 0.411
+pullin_balance, run / model              0 / 0         0 / 0           0 / −0.1
+lock width (ps)                          52.9          45.1            55.3
+run length from the first decision (ns)  2650          3600            2375
+run's analysis time (s)                  343           475             351
 =======================================  ============  ==============  =============
 
 At ss the start vctl gives 0.333 % rather than 0.35 %, still above the largest hand-off of the logic bench
-(+0.322 %), and the model's lock time set a run of 3.3 µs, which the 3 µs limit of these runs shortened. The run still
-locked 0.72 µs before its end.
+(+0.322 %), and the model's lock time sets a run of 3.9 µs, which the 3.6 µs limit shortens. The run still locks
+1.3 µs before its end. At ff the run's operating point first failed to converge and started vctl at 0.742 V
+against 0.846 V, so vprop is given vctl's level as a guess, and a run whose vctl starts more than 1 mV from its
+target gives no pull-in figures.
 
 Rules for the parts still to be built
 -------------------------------------

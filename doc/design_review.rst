@@ -276,12 +276,12 @@ are listed here with what covers them now.
        cannot finish within 120 minutes. The filter fault reruns the whole blocks bench at ss.
      - nothing lands on a 2-core machine
      - Each ngspice run starts only on a free core, and a bench's workers follow the cores it may use. The blocks
-       bench takes its step and pump runs in the bands that ctrl picks, with shorter runs, tuning runs at 50 steps
+       bench takes its step and pump runs in the bands that ctrl picks, with shorter runs, tuning runs at about 100 steps
        of each band's own period and no separate ring-timing runs; the noise bench runs its held-ring noise in the
        faster deck and writes binary plots; the loop bench characterises only its band and what its model reads
        (doc/failures.rst, Bench time).
      - .ci/run prints its wall time and the CPU time of all it ran, and every bench its own wall and CPU time
-     - CI_T1
+     - fixed on 8 cores: 1727 s and 159 CPU-minutes on a clean clone of 937b207 (run ci_937b207); a 2-core machine was not run, and the room left is listed (ci_time)
    * - T2
      - Both closed runs start inside what the proportional path holds alone, and no transistor run tests the
        pull-in from ctrl's hand-off.
@@ -291,7 +291,7 @@ are listed here with what covers them now.
      - rows pullin_slope, pullin_balance and pullin_hold of the loop bench at every corner; a loop bench run at tt
        outside CI with pump_i's steering switches onto vctl moved to its dummy in the pull-in run read a slope of
        48.8 ps a cycle and a balance of +1, and never locked, so it fails all three rows
-     - CI_T2
+     - fixed; met at every corner in ci_937b207 (slope −0.096, −0.002 and 0.118 ps a cycle, balance 0, no fall at tt, ss and ff; lock after 1320, 2280 and 1400 ns against 1320, 2320 and 1100 ns in the model)
    * - T3
      - The jitter estimate's self-checks gated nothing, and a noise plot without 1/f vectors entered as zero
        flicker.
@@ -300,7 +300,7 @@ are listed here with what covers them now.
        sensitivity's linearity (within 5 %); a missing 1/f vector fails the bench (doc/noise.rst).
      - rows noise_check_800, isf_linearity_800 and isf_linearity_400 at ss; a copy with the prediction doubled read
        0.436, and one without 1/f vectors failed the bench (outside CI)
-     - CI_T3
+     - fixed; met in ci_937b207 (0.871, 0.9919 and 0.9985)
    * - T4
      - The loop bench's band and first vctl and the blocks bench's step and pump bands were committed numbers.
      - loop rows at an operating point that ctrl would not choose
@@ -308,7 +308,7 @@ are listed here with what covers them now.
        (bench/search.py), as does the model's jitter run, and fails when the trimmed V_e lies outside 0.2 to
        0.6 V. The loop now runs in band 19 at tt and band 9 at ff, where it ran in bands 16 and 5.
      - the blocks, noise and loop benches print their bands and V_e at every corner
-     - CI_T4
+     - fixed; bands 19, 31 and 9 for the loop and 18, 31 and 8 for the step bench at 800 MHz at tt, ss and ff in ci_937b207, where the step bench interpolates its tuning table and the loop bench runs the search's trials
    * - T5
      - ctrl raised cal_fail on a healthy ring once the fine window's count error sat in the one-count bin.
      - no lock from reset after a gain change
@@ -353,7 +353,7 @@ are listed here with what covers them now.
      - lock_us is the worst over three sets of start phases, and ctrl hands off after a last step at a gain learnt
        from the first pump step (doc/ctrl.rst).
      - row lock_time, worst over N = 8 to 16 and three phase sets
-     - CI_T11
+     - open, listed (lock_margin): worst 34.44, 34.7 and 41.74 µs at tt, ss and ff in ci_937b207
    * - T12
      - model_agreement depended on the step's sign (29 % for −100 ps against 11.5 % for +100 ps at tt), because
        the plain balance drifts in lock with unequal up and dn charges, so its quarter threshold fell where the
@@ -362,4 +362,4 @@ are listed here with what covers them now.
      - The settling figure takes the fitted time constant of the charge-weighted balance's return, and both signs
        run, the worse judged (doc/design.rst, Settling figure).
      - row model_agreement over both signs
-     - CI_T12
+     - open, listed (model_agreement): 27.5, 58.7 and 28.3 % at tt, ss and ff in ci_937b207, where the loop returns faster than the model after +100 ps and slower after −100 ps

@@ -299,7 +299,8 @@ Settling figure depending on the step's sign
     at tt, against 292 and 303 ns in the model (runs final_CORNER of the loop work, schematic with the fitted ring
     and divider), and 180 against 338 ns at ss. Late dn decisions near the threshold, as at ss above, are the
     likely cause and are not proven. model_agreement, judged on the worse sign, read 26.4, 22.1 and 58.4 % at tt, ff
-    and ss in those runs, where the old figure on the same runs read 11.1, 14.3 and 40.9 %. It is listed.
+    and ss in those runs, where the old figure on the same runs read 11.1, 14.3 and 40.9 %, and 27.5, 28.3 and
+    58.7 % in the CI run ci_937b207. It is listed.
 
 Loop band moved by ctrl's search
     With the band taken from ctrl's search at the preset level rather than from a committed table, the loop runs in
@@ -394,5 +395,12 @@ CI past what a 2-core machine finishes
     400 MHz from 7.51 to 6.99 % at ff, where fitting 12 cycles instead of 15 raised the fit's standard error of the
     ratio from 0.28 to 0.46 points. The worst lock from reset at ff moved from 40.7 to 41.7 µs with the new table
     (model). The loop bench's cuts saved about 150 CPU seconds a corner, and its new runs (the −100 ps settling run
-    of about 180 s and the pull-in run of 240 to 360 s) added more, so it takes CI_LOOP CPU seconds a corner.
-    CI_TOTALS
+    of about 180 s and the pull-in run of 240 to 360 s) added more, so it took 1441, 1562 and 1564 CPU seconds at tt, ss and ff in the CI run ci_937b207.
+    The whole .ci/run on a clean clone of 937b207 then took 1727 s on this 8-core machine with nothing beside it,
+    and 159 CPU-minutes (run ci_937b207), against 111 minutes and 486 CPU-minutes before. Its benches took, in CPU
+    seconds at tt, ss and ff: blocks 847, 1073 and 885, loop 1441, 1562 and 1564, temphold 246, 227 and 208, tb_fll
+    about 30 and tb_divider under 10 each, and the logic bench 36. The two faults took 328 s after them, the filter
+    fault's blocks run at ss included. This leaves 16 minutes of wall time and 21 CPU-minutes for the extracted ring,
+    tb_ring with its drawn checks, the dcc bench with ten mismatch samples and the flow, which is less than they
+    will need. The loop bench is now the largest cost, and its pull-in run (340 to 470 s) and its two settling
+    runs (about 180 s each) are where the next cuts must come from. A 2-core machine was not run.

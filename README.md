@@ -26,52 +26,57 @@ follow the buffer.
 
 ## Results
 
-The figures below come from `signoff run signoff/txclk.toml --only spec` on a clean clone of ab78253 (run
-val_ab78253, on this 8-core machine with other runs beside it), which runs the blocks, loop, temperature-hold,
-divider and fll benches at every corner and the logic bench once. The whole .ci/run on a clean clone of
-d069459 (run ci_d069459) gave the same figures. They are figures of the schematic with estimated
-wire loads, simulated by ngspice 45. None is from an extracted layout, since no block is drawn yet. Lock time and
-jitter are figures of the loop model (model/, txloop) run by the blocks bench on the tables that it measured at the
-same corner. Jitter is an estimate from the noise bench's impulse sensitivities and device noise, never a transient
-with noise. The loop bench follows the specification's two-run scheme (doc/design.rst), and each of its rows names
-the run that it comes from.
+The figures below come from the whole .ci/run on a clean clone of 937b207 (run ci_937b207, on this 8-core machine
+with nothing beside it), which runs the blocks, loop, temperature-hold, divider and fll benches at every corner and
+the logic bench once. They are figures of the schematic with estimated wire loads, simulated by ngspice 45. None is
+from an extracted layout, since no block is drawn yet. Lock time and jitter are figures of the loop model (model/,
+txloop) run by the blocks bench on the tables that it measured at the same corner. Jitter is an estimate from the
+noise bench's impulse sensitivities and device noise, never a transient with noise. The loop bench follows the
+specification's two-run scheme (doc/design.rst), and each of its rows names the run that it comes from.
 
 | figure | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | limit | from |
 |---|---|---|---|---|---|
-| lowest ring frequency over the bands (MHz) | 283.8 | 195.0 | 390.9 | ≤ 400 | schematic |
-| highest ring frequency over the bands (MHz) | 1467 | 991.1 | 2077 | ≥ 800 | schematic |
+| lowest ring frequency over the bands (MHz) | 283.2 | 194.7 | 390.2 | ≤ 400 | schematic |
+| highest ring frequency over the bands (MHz) | 1466 | 990.3 | 2076 | ≥ 800 | schematic |
 | least overlap of adjacent bands (%) | 96.2 | 96.2 | 96.2 | ≥ 15 | schematic |
-| top band at vc_mid (MHz, project row) | 1057 | 719.0 | 1477 | ≥ 800 | schematic |
-| bottom band at vc_mid (MHz, project row) | 471.9 | 319.3 | 659.9 | ≤ 400 | schematic |
-| ΔTp/T at 800 MHz (ppm) | 310.6 | 290.9 | 313.3 | 210 to 390 (stretch 255 to 345) | schematic |
-| ΔTi/ΔTp at 800 MHz (%) | 5.84 | 7.21 | 6.89 | 4.375 to 8.125 | schematic |
-| ΔTp/T at 400 MHz (ppm) | 336.0 | 323.3 | 324.5 | 210 to 390 (stretch 255 to 345) | schematic |
-| ΔTi/ΔTp at 400 MHz (%) | 5.69 | 5.33 | 7.51 | 4.375 to 8.125 | schematic |
-| step fit's drift against ΔTi at 800 / 400 MHz (%, project rows) | 2.34 / 1.06 | 5.42 / 4.65 | 1.77 / 3.28 | ≤ 25 | schematic |
-| vprop step up / dn at V_e = 0.4 V (mV) | 0.617 / 0.615 | 0.663 / 0.668 | 0.592 / 0.584 | | schematic |
-| worst mismatch of the vprop steps / of the window charges (%, project rows) | 4.67 / 5.46 | 2.76 / 3.22 | 3.49 / 8.21 | ≤ 10 | schematic |
-| largest leakage onto vctl (nA, and % of the pump current, project row) | 0.064 (0.037 %) | 0.20 (0.16 %) | 0.064 (0.036 %) | ≤ 10 % | schematic |
-| lock from reset, worst N and start phase (µs) | 36.3 | 33.0 | 45.8 | ≤ 50 | model |
-| integrated jitter 10 kHz to 25 MHz at 800 / 400 MHz (ps rms, estimate) | | 7.25 / 12.88 | | ≤ 15 (stretch 10) at ss | model, estimate |
-| bang-bang dither alone at 800 / 400 MHz (ps rms, noiseless run) | | 3.61 / 3.75 | | | model |
+| top band at vc_mid (MHz, project row) | 1056 | 718.1 | 1476 | ≥ 800 | schematic |
+| bottom band at vc_mid (MHz, project row) | 471.2 | 318.8 | 659.0 | ≤ 400 | schematic |
+| preset level vc_mid as V_e (mV) | 364.4 | 420.2 | 334.0 | 200 to 600 | schematic |
+| bands that ctrl's search picks for 800 / 400 MHz, step bench | 18 / 0 | 31 / 4 | 8 / 0 | | schematic, tuning table |
+| ΔTp/T at 800 MHz (ppm) | 327.5 | 291.2 | 320.7 | 210 to 390 (stretch 255 to 345) | schematic |
+| ΔTi/ΔTp at 800 MHz (%) | 5.89 | 7.36 | 6.53 | 4.375 to 8.125 | schematic |
+| ΔTp/T at 400 MHz (ppm) | 334.9 | 333.4 | 321.4 | 210 to 390 (stretch 255 to 345) | schematic |
+| ΔTi/ΔTp at 400 MHz (%) | 5.81 | 5.60 | 6.99 | 4.375 to 8.125 | schematic |
+| step fit's drift against ΔTi at 800 / 400 MHz (%, project rows) | 1.51 / 2.29 | 7.01 / 3.72 | 1.87 / 6.22 | ≤ 25 | schematic |
+| vprop step up / dn at V_e = 0.4 V in the 800 MHz band (mV) | 0.616 / 0.614 | 0.656 / 0.660 | 0.595 / 0.589 | | schematic |
+| worst mismatch of the vprop steps / of the window charges (%, project rows) | 4.62 / 6.16 | 2.57 / 2.80 | 3.40 / 8.70 | ≤ 10 | schematic |
+| largest leakage onto vctl (nA, and % of the pump current, project row) | 0.064 (0.037 %) | 0.20 (0.17 %) | 0.064 (0.039 %) | ≤ 10 % | schematic |
+| lock from reset, worst N and start phase over three phase sets (µs) | 34.44 | 34.7 | 41.74 | ≤ 50 | model |
+| integrated jitter 10 kHz to 25 MHz at 800 / 400 MHz (ps rms, estimate) | | 7.32 / 12.84 | | ≤ 15 (stretch 10) at ss | model, estimate |
+| bang-bang dither alone at 800 / 400 MHz (ps rms, noiseless run) | | 3.63 / 3.84 | | | model |
+| noise bench's seeded check / ISF linearity at 800 / 400 MHz (project rows) | | 0.871 / 0.9919 / 0.9985 | | 0.67 to 1.33 / 0.95 to 1.05 | schematic |
 | band chosen at one end of the temperature range, margin to the window (mV, project row) | −27.5 | −15.9 | −67.5 | ≥ 0 | schematic |
-| phase detector offset in tb_bbpd (ps) | 0.46 | −5.56 | 1.36 | budget 3 | schematic |
-| settling run: lock error over the last 10 cycles (ps) | 6.23 | 16.3 | 12.8 | ≤ 30 | schematic, fitted ring and divider |
-| settling run: slope of the phase error (ps a cycle, project row) | 0.28 | −0.15 | 0.34 | ±0.6 | schematic, fitted ring and divider |
-| settling run: lock point (ps) | 1.93 | −13.9 | 4.11 | | schematic, fitted ring and divider |
-| settling t_cross / t_rec, settling run (ns) | 256 / 520 | 218 / 440 | 241 / 520 | | schematic, fitted ring and divider |
-| settling t_cross / t_rec, model (ns) | 247 / 580 | 236 / 620 | 243 / 480 | | model |
-| model against the settling run, settle_err_pct (%) | 11.5 | 40.9 | 7.69 | ≤ 20 | model and schematic |
-| transistor run: ring cycles a fb period, wrong decisions, correction in 10 cycles (ps) | 16, 0, 69.6 | 16, 0, 69.0 | 16, 0, 71.4 | 16, 0, ≥ 20 | schematic |
-| supply power of the analog blocks, transistor run at 800 MHz (mW) | 4.71 | 5.08 | 4.77 | ≤ 20 at tt | schematic |
-| logic bench failures / cases, reset test unknown bits | 0 / 15, 0 | | | 0, ≥ 6, 0 | Verilated ctrl and model, Icarus |
+| phase detector offset in tb_bbpd (ps) | 0.43 | −5.59 | 1.37 | budget 3 | schematic |
+| loop band from ctrl's search, trimmed V_e (mV) | 19, 352 | 31, 448 | 9, 319 | 200 to 600 | schematic |
+| settling run: lock error over the last 10 cycles (ps) | 5.51 | 14.7 | 13.3 | ≤ 30 | schematic, fitted ring and divider |
+| settling run: slope of the phase error (ps a cycle, project row) | 0.28 | −0.15 | −0.50 | ±0.6 | schematic, fitted ring and divider |
+| settling run: lock point (ps) | 2.21 | −12.3 | 3.99 | | schematic, fitted ring and divider |
+| settling t_cross / tau_rec after +100 ps, run and model (ns) | 236 / 234, 221 / 298 | 247 / 180, 237 / 286 | 255 / 231, 225 / 297 | | schematic, fitted ring and divider; model |
+| settling t_cross / tau_rec after −100 ps, run and model (ns) | 238 / 355, 233 / 304 | 275 / 338, 270 / 265 | 211 / 251, 207 / 283 | | schematic, fitted ring and divider; model |
+| model against the settling run, settle_err_pct for +100 / −100 ps (%) | 27.5 / 14.4 | 58.7 / 21.6 | 28.3 / 12.7 | ≤ 20 on the worse | model and schematic |
+| pull-in from 0.35 % at b = 4: start error (ppm), time to lock run / model (ns) | −3635, 1320 / 1320 | +3334, 2280 / 2320 | −3590, 1400 / 1100 | | schematic, fitted ring and divider; model |
+| pull-in: slope over the last 20 cycles (ps a cycle), mean decision, falls (project rows) | −0.10, 0, 0 | −0.002, 0, 0 | 0.12, 0, 0 | ±2.4, ±0.5, 0 | schematic, fitted ring and divider |
+| transistor run: ring cycles a fb period, wrong decisions, correction in 10 cycles (ps) | 16, 0, 72.9 | 16, 0, 73.4 | 16, 0, 80.5 | 16, 0, ≥ 20 | schematic |
+| supply power of the analog blocks, transistor run at 800 MHz (mW) | 4.68 | 5.08 | 4.69 | ≤ 20 at tt | schematic |
+| logic bench failures / cases, reset test unknown bits | 0 / 18, 0 | | | 0, ≥ 6, 0 | Verilated ctrl and model, Icarus |
 
-The ring of the loop bench runs in band 16 at tt, band 31 at ss and band 5 at ff. At ss the jitter at 800 MHz comes
-81 % from the ring's own noise, 12 % from vbn and 7 % from vprop, and at 400 MHz 82 % from the ring and 15 % from
-vprop. Power counts every analog block, the buffer included, with ctrl on a supply of its own; the duty-cycle
-corrector is not built yet. At ss the settling run and the model disagree because the detector locks at −13.9 ps in
-the loop against −5.56 ps on its bench, and because its dn decisions near that point take up to 7.6 ns there, so
-that pump_i sometimes integrates the previous decision (doc/failures.rst).
+At ss the jitter at 800 MHz comes 79 % from the ring's own noise, 12 % from vbn and 8 % from vprop, and at 400 MHz
+82 % from the ring, 14 % from vprop and 4 % from vbn (bands 31 and 4, as ctrl picks them). Power counts every
+analog block, the buffer included, with ctrl on a supply of its own; the duty-cycle corrector is not built yet. The
+settling figure is missed at every corner. The transistor loop returns faster than the model after a +100 ps step
+and slower after −100 ps, most likely because the detector's dn decisions near its threshold are slow, and at ss the
+detector also locks at −12.3 ps in the loop against −5.59 ps on its own bench (doc/failures.rst). The worst lock
+time at ff has less than the 10 µs of margin aimed for.
 
 The rows of the specification that are not met yet, and every part not built yet, are listed with their reasons in
 signoff/pending, which `make signoff` prints.
@@ -116,9 +121,11 @@ The two set-up commands are:
 shortest bench at the crossing corners (doc/crossings.rst). `make sizing` writes the gm/ID, triode, delay and
 control-window tables of the kit's devices to build/sizing/. While designing, one bench runs at one corner with
 `signoff sim signoff/txclk.toml BENCH --corner tt_27C_1v80`. .ci/run installs what it uses, checks that the
-simulators and signoff are present, and runs `make test` and `make signoff`. A whole .ci/run on a clean clone of d069459 took
-5871 s on 8 cores with crossing runs beside it (run ci_d069459), and the landing CI of 5b42486 took 4916 s, far
-from the 30-minute aim. A 2-core machine would need more than 120 minutes (signoff/pending, ci_time).
+simulators and signoff are present, runs `make test` and `make signoff`, and prints its wall time and the CPU time
+of everything that it ran. Every bench prints its own wall and CPU time, and each ngspice run its CPU time. Each
+ngspice run starts only on a free core, so benches side by side share the machine. The whole .ci/run on a clean clone of 937b207 took 1727 s on this 8-core machine and
+159 CPU-minutes (run ci_937b207), against the 45 minutes and 180 CPU-minutes that it must stay within. A 2-core
+machine was not run.
 
 ## Folders
 
