@@ -204,7 +204,8 @@ that the first decision (the ref edge at which pump_en rises, four cycles after 
 the phase error that the model's alignment leaves. From that decision the run lasts 1.25 times the model's time to
 lock plus 50 reference cycles, at least 60 cycles and at most 3.6 µs, because the loop on transistors may lock later
 than the model, and because after the phase first holds the integral path's overshoot keeps the decisions
-one-sided for up to about 50 cycles. A run at ff that ended 28 cycles after its lock read a balance of −0.5 over
+one-sided for up to about 50 cycles. The runs therefore last 2.4 to 3.6 µs rather than the 1.5 µs first planned, because
+the pull-in itself takes 1.3 to 2.3 µs on transistors and in the model. A run at ff that ended 28 cycles after its lock read a balance of −0.5 over
 its last 20 cycles, where the model's balance at ff came back from −0.4 to within 0.1 of zero 50 cycles after its
 lock.
 
