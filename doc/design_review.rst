@@ -281,7 +281,7 @@ are listed here with what covers them now.
        faster deck and writes binary plots; the loop bench characterises only its band and what its model reads
        (doc/failures.rst, Bench time).
      - .ci/run prints its wall time and the CPU time of all it ran, and every bench its own wall and CPU time
-     - fixed on 8 cores: 1727 s and 159 CPU-minutes on a clean clone of 937b207 (run ci_937b207); a 2-core machine was not run, and the room left is listed (ci_time)
+     - inside the limits on 8 cores: 1727 s and 159 CPU-minutes (run ci_937b207) and 1878 s and 180 CPU-minutes (run ci_36d321b, same code); a 2-core machine was not run, and the missing margin is listed (ci_time)
    * - T2
      - Both closed runs start inside what the proportional path holds alone, and no transistor run tests the
        pull-in from ctrl's hand-off.

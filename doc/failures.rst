@@ -397,10 +397,11 @@ CI past what a 2-core machine finishes
     (model). The loop bench's cuts saved about 150 CPU seconds a corner, and its new runs (the −100 ps settling run
     of about 180 s and the pull-in run of 240 to 360 s) added more, so it took 1441, 1562 and 1564 CPU seconds at tt, ss and ff in the CI run ci_937b207.
     The whole .ci/run on a clean clone of 937b207 then took 1727 s on this 8-core machine with nothing beside it,
-    and 159 CPU-minutes (run ci_937b207), against 111 minutes and 486 CPU-minutes before. Its benches took, in CPU
+    and 159 CPU-minutes (run ci_937b207), against 111 minutes and 486 CPU-minutes before. A second clean clone of
+    the same code (36d321b, run ci_36d321b) took 1878 s and 180 CPU-minutes, with every bench about 12 % slower. Its benches took, in CPU
     seconds at tt, ss and ff: blocks 847, 1073 and 885, loop 1441, 1562 and 1564, temphold 246, 227 and 208, tb_fll
     about 30 and tb_divider under 10 each, and the logic bench 36. The two faults took 328 s after them, the filter
-    fault's blocks run at ss included. This leaves 16 minutes of wall time and 21 CPU-minutes for the extracted ring,
+    fault's blocks run at ss included. This leaves 14 to 16 minutes of wall time and at most 21 CPU-minutes for the extracted ring,
     tb_ring with its drawn checks, the dcc bench with ten mismatch samples and the flow, which is less than they
     will need. The loop bench is now the largest cost, and its pull-in run (340 to 470 s) and its two settling
     runs (about 180 s each) are where the next cuts must come from. A 2-core machine was not run.

@@ -124,8 +124,9 @@ control-window tables of the kit's devices to build/sizing/. While designing, on
 simulators and signoff are present, runs `make test` and `make signoff`, and prints its wall time and the CPU time
 of everything that it ran. Every bench prints its own wall and CPU time, and each ngspice run its CPU time. Each
 ngspice run starts only on a free core, so benches side by side share the machine. The whole .ci/run on a clean clone of 937b207 took 1727 s on this 8-core machine and
-159 CPU-minutes (run ci_937b207), against the 45 minutes and 180 CPU-minutes that it must stay within. A 2-core
-machine was not run.
+159 CPU-minutes (run ci_937b207), and on a clean clone of 36d321b, whose code is the same, 1878 s and 180
+CPU-minutes (run ci_36d321b), against the 45 minutes and 180 CPU-minutes that it must stay within, so there is no
+CPU margin left (signoff/pending, ci_time). A 2-core machine was not run.
 
 ## Folders
 
