@@ -1,6 +1,6 @@
 from common import ROOT, BenchError, compose, folder, measure, report, simulate, values, write_table
 from search import search_band
-from tuning import band_frequency
+from tuning import band_frequency, band_overdrive
 
 STEP_DECK = "bench/tb_step.sp"
 TARGETS_MHZ = (800, 400)
@@ -10,17 +10,6 @@ WINDOW = (0.2, 0.6)
 STEP_FROM = 40e-9
 STEP_TO = 281e-9
 FIT = ("dtp_ppm", "ratio_pct", "dti_ppm", "t0_ps", "drift_ppm", "dtp_sign_ok", "dti_sign_ok", "fit_rms_ppm")
-
-
-def band_overdrive(table, band, mhz):
-    """V_e at which the tuning table puts mhz in one band, linear between its points and beyond its ends."""
-    points = sorted((ve, f) for (b, ve), f in table.items() if b == band)
-    if len(points) < 2:
-        raise BenchError(f"the tuning table has fewer than two points in band {band}")
-    for (low_ve, low_f), (high_ve, high_f) in zip(points, points[1:]):
-        if mhz <= high_f:
-            break
-    return low_ve + (high_ve - low_ve) * (mhz - low_f) / (high_f - low_f)
 
 
 def operating_bands(table, preset_ve):

@@ -133,15 +133,30 @@ def tuning(logs):
     return table
 
 
-def band_frequency(table, band, overdrive):
-    """f in MHz of one band at V_e from the tuning table, linear between the V_e points that it holds."""
+def band_line(table, band):
+    """The (V_e, f in MHz) points that the tuning table holds in one band, by V_e."""
     points = sorted((ve, f) for (b, ve), f in table.items() if b == band)
     if len(points) < 2:
         raise BenchError(f"the tuning table has fewer than two points in band {band}")
-    for (low_ve, low_f), (high_ve, high_f) in zip(points, points[1:]):
-        if overdrive <= high_ve:
+    return points
+
+
+def through(points, x):
+    """y at x on the straight lines between points (x, y) sorted by x, and beyond the ends on the end lines."""
+    for (low_x, low_y), (high_x, high_y) in zip(points, points[1:]):
+        if x <= high_x:
             break
-    return low_f + (high_f - low_f) * (overdrive - low_ve) / (high_ve - low_ve)
+    return low_y + (high_y - low_y) * (x - low_x) / (high_x - low_x)
+
+
+def band_frequency(table, band, overdrive):
+    """f in MHz of one band at V_e from the tuning table, linear between the V_e points that it holds."""
+    return through(band_line(table, band), overdrive)
+
+
+def band_overdrive(table, band, mhz):
+    """V_e at which the tuning table puts mhz in one band; f rises with V_e in every band."""
+    return through([(f, ve) for ve, f in band_line(table, band)], mhz)
 
 
 # the operating band alone, for the loop bench's model and its fitted ring
