@@ -58,5 +58,5 @@ logic:
 
 .PHONY: crossings
 
-crossings:
+crossings: model
 	$(PYTHON) bench/crossings.py $(CROSSINGS_FLAGS)

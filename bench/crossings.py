@@ -33,6 +33,23 @@ REFERENCES = {
 }
 
 
+# the ends of temperature at each sign-off corner, with its own supply and passives
+ENDS = {
+    "tt_m40C_1v80": ("tt_27C_1v80", -40, 1.80, "typical transistors, cold"),
+    "tt_125C_1v80": ("tt_27C_1v80", 125, 1.80, "typical transistors, hot"),
+    "ss_m40C_1v71": ("ss_125C_1v71", -40, 1.71, "slow transistors, cold, low supply"),
+    "ss_125C_1v71": ("ss_125C_1v71", 125, 1.71, "sign-off corner"),
+    "ff_m40C_1v89": ("ff_m40C_1v89", -40, 1.89, "sign-off corner"),
+    "ff_125C_1v89": ("ff_m40C_1v89", 125, 1.89, "fast transistors, hot, high supply"),
+}
+
+PLACES = {**CROSSINGS, **REFERENCES, **ENDS}
+
+# held step cases at the window's ends in the lowest and highest bands, and the points of the finer tuning table
+END_LABELS = [f"b{band}_ve{round(100 * overdrive):03d}" for band in (0, 31) for overdrive in (0.2, 0.6)]
+CURVE_POINTS = (0.2, 0.3, 0.4, 0.5, 0.6)
+
+
 def exactly(value):
     return value, value
 
@@ -133,6 +150,25 @@ BENCHES = {
                    (f"mc_clk_n15_{mhz}", *within(1, 0.15)),
                    (f"mc_max_n16_{mhz}_mv", None, 171.0))],
     },
+    # the rows int_ratio (6.25 % +-30 %) and prop_step (300 ppm +-30 %) of the specification, held at the ends
+    "ratio_ends": {
+        "blocks": ["pump_i", "pump_p", "vco"],
+        "inputs": ["bench/tb_step.sp", "bench/step.py", "bench/tuning.py", "bench/common.py", "model/measure.cpp"],
+        "cells": ["pump_i", "pump_p", "lpf", "vco"],
+        "crossings": ENDS,
+        "checks": [check for label in END_LABELS for check in (
+                   (f"ratio_pct_{label}", 4.375, 8.125),
+                   (f"dtp_ppm_{label}", 210.0, 390.0))],
+    },
+    "tuning_curves": {
+        "blocks": ["vco"],
+        "inputs": ["bench/tb_vco.sp", "bench/tuning.py", "bench/tb_temphold.sp", "bench/search.py",
+                   "bench/common.py"],
+        "cells": ["pump_i", "pump_p", "lpf", "vco"],
+        "crossings": REFERENCES,
+        "checks": [("tuning_points", *exactly(32 * len(CURVE_POINTS))),
+                   ("preset_ve_mv", None, None)],
+    },
     "leak": {
         "blocks": ["pump_i", "pump_p", "vco"],
         "inputs": ["bench/tb_leak.sp", "bench/leak.py", "bench/common.py"],
@@ -199,7 +235,7 @@ def read_figures(log):
 # one bench at one crossing
 
 def simulate(bench, crossing):
-    corner, temperature, supply, _ = {**CROSSINGS, **REFERENCES}[crossing]
+    corner, temperature, supply, _ = PLACES[crossing]
     folder = run_folder(bench, crossing)
     folder.mkdir(parents=True, exist_ok=True)
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--at", f"temp={temperature}",
@@ -267,6 +303,8 @@ def judge(result):
 
 
 def limits(least, greatest):
+    if least is None and greatest is None:
+        return "printed"
     if least == greatest:
         return f"{least:g}"
     if least is None:
@@ -291,9 +329,11 @@ def load_results():
 def summary():
     """Write summary.md and figures.csv under build/crossings and return the number of failed crossing runs.
 
-    Sign-off corners that were run for reference are shown beside the crossings and fail nothing."""
+    Sign-off corners that were run for reference are shown beside the crossings and fail nothing. A bench with
+    places of its own is judged at each of them and gets a table of its figures."""
     results = {(result["bench"], result["crossing"]): result for result in load_results()}
-    columns = list(CROSSINGS) + [name for name in REFERENCES if any((bench, name) in results for bench in BENCHES)]
+    shared = [bench for bench in BENCHES if "crossings" not in BENCHES[bench]]
+    columns = list(CROSSINGS) + [name for name in REFERENCES if any((bench, name) in results for bench in shared)]
     failed = 0
     cpu = 0.0
     lines = ["# Crossing runs of txclk", "",
@@ -301,12 +341,12 @@ def summary():
              "bench files or configuration differ from the checkout's is stale.", "",
              "| corner | crossing | process corner | temp (C) | vdd (V) |", "|---|---|---|---|---|"]
     for name in columns:
-        corner, temperature, supply, about = {**CROSSINGS, **REFERENCES}[name]
+        corner, temperature, supply, about = PLACES[name]
         lines.append(f"| {name} | {about} | {corner} | {temperature} | {supply} |")
     lines += ["", "| bench | blocks | " + " | ".join(columns) + " |", "|---|---|" + "---|" * len(columns)]
 
     notes = []
-    for bench in BENCHES:
+    for bench in shared:
         cells = []
         for name in columns:
             result = results.get((bench, name))
@@ -324,6 +364,14 @@ def summary():
                 failed += counted
                 notes += [f"- {bench} at {name}: {failure}" for failure in failures]
         lines.append(f"| {bench} | {', '.join(BENCHES[bench]['blocks'])} | " + " | ".join(cells) + " |")
+
+    for bench in BENCHES:
+        if "crossings" in BENCHES[bench]:
+            table, missed, places, seconds = own_places(bench, results)
+            lines += table
+            notes += missed
+            failed += places
+            cpu += seconds
     lines += ["", f"CPU time of the runs shown: {cpu / 60:.1f} min.", ""]
     lines += (["## Failures", "", *notes] if notes else ["Every judged figure was printed and met."]) + [""]
     (OUT / "summary.md").write_text("\n".join(lines))
@@ -337,6 +385,43 @@ def summary():
             for figure, values in sorted(derived(bench, result["figures"]).items()):
                 writer.writerows([bench, name, figure, f"{value:.6g}", "yes"] for value in values)
     return failed
+
+
+def own_places(bench, results):
+    """The table of a bench that runs at places of its own, a judged figure a line and a place a column, with the
+    failure notes, the number of places that failed and the CPU seconds of its runs. Every place counts."""
+    places = list(BENCHES[bench]["crossings"])
+    failed = 0
+    lines = ["", f"## {bench}", "", "| figure | row | " + " | ".join(places) + " |",
+             "|---|---|" + "---|" * len(places)]
+    notes = []
+    seconds = 0.0
+    judged = {}
+    for name in places:
+        result = results.get((bench, name))
+        if result is None:
+            notes.append(f"- {bench} at {name}: not run")
+            failed += 1
+            continue
+        judged[name] = result["figures"]
+        seconds += result.get("cpu_s", 0.0)
+        failures = judge(result)
+        failed += bool(failures)
+        notes += [f"- {bench} at {name}: {failure}" for failure in failures]
+    for figure, least, greatest in BENCHES[bench]["checks"]:
+        cells = []
+        for name in places:
+            values = judged.get(name, {}).get(figure)
+            if name not in judged:
+                cells.append("not run")
+            elif not values:
+                cells.append("none")
+            else:
+                inside = all(math.isfinite(value) and (least is None or value >= least)
+                             and (greatest is None or value <= greatest) for value in values)
+                cells.append(", ".join(f"{value:.4g}" for value in values) + ("" if inside else " (out)"))
+        lines.append(f"| {figure} | {limits(least, greatest)} | " + " | ".join(cells) + " |")
+    return lines, notes, failed, seconds
 
 
 def commit():
@@ -365,24 +450,80 @@ def leak_bench():
     return 0
 
 
+# the held step cases and the finer tuning table, run by signoff as command benches
+
+def ratio_ends_bench():
+    try:
+        import step
+        from common import BenchError, times
+    except ImportError as error:
+        print(f"ratio_ends: the step bench is missing: {error}", file=sys.stderr)
+        return 1
+    try:
+        step.held_steps()
+    except BenchError as error:
+        print(f"ratio_ends: {error}", file=sys.stderr)
+        return 1
+    finally:
+        times()
+    return 0
+
+
+def tuning_curves_bench():
+    try:
+        import search
+        import tuning
+        from common import BenchError, report, times, workers, write_constants
+    except ImportError as error:
+        print(f"tuning_curves: the tuning bench is missing: {error}", file=sys.stderr)
+        return 1
+    try:
+        cases = tuning.tuning_cases(points=CURVE_POINTS, middles=())
+        with concurrent.futures.ThreadPoolExecutor(workers()) as pool:
+            runs = [pool.submit(tuning.tuning_run, index, cases, "curve") for index in range(workers())]
+            preset = pool.submit(search.preset_level)
+        table = tuning.collect([run.result() for run in runs], cases)
+        top, middle = preset.result()
+        write_constants("preset.txt", {"vc_top_v": top, "vc_mid_v": middle, "preset_ve_v": top - middle})
+        report("tuning_points", len(table), 4)
+        report("preset_ve_mv", 1000 * (top - middle), 4)
+        report("vco_fmin_mhz", min(table.values()), 4)
+        report("vco_fmax_mhz", max(table.values()), 4)
+    except BenchError as error:
+        print(f"tuning_curves: {error}", file=sys.stderr)
+        return 1
+    finally:
+        times()
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--bench", action="append", choices=sorted(BENCHES))
-    parser.add_argument("--crossing", action="append", choices=sorted({**CROSSINGS, **REFERENCES}))
+    parser.add_argument("--crossing", action="append", choices=sorted(PLACES))
     parser.add_argument("--reference", action="store_true", help="run the sign-off corners as well")
     parser.add_argument("--jobs", type=int)
     parser.add_argument("--summary", action="store_true", help="judge the stored runs again without running")
     parser.add_argument("--leak", action="store_true", help="run the leakage bench inside signoff")
+    parser.add_argument("--ratio-ends", action="store_true", help="run the held step cases inside signoff")
+    parser.add_argument("--tuning-curves", action="store_true", help="run the finer tuning table inside signoff")
     arguments = parser.parse_args()
     if arguments.leak:
         return leak_bench()
+    if arguments.ratio_ends:
+        return ratio_ends_bench()
+    if arguments.tuning_curves:
+        return tuning_curves_bench()
 
     os.chdir(ROOT)
-    chosen = arguments.crossing or list(CROSSINGS) + (list(REFERENCES) if arguments.reference else [])
     benches = arguments.bench or list(BENCHES)
 
     if not arguments.summary:
-        jobs = [(bench, name) for name in chosen for bench in benches]
+        jobs = []
+        for bench in benches:
+            places = BENCHES[bench].get("crossings") or \
+                list(CROSSINGS) + (list(REFERENCES) if arguments.reference or arguments.crossing else [])
+            jobs += [(bench, name) for name in places if not arguments.crossing or name in arguments.crossing]
         started = time.time()
         count = workers(arguments.jobs)
         print(f"crossings: {len(jobs)} runs, {count} at once", flush=True)

@@ -1,6 +1,8 @@
-from common import ROOT, BenchError, compose, folder, measure, report, simulate, values, write_table
+import concurrent.futures
+
+from common import ROOT, BenchError, compose, folder, measure, report, simulate, values, workers, write_table
 from search import search_band
-from tuning import band_frequency, band_overdrive
+from tuning import BANDS, band_frequency, band_overdrive
 
 STEP_DECK = "bench/tb_step.sp"
 TARGETS_MHZ = (800, 400)
@@ -88,3 +90,68 @@ def step(log=None, frequencies=TARGETS_MHZ, bands=None):
         report(f"step_ve_mv_{mhz}", 1000 * overdrive, 4)
         rows.append((1e6 / fit["t0_ps"], bands[mhz], overdrive, fit["dtp_ppm"], fit["dti_ppm"], fit["drift_ppm"]))
     write_table("step.txt", ["f_mhz", "band", "ve_v", "dtp_ppm", "dti_ppm", "drift_ppm"], rows)
+
+
+# held cases at the ends of the window, in the lowest and highest bands
+
+END_CASES = tuple((band, overdrive) for band in (BANDS[0], BANDS[-1]) for overdrive in WINDOW)
+HELD = ("tper_hold_ps", "ve_hold_mv", "vctl_hold_mv")
+
+
+def case_label(band, overdrive):
+    """b0_ve020 for band 0 at V_e = 0.2 V, as the deck names its waveform file."""
+    return f"b{band}_ve{round(100 * overdrive):03d}"
+
+
+def held_run(band, overdrive):
+    """tb_step with vctl held at V_e = overdrive in one band, the window two of the ring's own periods there."""
+    if not (ROOT / STEP_DECK).exists():
+        raise BenchError(f"{STEP_DECK} does not exist yet")
+    params = {"hold": 1, "bandhold": band, "vehold": overdrive}
+    return simulate(f"step_{case_label(band, overdrive)}", compose(STEP_DECK, params=params))
+
+
+def held_step(band, overdrive, log):
+    """The steps of one held case fitted by txmeas, printed with the case's label; returns its row of ends.txt."""
+    label = case_label(band, overdrive)
+    found = values(log)
+    missing = [name for name in HELD if name not in found]
+    if missing:
+        raise BenchError(f"{STEP_DECK} printed no {', '.join(missing)} for {label}")
+    if abs(found["ve_hold_mv"] - 1000 * overdrive) > 0.01:
+        raise BenchError(f"{STEP_DECK} held V_e at {found['ve_hold_mv']} mV for {label}")
+    data = folder() / f"tb_step_{label}.txt"
+    if not data.exists():
+        raise BenchError(f"{STEP_DECK} wrote no {data.name}")
+    fit = measure("step", data, "v(outp)", "v(ref)", "v(up)", "--from", STEP_FROM, "--to", STEP_TO)
+    missing = [name for name in FIT if name not in fit]
+    if missing:
+        raise BenchError(f"txmeas step printed no {', '.join(missing)} for {label}")
+
+    report(f"ratio_pct_{label}", fit["ratio_pct"], 4)
+    report(f"dtp_ppm_{label}", fit["dtp_ppm"], 4)
+    report(f"dtp_sign_ok_{label}", fit["dtp_sign_ok"], 1)
+    report(f"dti_sign_ok_{label}", fit["dti_sign_ok"], 1)
+    report(f"fit_rms_ppm_{label}", fit["fit_rms_ppm"], 3)
+    report(f"drift_ratio_pct_{label}", drift_ratio_pct(fit), 3)
+    report(f"f_mhz_{label}", 1e6 / fit["t0_ps"], 5)
+    report(f"vctl_mv_{label}", found["vctl_hold_mv"], 4)
+    return (band, overdrive, 1e6 / fit["t0_ps"], fit["dtp_ppm"], fit["dti_ppm"], fit["ratio_pct"], fit["drift_ppm"])
+
+
+def held_steps(cases=END_CASES):
+    """Every held case in a process of its own, fitted and written to tables/ends.txt. A case that cannot be run or
+    fitted prints no figures and fails the bench once the others are done."""
+    failures = []
+    rows = []
+    with concurrent.futures.ThreadPoolExecutor(max(1, min(workers(), len(cases)))) as pool:
+        runs = {case: pool.submit(held_run, *case) for case in cases}
+    for case, run in runs.items():
+        try:
+            rows.append(held_step(*case, run.result()))
+        except BenchError as error:
+            failures.append(str(error))
+    if rows:
+        write_table("ends.txt", ["band", "ve_v", "f_mhz", "dtp_ppm", "dti_ppm", "ratio_pct", "drift_ppm"], rows)
+    if failures:
+        raise BenchError("; ".join(failures))

@@ -25,6 +25,12 @@ tb_step proportional and integral period steps of the ring through both pumps
 .param targetfrom=0 targetto=2
 .csparam targetfrom={targetfrom}
 .csparam targetto={targetto}
+* hold = 1 runs one case instead, vctl held at V_e = vehold in band bandhold and the window timed to the ring's
+* own period there
+.param hold=0 bandhold=0 vehold=0.4
+.csparam hold={hold}
+.csparam bandhold={bandhold}
+.csparam vehold={vehold}
 vdd vdd 0 {vdd}
 
 * signs held for whole 20 ns reference cycles: settle, four alternating, four up, four down
@@ -117,6 +123,9 @@ let fs = vector(2)
 let vs = vector(2)
 let vc_top = 0
 let m = targetfrom
+if hold = 1
+  let m = targetto
+end
 
 * top of the control window by the threshold probe
 op
@@ -188,15 +197,70 @@ while m < targetto
 end
 
 setplot $scratch
-let vctl_800_mv = vstart[0]*1000
-let vctl_400_mv = vstart[1]*1000
-let ve_800_mv = (vc_top - vstart[0])*1000
-let ve_400_mv = (vc_top - vstart[1])*1000
-if targetfrom = 0
-  print vctl_800_mv ve_800_mv
+if hold = 0
+  let vctl_800_mv = vstart[0]*1000
+  let vctl_400_mv = vstart[1]*1000
+  let ve_800_mv = (vc_top - vstart[0])*1000
+  let ve_400_mv = (vc_top - vstart[1])*1000
+  if targetfrom = 0
+    print vctl_800_mv ve_800_mv
+  end
+  if targetto = 2
+    print vctl_400_mv ve_400_mv
+  end
 end
-if targetto = 2
-  print vctl_400_mv ve_400_mv
+
+* held case, named by band and V_e in units of 10 mV, so that cases in one folder never share a file
+if hold = 1
+  setplot $scratch
+  let bandnow = bandhold
+  let b4 = floor(bandnow/16)
+  let b3 = floor(bandnow/8) - 2*floor(bandnow/16)
+  let b2 = floor(bandnow/4) - 2*floor(bandnow/8)
+  let b1 = floor(bandnow/2) - 2*floor(bandnow/4)
+  let b0 = bandnow - 2*floor(bandnow/2)
+  alterparam bd4=$&b4
+  alterparam bd3=$&b3
+  alterparam bd2=$&b2
+  alterparam bd1=$&b1
+  alterparam bd0=$&b0
+  let vecode = floor(100*vehold + 0.5)
+  set fname = tb_step_b{$&bandnow}_ve0{$&vecode}.txt
+  let vhold = vc_top - vehold
+  alterparam vc0=$&vhold
+  alterparam ten=1u
+  let tperv = 0
+
+* the ring's period, pumps idle, from a coarse run and then at 125 steps of that period
+  reset
+  tran 200p 14n
+  let vd = v(outp) - v(outn)
+  meas tran ca when vd=0 rise=1 td=2n
+  meas tran cb when vd=0 rise=2 td=2n
+  let {$scratch}.tperv = cb - ca
+  setplot $scratch
+  let tstepv = tperv/125
+  let tsearch = 12*tperv + 3e-9
+  reset
+  tran $&tstepv $&tsearch
+  let vd = v(outp) - v(outn)
+  meas tran ta when vd=0 rise=3
+  meas tran tb when vd=0 rise=11
+  let {$scratch}.tperv = (tb - ta)/8
+  setplot $scratch
+
+  let tstepv = tperv/125
+  alterparam tper=$&tperv
+  alterparam ten=40n
+  reset
+  tran $&tstepv 282n
+  wrdata $fname v(outp) v(outn) v(ref) v(up) v(dn) v(win) v(vctl) v(vprop)
+
+  setplot $scratch
+  let vctl_hold_mv = vhold*1000
+  let ve_hold_mv = vehold*1000
+  let tper_hold_ps = tperv*1e12
+  print vctl_hold_mv ve_hold_mv tper_hold_ps
 end
 .endc
 .end

@@ -110,5 +110,58 @@ class Bands(unittest.TestCase):
             step.step_run(0, (800,), {800: 20}, None)
 
 
+HELD_LOG = "vctl_hold_mv = 388.2\nve_hold_mv = 600\ntper_hold_ps = 1084.4\n"
+
+
+class Held(unittest.TestCase):
+    def setUp(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        self.folder = pathlib.Path(folder.name)
+        patch = mock.patch.dict(os.environ, {"SIGNOFF_DIR": folder.name, "SIGNOFF_PROCESS": "tt"})
+        patch.start()
+        self.addCleanup(patch.stop)
+        (self.folder / "tb_step_b31_ve060.txt").write_text("time v(outp) v(ref) v(up)\n")
+
+    def held_step(self, log, fit=FIT):
+        output = io.StringIO()
+        with mock.patch("step.measure", return_value=dict(fit)), contextlib.redirect_stdout(output):
+            row = step.held_step(31, 0.6, log)
+        return row, output.getvalue()
+
+    def test_labels_match_the_deck(self):
+        # the deck writes tb_step_b{band}_ve0{round(100*V_e)}.txt
+        self.assertEqual([step.case_label(*case) for case in step.END_CASES],
+                         ["b0_ve020", "b0_ve060", "b31_ve020", "b31_ve060"])
+
+    def test_figures_carry_the_label(self):
+        row, printed = self.held_step(HELD_LOG)
+        self.assertIn("ratio_pct_b31_ve060 = 6", printed)
+        self.assertIn("dtp_ppm_b31_ve060 = 300", printed)
+        self.assertEqual(row[:2], (31, 0.6))
+        self.assertAlmostEqual(row[2], 800.0)
+
+    def test_missing_waveform_fails(self):
+        (self.folder / "tb_step_b31_ve060.txt").unlink()
+        with self.assertRaisesRegex(BenchError, "tb_step_b31_ve060.txt"):
+            self.held_step(HELD_LOG)
+
+    def test_missing_period_fails(self):
+        with self.assertRaisesRegex(BenchError, "tper_hold_ps"):
+            self.held_step("vctl_hold_mv = 388.2\nve_hold_mv = 600\n")
+
+    def test_other_overdrive_fails(self):
+        with self.assertRaisesRegex(BenchError, "held V_e"):
+            self.held_step(HELD_LOG.replace("ve_hold_mv = 600", "ve_hold_mv = 400"))
+
+    def test_unfitted_case_prints_nothing(self):
+        fit = {name: value for name, value in FIT.items() if name != "ratio_pct"}
+        output = io.StringIO()
+        with mock.patch("step.measure", return_value=fit), contextlib.redirect_stdout(output):
+            with self.assertRaisesRegex(BenchError, "ratio_pct"):
+                step.held_step(31, 0.6, HELD_LOG)
+        self.assertEqual(output.getvalue(), "")
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -177,7 +177,8 @@ Running
 -------
 
 ``make crossings`` runs bench/crossings.py. It starts one ``signoff sim`` for each bench and crossing, at most two
-at once (one on a machine with fewer than eight cores), each in its own folder under build/crossings/runs. It then
+at once (one on a machine with fewer than eight cores), each in its own folder under build/crossings/runs. The
+benches ratio_ends and tuning_curves run at places of their own, given below, instead of the crossings. It then
 judges every stored run again, writes build/crossings/summary.md and build/crossings/figures.csv, and exits
 non-zero when a crossing run failed or was never made. A stored run whose cells, bench files or configuration have
 changed since is reported stale and fails. Comments in SPICE files are left out of that comparison.
@@ -188,14 +189,91 @@ The script takes these options through ``CROSSINGS_FLAGS``:
 option           effect
 ===============  ==========================================================
 --bench NAME     this bench only (repeatable)
---crossing NAME  this crossing or sign-off corner only (repeatable)
+--crossing NAME  this crossing, sign-off corner or place only (repeatable)
 --reference      the three sign-off corners as well
 --summary        judge the stored runs again without running anything
 ===============  ==========================================================
 
 For example, ``make crossings CROSSINGS_FLAGS="--bench tb_vco --bench leak"`` repeats the ring's benches after a
-change to the ring and keeps the other runs. All 36 runs took 28 minutes of wall time and 54 CPU minutes with two
-processes.
+change to the ring and keeps the other runs. The 36 runs of the first nine benches took 28 minutes of wall time
+and 54 CPU minutes with two processes.
+
+Loop constants at the window's ends
+-----------------------------------
+
+The blocks bench fits the proportional step ΔTp/T and the ratio ΔTi/ΔTp at 800 and 400 MHz only, with vctl trimmed
+to the target in the band that ctrl's search picks. A band chosen at one temperature holds its target at the other
+with V_e moved toward an end of the window, where the square-law device of pump_i and the triode loads of the ring
+no longer track. The command bench ratio_ends therefore runs bench/tb_step.sp with vctl held at V_e = 0.2 and
+0.6 V in bands 0 and 31, at both ends of the temperature range at each sign-off corner:
+
+============  ==============  ===========  ======
+place         process corner  temperature  supply
+============  ==============  ===========  ======
+tt_m40C_1v80  tt_27C_1v80     −40 °C       1.80 V
+tt_125C_1v80  tt_27C_1v80     125 °C       1.80 V
+ss_m40C_1v71  ss_125C_1v71    −40 °C       1.71 V
+ss_125C_1v71  ss_125C_1v71    125 °C       1.71 V
+ff_m40C_1v89  ff_m40C_1v89    −40 °C       1.89 V
+ff_125C_1v89  ff_m40C_1v89    125 °C       1.89 V
+============  ==============  ===========  ======
+
+Each place keeps its corner's supply, resistors and capacitors, and only the temperature is moved with ``--at``.
+The deck's held mode (``hold = 1``, with ``bandhold`` and ``vehold``) sets vctl to vc_top − vehold from the
+threshold probe, measures the ring's period there with the pumps idle, and then times the window to two of those
+periods and the time step to 1/125 of one. The sign pattern and the fit (``txmeas step`` from 40 to 281 ns) are
+those of the trimmed runs, and the trimmed runs themselves (``hold = 0``) are unchanged. Each case writes
+tb_step_b<band>_ve0<V_e in 10 mV>.txt (tb_step_b31_ve060.txt, for example), so the four cases of a place run side
+by side in one folder, a process each, as many at once as the machine has cores.
+
+Each case prints ratio_pct and dtp_ppm with its label (ratio_pct_b31_ve060, for example), and bench/crossings.py
+judges them against the int_ratio row (6.25 % ± 30 %, 4.375 to 8.125 %) and the prop_step row (300 ppm ± 30 %,
+210 to 390 ppm). The bench also prints dtp_sign_ok, dti_sign_ok, fit_rms_ppm, drift_ratio_pct, f_mhz and vctl_mv
+for each case, which are kept and not judged, and writes tables/ends.txt. A case that cannot be run or fitted
+prints none of its figures, so its place fails. build/crossings/summary.md gives the result as one table:
+
+=====================  ==============  ============  ============  ============  ============  ============  ============
+figure                 row             tt_m40C_1v80  tt_125C_1v80  ss_m40C_1v71  ss_125C_1v71  ff_m40C_1v89  ff_125C_1v89
+=====================  ==============  ============  ============  ============  ============  ============  ============
+ratio_pct_b0_ve020     4.375 to 8.125
+dtp_ppm_b0_ve020       210 to 390
+ratio_pct_b0_ve060     4.375 to 8.125
+dtp_ppm_b0_ve060       210 to 390
+ratio_pct_b31_ve020    4.375 to 8.125
+dtp_ppm_b31_ve020      210 to 390
+ratio_pct_b31_ve060    4.375 to 8.125
+dtp_ppm_b31_ve060      210 to 390
+=====================  ==============  ============  ============  ============  ============  ============  ============
+
+A figure outside its row is marked "(out)", and a figure that was not printed reads "none".
+
+One place is run alone with ``signoff sim signoff/crossings/txclk_crossings.toml ratio_ends --corner tt_27C_1v80
+--at temp=-40``. That run (ends_tt_m40, on the schematic cells of 9431ace) took 237 s of wall time and 575 CPU
+seconds, of which the case in band 31 at V_e = 0.6 V took 236 s.
+
+Tuning curves
+-------------
+
+The command bench tuning_curves runs the tuning runs of bench/tuning.py in all 32 bands at V_e = 0.2, 0.3, 0.4, 0.5
+and 0.6 V, 160 points shared among as many processes as the machine has cores, and finds the preset level as the
+blocks bench does. It writes tables/tuning.txt, tables/ring.txt and tables/preset.txt in its run folder and prints
+tuning_points, preset_ve_mv, vco_fmin_mhz and vco_fmax_mhz. It runs at the three sign-off corners, for example
+with ``make crossings CROSSINGS_FLAGS="--bench tuning_curves"``. At tt_27C_1v80 alone (``signoff sim
+signoff/crossings/txclk_crossings.toml tuning_curves --corner tt_27C_1v80``, run curves_tt on the schematic cells
+of 9431ace) it took 147 s of wall time and 608 CPU seconds.
+
+doc/plot_tuning.py draws doc/tuning.png from one run folder a corner, given in the order of the panels::
+
+    /usr/bin/python3 doc/plot_tuning.py build/crossings/runs/tuning_curves/tt_27C_1v80/signoff/spec/tuning_curves/* \
+        build/crossings/runs/tuning_curves/ss_125C_1v71/signoff/spec/tuning_curves/* \
+        build/crossings/runs/tuning_curves/ff_m40C_1v89/signoff/spec/tuning_curves/*
+
+Each panel shows f against V_e in every band, with 400 and 800 MHz and the preset's V_e marked, and is titled with
+its folder's name, temperature, supply and the ring's netlist as signoff named it (schematic or extracted). The run
+folders are printed at the foot of the figure and in the PNG's description. A blocks run's folder can be plotted
+too, but its table holds only the window's ends in most bands, so those bands are drawn as straight lines, and the
+preset's V_e is then read from the pump bench's tables/filter.txt. The script needs Debian's python3-matplotlib
+and python3-numpy, which CI does not install.
 
 First run
 ---------
