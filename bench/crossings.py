@@ -331,6 +331,7 @@ def summary():
 
     Sign-off corners that were run for reference are shown beside the crossings and fail nothing. A bench with
     places of its own is judged at each of them and gets a table of its figures."""
+    OUT.mkdir(parents=True, exist_ok=True)
     results = {(result["bench"], result["crossing"]): result for result in load_results()}
     shared = [bench for bench in BENCHES if "crossings" not in BENCHES[bench]]
     columns = list(CROSSINGS) + [name for name in REFERENCES if any((bench, name) in results for bench in shared)]
