@@ -282,11 +282,7 @@ preset and the trim of the loop bench run with both low.
 
 The band search must leave room for temperature. The sizing sweeps show that a load which carries a given
 conductance at V_e = 0.4 V and −40 °C needs V_e of about 0.71 V at 125 °C, and the reverse move needs about 0.22 V.
-The preset level vc_mid therefore follows temperature. The PNP reference in pump_i moves its V_e from 0.298 V at
-−40 °C to 0.454 V at 125 °C at tt (0.95 mV/°C), which is too shallow: a band chosen at one end misses the window at
-the other by 27.6, 15.9 and 68.0 mV at tt, ss and ff (temphold runs th_CORNER of this work, schematic). The cases
-need vc_mid's V_e at or below about 0.275 V at −40 °C and at or above about 0.475 V at 125 °C at every process
-corner, which is at least 1.2 mV/°C.
+The preset level vc_mid therefore follows temperature, as the last section describes.
 
 Frequency acquisition aligns the divider at the start of every count window, counts in 64-cycle windows while the
 error is large, and ends on a zero count error in a 256-cycle window, or on a count of one that a last step at a
@@ -296,3 +292,56 @@ through, beyond what the loop captures at b = 4 with the row's lowest loop const
 The ring is sized so that at vc_mid, at every corner, the top band is above 800 MHz and the bottom band below
 400 MHz, and not only at the ends of the control window. Otherwise the frequency step after the search could be
 50 %, which takes longer than the lock time allows.
+
+Preset level vc_mid
+-------------------
+
+vc_mid is the gate of a replica load (xmrep in pump_i) held in the same state as the ring's loads in the replica
+half-stage, and forced to a conductance set by a resistor. The replica has the W/L of the load's unit and the
+loads' length, its source on vdd and its drain at rd. A string of two res_high_po_0p35 resistors and an nfet_01v8
+diode copies the ring's swing reference, so that the drop across its top resistor R_top is the ring's swing V_sw
+(0.40 V at tt). The diode mirrors k = 4 times the string's current I_S = V_sw/R_top into rd, and an amplifier
+holds rd at the string's tap ra by moving vc_mid, through a follower because its output cannot reach vc_mid with
+the input pair's tail near 0.9 V. The replica then carries k·V_sw/R_top at V_DS = V_sw, and for a load in triode
+
+    β·(V_e + V_sw/2 − V_DS/2)·V_DS = k·V_sw/R_top,  so  V_e = k/(β·R_top)
+
+with β the unit's gain factor. V_e follows 1/(µ_p·R) over temperature and process, and the ring's tail current at
+vc_mid is set by the resistor, not by the loads. The circuit has one operating point, because every current comes
+from the resistor string, which conducts from vdd at any state of the amplifier. It needs no start-up circuit. The
+whole loop deck (bench/tb_loop.sp, band 16, the transistor trim's start) finds its operating point at tt, ss and ff
+through dynamic gmin stepping, with vc_mid at 0.755, 0.683 and 0.846 V.
+
+res_high_po is chosen over res_xhigh_po. Its corner spread is ±11 % against ±15 %, and its temperature coefficient
+(+0.5·10⁻³/K) is applied by the simulator. res_xhigh_po's model carries a coefficient of about −2.5·10⁻³/K on a
+resistor whose value is an expression, and ngspice does not apply it (the simulated value moves by 0.02 % from
+−40 to 125 °C), so a level set by it would differ on silicon from every simulated figure by up to 1.5 times over
+the temperature range.
+
+The replica is written for the loads' unit. On the ring with loads of 0.42/0.7 µm it is two such units in
+parallel (0.84/0.7 µm), which has the W/L of the planned 0.42/0.35 µm unit. β per W/L is about 18 % lower at
+0.35 µm, measured with the threshold probe at each length, so R_top must be about 1.2 times longer with the
+shorter unit to keep the same level.
+
+==============================  ==========  ==========  ==========
+V_e at vc_mid (mV)              −40 °C      27 °C       125 °C
+==============================  ==========  ==========  ==========
+tt, 1.80 V                      269         352         447
+ss, 1.71 V, res and cap high    238         316         404
+ff, 1.89 V, res and cap low     320         406         511
+==============================  ==========  ==========  ==========
+
+The figures come from the operating point of bench/tb_temphold.sp on the schematic with the loads at 0.42/0.7 µm,
+and the −40 and 125 °C ends are those of the temphold runs cr1_CORNER of this work. The new circuit draws 2.7 µA in
+the string, 11.5 µA in the replica and 1.4 µA each in the amplifier's tail and the follower at tt (17.0 µA, 31 µW,
+or 8.7 µA more than the circuit it replaces), and up to 21.6 µA at ff with −40 °C. The preset buffer behind it is unchanged. With pump_i and the loop filter alone, a preset
+from vctl = 0.4 or 1.1 V settles within 5 mV in 1.8 to 2.9 µs at the three corners, as with the previous circuit
+(1.8 to 2.9 µs).
+
+The temperature hold is not met. The temphold runs cr1_CORNER (schematic) give −13.5, −30.7 and −47.8 mV at tt,
+ss and ff. A band chosen at one end needs V_e at the other end about 2.2 to 2.4 times apart on this ring (band 14
+for 800 MHz chosen at 0.269 V at −40 °C needs 0.594 V at 125 °C at tt), while the loads' conductance moves by 1.68
+to 1.72 times. The ring at a given tail current is therefore about 20 % slower at 125 °C than at −40 °C, and a
+conductance replica alone gives vc_mid's V_e too small a temperature ratio (1.60 to 1.70). The process spread
+works against the window as well: the rows need V_e at 125 °C of at least about 0.48 V at ss and V_e at −40 °C of
+at most about 0.30 V at ff, which is a ratio of 1.6 between two corners whose replica gives 1.26.

@@ -57,28 +57,24 @@ xmf3 fa fa vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4
 xmf4 dummy fa vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xcdummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ 0.2 pF holds dummy through a steering edge
 
-* vc_mid, a load replica lowered by a reference current, on at all times so that it is settled when preset rises
-xmr ra ra vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.7 nf=20 ad=1.45 as=1.595 pd=15.8 ps=17.38   $ load length, weak inversion holds it 50 mV under the ring's threshold
-xr1 ra vcm vss sky130_fd_pr__res_xhigh_po_0p35 l=44   $ v_e near 0.30 V at -40 C and 0.45 V at 125 C
-xmrs vcm rn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
+* vc_mid from a load replica forced to the conductance of a resistor
+* the replica carries k times the string's current at the string's top drop, so beta*v_e = k/r_top. the
+* string copies the ring's swing reference, so that its top drop is the ring's swing.
+xmrep rd vcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.7 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84   $ two of today's load units, the W/L of the planned 0.42/0.35 unit
+xrtop vdd ra vss sky130_fd_pr__res_high_po_0p35 l=148   $ r_top/k sets v_e near 0.35 V at tt
+xrbot ra rn vss sky130_fd_pr__res_high_po_0p35 l=180   $ ratio of the ring's swing reference
+xmrn rn rn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrk rd rn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4   $ k = 4
 
-* reference current, vbe/r3 + delta vbe/r2 in each branch
-xqa vss vss qa sky130_fd_pr__pnp_05v5_W3p40L3p40
-xqb vss vss qe sky130_fd_pr__pnp_05v5_W3p40L3p40 m=8
-xr2 qb qe vss sky130_fd_pr__res_xhigh_po_0p35 l=7.3
-xr3a qa vss vss sky130_fd_pr__res_xhigh_po_0p35 l=130   $ ctat share sets the slope over temperature
-xr3b qb vss vss sky130_fd_pr__res_xhigh_po_0p35 l=130
-xmqa rg rg qa vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4   $ weak inversion, qa and qb held equal
-xmqb rp rg qb vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5   $ a quarter wider than mqa, so the loop has no state with both pnps off
-xmpa rg rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
-xmpb rp rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
-xmpc rn rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
-xmrn rn rn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
-
-* start-up of the reference
-xms1 rs vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ 0.4 uA
-xms2 rs qa vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xms3 rp rs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ pulls the mirror on until qa reaches a pnp's vbe
+* replica amplifier, rd held at ra
+xmat rt rn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xma1 rm rd rt vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xma2 ro ra rt vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xma3 rm rm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xma4 ro rm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcro ro vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ dominant pole of the replica loop
+xmaf vdd ro vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ follower, since ro cannot reach vc_mid with the pair's tail near 0.9 V
+xmas vcm rn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * preset buffer, its input held high while idle so that no current leaks onto vctl
 xmin vci preset vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -123,6 +119,8 @@ cwdisb disb vss 2f
 cwchg chg vss 2f
 cwchgb chgb vss 2f
 cwvcm vcm vss 3f
+cwrd rd vss 3f
+cwro ro vss 2f
 cwvci vci vss 3f
 cwba ba vss 3f
 .ends
