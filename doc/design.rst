@@ -296,21 +296,30 @@ The ring is sized so that at vc_mid, at every corner, the top band is above 800 
 Preset level vc_mid
 -------------------
 
-vc_mid is the gate of a replica load (xmrep in pump_i) held in the same state as the ring's loads in the replica
-half-stage, and forced to a conductance set by a resistor. The replica has the W/L of the load's unit and the
-loads' length, its source on vdd and its drain at rd. A string of two res_high_po_0p35 resistors and an nfet_01v8
-diode copies the ring's swing reference, so that the drop across its top resistor R_top is the ring's swing V_sw
-(0.40 V at tt). The diode mirrors k = 4 times the string's current I_S = V_sw/R_top into rd, and an amplifier
-holds rd at the string's tap ra by moving vc_mid, through a follower because its output cannot reach vc_mid with
-the input pair's tail near 0.9 V. The replica then carries k·V_sw/R_top at V_DS = V_sw, and for a load in triode
+vc_mid is the gate of a replica load (xmrep in pump_i) held in the state of the ring's loads in the replica
+half-stage, and forced to a conductance set by resistors. The replica has the W/L of the load's unit and the loads'
+length, its source on vdd and its drain at rd. A string of two res_high_po_0p35 resistors and an nfet_01v8 diode
+copies the ring's swing reference, so that the drop across its top resistor R_T is the ring's swing V_sw (0.40 V
+at tt, within 14 mV of the ring's at every corner). An amplifier holds rd at the string's tap ra by moving vc_mid,
+through a follower, because its output cannot reach vc_mid with the input pair's tail near 0.9 V. Into rd flow the
+string's current I_T = V_sw/R_T and nine units of a PTAT current I_P = n·U_T·ln 8/R_S, from a core of one unit and
+eight (ΔV_GS over R_S). For a load in triode
 
-    β·(V_e + V_sw/2 − V_DS/2)·V_DS = k·V_sw/R_top,  so  V_e = k/(β·R_top)
+    β·(V_e + V_sw/2 − V_DS/2)·V_DS = I_T + 9·I_P  at V_DS = V_sw,  so  V_e = (1/R_T + 9·n·U_T·ln 8/(R_S·V_sw))/β
 
-with β the unit's gain factor. V_e follows 1/(µ_p·R) over temperature and process, and the ring's tail current at
-vc_mid is set by the resistor, not by the loads. The circuit has one operating point, because every current comes
-from the resistor string, which conducts from vdd at any state of the amplifier. It needs no start-up circuit. The
-whole loop deck (bench/tb_loop.sp, band 16, the transistor trim's start) finds its operating point at tt, ss and ff
-through dynamic gmin stepping, with vc_mid at 0.755, 0.683 and 0.846 V.
+with β the unit's gain factor. V_e follows 1/(µ_p·R) over temperature and process, as the loads' conductance does,
+and the PTAT share (about 80 % of the current at 27 °C) raises it further with temperature. The share is needed
+because the ring at a given tail current runs about 20 % slower at 125 °C than at −40 °C: a band chosen at one end
+needs V_e 2.2 to 2.4 times apart at the two ends, while the loads' conductance moves by 1.68 to 1.72 times. R_S
+sets the level.
+
+The string and the amplifier have one operating point, since the string conducts from vdd at any state of the
+amplifier. The PTAT core also has a state with no current, and its start-up (xmts1 to xmts3) pulls the core's
+PMOS gate down while the core's NMOS gate ng stays low. Once the core runs, ng holds the start-up's middle node
+below 14 mV and the start-up device is off. With vdd ramped from 0 in 5 µs, the core and vc_mid reach their
+operating points at tt, ss and ff at −40 and 125 °C. The whole loop deck (bench/tb_loop.sp, band 16, the transistor
+trim's start) finds its operating point at every corner, with vc_mid at 0.752, 0.572 and 0.891 V at tt, ss and ff.
+At tt and ss dynamic gmin stepping completes, and at ff it fails and true gmin stepping completes.
 
 res_high_po is chosen over res_xhigh_po. Its corner spread is ±11 % against ±15 %, and its temperature coefficient
 (+0.5·10⁻³/K) is applied by the simulator. res_xhigh_po's model carries a coefficient of about −2.5·10⁻³/K on a
@@ -320,28 +329,35 @@ the temperature range.
 
 The replica is written for the loads' unit. On the ring with loads of 0.42/0.7 µm it is two such units in
 parallel (0.84/0.7 µm), which has the W/L of the planned 0.42/0.35 µm unit. β per W/L is about 18 % lower at
-0.35 µm, measured with the threshold probe at each length, so R_top must be about 1.2 times longer with the
+0.35 µm, measured with the threshold probe at each length, so R_S and R_T must be about 1.2 times longer with the
 shorter unit to keep the same level.
 
 ==============================  ==========  ==========  ==========
 V_e at vc_mid (mV)              −40 °C      27 °C       125 °C
 ==============================  ==========  ==========  ==========
-tt, 1.80 V                      269         352         447
-ss, 1.71 V, res and cap high    238         316         404
-ff, 1.89 V, res and cap low     320         406         511
+tt, 1.80 V                      239         354         518
+ss, 1.71 V, res and cap high    220         337         500
+ff, 1.89 V, res and cap low     278         394         566
 ==============================  ==========  ==========  ==========
 
-The figures come from the operating point of bench/tb_temphold.sp on the schematic with the loads at 0.42/0.7 µm,
-and the −40 and 125 °C ends are those of the temphold runs cr1_CORNER of this work. The new circuit draws 2.7 µA in
-the string, 11.5 µA in the replica and 1.4 µA each in the amplifier's tail and the follower at tt (17.0 µA, 31 µW,
-or 8.7 µA more than the circuit it replaces), and up to 21.6 µA at ff with −40 °C. The preset buffer behind it is unchanged. With pump_i and the loop filter alone, a preset
-from vctl = 0.4 or 1.1 V settles within 5 mV in 1.8 to 2.9 µs at the three corners, as with the previous circuit
-(1.8 to 2.9 µs).
+The −40 and 125 °C columns are those of the temphold runs cr3_CORNER of this work, and the 27 °C column comes from
+the same deck's operating point (schematic, loads at 0.42/0.7 µm). The temperature hold is met with
++10.9, +25.3 and +5.8 mV at tt, ss and ff. At tt and ff the closest case is band 0 for 400 MHz at −40 °C, which the
+ring sets and vc_mid does not move. At ss it is band 25 for 800 MHz, chosen at 125 °C, which needs V_e = 0.2253 V at
+−40 °C.
 
-The temperature hold is not met. The temphold runs cr1_CORNER (schematic) give −13.5, −30.7 and −47.8 mV at tt,
-ss and ff. A band chosen at one end needs V_e at the other end about 2.2 to 2.4 times apart on this ring (band 14
-for 800 MHz chosen at 0.269 V at −40 °C needs 0.594 V at 125 °C at tt), while the loads' conductance moves by 1.68
-to 1.72 times. The ring at a given tail current is therefore about 20 % slower at 125 °C than at −40 °C, and a
-conductance replica alone gives vc_mid's V_e too small a temperature ratio (1.60 to 1.70). The process spread
-works against the window as well: the rows need V_e at 125 °C of at least about 0.48 V at ss and V_e at −40 °C of
-at most about 0.30 V at ff, which is a ratio of 1.6 between two corners whose replica gives 1.26.
+The new circuit draws 2.7 µA in the string, 11.5 µA in the replica, 1.7 µA in the PTAT core, 0.5 µA in the
+start-up's pull-up and 1.4 µA each in the amplifier's tail and the follower at tt and 27 °C (19.3 µA, 35 µW), and
+up to 25.1 µA at ff and 125 °C. The preset buffer behind it is unchanged.
+
+====================================  ==============  ==============
+preset settling to 5 mV (µs)          this circuit    previous
+====================================  ==============  ==============
+tt, from vctl = 0.4 / 1.1 V           2.35 / 2.35     2.30 / 2.36
+ss, from vctl = 0.4 / 1.1 V           3.14 / 4.10     3.30 / 3.83
+ff, from vctl = 0.4 / 1.1 V           1.96 / 1.56     1.85 / 1.65
+====================================  ==============  ==============
+
+The times run from the rise of preset, with pump_i and the loop filter alone at each corner's temperature. At ss
+vctl ends 25 mV above vc_mid (12 mV before), because vc_mid sits 0.09 V lower there and the buffer's output
+device has less headroom, and from 1.1 V it is still 19 mV from its end 3 µs after the rise.

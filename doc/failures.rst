@@ -224,16 +224,24 @@ Third vc_mid design without an operating point in the loop
     the second design needs 2.6 minutes. The cell is back at the second design, and the third is kept aside until
     the loop deck's operating point converges with it.
 
-vc_mid from a conductance replica, first sizing
-    vc_mid now comes from a replica load forced to k·V_sw/R_top (Preset level vc_mid in doc/design.rst), with
-    R_top of res_high_po and V_e of 0.352 V at tt and 27 °C. Its V_e goes from 269 to 447 mV, 238 to 404 mV and
-    320 to 511 mV from −40 to 125 °C at tt, ss and ff, and the temperature hold misses by 13.5, 30.7 and 47.8 mV
-    (temphold runs cr1_CORNER, schematic, loads at 0.42/0.7 µm). The ring needs V_e 2.2 to 2.4 times apart between
-    the two ends for a band to hold its frequency, where the replica gives 1.60 to 1.70, and the resistor's corner
-    spread lowers V_e at ss and raises it at ff, where the rows need the opposite. A trial with res_xhigh_po for
-    the whole string, at the same tt level, moved the levels to 262 to 468 mV at tt, 221 to 410 mV at ss and 322
-    to 547 mV at ff (operating points only, no temphold run), which leaves the same two limits. At ff the case of band 0 for
-    400 MHz needs V_e = 0.2058 V at −40 °C whatever vc_mid is, so the ring itself caps the margin there at 5.8 mV.
+vc_mid from a conductance replica alone
+    A replica load forced to k·V_sw/R_top alone, with k = 4, R_top of res_high_po and V_e of 0.352 V at tt and
+    27 °C, was the first sizing of the present circuit (Preset level vc_mid in doc/design.rst). Its V_e went from
+    269 to 447 mV, 238 to 404 mV and 320 to 511 mV from −40 to 125 °C at tt, ss and ff, and the temperature hold
+    missed by 13.5, 30.7 and 47.8 mV (temphold runs cr1_CORNER, schematic, loads at 0.42/0.7 µm). The ring needs V_e
+    2.2 to 2.4 times apart between the two ends for a band to hold its frequency, where the replica gave 1.60 to
+    1.70, and the resistor's corner spread lowers V_e at ss and raises it at ff, where the rows need the opposite. A
+    trial with res_xhigh_po for the whole string, at the same tt level, moved the levels to 262 to 468 mV at tt, 221
+    to 410 mV at ss and 322 to 547 mV at ff (operating points only, no temphold run), which leaves the same two
+    limits. The present circuit takes about 80 % of the replica's current from a PTAT core instead. At ff the case
+    of band 0 for 400 MHz needs V_e = 0.2058 V at −40 °C whatever vc_mid is, so the ring itself caps the margin
+    there at 5.8 mV.
+
+vc_mid with a PTAT share, first level
+    The first sizing with the PTAT share (R_S of 86 µm) set V_e from 250 to 537 mV, 231 to 519 mV and 289 to 585 mV
+    from −40 to 125 °C at tt, ss and ff. The hold read +10.9 and +30.0 mV at tt and ss and missed by 9.5 mV at ff,
+    where band 11, chosen at −40 °C, needed 0.6095 V at 125 °C (temphold runs cr2_CORNER, schematic). R_S is now
+    91 µm, which lowers every level by about 4 %.
 
 Transistor loop with ctrl
 -------------------------

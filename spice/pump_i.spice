@@ -57,14 +57,27 @@ xmf3 fa fa vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4
 xmf4 dummy fa vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xcdummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ 0.2 pF holds dummy through a steering edge
 
-* vc_mid from a load replica forced to the conductance of a resistor
-* the replica carries k times the string's current at the string's top drop, so beta*v_e = k/r_top. the
-* string copies the ring's swing reference, so that its top drop is the ring's swing.
+* vc_mid from a load replica forced to a resistor-defined conductance
+* the replica carries the string's current and nine ptat units at the string's top drop, the ring's swing, so
+* beta*v_e = (i_s + 9*i_p)/v_sw. the ptat share gives the ring the extra slope it needs over temperature.
 xmrep rd vcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.7 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84   $ two of today's load units, the W/L of the planned 0.42/0.35 unit
-xrtop vdd ra vss sky130_fd_pr__res_high_po_0p35 l=148   $ r_top/k sets v_e near 0.35 V at tt
+xrtop vdd ra vss sky130_fd_pr__res_high_po_0p35 l=148
 xrbot ra rn vss sky130_fd_pr__res_high_po_0p35 l=180   $ ratio of the ring's swing reference
 xmrn rn rn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmrk rd rn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4   $ k = 4
+xmrk rd rn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ conductance share
+
+* ptat share, delta vgs of one unit and eight over r_s
+xmtp1 ng pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtp2 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtn1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtn2 pg ng ns vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
+xrts ns vss vss sky130_fd_pr__res_high_po_0p35 l=91   $ sets v_e near 0.35 V at tt
+xmtk rd ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=9   $ 9 i_p, about 80 % of the replica's current
+
+* start-up of the ptat core
+xmts1 ts vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ 0.5 uA
+xmts2 ts ng vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmts3 pg ts vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ pulls the core on until ng rises
 
 * replica amplifier, rd held at ra
 xmat rt rn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
