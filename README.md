@@ -26,8 +26,8 @@ follow the buffer.
 
 ## Results
 
-The figures below come from the whole .ci/run on a clean clone of 937b207 (run ci_937b207, on this 8-core machine
-with nothing beside it), which runs the blocks, loop, temperature-hold, divider and fll benches at every corner and
+The figures below come from the whole .ci/run on a clean clone of b074100 (run ci_b074100, on this 8-core machine,
+with up to four simulations of the unfinished ring redesign beside it for its first 12 minutes), which runs the blocks, loop, temperature-hold, divider and fll benches at every corner and
 the logic bench once. They are figures of the schematic with estimated wire loads, simulated by ngspice 45. None is
 from an extracted layout, since no block is drawn yet. Lock time and jitter are figures of the loop model (model/,
 txloop) run by the blocks bench on the tables that it measured at the same corner. Jitter is an estimate from the
@@ -41,42 +41,44 @@ specification's two-run scheme (doc/design.rst), and each of its rows names the 
 | least overlap of adjacent bands (%) | 96.2 | 96.2 | 96.2 | ≥ 15 | schematic |
 | top band at vc_mid (MHz, project row) | 1056 | 718.1 | 1476 | ≥ 800 | schematic |
 | bottom band at vc_mid (MHz, project row) | 471.2 | 318.8 | 659.0 | ≤ 400 | schematic |
-| preset level vc_mid as V_e (mV) | 364.4 | 420.2 | 334.0 | 200 to 600 | schematic |
-| bands that ctrl's search picks for 800 / 400 MHz, step bench | 18 / 0 | 31 / 4 | 8 / 0 | | schematic, tuning table |
-| ΔTp/T at 800 MHz (ppm) | 327.5 | 291.2 | 320.7 | 210 to 390 (stretch 255 to 345) | schematic |
-| ΔTi/ΔTp at 800 MHz (%) | 5.89 | 7.36 | 6.53 | 4.375 to 8.125 | schematic |
-| ΔTp/T at 400 MHz (ppm) | 334.9 | 333.4 | 321.4 | 210 to 390 (stretch 255 to 345) | schematic |
-| ΔTi/ΔTp at 400 MHz (%) | 5.81 | 5.60 | 6.99 | 4.375 to 8.125 | schematic |
-| step fit's drift against ΔTi at 800 / 400 MHz (%, project rows) | 1.51 / 2.29 | 7.01 / 3.72 | 1.87 / 6.22 | ≤ 25 | schematic |
-| vprop step up / dn at V_e = 0.4 V in the 800 MHz band (mV) | 0.616 / 0.614 | 0.656 / 0.660 | 0.595 / 0.589 | | schematic |
-| worst mismatch of the vprop steps / of the window charges (%, project rows) | 4.62 / 6.16 | 2.57 / 2.80 | 3.40 / 8.70 | ≤ 10 | schematic |
-| largest leakage onto vctl (nA, and % of the pump current, project row) | 0.064 (0.037 %) | 0.20 (0.17 %) | 0.064 (0.039 %) | ≤ 10 % | schematic |
-| lock from reset, worst N and start phase over three phase sets (µs) | 34.44 | 34.7 | 41.74 | ≤ 50 | model |
-| integrated jitter 10 kHz to 25 MHz at 800 / 400 MHz (ps rms, estimate) | | 7.32 / 12.84 | | ≤ 15 (stretch 10) at ss | model, estimate |
-| bang-bang dither alone at 800 / 400 MHz (ps rms, noiseless run) | | 3.63 / 3.84 | | | model |
-| noise bench's seeded check / ISF linearity at 800 / 400 MHz (project rows) | | 0.871 / 0.9919 / 0.9985 | | 0.67 to 1.33 / 0.95 to 1.05 | schematic |
-| band chosen at one end of the temperature range, margin to the window (mV, project row) | −27.5 | −15.9 | −67.5 | ≥ 0 | schematic |
+| preset level vc_mid as V_e (mV) | 353.8 | 500.1 | 277.9 | 200 to 600 | schematic |
+| bands that ctrl's search picks for 800 / 400 MHz, step bench | 19 / 0 | 26 / 0 | 13 / 0 | | schematic, tuning table |
+| ΔTp/T at 800 MHz (ppm) | 318.2 | 296.4 | 304.1 | 210 to 390 (stretch 255 to 345) | schematic |
+| ΔTi/ΔTp at 800 MHz (%) | 5.94 | 7.14 | 6.80 | 4.375 to 8.125 | schematic |
+| ΔTp/T at 400 MHz (ppm) | 334.9 | 321.6 | 321.4 | 210 to 390 (stretch 255 to 345) | schematic |
+| ΔTi/ΔTp at 400 MHz (%) | 5.81 | 5.47 | 6.99 | 4.375 to 8.125 | schematic |
+| step fit's drift against ΔTi at 800 / 400 MHz (%, project rows) | 2.12 / 2.29 | 8.64 / 4.74 | 2.04 / 6.22 | ≤ 25 | schematic |
+| vprop step up / dn at V_e = 0.4 V in the 800 MHz band (mV) | 0.616 / 0.614 | 0.658 / 0.662 | 0.593 / 0.586 | | schematic |
+| worst mismatch of the vprop steps / of the window charges (%, project rows) | 4.62 / 6.16 | 2.75 / 3.27 | 3.55 / 8.70 | ≤ 10 | schematic |
+| largest leakage onto vctl (nA, and % of the pump current, project row) | 0.064 (0.037 %) | 0.20 (0.18 %) | 0.064 (0.037 %) | ≤ 10 % | schematic |
+| lock from reset, worst N and start phase over three phase sets (µs) | 32.82 | 49.32 | 47.72 | ≤ 50 | model |
+| integrated jitter 10 kHz to 25 MHz at 800 / 400 MHz (ps rms, estimate) | | 7.22 / 12.93 | | ≤ 15 (stretch 10) at ss | model, estimate |
+| bang-bang dither alone at 800 / 400 MHz (ps rms, noiseless run) | | 3.79 / 3.88 | | | model |
+| noise bench's seeded check / ISF linearity at 800 / 400 MHz (project rows) | | 0.858 / 0.993 / 0.978 | | 0.67 to 1.33 / 0.95 to 1.05 | schematic |
+| band chosen at one end of the temperature range, margin to the window (mV, project row) | 10.9 | 25.3 | 5.8 | ≥ 0 | schematic |
 | phase detector offset in tb_bbpd (ps) | 0.43 | −5.59 | 1.37 | budget 3 | schematic |
-| loop band from ctrl's search, trimmed V_e (mV) | 19, 352 | 31, 448 | 9, 319 | 200 to 600 | schematic |
-| settling run: lock error over the last 10 cycles (ps) | 5.51 | 14.7 | 13.3 | ≤ 30 | schematic, fitted ring and divider |
-| settling run: slope of the phase error (ps a cycle, project row) | 0.28 | −0.15 | −0.50 | ±0.6 | schematic, fitted ring and divider |
-| settling run: lock point (ps) | 2.21 | −12.3 | 3.99 | | schematic, fitted ring and divider |
-| settling t_cross / tau_rec after +100 ps, run and model (ns) | 236 / 234, 221 / 298 | 247 / 180, 237 / 286 | 255 / 231, 225 / 297 | | schematic, fitted ring and divider; model |
-| settling t_cross / tau_rec after −100 ps, run and model (ns) | 238 / 355, 233 / 304 | 275 / 338, 270 / 265 | 211 / 251, 207 / 283 | | schematic, fitted ring and divider; model |
-| model against the settling run, settle_err_pct for +100 / −100 ps (%) | 27.5 / 14.4 | 58.7 / 21.6 | 28.3 / 12.7 | ≤ 20 on the worse | model and schematic |
-| pull-in from 0.35 % at b = 4: start error (ppm), time to lock run / model (ns) | −3635, 1320 / 1320 | +3334, 2280 / 2320 | −3590, 1400 / 1100 | | schematic, fitted ring and divider; model |
-| pull-in: slope over the last 20 cycles (ps a cycle), mean decision, falls (project rows) | −0.10, 0, 0 | −0.002, 0, 0 | 0.12, 0, 0 | ±2.4, ±0.5, 0 | schematic, fitted ring and divider |
-| transistor run: ring cycles a fb period, wrong decisions, correction in 10 cycles (ps) | 16, 0, 72.9 | 16, 0, 73.4 | 16, 0, 80.5 | 16, 0, ≥ 20 | schematic |
-| supply power of the analog blocks, transistor run at 800 MHz (mW) | 4.68 | 5.08 | 4.69 | ≤ 20 at tt | schematic |
+| loop band from ctrl's search, trimmed V_e (mV) | 20, 343 | 27, 483 | 13, 274 | 200 to 600 | schematic |
+| settling run: lock error over the last 10 cycles (ps) | 6.63 | 16.4 | 12.7 | ≤ 30 | schematic, fitted ring and divider |
+| settling run: slope of the phase error (ps a cycle, project row) | −0.11 | 0.26 | 0.13 | ±0.6 | schematic, fitted ring and divider |
+| settling run: lock point (ps) | 2.46 | −13.5 | 6.92 | | schematic, fitted ring and divider |
+| settling t_cross / tau_rec after +100 ps, run and model (ns) | 249 / 174, 230 / 292 | 222 / 173, 245 / 229 | 283 / 142, 223 / 299 | | schematic, fitted ring and divider; model |
+| settling t_cross / tau_rec after −100 ps, run and model (ns) | 233 / 332, 225 / 299 | 285 / 311, 279 / 221 | 206 / 277, 213 / 306 | | schematic, fitted ring and divider; model |
+| model against the settling run, settle_err_pct for +100 / −100 ps (%) | 67.6 / 9.87 | 32.2 / 29.0 | 111 / 10.3 | ≤ 20 on the worse | model and schematic |
+| pull-in from 0.35 % at b = 4: start error (ppm), time to lock run / model (ns) | −3613, 1600 / 1240 | +3286, 2240 / 2480 | −3573, 1260 / 1120 | | schematic, fitted ring and divider; model |
+| pull-in: slope over the last 20 cycles (ps a cycle), mean decision, falls (project rows) | 0.40, −0.1, 0 | −0.054, 0, 0 | 0.041, 0, 0 | ±2.4, ±0.5, 0 | schematic, fitted ring and divider |
+| transistor run: ring cycles a fb period, wrong decisions, correction in 10 cycles (ps) | 16, 0, 70.5 | 16, 0, 75.1 | 16, 0, 73.2 | 16, 0, ≥ 20 | schematic |
+| supply power of the analog blocks, transistor run at 800 MHz (mW) | 4.70 | 5.08 | 4.65 | ≤ 20 at tt | schematic |
 | logic bench failures / cases, reset test unknown bits | 0 / 18, 0 | | | 0, ≥ 6, 0 | Verilated ctrl and model, Icarus |
 
-At ss the jitter at 800 MHz comes 79 % from the ring's own noise, 12 % from vbn and 8 % from vprop, and at 400 MHz
-82 % from the ring, 14 % from vprop and 4 % from vbn (bands 31 and 4, as ctrl picks them). Power counts every
+At ss the jitter at 800 MHz comes 81 % from the ring's own noise, 11 % from vbn and 8 % from vprop, and at 400 MHz
+80 % from the ring, 14 % from vprop and 5 % from vbn (bands 26 and 0, as ctrl picks them). Power counts every
 analog block, the buffer included, with ctrl on a supply of its own; the duty-cycle corrector is not built yet. The
-settling figure is missed at every corner. The transistor loop returns faster than the model after a +100 ps step
-and slower after −100 ps, most likely because the detector's dn decisions near its threshold are slow, and at ss the
-detector also locks at −12.3 ps in the loop against −5.59 ps on its own bench (doc/failures.rst). The worst lock
-time at ff has less than the 10 µs of margin aimed for.
+settling figure is missed at every corner. The transistor loop returns faster than the model after a +100 ps step,
+by 41 % at tt and 53 % at ff in tau_rec, most likely because the detector's dn decisions near its threshold are
+slow, and at ss the detector also locks at −13.5 ps in the loop against −5.59 ps on its own bench
+(doc/failures.rst). vc_mid now follows the loads' conductance, so its V_e is 500 mV at ss and 125 °C and 278 mV at
+ff and −40 °C. The worst lock time is 49.32 µs at ss (N = 16) and 47.72 µs at ff (N = 8), inside the 50 µs row but
+with far less than the 10 µs of margin aimed for; it was 41.74 µs with the previous vc_mid (run ci_937b207).
 
 The rows of the specification that are not met yet, and every part not built yet, are listed with their reasons in
 signoff/pending, which `make signoff` prints.
@@ -126,7 +128,8 @@ of everything that it ran. Every bench prints its own wall and CPU time, and eac
 ngspice run starts only on a free core, so benches side by side share the machine. The whole .ci/run on a clean clone of 937b207 took 1727 s on this 8-core machine and
 159 CPU-minutes (run ci_937b207), and on a clean clone of 36d321b, whose code is the same, 1878 s and 180
 CPU-minutes (run ci_36d321b), against the 45 minutes and 180 CPU-minutes that it must stay within, so there is no
-CPU margin left (signoff/pending, ci_time). A 2-core machine was not run.
+CPU margin left (signoff/pending, ci_time). On a clean clone of b074100 it took 1873 s and 165 CPU-minutes (run
+ci_b074100), with other simulations beside it for its first 12 minutes. A 2-core machine was not run.
 
 ## Folders
 
