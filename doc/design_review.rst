@@ -332,9 +332,10 @@ are listed here with what covers them now.
    * - T8
      - vc_mid follows an additive temperature law where the loads need a conductance law.
      - a band chosen cold loses lock hot
-     - A triode replica of the load forced to a resistor's conductance, in the ring's redesign.
+     - A triode replica of the load forced to a resistor's conductance, with a PTAT share of its current, since the
+       conductance law alone moved V_e 1.6 to 1.7 times over temperature where the ring needs 2.2 to 2.4.
      - row temp_hold
-     - open, listed (temp_hold)
+     - met at every corner: 10.9, 25.3 and 5.8 mV at tt, ss and ff (run ci_b074100, schematic)
    * - T9
      - vprop's time constant and the pumps' power share one cause, the loads' length.
      - vprop_time_constant and pump_power budgets
