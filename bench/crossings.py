@@ -460,10 +460,15 @@ def ratio_ends_bench():
     except ImportError as error:
         print(f"ratio_ends: the step bench is missing: {error}", file=sys.stderr)
         return 1
+    return bench_command("ratio_ends", step.held_steps, BenchError, times)
+
+
+def bench_command(name, function, error_type, times):
+    """Exit code of a command bench: 1 with the bench's error on stderr, and its times printed either way."""
     try:
-        step.held_steps()
-    except BenchError as error:
-        print(f"ratio_ends: {error}", file=sys.stderr)
+        function()
+    except error_type as error:
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
     finally:
         times()
@@ -478,7 +483,8 @@ def tuning_curves_bench():
     except ImportError as error:
         print(f"tuning_curves: the tuning bench is missing: {error}", file=sys.stderr)
         return 1
-    try:
+
+    def curves():
         cases = tuning.tuning_cases(points=CURVE_POINTS, middles=())
         with concurrent.futures.ThreadPoolExecutor(workers()) as pool:
             runs = [pool.submit(tuning.tuning_run, index, cases, "curve") for index in range(workers())]
@@ -490,12 +496,8 @@ def tuning_curves_bench():
         report("preset_ve_mv", 1000 * (top - middle), 4)
         report("vco_fmin_mhz", min(table.values()), 4)
         report("vco_fmax_mhz", max(table.values()), 4)
-    except BenchError as error:
-        print(f"tuning_curves: {error}", file=sys.stderr)
-        return 1
-    finally:
-        times()
-    return 0
+
+    return bench_command("tuning_curves", curves, BenchError, times)
 
 
 def main():

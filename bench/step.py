@@ -58,6 +58,16 @@ def trimmed_overdrive(found, mhz):
     return overdrive
 
 
+def fit_steps(data, label=None):
+    """txmeas step's fit of one waveform file, with every figure that the bench reads."""
+    fit = measure("step", data, "v(outp)", "v(ref)", "v(up)", "--from", STEP_FROM, "--to", STEP_TO)
+    missing = [name for name in FIT if name not in fit]
+    if missing:
+        case = f" for {label}" if label else ""
+        raise BenchError(f"txmeas step printed no {', '.join(missing)}{case}")
+    return fit
+
+
 def step(log=None, frequencies=TARGETS_MHZ, bands=None):
     """Steps fitted by txmeas from the waveforms and ref that tb_step wrote, into tables/step.txt."""
     if bands is None or any(mhz not in bands for mhz in frequencies):
@@ -75,10 +85,7 @@ def step(log=None, frequencies=TARGETS_MHZ, bands=None):
         if not data.exists():
             raise BenchError(f"{STEP_DECK} wrote no {data.name}")
         overdrive = trimmed_overdrive(found, mhz)
-        fit = measure("step", data, "v(outp)", "v(ref)", "v(up)", "--from", STEP_FROM, "--to", STEP_TO)
-        missing = [name for name in FIT if name not in fit]
-        if missing:
-            raise BenchError(f"txmeas step printed no {', '.join(missing)}")
+        fit = fit_steps(data)
 
         report(f"dtp_ppm_{mhz}", fit["dtp_ppm"], 4)
         report(f"ratio_pct_{mhz}", fit["ratio_pct"], 4)
@@ -123,10 +130,7 @@ def held_step(band, overdrive, log):
     data = folder() / f"tb_step_{label}.txt"
     if not data.exists():
         raise BenchError(f"{STEP_DECK} wrote no {data.name}")
-    fit = measure("step", data, "v(outp)", "v(ref)", "v(up)", "--from", STEP_FROM, "--to", STEP_TO)
-    missing = [name for name in FIT if name not in fit]
-    if missing:
-        raise BenchError(f"txmeas step printed no {', '.join(missing)} for {label}")
+    fit = fit_steps(data, label)
 
     report(f"ratio_pct_{label}", fit["ratio_pct"], 4)
     report(f"dtp_ppm_{label}", fit["dtp_ppm"], 4)

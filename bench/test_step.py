@@ -31,14 +31,19 @@ FIT = {"dtp_ppm": 300.0, "ratio_pct": 6.0, "dti_ppm": 18.0, "t0_ps": 1250.0, "dr
 BANDS = {800: 16, 400: 0}
 
 
+def bench_folder(test):
+    """A temporary folder that the bench takes as its run folder for the length of one test."""
+    folder = tempfile.TemporaryDirectory()
+    test.addCleanup(folder.cleanup)
+    patch = mock.patch.dict(os.environ, {"SIGNOFF_DIR": folder.name, "SIGNOFF_PROCESS": "tt"})
+    patch.start()
+    test.addCleanup(patch.stop)
+    return pathlib.Path(folder.name)
+
+
 class Inputs(unittest.TestCase):
     def setUp(self):
-        folder = tempfile.TemporaryDirectory()
-        self.addCleanup(folder.cleanup)
-        self.folder = pathlib.Path(folder.name)
-        patch = mock.patch.dict(os.environ, {"SIGNOFF_DIR": folder.name, "SIGNOFF_PROCESS": "tt"})
-        patch.start()
-        self.addCleanup(patch.stop)
+        self.folder = bench_folder(self)
         for mhz in (800, 400):
             (self.folder / f"tb_step_{mhz}.txt").write_text("time v(outp) v(ref) v(up)\n")
 
@@ -115,12 +120,7 @@ HELD_LOG = "vctl_hold_mv = 388.2\nve_hold_mv = 600\ntper_hold_ps = 1084.4\n"
 
 class Held(unittest.TestCase):
     def setUp(self):
-        folder = tempfile.TemporaryDirectory()
-        self.addCleanup(folder.cleanup)
-        self.folder = pathlib.Path(folder.name)
-        patch = mock.patch.dict(os.environ, {"SIGNOFF_DIR": folder.name, "SIGNOFF_PROCESS": "tt"})
-        patch.start()
-        self.addCleanup(patch.stop)
+        self.folder = bench_folder(self)
         (self.folder / "tb_step_b31_ve060.txt").write_text("time v(outp) v(ref) v(up)\n")
 
     def held_step(self, log, fit=FIT):
