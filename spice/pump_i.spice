@@ -60,7 +60,7 @@ xcdummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ 0.2 pF holds dummy th
 * vc_mid from a load replica forced to a resistor-defined conductance
 * the replica carries the string's current and nine ptat units at the string's top drop, the ring's swing, so
 * beta*v_e = (i_s + 9*i_p)/v_sw. the ptat share gives the ring the extra slope it needs over temperature.
-xmrep rd vcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.7 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84   $ two of today's load units, the W/L of the planned 0.42/0.35 unit
+xmrep rd vcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.7 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84   $ two of the ring's load units in parallel
 xrtop vdd ra vss sky130_fd_pr__res_high_po_0p35 l=148
 xrbot ra rn vss sky130_fd_pr__res_high_po_0p35 l=180   $ ratio of the ring's swing reference
 xmrn rn rn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
