@@ -94,7 +94,7 @@ cwoutn outn 0 10f   $ estimated wire to cml2cmos
 * threshold probe, the ring's own definition of v_e (0.1 uA a square at 50 mV), servoed by a bench amplifier
 * whose output is filtered to 10 us, so that the servo adds no stiff node to the transient runs
 iprobe_t probe_d 0 0.5714u
-xprobe probe_d probe_g vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.7 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprobe probe_d probe_g vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 eprobe probe_e 0 vol='v(vdd) - 0.05 + 1000*(v(probe_d) - v(vdd) + 0.05)'
 rprobe probe_e probe_g 10meg
 cprobe probe_g 0 1p
