@@ -299,33 +299,43 @@ Tables Tables::load(const std::string& folder)
 
 Tables Tables::nominal()
 {
-    // the design's constants: k0 = 300 ppm, r0 = 1/16, C_f = 300 pF, vc_mid at V_e = 0.4 V, and a ring whose
-    // frequency is proportional to V_e and to the 16 + band units of its loads, 1 GHz in band 31 at vc_mid
+    // the design's constants, k0 = 300 ppm, r0 = 1/16, C_f = 300 pF and vc_mid at V_e = 0.4 V, on a ring shaped
+    // like the drawn one: proportional to V_e, 256 MHz in band 0 at vc_mid, and across bands as s/(71.5 + s) with
+    // s = load_base_units + band, since its fixed capacitance is worth 71.5 load units
+    constexpr double fixed_units = 71.5;
+    constexpr double bottom = 256e6;
+    const auto shape = [](int band) {
+        const double units = load_base_units + band;
+        return units / (fixed_units + units);
+    };
+
     Tables tables;
     tables.vdd = 1.8;
     tables.temp = 27;
     tables.vc_top = 1.11;
     for (int band = 0; band < bands; ++band)
         for (double ve : {0.2, 0.6})
-            tables.tuning[band].push_back({ve, 1e9 * (ve / 0.4) * (16.0 + band) / 47});
+            tables.tuning[band].push_back({ve, bottom * (ve / 0.4) * shape(band) / shape(0)});
 
+    // steps and pump charges in the band whose V_e for each target is nearest vc_mid
     const double k0 = 300e-6;
     const double r0 = 1.0 / 16;
     tables.cf = 300e-12;
     tables.vc_mid_ve = 0.4;
     tables.preset_current = 300e-6;
-    for (double ve : {0.2, 0.4, 0.6}) {
-        const double charge = r0 * k0 * tables.cf * ve;
-        const double period = 1 / tables.frequency(16, ve);
-        tables.pump.push_back({16, ve, charge / (2 * period), charge, charge});
-    }
     for (double frequency : {400e6, 800e6}) {
         int band = 0;
         for (int candidate = 0; candidate < bands; ++candidate)
             if (std::abs(tables.ve_for(candidate, frequency) - 0.4) < std::abs(tables.ve_for(band, frequency) - 0.4))
                 band = candidate;
         tables.step.push_back({frequency, band, tables.ve_for(band, frequency), k0, r0 * k0, 0, k0, k0});
+        for (double ve : {0.2, 0.4, 0.6}) {
+            const double charge = r0 * k0 * tables.cf * ve;
+            const double period = 1 / tables.frequency(band, ve);
+            tables.pump.push_back({band, ve, charge / (2 * period), charge, charge});
+        }
     }
+
     tables.offset = 0;
     tables.delay = 1e-9;
     for (int band = 0; band < bands; ++band)
@@ -460,13 +470,13 @@ double Tables::charge(int band, double ve, bool up) const
         value = interpolate(ve, points[upper - 1]->ve, q(points[upper - 1]), points[upper]->ve, q(points[upper]));
     }
 
-    // other bands as I_S T, with I_S in 16 + band units
+    // other bands as I_S T, with I_S in load_base_units + band units
     if (band != measured) {
         const double f_measured = frequency(measured, ve);
         const double f_band = frequency(band, ve);
         if (f_band <= 0)
             return 0;
-        value *= (16.0 + band) / (16.0 + measured) * f_measured / f_band;
+        value *= (load_base_units + band) / (load_base_units + measured) * f_measured / f_band;
     }
     return value;
 }

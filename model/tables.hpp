@@ -8,6 +8,9 @@
 
 constexpr int bands = 32;
 
+// every band-scaled device (ring loads, square-law device, diode) has this base beside the band code's segments
+constexpr double load_base_units = 4;
+
 // units are SI throughout: V, Hz, A, C, F, s, and plain fractions for ppm figures
 struct TuningPoint {
     double ve;

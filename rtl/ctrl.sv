@@ -54,6 +54,9 @@ module ctrl (
     localparam logic [1:0] LOCK_WINDOWS = 2'd3;
     localparam logic [2:0] PINNED_STEPS = 3'd4;
 
+    // every band-scaled device has this base beside the binary segments of the band code
+    localparam logic [5:0] LOAD_BASE_UNITS = 6'd4;
+
     // acquisition, with gains in cycles of pumping at b = 16 per unit of period error and distances in 1/4096
     // An overshoot costs twice its length in pumping, so the first pull of a large error leans to the fast end of
     // the gains measured at the corners.
@@ -361,12 +364,16 @@ module ctrl (
     assign active = state != IDLE && state != FAIL;
 
     // band search
-    // A band's frequency grows less than in proportion to its 16 + band load units, so one count bounds every band
-    // left on the far side of the trial, and the search stops once they all fall on one side of the target.
+    // A band's frequency grows less than in proportion to its LOAD_BASE_UNITS + band load units, because the ring's
+    // fixed capacitance does not scale with the band, so one count bounds every band left on the far side of the
+    // trial, and the search stops once they all fall on one side of the target.
     logic [4:0]  trial_band;
     logic        trial_kept;
     logic [4:0]  lowest_band;
     logic [4:0]  highest_band;
+    logic [5:0]  lowest_units;
+    logic [5:0]  highest_units;
+    logic [5:0]  trial_units;
     logic [17:0] lowest_scaled;
     logic [17:0] highest_scaled;
     logic [17:0] trial_refused_scaled;
@@ -387,10 +394,13 @@ module ctrl (
     assign trial_kept = window_count <= SEARCH_COUNT;
     assign lowest_band = search_band;
     assign highest_band = trial_band | (search_bit - 5'd1);
-    assign lowest_scaled = {6'd0, window_count - 12'd1} * {12'd0, {1'b0, lowest_band} + 6'd16};
-    assign highest_scaled = {6'd0, window_count + 12'd1} * {12'd0, {1'b0, highest_band} + 6'd16};
-    assign trial_refused_scaled = ({6'd0, SEARCH_COUNT} + 18'd1) * (18'd16 + {13'd0, trial_band});
-    assign trial_kept_scaled = {6'd0, SEARCH_COUNT} * (18'd16 + {13'd0, trial_band});
+    assign lowest_units = LOAD_BASE_UNITS + {1'b0, lowest_band};
+    assign highest_units = LOAD_BASE_UNITS + {1'b0, highest_band};
+    assign trial_units = LOAD_BASE_UNITS + {1'b0, trial_band};
+    assign lowest_scaled = {6'd0, window_count - 12'd1} * {12'd0, lowest_units};
+    assign highest_scaled = {6'd0, window_count + 12'd1} * {12'd0, highest_units};
+    assign trial_refused_scaled = ({6'd0, SEARCH_COUNT} + 18'd1) * {12'd0, trial_units};
+    assign trial_kept_scaled = {6'd0, SEARCH_COUNT} * {12'd0, trial_units};
     assign all_faster = !trial_kept && lowest_scaled >= trial_refused_scaled;
     assign none_faster = trial_kept && highest_scaled < trial_kept_scaled;
     assign search_bounded = all_faster || (none_faster && !last_step);

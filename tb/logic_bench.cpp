@@ -302,6 +302,23 @@ std::string lock_from_reset(const Tables& tables, unsigned n)
     return text;
 }
 
+std::string lock_every_n(const Tables& tables)
+{
+    std::ostringstream text;
+    double slowest = 0;
+    for (unsigned n = 8; n <= 16; ++n) {
+        Bench bench(tables, straps_for(n), tables.vctl(0.25));
+        bench.release();
+        bench.expect(bench.run_until_locked(calibration_limit), "no lock within 100 us at N = " + std::to_string(n));
+        const double time = bench.since_release() * ref_period * 1e6;
+        slowest = std::max(slowest, time);
+        text << (n == 8 ? "" : ", ") << "N = " << n << format(" %.1f us", time) << " in band " << bench.controls().band;
+        hold_lock(bench, 1000);
+        bench.expect_no_false_lock();
+    }
+    return format("slowest %.1f us; ", slowest) + text.str();
+}
+
 // the search ends on the highest band that is not faster than the target at vc_mid, within one count of 64, or on
 // the band above it when that one counted nearer the target
 std::string band_search(const Tables& tables)
@@ -335,8 +352,10 @@ std::string band_search(const Tables& tables)
         text << (text.tellp() > 0 ? ", " : "") << "N = " << n << " band " << chosen;
     }
 
-    // a target beyond every band at vc_mid ends the search after its first step
-    for (const auto& [n, scale, end] : {std::tuple{8u, 2.5, 0u}, std::tuple{16u, 0.55, 31u}}) {
+    // a target beyond every band at vc_mid ends the search after its first step, with the end band running at a
+    // given share of the target there
+    for (const auto& [n, share, end] : {std::tuple{8u, 1.6, 0u}, std::tuple{16u, 0.6875, 31u}}) {
+        const double scale = share * n * ref_frequency / tables.frequency(static_cast<int>(end), tables.vc_mid_ve);
         Bench bench(tables, straps_for(n, 5));
         bench.loop().scale_ring(scale);
         bench.release();
@@ -346,22 +365,21 @@ std::string band_search(const Tables& tables)
         bench.expect(bench.read(address_band) == end, "band " + std::to_string(bench.read(address_band)) +
                                                           " chosen with the ring scaled by " + format("%.2f", scale));
     }
-    text << ", bands 0 and 31 after one step for targets beyond the bands";
+    text << ", bands 0 and 31 after one step for targets 1.6 times above and 0.69 times below them";
     return text.str();
 }
 
-// manual band 16 on a ring scaled so that vc_mid is off the target by the given fraction
-std::string acquisition(const Tables& tables, double offset, double integral = 1)
+// a manual band on a ring scaled so that vc_mid is off the target by the given fraction
+std::string acquisition(const Tables& tables, double offset, double integral = 1, unsigned n = 16, unsigned band = 16)
 {
-    const unsigned n = 16;
     const double target = n * ref_frequency;
-    Bench bench(tables, straps_for(n));
-    bench.loop().scale_ring(target * (1 + offset) / tables.frequency(16, tables.vc_mid_ve));
+    Bench bench(tables, straps_for(n, band));
+    bench.loop().scale_ring(target * (1 + offset) / tables.frequency(static_cast<int>(band), tables.vc_mid_ve));
     bench.loop().scale_integral(integral);
     bench.release();
     bench.run(3);
     bench.expect(!bench.write(address_ctrl, ctrl_en | ctrl_dcc_en | ctrl_manual), "CTRL write refused");
-    bench.expect(!bench.write(address_band, 16), "BAND write refused");
+    bench.expect(!bench.write(address_band, band), "BAND write refused");
 
     // the restart presets vctl, then acquires with the integral pump alone
     bench.expect(bench.run_until([&] { return bench.controls().preset; }, 5), "no preset after the BAND write");
@@ -380,7 +398,7 @@ std::string acquisition(const Tables& tables, double offset, double integral = 1
             if (controls.fll && !fll)
                 ++steps;
             fll = controls.fll;
-            if (controls.band != 16)
+            if (controls.band != band)
                 throw CaseFailure("band moved to " + std::to_string(controls.band) + " in manual mode");
             if (!controls.pump_en)
                 residual = bench.loop().state().frequency / target - 1;
@@ -391,11 +409,38 @@ std::string acquisition(const Tables& tables, double offset, double integral = 1
     bench.expect(std::abs(residual) < 0.004,
                  "hand-off " + format("%.2f %%", 100 * residual) + " off, beyond what the loop captures at b = 4");
     bench.expect(bench.run_until_locked(calibration_limit), "no lock after the hand-off");
-    const std::string text = describe_lock(bench) + ", " + std::to_string(steps) + " fll steps, hand-off " +
-                             format("%+.3f %%", 100 * residual) + " off";
+    const std::string text = format("from %+.1f %%, ", 100 * offset) + describe_lock(bench) + ", " +
+                             std::to_string(steps) + " fll steps, hand-off " + format("%+.3f %%", 100 * residual) +
+                             " off";
     hold_lock(bench, 500);
     bench.expect_no_false_lock();
     return text;
+}
+
+// The search leaves at most half a band step about the target, plus one count of 64, and the widest step between
+// adjacent bands at vc_mid sets the worst error. Above the target it is the upper band of that pair that is left.
+struct BandStep {
+    int band;
+    double error;
+};
+
+BandStep widest_step(const Tables& tables)
+{
+    BandStep widest{0, 0};
+    for (int band = 0; band + 1 < bands; ++band) {
+        const double ratio = tables.frequency(band + 1, tables.vc_mid_ve) / tables.frequency(band, tables.vc_mid_ve);
+        const double error = (ratio - 1) / (ratio + 1) + 1.0 / 64;
+        if (error > widest.error)
+            widest = {band, error};
+    }
+    return widest;
+}
+
+std::string acquire_band_step(const Tables& tables, int sign)
+{
+    const BandStep step = widest_step(tables);
+    const unsigned band = static_cast<unsigned>(sign > 0 ? step.band + 1 : step.band);
+    return acquisition(tables, sign * step.error, 1, 8, band) + ", N = 8";
 }
 
 // started in RESUME off frequency with no integral path, the loop slips; ctrl must never report lock, and
@@ -556,9 +601,11 @@ std::string lock_grid(const Tables& tables)
                 grid.push_back({ring, integral, n});
 
     // Beyond 1.6 times the speed the bottom band's pull at half the gain needs more than 100 us of pumping at
-    // b = 16, so the fast side is taken only where 400 MHz lies below the bottom band's window.
+    // b = 16, so the fast side is taken only where 400 MHz lies below the bottom band's window, with band 0 at
+    // 425 MHz at its slow end.
+    const double fastest = 425e6 / tables.frequency(0, window_low);
     for (double integral : integrals)
-        grid.push_back({2.5, integral, 8});
+        grid.push_back({fastest, integral, 8});
 
     std::vector<std::string> misses;
     int locks = 0;
@@ -679,10 +726,10 @@ std::string pinned(const Tables& tables)
            std::to_string(steps) + " fll steps, never locked";
 }
 
-// band 31 reaches 800 MHz only near the fast end of the control window
+// band 31 reaches 800 MHz only near the fast end of the control window, at V_e = 0.58 V
 std::string end_band(const Tables& tables)
 {
-    const double scale = 0.55;
+    const double scale = 800e6 / tables.frequency(bands - 1, 0.58);
     Bench bench(tables, straps_for(16));
     bench.loop().scale_ring(scale);
     bench.release();
@@ -892,11 +939,14 @@ int main()
     const std::vector<Case> cases = {
         {"lock_n8", [](const Tables& t) { return lock_from_reset(t, 8); }},
         {"lock_n16", [](const Tables& t) { return lock_from_reset(t, 16); }},
+        {"lock_every_n", lock_every_n},
         {"band_search", band_search},
         {"acquire_plus6", [](const Tables& t) { return acquisition(t, 0.06); }},
         {"acquire_minus6", [](const Tables& t) { return acquisition(t, -0.06); }},
         {"acquire_weak_pump", [](const Tables& t) { return acquisition(t, 0.06, 0.5); }},
         {"acquire_strong_pump", [](const Tables& t) { return acquisition(t, -0.06, 1.7); }},
+        {"acquire_step_plus", [](const Tables& t) { return acquire_band_step(t, 1); }},
+        {"acquire_step_minus", [](const Tables& t) { return acquire_band_step(t, -1); }},
         {"slipping", slipping},
         {"loss_phase", loss_phase},
         {"loss_frequency", loss_frequency},

@@ -99,8 +99,12 @@ void tables_files()
     const Tables loaded = Tables::load(path);
     CHECK_NEAR(loaded.vc_top, nominal.vc_top, 1e-12);
     CHECK_NEAR(loaded.cf, 300e-12, 1e-18);
-    CHECK_NEAR(loaded.frequency(16, 0.4), 1e9 * 32 / 47, 10);
-    CHECK_NEAR(loaded.charge(16, 0.4, true), r0 * k0 * 300e-12 * 0.4, 1e-21);
+    CHECK_NEAR(loaded.frequency(0, 0.4), 256e6, 10);
+    CHECK_NEAR(loaded.frequency(16, 0.4), 256e6 * (20 / 91.5) / (4 / 75.5), 10);
+    CHECK_NEAR(loaded.frequency(31, 0.6), 1.5 * 256e6 * (35 / 106.5) / (4 / 75.5), 10);
+    CHECK(loaded.step.size() == 2 && loaded.step.front().band == 2 && loaded.step.back().band == 10);
+    CHECK_NEAR(loaded.charge(2, 0.4, true), r0 * k0 * 300e-12 * 0.4, 1e-21);
+    CHECK_NEAR(loaded.charge(10, 0.6, false), r0 * k0 * 300e-12 * 0.6, 1e-21);
     CHECK_NEAR(loaded.proportional_step(800e6), k0, 1e-12);
     CHECK_NEAR(loaded.delay, 1e-9, 1e-18);
 
@@ -170,13 +174,17 @@ void interpolation()
     CHECK_NEAR(tables.slope(20, 0.5), 2250e6, 1);
     CHECK_NEAR(tables.ve_for(20, 975e6), 0.5, 1e-12);
 
-    const double measured = tables.charge(16, 0.4, true);
-    CHECK_NEAR(tables.charge(20, 0.4, true) / measured, (36.0 / 32) * tables.frequency(16, 0.4) / 750e6, 1e-12);
+    // band 10 is the measured band nearest to band 20, with 14 load units against 24
+    const double measured = tables.charge(10, 0.4, true);
+    CHECK_NEAR(tables.charge(20, 0.4, true) / measured, (24.0 / 14) * tables.frequency(10, 0.4) / 750e6, 1e-12);
+    CHECK_NEAR(tables.charge(16, 0.4, true) / measured, 91.5 / 85.5, 1e-12);
     CHECK_NEAR(tables.charge(16, 0.8, false) / tables.charge(16, 0.6, false), (0.8 / 0.6) * (0.8 / 0.6) * 0.6 / 0.8,
                1e-12);
     CHECK_NEAR(tables.charge(16, -0.05, true), 0, 0);
 
-    tables.pump[1].q_dn *= 1.1;
+    for (auto& point : tables.pump)
+        if (point.band == 10 && point.ve == 0.4)
+            point.q_dn *= 1.1;
     CHECK_NEAR(tables.charge(16, 0.3, false) / tables.charge(16, 0.3, true), (1.125 + 2.475) / (1.125 + 2.25), 1e-12);
 
     tables.step[0].dtp = 200e-6;
@@ -189,8 +197,8 @@ void interpolation()
     CHECK(rows.size() == 2);
     for (const auto& row : rows)
         CHECK_NEAR(row.dti_model, r0 * k0, 1e-12);
-    CHECK(operating_band(Tables::nominal(), 800e6) == 22);
-    CHECK(operating_band(Tables::nominal(), 400e6) == 3);
+    CHECK(operating_band(Tables::nominal(), 800e6) == 10);
+    CHECK(operating_band(Tables::nominal(), 400e6) == 2);
 }
 
 void divider()
@@ -381,9 +389,10 @@ void filter()
     // leakage with both pumps idle
     {
         Tables tables = Tables::nominal();
+        const int tracked = operating_band(tables, 800e6);
         for (int band = 0; band < bands; ++band)
             for (auto& point : tables.leak[band])
-                point.current = band == 22 ? 100e-9 : -50e-9;
+                point.current = band == tracked ? 100e-9 : -50e-9;
         Setup setup = tracking(tables, 16, 800e6, 0);
         setup.held.pump_en = false;
         Loop loop(tables, setup);
