@@ -27,23 +27,31 @@ def operating_points(table, top, middle):
     return bands, {mhz: step.band_overdrive(table, band, mhz) for mhz, band in bands.items()}
 
 
+def preset_and_ends():
+    """vc_top and vc_mid (V) from the preset level's run, and the log of the end bands tuned at its V_e."""
+    top, middle = search.preset_level()
+    return top, middle, tuning.middle_run(top - middle)
+
+
 def blocks():
     failures = []
     futures = {}
     with concurrent.futures.ThreadPoolExecutor(workers()) as pool:
-        # longest first; the step and pump runs wait for the tuning table and the preset level
+        # longest first, except the preset level, which the end bands' run at vc_mid waits for, and the step and
+        # pump runs wait for both it and the tuning table
         if environment("SIGNOFF_PROCESS") == model.JITTER_PROCESS:
             futures["noise"] = pool.submit(noise.noise_run, 0)
+        futures["preset"] = pool.submit(preset_and_ends)
         for index in range(workers()):
             futures[f"tune{index}"] = pool.submit(tuning.tuning_run, index)
-        futures["preset"] = pool.submit(search.preset_level)
         futures["bbpd"] = pool.submit(bbpd.bbpd_run, 0)
         futures["leak"] = pool.submit(leak.leak_run, 0)
 
         bands = pump_bands = None
         try:
-            table = tuning.tuning([futures[f"tune{index}"].result() for index in range(workers())])
-            bands, overdrives = operating_points(table, *futures["preset"].result())
+            top, middle, ends = futures["preset"].result()
+            table = tuning.tuning([futures[f"tune{index}"].result() for index in range(workers())], ends, top, middle)
+            bands, overdrives = operating_points(table, top, middle)
             pump_bands = list(dict.fromkeys(bands.values()))
             # a target's runs are the longer the faster its band
             for mhz in step.TARGETS_MHZ:

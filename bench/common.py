@@ -11,6 +11,9 @@ import time
 ROOT = pathlib.Path.cwd()
 TXMEAS = ROOT / "build/model/txmeas"
 
+# every band-scaled device (ring loads, square-law device, diode) has this base beside the band code's segments
+LOAD_BASE_UNITS = 4
+
 
 def cores():
     return len(os.sched_getaffinity(0))

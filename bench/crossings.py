@@ -485,7 +485,7 @@ def tuning_curves_bench():
         return 1
 
     def curves():
-        cases = tuning.tuning_cases(points=CURVE_POINTS, middles=())
+        cases = tuning.tuning_cases(points=CURVE_POINTS)
         with concurrent.futures.ThreadPoolExecutor(workers()) as pool:
             runs = [pool.submit(tuning.tuning_run, index, cases, "curve") for index in range(workers())]
             preset = pool.submit(search.preset_level)

@@ -1,7 +1,7 @@
 import math
 import re
 
-from common import BenchError, compose, read_rows, report, simulate, supply, tables, write_table
+from common import LOAD_BASE_UNITS, BenchError, compose, read_rows, report, simulate, supply, tables, write_table
 
 LEAK_DECK = "bench/tb_leak.sp"
 BANDS = range(32)
@@ -97,6 +97,14 @@ def read_pump_table(path):
     return {band: checked_charge(found, f"{path} in band {band}") for band, found in sorted(complete.items())}
 
 
+def tuning_frequency(path):
+    """f(band, V_e) from tables/tuning.txt, which the blocks bench writes before the pump table."""
+    from tuning import band_frequency
+
+    table = {(round(row["band"]), row["ve_v"]): row["f_mhz"] for row in read_rows(path, ("band", "ve_v", "f_mhz"))}
+    return lambda band, overdrive: band_frequency(table, band, overdrive)
+
+
 def checked_charge(found, source):
     for overdrive in POINTS:
         if overdrive not in found:
@@ -106,15 +114,33 @@ def checked_charge(found, source):
     return {overdrive: found[overdrive] for overdrive in POINTS}
 
 
-def worst_share(leakage, charge):
+def band_charge(charge, band, overdrive, frequency=None):
+    """Up and dn charge (fC) of one window in a band, from the measured band nearest to it.
+
+    I_S has LOAD_BASE_UNITS + band units and the window lasts two ring periods, so the charge scales as the units
+    over the ring's frequency, frequency(band, V_e) in any unit. Without the frequencies the factor is taken as
+    min(1, units over the measured band's units), a lower bound because a band's frequency rises with the band but
+    less than in proportion to its units."""
+    nearest = min(charge, key=lambda measured: (abs(measured - band), measured))
+    up, down = charge[nearest][overdrive]
+    units = (LOAD_BASE_UNITS + band) / (LOAD_BASE_UNITS + nearest)
+    if frequency is None:
+        factor = min(1.0, units)
+    else:
+        here = frequency(band, overdrive)
+        if not here > 0:
+            raise BenchError(f"band {band} has no ring frequency at V_e = {overdrive} V to scale the window charge")
+        factor = units * frequency(nearest, overdrive) / here
+    return up * factor, down * factor
+
+
+def worst_share(leakage, charge, frequency=None):
     """Largest leakage as a percentage of the average pump current that opposes it, with its band and V_e.
 
-    A positive leakage raises vctl and is undone by up windows, a negative one by dn windows. The charge is taken
-    from the measured band nearest to each band, since I_S*T hardly moves with band."""
+    A positive leakage raises vctl and is undone by up windows, a negative one by dn windows."""
     worst = None
     for (band, overdrive), (net, _, _) in sorted(leakage.items()):
-        nearest = min(charge, key=lambda measured: (abs(measured - band), measured))
-        up, down = charge[nearest][overdrive]
+        up, down = band_charge(charge, band, overdrive, frequency)
         opposing_na = (up if net > 0 else down) * 1e-15 / REFERENCE_PERIOD * 1e9
         share = 100 * abs(net) / opposing_na
         if worst is None or share > worst[0]:
@@ -125,20 +151,23 @@ def worst_share(leakage, charge):
 def leak(log):
     leakage = parse_leakage(log)
     pump_table = tables() / "pump.txt"
+    frequency = None
     if pump_table.exists():
         charge = read_pump_table(pump_table)
+        frequency = tuning_frequency(tables() / "tuning.txt")
     elif re.search(r"(?m)^charge ", log):
         charge = parse_charge(log)
     else:
         raise BenchError("the share of the pump current needs tables/pump.txt, which tb_pump writes first")
     print(f"window charge from {'tables/pump.txt' if pump_table.exists() else 'the deck'} in band "
-          f"{', '.join(map(str, charge))}")
+          f"{', '.join(map(str, charge))}, scaled to the other bands "
+          f"{'by the tuning table' if frequency else 'by its lower bound'}")
     write_table("leak.txt", ["band", "ve_v", "leak_na"],
                 [(band, overdrive, leakage[band, overdrive][0]) for band, overdrive in sorted(leakage)])
     largest = max(leakage.items(), key=lambda item: abs(item[1][0]))
     (band, overdrive), (net, ring, pump) = largest
     print(f"largest leakage {net:.4g} nA in band {band} at V_e = {overdrive} V (ring {ring:.4g} nA, pump_i {pump:.4g} nA)")
-    share, band, overdrive = worst_share(leakage, charge)
+    share, band, overdrive = worst_share(leakage, charge, frequency)
     print(f"largest share of the pump current in band {band} at V_e = {overdrive} V")
     tau = parse_tau(log)
     (band, overdrive), longest = max(tau.items(), key=lambda item: item[1])

@@ -18,7 +18,7 @@ def operating_bands(table, preset_ve):
     """The band that ctrl's search picks for each target with vctl at the preset level, from the tuning table.
 
     The table holds every band at the ends of the control window, so each trial band's frequency at the preset
-    V_e is interpolated between them (bands 0 and 31 also hold V_e = 0.4 V)."""
+    V_e is interpolated between them, except in bands 0 and 31, which the table also holds at that V_e."""
     return {mhz: search_band(lambda band: band_frequency(table, band, preset_ve), mhz) for mhz in TARGETS_MHZ}
 
 

@@ -1,6 +1,7 @@
 import math
 import re
 
+import search
 from common import BenchError, compose, report, simulate, supply
 
 TEMPHOLD_DECK = "bench/tb_temphold.sp"
@@ -8,10 +9,6 @@ COLD = -40
 HOT = 125
 TARGETS = (400, 800)
 WINDOW = (0.2, 0.6)
-
-# the band search keeps a trial bit while the 64-cycle count of fb falls short of 64, that is while the
-# ring runs below the target, so it ends on the highest band below the target, or on band 0
-SEARCH_BITS = (16, 8, 4, 2, 1)
 
 # steps on V_e, with every simulated point kept inside the range where the ring still runs
 SECANT_STEPS = 3
@@ -103,15 +100,15 @@ class Ring:
 
 
 def search_bands(frequency, mids):
-    """Band that the binary search picks for each (temperature, target) with vctl at that temperature's vc_mid."""
-    chosen = {(temp, target): 0 for temp in mids for target in TARGETS}
-    for bit in SEARCH_BITS:
-        keys = list(chosen)
-        found = frequency([(temp, chosen[temp, target] + bit, mids[temp]) for temp, target in keys])
-        for (temp, target), value in zip(keys, found):
-            if value < target:
-                chosen[temp, target] += bit
-    return chosen
+    """Band that ctrl's search picks for each (temperature, target) with vctl at that temperature's vc_mid, one
+    round of trials a run. It ends on the nearer of the last kept band and the band above it, which matters with
+    band steps of up to a quarter."""
+    def frequencies(trials):
+        keys = list(trials)
+        found = frequency([(temp, trials[temp, target], mids[temp]) for temp, target in keys])
+        return dict(zip(keys, found))
+
+    return search.search_bands(frequencies, {(temp, target): target for temp in mids for target in TARGETS})
 
 
 def secant(first, second, target):

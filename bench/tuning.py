@@ -1,13 +1,22 @@
 import math
 import re
 
-from common import BenchError, compose, environment, report, simulate, supply, workers, write_constants, write_table
+from common import LOAD_BASE_UNITS, BenchError, compose, environment, report, simulate, supply, workers
+from common import write_constants, write_table
 
 # tuning table
 BANDS = range(32)
+END_BANDS = (BANDS[0], BANDS[-1])
 WINDOW_ENDS = (0.2, 0.6)
-VC_MID = 0.4
 VCO_DECK = "bench/tb_vco.sp"
+
+# the ring's fixed capacitance in load units, which sets how its frequency grows with the band (an earlier drawing
+# of the redesigned ring, extracted, at tt)
+FIXED_UNITS = 71.5
+
+# The tuning runs and the preset level's run take the control window's top from the same threshold probe, so they
+# agree to the solver's tolerance.
+TOP_AGREEMENT = 1e-5
 
 # steps a ring period in the tuning runs, never finer than 10 ps, and the factor by which a step set from the coarse
 # run may exceed that before the case is run again. At ss the table read 0.03 % below the 10 ps runs on average and
@@ -76,23 +85,33 @@ def tuning_control(cases):
     return "\n".join(lines)
 
 
-def tuning_cases(bands=BANDS, points=WINDOW_ENDS, middles=(BANDS[0], BANDS[-1])):
-    """Every band at the ends of its window, where f is close to linear in V_e between them, and the end bands
-    at vc_mid as well."""
-    cases = [(band, overdrive) for band in bands for overdrive in points]
-    cases += [(band, VC_MID) for band in middles]
-    return sorted(cases)
+def tuning_cases(bands=BANDS, points=WINDOW_ENDS):
+    """Every band at the ends of its window, where f is close to linear in V_e between them."""
+    return sorted((band, overdrive) for band in bands for overdrive in points)
+
+
+def middle_cases(overdrive):
+    """The end bands at the preset level's V_e, for the rows at vc_mid."""
+    if not (math.isfinite(overdrive) and overdrive > 0):
+        raise BenchError(f"the end bands cannot be tuned at a preset level of V_e = {overdrive} V")
+    return [(band, overdrive) for band in END_BANDS]
+
+
+def case_weight(band, overdrive):
+    """A case's share of a run, which follows its steps and so the ring's frequency, about
+    s/(FIXED_UNITS + s)*V_e with s = LOAD_BASE_UNITS + band."""
+    units = LOAD_BASE_UNITS + band
+    return units / (FIXED_UNITS + units) * overdrive
 
 
 def shares(cases, count):
-    """The cases split into count runs of about equal length, each case weighted by its steps, which grow with the
-    ring's frequency, roughly (16 + band)*V_e."""
+    """The cases split into count runs of about equal length, the heaviest first."""
     runs = [[] for _ in range(count)]
     loads = [0.0] * count
-    for band, overdrive in sorted(cases, key=lambda case: (-(16 + case[0]) * case[1], case)):
+    for band, overdrive in sorted(cases, key=lambda case: (-case_weight(*case), case)):
         lightest = loads.index(min(loads))
         runs[lightest].append((band, overdrive))
-        loads[lightest] += (16 + band) * overdrive
+        loads[lightest] += case_weight(band, overdrive)
     return [sorted(run) for run in runs]
 
 
@@ -101,25 +120,39 @@ def tuning_run(index, cases=None, name="tune"):
     return simulate(f"{name}{index}", compose(VCO_DECK, tuning_control(shares(cases, workers())[index])))
 
 
-def collect(logs, cases):
-    """The frequency of every case and the ring's vc_top, written to tables/tuning.txt and tables/ring.txt."""
+def middle_run(overdrive, name="tunemid"):
+    """The end bands tuned at exactly the preset level's V_e, in a run of their own once that level is known."""
+    return simulate(name, compose(VCO_DECK, tuning_control(middle_cases(overdrive))))
+
+
+def collect(logs, cases, top=None):
+    """The frequency of every case and the ring's vc_top, written to tables/tuning.txt and tables/ring.txt. A top
+    given from another deck must agree with the runs' own."""
     table = {}
     tops = []
     for log in logs:
         tops += [float(value) for value in re.findall(r"(?m)^vc_top (\S+)", log)]
         for band, overdrive, frequency in re.findall(r"(?m)^tune (\d+) (\S+) (\S+)", log):
-            table[int(band), float(overdrive)] = float(frequency)
+            try:
+                table[int(band), float(overdrive)] = float(frequency)
+            except ValueError:
+                raise BenchError(f"unreadable tuning line for band {band} at V_e = {overdrive}") from None
     if set(table) != set(cases) or not all(math.isfinite(value) and value > 0 for value in table.values()):
-        raise BenchError(f"the tuning table has {len(table)} of {len(cases)} frequencies")
+        raise BenchError(f"the tuning table has {len(table)} of {len(set(cases))} frequencies")
     if not tops or max(tops) - min(tops) > 1e-6:
         raise BenchError(f"the tuning runs disagree on vc_top: {tops}")
+    if top is not None and abs(top - tops[0]) > TOP_AGREEMENT:
+        raise BenchError(f"the preset level's vc_top of {top:.6f} V differs from the tuning runs' {tops[0]:.6f} V")
     write_table("tuning.txt", ["band", "ve_v", "f_mhz"], [(band, overdrive, table[band, overdrive]) for band, overdrive in sorted(table)])
     write_constants("ring.txt", {"vdd_v": supply(), "temp_c": float(environment("SIGNOFF_TEMP")), "vc_top_v": tops[0]})
     return table
 
 
-def tuning(logs):
-    table = collect(logs, tuning_cases())
+def tuning(logs, middle_log, top, middle):
+    """The tuning table from the window runs and the end bands' run at the preset level (vc_top and vc_mid in V),
+    with the range figures."""
+    overdrive = top - middle
+    table = collect([*logs, middle_log], tuning_cases() + middle_cases(overdrive), top)
     low, high = WINDOW_ENDS
     for band in BANDS:
         print(f"band {band}: {table[band, low]:.1f} to {table[band, high]:.1f} MHz")
@@ -128,8 +161,9 @@ def tuning(logs):
     overlap = min(100 * (table[band, high] - table[band + 1, low]) / (table[band, high] - table[band, low])
                   for band in BANDS if band + 1 in BANDS)
     report("band_overlap_pct", overlap, 3)
-    report("vco_bottom_mid_mhz", table[0, VC_MID])
-    report("vco_top_mid_mhz", table[31, VC_MID])
+    report("vco_bottom_mid_mhz", table[END_BANDS[0], overdrive])
+    report("vco_top_mid_mhz", table[END_BANDS[1], overdrive])
+    report("vco_mid_ve_mv", 1000 * overdrive)
     return table
 
 
@@ -162,19 +196,20 @@ def band_overdrive(table, band, mhz):
 # the operating band alone, for the loop bench's model and its fitted ring
 
 FIT_POINTS = (0.2, 0.3, 0.4, 0.5, 0.6)
+FIT_MIDDLE = 0.4
 SHARE_STEP = 0.01
 LOAD_HZ = 10e6
 
 
 def fit_control(band):
-    """Tuning points of one band, the ring's sensitivities to vctl and vprop apart at vc_mid, and its small-signal
-    gate loads on both at vc_mid, from the ring's operating point with the ring held still."""
+    """Tuning points of one band, the ring's sensitivities to vctl and vprop apart at the window's middle, and its
+    small-signal gate loads on both there, from the ring's operating point with the ring held still."""
     lines = ["save v(outp) v(outn) v(vdd) v(probe_g) v(vctl) v(vprop) i(vmeasc) i(vp)",
              *threshold_lines(), *band_lines(band)]
     for overdrive in FIT_POINTS:
         lines += [f"let vnow = $top - {overdrive}", *frequency_lines(f"tune {band} {overdrive}")]
     # a let vector belongs to the plot that was current, so vmid is set again after each analysis
-    middle = f"let vmid = $top - {VC_MID}"
+    middle = f"let vmid = $top - {FIT_MIDDLE}"
     for name, vctl, vprop in (("prop_plus", "vmid", f"vmid - {SHARE_STEP}"), ("prop_minus", "vmid", f"vmid + {SHARE_STEP}"),
                               ("ctl_plus", f"vmid - {SHARE_STEP}", "vmid"), ("ctl_minus", f"vmid + {SHARE_STEP}", "vmid")):
         lines += [middle, *frequency_lines(f"share {name}", vctl, vprop)]

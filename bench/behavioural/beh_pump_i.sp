@@ -1,9 +1,9 @@
 .subckt beh_pump_i vctl up dn fll fup win pump_en preset boost[1] boost[0] band[4] band[3] band[2] band[1] band[0] isq vdd vss
-+ beta=2.8125e-6 mirror=0.125 copies=4 vtp=0.45 vsw=0.4 gpreset=1m
++ beta=4.5e-6 mirror=0.125 copies=4 vtp=0.45 vsw=0.4 gpreset=1m
 .func on(x) {0.5*(1+tanh((x-v(vdd,vss)/2)/0.02))}
 .func pos(x) {0.5*(x+sqrt(x*x+1e-6))}
 
-bunits units vss v = 16 + 16*on(v(band[4],vss)) + 8*on(v(band[3],vss)) + 4*on(v(band[2],vss)) + 2*on(v(band[1],vss)) + on(v(band[0],vss))
+bunits units vss v = 4 + 16*on(v(band[4],vss)) + 8*on(v(band[3],vss)) + 4*on(v(band[2],vss)) + 2*on(v(band[1],vss)) + on(v(band[0],vss))
 bgear gear vss v = 1 + 3*on(v(boost[0],vss))*(1-on(v(boost[1],vss))) + 15*on(v(boost[1],vss))
 bve ve vss v = pos(v(vdd,vctl) - vtp - vsw/2)
 
