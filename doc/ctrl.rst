@@ -67,13 +67,20 @@ vctl from 0 V to vc_mid in 2.6 to 3.2 µs. A vctl still on its way up makes the 
 refuses bits that the settled ring would keep.
 
 The band search is a binary search at vc_mid from the top bit down. Each step sets the next bit on trial, counts fb
-over 64 cycles and keeps the bit unless the count exceeds 64, since a higher band code gives a faster ring. A band's
-frequency grows less than in proportion to its 16 + band load units, which the tuning tables of the three corners
-show for every pair of bands at vc_mid, so one count also bounds the bands still open beyond the trial. The search
-stops early when this bound puts even the slowest open band at a count of 65 or more, and ends on that band, or puts
-the fastest open band below 64, and ends on that one. Otherwise it runs all five steps. The last kept trial is then
-the highest band that is not faster than the target, within one count (1.6 %), and the last refused trial is the
-band above it. The search ends on whichever of the two counted nearer 64, and writes it to BAND.
+over 64 cycles and keeps the bit unless the count exceeds 64, since a higher band code gives a faster ring. Every
+band-scaled device has a base of 4 units beside the code's binary segments (LOAD_BASE_UNITS), so a band has
+4 + band load units. Its frequency grows less than in proportion to them, because the ring's fixed capacitance does
+not scale with the band, so one count also bounds the bands still open beyond the trial. The search stops early
+when this bound puts even the slowest open band at a count of 65 or more, and ends on that band, or puts the fastest
+open band below 64, and ends on that one. Otherwise it runs all five steps. The last kept trial is then the highest
+band that is not faster than the target, within one count (1.6 %), and the last refused trial is the band above it.
+The search ends on whichever of the two counted nearer 64, and writes it to BAND.
+
+The search therefore leaves up to half a band step about the target, plus one count. A band adds a quarter of the
+units to band 0 and a thirty-fourth to band 30, so the steps are widest in the low bands, where 400 MHz lies. On the
+nominal tables (256 MHz in band 0 at vc_mid, growing as s/(71.5 + s) with s = 4 + band) the step from band 2 to
+band 3 around 400 MHz is 15.2 %, which leaves up to 8.6 %, and the widest step, from band 0 to band 1, is 23.4 %,
+which leaves up to 12.0 %. The logic bench acquires from ±12.0 % (cases acquire_step_plus and acquire_step_minus).
 
 Frequency acquisition counts fb with the divider aligned at the start of every window. A fine window of 256 cycles
 counts a frequency within about ±0.2 % as exactly 256. A coarse window of 64 cycles is used instead after a search
@@ -103,15 +110,34 @@ bench the pumps pass to the detector within ±0.33 % (model). This is inside wha
 At the hand-off the divider is aligned once more, so that the phase error starts within two ring periods, and the
 pumps pass to the detector at b = 4 and then at b = 1. The loop leaves b = 4 after the second window when up and dn
 balance within 16 in it, and after the third otherwise. A window in either gear whose fb count is not 64 returns
-the loop to frequency acquisition. On the nominal tables the loop locks 23 to 30 µs after rst_n rises (txloop lock
-on the nominal tables, model), after one or two fine windows.
+the loop to frequency acquisition. On the nominal tables the loop locks 23.0 to 34.3 µs after rst_n rises (txloop
+lock and the logic bench on the nominal tables, model), after one or two fine windows.
 
 Lock time from reset
 --------------------
 
 txloop lock runs ctrl in the loop model from a discharged filter at N = 8 to 16, in three sets of four start phases.
-The figures below are from the model with ``--seed 1`` (sets of seeds 1, 2 and 3), on the tables that the blocks
-bench (``signoff sim signoff/txclk.toml blocks``) wrote at each corner from the schematic with estimated wire loads.
+On the nominal tables it gives the times below with ``--seed 1`` (sets of seeds 1, 2 and 3), beside the logic
+bench's case lock_every_n, which starts each N once from vctl at V_e = 0.25 V with the first ref edge at time zero,
+and the band that the logic bench locked in. Both are figures of the model.
+
+======  ==============================  ==================  ======
+N       txloop lock, worst of 12 (µs)   lock_every_n (µs)   band
+======  ==============================  ==================  ======
+8       29.72                           28.4                2
+9       32.34                           32.3                3
+10      31.22                           31.2                4
+11      34.30                           23.0                5
+12      28.72                           28.7                6
+13      28.98                           29.0                7
+14      28.98                           29.0                8
+15      28.98                           29.0                9
+16      28.72                           28.7                10
+======  ==============================  ==================  ======
+
+The corner figures below are from the model with ``--seed 1`` on the tables that the blocks bench (``signoff sim
+signoff/txclk.toml blocks``) wrote at each corner from the schematic with estimated wire loads, with the ring
+before its redesign (loads of 16 + band units). They have not been taken again on the redesigned ring.
 
 ============  =================  ======
 corner        worst lock_us (N)  N = 8
@@ -289,25 +315,31 @@ results below are from the model, in the run of ``make logic`` on this source.
 ===================  ==============================================================================
 case                 result
 ===================  ==============================================================================
-lock_n8              locked 28.7 µs after the release, band 3
-lock_n16             locked 23.0 µs after the release, band 21
-band_search          bands 3, 10 and 21 for N = 8, 11 and 16, each the highest not above the target or the
+lock_n8              locked 28.4 µs after the release, band 2
+lock_n16             locked 28.7 µs after the release, band 10
+lock_every_n         locked at every N from 8 to 16, 23.0 to 32.3 µs after the release (table above)
+band_search          bands 2, 5 and 10 for N = 8, 11 and 16, each the highest not above the target or the
                      band above it where that one counted nearer, and bands 0 and 31 after one step for a
-                     ring scaled by 2.5 at N = 8 and by 0.55 at N = 16
-acquire_plus6        from +6 % in manual band 16, three pump steps, hand-off 0.106 % off, locked at 23.6 µs
-acquire_minus6       from −6 %, two pump steps, hand-off −0.009 % off, locked at 22.9 µs
-acquire_weak_pump    from +6 % with the integral pump at half its gain, five steps, locked at 38.9 µs
-acquire_strong_pump  from −6 % with the integral pump at 1.7 times its gain, three steps, locked at 26.2 µs
+                     ring scaled so that band 0 runs at 1.6 times the target at N = 8 and band 31 at 0.69
+                     times it at N = 16 (scales of 2.5 and 0.346)
+acquire_plus6        from +6 % in manual band 16, three pump steps, hand-off −0.052 % off, locked at 23.3 µs
+acquire_minus6       from −6 %, three pump steps, hand-off +0.146 % off, locked at 24.4 µs
+acquire_weak_pump    from +6 % with the integral pump at half its gain, four steps, locked at 34.6 µs
+acquire_strong_pump  from −6 % with the integral pump at 1.7 times its gain, two steps, locked at 26.8 µs
+acquire_step_plus    from +12.0 % in manual band 1 at N = 8, three pump steps, hand-off +0.208 % off, locked
+                     at 33.7 µs
+acquire_step_minus   from −12.0 % in manual band 0 at N = 8, three pump steps, hand-off −0.118 % off, locked
+                     at 39.2 µs
 slipping             never locked in RESUME from 1 to 6 % off with no integral path, cal_fail set
 loss_phase           lost 56 cycles after a 5 ns reference phase jump, relocked after 12.9 µs
 loss_frequency       lost 56 cycles after a 1 % reference step, relocked after 18.8 µs
-change_n             N = 16 to 15 while locked, locked low at once, relocked after 27.7 µs
+change_n             N = 16 to 15 while locked, locked low at once, relocked after 28.9 µs
 calibration_failure  a ring at a quarter of its speed, cal_fail after 6.2 µs from the first count at vc_mid,
                      never locked
-lock_grid            763 points, 735 locked (slowest 85.8 µs, at a ring 1.6 times fast with half the integral
-                     gain at N = 8), 28 outside the window ended in cal_fail, no miss
+lock_grid            763 points, 756 locked (slowest 81.1 µs, at a ring 1.6 times fast with half the integral
+                     gain at N = 10), 7 outside the window ended in cal_fail, no miss
 pinned               a dead integral pump in manual band 16 from +6 %, cal_fail after four steps (26.6 µs)
-end_band             band 31 locks at V_e = 0.582 V, with no cal_fail
+end_band             band 31 locks at V_e = 0.580 V, with no cal_fail
 registers            reset values, read-back, four illegal DIV writes refused, bad_write cleared, en cleared and
                      set, relock set and entered with en
 resume               pump_en 3 cycles after the release, locked 203 cycles after it
@@ -315,19 +347,26 @@ relock               locked 328 to 520 cycles after the release from ±0.2 and �
                      or loss, largest phase error 2.99 ns after the alignment
 ===================  ==============================================================================
 
+The acquisition cases from ±12.0 % take the widest band step of the nominal tables at vc_mid, from band 0 to band 1,
+and start from half of it about the target plus one count, in the band that the search leaves there: the upper band
+when the ring is fast and the lower one when it is slow. The scaled-ring cases take their scales from the tables, so
+that each keeps its premise on any nominal ring. end_band scales the ring so that band 31 gives 800 MHz at
+V_e = 0.58 V.
+
 The lock grid runs lock from reset from a discharged filter at every combination of a ring scaled by 0.45, 0.6 to
 1.6 in steps of 0.1, an integral pump scaled by 0.5 to 1.7 in steps of 0.2, and N = 8 to 16, with the start phase
-stepping through the four quarters of the reference period. It adds a ring 2.5 times fast at N = 8 for each gain,
-where 400 MHz lies below the bottom band's window. Targets that a ring faster than 1.6 times reaches in band 0 are
-left out, because at half the gain their pull needs more than 100 µs of pumping at b = 16. Note that a scaled ring
-also scales the integral step, because the pump's window lasts two ring periods, so the grid spans 0.2 to 3.8 times
-the nominal step. For
+stepping through the four quarters of the reference period. It adds a ring 3.32 times fast at N = 8 for each gain,
+which puts band 0 at 425 MHz at V_e = 0.2 V, so that 400 MHz lies below the bottom band's window. Targets that a ring
+faster than 1.6 times reaches in band 0 are left out, because at half the gain their pull needs more than 100 µs of
+pumping at b = 16. With the former fast point of 2.5 times, where 400 MHz needs V_e = 0.25 V in band 0 of the
+nominal tables, the gains of 0.5 and 0.7 ended in cal_fail after 100 µs in a run of the logic bench on this source. Note that a scaled ring also scales the integral step, because the pump's window lasts two ring periods, so
+the grid spans 0.15 to 3.8 times the nominal step. For
 each point the bench finds from the tables whether some band reaches the target inside the control window (V_e from
 0.2 to 0.6 V). Such a point must lock, hold for 1000 cycles within 100 ppm and show no false lock, and any other
 point must end in cal_fail without a lock. Every point that does neither is listed with its ring, gain, N, the V_e
 and band that the tables give, and what happened. The largest frequency error at a hand-off over the grid is
-+0.322 %.
+−0.322 %.
 
-The run reports ``failures = 0`` and ``cases = 18`` in about 3 s of CPU time. A copy of ctrl that declares lock
+The run reports ``failures = 0`` and ``cases = 21`` in about 3 s of CPU time. A copy of ctrl that declares lock
 on the detector's balance alone (tests/faults/ctrl_lock_on_balance.patch) fails the slipping case, which shows that
 the case catches the fault that the count rule removes.

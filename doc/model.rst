@@ -38,8 +38,10 @@ The integral pump moves vctl in each win by b·Q/C_f, half at the end of each of
 and up for dn. The sign comes from fup while fll is high and from the held bbpd sign while pump_en is high, and no
 charge moves otherwise. Q is the charge of one win at b = 1 from pump.txt, interpolated in V_e at the measured band
 nearest to the present one, and up and dn use their own columns. Beyond the measured V_e points Q follows I_S·T,
-that is V_e²/f. For another band, Q is scaled as I_S·T scales, by (16 + band)/(16 + band_pump) · f(band_pump,
-V_e)/f(band, V_e), because the square-law device has 16 + band units.
+that is V_e²/f. For another band, Q is scaled as I_S·T scales, by (4 + band)/(4 + band_pump) · f(band_pump,
+V_e)/f(band, V_e), because the square-law device has a base of 4 units beside the band code's segments
+(load_base_units in model/tables.hpp). The ring's fixed capacitance does not scale with the band, so its frequency
+grows less than in proportion to the units, and ΔTi/T grows with the band (as 71.5 + 4 + band on the nominal ring).
 
 Leakage from leak.txt, interpolated in V_e at the present band, moves vctl continuously by I_leak/C_f. While preset
 is high, vctl slews to vc_top − vc_mid_ve at I_preset/C_f. vctl is held between 0 and vdd.
@@ -82,9 +84,13 @@ start.txt     band, n, ve_v, freq_err_ppm,                start of the step resp
               phase_step_ps, release_ns                   release relative to the first shifted ref edge
 ============  ==========================================  ==========================================================
 
-Tables::nominal() builds the design's constants in code for the logic bench and the tests: a ring proportional to
-V_e and to the 16 + band load units with 1 GHz in band 31 at vc_mid, k0 = 300 ppm, r0 = 1/16, C_f = 300 pF,
-vc_mid at V_e = 0.4 V, vc_top = 1.11 V, a bbpd with no offset and 1 ns delay, and no leakage.
+Tables::nominal() builds the design's constants in code for the logic bench and the tests, on a ring shaped like
+the redesigned one. Its frequency is proportional to V_e, 256 MHz in band 0 at vc_mid, and grows across the bands
+as s/(71.5 + s) with s = 4 + band, so band 31 runs at 1588 MHz at vc_mid. These follow an earlier drawing of such a
+ring, extracted, at tt, whose fixed capacitance was worth about 71.5 load units. The other constants are
+k0 = 300 ppm, r0 = 1/16, C_f = 300 pF, vc_mid at V_e = 0.4 V, vc_top = 1.11 V, a bbpd with no offset and 1 ns delay,
+and no leakage. step.txt and pump.txt hold the band whose V_e for 400 and 800 MHz lies nearest vc_mid (bands 2
+and 10), with ΔTp/T = k0 and a window charge of r0·k0·C_f·V_e in both, so ΔTi/T = r0·k0 in those two bands.
 
 Commands
 --------
@@ -183,6 +189,9 @@ unless a case changes them.
 ======================================================  ===================================================================
 case                                                    expected
 ======================================================  ===================================================================
+nominal tables written and read back                    256 MHz in band 0 and 1056 MHz in band 16 at vc_mid, band 31
+                                                        as 35/106.5 against band 0's 4/75.5, steps in bands 2 and 10
+charge in bands 20 and 16 from band 10                  (24/14)·f10/f20 with band 20 made slower, and 91.5/85.5
 divider at N = 8 to 16                                  fb every N periods, win 4 + S periods after fb for 2 periods
 integral path alone, ref 6 ns late, b = 1, 4 and 16     ring frequency × (1 − b·r0·k0) per cycle over 40 cycles
 fll with fup at b = 16                                  ring frequency × (1 + 16·r0·k0) per cycle
@@ -204,7 +213,10 @@ worst case in both orders, with a failed case           the larger value, and th
 The txloop tests run each command on the nominal tables, run txmeas settle on the waves of RESUME and of the held
 pumps, check that a relock raises pump_en four cycles after its entry and locks without a fall, and check that an
 absent tables folder, a frequency that noise.txt lacks, a wrong option, both --held and --relock, and a garbled
-number fail with a message.
+number fail with a message. On a hundredth of the filter (tests/cases/loop_filter_hundredth.txt), whose integral
+step is six times the proportional one, every lock case must be printed as failed. A tenth of the filter no longer
+serves, because on the nominal tables of the redesigned ring some cases at N = 13 to 16 lock after 56 to 96 µs
+(txloop lock --seed 1, model).
 loop_rate prints the ring edges a second of a held loop, a loop with noise, and ctrl from reset to lock, and asserts
 nothing about time.
 
