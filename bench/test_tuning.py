@@ -6,6 +6,7 @@ import tempfile
 import unittest
 from unittest import mock
 
+import blocks
 import tuning
 from common import LOAD_BASE_UNITS, BenchError, values
 
@@ -107,6 +108,23 @@ class Table(unittest.TestCase):
         log = tune_log(tuning.middle_cases(1.1003 - 0.7503), ring)
         with self.assertRaisesRegex(BenchError, "vc_top"):
             self.run_tuning(log, top=1.1003, middle=0.7503)
+
+
+class Ends(unittest.TestCase):
+    def test_middle_run_at_the_preset_level(self):
+        with mock.patch("search.preset_level", return_value=(1.2, 0.85)), \
+                mock.patch("tuning.middle_run", return_value="tune 0 0.35 400\n") as run:
+            top, middle, log = blocks.preset_and_ends()
+        self.assertEqual((top, middle, log), (1.2, 0.85, "tune 0 0.35 400\n"))
+        run.assert_called_once()
+        self.assertAlmostEqual(run.call_args.args[0], 0.35)
+
+    def test_no_preset_level_runs_nothing(self):
+        with mock.patch("search.preset_level", side_effect=BenchError("the preset level run printed no levels")), \
+                mock.patch("tuning.middle_run") as run:
+            with self.assertRaisesRegex(BenchError, "no levels"):
+                blocks.preset_and_ends()
+        run.assert_not_called()
 
 
 if __name__ == "__main__":
