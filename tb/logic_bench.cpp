@@ -589,8 +589,10 @@ struct GridPoint {
     unsigned n;
 };
 
-// lock from reset over ring speed, integral gain and N: a target inside the control window of some band must lock
-// and hold, and one outside it must end in cal_fail without a lock
+// lock from reset at each point: a target inside the control window of some band must lock and hold, and one
+// outside it must end in cal_fail without a lock
+std::string run_grid(const Tables& tables, const std::vector<GridPoint>& grid);
+
 std::string lock_grid(const Tables& tables)
 {
     std::vector<GridPoint> grid;
@@ -606,7 +608,21 @@ std::string lock_grid(const Tables& tables)
     const double fastest = 425e6 / tables.frequency(0, window_low);
     for (double integral : integrals)
         grid.push_back({fastest, integral, 8});
+    return run_grid(tables, grid);
+}
 
+// The grid's fast side as it stood before the ring's base became 4 units: a ring 2.5 times fast, where 400 MHz now
+// lies inside band 0's window near V_e = 0.25 V, so every point must lock.
+std::string lock_grid_fast(const Tables& tables)
+{
+    std::vector<GridPoint> grid;
+    for (double integral : {0.5, 0.7, 0.9, 1.1, 1.3, 1.5, 1.7})
+        grid.push_back({2.5, integral, 8});
+    return run_grid(tables, grid);
+}
+
+std::string run_grid(const Tables& tables, const std::vector<GridPoint>& grid)
+{
     std::vector<std::string> misses;
     int locks = 0;
     int failures = 0;
@@ -922,6 +938,9 @@ std::string relock(const Tables& tables)
 struct Case {
     const char* name;
     std::function<std::string(const Tables&)> run;
+    // a case whose miss is known and listed with its reason in signoff/pending; it is run and printed, and counted
+    // apart from the failures
+    bool listed = false;
 };
 
 }  // namespace
@@ -953,6 +972,7 @@ int main()
         {"change_n", change_n},
         {"calibration_failure", calibration_failure},
         {"lock_grid", lock_grid},
+        {"lock_grid_fast", lock_grid_fast, true},
         {"pinned", pinned},
         {"end_band", end_band},
         {"registers", registers},
@@ -961,14 +981,20 @@ int main()
     };
 
     int failures = 0;
+    int listed = 0;
     bool crashed = false;
     for (const Case& item : cases) {
         try {
             const std::string detail = item.run(tables);
             std::printf("case %-20s pass  %s\n", item.name, detail.c_str());
         } catch (const CaseFailure& failure) {
-            ++failures;
-            std::printf("case %-20s MISS  %s\n", item.name, failure.what());
+            if (item.listed) {
+                ++listed;
+                std::printf("case %-20s LISTED MISS  %s\n", item.name, failure.what());
+            } else {
+                ++failures;
+                std::printf("case %-20s MISS  %s\n", item.name, failure.what());
+            }
         } catch (const std::exception& error) {
             ++failures;
             crashed = true;
@@ -977,6 +1003,7 @@ int main()
         std::fflush(stdout);
     }
     std::printf("failures = %d\n", failures);
+    std::printf("listed_misses = %d\n", listed);
     std::printf("cases = %zu\n", cases.size());
     return crashed ? 1 : 0;
 }
