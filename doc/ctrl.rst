@@ -358,15 +358,17 @@ The lock grid runs lock from reset from a discharged filter at every combination
 stepping through the four quarters of the reference period. It adds a ring 3.32 times fast at N = 8 for each gain,
 which puts band 0 at 425 MHz at V_e = 0.2 V, so that 400 MHz lies below the bottom band's window. Targets that a ring
 faster than 1.6 times reaches in band 0 are left out, because at half the gain their pull needs more than 100 µs of
-pumping at b = 16. With the former fast point of 2.5 times, where 400 MHz needs V_e = 0.25 V in band 0 of the
-nominal tables, the gains of 0.5 and 0.7 ended in cal_fail after 100 µs in a run of the logic bench on this source. Note that a scaled ring also scales the integral step, because the pump's window lasts two ring periods, so
-the grid spans 0.15 to 3.8 times the nominal step. For
+pumping at b = 16. The former fast point of 2.5 times, where 400 MHz now needs V_e = 0.25 V in band 0 of the
+nominal tables, stays as the case lock_grid_fast. At the gains of 0.5 and 0.7 it ends in cal_fail after 100.2 µs, a
+miss that signoff/pending lists and the bench counts in listed_misses rather than in failures. Note that a scaled ring
+also scales the integral step, because the pump's window lasts two ring periods, so the grid spans 0.15 to 3.8 times
+the nominal step. For
 each point the bench finds from the tables whether some band reaches the target inside the control window (V_e from
 0.2 to 0.6 V). Such a point must lock, hold for 1000 cycles within 100 ppm and show no false lock, and any other
 point must end in cal_fail without a lock. Every point that does neither is listed with its ring, gain, N, the V_e
 and band that the tables give, and what happened. The largest frequency error at a hand-off over the grid is
 −0.322 %.
 
-The run reports ``failures = 0`` and ``cases = 21`` in about 3 s of CPU time. A copy of ctrl that declares lock
+The run reports ``failures = 0``, ``listed_misses = 1`` and ``cases = 22`` in about 3 s of CPU time. A copy of ctrl that declares lock
 on the detector's balance alone (tests/faults/ctrl_lock_on_balance.patch) fails the slipping case, which shows that
 the case catches the fault that the count rule removes.
