@@ -1,0 +1,319 @@
+import math
+import sys
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20),
+    "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
+    "urpm": (79, 20), "polyres": (66, 13), "capm": (89, 44),
+    "li.label": (67, 5), "met1.label": (68, 5), "met2.label": (69, 5), "met3.label": (70, 5), "met4.label": (71, 5),
+}
+METALS = ["li", "met1", "met2", "met3", "met4"]
+WIDTH = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.30, "met4": 0.30}
+AREA = {"li": 0.0561, "met1": 0.083, "met2": 0.0676, "met3": 0.24, "met4": 0.24}
+
+# cut between a metal and the one above: size, spacing, enclosure below (all round, at two opposite sides)
+# and above
+CUTS = {
+    "li": ("mcon", 0.17, 0.19, (0.0, 0.0), (0.03, 0.06)),
+    "met1": ("via", 0.15, 0.17, (0.055, 0.085), (0.055, 0.085)),
+    "met2": ("via2", 0.20, 0.20, (0.04, 0.085), (0.065, 0.065)),
+    "met3": ("via3", 0.20, 0.20, (0.06, 0.09), (0.065, 0.065)),
+}
+
+SD = 0.29          # contacted source or drain, as the schematic's junction areas assume
+GAP = 0.21         # uncontacted gap between the gates of a stack
+ENDCAP = 0.13
+LICON = 0.17
+
+
+def grid(value):
+    return round(value / 0.005) * 0.005
+
+
+class Cell:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((grid(x1), grid(x2)))
+        y1, y2 = sorted((grid(y1), grid(y2)))
+        if x2 > x1 and y2 > y1:
+            self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(db.DBox(x1, y1, x2, y2))
+
+    def text(self, metal, name, x, y):
+        self.cell.shapes(self.layout.layer(*LAYERS[metal + ".label"])).insert(db.DText(name, grid(x), grid(y)))
+
+    def place(self, other, x, y, mirror=False, rotation=0):
+        trans = db.DCplxTrans(1, rotation, mirror, grid(x), grid(y))
+        self.cell.insert(db.DCellInstArray(other.cell.cell_index(), trans))
+
+    def bounds(self, *layers):
+        region = db.Region()
+        for layer in layers:
+            region += db.Region(self.cell.begin_shapes_rec(self.layout.layer(*LAYERS[layer])))
+        return region.bbox().to_dtype(self.layout.dbu)
+
+    def wire(self, metal, points, width=None):
+        half = (width or WIDTH[metal]) / 2
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            self.box(metal, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+    def pad(self, metal, x1, y1, x2, y2, horizontal=None):
+        """A box grown about its centre to the layer's least width and area, along its longer side or as told."""
+        least = WIDTH[metal]
+        x1, x2 = (x1, x2) if x2 - x1 >= least else ((x1 + x2 - least) / 2, (x1 + x2 + least) / 2)
+        y1, y2 = (y1, y2) if y2 - y1 >= least else ((y1 + y2 - least) / 2, (y1 + y2 + least) / 2)
+        if (x2 - x1) * (y2 - y1) < AREA[metal]:
+            if (x2 - x1 >= y2 - y1) if horizontal is None else not horizontal:
+                grow = AREA[metal] / (x2 - x1) + 0.01 - (y2 - y1)
+                y1, y2 = y1 - grow / 2, y2 + grow / 2
+            else:
+                grow = AREA[metal] / (y2 - y1) + 0.01 - (x2 - x1)
+                x1, x2 = x1 - grow / 2, x2 + grow / 2
+        self.box(metal, x1, y1, x2, y2)
+
+    def array(self, cut, size, space, x1, y1, x2, y2):
+        """As many cuts as fit in the box, centred in it; returns the box that they take."""
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        nx = max(1, int((x2 - x1 - size + 1e-6) / (size + space)) + 1)
+        ny = max(1, int((y2 - y1 - size + 1e-6) / (size + space)) + 1)
+        left = grid((x1 + x2 - nx * size - (nx - 1) * space) / 2)
+        bottom = grid((y1 + y2 - ny * size - (ny - 1) * space) / 2)
+        for i in range(nx):
+            for j in range(ny):
+                self.box(cut, left + i * (size + space), bottom + j * (size + space),
+                         left + i * (size + space) + size, bottom + j * (size + space) + size)
+        return left, bottom, left + nx * size + (nx - 1) * space, bottom + ny * size + (ny - 1) * space
+
+    def via(self, low, high, x, y, width=0.0, height=0.0, horizontal=True):
+        """Cuts from metal low up to metal high centred at x, y, as many as fit in width by height, with pads that
+        take the wider enclosure along x (horizontal) or along y."""
+        for below in METALS[METALS.index(low):METALS.index(high)]:
+            above = METALS[METALS.index(below) + 1]
+            cut, size, space, under, over = CUTS[below]
+            w, h = max(width, size), max(height, size)
+            left, bottom, right, top = self.array(cut, size, space, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+            for metal, (side, end) in ((below, under), (above, over)):
+                ex, ey = (end, side) if horizontal else (side, end)
+                self.pad(metal, left - ex, bottom - ey, right + ex, top + ey, horizontal)
+
+
+class Mos:
+    """Where a drawn device's terminals are: source and drain strip centres, and each gate group's li pad."""
+
+    def __init__(self):
+        self.sources, self.drains, self.gates, self.diff = [], [], [], None
+
+
+def mos(cell, x, y, model, w, l, groups, gate="top", source_end=None, drain_end=None, bars=True, first="source"):
+    """A row of gate fingers of width w and length l along x from x, y (lower left of the diffusion). Each entry of
+    groups is a gate net: a finger count, whose fingers share contacted sources and drains, or -n for a stack of n
+    fingers in series. A group's poly is joined above (gate "top") or below the diffusion and contacted to an li
+    pad. Source and drain strips run on met1 from the diffusion to source_end and drain_end, where bars join them."""
+    groups = [groups] if isinstance(groups, int) else groups
+    up = 1 if gate == "top" else -1
+    edge = y + w if up > 0 else y
+    far = y if up > 0 else y + w
+    result = Mos()
+    pmos = model.startswith("pfet")
+
+    # contacted regions and gate centres along the row
+    regions, centres, at = [x], [], x + SD
+    for count in groups:
+        fingers = []
+        for i in range(abs(count)):
+            fingers.append(at + l / 2)
+            at += l
+            if count < 0 and i < -count - 1:
+                at += GAP
+            else:
+                regions.append(at)
+                at += SD
+        centres.append(fingers)
+    length = at - x
+    result.diff = (x, y, x + length, y + w)
+    cell.box("diff", x, y, x + length, y + w)
+    cell.box("psdm" if pmos else "nsdm", x - 0.125, y - 0.125, x + length + 0.125, y + w + 0.125)
+    if pmos:
+        cell.box("nwell", x - 0.18, y - 0.18, x + length + 0.18, y + w + 0.18)
+    if model.endswith("lvt"):
+        cell.box("lvtn", x + SD - 0.18, y - 0.18, x + length - SD + 0.18, y + w + 0.18)
+
+    # gates, with one contacted bar a group
+    licon_low = edge + up * 0.24
+    licon_high = licon_low + up * LICON
+    for fingers in centres:
+        for centre in fingers:
+            cell.box("poly", centre - l / 2, far - up * ENDCAP, centre + l / 2, licon_high + up * 0.05)
+            cell.box("licon", centre - LICON / 2, licon_low, centre + LICON / 2, licon_high)
+        cell.box("poly", min(fingers[0] - l / 2, fingers[0] - 0.165), licon_low - up * 0.05,
+                 max(fingers[-1] + l / 2, fingers[-1] + 0.165), licon_high + up * 0.05)
+        li = (fingers[0] - 0.165, min(licon_low, licon_high), fingers[-1] + 0.165, max(licon_low, licon_high))
+        cell.box("li", *li)
+        result.gates.append(li)
+    cell.box("npc", centres[0][0] - 0.185, licon_low - up * 0.1, centres[-1][-1] + 0.185, licon_high + up * 0.1)
+
+    # sources and drains
+    count = max(1, int((w - 0.08 - LICON + 1e-6) / (2 * LICON)) + 1)
+    low = grid(y + w / 2 - (2 * count - 1) * LICON / 2)
+    high = low + (2 * count - 1) * LICON
+    for i, left in enumerate(regions):
+        centre = left + SD / 2
+        role = ["source", "drain"][(i + (first == "drain")) % 2]
+        for j in range(count):
+            cell.box("licon", centre - LICON / 2, low + j * 2 * LICON, centre + LICON / 2, low + j * 2 * LICON + LICON)
+        cell.box("li", centre - LICON / 2, low - 0.08, centre + LICON / 2, high + 0.08)
+        left, bottom, right, top = cell.array("mcon", 0.17, 0.19, centre - 0.085, low - 0.08, centre + 0.085, high + 0.08)
+        end = source_end if role == "source" else drain_end
+        y1, y2 = bottom - 0.06, top + 0.06
+        if end is not None:
+            y1, y2 = min(y1, end), max(y2, end)
+        cell.pad("met1", centre - 0.115, y1, centre + 0.115, y2, horizontal=False)
+        (result.sources if role == "source" else result.drains).append(centre)
+    for strips, end in ((result.sources, source_end), (result.drains, drain_end)):
+        if bars and end is not None and len(strips) > 1:
+            side = -1 if end < y else 1
+            cell.box("met1", strips[0] - 0.115, end, strips[-1] + 0.115, end + side * 0.23)
+    return result
+
+
+def tap(cell, x1, y1, x2, y2, kind, metal=True):
+    """A substrate (kind "p") or well (kind "n") tap over the box, with licons, li and met1."""
+    cell.box("tap", x1, y1, x2, y2)
+    cell.box("psdm" if kind == "p" else "nsdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    if kind == "n":
+        cell.box("nwell", x1 - 0.18, y1 - 0.18, x2 + 0.18, y2 + 0.18)
+    wide = x2 - x1 >= y2 - y1
+    inset = (0.12, 0.04) if wide else (0.04, 0.12)
+    box = cell.array("licon", LICON, LICON, x1 + inset[0], y1 + inset[1], x2 - inset[0], y2 - inset[1])
+    grow = (0.08, 0) if wide else (0, 0.08)
+    li = (box[0] - grow[0], box[1] - grow[1], box[2] + grow[0], box[3] + grow[1])
+    cell.box("li", *li)
+    if metal:
+        mcons = cell.array("mcon", 0.17, 0.19, *li)
+        cell.box("met1", mcons[0] - 0.06 * wide - 0.03 * (not wide), mcons[1] - 0.03 * wide - 0.06 * (not wide),
+                 mcons[2] + 0.06 * wide + 0.03 * (not wide), mcons[3] + 0.03 * wide + 0.06 * (not wide))
+    return li
+
+
+def resistor(cell, x, y, l, w=0.69):
+    """A res_xhigh_po of body length l along y from x, y (lower left of the body), with its slotted contacts in
+    heads of 2.16 um at both ends; returns the centres of the met1 pads at the bottom and the top."""
+    head = 2.16
+    cell.box("poly", x, y - head, x + w, y + l + head)
+    cell.box("polyres", x, y, x + w, y + l)
+    cell.box("psdm", x - 0.11, y - head - 0.05, x + w + 0.11, y + l + head + 0.05)
+    cell.box("npc", x - 0.095, y - head - 0.035, x + w + 0.095, y + l + head + 0.035)
+    cell.box("urpm", x - 0.29, y - head - 0.14, x + w + 0.29, y + l + head + 0.14)
+    ends = []
+    for outer, side in ((y - head, 1), (y + l + head, -1)):
+        cell.box("licon", x + w / 2 - 0.095, outer + side * 0.08, x + w / 2 + 0.095, outer + side * 2.08)
+        cell.box("li", x, outer, x + w, outer + side * head)
+        box = cell.array("mcon", 0.17, 0.19, x, outer + side * 0.1, x + w, outer + side * 2.06)
+        cell.box("met1", box[0] - 0.03, box[1] - 0.06, box[2] + 0.03, box[3] + 0.06)
+        ends.append((x + w / 2, outer + side * head / 2))
+    return ends
+
+
+def mim(cell, x, y, w, l):
+    """A cap_mim_m3_1 of w by l from x, y: the bottom plate on met3 around it and the top plate on met4 through a
+    via3 array; returns the plates' boxes (top, bottom)."""
+    cell.box("capm", x, y, x + w, y + l)
+    bottom = (x - 0.14, y - 0.14, x + w + 0.14, y + l + 0.14)
+    cell.box("met3", *bottom)
+    cell.array("via3", 0.2, 0.2, x + 0.14, y + 0.14, x + w - 0.14, y + l - 0.14)
+    top = (x, y, x + w, y + l)
+    cell.box("met4", *top)
+    return top, bottom
+
+
+def strip(cell, x, y1, y2, metal="met1"):
+    cell.box(metal, x - 0.115, y1, x + 0.115, y2)
+
+
+def switch(layout, name, width):
+    """One segment gate switch: the series pair from the source A to the gate net O through the middle M, held
+    at hold (H) while off, and the pull-up pair through U, with gates B and Bb. Ports: B and Bb on met2 tracks at
+    the left, H and A on met3 tracks through the cell, O on met2 at the right."""
+    cell = Cell(layout, name)
+    yn = 1.8
+    channel = yn + width
+    yp = channel + 1.2
+    heads = yp + width + 0.41
+    top = heads + 1.35
+
+    # nfets, gates below, and pfets, gates above
+    hm = mos(cell, 0.6, yn, "nfet_01v8", 0.42, 0.15, 1, gate="bottom")
+    hu = mos(cell, 1.6, yn, "nfet_01v8", 0.42, 0.15, 1, gate="bottom")
+    tn = mos(cell, 3.3, yn, "nfet_01v8", width, 0.15, 2, gate="bottom")
+    hp = mos(cell, 0.6, yp, "pfet_01v8_lvt", 0.42, 0.35, 1, gate="top")
+    up = mos(cell, 1.8, yp, "pfet_01v8", 0.42, 0.15, 2, gate="top")
+    strip(cell, up.sources[0], yp + 0.1, top - 0.3)
+    tp = mos(cell, 3.3, yp, "pfet_01v8_lvt", width, 0.35, 2, gate="top")
+    cell.box("nsdm", 0.475, yn - 0.125, tn.diff[2] + 0.125, yn + 0.545)
+    cell.box("psdm", 0.475, yp - 0.125, tp.diff[2] + 0.125, yp + 0.545)
+
+    # middle, hold and pull-up nets between the rows
+    strip(cell, 0.745, yn + 0.1, yp + 0.3)
+    for x in (hm.drains[0], hu.sources[0]):
+        strip(cell, x, yn + 0.1, channel + 0.28)
+    cell.box("met1", 1.07, channel + 0.015, 1.86, channel + 0.315)
+    strip(cell, hp.drains[0], channel + 0.05, yp + 0.3)
+    strip(cell, hu.drains[0], yn + 0.1, channel + 0.9)
+    strip(cell, up.drains[0], channel + 0.5, yp + 0.3)
+
+    # output, source and the series middle
+    strip(cell, tn.sources[0], yn - 1.05, yp + 0.3)
+    strip(cell, up.sources[1], channel + 0.6, yp + 0.3)
+    cell.box("met1", up.sources[1] - 0.115, channel + 0.6, tn.sources[0] + 0.115, channel + 0.83)
+    strip(cell, tn.sources[1], yn + 0.1, channel + 0.46)
+    cell.box("met1", tn.sources[1] - 0.115, channel + 0.17, tp.sources[1] + 0.115, channel + 0.46)
+    strip(cell, tp.sources[1], channel + 0.17, yp + 0.3)
+    strip(cell, tn.drains[0], yn + 0.1, channel + 0.95)
+    strip(cell, tp.drains[0], channel + 0.61, yp + 0.3)
+    cell.via("met1", "met2", 0.745, channel + 0.75, horizontal=False)
+    cell.via("met1", "met2", tn.drains[0], channel + 0.75, horizontal=False)
+    cell.wire("met2", [(0.745, channel + 0.75), (tn.drains[0], channel + 0.75)], 0.26)
+
+    # ports on upper metals
+    cell.via("met1", "met3", 1.6, channel + 0.165)
+    cell.wire("met3", [(1.6, 0), (1.6, top)])
+    cell.via("met1", "met3", 4.6, channel + 0.315)
+    cell.wire("met3", [(4.6, 0), (4.6, top)])
+    cell.via("met1", "met2", tn.sources[0], 0.9, horizontal=False)
+    cell.wire("met2", [(tn.sources[0], 0.9), (5.4, 0.9)], 0.26)
+
+    # gates
+    low = yn - 0.325
+    cell.via("li", "met1", hm.gates[0][0] + 0.165, low)
+    cell.wire("met1", [(hm.gates[0][0] + 0.165, low), (-0.2, low)], 0.23)
+    cell.via("met1", "met2", -0.2, low, horizontal=False)
+    cell.box("li", hu.gates[0][0], low - 0.085, tn.gates[0][2], low + 0.085)
+    cell.via("li", "met1", hu.gates[0][0] + 0.165, low)
+    cell.wire("met1", [(hu.gates[0][0] + 0.165, low), (hu.gates[0][0] + 0.165, 0.9), (0.2, 0.9)], 0.23)
+    cell.via("met1", "met2", 0.2, 0.9, horizontal=False)
+    high = yp + 0.42 + 0.325
+    cell.box("li", 0.1, high - 0.085, up.gates[0][2], high + 0.085)
+    cell.via("li", "met2", 0.2, high, horizontal=False)
+    cell.wire("met2", [(0.2, 0.9), (0.2, high)], 0.26)
+    gate_bar = yp + width + 0.325
+    cell.via("li", "met1", tp.gates[0][0] + 0.5, gate_bar)
+    cell.wire("met1", [(tp.gates[0][0] + 0.5, gate_bar), (tp.gates[0][0] + 0.5, heads + 0.45)], 0.23)
+    cell.via("met1", "met2", tp.gates[0][0] + 0.5, heads + 0.45)
+    cell.wire("met2", [(tp.gates[0][0] + 0.5, heads + 0.45), (-0.2, heads + 0.45), (-0.2, low)], 0.26)
+
+    # rails, taps and well
+    tap(cell, -0.5, 0.1, 5.2, 0.4, "p")
+    cell.box("met1", -0.6, 0.0, 5.4, 0.5)
+    tap(cell, -0.5, top - 0.4, 5.2, top - 0.1, "n")
+    cell.box("met1", -0.6, top - 0.5, 5.4, top)
+    cell.box("nwell", -0.7, yp - 0.45, 5.5, top + 0.1)
+    cell.ports = {"B": (0.2, 0.9), "Bb": (-0.2, low), "H": (1.6, channel + 0.165), "A": (4.6, channel + 0.315),
+                  "O": (5.3, 0.9), "vss": (0.0, 0.25), "vdd": (0.0, top - 0.25)}
+    cell.height = top
+    return cell
