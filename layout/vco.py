@@ -317,3 +317,125 @@ def switch(layout, name, width):
                   "O": (5.3, 0.9), "vss": (0.0, 0.25), "vdd": (0.0, top - 0.25)}
     cell.height = top
     return cell
+
+
+UNIT_W, UNIT_L = 0.42, 0.35
+LOAD_ROWS = [
+    # gates toward the channel below (down) or above (up); entries are (gate net, fingers), with -4 for a stack
+    # of four in series and its width
+    ("down", [("ctl16", 8)]),
+    ("channel", ["ctl16"], ["prop16"]),
+    ("up", [("ctl16", 4), ("prop16", 4)]),
+    ("rail",),
+    ("down", [("ctl8", 6), ("prop8", 2)]),
+    ("channel", ["ctl8", "prop8"], ["vctl", "vprop", "ctl4", "prop4"]),
+    ("up", [("vctl", 3), ("vprop", 1), ("ctl4", 3), ("prop4", 1)]),
+    ("rail",),
+    ("down", [("ctl2", -4, 2.52), ("ctl1", -4, 1.26)]),
+    ("channel", ["ctl2", "ctl1"], ["prop2", "prop1"]),
+    ("up", [("prop2", -4, 0.84), ("prop1", -4, 0.42)]),
+]
+MARGIN = 0.2
+BUS_PITCH = 0.4
+
+
+def load_column(layout, name):
+    """One load of the ring: its fingers in rows by gate net, each pair of rows facing a channel of met2 gate buses
+    that run across the column's whole width, sources on met1 vdd rails with well taps, and drains joined by met2
+    bars and a met3 strip down the column's middle. Returns the cell with .buses {net: y}, .rails [y],
+    .width and .height."""
+    cell = Cell(layout, name)
+    def length(row):
+        singles = sum(count for _, count, *_ in row if count > 0)
+        stacks = [-count for _, count, *_ in row if count < 0]
+        return ((singles * (UNIT_L + SD) + SD + 0.27) * (singles > 0)
+                + sum(count * UNIT_L + (count - 1) * GAP + 2 * SD + 0.27 for count in stacks) - 0.27)
+    width = grid(max(length(row[1]) for row in LOAD_ROWS if row[0] in ("up", "down")) + 2 * MARGIN)
+    cell.buses, cell.rails, cell.width = {}, [], width
+    bars = []
+
+    # heights from the bottom: the rail below, then each entry upwards
+    plan = [("rail",)] + list(reversed(LOAD_ROWS)) + [("rail",)]
+    y = 0.0
+    placed = []
+    for entry in plan:
+        if entry[0] == "rail":
+            placed.append((entry, y))
+            y += 0.84
+        elif entry[0] == "channel":
+            count = len(entry[1]) + len(entry[2])
+            placed.append((entry, y))
+            y += 0.96 + BUS_PITCH * count
+        else:
+            tall = max(item[2] if len(item) > 2 else UNIT_W for item in entry[1])
+            placed.append((entry, y))
+            y += tall
+    height = y
+    cell.height = height
+
+    stubs = []
+    for index, (entry, y) in enumerate(placed):
+        if entry[0] == "rail":
+            middle = y + 0.42
+            tap(cell, MARGIN, middle - 0.15, width - MARGIN, middle + 0.15, "n")
+            cell.box("met1", 0, middle - 0.25, width, middle + 0.25)
+            cell.rails.append(middle)
+        elif entry[0] == "channel":
+            upper, lower = entry[1], entry[2]
+            bottom, top = y, y + 0.96 + BUS_PITCH * (len(upper) + len(lower))
+            for k, net in enumerate(upper):
+                cell.buses[net] = top - 0.65 - BUS_PITCH * k
+            for k, net in enumerate(lower):
+                cell.buses[net] = bottom + 0.65 + BUS_PITCH * k
+            for net in upper + lower:
+                cell.box("met2", 0, cell.buses[net] - 0.13, width, cell.buses[net] + 0.13)
+        else:
+            gate = "top" if entry[0] == "up" else "bottom"
+            tall = max(item[2] if len(item) > 2 else UNIT_W for item in entry[1])
+            rail = placed[index + 1][1] + 0.42 if gate == "bottom" else placed[index - 1][1] + 0.42
+            x = MARGIN
+            singles_row = [item for item in entry[1] if item[1] > 0]
+            stacks = [item for item in entry[1] if item[1] < 0]
+            devices = []
+            if singles_row:
+                bottom = y if gate == "top" else y + tall - UNIT_W
+                bottom = y + tall - UNIT_W if gate == "top" else y
+                device = mos(cell, x, bottom, "pfet_01v8_lvt", UNIT_W, UNIT_L, [count for _, count in singles_row],
+                             gate=gate, source_end=rail)
+                devices.append((device, [net for net, _ in singles_row], bottom, UNIT_W))
+                x = device.diff[2] + 0.27
+            for k, (net, count, w) in enumerate(stacks):
+                bottom = y + tall - w if gate == "top" else y
+                device = mos(cell, x, bottom, "pfet_01v8_lvt", w, UNIT_L, [count], gate=gate, source_end=rail,
+                             first="drain" if k % 2 else "source")
+                devices.append((device, [net], bottom, w))
+                x = device.diff[2] + 0.27
+            # one drain bar a row, where every diffusion of the row lies
+            centre = y + tall - UNIT_W / 2 if gate == "top" else y + UNIT_W / 2
+            drains = []
+            for device, nets, bottom, w in devices:
+                for net, pad in zip(nets, device.gates):
+                    stubs.append((net, (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2, gate))
+                for drain in device.drains:
+                    cell.via("met1", "met2", drain, centre, horizontal=False)
+                drains += device.drains
+            bars.append((min(drains), max(drains), centre))
+            cell.box("psdm", MARGIN - 0.125, y - 0.125, x - 0.27 + 0.125, y + tall + 0.125)
+    # stubs from each gate pad to its bus
+    for net, x, y, gate in stubs:
+        cell.via("li", "met1", x, y)
+        target = cell.buses[net]
+        cell.box("met1", x - 0.18, y, x + 0.18, target + (0.13 if target > y else -0.13))
+        cell.via("met1", "met2", x, target)
+    # drains to the met3 strip down the middle
+    middle = width / 2
+    for left, right, y in bars:
+        cell.box("met2", min(left, middle) - 0.13, y - 0.15, max(right, middle) + 0.13, y + 0.15)
+        cell.via("met2", "met3", middle, y)
+    cell.wire("met3", [(middle, 0), (middle, height)])
+    cell.strap = 0.7
+    for rail in cell.rails:
+        cell.via("met1", "met4", cell.strap, rail, width=0.6)
+    cell.wire("met4", [(cell.strap, 0), (cell.strap, height)], 0.6)
+    cell.box("nwell", 0, -0.1, width, height + 0.1)
+    return cell
