@@ -439,3 +439,89 @@ def load_column(layout, name):
     cell.wire("met4", [(cell.strap, 0), (cell.strap, height)], 0.6)
     cell.box("nwell", 0, -0.1, width, height + 0.1)
     return cell
+
+
+PAIR = (2.0, 12, 0.15)      # finger width, fingers, length
+TAIL = (3.0, 4, 0.5)
+GAP_MIDDLE = 1.4
+
+
+def half(cell, column, x, top, name, gate_side):
+    """A load column with its input device below it, column bottom at top; returns the device and the y of the
+    drain bar."""
+    cell.place(column, x, top)
+    finger, count, length = PAIR
+    low = top - 1.0 - finger
+    device = mos(cell, x + (column.width - count * (length + SD) - SD) / 2, low, "nfet_01v8", finger, length, count,
+                 gate="bottom", drain_end=top - 0.75, source_end=low - 0.9)
+    cell.box("met1", device.drains[0] - 0.115, top - 0.785, device.drains[-1] + 0.115, top - 0.485)
+    cell.via("met1", "met2", x + column.width / 2, top - 0.635, width=0.8)
+    cell.via("met2", "met3", x + column.width / 2, top - 0.635, width=0.8)
+    cell.wire("met3", [(x + column.width / 2, top - 0.635), (x + column.width / 2, top + 0.2)])
+    pad = device.gates[0]
+    centre = (pad[1] + pad[3]) / 2
+    end = pad[2] + 0.9 if gate_side == "right" else pad[0] - 0.9
+    cell.box("li", min(end, pad[0]), pad[1], max(end, pad[2]), pad[3])
+    device.contact = (end - 0.2 if gate_side == "right" else end + 0.2, centre)
+    return device, low
+
+
+def bridge(cell, column, x1, x2, y):
+    """Buses, rails and well across a gap between two load columns whose bottoms are at y."""
+    for bus in column.buses.values():
+        cell.box("met2", x1, y + bus - 0.13, x2, y + bus + 0.13)
+    for rail in column.rails:
+        cell.box("met1", x1, y + rail - 0.25, x2, y + rail + 0.25)
+    cell.box("nwell", x1, y - 0.1, x2, y + column.height + 0.1)
+
+
+def stage(layout, name, column, replica=False):
+    """A differential stage (or with replica, the replica half-stage): load columns over the input pair, the
+    tail below them and the ports at its foot."""
+    cell = Cell(layout, name)
+    top = 9.0
+    width = column.width
+    left, middle_gate_y = None, None
+    if replica:
+        p, low = half(cell, column, 0, top, "minr", "right")
+        devices = [p]
+    else:
+        p, low = half(cell, column, 0, top, "minn", "right")
+        n, _ = half(cell, column, width + GAP_MIDDLE, top, "minp", "left")
+        devices = [p, n]
+        bridge(cell, column, width, width + GAP_MIDDLE, top)
+    right = cell.bounds("met1").right if replica else 2 * width + GAP_MIDDLE
+
+    # tail node between the pair's sources and the tail's drains
+    tail_bar = low - 0.9
+    first = min(d.sources[0] for d in devices)
+    last = max(d.sources[-1] for d in devices)
+    cell.box("met1", first - 0.115, tail_bar - 0.23, last + 0.115, tail_bar)
+    finger, count, length = TAIL
+    tail_width = count * (length + SD) + SD
+    centre = (first + last) / 2
+    tail_top = tail_bar - 0.55
+    tail = mos(cell, centre - tail_width / 2, tail_top - finger, "nfet_01v8", finger, length, count, gate="bottom",
+               first="drain", drain_end=tail_bar - 0.115, source_end=tail_top - finger - 1.0, bars=False)
+    rail = tail_top - finger - 1.0
+    cell.box("met1", tail.sources[0] - 0.115, rail - 0.5, tail.sources[-1] + 0.115, rail)
+    tap(cell, 0.2, rail - 0.4, right - 0.2, rail - 0.1, "p")
+    cell.box("met1", 0, rail - 0.5, right, rail)
+    cell.vss = rail - 0.25
+
+    # input gates, on met3 risers that run down past the rail
+    cell.gates = []
+    for device in devices:
+        x, y = device.contact
+        cell.via("li", "met3", x, y, horizontal=False)
+        cell.gates.append(x)
+    cell.gate_y = devices[0].contact[1]
+    cell.outs = [width / 2] if replica else [width / 2, width + GAP_MIDDLE + width / 2]
+    pad = tail.gates[0]
+    cell.box("li", pad[0] - 0.9, pad[1], pad[2], pad[3])
+    cell.vbn = (pad[0] - 0.7, (pad[1] + pad[3]) / 2)
+    cell.via("li", "met2", *cell.vbn, horizontal=False)
+    cell.width = right
+    cell.column_top = top
+    cell.low = rail - 0.5
+    return cell
