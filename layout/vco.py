@@ -1,3 +1,4 @@
+import collections
 import math
 import sys
 
@@ -90,9 +91,10 @@ class Cell:
                          left + i * (size + space) + size, bottom + j * (size + space) + size)
         return left, bottom, left + nx * size + (nx - 1) * space, bottom + ny * size + (ny - 1) * space
 
-    def via(self, low, high, x, y, width=0.0, height=0.0, horizontal=True):
+    def via(self, low, high, x, y, width=0.0, height=0.0, horizontal=True, grow=None):
         """Cuts from metal low up to metal high centred at x, y, as many as fit in width by height, with pads that
-        take the wider enclosure along x (horizontal) or along y."""
+        take the wider enclosure along x (horizontal) or along y, and grow to their least area the same way unless
+        grow names another way for a metal."""
         for below in METALS[METALS.index(low):METALS.index(high)]:
             above = METALS[METALS.index(below) + 1]
             cut, size, space, under, over = CUTS[below]
@@ -100,7 +102,7 @@ class Cell:
             left, bottom, right, top = self.array(cut, size, space, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
             for metal, (side, end) in ((below, under), (above, over)):
                 ex, ey = (end, side) if horizontal else (side, end)
-                self.pad(metal, left - ex, bottom - ey, right + ex, top + ey, horizontal)
+                self.pad(metal, left - ex, bottom - ey, right + ex, top + ey, (grow or {}).get(metal, horizontal))
 
 
 class Mos:
@@ -378,6 +380,7 @@ def load_column(layout, name):
         if entry[0] == "rail":
             middle = y + 0.42
             tap(cell, MARGIN, middle - 0.15, width - MARGIN, middle + 0.15, "n")
+            cell.box("nsdm", 0, middle - 0.275, width, middle + 0.275)
             cell.box("met1", 0, middle - 0.25, width, middle + 0.25)
             cell.rails.append(middle)
         elif entry[0] == "channel":
@@ -420,7 +423,7 @@ def load_column(layout, name):
                     cell.via("met1", "met2", drain, centre, horizontal=False)
                 drains += device.drains
             bars.append((min(drains), max(drains), centre))
-            cell.box("psdm", MARGIN - 0.125, y - 0.125, x - 0.27 + 0.125, y + tall + 0.125)
+            cell.box("psdm", 0, y - 0.125, width, y + tall + 0.125)
     # stubs from each gate pad to its bus
     for net, x, y, gate in stubs:
         cell.via("li", "met1", x, y)
@@ -451,6 +454,7 @@ def half(cell, column, x, top, name, gate_side):
     drain bar."""
     cell.place(column, x, top)
     finger, count, length = PAIR
+    cell.box("nsdm", x, top - 1.125 - finger, x + column.width, top - 0.875)
     low = top - 1.0 - finger
     device = mos(cell, x + (column.width - count * (length + SD) - SD) / 2, low, "nfet_01v8", finger, length, count,
                  gate="bottom", drain_end=top - 0.75, source_end=low - 0.9)
@@ -506,6 +510,7 @@ def stage(layout, name, column, replica=False):
     rail = tail_top - finger - 1.0
     cell.box("met1", tail.sources[0] - 0.115, rail - 0.5, tail.sources[-1] + 0.115, rail)
     tap(cell, 0.2, rail - 0.4, right - 0.2, rail - 0.1, "p")
+    cell.box("psdm", 0, rail - 0.525, right, rail + 0.025)
     cell.box("met1", 0, rail - 0.5, right, rail)
     cell.vss = rail - 0.25
 
@@ -524,4 +529,231 @@ def stage(layout, name, column, replica=False):
     cell.width = right
     cell.column_top = top
     cell.low = rail - 0.5
+    return cell
+
+
+TRACK_PITCH = 1.2
+
+
+def ring(layout, name):
+    """The four stages, the second pair mirrored, and the replica half-stage at the end, with every ring node's
+    link to the next stage drawn to the same length on met4 (a short link runs on past its end)."""
+    cell = Cell(layout, name)
+    column = load_column(layout, name + "_load")
+    unit = stage(layout, name + "_stage", column)
+    replica = stage(layout, name + "_replica", column, replica=True)
+    pitch = unit.width
+
+    # stages 1, 2, 4, 3 from the left, then the replica
+    origins = {1: (0, False), 2: (pitch, False), 4: (3 * pitch, True), 3: (4 * pitch, True)}
+    for number, (x, mirror) in origins.items():
+        cell.place(unit, x, 0, mirror=mirror, rotation=180 if mirror else 0)
+    replica_x = 4 * pitch + 0.6
+    cell.place(replica, replica_x, 0)
+    bridge(cell, column, 4 * pitch, replica_x, unit.column_top)
+
+    def at(number, local):
+        x, mirror = origins[number]
+        return x - local if mirror else x + local
+
+    # links: outp of a stage drives inp (the pair device under outn) of the next, outn drives inn; the last
+    # stage's outputs cross back to the first
+    links = []
+    for source, target in ((1, 2), (2, 3), (3, 4), (4, 1)):
+        outp, outn = (at(source, x) for x in unit.outs)
+        inn, inp = (at(target, x) for x in unit.gates)
+        if target == 1:
+            inn, inp = inp, inn
+        links += [(f"p{source}", outp, inp), (f"n{source}", outn, inn)]
+    length = max(abs(b - a) for _, a, b in links)
+    intervals = []
+    for net, a, b in links:
+        low, high = min(a, b), max(a, b)
+        if (low + high) / 2 < cell_middle(origins, pitch):
+            high = low + length
+        else:
+            low = high - length
+        intervals.append((net, a, b, low, high))
+    tracks = []
+    for net, a, b, low, high in sorted(intervals, key=lambda item: item[3]):
+        for track in tracks:
+            if track[-1][4] + 0.4 < low:
+                track.append((net, a, b, low, high))
+                break
+        else:
+            tracks.append([(net, a, b, low, high)])
+    band_top = unit.low - 0.6
+    bottom = band_top - TRACK_PITCH * len(tracks)
+    cell.links = {}
+    for k, track in enumerate(tracks):
+        y = band_top - 0.3 - TRACK_PITCH * k
+        for net, a, b, low, high in track:
+            cell.wire("met4", [(low, y), (high, y)])
+            for x in (a, b):
+                cell.via("met3", "met4", x, y, horizontal=False, grow={"met4": True})
+            cell.links[net] = (a, b, y)
+    for number in origins:
+        for local in unit.outs:
+            cell.wire("met3", [(at(number, local), unit.column_top), (at(number, local), bottom)])
+        for local in unit.gates:
+            cell.wire("met3", [(at(number, local), unit.gate_y), (at(number, local), bottom)])
+
+    # tail bias across the row, supplies
+    vbn_xs = [at(number, unit.vbn[0]) for number in origins] + [replica_x + replica.vbn[0]]
+    cell.wire("met2", [(min(vbn_xs) - 0.2, unit.vbn[1]), (max(vbn_xs) + 0.2, unit.vbn[1])], 0.28)
+    right = replica_x + replica.width
+    cell.box("met1", 0, unit.vss - 0.25, right, unit.vss + 0.25)
+    top = unit.column_top + column.height
+    straps = [at(number, x) for number in origins for x in (column.strap, column.width + GAP_MIDDLE + column.strap)]
+    straps.append(replica_x + column.strap)
+    cell.wire("met4", [(0, top + 0.6), (right, top + 0.6)], 0.8)
+    for x in straps:
+        cell.wire("met4", [(x, top - 0.5), (x, top + 0.6)], 0.6)
+
+    # replica input on vdd
+    gate_x = replica_x + replica.gates[0]
+    cell.wire("met3", [(gate_x, replica.gate_y), (gate_x, top + 0.6)])
+    cell.via("met3", "met4", gate_x, top + 0.6)
+    cell.column, cell.unit, cell.replica = column, unit, replica
+    cell.replica_x, cell.width, cell.top, cell.bottom = replica_x, right, top + 1.0, bottom
+    cell.rep = replica_x + replica.outs[0]
+    return cell
+
+
+def cell_middle(origins, pitch):
+    return 2.5 * pitch
+
+
+def rows(layout, name, lower, upper, tracks, spacing=1.6):
+    """Two rows of devices facing a channel of met2 tracks: lower (nfets, on a vss rail) and upper (pfets, on
+    a vdd rail). Each device is (model, finger width, length, fingers of each gate group, the net of each source or
+    drain region from the left, the net of each gate group); a region on the row's rail goes to it, the rest and the
+    gates (contacted at the device's ends) go to the net's track. tracks gives each net's track, counted from the
+    channel's middle: lower[net] for the lower row, upper[net] for the upper one; a net with both is joined on
+    met3 at its first lower connection."""
+    cell = Cell(layout, name)
+    pitch = 0.42
+    lower_tracks, upper_tracks = tracks
+    lower_height = max(w for _, w, *_ in lower)
+    rail_low = 0.25
+    base = 0.6 + 1.0
+    channel_low = base + lower_height + 0.75
+    middle = channel_low + pitch * len(set(lower_tracks.values())) + 0.3
+    channel_high = middle + 0.3 + pitch * len(set(upper_tracks.values()))
+    upper_base = channel_high + 0.75
+    upper_height = max(w for _, w, *_ in upper)
+    rail_high = upper_base + upper_height + 1.0 + 0.35
+    track_y = {("lower", net): middle - 0.3 - pitch * (k + 0.5) for net, k in lower_tracks.items()}
+    track_y |= {("upper", net): middle + 0.3 + pitch * (k + 0.5) for net, k in upper_tracks.items()}
+    connections = collections.defaultdict(list)
+    cell.devices = {}
+
+    for side, devices in (("lower", lower), ("upper", upper)):
+        x = 1.0
+        for model, w, l, groups, regions, gates in devices:
+            rail = "vss" if side == "lower" else "vdd"
+            y = base + lower_height - w if side == "lower" else upper_base
+            gate = "top" if side == "lower" else "bottom"
+            face = y + w if side == "lower" else y
+            device = mos(cell, x, y, model, w, l, groups, gate=gate)
+            centres = sorted(device.sources + device.drains)
+            for centre, net in zip(centres, regions):
+                end = (rail_low if side == "lower" else rail_high) if net == rail else track_y[side, net]
+                strip(cell, centre, min(y + w / 2, end), max(y + w / 2, end))
+                if net != rail:
+                    connections[side, net].append(centre)
+            for k, (pad, net) in enumerate(zip(device.gates, gates)):
+                left = k == 0 and len(gates) > 1
+                contact = device.diff[0] - 0.45 if left else device.diff[2] + 0.45
+                cell.box("li", min(contact - 0.2, pad[0]), pad[1], max(contact + 0.2, pad[2]), pad[3])
+                level = (pad[1] + pad[3]) / 2
+                cell.via("li", "met1", contact, level, horizontal=False)
+                cell.box("met1", contact - 0.13, min(level, track_y[side, net]), contact + 0.13,
+                         max(level, track_y[side, net]))
+                connections[side, net].append(contact)
+            cell.devices[len(cell.devices)] = device
+            x = device.diff[2] + spacing
+
+    # tracks, their vias, and the joints between the two halves
+    for (side, net), xs in connections.items():
+        y = track_y[side, net]
+        for x in xs:
+            cell.via("met1", "met2", x, y)
+        cell.box("met2", min(xs) - 0.2, y - 0.14, max(xs) + 0.2, y + 0.14)
+    joints = []
+    for net in sorted(set(lower_tracks) & set(upper_tracks)):
+        x = min(connections["lower", net])
+        while any(abs(x - other) < 0.75 for other in joints):
+            x += 0.75
+        joints.append(x)
+        for side in ("lower", "upper"):
+            y = track_y[side, net]
+            cell.via("met2", "met3", x, y, grow={"met3": False})
+            cell.box("met2", x - 0.2, y - 0.14, x + 0.2, y + 0.14)
+            connections[side, net].append(x)
+        cell.wire("met3", [(x, track_y["lower", net]), (x, track_y["upper", net])], 0.33)
+    for (side, net), xs in connections.items():
+        cell.box("met2", min(xs) - 0.2, track_y[side, net] - 0.14, max(xs) + 0.2, track_y[side, net] + 0.14)
+
+    # rails and taps
+    right = max(cell.bounds("diff").right, cell.bounds("met2").right) + 1.0
+    tap(cell, 0.3, rail_low - 0.15, right - 0.3, rail_low + 0.15, "p")
+    cell.box("met1", 0, rail_low - 0.25, right, rail_low + 0.25)
+    tap(cell, 0.3, rail_high - 0.15, right - 0.3, rail_high + 0.15, "n")
+    cell.box("met1", 0, rail_high - 0.25, right, rail_high + 0.25)
+    cell.box("nwell", 0, upper_base - 0.6, right, rail_high + 0.45)
+    cell.track_y, cell.connections = track_y, connections
+    cell.width, cell.height = right, rail_high + 0.45
+    cell.rails = (rail_low, rail_high)
+    return cell
+
+
+BIAS_LOWER = [
+    ("nfet_01v8", 2.0, 1.0, [1], ["vss", "nbias"], ["nbias"]),                       # xmbias
+    ("nfet_01v8", 0.5, 1.0, [1], ["vss", "atail"], ["nbias"]),                       # xmatail
+    ("nfet_01v8", 1.0, 1.0, [1], ["vss", "hbias"], ["nbias"]),                       # xmhn
+    ("nfet_01v8", 2.0, 0.5, [1, 1], ["am", "atail", "ao"], ["vref", "rep"]),         # xma1, xma2
+    ("nfet_01v8", 1.2, 0.5, [1], ["vss", "vbn"], ["vbn"]),                           # xma6
+    ("nfet_01v8", 2.0, 1.0, [2], ["hfold", "vss", "hold"], ["hfold"]),               # xmh3, xmh4
+    ("nfet_01v8", 5.0, 10.0, [2], ["vss", "vss", "vss"], ["ao"]),                    # xmcc
+]
+BIAS_UPPER = [
+    ("pfet_01v8_lvt", 2.0, 0.5, [2], ["am", "vdd", "ao"], ["am"]),                   # xma3, xma4
+    ("pfet_01v8_lvt", 2.0, 0.5, [4], ["vbn", "vdd", "vbn", "vdd", "vbn"], ["ao"]),   # xma5
+    ("pfet_01v8", 2.0, 1.0, [3], ["hbias", "vdd", "htail", "vdd"], ["hbias"]),       # xmhb, xmht
+    ("pfet_01v8_lvt", 4.0, 0.5, [1, 1], ["hfold", "htail", "hold"], ["vctl", "hold"]),  # xmh1, xmh2
+]
+BIAS_TRACKS = (
+    {net: k for k, net in enumerate(["am", "ao", "vbn", "hbias", "hfold", "hold", "atail", "nbias", "vref", "rep"])},
+    {net: k for k, net in enumerate(["am", "ao", "vbn", "hbias", "hfold", "hold", "htail", "vctl"])},
+)
+RESISTORS = [("vref", "vdd", 7.9), ("nbias", "vref", 10.6)]   # xr1, xr2: lower and upper ends, length
+
+
+def bias(layout, name):
+    """The swing reference, the swing amplifier and the vctl copy for the held middles."""
+    cell = rows(layout, name, BIAS_LOWER, BIAS_UPPER, BIAS_TRACKS)
+    x = cell.width + 0.5
+    rail_low, rail_high = cell.rails
+    for low, high, length in RESISTORS:
+        bottom = rail_low + 3.0
+        (bx, by), (tx, ty) = resistor(cell, x, bottom, length)
+        if high == "vdd":
+            cell.box("met1", tx - 0.2, ty, tx + 0.2, rail_high)
+        else:
+            cell.box("met1", tx, ty - 0.2, x + 1.4, ty + 0.2)
+        for net, px, py in ((low, bx, by), (high, x + 1.2, ty)):
+            if net == "vdd":
+                continue
+            target = cell.track_y["lower", net]
+            cell.via("met1", "met3", px, py, horizontal=False, grow={"met3": False})
+            cell.wire("met3", [(px, py), (px, target)], 0.33)
+            cell.via("met2", "met3", px, target, grow={"met3": False})
+            track_left = min(cell.connections["lower", net]) - 0.2
+            cell.box("met2", track_left, target - 0.14, px + 0.2, target + 0.14)
+        x += 0.69 + 2.0
+    cell.box("met1", cell.width - 0.1, rail_low - 0.25, x, rail_low + 0.25)
+    tap(cell, cell.width - 0.3, rail_low - 0.15, x - 0.3, rail_low + 0.15, "p")
+    cell.box("met1", cell.width - 0.1, rail_high - 0.25, x, rail_high + 0.25)
+    cell.width = x
     return cell
