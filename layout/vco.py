@@ -293,8 +293,8 @@ def switch(layout, name, width):
     # gates
     low = yn - 0.325
     cell.via("li", "met1", hm.gates[0][0] + 0.165, low)
-    cell.wire("met1", [(hm.gates[0][0] + 0.165, low), (-0.2, low)], 0.23)
-    cell.via("met1", "met2", -0.2, low, horizontal=False)
+    cell.wire("met1", [(hm.gates[0][0] + 0.165, low), (-0.45, low)], 0.23)
+    cell.via("met1", "met2", -0.45, low, horizontal=False)
     cell.box("li", hu.gates[0][0], low - 0.085, tn.gates[0][2], low + 0.085)
     cell.via("li", "met1", hu.gates[0][0] + 0.165, low)
     cell.wire("met1", [(hu.gates[0][0] + 0.165, low), (hu.gates[0][0] + 0.165, 0.9), (0.2, 0.9)], 0.23)
@@ -307,15 +307,16 @@ def switch(layout, name, width):
     cell.via("li", "met1", tp.gates[0][0] + 0.5, gate_bar)
     cell.wire("met1", [(tp.gates[0][0] + 0.5, gate_bar), (tp.gates[0][0] + 0.5, heads + 0.45)], 0.23)
     cell.via("met1", "met2", tp.gates[0][0] + 0.5, heads + 0.45)
-    cell.wire("met2", [(tp.gates[0][0] + 0.5, heads + 0.45), (-0.2, heads + 0.45), (-0.2, low)], 0.26)
+    cell.wire("met2", [(tp.gates[0][0] + 0.5, heads + 0.45), (-0.45, heads + 0.45), (-0.45, low)], 0.26)
 
     # rails, taps and well
     tap(cell, -0.5, 0.1, 5.2, 0.4, "p")
     cell.box("met1", -0.6, 0.0, 5.4, 0.5)
     tap(cell, -0.5, top - 0.4, 5.2, top - 0.1, "n")
     cell.box("met1", -0.6, top - 0.5, 5.4, top)
-    cell.box("nwell", -0.7, yp - 0.45, 5.5, top + 0.1)
-    cell.ports = {"B": (0.2, 0.9), "Bb": (-0.2, low), "H": (1.6, channel + 0.165), "A": (4.6, channel + 0.315),
+    cell.box("nwell", -0.8, yp - 0.45, 5.5, top + 0.1)
+    cell.yp = yp
+    cell.ports = {"B": (0.2, 0.9), "Bb": (-0.45, low), "H": (1.6, channel + 0.165), "A": (4.6, channel + 0.315),
                   "O": (5.3, 0.9), "vss": (0.0, 0.25), "vdd": (0.0, top - 0.25)}
     cell.height = top
     return cell
@@ -756,4 +757,108 @@ def bias(layout, name):
     tap(cell, cell.width - 0.3, rail_low - 0.15, x - 0.3, rail_low + 0.15, "p")
     cell.box("met1", cell.width - 0.1, rail_high - 0.25, x, rail_high + 0.25)
     cell.width = x
+    return cell
+
+
+SWITCH_WIDTH = {0: 0.42, 1: 0.42, 2: 1.0, 3: 2.0, 4: 4.0}   # series switches of each band bit, ctl and prop alike
+INVERTER = (0.42, 0.84)                                     # band decode, nfet and pfet widths
+PROP_X = 6.6
+
+
+def inverter(cell, x, bottom, top):
+    """The band decode inverter at x between the rails at bottom and top: returns (input x, output x)."""
+    n = mos(cell, x, bottom + 1.0, "nfet_01v8", INVERTER[0], 0.15, 1, gate="top", source_end=bottom + 0.25)
+    p = mos(cell, x, top - 1.0 - INVERTER[1], "pfet_01v8", INVERTER[1], 0.15, 1, gate="bottom", source_end=top - 0.25)
+    strip(cell, n.drains[0], bottom + 1.2, top - 1.0 - INVERTER[1] / 2)
+    gate_x = x - 0.45
+    for device in (n, p):
+        pad = device.gates[0]
+        cell.box("li", gate_x - 0.2, pad[1], pad[2], pad[3])
+        cell.via("li", "met1", gate_x, (pad[1] + pad[3]) / 2, horizontal=False)
+    cell.wire("met1", [(gate_x, (n.gates[0][1] + n.gates[0][3]) / 2), (gate_x, (p.gates[0][1] + p.gates[0][3]) / 2)], 0.26)
+    return gate_x, n.drains[0]
+
+
+def bit_slice(layout, name, bit):
+    """The decode inverter of one band bit and its two segment switches, ctl (from vctl) and prop (from vprop).
+    Ports on met4 at the right edge: O of ctl and of prop; band input on met1 at the inverter."""
+    cell = Cell(layout, name)
+    switch_cell = switch(layout, name + "_switch", SWITCH_WIDTH[bit])
+    height = switch_cell.height
+    cell.place(switch_cell, 0, 0)
+    cell.place(switch_cell, PROP_X, 0)
+    right = PROP_X + 5.4
+    cell.box("met1", -3.4, 0, right, 0.5)
+    cell.box("met1", -3.4, height - 0.5, right, height)
+    cell.box("nwell", -3.4, switch_cell.yp - 0.45, PROP_X + 5.5, height + 0.1)
+    tap(cell, -3.2, 0.1, -0.5, 0.4, "p")
+    tap(cell, -3.2, height - 0.4, -0.5, height - 0.1, "n")
+    band_x, out_x = inverter(cell, -2.3, 0.0, height)
+
+    # B (the band bit) and Bb (the inverter) to both switches: met2 to the near one, met4 over it to the other
+    b_x, b_y = switch_cell.ports["B"]
+    bb_x, bb_y = switch_cell.ports["Bb"]
+    y_b, y_bb = height / 2 + 0.4, height / 2 - 0.4
+    cell.via("met1", "met4", band_x, y_b, horizontal=False, grow={"met3": False, "met4": True})
+    cell.via("met2", "met4", b_x, y_b, horizontal=False, grow={"met3": False, "met4": True})
+    cell.via("met2", "met4", PROP_X + b_x, y_b, horizontal=False, grow={"met3": False, "met4": True})
+    cell.wire("met4", [(band_x, y_b), (PROP_X + b_x, y_b)])
+    cell.via("met1", "met4", out_x, y_bb, horizontal=False, grow={"met3": False, "met4": True})
+    cell.via("met2", "met4", bb_x, y_bb, horizontal=False, grow={"met3": False, "met4": True})
+    cell.via("met2", "met4", PROP_X + bb_x, y_bb, horizontal=False, grow={"met3": False, "met4": True})
+    cell.wire("met4", [(out_x, y_bb), (PROP_X + bb_x, y_bb)])
+
+    # outputs
+    o_x, o_y = switch_cell.ports["O"]
+    cell.via("met2", "met3", o_x, o_y, horizontal=False, grow={"met3": False})
+    cell.wire("met3", [(o_x, o_y), (o_x, o_y + 0.8)], 0.33)
+    cell.via("met3", "met4", o_x, o_y + 0.8, horizontal=False, grow={"met4": True})
+    cell.via("met2", "met4", PROP_X + o_x, o_y, horizontal=False, grow={"met3": False, "met4": True})
+    cell.wire("met4", [(o_x, o_y + 0.8), (right + 0.5, o_y + 0.8)])
+    cell.wire("met4", [(PROP_X + o_x, o_y), (right + 0.5, o_y)])
+    cell.ports = {"ctl": o_y + 0.8, "prop": o_y, "band": (band_x, y_b)}
+    cell.switch_cell, cell.width, cell.height = switch_cell, right + 0.5, height
+    return cell
+
+
+def bank(layout, name):
+    """The five bit slices stacked from band[0] up, with the held-middle (hold), vctl and vprop tracks running
+    through them and supply straps on met3. Returns the cell with .outputs {net: y of its met4 line at the right
+    edge}, .bands {bit: (x, y)}, .hold (x, y) at the foot, and .width, .height."""
+    cell = Cell(layout, name)
+    y = 0.0
+    cell.outputs, cell.bands = {}, {}
+    slices = []
+    for bit in range(5):
+        piece = bit_slice(layout, f"{name}_bit{bit}", bit)
+        cell.place(piece, 0, y)
+        slices.append((piece, y))
+        cell.outputs[f"ctl{1 << bit}"] = y + piece.ports["ctl"]
+        cell.outputs[f"prop{1 << bit}"] = y + piece.ports["prop"]
+        band_x, band_y = piece.ports["band"]
+        cell.bands[bit] = (band_x, y + band_y)
+        y += piece.height + 0.4
+    height = y - 0.4
+    width = slices[0][0].width
+
+    # tracks through the gaps, supply straps, and the ports of vctl, vprop and hold
+    for piece, bottom in slices[1:]:
+        for x in (1.6, 4.6, PROP_X + 1.6, PROP_X + 4.6):
+            cell.box("met3", x - 0.15, bottom - 0.5, x + 0.15, bottom + 0.1)
+    for x, net in ((2.6, "vss"), (3.4, "vdd"), (PROP_X + 2.6, "vss"), (PROP_X + 3.4, "vdd")):
+        for piece, bottom in slices:
+            rail = bottom + 0.25 if net == "vss" else bottom + piece.height - 0.25
+            cell.via("met1", "met3", x, rail, horizontal=True, grow={"met3": False})
+        cell.wire("met3", [(x, 0.25), (x, height - 0.25)], 0.33)
+    cell.supplies = {"vss": (2.6, 0.25), "vdd": (3.4, height - 0.25)}
+    for x, net in ((4.6, "vctl"), (PROP_X + 4.6, "vprop")):
+        cell.via("met3", "met4", x, height - 0.6, horizontal=False, grow={"met4": True})
+        cell.wire("met4", [(x, height - 0.6), (width, height - 0.6)] if net == "vprop" else
+                  [(x, height - 0.6), (x, height + 0.6), (width, height + 0.6)])
+        cell.outputs[net] = height - 0.6 if net == "vprop" else height + 0.6
+    for x in (1.6, PROP_X + 1.6):
+        cell.via("met3", "met4", x, 0.6, horizontal=False, grow={"met4": True})
+    cell.wire("met4", [(1.6, 0.6), (PROP_X + 1.6, 0.6)])
+    cell.hold = (1.6, 0.6)
+    cell.width, cell.height = width, height
     return cell
