@@ -339,7 +339,7 @@ LOAD_ROWS = [
     ("up", [("prop2", -4, 0.84), ("prop1", -4, 0.42)]),
 ]
 MARGIN = 0.2
-BUS_PITCH = 0.4
+BUS_PITCH = 0.42
 
 
 def load_column(layout, name):
@@ -862,3 +862,119 @@ def bank(layout, name):
     cell.hold = (1.6, 0.6)
     cell.width, cell.height = width, height
     return cell
+
+
+RISERS = ["vctl", "vprop", "ctl16", "prop16", "ctl8", "prop8", "ctl4", "prop4", "ctl2", "prop2", "ctl1", "prop1"]
+RISER_PITCH = 0.75
+TAPS = {"vctl": 17.55, "vprop": 18.45}   # heights in the bank where vctl and vprop leave their tracks
+
+
+def vco(layout):
+    top = Cell(layout, "vco")
+    row = ring(layout, "ring")
+    switches = bank(layout, "bank")
+    block = bias(layout, "bias")
+    column_top = row.unit.column_top
+
+    # bank at the left, its outputs rising or falling to the ring's buses
+    first_riser = -0.8 - RISER_PITCH * (len(RISERS) - 1)
+    bank_x = first_riser - 0.7 - switches.width
+    top.place(row, 0, 0)
+    top.place(switches, bank_x, 0)
+    outputs = dict(switches.outputs)
+    for net, x in (("vctl", 4.6), ("vprop", PROP_X + 4.6)):
+        y = TAPS[net]
+        top.via("met3", "met4", bank_x + x, y, horizontal=False, grow={"met4": True})
+        top.wire("met4", [(bank_x + x, y), (bank_x + switches.width, y)])
+        outputs[net] = y
+    for k, net in enumerate(RISERS):
+        x = first_riser + RISER_PITCH * k
+        start, bus = outputs[net], column_top + row.column.buses[net]
+        top.wire("met4", [(bank_x + switches.width, start), (x, start)])
+        top.via("met3", "met4", x, start, horizontal=False, grow={"met4": True})
+        top.wire("met3", [(x, start), (x, bus)], 0.33)
+        top.via("met2", "met3", x, bus, grow={"met3": False})
+        top.box("met2", x - 0.2, bus - 0.13, 0.1, bus + 0.13)
+    top.risers = {net: first_riser + RISER_PITCH * k for k, net in enumerate(RISERS)}
+
+    # bias block under the ring
+    block_y = row.bottom - 1.0 - block.height
+    top.place(block, 0, block_y)
+    track = {key: block_y + y for key, y in block.track_y.items()}
+    ends = {key: max(xs) for key, xs in block.connections.items()}
+
+    # rep and vbn from the ring down to the block's tracks, at the block's right end
+    x = row.rep
+    top.wire("met3", [(x, column_top - 0.6), (x, track["lower", "rep"])], 0.33)
+    top.via("met2", "met3", x, track["lower", "rep"], grow={"met3": False})
+    top.box("met2", ends["lower", "rep"], track["lower", "rep"] - 0.14, x + 0.2, track["lower", "rep"] + 0.14)
+    x = row.replica_x + row.replica.vbn[0] - 1.0
+    top.via("met2", "met3", x, row.unit.vbn[1], grow={"met3": False})
+    top.wire("met3", [(x, row.unit.vbn[1]), (x, track["lower", "vbn"])], 0.33)
+    top.via("met2", "met3", x, track["lower", "vbn"], grow={"met3": False})
+    top.box("met2", ends["lower", "vbn"], track["lower", "vbn"] - 0.14, x + 0.2, track["lower", "vbn"] + 0.14)
+
+    # hold and vctl from the block's left end to the foot of the bank
+    for net, side, x, via_low in (("hold", "lower", 1.6, "met4"), ("vctl", "upper", 4.6, "met3")):
+        y = track[side, net]
+        start = min(block.connections[side, net])
+        left = -1.0 if net == "hold" else -1.8
+        top.box("met2", left - 0.2, y - 0.14, start, y + 0.14)
+        top.via("met2", "met4", left, y, grow={"met3": False, "met4": True})
+        top.wire("met4", [(left, y), (bank_x + x, y)])
+        if via_low == "met4":
+            top.wire("met4", [(bank_x + x, y), (bank_x + x, 0.6)])
+        else:
+            top.via("met3", "met4", bank_x + x, y, horizontal=False, grow={"met4": True})
+            top.wire("met3", [(bank_x + x, y), (bank_x + x, 0.3)], 0.3)
+
+    # supplies: vdd on met4 over the top and down the right side, vss on met3 down the right side and under all
+    right = row.width + 1.5
+    vdd_y = row.top - 0.4
+    top.wire("met4", [(bank_x + 3.4, vdd_y), (right, vdd_y)], 0.8)
+    for x in (3.4, PROP_X + 3.4):
+        top.via("met3", "met4", bank_x + x, switches.height - 0.25, horizontal=False)
+        top.wire("met3", [(bank_x + x, switches.height - 0.25), (bank_x + x, vdd_y)], 0.33)
+        top.via("met3", "met4", bank_x + x, vdd_y, horizontal=False)
+    top.wire("met4", [(right, vdd_y), (right, block_y + block.rails[1])], 0.8)
+    top.box("met1", block.width - 0.5, block_y + block.rails[1] - 0.25, right + 0.4, block_y + block.rails[1] + 0.25)
+    top.via("met1", "met4", right, block_y + block.rails[1], width=0.6)
+    vss_x = right + 1.4
+    top.box("met1", row.width - 0.5, row.unit.vss - 0.25, vss_x + 0.4, row.unit.vss + 0.25)
+    top.via("met1", "met3", vss_x, row.unit.vss, width=0.6, horizontal=False)
+    low = block_y + block.rails[0]
+    top.box("met1", block.width - 0.5, low - 0.25, vss_x + 0.4, low + 0.25)
+    top.via("met1", "met3", vss_x, low, width=0.6, horizontal=False)
+    top.wire("met3", [(vss_x, row.unit.vss), (vss_x, low)], 0.6)
+    bottom = block_y - 1.0
+    top.wire("met4", [(bank_x + 2.6, bottom), (vss_x, bottom)], 0.8)
+    top.via("met3", "met4", vss_x, bottom, width=0.6)
+    top.wire("met3", [(vss_x, low), (vss_x, bottom)], 0.6)
+    for x in (2.6, PROP_X + 2.6):
+        top.wire("met3", [(bank_x + x, 0.25), (bank_x + x, bottom)], 0.33)
+        top.via("met3", "met4", bank_x + x, bottom, horizontal=False)
+
+    # ports
+    top.text("met4", "vdd", right, vdd_y)
+    top.text("met3", "vss", vss_x, bottom + 2.0)
+    top.text("met3", "vctl", top.risers["vctl"], TAPS["vctl"])
+    top.text("met3", "vprop", top.risers["vprop"], TAPS["vprop"])
+    for bit, (x, y) in switches.bands.items():
+        top.text("met4", f"band[{bit}]", bank_x + x, y)
+    x4 = 3 * row.unit.width
+    top.text("met3", "outp", x4 - row.unit.outs[0], column_top - 0.3)
+    top.text("met3", "outn", x4 - row.unit.outs[1], column_top - 0.3)
+    return top
+
+
+def main():
+    if len(sys.argv) != 2:
+        sys.exit("usage: vco.py OUT.gds")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    vco(layout)
+    layout.write(sys.argv[1])
+
+
+if __name__ == "__main__":
+    main()
