@@ -339,7 +339,7 @@ LOAD_ROWS = [
     ("up", [("prop2", -4, 0.84), ("prop1", -4, 0.42)]),
 ]
 MARGIN = 0.2
-BUS_PITCH = 0.42
+BUS_PITCH = 0.7
 
 
 def load_column(layout, name):
@@ -851,11 +851,6 @@ def bank(layout, name):
             cell.via("met1", "met3", x, rail, horizontal=True, grow={"met3": False})
         cell.wire("met3", [(x, 0.25), (x, height - 0.25)], 0.33)
     cell.supplies = {"vss": (2.6, 0.25), "vdd": (3.4, height - 0.25)}
-    for x, net in ((4.6, "vctl"), (PROP_X + 4.6, "vprop")):
-        cell.via("met3", "met4", x, height - 0.6, horizontal=False, grow={"met4": True})
-        cell.wire("met4", [(x, height - 0.6), (width, height - 0.6)] if net == "vprop" else
-                  [(x, height - 0.6), (x, height + 0.6), (width, height + 0.6)])
-        cell.outputs[net] = height - 0.6 if net == "vprop" else height + 0.6
     for x in (1.6, PROP_X + 1.6):
         cell.via("met3", "met4", x, 0.6, horizontal=False, grow={"met4": True})
     cell.wire("met4", [(1.6, 0.6), (PROP_X + 1.6, 0.6)])
@@ -930,13 +925,14 @@ def vco(layout):
 
     # supplies: vdd on met4 over the top and down the right side, vss on met3 down the right side and under all
     right = row.width + 1.5
-    vdd_y = row.top - 0.4
+    vdd_y = max(switches.height, row.top) + 1.0
     top.wire("met4", [(bank_x + 3.4, vdd_y), (right, vdd_y)], 0.8)
+    top.wire("met4", [(row.width - 1.0, row.top - 0.4), (right, row.top - 0.4)], 0.8)
     for x in (3.4, PROP_X + 3.4):
         top.via("met3", "met4", bank_x + x, switches.height - 0.25, horizontal=False)
         top.wire("met3", [(bank_x + x, switches.height - 0.25), (bank_x + x, vdd_y)], 0.33)
         top.via("met3", "met4", bank_x + x, vdd_y, horizontal=False)
-    top.wire("met4", [(right, vdd_y), (right, block_y + block.rails[1])], 0.8)
+    top.wire("met4", [(right, vdd_y + 0.4), (right, block_y + block.rails[1])], 0.8)
     top.box("met1", block.width - 0.5, block_y + block.rails[1] - 0.25, right + 0.4, block_y + block.rails[1] + 0.25)
     top.via("met1", "met4", right, block_y + block.rails[1], width=0.6)
     vss_x = right + 1.4
