@@ -31,7 +31,7 @@ $(BUILD)/cosim/ctrl_cosim.so: $(COSIM_SOURCES)
 sizing:
 	$(PYTHON) sizing/sweep.py --out $(BUILD)/sizing
 
-signoff: model cosim
+signoff: model cosim layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -60,3 +60,19 @@ logic:
 
 crossings: model
 	$(PYTHON) bench/crossings.py $(CROSSINGS_FLAGS)
+
+# the ring's layout, drawn from the kit's layers by klayout.db, and its extracted netlist with the parallel
+# fingers joined for the loop benches
+PYTHON_EXE ?= python3
+
+.PHONY: layout extracted
+
+layout: $(BUILD)/layout/vco.gds
+
+$(BUILD)/layout/vco.gds: layout/vco.py
+	mkdir -p $(BUILD)/layout
+	$(PYTHON_EXE) layout/vco.py $@
+
+extracted: layout
+	signoff extract signoff/vco.toml vco
+	$(PYTHON) layout/merge.py $(BUILD)/extracted/vco.spice $(BUILD)/extracted/vco_joined.spice

@@ -1,0 +1,19 @@
+"""Draw a built vco.gds to a PNG with the kit's layer colours: png.py IN.gds OUT.png."""
+import os
+import sys
+
+import klayout.lay as lay
+
+
+def main():
+    source, target = sys.argv[1:3]
+    view = lay.LayoutView()
+    view.load_layout(source, True)
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(target, 1000, 1000)
+
+
+if __name__ == "__main__":
+    main()
