@@ -238,7 +238,7 @@ def strip(cell, x, y1, y2, metal="met1"):
     cell.box(metal, x - 0.115, y1, x + 0.115, y2)
 
 
-def switch(layout, name, width):
+def switch(layout, name, width, height=0.0):
     """One segment gate switch: the series pair from the source A to the gate net O through the middle M, held
     at hold (H) while off, and the pull-up pair through U, with gates B and Bb. Ports: B and Bb on met2 tracks at
     the left, H and A on met3 tracks through the cell, O on met2 at the right."""
@@ -247,7 +247,7 @@ def switch(layout, name, width):
     channel = yn + width
     yp = channel + 1.2
     heads = yp + width + 0.41
-    top = heads + 1.35
+    top = max(heads + 1.35, height)
 
     # nfets, gates below, and pfets, gates above
     hm = mos(cell, 0.6, yn, "nfet_01v8", 0.42, 0.15, 1, gate="bottom")
@@ -323,121 +323,182 @@ def switch(layout, name, width):
 
 
 UNIT_W, UNIT_L = 0.42, 0.35
+LVT, PULL = ("pfet_01v8_lvt", UNIT_L), ("pfet_01v8", 0.15)
+
+
+def strip_of(regions, gates, device=LVT):
+    return device, regions, gates
+
+
+def chains(*stacks):
+    """A strip of quarter-unit chains, each four unit fingers in series from out to vdd, mirrored in turn so that
+    neighbours share their ends: (stack, gate net) for each chain."""
+    regions, gates = ["out"], []
+    for k, (stack, net) in enumerate(stacks):
+        inner = [f"{stack}_1", f"{stack}_2", f"{stack}_3"]
+        regions += (inner + ["vdd"]) if k % 2 == 0 else (inner[::-1] + ["out"])
+        gates += [net] * 4
+    return strip_of(regions, gates)
+
+
+def units(*groups):
+    gates = [net for net, count in groups for _ in range(count)]
+    regions = [["vdd", "out"][i % 2] for i in range(len(gates) + 1)]
+    return strip_of(regions, gates)
+
+
+def pullups(net, first, second):
+    """Two pull-ups of stack middles on one strip, both gated by net: first, vdd, second."""
+    return strip_of([f"{first}_1", "vdd", f"{second}_1"], [net, net], PULL)
+
+
+# rows from the top of the column: gates toward the channel below (down) or above (up)
 LOAD_ROWS = [
-    # gates toward the channel below (down) or above (up); entries are (gate net, fingers), with -4 for a stack
-    # of four in series and its width
-    ("down", [("ctl16", 8)]),
-    ("channel", ["ctl16"], ["prop16"]),
-    ("up", [("ctl16", 4), ("prop16", 4)]),
     ("rail",),
-    ("down", [("ctl8", 6), ("prop8", 2)]),
-    ("channel", ["ctl8", "prop8"], ["vctl", "vprop", "ctl4", "prop4"]),
-    ("up", [("vctl", 3), ("vprop", 1), ("ctl4", 3), ("prop4", 1)]),
+    ("down", [units(("ctl16", 12))]),
+    ("channel", ["ctl16"], ["prop16", "ctl8", "prop8"]),
+    ("up", [units(("prop16", 4), ("ctl8", 6), ("prop8", 2))]),
     ("rail",),
-    ("down", [("ctl2", -4, 2.52), ("ctl1", -4, 1.26)]),
-    ("channel", ["ctl2", "ctl1"], ["prop2", "prop1"]),
-    ("up", [("prop2", -4, 0.84), ("prop1", -4, 0.42)]),
+    ("down", [units(("vctl", 3), ("vprop", 1), ("ctl4", 3), ("prop4", 1)), pullups("b0", "c1", "p1"),
+              pullups("b1", "p2", "c2")]),
+    ("channel", ["vctl", "vprop", "ctl4", "prop4", "b0", "b1"], ["prop2", "prop1"]),
+    ("up", [chains(("p2", "prop2"), ("p2", "prop2"), ("p1", "prop1"))]),
+    ("rail",),
+    ("down", [chains(("c2", "ctl2"), ("c2", "ctl2"), ("c2", "ctl2"))]),
+    ("channel", ["ctl2"], []),
+    ("up", [chains(("c2", "ctl2"), ("c2", "ctl2"), ("c2", "ctl2"))]),
+    ("rail",),
+    ("down", [chains(("c1", "ctl1"), ("c1", "ctl1"), ("c1", "ctl1"))]),
+    ("channel", ["ctl1"], []),
 ]
 MARGIN = 0.2
 BUS_PITCH = 0.7
+LEVEL = 0.42
 
 
 def load_column(layout, name):
-    """One load of the ring: its fingers in rows by gate net, each pair of rows facing a channel of met2 gate buses
-    that run across the column's whole width, sources on met1 vdd rails with well taps, and drains joined by met2
-    bars and a met3 strip down the column's middle. Returns the cell with .buses {net: y}, .rails [y],
-    .width and .height."""
+    """One load of the ring: its fingers in rows of contacted strips, each row's gates facing a channel of met2
+    gate buses that run across the column's whole width. Sources go on met1 to vdd rails with well taps, drains
+    to a met2 bar over each row and a met3 strip down the column's middle, and the middles of the series chains
+    to met2 bars of their own beside the row, joined between rows on met3. Returns the cell with .buses
+    {net: y}, .rails [y], .width and .height."""
     cell = Cell(layout, name)
-    def length(row):
-        singles = sum(count for _, count, *_ in row if count > 0)
-        stacks = [-count for _, count, *_ in row if count < 0]
-        return ((singles * (UNIT_L + SD) + SD + 0.27) * (singles > 0)
-                + sum(count * UNIT_L + (count - 1) * GAP + 2 * SD + 0.27 for count in stacks) - 0.27)
-    width = grid(max(length(row[1]) for row in LOAD_ROWS if row[0] in ("up", "down")) + 2 * MARGIN)
+    lengths = [sum(len(gates) * (device[1] + SD) + SD for device, _, gates in entry[1]) + 0.27 * (len(entry[1]) - 1)
+               for entry in LOAD_ROWS if entry[0] in ("up", "down")]
+    width = grid(max(lengths) + 2 * MARGIN)
     cell.buses, cell.rails, cell.width = {}, [], width
-    bars = []
 
-    # heights from the bottom: the rail below, then each entry upwards
-    plan = [("rail",)] + list(reversed(LOAD_ROWS)) + [("rail",)]
-    y = 0.0
-    placed = []
-    for entry in plan:
+    def middles(entry):
+        return sorted({net for _, regions, _ in entry[1] for net in regions if net not in ("out", "vdd")})
+
+    # heights from the bottom
+    plan = list(reversed(LOAD_ROWS))
+    y, placed = 0.0, []
+    for index, entry in enumerate(plan):
+        placed.append((entry, y))
         if entry[0] == "rail":
-            placed.append((entry, y))
-            y += 0.84
+            nearby = [plan[k] for k in (index - 1, index + 1) if 0 <= k < len(plan) and plan[k][0] in ("up", "down")]
+            y += 0.84 + sum(LEVEL * len(middles(row)) + 0.3 * bool(middles(row)) for row in nearby)
         elif entry[0] == "channel":
-            count = len(entry[1]) + len(entry[2])
-            placed.append((entry, y))
-            y += 0.96 + BUS_PITCH * count
+            y += 0.96 + BUS_PITCH * (len(entry[1]) + len(entry[2]))
         else:
-            tall = max(item[2] if len(item) > 2 else UNIT_W for item in entry[1])
-            placed.append((entry, y))
-            y += tall
+            y += UNIT_W
+    if plan[0][0] == "channel":
+        placed = [(entry, y0 + 0.5) for entry, y0 in placed]
+        y += 0.5
     height = y
     cell.height = height
 
-    stubs = []
+    stubs, bars, levels = [], [], {}
     for index, (entry, y) in enumerate(placed):
         if entry[0] == "rail":
-            middle = y + 0.42
+            rows = [placed[k] for k in (index - 1, index + 1) if 0 <= k < len(placed) and placed[k][0][0] in ("up", "down")]
+            below = [row for row in rows if row[1] < y]
+            middle = y + 0.42 + sum(LEVEL * len(middles(row[0])) + 0.3 * bool(middles(row[0])) for row in below)
             tap(cell, MARGIN, middle - 0.15, width - MARGIN, middle + 0.15, "n")
             cell.box("nsdm", 0, middle - 0.275, width, middle + 0.275)
             cell.box("met1", 0, middle - 0.25, width, middle + 0.25)
             cell.rails.append(middle)
+            placed[index] = (entry, y, middle)
         elif entry[0] == "channel":
             upper, lower = entry[1], entry[2]
-            bottom, top = y, y + 0.96 + BUS_PITCH * (len(upper) + len(lower))
+            top = y + 0.96 + BUS_PITCH * (len(upper) + len(lower))
             for k, net in enumerate(upper):
                 cell.buses[net] = top - 0.65 - BUS_PITCH * k
             for k, net in enumerate(lower):
-                cell.buses[net] = bottom + 0.65 + BUS_PITCH * k
+                cell.buses[net] = y + 0.65 + BUS_PITCH * k
             for net in upper + lower:
                 cell.box("met2", 0, cell.buses[net] - 0.13, width, cell.buses[net] + 0.13)
-        else:
-            gate = "top" if entry[0] == "up" else "bottom"
-            tall = max(item[2] if len(item) > 2 else UNIT_W for item in entry[1])
-            rail = placed[index + 1][1] + 0.42 if gate == "bottom" else placed[index - 1][1] + 0.42
-            x = MARGIN
-            singles_row = [item for item in entry[1] if item[1] > 0]
-            stacks = [item for item in entry[1] if item[1] < 0]
-            devices = []
-            if singles_row:
-                bottom = y if gate == "top" else y + tall - UNIT_W
-                bottom = y + tall - UNIT_W if gate == "top" else y
-                device = mos(cell, x, bottom, "pfet_01v8_lvt", UNIT_W, UNIT_L, [count for _, count in singles_row],
-                             gate=gate, source_end=rail)
-                devices.append((device, [net for net, _ in singles_row], bottom, UNIT_W))
-                x = device.diff[2] + 0.27
-            for k, (net, count, w) in enumerate(stacks):
-                bottom = y + tall - w if gate == "top" else y
-                device = mos(cell, x, bottom, "pfet_01v8_lvt", w, UNIT_L, [count], gate=gate, source_end=rail,
-                             first="drain" if k % 2 else "source")
-                devices.append((device, [net], bottom, w))
-                x = device.diff[2] + 0.27
-            # one drain bar a row, where every diffusion of the row lies
-            centre = y + tall - UNIT_W / 2 if gate == "top" else y + UNIT_W / 2
-            drains = []
-            for device, nets, bottom, w in devices:
-                for net, pad in zip(nets, device.gates):
-                    stubs.append((net, (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2, gate))
-                for drain in device.drains:
-                    cell.via("met1", "met2", drain, centre, horizontal=False)
-                drains += device.drains
-            bars.append((min(drains), max(drains), centre))
-            cell.box("psdm", 0, y - 0.125, width, y + tall + 0.125)
-    # stubs from each gate pad to its bus
-    for net, x, y, gate in stubs:
+
+    for index, entry_y in enumerate(placed):
+        entry, y = entry_y[0], entry_y[1]
+        if entry[0] not in ("up", "down"):
+            continue
+        gate = "top" if entry[0] == "up" else "bottom"
+        away = -1 if gate == "top" else 1
+        rail = placed[index - 1][2] if gate == "top" else placed[index + 1][2]
+        face = y if gate == "top" else y + UNIT_W
+        inner = middles(entry)
+        level_y = {net: face + away * (0.55 + LEVEL * k) for k, net in enumerate(inner)}
+        x = MARGIN
+        outs = []
+        for (model, length), regions, gates in entry[1]:
+            groups = []
+            for net in gates:
+                if groups and groups[-1][0] == net:
+                    groups[-1][1] += 1
+                else:
+                    groups.append([net, 1])
+            device = mos(cell, x, y, model, UNIT_W, length, [count for _, count in groups], gate=gate)
+            for (net, _), pad in zip(groups, device.gates):
+                stubs.append((net, (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2))
+            for centre, net in zip(sorted(device.sources + device.drains), regions):
+                if net == "vdd":
+                    strip(cell, centre, min(y + UNIT_W / 2, rail), max(y + UNIT_W / 2, rail))
+                elif net == "out":
+                    cell.via("met1", "met2", centre, y + UNIT_W / 2, horizontal=False)
+                    outs.append(centre)
+                else:
+                    target = level_y[net]
+                    strip(cell, centre, min(y + UNIT_W / 2, target), max(y + UNIT_W / 2, target))
+                    cell.via("met1", "met2", centre, target)
+                    levels.setdefault(net, []).append((centre, target))
+            x = device.diff[2] + 0.27
+        bars.append((min(outs), max(outs), y + UNIT_W / 2))
+        cell.box("psdm", 0, y - 0.125, width, y + UNIT_W + 0.125)
+
+    # gate stubs to their buses
+    for net, x, y in stubs:
         cell.via("li", "met1", x, y)
         target = cell.buses[net]
         cell.box("met1", x - 0.18, y, x + 0.18, target + (0.13 if target > y else -0.13))
         cell.via("met1", "met2", x, target)
+
     # drains to the met3 strip down the middle
     middle = width / 2
     for left, right, y in bars:
         cell.box("met2", min(left, middle) - 0.13, y - 0.15, max(right, middle) + 0.13, y + 0.15)
         cell.via("met2", "met3", middle, y)
     cell.wire("met3", [(middle, 0), (middle, height)])
-    cell.strap = 0.7
+
+    # chain middles: a met2 bar in each row, joined between rows on met3 at the column's left
+    joins = [net for net in sorted(levels) if len({y for _, y in levels[net]}) > 1]
+    places = [x for x in (MARGIN + 0.5 + 0.7 * k for k in range(20)) if x + 0.5 < middle]
+    places += [x for x in (width - MARGIN - 0.5 - 0.7 * k for k in range(20)) if x - 0.5 > middle + 1.7]
+    assert len(joins) <= len(places), "too many chain middles to join beside the drain strip"
+    for net, join_x in zip(joins, places):
+        for y in sorted({y for _, y in levels[net]}):
+            xs = [x for x, other in levels[net] if other == y] + [join_x]
+            cell.box("met2", min(xs) - 0.16, y - 0.14, max(xs) + 0.16, y + 0.14)
+            cell.via("met2", "met3", join_x, y, grow={"met3": False})
+        ys = [y for _, y in levels[net]]
+        cell.wire("met3", [(join_x, min(ys)), (join_x, max(ys))], 0.33)
+    for net in sorted(set(levels) - set(joins)):
+        xs = [x for x, _ in levels[net]]
+        y = levels[net][0][1]
+        cell.box("met2", min(xs) - 0.16, y - 0.14, max(xs) + 0.16, y + 0.14)
+
+    cell.strap = middle + 1.2
     for rail in cell.rails:
         cell.via("met1", "met4", cell.strap, rail, width=0.6)
     cell.wire("met4", [(cell.strap, 0), (cell.strap, height)], 0.6)
@@ -445,7 +506,7 @@ def load_column(layout, name):
     return cell
 
 
-PAIR = (2.0, 12, 0.15)      # finger width, fingers, length
+PAIR = (2.0, 16, 0.15)      # finger width, fingers, length
 TAIL = (3.0, 4, 0.5)
 GAP_MIDDLE = 1.4
 
@@ -466,8 +527,10 @@ def half(cell, column, x, top, name, gate_side):
     pad = device.gates[0]
     centre = (pad[1] + pad[3]) / 2
     end = pad[2] + 0.9 if gate_side == "right" else pad[0] - 0.9
+    if gate_side == "outside":
+        end = x + column.width + 0.7
     cell.box("li", min(end, pad[0]), pad[1], max(end, pad[2]), pad[3])
-    device.contact = (end - 0.2 if gate_side == "right" else end + 0.2, centre)
+    device.contact = (end - 0.2 if gate_side != "left" else end + 0.2, centre)
     return device, low
 
 
@@ -488,7 +551,7 @@ def stage(layout, name, column, replica=False):
     width = column.width
     left, middle_gate_y = None, None
     if replica:
-        p, low = half(cell, column, 0, top, "minr", "right")
+        p, low = half(cell, column, 0, top, "minr", "outside")
         devices = [p]
     else:
         p, low = half(cell, column, 0, top, "minn", "right")
@@ -760,7 +823,7 @@ def bias(layout, name):
     return cell
 
 
-SWITCH_WIDTH = {0: 0.42, 1: 0.42, 2: 1.0, 3: 2.0, 4: 4.0}   # series switches of each band bit, ctl and prop alike
+SWITCH_WIDTH = {0: (1.0, 2.0), 1: (2.0, 4.0), 2: (0.42, 0.5), 3: (0.5, 1.0), 4: (1.0, 2.0)}   # ctl and prop series switches
 INVERTER = (0.42, 0.84)                                     # band decode, nfet and pfet widths
 PROP_X = 6.6
 
@@ -783,14 +846,17 @@ def bit_slice(layout, name, bit):
     """The decode inverter of one band bit and its two segment switches, ctl (from vctl) and prop (from vprop).
     Ports on met4 at the right edge: O of ctl and of prop; band input on met1 at the inverter."""
     cell = Cell(layout, name)
-    switch_cell = switch(layout, name + "_switch", SWITCH_WIDTH[bit])
-    height = switch_cell.height
+    height = 4.76 + 2 * max(SWITCH_WIDTH[bit])
+    switch_cell = switch(layout, name + "_ctl", SWITCH_WIDTH[bit][0], height)
+    prop_cell = switch(layout, name + "_prop", SWITCH_WIDTH[bit][1], height)
+    assert switch_cell.height == prop_cell.height == height
     cell.place(switch_cell, 0, 0)
-    cell.place(switch_cell, PROP_X, 0)
+    cell.place(prop_cell, PROP_X, 0)
     right = PROP_X + 5.4
     cell.box("met1", -3.4, 0, right, 0.5)
     cell.box("met1", -3.4, height - 0.5, right, height)
-    cell.box("nwell", -3.4, switch_cell.yp - 0.45, PROP_X + 5.5, height + 0.1)
+    cell.box("nwell", -3.4, switch_cell.yp - 0.45, -0.7, height + 0.1)
+    cell.box("nwell", 5.4, max(switch_cell.yp, prop_cell.yp) - 0.45, PROP_X - 0.7, height + 0.1)
     tap(cell, -3.2, 0.1, -0.5, 0.4, "p")
     tap(cell, -3.2, height - 0.4, -0.5, height - 0.1, "n")
     band_x, out_x = inverter(cell, -2.3, 0.0, height)
@@ -798,11 +864,12 @@ def bit_slice(layout, name, bit):
     # B (the band bit) and Bb (the inverter) to both switches: met2 to the near one, met4 over it to the other
     b_x, b_y = switch_cell.ports["B"]
     bb_x, bb_y = switch_cell.ports["Bb"]
-    y_b, y_bb = height / 2 + 0.4, height / 2 - 0.4
+    y_b = min(switch_cell.yp, prop_cell.yp) + 0.445
+    y_bb = y_b - 0.8
     cell.via("met1", "met4", band_x, y_b, horizontal=False, grow={"met3": False, "met4": True})
     cell.via("met2", "met4", b_x, y_b, horizontal=False, grow={"met3": False, "met4": True})
     cell.via("met2", "met4", PROP_X + b_x, y_b, horizontal=False, grow={"met3": False, "met4": True})
-    cell.wire("met4", [(band_x, y_b), (PROP_X + b_x, y_b)])
+    cell.wire("met4", [(band_x, y_b), (right + 0.5 if bit < 2 else PROP_X + b_x, y_b)])
     cell.via("met1", "met4", out_x, y_bb, horizontal=False, grow={"met3": False, "met4": True})
     cell.via("met2", "met4", bb_x, y_bb, horizontal=False, grow={"met3": False, "met4": True})
     cell.via("met2", "met4", PROP_X + bb_x, y_bb, horizontal=False, grow={"met3": False, "met4": True})
@@ -817,6 +884,7 @@ def bit_slice(layout, name, bit):
     cell.wire("met4", [(o_x, o_y + 0.8), (right + 0.5, o_y + 0.8)])
     cell.wire("met4", [(PROP_X + o_x, o_y), (right + 0.5, o_y)])
     cell.ports = {"ctl": o_y + 0.8, "prop": o_y, "band": (band_x, y_b)}
+    cell.lines = [o_y, o_y + 0.8, y_b, y_bb]
     cell.switch_cell, cell.width, cell.height = switch_cell, right + 0.5, height
     return cell
 
@@ -827,7 +895,7 @@ def bank(layout, name):
     edge}, .bands {bit: (x, y)}, .hold (x, y) at the foot, and .width, .height."""
     cell = Cell(layout, name)
     y = 0.0
-    cell.outputs, cell.bands = {}, {}
+    cell.outputs, cell.bands, cell.lines = {}, {}, [0.6]
     slices = []
     for bit in range(5):
         piece = bit_slice(layout, f"{name}_bit{bit}", bit)
@@ -835,6 +903,9 @@ def bank(layout, name):
         slices.append((piece, y))
         cell.outputs[f"ctl{1 << bit}"] = y + piece.ports["ctl"]
         cell.outputs[f"prop{1 << bit}"] = y + piece.ports["prop"]
+        if bit < 2:
+            cell.outputs[f"b{bit}"] = y + piece.ports["band"][1]
+        cell.lines += [y + line for line in piece.lines]
         band_x, band_y = piece.ports["band"]
         cell.bands[bit] = (band_x, y + band_y)
         y += piece.height + 0.4
@@ -859,9 +930,9 @@ def bank(layout, name):
     return cell
 
 
-RISERS = ["vctl", "vprop", "ctl16", "prop16", "ctl8", "prop8", "ctl4", "prop4", "ctl2", "prop2", "ctl1", "prop1"]
+RISERS = ["vctl", "vprop", "ctl16", "prop16", "ctl8", "prop8", "ctl4", "prop4", "ctl2", "prop2", "ctl1", "prop1",
+          "b0", "b1"]
 RISER_PITCH = 0.75
-TAPS = {"vctl": 17.55, "vprop": 18.45}   # heights in the bank where vctl and vprop leave their tracks
 
 
 def vco(layout):
@@ -877,8 +948,14 @@ def vco(layout):
     top.place(row, 0, 0)
     top.place(switches, bank_x, 0)
     outputs = dict(switches.outputs)
+    taps = {}
     for net, x in (("vctl", 4.6), ("vprop", PROP_X + 4.6)):
-        y = TAPS[net]
+        # leave the track at the free height nearest the bus
+        want = column_top + row.column.buses[net]
+        y = min((grid(want + d * 0.05) for d in range(-200, 201)),
+                key=lambda y: (any(abs(y - line) < 0.7 for line in switches.lines + list(taps.values())) or
+                               not 1.0 < y < switches.height - 1.0, abs(y - want)))
+        taps[net] = y
         top.via("met3", "met4", bank_x + x, y, horizontal=False, grow={"met4": True})
         top.wire("met4", [(bank_x + x, y), (bank_x + switches.width, y)])
         outputs[net] = y
@@ -953,8 +1030,8 @@ def vco(layout):
     # ports
     top.text("met4", "vdd", right, vdd_y)
     top.text("met3", "vss", vss_x, bottom + 2.0)
-    top.text("met3", "vctl", top.risers["vctl"], TAPS["vctl"])
-    top.text("met3", "vprop", top.risers["vprop"], TAPS["vprop"])
+    top.text("met3", "vctl", top.risers["vctl"], taps["vctl"])
+    top.text("met3", "vprop", top.risers["vprop"], taps["vprop"])
     for bit, (x, y) in switches.bands.items():
         top.text("met4", f"band[{bit}]", bank_x + x, y)
     x4 = 3 * row.unit.width
