@@ -596,7 +596,7 @@ def stage(layout, name, column, replica=False):
     return cell
 
 
-TRACK_PITCH = 1.2
+TRACK_PITCH = 1.4
 
 
 def ring(layout, name):
