@@ -8,7 +8,7 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20),
     "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
-    "urpm": (79, 20), "polyres": (66, 13), "capm": (89, 44),
+    "urpm": (79, 20), "rpm": (86, 20), "polyres": (66, 13), "capm": (89, 44),
     "li.label": (67, 5), "met1.label": (68, 5), "met2.label": (69, 5), "met3.label": (70, 5), "met4.label": (71, 5),
 }
 METALS = ["li", "met1", "met2", "met3", "met4"]
@@ -203,15 +203,16 @@ def tap(cell, x1, y1, x2, y2, kind, metal=True):
     return li
 
 
-def resistor(cell, x, y, l, w=0.69):
-    """A res_xhigh_po of body length l along y from x, y (lower left of the body), with its slotted contacts in
-    heads of 2.16 um at both ends; returns the centres of the met1 pads at the bottom and the top."""
+def resistor(cell, x, y, l, w=0.69, kind="xhigh"):
+    """A res_xhigh_po (or with kind "high", a res_high_po) of body length l along y from x, y (lower left of the
+    body), with its slotted contacts in heads of 2.16 um at both ends; returns the centres of the met1 pads at the
+    bottom and the top."""
     head = 2.16
     cell.box("poly", x, y - head, x + w, y + l + head)
     cell.box("polyres", x, y, x + w, y + l)
     cell.box("psdm", x - 0.11, y - head - 0.05, x + w + 0.11, y + l + head + 0.05)
     cell.box("npc", x - 0.095, y - head - 0.035, x + w + 0.095, y + l + head + 0.035)
-    cell.box("urpm", x - 0.29, y - head - 0.14, x + w + 0.29, y + l + head + 0.14)
+    cell.box("urpm" if kind == "xhigh" else "rpm", x - 0.29, y - head - 0.14, x + w + 0.29, y + l + head + 0.14)
     ends = []
     for outer, side in ((y - head, 1), (y + l + head, -1)):
         cell.box("licon", x + w / 2 - 0.095, outer + side * 0.08, x + w / 2 + 0.095, outer + side * 2.08)
@@ -775,15 +776,15 @@ def rows(layout, name, lower, upper, tracks, spacing=1.6):
 BIAS_LOWER = [
     ("nfet_01v8", 2.0, 1.0, [1], ["vss", "nbias"], ["nbias"]),                       # xmbias
     ("nfet_01v8", 0.5, 1.0, [1], ["vss", "atail"], ["nbias"]),                       # xmatail
+    ("nfet_01v8", 0.6, 0.5, [1], ["vss", "atail"], ["vbn"]),                         # xmatailb
     ("nfet_01v8", 1.0, 1.0, [1], ["vss", "hbias"], ["nbias"]),                       # xmhn
     ("nfet_01v8", 2.0, 0.5, [1, 1], ["am", "atail", "ao"], ["vref", "rep"]),         # xma1, xma2
-    ("nfet_01v8", 1.2, 0.5, [1], ["vss", "vbn"], ["vbn"]),                           # xma6
+    ("nfet_01v8", 3.0, 0.5, [4], ["vbn", "vss", "vbn", "vss", "vbn"], ["vbn"]),      # xma6
     ("nfet_01v8", 2.0, 1.0, [2], ["hfold", "vss", "hold"], ["hfold"]),               # xmh3, xmh4
-    ("nfet_01v8", 5.0, 10.0, [2], ["vss", "vss", "vss"], ["ao"]),                    # xmcc
 ]
 BIAS_UPPER = [
     ("pfet_01v8_lvt", 2.0, 0.5, [2], ["am", "vdd", "ao"], ["am"]),                   # xma3, xma4
-    ("pfet_01v8_lvt", 2.0, 0.5, [4], ["vbn", "vdd", "vbn", "vdd", "vbn"], ["ao"]),   # xma5
+    ("pfet_01v8_lvt", 4.0, 0.5, [8], ["vbn", "vdd"] * 4 + ["vbn"], ["ao"]),          # xma5
     ("pfet_01v8", 2.0, 1.0, [3], ["hbias", "vdd", "htail", "vdd"], ["hbias"]),       # xmhb, xmht
     ("pfet_01v8_lvt", 4.0, 0.5, [1, 1], ["hfold", "htail", "hold"], ["vctl", "hold"]),  # xmh1, xmh2
 ]
@@ -791,23 +792,30 @@ BIAS_TRACKS = (
     {net: k for k, net in enumerate(["am", "ao", "vbn", "hbias", "hfold", "hold", "atail", "nbias", "vref", "rep"])},
     {net: k for k, net in enumerate(["am", "ao", "vbn", "hbias", "hfold", "hold", "htail", "vctl"])},
 )
-RESISTORS = [("vref", "vdd", 7.9), ("nbias", "vref", 10.6)]   # xr1, xr2: lower and upper ends, length
+# lower and upper ends, length, kind: xr1, xr2 and the zero of the swing amplifier, xrz
+RESISTORS = [("vref", "vdd", 7.9, "xhigh"), ("nbias", "vref", 10.6, "xhigh"), ("ao", "az", 2.4, "high")]
+MIM = ("az", 22.0, 22.0)   # xccm: top plate, w, l; its bottom plate is on vss
 
 
 def bias(layout, name):
-    """The swing reference, the swing amplifier and the vctl copy for the held middles."""
+    """The swing reference, the swing amplifier with its compensation and the vctl copy for the held middles."""
     cell = rows(layout, name, BIAS_LOWER, BIAS_UPPER, BIAS_TRACKS)
     x = cell.width + 0.5
     rail_low, rail_high = cell.rails
-    for low, high, length in RESISTORS:
+    plate = None
+    for low, high, length, kind in RESISTORS:
         bottom = rail_low + 3.0
-        (bx, by), (tx, ty) = resistor(cell, x, bottom, length)
+        (bx, by), (tx, ty) = resistor(cell, x, bottom, length, kind=kind)
         if high == "vdd":
             cell.box("met1", tx - 0.2, ty, tx + 0.2, rail_high)
         else:
             cell.box("met1", tx, ty - 0.2, x + 1.4, ty + 0.2)
         for net, px, py in ((low, bx, by), (high, x + 1.2, ty)):
             if net == "vdd":
+                continue
+            if MIM and net == MIM[0]:
+                cell.via("met1", "met4", px, py, horizontal=False, grow={"met3": False, "met4": True})
+                plate = (px, py)
                 continue
             target = cell.track_y["lower", net]
             cell.via("met1", "met3", px, py, horizontal=False, grow={"met3": False})
@@ -816,8 +824,19 @@ def bias(layout, name):
             track_left = min(cell.connections["lower", net]) - 0.2
             cell.box("met2", track_left, target - 0.14, px + 0.2, target + 0.14)
         x += 0.69 + 2.0
+    if MIM:
+        _, w, l = MIM
+        left, bottom = x + 0.5, rail_low + 1.0
+        top_plate, bottom_plate = mim(cell, left, bottom, w, l)
+        cell.wire("met4", [plate, (left + 1.0, plate[1])])
+        cell.box("met3", left + 1.0, rail_low - 0.2, left + 3.0, bottom)
+        for k in range(3):
+            cell.via("met1", "met3", left + 1.3 + 0.7 * k, rail_low, horizontal=False, grow={"met3": False})
+        x = left + w + 1.0
+        cell.height = max(cell.height, bottom + l + 0.5)
     cell.box("met1", cell.width - 0.1, rail_low - 0.25, x, rail_low + 0.25)
     tap(cell, cell.width - 0.3, rail_low - 0.15, x - 0.3, rail_low + 0.15, "p")
+    cell.box("li", cell.width - 1.0, rail_low - 0.085, cell.width + 0.5, rail_low + 0.085)
     cell.box("met1", cell.width - 0.1, rail_high - 0.25, x, rail_high + 0.25)
     cell.width = x
     return cell
