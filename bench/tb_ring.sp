@@ -7,11 +7,11 @@ tb_ring top band of the drawn ring at the fast end of the control window
 vdd vdd 0 {vdd}
 
 * control inputs through the filter's and the diode's impedance
-vc ctl_src 0 dc 0.7
+vc ctl_src 0 dc 0.7 ac 0
 rc ctl_src vctl_lpf 50
 clpf vctl_lpf 0 300p   $ stands in for lpf
 vmeasc vctl_lpf vctl 0
-vp prop_src 0 dc 0.7
+vp prop_src 0 dc 0.7 ac 0
 rp prop_src vprop 1k   $ output resistance of the pump_p diode
 
 * band 31
@@ -52,7 +52,7 @@ cprobe probe_g 0 1p
 .control
 set noaskquit
 set num_threads=1
-save v(outp) v(outn) v(vdd) v(probe_g)
+save v(outp) v(outn) v(vdd) v(probe_g) i(vp) i(vmeasc)
 
 * control level for V_e = 0.6 V from the probe
 op
@@ -73,5 +73,38 @@ meas tran tb when vdiff=0 rise=last
 let cycles = floor((tb - ta)/(tnext - ta) + 0.5)
 let vco_fmax_mhz = 1e-6*cycles/(tb - ta)
 print cycles vco_fmax_mhz
+
+* capacitance on vprop and vctl at this level, in band 31 and band 16
+set scratch = $curplot
+let c_now = 0
+let ib = 0
+while ib < 2
+  alter vp acmag = 1
+  alter vc acmag = 0
+  ac lin 1 1e6 1e6
+  let {$scratch}.c_now = abs(imag(i(vp)))/(2*pi*1e6)*1e15
+  setplot $scratch
+  if ib = 0
+    let c_vprop_b31_ff = c_now
+  else
+    let c_vprop_b16_ff = c_now
+  end
+  alter vp acmag = 0
+  alter vc acmag = 1
+  ac lin 1 1e6 1e6
+  let {$scratch}.c_now = abs(imag(i(vmeasc)))/(2*pi*1e6)*1e15
+  setplot $scratch
+  if ib = 0
+    let c_vctl_b31_ff = c_now
+  else
+    let c_vctl_b16_ff = c_now
+  end
+  alter vb3 dc = 0
+  alter vb2 dc = 0
+  alter vb1 dc = 0
+  alter vb0 dc = 0
+  let ib = ib + 1
+end
+print c_vprop_b31_ff c_vprop_b16_ff c_vctl_b31_ff c_vctl_b16_ff
 .endc
 .end
