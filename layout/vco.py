@@ -360,9 +360,9 @@ LOAD_ROWS = [
     ("channel", ["ctl16"], ["prop16", "ctl8", "prop8"]),
     ("up", [units(("prop16", 4), ("ctl8", 6), ("prop8", 2))]),
     ("rail",),
-    ("down", [units(("vctl", 3), ("vprop", 1), ("ctl4", 3), ("prop4", 1)), pullups("b0", "c1", "p1"),
-              pullups("b1", "p2", "c2")]),
-    ("channel", ["vctl", "vprop", "ctl4", "prop4", "b0", "b1"], ["prop2", "prop1"]),
+    ("down", [units(("vctl", 3), ("vprop", 1), ("ctl4", 3), ("prop4", 1)), pullups("band0", "c1", "p1"),
+              pullups("band1", "p2", "c2")]),
+    ("channel", ["vctl", "vprop", "ctl4", "prop4", "band0", "band1"], ["prop2", "prop1"]),
     ("up", [chains(("p2", "prop2"), ("p2", "prop2"), ("p1", "prop1"))]),
     ("rail",),
     ("down", [chains(("c2", "ctl2"), ("c2", "ctl2"), ("c2", "ctl2"))]),
@@ -923,7 +923,7 @@ def bank(layout, name):
         cell.outputs[f"ctl{1 << bit}"] = y + piece.ports["ctl"]
         cell.outputs[f"prop{1 << bit}"] = y + piece.ports["prop"]
         if bit < 2:
-            cell.outputs[f"b{bit}"] = y + piece.ports["band"][1]
+            cell.outputs[f"band{bit}"] = y + piece.ports["band"][1]
         cell.lines += [y + line for line in piece.lines]
         band_x, band_y = piece.ports["band"]
         cell.bands[bit] = (band_x, y + band_y)
@@ -950,7 +950,7 @@ def bank(layout, name):
 
 
 RISERS = ["vctl", "vprop", "ctl16", "prop16", "ctl8", "prop8", "ctl4", "prop4", "ctl2", "prop2", "ctl1", "prop1",
-          "b0", "b1"]
+          "band0", "band1"]
 RISER_PITCH = 0.75
 
 
