@@ -69,14 +69,16 @@ let vtp_mv = vtp*1000
 print vtp_mv
 let vc_top = vsup - vtp - 0.2
 
-* cases: table, then two secant steps to 800 MHz in band 16, then the sensitivities
-set names = ( f_b0_ve020_mhz f_b0_ve040_mhz f_b0_ve060_mhz f_b16_ve020_mhz f_b16_ve040_mhz f_b16_ve060_mhz f_b31_ve020_mhz f_b31_ve040_mhz f_b31_ve060_mhz f_b16_ve030_mhz f_b16_ve050_mhz )
-let case_code = vector(11)
-let case_ve = vector(11)
-compose case_code values 0 0 0 16 16 16 31 31 31 16 16
-compose case_ve values 0.2 0.4 0.6 0.2 0.4 0.6 0.2 0.4 0.6 0.3 0.5
-let freq = vector(17)
-let period = vector(17)
+* cases: table, then band 16 between the table's points, then two secant steps to 800 MHz in band 6, where 800 MHz
+* sits near V_e = 0.45 V at tt, then the sensitivities
+let band800 = 6
+set names = ( f_b0_ve020_mhz f_b0_ve040_mhz f_b0_ve060_mhz f_b16_ve020_mhz f_b16_ve040_mhz f_b16_ve060_mhz f_b31_ve020_mhz f_b31_ve040_mhz f_b31_ve060_mhz f_b16_ve030_mhz f_b16_ve050_mhz f_b6_ve040_mhz f_b6_ve050_mhz )
+let case_code = vector(13)
+let case_ve = vector(13)
+compose case_code values 0 0 0 16 16 16 31 31 31 16 16 6 6
+compose case_ve values 0.2 0.4 0.6 0.2 0.4 0.6 0.2 0.4 0.6 0.3 0.5 0.4 0.5
+let freq = vector(19)
+let period = vector(19)
 let code = 0
 let vctl_now = 0
 let vprop_now = 0
@@ -88,38 +90,37 @@ let lo_now = 0
 let ve_800 = 0
 let c_now = 0
 let ic = 0
-while ic < 17
-  if ic < 11
+while ic < 19
+  if ic < 13
     let code = case_code[ic]
     let vctl_now = vc_top - case_ve[ic]
     let vprop_now = vctl_now
   else
-    let code = 16
-  end
-  if ic = 11
-    let ve_800 = 0.4 + 0.1*(800 - freq[4])/(freq[10] - freq[4])
-    let vctl_now = vc_top - ve_800
-    let vprop_now = vctl_now
-  end
-  if ic = 12
-    let ve_prev = ve_800
-    let ve_800 = ve_800 + (0.5 - ve_800)*(800 - freq[11])/(freq[10] - freq[11])
-    let vctl_now = vc_top - ve_800
-    let vprop_now = vctl_now
+    let code = band800
   end
   if ic = 13
+    let ve_800 = 0.4 + 0.1*(800 - freq[11])/(freq[12] - freq[11])
+    let vctl_now = vc_top - ve_800
+    let vprop_now = vctl_now
+  end
+  if ic = 14
+    let ve_800 = ve_800 + (0.5 - ve_800)*(800 - freq[13])/(freq[12] - freq[13])
+    let vctl_now = vc_top - ve_800
+    let vprop_now = vctl_now
+  end
+  if ic = 15
     let vctl_800 = vc_top - ve_800
     let vctl_now = vctl_800
     let vprop_now = vctl_800 + 0.005
   end
-  if ic = 14
+  if ic = 16
     let vprop_now = vctl_800 - 0.005
   end
-  if ic = 15
+  if ic = 17
     let vctl_now = vctl_800 + 0.005
     let vprop_now = vctl_800
   end
-  if ic = 16
+  if ic = 18
     let vctl_now = vctl_800 - 0.005
   end
 
@@ -148,12 +149,12 @@ while ic < 17
   let f_now = 1e-6/t_now
   let freq[ic] = f_now
   let period[ic] = t_now
-  if ic < 11
+  if ic < 13
     let idx = ic + 1
     set name = $names[$&idx]
     echo "$name = $&f_now"
   end
-  if ic = 12
+  if ic = 14
     let vco_f800_mhz = f_now
     let vctl_800_mv = vctl_now*1000
     let ve_800_mv = ve_800*1000
@@ -165,8 +166,8 @@ while ic < 17
   let ic = ic + 1
 end
 
-let kvprop_ppm_per_mv = (period[13] - period[14])/period[12]/10*1e6
-let kvctl_ppm_per_mv = (period[15] - period[16])/period[12]/10*1e6
+let kvprop_ppm_per_mv = (period[15] - period[16])/period[14]/10*1e6
+let kvctl_ppm_per_mv = (period[17] - period[18])/period[14]/10*1e6
 print kvprop_ppm_per_mv kvctl_ppm_per_mv
 
 * monotonic tuning of band 16
@@ -182,24 +183,24 @@ if freq[3] < freq[9]
 end
 print monotonic_b16
 
-* gate capacitance on vprop and vctl at the 800 MHz bias, band 16 and band 31
+* gate capacitance on vprop and vctl at V_e = 0.2 V, where vprop's time constant is longest, in band 0 and band 31
 let ib = 0
 while ib < 2
-  let code = 16 + 15*ib
+  let code = 31*ib
   alter vb4 dc = floor(code/16)*vsup
   alter vb3 dc = (floor(code/8) - 2*floor(code/16))*vsup
   alter vb2 dc = (floor(code/4) - 2*floor(code/8))*vsup
   alter vb1 dc = (floor(code/2) - 2*floor(code/4))*vsup
   alter vb0 dc = (code - 2*floor(code/2))*vsup
-  alter vc dc = vctl_800
-  alter vp dc = vctl_800
+  alter vc dc = vc_top - 0.2
+  alter vp dc = vc_top - 0.2
   alter vc acmag = 0
   alter vp acmag = 1
   ac lin 1 1e6 1e6
   let {$scratch}.c_now = abs(imag(i(vp)))/(2*pi*1e6)*1e15
   setplot $scratch
   if ib = 0
-    let c_vprop_b16_ff = c_now
+    let c_vprop_b0_ff = c_now
   else
     let c_vprop_b31_ff = c_now
   end
@@ -209,12 +210,12 @@ while ib < 2
   let {$scratch}.c_now = abs(imag(i(vmeasc)))/(2*pi*1e6)*1e15
   setplot $scratch
   if ib = 0
-    let c_vctl_b16_ff = c_now
+    let c_vctl_b0_ff = c_now
   else
     let c_vctl_b31_ff = c_now
   end
   let ib = ib + 1
 end
-print c_vprop_b16_ff c_vprop_b31_ff c_vctl_b16_ff c_vctl_b31_ff
+print c_vprop_b0_ff c_vprop_b31_ff c_vctl_b0_ff c_vctl_b31_ff
 .endc
 .end
