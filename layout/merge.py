@@ -1,12 +1,16 @@
 """Join the parallel fingers of an extracted netlist into one device each, so that benches simulate it faster.
 
 usage: python3 layout/merge.py EXTRACTED.spice JOINED.spice
+
+A set of fingers becomes one finger with m copies and the mean junction areas and perimeters, never one device
+with nf fingers: the kit's ss and ff models treat w with nf as a wider device, which moved the extracted ring by
+about 2 %.
 """
 import collections
 import re
 import sys
 
-SUMMED = ("w", "ad", "as", "pd", "ps")
+SUMMED = ("ad", "as", "pd", "ps")
 
 
 def logical_lines(text):
@@ -28,7 +32,7 @@ def number(text):
 
 
 def join(lines):
-    """The lines with every set of parallel transistors of one width replaced by a single device with nf fingers."""
+    """The lines with every set of parallel transistors of one width replaced by a single device with m copies."""
     groups, order, kept = collections.OrderedDict(), [], []
     for line in lines:
         words = line.split()
@@ -60,9 +64,10 @@ def join(lines):
         key = order[index]
         group = groups[key]
         model, gate, bulk = key[0], key[1], key[2]
-        fields = " ".join(f"{field}={group['sums'][field]:.6g}" for field in SUMMED)
+        count = group["count"]
+        fields = " ".join(f"{field}={group['sums'][field] / count:.6g}" for field in SUMMED)
         out.append(f"{group['name']} {group['drain']} {gate} {group['source']} {bulk} {model} l={group['values']['l']} "
-                   f"{fields} nf={group['count']}")
+                   f"w={group['values']['w']} {fields} m={count}")
     return out
 
 
