@@ -424,3 +424,26 @@ CI past what a 2-core machine finishes
     tb_ring with its drawn checks, the dcc bench with ten mismatch samples and the flow, which is less than they
     will need. The loop bench is now the largest cost, and its pull-in run (340 to 470 s) and its two settling
     runs (about 180 s each) are where the next cuts must come from. A 2-core machine was not run.
+
+Ring layout
+-----------
+
+These notes come from Magic's extraction and from signoff's checks of layout/vco.py, not from the schematic.
+
+Gate buses coupling onto vprop
+    With the gate buses 0.42 µm apart, the first drawn ring row (commit f3921a8, with the loads of the previous
+    netlist) put 33.1 fF of wiring on vprop and 26.0 fF on prop16, most of it coupling to the neighbouring buses.
+    The buses are now 0.7 µm apart, which gave 28.4 and 22.5 fF on the same layout (commit 300402e).
+
+Compensation capacitor under the ring's links
+    The swing amplifier's 22 by 22 µm MIM capacitor, first placed beside the bias block, reached up under the met4
+    link band of the ring, and LVS found outp, outn and other ring nodes joined through its top plate. The bias
+    block's height now includes the capacitor, so the block sits below the band.
+
+Joined fingers moving the ring at ss and ff
+    The first layout/merge.py joined each set of parallel fingers into one device of total width with nf fingers.
+    tb_ring then ran 2.2 % faster at ss (1320.1 against 1291.0 MHz) and 1.6 % slower at ff (2806.4 against
+    2852.1 MHz) than on Magic's netlist, and agreed at tt. The kit's ss and ff models treat w with nf as a wider
+    device: one pfet_01v8_lvt of w = 5.04 µm and nf = 12 at 0.6 V gate and 1.7 V drain carried 47.8 µA at ss where
+    twelve 0.42 µm fingers carried 46.7 µA, and 81.9 against 83.4 µA at ff. The joiner now writes one finger with
+    m copies and the mean junction areas, which agrees within 0.001 % at every corner.
