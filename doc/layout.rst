@@ -4,8 +4,8 @@ Ring layout
 The vco cell is drawn by layout/vco.py, a klayout.db script that places the kit's layers itself (layer numbers from
 the kit's sky130A.lyp and sky130A.map), since the kit's KLayout device generators need a library that is not used
 here. ``make layout`` runs it with ``$PYTHON_EXE`` and writes build/layout/vco.gds, which is never committed. Every
-device size is in the tables at the head of each part of the script (LOAD_ROWS, PAIR, TAIL, SWITCH_WIDTH,
-INVERTER, BIAS_LOWER, BIAS_UPPER, RESISTORS, MIM), so that a resized schematic is followed by editing a table.
+device size is in one block of tables at the head of the script, so that a resized schematic is followed by
+editing that block.
 
 .. image:: layout.png
 

@@ -1,5 +1,4 @@
 import collections
-import math
 import sys
 
 import klayout.db as db
@@ -25,9 +24,88 @@ CUTS = {
 }
 
 SD = 0.29          # contacted source or drain, as the schematic's junction areas assume
-GAP = 0.21         # uncontacted gap between the gates of a stack
 ENDCAP = 0.13
 LICON = 0.17
+
+
+# device sizes, as spice/vco.spice has them
+
+UNIT_W, UNIT_L = 0.42, 0.35
+LVT, PULL = ("pfet_01v8_lvt", UNIT_L), ("pfet_01v8", 0.15)
+
+
+def strip_of(regions, gates, device=LVT):
+    return device, regions, gates
+
+
+def chains(*stacks):
+    """A strip of quarter-unit chains, each four unit fingers in series from out to vdd, mirrored in turn so that
+    neighbours share their ends: (stack, gate net) for each chain."""
+    regions, gates = ["out"], []
+    for k, (stack, net) in enumerate(stacks):
+        inner = [f"{stack}_1", f"{stack}_2", f"{stack}_3"]
+        regions += (inner + ["vdd"]) if k % 2 == 0 else (inner[::-1] + ["out"])
+        gates += [net] * 4
+    return strip_of(regions, gates)
+
+
+def units(*groups):
+    gates = [net for net, count in groups for _ in range(count)]
+    regions = [["vdd", "out"][i % 2] for i in range(len(gates) + 1)]
+    return strip_of(regions, gates)
+
+
+def pullups(net, first, second):
+    """Two pull-ups of stack middles on one strip, both gated by net: first, vdd, second."""
+    return strip_of([f"{first}_1", "vdd", f"{second}_1"], [net, net], PULL)
+
+
+# rows from the top of the column: gates toward the channel below (down) or above (up)
+LOAD_ROWS = [
+    ("rail",),
+    ("down", [units(("ctl16", 12))]),
+    ("channel", ["ctl16"], ["prop16", "ctl8", "prop8"]),
+    ("up", [units(("prop16", 4), ("ctl8", 6), ("prop8", 2))]),
+    ("rail",),
+    ("down", [units(("vctl", 3), ("vprop", 1), ("ctl4", 3), ("prop4", 1)), pullups("band0", "c1", "p1"),
+              pullups("band1", "p2", "c2")]),
+    ("channel", ["vctl", "vprop", "ctl4", "prop4", "band0", "band1"], ["prop2", "prop1"]),
+    ("up", [chains(("p2", "prop2"), ("p2", "prop2"), ("p1", "prop1"))]),
+    ("rail",),
+    ("down", [chains(("c2", "ctl2"), ("c2", "ctl2"), ("c2", "ctl2"))]),
+    ("channel", ["ctl2"], []),
+    ("up", [chains(("c2", "ctl2"), ("c2", "ctl2"), ("c2", "ctl2"))]),
+    ("rail",),
+    ("down", [chains(("c1", "ctl1"), ("c1", "ctl1"), ("c1", "ctl1"))]),
+    ("channel", ["ctl1"], []),
+]
+PAIR = (2.0, 16, 0.15)      # finger width, fingers, length
+TAIL = (3.0, 4, 0.5)
+SWITCH_WIDTH = {0: (1.0, 2.0), 1: (2.0, 4.0), 2: (0.42, 0.5), 3: (0.5, 1.0), 4: (1.0, 2.0)}   # ctl, prop series
+HELD = {"hm": 0.42, "hu": 0.42, "hp": 0.42, "u": 0.42}    # holding switches and the pull-up pair of each gate net
+INVERTER = (0.42, 0.84)                                   # band decode, nfet and pfet widths
+BIAS_LOWER = [
+    ("nfet_01v8", 2.0, 1.0, [1], ["vss", "nbias"], ["nbias"]),                       # xmbias
+    ("nfet_01v8", 0.5, 1.0, [1], ["vss", "atail"], ["nbias"]),                       # xmatail
+    ("nfet_01v8", 0.6, 0.5, [1], ["vss", "atail"], ["vbn"]),                         # xmatailb
+    ("nfet_01v8", 1.0, 1.0, [1], ["vss", "hbias"], ["nbias"]),                       # xmhn
+    ("nfet_01v8", 2.0, 0.5, [1, 1], ["am", "atail", "ao"], ["vref", "rep"]),         # xma1, xma2
+    ("nfet_01v8", 3.0, 0.5, [4], ["vbn", "vss", "vbn", "vss", "vbn"], ["vbn"]),      # xma6
+    ("nfet_01v8", 2.0, 1.0, [2], ["hfold", "vss", "hold"], ["hfold"]),               # xmh3, xmh4
+]
+BIAS_UPPER = [
+    ("pfet_01v8_lvt", 2.0, 0.5, [2], ["am", "vdd", "ao"], ["am"]),                   # xma3, xma4
+    ("pfet_01v8_lvt", 4.0, 0.5, [8], ["vbn", "vdd"] * 4 + ["vbn"], ["ao"]),          # xma5
+    ("pfet_01v8", 2.0, 1.0, [3], ["hbias", "vdd", "htail", "vdd"], ["hbias"]),       # xmhb, xmht
+    ("pfet_01v8_lvt", 4.0, 0.5, [1, 1], ["hfold", "htail", "hold"], ["vctl", "hold"]),  # xmh1, xmh2
+]
+BIAS_TRACKS = (
+    {net: k for k, net in enumerate(["am", "ao", "vbn", "hbias", "hfold", "hold", "atail", "nbias", "vref", "rep"])},
+    {net: k for k, net in enumerate(["am", "ao", "vbn", "hbias", "hfold", "hold", "htail", "vctl"])},
+)
+# lower and upper ends, length, kind: xr1, xr2 and the zero of the swing amplifier, xrz
+RESISTORS = [("vref", "vdd", 7.9, "xhigh"), ("nbias", "vref", 10.6, "xhigh"), ("ao", "az", 2.4, "high")]
+MIM = ("az", 22.0, 22.0)   # xccm: top plate, w, l; its bottom plate is on vss
 
 
 def grid(value):
@@ -113,10 +191,10 @@ class Mos:
 
 
 def mos(cell, x, y, model, w, l, groups, gate="top", source_end=None, drain_end=None, bars=True, first="source"):
-    """A row of gate fingers of width w and length l along x from x, y (lower left of the diffusion). Each entry of
-    groups is a gate net: a finger count, whose fingers share contacted sources and drains, or -n for a stack of n
-    fingers in series. A group's poly is joined above (gate "top") or below the diffusion and contacted to an li
-    pad. Source and drain strips run on met1 from the diffusion to source_end and drain_end, where bars join them."""
+    """A row of gate fingers of width w and length l along x from x, y (lower left of the diffusion), with a
+    contacted region between every two. Each entry of groups is the finger count of one gate net, whose poly is
+    joined above (gate "top") or below the diffusion and contacted to an li pad. Source and drain strips run on met1
+    from the diffusion to source_end and drain_end, where bars join them."""
     groups = [groups] if isinstance(groups, int) else groups
     up = 1 if gate == "top" else -1
     edge = y + w if up > 0 else y
@@ -128,14 +206,11 @@ def mos(cell, x, y, model, w, l, groups, gate="top", source_end=None, drain_end=
     regions, centres, at = [x], [], x + SD
     for count in groups:
         fingers = []
-        for i in range(abs(count)):
+        for _ in range(count):
             fingers.append(at + l / 2)
             at += l
-            if count < 0 and i < -count - 1:
-                at += GAP
-            else:
-                regions.append(at)
-                at += SD
+            regions.append(at)
+            at += SD
         centres.append(fingers)
     length = at - x
     result.diff = (x, y, x + length, y + w)
@@ -170,7 +245,8 @@ def mos(cell, x, y, model, w, l, groups, gate="top", source_end=None, drain_end=
         for j in range(count):
             cell.box("licon", centre - LICON / 2, low + j * 2 * LICON, centre + LICON / 2, low + j * 2 * LICON + LICON)
         cell.box("li", centre - LICON / 2, low - 0.08, centre + LICON / 2, high + 0.08)
-        left, bottom, right, top = cell.array("mcon", 0.17, 0.19, centre - 0.085, low - 0.08, centre + 0.085, high + 0.08)
+        left, bottom, right, top = cell.array("mcon", 0.17, 0.19, centre - 0.085, low - 0.08, centre + 0.085,
+                                              high + 0.08)
         end = source_end if role == "source" else drain_end
         y1, y2 = bottom - 0.06, top + 0.06
         if end is not None:
@@ -184,7 +260,7 @@ def mos(cell, x, y, model, w, l, groups, gate="top", source_end=None, drain_end=
     return result
 
 
-def tap(cell, x1, y1, x2, y2, kind, metal=True):
+def tap(cell, x1, y1, x2, y2, kind):
     """A substrate (kind "p") or well (kind "n") tap over the box, with licons, li and met1."""
     cell.box("tap", x1, y1, x2, y2)
     cell.box("psdm" if kind == "p" else "nsdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
@@ -196,10 +272,9 @@ def tap(cell, x1, y1, x2, y2, kind, metal=True):
     grow = (0.08, 0) if wide else (0, 0.08)
     li = (box[0] - grow[0], box[1] - grow[1], box[2] + grow[0], box[3] + grow[1])
     cell.box("li", *li)
-    if metal:
-        mcons = cell.array("mcon", 0.17, 0.19, *li)
-        cell.box("met1", mcons[0] - 0.06 * wide - 0.03 * (not wide), mcons[1] - 0.03 * wide - 0.06 * (not wide),
-                 mcons[2] + 0.06 * wide + 0.03 * (not wide), mcons[3] + 0.03 * wide + 0.06 * (not wide))
+    mcons = cell.array("mcon", 0.17, 0.19, *li)
+    cell.box("met1", mcons[0] - 0.06 * wide - 0.03 * (not wide), mcons[1] - 0.03 * wide - 0.06 * (not wide),
+             mcons[2] + 0.06 * wide + 0.03 * (not wide), mcons[3] + 0.03 * wide + 0.06 * (not wide))
     return li
 
 
@@ -251,11 +326,11 @@ def switch(layout, name, width, height=0.0):
     top = max(heads + 1.35, height)
 
     # nfets, gates below, and pfets, gates above
-    hm = mos(cell, 0.6, yn, "nfet_01v8", 0.42, 0.15, 1, gate="bottom")
-    hu = mos(cell, 1.6, yn, "nfet_01v8", 0.42, 0.15, 1, gate="bottom")
+    hm = mos(cell, 0.6, yn, "nfet_01v8", HELD["hm"], 0.15, 1, gate="bottom")
+    hu = mos(cell, 1.6, yn, "nfet_01v8", HELD["hu"], 0.15, 1, gate="bottom")
     tn = mos(cell, 3.3, yn, "nfet_01v8", width, 0.15, 2, gate="bottom")
-    hp = mos(cell, 0.6, yp, "pfet_01v8_lvt", 0.42, 0.35, 1, gate="top")
-    up = mos(cell, 1.8, yp, "pfet_01v8", 0.42, 0.15, 2, gate="top")
+    hp = mos(cell, 0.6, yp, "pfet_01v8_lvt", HELD["hp"], 0.35, 1, gate="top")
+    up = mos(cell, 1.8, yp, "pfet_01v8", HELD["u"], 0.15, 2, gate="top")
     strip(cell, up.sources[0], yp + 0.1, top - 0.3)
     tp = mos(cell, 3.3, yp, "pfet_01v8_lvt", width, 0.35, 2, gate="top")
     cell.box("nsdm", 0.475, yn - 0.125, tn.diff[2] + 0.125, yn + 0.545)
@@ -323,55 +398,6 @@ def switch(layout, name, width, height=0.0):
     return cell
 
 
-UNIT_W, UNIT_L = 0.42, 0.35
-LVT, PULL = ("pfet_01v8_lvt", UNIT_L), ("pfet_01v8", 0.15)
-
-
-def strip_of(regions, gates, device=LVT):
-    return device, regions, gates
-
-
-def chains(*stacks):
-    """A strip of quarter-unit chains, each four unit fingers in series from out to vdd, mirrored in turn so that
-    neighbours share their ends: (stack, gate net) for each chain."""
-    regions, gates = ["out"], []
-    for k, (stack, net) in enumerate(stacks):
-        inner = [f"{stack}_1", f"{stack}_2", f"{stack}_3"]
-        regions += (inner + ["vdd"]) if k % 2 == 0 else (inner[::-1] + ["out"])
-        gates += [net] * 4
-    return strip_of(regions, gates)
-
-
-def units(*groups):
-    gates = [net for net, count in groups for _ in range(count)]
-    regions = [["vdd", "out"][i % 2] for i in range(len(gates) + 1)]
-    return strip_of(regions, gates)
-
-
-def pullups(net, first, second):
-    """Two pull-ups of stack middles on one strip, both gated by net: first, vdd, second."""
-    return strip_of([f"{first}_1", "vdd", f"{second}_1"], [net, net], PULL)
-
-
-# rows from the top of the column: gates toward the channel below (down) or above (up)
-LOAD_ROWS = [
-    ("rail",),
-    ("down", [units(("ctl16", 12))]),
-    ("channel", ["ctl16"], ["prop16", "ctl8", "prop8"]),
-    ("up", [units(("prop16", 4), ("ctl8", 6), ("prop8", 2))]),
-    ("rail",),
-    ("down", [units(("vctl", 3), ("vprop", 1), ("ctl4", 3), ("prop4", 1)), pullups("band0", "c1", "p1"),
-              pullups("band1", "p2", "c2")]),
-    ("channel", ["vctl", "vprop", "ctl4", "prop4", "band0", "band1"], ["prop2", "prop1"]),
-    ("up", [chains(("p2", "prop2"), ("p2", "prop2"), ("p1", "prop1"))]),
-    ("rail",),
-    ("down", [chains(("c2", "ctl2"), ("c2", "ctl2"), ("c2", "ctl2"))]),
-    ("channel", ["ctl2"], []),
-    ("up", [chains(("c2", "ctl2"), ("c2", "ctl2"), ("c2", "ctl2"))]),
-    ("rail",),
-    ("down", [chains(("c1", "ctl1"), ("c1", "ctl1"), ("c1", "ctl1"))]),
-    ("channel", ["ctl1"], []),
-]
 MARGIN = 0.2
 BUS_PITCH = 0.7
 LEVEL = 0.42
@@ -413,7 +439,8 @@ def load_column(layout, name):
     stubs, bars, levels = [], [], {}
     for index, (entry, y) in enumerate(placed):
         if entry[0] == "rail":
-            rows = [placed[k] for k in (index - 1, index + 1) if 0 <= k < len(placed) and placed[k][0][0] in ("up", "down")]
+            rows = [placed[k] for k in (index - 1, index + 1)
+                    if 0 <= k < len(placed) and placed[k][0][0] in ("up", "down")]
             below = [row for row in rows if row[1] < y]
             middle = y + 0.42 + sum(LEVEL * len(middles(row[0])) + 0.3 * bool(middles(row[0])) for row in below)
             tap(cell, MARGIN, middle - 0.15, width - MARGIN, middle + 0.15, "n")
@@ -507,8 +534,6 @@ def load_column(layout, name):
     return cell
 
 
-PAIR = (2.0, 16, 0.15)      # finger width, fingers, length
-TAIL = (3.0, 4, 0.5)
 GAP_MIDDLE = 1.4
 
 
@@ -634,7 +659,7 @@ def ring(layout, name):
     intervals = []
     for net, a, b in links:
         low, high = min(a, b), max(a, b)
-        if (low + high) / 2 < cell_middle(origins, pitch):
+        if (low + high) / 2 < 2.5 * pitch:
             high = low + length
         else:
             low = high - length
@@ -683,10 +708,6 @@ def ring(layout, name):
     cell.replica_x, cell.width, cell.top, cell.bottom = replica_x, right, top + 1.0, bottom
     cell.rep = replica_x + replica.outs[0]
     return cell
-
-
-def cell_middle(origins, pitch):
-    return 2.5 * pitch
 
 
 def rows(layout, name, lower, upper, tracks, spacing=1.6):
@@ -773,30 +794,6 @@ def rows(layout, name, lower, upper, tracks, spacing=1.6):
     return cell
 
 
-BIAS_LOWER = [
-    ("nfet_01v8", 2.0, 1.0, [1], ["vss", "nbias"], ["nbias"]),                       # xmbias
-    ("nfet_01v8", 0.5, 1.0, [1], ["vss", "atail"], ["nbias"]),                       # xmatail
-    ("nfet_01v8", 0.6, 0.5, [1], ["vss", "atail"], ["vbn"]),                         # xmatailb
-    ("nfet_01v8", 1.0, 1.0, [1], ["vss", "hbias"], ["nbias"]),                       # xmhn
-    ("nfet_01v8", 2.0, 0.5, [1, 1], ["am", "atail", "ao"], ["vref", "rep"]),         # xma1, xma2
-    ("nfet_01v8", 3.0, 0.5, [4], ["vbn", "vss", "vbn", "vss", "vbn"], ["vbn"]),      # xma6
-    ("nfet_01v8", 2.0, 1.0, [2], ["hfold", "vss", "hold"], ["hfold"]),               # xmh3, xmh4
-]
-BIAS_UPPER = [
-    ("pfet_01v8_lvt", 2.0, 0.5, [2], ["am", "vdd", "ao"], ["am"]),                   # xma3, xma4
-    ("pfet_01v8_lvt", 4.0, 0.5, [8], ["vbn", "vdd"] * 4 + ["vbn"], ["ao"]),          # xma5
-    ("pfet_01v8", 2.0, 1.0, [3], ["hbias", "vdd", "htail", "vdd"], ["hbias"]),       # xmhb, xmht
-    ("pfet_01v8_lvt", 4.0, 0.5, [1, 1], ["hfold", "htail", "hold"], ["vctl", "hold"]),  # xmh1, xmh2
-]
-BIAS_TRACKS = (
-    {net: k for k, net in enumerate(["am", "ao", "vbn", "hbias", "hfold", "hold", "atail", "nbias", "vref", "rep"])},
-    {net: k for k, net in enumerate(["am", "ao", "vbn", "hbias", "hfold", "hold", "htail", "vctl"])},
-)
-# lower and upper ends, length, kind: xr1, xr2 and the zero of the swing amplifier, xrz
-RESISTORS = [("vref", "vdd", 7.9, "xhigh"), ("nbias", "vref", 10.6, "xhigh"), ("ao", "az", 2.4, "high")]
-MIM = ("az", 22.0, 22.0)   # xccm: top plate, w, l; its bottom plate is on vss
-
-
 def bias(layout, name):
     """The swing reference, the swing amplifier with its compensation and the vctl copy for the held middles."""
     cell = rows(layout, name, BIAS_LOWER, BIAS_UPPER, BIAS_TRACKS)
@@ -842,8 +839,6 @@ def bias(layout, name):
     return cell
 
 
-SWITCH_WIDTH = {0: (1.0, 2.0), 1: (2.0, 4.0), 2: (0.42, 0.5), 3: (0.5, 1.0), 4: (1.0, 2.0)}   # ctl and prop series switches
-INVERTER = (0.42, 0.84)                                     # band decode, nfet and pfet widths
 PROP_X = 6.6
 
 
@@ -857,7 +852,8 @@ def inverter(cell, x, bottom, top):
         pad = device.gates[0]
         cell.box("li", gate_x - 0.2, pad[1], pad[2], pad[3])
         cell.via("li", "met1", gate_x, (pad[1] + pad[3]) / 2, horizontal=False)
-    cell.wire("met1", [(gate_x, (n.gates[0][1] + n.gates[0][3]) / 2), (gate_x, (p.gates[0][1] + p.gates[0][3]) / 2)], 0.26)
+    levels = [(device.gates[0][1] + device.gates[0][3]) / 2 for device in (n, p)]
+    cell.wire("met1", [(gate_x, levels[0]), (gate_x, levels[1])], 0.26)
     return gate_x, n.drains[0]
 
 
