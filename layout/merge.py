@@ -1,11 +1,3 @@
-"""Join the parallel fingers of an extracted netlist into one device each, so that benches simulate it faster.
-
-usage: python3 layout/merge.py EXTRACTED.spice JOINED.spice
-
-A set of fingers becomes one finger with m copies and the mean junction areas and perimeters, never one device
-with nf fingers: the kit's ss and ff models treat w with nf as a wider device, which moved the extracted ring by
-about 2 %.
-"""
 import collections
 import re
 import sys
@@ -32,7 +24,9 @@ def number(text):
 
 
 def join(lines):
-    """The lines with every set of parallel transistors of one width replaced by a single device with m copies."""
+    """The lines with every set of parallel transistors of one width replaced by one finger with m copies and the
+    mean junction areas and perimeters. Never nf: the kit's ss and ff models take w with nf for a wider device, which
+    moved the extracted ring by about 2 %."""
     groups, order, kept = collections.OrderedDict(), [], []
     for line in lines:
         words = line.split()
@@ -72,6 +66,8 @@ def join(lines):
 
 
 def main():
+    if len(sys.argv) != 3:
+        sys.exit("usage: merge.py EXTRACTED.spice JOINED.spice")
     source, target = sys.argv[1:3]
     lines = logical_lines(open(source).read())
     if not any(line.startswith(".subckt") for line in lines):

@@ -1,4 +1,3 @@
-"""Draw a built vco.gds to a PNG with the kit's layer colours: png.py IN.gds OUT.png."""
 import os
 import sys
 
@@ -6,6 +5,8 @@ import klayout.lay as lay
 
 
 def main():
+    if len(sys.argv) != 3:
+        sys.exit("usage: png.py IN.gds OUT.png")
     source, target = sys.argv[1:3]
     view = lay.LayoutView()
     view.load_layout(source, True)
