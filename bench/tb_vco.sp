@@ -183,15 +183,15 @@ if freq[3] < freq[9]
 end
 print monotonic_b16
 
-* gate capacitance on vprop and vctl at V_e = 0.2 V, where vprop's time constant is longest, in band 0 and band 31
-let ib = 0
-while ib < 2
-  let code = 31*ib
-  alter vb4 dc = floor(code/16)*vsup
-  alter vb3 dc = (floor(code/8) - 2*floor(code/16))*vsup
-  alter vb2 dc = (floor(code/4) - 2*floor(code/8))*vsup
-  alter vb1 dc = (floor(code/2) - 2*floor(code/4))*vsup
-  alter vb0 dc = (code - 2*floor(code/2))*vsup
+* gate capacitance on vprop and vctl at V_e = 0.2 V, where vprop's time constant is longest, in band 0, in band 3,
+* whose quarter-unit stacks carry most gate area for their conductance, and in band 31
+set bands = ( 0 3 31 )
+foreach code $bands
+  alter vb4 dc = floor($code/16)*vsup
+  alter vb3 dc = (floor($code/8) - 2*floor($code/16))*vsup
+  alter vb2 dc = (floor($code/4) - 2*floor($code/8))*vsup
+  alter vb1 dc = (floor($code/2) - 2*floor($code/4))*vsup
+  alter vb0 dc = ($code - 2*floor($code/2))*vsup
   alter vc dc = vc_top - 0.2
   alter vp dc = vc_top - 0.2
   alter vc acmag = 0
@@ -199,23 +199,14 @@ while ib < 2
   ac lin 1 1e6 1e6
   let {$scratch}.c_now = abs(imag(i(vp)))/(2*pi*1e6)*1e15
   setplot $scratch
-  if ib = 0
-    let c_vprop_b0_ff = c_now
-  else
-    let c_vprop_b31_ff = c_now
-  end
+  let c_vprop_b{$code}_ff = c_now
   alter vp acmag = 0
   alter vc acmag = 1
   ac lin 1 1e6 1e6
   let {$scratch}.c_now = abs(imag(i(vmeasc)))/(2*pi*1e6)*1e15
   setplot $scratch
-  if ib = 0
-    let c_vctl_b0_ff = c_now
-  else
-    let c_vctl_b31_ff = c_now
-  end
-  let ib = ib + 1
+  let c_vctl_b{$code}_ff = c_now
 end
-print c_vprop_b0_ff c_vprop_b31_ff c_vctl_b0_ff c_vctl_b31_ff
+print c_vprop_b0_ff c_vprop_b3_ff c_vprop_b31_ff c_vctl_b0_ff c_vctl_b3_ff c_vctl_b31_ff
 .endc
 .end

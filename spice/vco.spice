@@ -54,7 +54,7 @@ xminv4_p bandb4 band[4] vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 
 * segment gate switches
 * each gate reaches vctl or vprop through two switches in series and vdd through two more. the middle of the off
 * pair is held at a copy of vctl, so the off devices on vctl and vprop see about 0.1 v at most, with their gates far off.
-xmc1_an cm1 band[0] vctl vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc1_an cm1 band[0] vctl vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ each as wide as its gate load needs for about 1 ns, since vctl moves slowly
 xmc1_ap cm1 bandb0 vctl vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ lvt passes vctl up to 1 v at 1.71 v
 xmc1_bn ctl1 band[0] cm1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc1_bp ctl1 bandb0 cm1 vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -63,7 +63,7 @@ xmc1_hp cm1 band[0] hold vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 ad=0.1218
 xmc1_u1 cu1 band[0] vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmc1_u2 ctl1 band[0] cu1 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmc1_hu cu1 band[0] hold vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ pull-up middle held near vctl while the segment is on
-xmp1_an pm1 band[0] vprop vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ vprop switches are sized for about 0.15 ns with their gates, the vctl ones for about 1 ns
+xmp1_an pm1 band[0] vprop vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ wider pairs on the quarter-unit segments add more capacitance than they save, since their gates are large
 xmp1_ap pm1 bandb0 vprop vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp1_bn prop1 band[0] pm1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp1_bp prop1 bandb0 pm1 vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -99,10 +99,10 @@ xmc4_hp cm4 band[2] hold vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 ad=0.1218
 xmc4_u1 cu4 band[2] vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmc4_u2 ctl4 band[2] cu4 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmc4_hu cu4 band[2] hold vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp4_an pm4 band[2] vprop vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmp4_ap pm4 bandb2 vprop vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmp4_bn prop4 band[2] pm4 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmp4_bp prop4 bandb2 pm4 vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmp4_an pm4 band[2] vprop vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ about 0.2 ns with the segment's gates at v_e = 0.2 v, where the pmos alone passes vprop
+xmp4_ap pm4 bandb2 vprop vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmp4_bn prop4 band[2] pm4 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmp4_bp prop4 bandb2 pm4 vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmp4_hm pm4 bandb2 hold vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp4_hp pm4 band[2] hold vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp4_u1 pu4 band[2] vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -117,10 +117,10 @@ xmc8_hp cm8 band[3] hold vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 ad=0.1218
 xmc8_u1 cu8 band[3] vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmc8_u2 ctl8 band[3] cu8 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmc8_hu cu8 band[3] hold vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp8_an pm8 band[3] vprop vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp8_ap pm8 bandb3 vprop vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp8_bn prop8 band[3] pm8 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp8_bp prop8 bandb3 pm8 vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp8_an pm8 band[3] vprop vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp8_ap pm8 bandb3 vprop vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp8_bn prop8 band[3] pm8 vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp8_bp prop8 bandb3 pm8 vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmp8_hm pm8 bandb3 hold vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp8_hp pm8 band[3] hold vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp8_u1 pu8 band[3] vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -135,10 +135,10 @@ xmc16_hp cm16 band[4] hold vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 ad=0.12
 xmc16_u1 cu16 band[4] vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmc16_u2 ctl16 band[4] cu16 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmc16_hu cu16 band[4] hold vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp16_an pm16 band[4] vprop vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp16_ap pm16 bandb4 vprop vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp16_bn prop16 band[4] pm16 vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp16_bp prop16 bandb4 pm16 vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp16_an pm16 band[4] vprop vss sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xmp16_ap pm16 bandb4 vprop vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xmp16_bn prop16 band[4] pm16 vss sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xmp16_bp prop16 bandb4 pm16 vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 xmp16_hm pm16 bandb4 hold vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp16_hp pm16 band[4] hold vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp16_u1 pu16 band[4] vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
