@@ -81,7 +81,7 @@ LOAD_ROWS = [
 ]
 PAIR = (2.0, 16, 0.15)      # finger width, fingers, length
 TAIL = (3.0, 4, 0.5)
-SWITCH_WIDTH = {0: (1.0, 2.0), 1: (2.0, 4.0), 2: (0.42, 0.5), 3: (0.5, 1.0), 4: (1.0, 2.0)}   # ctl, prop series
+SWITCH_WIDTH = {0: (1.0, 2.0), 1: (2.0, 4.0), 2: (0.42, 1.5), 3: (0.5, 3.0), 4: (1.0, 6.0)}   # ctl, prop series
 HELD = {"hm": 0.42, "hu": 0.42, "hp": 0.42, "u": 0.42}    # holding switches and the pull-up pair of each gate net
 INVERTER = (0.42, 0.84)                                   # band decode, nfet and pfet widths
 BIAS_LOWER = [
@@ -245,8 +245,8 @@ def mos(cell, x, y, model, w, l, groups, gate="top", source_end=None, drain_end=
         for j in range(count):
             cell.box("licon", centre - LICON / 2, low + j * 2 * LICON, centre + LICON / 2, low + j * 2 * LICON + LICON)
         cell.box("li", centre - LICON / 2, low - 0.08, centre + LICON / 2, high + 0.08)
-        left, bottom, right, top = cell.array("mcon", 0.17, 0.19, centre - 0.085, low - 0.08, centre + 0.085,
-                                              high + 0.08)
+        left, bottom, right, top = cell.array("mcon", 0.17, 0.19, centre - 0.085, max(low - 0.08, y), centre + 0.085,
+                                              min(high + 0.08, y + w))
         end = source_end if role == "source" else drain_end
         y1, y2 = bottom - 0.06, top + 0.06
         if end is not None:
@@ -864,7 +864,7 @@ def bit_slice(layout, name, bit):
     height = 4.76 + 2 * max(SWITCH_WIDTH[bit])
     switch_cell = switch(layout, name + "_ctl", SWITCH_WIDTH[bit][0], height)
     prop_cell = switch(layout, name + "_prop", SWITCH_WIDTH[bit][1], height)
-    assert switch_cell.height == prop_cell.height == height
+    assert abs(switch_cell.height - height) < 1e-6 and abs(prop_cell.height - height) < 1e-6
     cell.place(switch_cell, 0, 0)
     cell.place(prop_cell, PROP_X, 0)
     right = PROP_X + 5.4
