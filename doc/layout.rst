@@ -10,12 +10,12 @@ editing that block.
 .. image:: layout.png
 
 The picture was drawn by ``$PYTHON_EXE layout/png.py build/layout/vco.gds doc/layout.png`` from the layout built at
-commit bd80caa, with the kit's layer colours.
+commit d3d12a3, with the kit's layer colours.
 
 Floorplan
 ---------
 
-The cell is 115 by 84 µm (9660 µm²). The band decode and the segment switches sit on the left, the ring with its
+The cell is 115 by 98 µm (11270 µm²). The band decode and the segment switches sit on the left, the ring with its
 replica in one row on the right, and the swing reference, swing amplifier, vctl copy and the amplifier's MIM
 capacitor below the ring.
 
@@ -60,11 +60,11 @@ Extraction
 ``make extracted`` runs ``signoff extract signoff/vco.toml vco``, which writes Magic's netlist to
 build/extracted/vco.spice, and then layout/merge.py, which writes build/extracted/vco_joined.spice. There every set
 of parallel fingers of one width becomes one finger with m copies and the mean of their junction areas and
-perimeters. Capacitors are kept as Magic gives them, so the joined netlist holds all of Magic's 1510 fF of wiring,
+perimeters. Capacitors are kept as Magic gives them, so the joined netlist holds all of Magic's 1558 fF of wiring,
 and it matches the schematic in LVS. It is meant for the loop benches, while signoff/vco.toml judges the ring on
 Magic's own netlist.
 
-The wiring capacitance of the nets that the loop depends on, summed over Magic's netlist of commit bd80caa, is
+The wiring capacitance of the nets that the loop depends on, summed over Magic's netlist of commit d3d12a3, is
 given below. A ring node is its load column, the drain bar of its input device and its link.
 
 ===============================  ==========================
@@ -73,53 +73,55 @@ net                              wiring (fF)
 p1, n1, p2, n2, p3, n3           36.5, 37.5, 37.6, 37.6, 36.5, 37.4
 outp, outn                       37.6, 37.6
 rep                              37.3
-vctl                             43.5
-vprop                            35.8
-prop16, prop8, prop4             26.5, 24.0, 26.0
+vctl                             44.5
+vprop                            40.5
+prop16, prop8, prop4             29.5, 24.5, 26.6
 prop2, prop1                     37.4, 31.4
 ===============================  ==========================
 
 tb_ring (bench/tb_ring.sp) measures the top band at V_e = 0.6 V with vctl behind 50 Ω and the filter, vprop behind
 1 kΩ, and the buffer's input pair as load. It also prints the total capacitance on vprop and vctl at that level
 from a 1 MHz small-signal run, in band 31 and in band 16. The figures below come from ``signoff sim
-signoff/vco.toml tb_ring --corner CORNER`` at commit bd80caa, on Magic's netlist and with ``--schematic``.
+signoff/vco.toml tb_ring --corner CORNER`` at commit d3d12a3, on Magic's netlist and with ``--schematic``.
 
 ====================================  ============  ============  ============
 figure                                tt_27C_1v80   ss_125C_1v71  ff_m40C_1v89
 ====================================  ============  ============  ============
 vco_fmax_mhz, schematic               2768.8        1823.8        3909.1
-vco_fmax_mhz, extracted               1993.6        1291.0        2852.1
+vco_fmax_mhz, extracted               1993.5        1290.9        2851.9
 extracted against schematic           0.720         0.708         0.730
-vprop, band 31 / 16, schematic (fF)   304 / 81      313 / 84      313 / 82
-vprop, band 31 / 16, extracted (fF)   458 / 141     465 / 144     469 / 143
-vctl, band 31 / 16, extracted (fF)    905 / 250     904 / 250     914 / 252
+vprop, band 31 / 16, schematic (fF)   366 / 118     383 / 125     380 / 121
+vprop, band 31 / 16, extracted (fF)   522 / 182     537 / 190     538 / 186
+vctl, band 31 / 16, extracted (fF)    907 / 252     905 / 252     916 / 253
 ====================================  ============  ============  ============
 
-With the 1 kΩ that tb_ring puts in front of vprop, vprop's extracted capacitance gives time constants of 0.47 ns in
-band 31 and 0.14 ns in band 16 at ss. The pump's own diode is scaled with the band, so its resistance in band 31
-is lower than that.
+With the 1 kΩ that tb_ring puts in front of vprop, vprop's extracted capacitance gives time constants of 0.54 ns in
+band 31 and 0.19 ns in band 16 at ss, against 0.38 and 0.13 ns on the schematic. The pump's own diode is scaled
+with the band (47 units in band 31 against 16 in band 0), so its resistance in band 31 is lower than in band 0.
+vprop's time constant with that diode was not simulated here.
 
 Part of the factor at ss and ff is not wiring. The schematic writes each load segment as one device of total width
-w with nf fingers, and the kit's ss and ff models treat that as a wider device than the drawn 0.42 µm fingers. The
-same extracted netlist with its fingers joined that way ran at 1320.1 MHz at ss and 2806.4 MHz at ff (factors of
-0.724 and 0.718), against 1291.0 and 2852.1 MHz with separate fingers. At tt the two forms agree.
+w with nf fingers, and the kit's ss and ff models treat that as a wider device than the drawn 0.42 µm fingers. On
+the layout of commit bd80caa, the extracted netlist with its fingers joined that way ran at 1320.1 MHz at ss and
+2806.4 MHz at ff (factors of 0.724 and 0.718), against 1291.0 and 2852.1 MHz with separate fingers. At tt the two
+forms agree.
 
-The joined netlist gives the same frequency as Magic's within 0.001 % at each corner and takes a quarter of the CPU
-time (``signoff sim`` with a configuration whose extracted netlist is build/extracted/vco_joined.spice, same
-commit).
+The joined netlist gives the same frequency as Magic's within 0.0002 % at each corner and takes 35 to 41 % of the CPU
+time (``signoff sim`` with a configuration whose extracted netlist is build/extracted/vco_joined.spice,
+same commit).
 
 ==============  =============================  =============================
 corner          Magic's netlist                joined netlist
 ==============  =============================  =============================
-tt_27C_1v80     1993.63 MHz, 79.7 s CPU        1993.63 MHz, 20.7 s CPU
-ss_125C_1v71    1290.98 MHz, 73.1 s CPU        1290.98 MHz, 21.8 s CPU
-ff_m40C_1v89    2852.12 MHz, 78.8 s CPU        2852.12 MHz, 22.8 s CPU
+tt_27C_1v80     1993.491 MHz, 54.3 s CPU       1993.493 MHz, 19.9 s CPU
+ss_125C_1v71    1290.910 MHz, 48.9 s CPU       1290.909 MHz, 20.0 s CPU
+ff_m40C_1v89    2851.880 MHz, 57.7 s CPU       2851.880 MHz, 20.2 s CPU
 ==============  =============================  =============================
 
 Sign-off
 --------
 
-``signoff run signoff/vco.toml -j 2`` ends in SIGNOFF PASS at commit bd80caa: zero violations in the kit's KLayout
-deck and in Magic's full rules, LVS matched, and ring_fmax met with 1291.0 MHz at ss against 800 MHz. The run took
-121 s of wall time and 194 s of CPU time on this machine. Its fault, tests/faults/load_finger_short.patch, types
+``signoff run signoff/vco.toml -j 2`` ends in SIGNOFF PASS at commit d3d12a3: zero violations in the kit's KLayout
+deck and in Magic's full rules, LVS matched, and ring_fmax met with 1290.9 MHz at ss against 800 MHz. The run took
+126 s of wall time and 184 s of CPU time on this machine. Its fault, tests/faults/load_finger_short.patch, types
 one prop16 finger too few in a load row, and LVS catches it in every load.
