@@ -106,8 +106,8 @@ the layout of commit bd80caa, the extracted netlist with its fingers joined that
 2806.4 MHz at ff (factors of 0.724 and 0.718), against 1291.0 and 2852.1 MHz with separate fingers. At tt the two
 forms agree.
 
-The joined netlist gives the same frequency as Magic's within 0.0002 % at each corner and takes 35 to 41 % of the CPU
-time (``signoff sim`` with a configuration whose extracted netlist is build/extracted/vco_joined.spice,
+The joined netlist gives the same frequency as Magic's within 0.0002 % at each corner and takes 35 to 41 % of
+the CPU time (``signoff sim`` with a configuration whose extracted netlist is build/extracted/vco_joined.spice,
 same commit).
 
 ==============  =============================  =============================
