@@ -152,6 +152,43 @@ Leakage operating points needing gmin stepping
     at the ring's balanced DC point, so the first leakage deck took 369 s at tt. A held probe and nodesets near the
     balanced point bring it to 50 to 130 s.
 
+Ring with loads of 4 + band units
+---------------------------------
+
+The figures of these notes are from the bare schematic, with no wire load in the cell.
+
+Period drifting after a start while a quarter-unit segment is off
+    In the bands where the 1- or 2-unit segment is off, the inner nodes of its stacks lay between off devices.
+    After a start from the operating point the node next to the output moved by 13 mV over 200 ns without settling,
+    and in band 0 at tt the period drifted by 8.3, 5.0, 3.1 and 2.1 ppm in consecutive 20 ns windows from 40 ns on,
+    against 2 ppm allowed. A pfet_01v8 on the band bit now holds that node at vdd while its segment is off, and the
+    drift from 40 ns on is 0.3 ppm or less in bands 0 to 2 at tt.
+
+Replica loop unstable in band 0
+    With the previous bias loop (a vbn diode of a tenth of a tail, 5 µA in the amplifier and 0.85 pF on ao) the
+    loads of 4 + band units gave a phase margin of −3° at ff and 6° at tt in band 0 at V_e = 0.2 V, where the loads
+    saturate at the replica's swing and the gain from vbn to rep reaches 20. A dominant capacitor of 4.35 pF with a
+    diode of a third of a tail raised the margin to 61°, but the crossover fell to 1.8 MHz at ss in band 31 at
+    V_e = 0.6 V, and in band 12 at ss, which gives 800 MHz, the period drifted by 42, 20 and 10 ppm per 20 ns at
+    V_e = 0.2 V from 40 ns on while vbn settled. vbn's diode is now a copy of a tail, a twentieth of a tail's
+    current biases the amplifier from vbn, and a 1 pF MIM capacitor in series with 1.5 kΩ sets the dominant pole
+    with a zero near 100 MHz. The margin is 52.9° or more and the crossover 22 MHz or more at tt, ss and ff, and
+    the drift from 40 ns on is 0.9 ppm or less.
+
+vprop switches slow near V_e = 0.2 V
+    The pairs on vprop, sized for their gate loads like the previous ring's, added 0.40 to 0.44 ns at tt and 0.52
+    to 0.57 ns at ss to the time constant of their segments' gates at V_e = 0.2 V, where the NMOS of a pair is cut
+    off by its body effect. The pairs of the 4-, 8- and 16-unit segments are now three times wider and add 0.20 and
+    0.27 ns. On the quarter-unit segments, pairs twice as wide cut the time constant to 0.27 and 0.38 ns but added
+    22 and 39 fF to those segments' loads on vprop, so they were left as they were and add 0.43 and 0.56 ns.
+
+Quarter-unit segments adding little above band 4
+    The stacks of the 1- and 2-unit segments add almost as much capacitance to a ring node as conductance, so from
+    band 4 on the bands of each group of four lie within 4.5 % of each other, and from band 8 on each band after
+    the first of a group is slower than the one below it. Not fixed, since the quarter units keep the loads'
+    threshold and the range and overlap targets are still met. ctrl's band search assumes a monotonic code and must
+    be checked against the ring's tuning table.
+
 Controller
 ----------
 

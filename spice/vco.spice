@@ -148,7 +148,7 @@ xmp16_hu pu16 band[4] hold vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 a
 * copy of vctl for the held middles, sinking the leakage of the off switches
 xmhn hbias nbias vss vss sky130_fd_pr__nfet_01v8 l=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 10 ua from the swing reference
 xmhb hbias hbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmht htail hbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 20 ua tail sinks what the off switches leak at ff, 125 c and 1.71 v
+xmht htail hbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ tail of 10 to 15 ua sinks what the off switches leak, up to ff, 125 c and 1.71 v
 xmh1 hfold vctl htail vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ lvt input follows vctl up to 1 v at 1.71 v
 xmh2 hold hold htail vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmh3 hfold hfold vss vss sky130_fd_pr__nfet_01v8 l=1 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
