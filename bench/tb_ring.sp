@@ -64,8 +64,8 @@ print vtp_mv vctl_fast_mv
 alter vc dc = vctl_fast
 alter vp dc = vctl_fast
 
-* frequency over the last 10 ns, after the replica loop has settled; 7 ps steps keep 50 a cycle up to 2.8 GHz
-tran 7p 28n
+* frequency over the last 10 ns, after the replica loop has settled; 5 ps steps keep 50 a cycle up to 4 GHz
+tran 5p 28n
 let vdiff = v(outp) - v(outn)
 meas tran ta when vdiff=0 rise=1 td=18n
 meas tran tnext when vdiff=0 rise=2 td=18n

@@ -69,13 +69,13 @@ let vtp_mv = vtp*1000
 print vtp_mv
 let vc_top = vsup - vtp - 0.2
 
-* cases: table, then band 16 between the table's points, then two secant steps to 800 MHz in band 6, where 800 MHz
-* sits near V_e = 0.45 V at tt, then the sensitivities
-let band800 = 6
-set names = ( f_b0_ve020_mhz f_b0_ve040_mhz f_b0_ve060_mhz f_b16_ve020_mhz f_b16_ve040_mhz f_b16_ve060_mhz f_b31_ve020_mhz f_b31_ve040_mhz f_b31_ve060_mhz f_b16_ve030_mhz f_b16_ve050_mhz f_b6_ve040_mhz f_b6_ve050_mhz )
+* cases: table, then band 16 between the table's points, then two secant steps to 800 MHz in band 5, where 800 MHz
+* sits near V_e = 0.41 V at tt, then the sensitivities
+let band800 = 5
+set names = ( f_b0_ve020_mhz f_b0_ve040_mhz f_b0_ve060_mhz f_b16_ve020_mhz f_b16_ve040_mhz f_b16_ve060_mhz f_b31_ve020_mhz f_b31_ve040_mhz f_b31_ve060_mhz f_b16_ve030_mhz f_b16_ve050_mhz f_b5_ve040_mhz f_b5_ve050_mhz )
 let case_code = vector(13)
 let case_ve = vector(13)
-compose case_code values 0 0 0 16 16 16 31 31 31 16 16 6 6
+compose case_code values 0 0 0 16 16 16 31 31 31 16 16 5 5
 compose case_ve values 0.2 0.4 0.6 0.2 0.4 0.6 0.2 0.4 0.6 0.3 0.5 0.4 0.5
 let freq = vector(19)
 let period = vector(19)
@@ -183,8 +183,7 @@ if freq[3] < freq[9]
 end
 print monotonic_b16
 
-* gate capacitance on vprop and vctl at V_e = 0.2 V, where vprop's time constant is longest, in band 0, in band 3,
-* whose quarter-unit stacks carry most gate area for their conductance, and in band 31
+* gate capacitance on vprop and vctl at V_e = 0.2 V, where vprop's time constant is longest, in bands 0, 3 and 31
 set bands = ( 0 3 31 )
 foreach code $bands
   alter vb4 dc = floor($code/16)*vsup
