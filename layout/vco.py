@@ -31,57 +31,29 @@ LICON = 0.17
 # device sizes, as spice/vco.spice has them
 
 UNIT_W, UNIT_L = 0.42, 0.35
-LVT, PULL = ("pfet_01v8_lvt", UNIT_L), ("pfet_01v8", 0.15)
-
-
-def strip_of(regions, gates, device=LVT):
-    return device, regions, gates
-
-
-def chains(*stacks):
-    """A strip of quarter-unit chains, each four unit fingers in series from out to vdd, mirrored in turn so that
-    neighbours share their ends: (stack, gate net) for each chain."""
-    regions, gates = ["out"], []
-    for k, (stack, net) in enumerate(stacks):
-        inner = [f"{stack}_1", f"{stack}_2", f"{stack}_3"]
-        regions += (inner + ["vdd"]) if k % 2 == 0 else (inner[::-1] + ["out"])
-        gates += [net] * 4
-    return strip_of(regions, gates)
+LVT = ("pfet_01v8_lvt", UNIT_L)
 
 
 def units(*groups):
     gates = [net for net, count in groups for _ in range(count)]
     regions = [["vdd", "out"][i % 2] for i in range(len(gates) + 1)]
-    return strip_of(regions, gates)
+    return LVT, regions, gates
 
 
-def pullups(net, first, second):
-    """Two pull-ups of stack middles on one strip, both gated by net: first, vdd, second."""
-    return strip_of([f"{first}_1", "vdd", f"{second}_1"], [net, net], PULL)
-
-
-# rows from the top of the column: gates toward the channel below (down) or above (up)
+# rows from the top of the column: gates toward the channel below (down) or above (up). vprop's bus is the one
+# next to its row, so that its stub is the shortest
 LOAD_ROWS = [
     ("rail",),
     ("down", [units(("ctl16", 12))]),
     ("channel", ["ctl16"], ["prop16", "ctl8", "prop8"]),
     ("up", [units(("prop16", 4), ("ctl8", 6), ("prop8", 2))]),
     ("rail",),
-    ("down", [units(("vctl", 3), ("vprop", 1), ("ctl4", 3), ("prop4", 1)), pullups("band0", "c1", "p1"),
-              pullups("band1", "p2", "c2")]),
-    ("channel", ["vctl", "vprop", "ctl4", "prop4", "band0", "band1"], ["prop2", "prop1"]),
-    ("up", [chains(("p2", "prop2"), ("p2", "prop2"), ("p1", "prop1"))]),
-    ("rail",),
-    ("down", [chains(("c2", "ctl2"), ("c2", "ctl2"), ("c2", "ctl2"))]),
-    ("channel", ["ctl2"], []),
-    ("up", [chains(("c2", "ctl2"), ("c2", "ctl2"), ("c2", "ctl2"))]),
-    ("rail",),
-    ("down", [chains(("c1", "ctl1"), ("c1", "ctl1"), ("c1", "ctl1"))]),
-    ("channel", ["ctl1"], []),
+    ("down", [units(("vctl", 3), ("vprop", 1), ("ctl4", 3), ("prop4", 1), ("ctl1", 1), ("ctl2", 1), ("prop2", 1))]),
+    ("channel", ["vprop", "vctl", "ctl4", "prop4", "ctl1", "ctl2", "prop2"], []),
 ]
 PAIR = (2.0, 16, 0.15)      # finger width, fingers, length
 TAIL = (3.0, 4, 0.5)
-SWITCH_WIDTH = {0: (1.0, 2.0), 1: (2.0, 4.0), 2: (0.42, 1.5), 3: (0.5, 3.0), 4: (1.0, 6.0)}   # ctl, prop series
+SWITCH_WIDTH = {0: (0.42, None), 1: (0.42, 1.5), 2: (0.42, 1.5), 3: (0.5, 3.0), 4: (1.0, 6.0)}   # ctl, prop series
 HELD = {"hm": 0.42, "hu": 0.42, "hp": 0.42, "u": 0.42}    # holding switches and the pull-up pair of each gate net
 INVERTER = (0.42, 0.84)                                   # band decode, nfet and pfet widths
 BIAS_LOWER = [
@@ -400,32 +372,26 @@ def switch(layout, name, width, height=0.0):
 
 MARGIN = 0.2
 BUS_PITCH = 0.7
-LEVEL = 0.42
 
 
 def load_column(layout, name):
     """One load of the ring: its fingers in rows of contacted strips, each row's gates facing a channel of met2
-    gate buses that run across the column's whole width. Sources go on met1 to vdd rails with well taps, drains
-    to a met2 bar over each row and a met3 strip down the column's middle, and the middles of the series chains
-    to met2 bars of their own beside the row, joined between rows on met3. Returns the cell with .buses
-    {net: y}, .rails [y], .width and .height."""
+    gate buses that run across the column's whole width. Sources go on met1 to vdd rails with well taps, and drains
+    to a met2 bar over each row and a met3 strip down the column's middle. Returns the cell with .buses {net: y},
+    .rails [y], .width and .height."""
     cell = Cell(layout, name)
     lengths = [sum(len(gates) * (device[1] + SD) + SD for device, _, gates in entry[1]) + 0.27 * (len(entry[1]) - 1)
                for entry in LOAD_ROWS if entry[0] in ("up", "down")]
     width = grid(max(lengths) + 2 * MARGIN)
     cell.buses, cell.rails, cell.width = {}, [], width
 
-    def middles(entry):
-        return sorted({net for _, regions, _ in entry[1] for net in regions if net not in ("out", "vdd")})
-
     # heights from the bottom
     plan = list(reversed(LOAD_ROWS))
     y, placed = 0.0, []
-    for index, entry in enumerate(plan):
+    for entry in plan:
         placed.append((entry, y))
         if entry[0] == "rail":
-            nearby = [plan[k] for k in (index - 1, index + 1) if 0 <= k < len(plan) and plan[k][0] in ("up", "down")]
-            y += 0.84 + sum(LEVEL * len(middles(row)) + 0.3 * bool(middles(row)) for row in nearby)
+            y += 0.84
         elif entry[0] == "channel":
             y += 0.96 + BUS_PITCH * (len(entry[1]) + len(entry[2]))
         else:
@@ -436,13 +402,10 @@ def load_column(layout, name):
     height = y
     cell.height = height
 
-    stubs, bars, levels = [], [], {}
+    stubs, bars = [], []
     for index, (entry, y) in enumerate(placed):
         if entry[0] == "rail":
-            rows = [placed[k] for k in (index - 1, index + 1)
-                    if 0 <= k < len(placed) and placed[k][0][0] in ("up", "down")]
-            below = [row for row in rows if row[1] < y]
-            middle = y + 0.42 + sum(LEVEL * len(middles(row[0])) + 0.3 * bool(middles(row[0])) for row in below)
+            middle = y + 0.42
             tap(cell, MARGIN, middle - 0.15, width - MARGIN, middle + 0.15, "n")
             cell.box("nsdm", 0, middle - 0.275, width, middle + 0.275)
             cell.box("met1", 0, middle - 0.25, width, middle + 0.25)
@@ -463,11 +426,7 @@ def load_column(layout, name):
         if entry[0] not in ("up", "down"):
             continue
         gate = "top" if entry[0] == "up" else "bottom"
-        away = -1 if gate == "top" else 1
         rail = placed[index - 1][2] if gate == "top" else placed[index + 1][2]
-        face = y if gate == "top" else y + UNIT_W
-        inner = middles(entry)
-        level_y = {net: face + away * (0.55 + LEVEL * k) for k, net in enumerate(inner)}
         x = MARGIN
         outs = []
         for (model, length), regions, gates in entry[1]:
@@ -483,14 +442,9 @@ def load_column(layout, name):
             for centre, net in zip(sorted(device.sources + device.drains), regions):
                 if net == "vdd":
                     strip(cell, centre, min(y + UNIT_W / 2, rail), max(y + UNIT_W / 2, rail))
-                elif net == "out":
+                else:
                     cell.via("met1", "met2", centre, y + UNIT_W / 2, horizontal=False)
                     outs.append(centre)
-                else:
-                    target = level_y[net]
-                    strip(cell, centre, min(y + UNIT_W / 2, target), max(y + UNIT_W / 2, target))
-                    cell.via("met1", "met2", centre, target)
-                    levels.setdefault(net, []).append((centre, target))
             x = device.diff[2] + 0.27
         bars.append((min(outs), max(outs), y + UNIT_W / 2))
         cell.box("psdm", 0, y - 0.125, width, y + UNIT_W + 0.125)
@@ -508,23 +462,6 @@ def load_column(layout, name):
         cell.box("met2", min(left, middle) - 0.13, y - 0.15, max(right, middle) + 0.13, y + 0.15)
         cell.via("met2", "met3", middle, y)
     cell.wire("met3", [(middle, 0), (middle, height)])
-
-    # chain middles: a met2 bar in each row, joined between rows on met3 at the column's left
-    joins = [net for net in sorted(levels) if len({y for _, y in levels[net]}) > 1]
-    places = [x for x in (MARGIN + 0.5 + 0.7 * k for k in range(20)) if x + 0.5 < middle]
-    places += [x for x in (width - MARGIN - 0.5 - 0.7 * k for k in range(20)) if x - 0.5 > middle + 1.7]
-    assert len(joins) <= len(places), "too many chain middles to join beside the drain strip"
-    for net, join_x in zip(joins, places):
-        for y in sorted({y for _, y in levels[net]}):
-            xs = [x for x, other in levels[net] if other == y] + [join_x]
-            cell.box("met2", min(xs) - 0.16, y - 0.14, max(xs) + 0.16, y + 0.14)
-            cell.via("met2", "met3", join_x, y, grow={"met3": False})
-        ys = [y for _, y in levels[net]]
-        cell.wire("met3", [(join_x, min(ys)), (join_x, max(ys))], 0.33)
-    for net in sorted(set(levels) - set(joins)):
-        xs = [x for x, _ in levels[net]]
-        y = levels[net][0][1]
-        cell.box("met2", min(xs) - 0.16, y - 0.14, max(xs) + 0.16, y + 0.14)
 
     cell.strap = middle + 1.2
     for rail in cell.rails:
@@ -858,56 +795,68 @@ def inverter(cell, x, bottom, top):
 
 
 def bit_slice(layout, name, bit):
-    """The decode inverter of one band bit and its two segment switches, ctl (from vctl) and prop (from vprop).
-    Ports on met4 at the right edge: O of ctl and of prop; band input on met1 at the inverter."""
+    """The decode inverter of one band bit and its segment switches, ctl (from vctl) and, where the segment has
+    fingers on vprop, prop (from vprop). Ports on met4 at the right edge: O of ctl and of prop; band input on met1 at
+    the inverter."""
     cell = Cell(layout, name)
-    height = 4.76 + 2 * max(SWITCH_WIDTH[bit])
-    switch_cell = switch(layout, name + "_ctl", SWITCH_WIDTH[bit][0], height)
-    prop_cell = switch(layout, name + "_prop", SWITCH_WIDTH[bit][1], height)
-    assert abs(switch_cell.height - height) < 1e-6 and abs(prop_cell.height - height) < 1e-6
+    ctl_width, prop_width = SWITCH_WIDTH[bit]
+    # never shorter than a slice with 1.5 um prop switches, which leaves the inverter's gate room beside the band
+    # input's via
+    height = 4.76 + 2 * max(ctl_width, prop_width or 0, 1.5)
+    switch_cell = switch(layout, name + "_ctl", ctl_width, height)
     cell.place(switch_cell, 0, 0)
-    cell.place(prop_cell, PROP_X, 0)
+    prop_cell = switch(layout, name + "_prop", prop_width, height) if prop_width else None
+    if prop_cell:
+        assert abs(prop_cell.height - height) < 1e-6
+        cell.place(prop_cell, PROP_X, 0)
+    assert abs(switch_cell.height - height) < 1e-6
     right = PROP_X + 5.4
     cell.box("met1", -3.4, 0, right, 0.5)
     cell.box("met1", -3.4, height - 0.5, right, height)
     cell.box("nwell", -3.4, switch_cell.yp - 0.45, -0.7, height + 0.1)
-    cell.box("nwell", 5.4, max(switch_cell.yp, prop_cell.yp) - 0.45, PROP_X - 0.7, height + 0.1)
+    if prop_cell:
+        cell.box("nwell", 5.4, max(switch_cell.yp, prop_cell.yp) - 0.45, PROP_X - 0.7, height + 0.1)
     tap(cell, -3.2, 0.1, -0.5, 0.4, "p")
     tap(cell, -3.2, height - 0.4, -0.5, height - 0.1, "n")
     band_x, out_x = inverter(cell, -2.3, 0.0, height)
 
-    # B (the band bit) and Bb (the inverter) to both switches: met2 to the near one, met4 over it to the other
+    # B (the band bit) and Bb (the inverter) to the switches on met4
     b_x, b_y = switch_cell.ports["B"]
     bb_x, bb_y = switch_cell.ports["Bb"]
-    y_b = min(switch_cell.yp, prop_cell.yp) + 0.445
+    y_b = min(switch_cell.yp, prop_cell.yp if prop_cell else switch_cell.yp) + 0.445
     y_bb = y_b - 0.8
+    far = PROP_X if prop_cell else 0.0
     cell.via("met1", "met4", band_x, y_b, horizontal=False, grow={"met3": False, "met4": True})
-    cell.via("met2", "met4", b_x, y_b, horizontal=False, grow={"met3": False, "met4": True})
-    cell.via("met2", "met4", PROP_X + b_x, y_b, horizontal=False, grow={"met3": False, "met4": True})
-    cell.wire("met4", [(band_x, y_b), (right + 0.5 if bit < 2 else PROP_X + b_x, y_b)])
     cell.via("met1", "met4", out_x, y_bb, horizontal=False, grow={"met3": False, "met4": True})
-    cell.via("met2", "met4", bb_x, y_bb, horizontal=False, grow={"met3": False, "met4": True})
-    cell.via("met2", "met4", PROP_X + bb_x, y_bb, horizontal=False, grow={"met3": False, "met4": True})
-    cell.wire("met4", [(out_x, y_bb), (PROP_X + bb_x, y_bb)])
+    for x in sorted({0.0, far}):
+        cell.via("met2", "met4", x + b_x, y_b, horizontal=False, grow={"met3": False, "met4": True})
+        cell.via("met2", "met4", x + bb_x, y_bb, horizontal=False, grow={"met3": False, "met4": True})
+    cell.wire("met4", [(band_x, y_b), (far + b_x, y_b)])
+    cell.wire("met4", [(out_x, y_bb), (far + bb_x, y_bb)])
 
     # outputs
     o_x, o_y = switch_cell.ports["O"]
     cell.via("met2", "met3", o_x, o_y, horizontal=False, grow={"met3": False})
     cell.wire("met3", [(o_x, o_y), (o_x, o_y + 0.8)], 0.33)
     cell.via("met3", "met4", o_x, o_y + 0.8, horizontal=False, grow={"met4": True})
-    cell.via("met2", "met4", PROP_X + o_x, o_y, horizontal=False, grow={"met3": False, "met4": True})
     cell.wire("met4", [(o_x, o_y + 0.8), (right + 0.5, o_y + 0.8)])
-    cell.wire("met4", [(PROP_X + o_x, o_y), (right + 0.5, o_y)])
-    cell.ports = {"ctl": o_y + 0.8, "prop": o_y, "band": (band_x, y_b)}
-    cell.lines = [o_y, o_y + 0.8, y_b, y_bb]
-    cell.switch_cell, cell.width, cell.height = switch_cell, right + 0.5, height
+    cell.ports = {"ctl": o_y + 0.8, "band": (band_x, y_b)}
+    cell.lines = [o_y + 0.8, y_b, y_bb]
+    if prop_cell:
+        cell.via("met2", "met4", PROP_X + o_x, o_y, horizontal=False, grow={"met3": False, "met4": True})
+        cell.wire("met4", [(PROP_X + o_x, o_y), (right + 0.5, o_y)])
+        cell.ports["prop"] = o_y
+        cell.lines.append(o_y)
+    cell.switch_cell, cell.prop_cell, cell.width, cell.height = switch_cell, prop_cell, right + 0.5, height
     return cell
 
 
 def bank(layout, name):
     """The five bit slices stacked from band[0] up, with the held-middle (hold), vctl and vprop tracks running
-    through them and supply straps on met3. Returns the cell with .outputs {net: y of its met4 line at the right
-    edge}, .bands {bit: (x, y)}, .hold (x, y) at the foot, and .width, .height."""
+    through them and supply straps on met3. band[0] has no prop switch, so vprop's track and the prop side's hold
+    start at the slice of band[1]. Returns the cell with .outputs {net: y of its met4 line at the right edge},
+    .bands {bit: (x, y)}, .hold (x, y) at the foot, .prop_bottom (where vprop's track starts), and .width,
+    .height."""
     cell = Cell(layout, name)
     y = 0.0
     cell.outputs, cell.bands, cell.lines = {}, {}, [0.6]
@@ -917,19 +866,22 @@ def bank(layout, name):
         cell.place(piece, 0, y)
         slices.append((piece, y))
         cell.outputs[f"ctl{1 << bit}"] = y + piece.ports["ctl"]
-        cell.outputs[f"prop{1 << bit}"] = y + piece.ports["prop"]
-        if bit < 2:
-            cell.outputs[f"band{bit}"] = y + piece.ports["band"][1]
+        if "prop" in piece.ports:
+            cell.outputs[f"prop{1 << bit}"] = y + piece.ports["prop"]
         cell.lines += [y + line for line in piece.lines]
         band_x, band_y = piece.ports["band"]
         cell.bands[bit] = (band_x, y + band_y)
         y += piece.height + 0.4
     height = y - 0.4
     width = slices[0][0].width
+    prop_slices = [(piece, bottom) for piece, bottom in slices if piece.prop_cell]
+    prop_bottom = prop_slices[0][1]
+    assert all(piece.prop_cell for piece, _ in slices[slices.index(prop_slices[0]):])
 
     # tracks through the gaps, supply straps, and the ports of vctl, vprop and hold
     for piece, bottom in slices[1:]:
-        for x in (1.6, 4.6, PROP_X + 1.6, PROP_X + 4.6):
+        sides = (0.0, PROP_X) if bottom > prop_bottom else (0.0,)
+        for x in (side + offset for side in sides for offset in (1.6, 4.6)):
             cell.box("met3", x - 0.15, bottom - 0.5, x + 0.15, bottom + 0.1)
     for x, net in ((2.6, "vss"), (3.4, "vdd"), (PROP_X + 2.6, "vss"), (PROP_X + 3.4, "vdd")):
         for piece, bottom in slices:
@@ -937,16 +889,19 @@ def bank(layout, name):
             cell.via("met1", "met3", x, rail, horizontal=True, grow={"met3": False})
         cell.wire("met3", [(x, 0.25), (x, height - 0.25)], 0.33)
     cell.supplies = {"vss": (2.6, 0.25), "vdd": (3.4, height - 0.25)}
+    cell.via("met3", "met4", 1.6, 0.6, horizontal=False, grow={"met4": True})
+    link = prop_bottom + 0.6
     for x in (1.6, PROP_X + 1.6):
-        cell.via("met3", "met4", x, 0.6, horizontal=False, grow={"met4": True})
-    cell.wire("met4", [(1.6, 0.6), (PROP_X + 1.6, 0.6)])
+        cell.via("met3", "met4", x, link, horizontal=False, grow={"met4": True})
+    cell.wire("met4", [(1.6, link), (PROP_X + 1.6, link)])
+    cell.lines.append(link)
     cell.hold = (1.6, 0.6)
+    cell.prop_bottom = prop_bottom
     cell.width, cell.height = width, height
     return cell
 
 
-RISERS = ["vctl", "vprop", "ctl16", "prop16", "ctl8", "prop8", "ctl4", "prop4", "ctl2", "prop2", "ctl1", "prop1",
-          "band0", "band1"]
+RISERS = ["vctl", "vprop", "ctl16", "prop16", "ctl8", "prop8", "ctl4", "prop4", "ctl2", "prop2", "ctl1"]
 RISER_PITCH = 0.75
 
 
@@ -967,9 +922,10 @@ def vco(layout):
     for net, x in (("vctl", 4.6), ("vprop", PROP_X + 4.6)):
         # leave the track at the free height nearest the bus
         want = column_top + row.column.buses[net]
+        low = 1.0 + (switches.prop_bottom if net == "vprop" else 0.0)
         y = min((grid(want + d * 0.05) for d in range(-200, 201)),
                 key=lambda y: (any(abs(y - line) < 0.7 for line in switches.lines + list(taps.values())) or
-                               not 1.0 < y < switches.height - 1.0, abs(y - want)))
+                               not low < y < switches.height - 1.0, abs(y - want)))
         taps[net] = y
         top.via("met3", "met4", bank_x + x, y, horizontal=False, grow={"met4": True})
         top.wire("met4", [(bank_x + x, y), (bank_x + switches.width, y)])
