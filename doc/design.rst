@@ -43,19 +43,18 @@ C_f                     about 300 pF                at least 1 fC a window at V_
 Band segments and leakage
 -------------------------
 
-In the ring, the segments are switched at their gates, on ten gate nets (ctl1 and prop1 to ctl16 and prop16). A
-segment's gates reach vctl, or vprop for its quarter on vprop, through two transmission gates in series, and are
-pulled to vdd through two PMOS devices in series when the segment is off. The middle node of the pair that is off
-is held by a unity-gain copy of vctl inside the cell. An off device on vctl or vprop therefore has its gate far
-beyond its threshold and sees only the copy's offset, 0.15 V at most (at ff, 125 °C and 1.71 V in band 0, run
-ring_hold of this work). The devices that see vdd leak into the copy, whose tail of 10 to 15 µA sinks that leakage.
-Near V_e = 0.2 V vprop sits near 1 V, where the NMOS of a pair is cut off by its body effect and the lvt PMOS alone
-passes vprop. There the pairs of the 4-, 8- and 16-unit segments add 0.20 ns at tt and 0.27 ns at ss to the time
-constant of their gates, and those of the 1- and 2-unit segments add 0.43 and 0.56 ns. Wider pairs on the
-quarter-unit segments would add more capacitance to vprop than they save. At V_e = 0.6 V every pair adds 0.17 ns or
-less. The pairs on vctl add about 0.8 ns, which the loop filter does not notice. These are series time constants of
-the schematic, from the admittance of vprop and vctl at 1 and 100 MHz with one segment on (runs ring_segrc_CORNER
-of this work). vprop's own time constant depends on pump_p's diode and is taken by bench/tb_leak.sp.
+In the ring, the segments are switched at their gates, on nine gate nets (ctl1, ctl2 and prop2 to ctl16 and prop16),
+since the 1-unit segment has no finger on vprop. A segment's gates reach vctl, or vprop for its fingers on vprop,
+through two transmission gates in series, and are pulled to vdd through two PMOS devices in series when the segment
+is off. The middle node of the pair that is off is held by a unity-gain copy of vctl inside the cell. An off device
+on vctl or vprop therefore has its gate far beyond its threshold and sees only the copy's offset, 0.15 V at most (at
+ff, 125 °C and 1.71 V in band 0, run ring_hold of this work). The devices that see vdd leak into the copy, whose tail
+of 10 to 15 µA sinks that leakage. Near V_e = 0.2 V vprop sits near 1 V, where the NMOS of a pair is cut off by its
+body effect and the lvt PMOS alone passes vprop. There the pairs of the 2-, 4-, 8- and 16-unit segments add 0.18 to
+0.20 ns at tt and 0.26 to 0.27 ns at ss to the time constant of their gates, and at V_e = 0.6 V 0.07 ns or less. The
+pairs on vctl add 0.07 to 0.85 ns, which the loop filter does not notice. These are series time constants of the
+schematic, from the admittance of vprop and vctl at 1 and 100 MHz with one segment on (runs ring2_segrc_CORNER of
+this work). vprop's own time constant depends on pump_p's diode and is taken by bench/tb_leak.sp.
 
 pump_p's diode segments are switched at their gates in the same way, with the middle of an off pair held by a
 follower of the steering dummy, which sits at vprop, so that vprop carries no more gates. The follower's tail comes
@@ -88,62 +87,58 @@ tt_27C_1v80 at 125 °C               0.39                0.37
 Ring
 ----
 
-The ring has four differential stages. Each stage is an input pair of nfet_01v8 (32/0.15 µm) on a tail of
-12/0.5 µm, with a load on each output. The cell holds no fixed capacitor and no estimated wire load, so the wiring
-of the ring comes from the drawn ring's extraction. The input pairs set most of a node's fixed capacitance, and
-their width places the range (below). Every figure in this section is from the schematic of spice/vco.spice, loaded
-by cml2cmos's input pair and 10 fF of wire on outp and outn as in bench/tb_vco.sp.
+The ring has four differential stages. Each stage is an input pair of nfet_01v8 (32/0.15 µm in 16 fingers) on a tail
+of 12/0.5 µm, with a load on each output. The cell holds no fixed capacitor and no estimated wire load, so the wiring
+of the ring comes from the drawn ring's extraction. The input pairs set most of a node's fixed capacitance, and their
+width places the range (below). Every figure in this section is from the schematic of spice/vco.spice, loaded by
+cml2cmos's input pair and 10 fF of wire on outp and outn as in bench/tb_vco.sp. Parallel fingers are written as m
+copies of the drawn finger, as the joined extracted netlist has them, because the kit's ss and ff models take a
+device of width w with nf fingers for a wider device (Design failures, Ring layout).
 
 Loads
 ~~~~~
 
-A load unit is one pfet_01v8_lvt finger of 0.42/0.35 µm. A load has a base of 4 units and segments of 1, 2, 4, 8
-and 16 units on band[0] to band[4]. Three quarters of every unit have their gate on vctl and one quarter on vprop,
-so φ = 1/4 in every band. The 1- and 2-unit segments are built from quarter units, each a stack of four unit
-fingers in series, which keeps the loads' short-channel threshold. A stack conducts 0.22 to 0.24 of a unit over V_e
-from 0.2 to 0.6 V. Parallel stacks are written as one stack of wider devices.
+A load unit is one pfet_01v8_lvt finger of 0.42/0.35 µm. A load has a base of 4 units and segments of 1, 2, 4, 8 and
+16 units on band[0] to band[4], all of them plain unit fingers from the output to vdd. The base and the 4-, 8- and
+16-unit segments have a quarter of their fingers on vprop, the 2-unit segment one of its two, and the 1-unit segment
+none.
 
-==================  =========================  =========================
-part of a load      fingers on vctl            fingers on vprop
-==================  =========================  =========================
-base                3                          1
-1-unit segment      3 stacks of 4 in series    1 stack of 4 in series
-2-unit segment      6 stacks of 4 in series    2 stacks of 4 in series
-4-unit segment      3                          1
-8-unit segment      6                          2
-16-unit segment     12                         4
-==================  =========================  =========================
+==================  ================  ================
+part of a load      fingers on vctl   fingers on vprop
+==================  ================  ================
+base                3                 1
+1-unit segment      1                 0
+2-unit segment      1                 1
+4-unit segment      3                 1
+8-unit segment      6                 2
+16-unit segment     12                4
+==================  ================  ================
 
-A stack whose segment is off has three inner nodes between off devices. The node next to the output is held at vdd
-by a pfet_01v8 on the segment's band bit, because a floating node there drifts for far more than 200 ns after a
-start and moves the period (Design failures, Ring with loads of 4 + band units).
+In band b a load has 1 + band[1] + band[2] + 2·band[3] + 4·band[4] of its 4 + b units on vprop, so the share φ moves
+with the band. It is exactly 1/4 in the bands that are multiples of 4, 0.20 to 0.33 in bands 1 to 7 (1 unit of 5 in
+band 1, 2 of 6 in band 2) and 0.23 to 0.29 from band 8 up. pump_p's diode is therefore scaled with the loads' units
+on vprop rather than with all their units, which keeps ΔTp/T independent of φ.
 
-The stacks carry sixteen fingers of gate area for each unit of conductance, and that area reaches the output
-through the stack's channel. A quarter-unit segment therefore adds almost as much capacitance to a ring node as
-conductance. From band 0 to band 3 each step raises the frequency by 5 to 9 %, but from band 4 on the four bands of
-a group (4 to 7, 8 to 11 and so on) lie within 4.5 % of each other, and from band 8 on each band after the first of
-a group is slower than the band below it. The band code acts as eight coarse steps of 1.10 to 1.85 times, with fine
-steps in bands 0 to 3 only, and band 28 is the fastest. Adjacent bands still overlap by 62 % or more of a band's
-span. ctrl's band search assumes that a higher code is never slower, and its early stop bounds a band's frequency
-by its 16 + band load units, so both must be checked against the tuning table below. The same gate area loads
-vprop. In band 3 the two quarter-unit segments put 185 fF on vprop for 0.7 units of conductance, so band 3, not
-band 0, has the most capacitance on vprop for each unit of pump_p's diode.
+A band's added units bring their conductance with little capacitance of their own (channel and overlaps), while the
+input pairs, the next stage's gates and the junctions of the off fingers stay the same. Every band is therefore
+faster than the band below it at every V_e, by 1.96 % or more at V_e = 0.4 V (Range and tuning). The 1- and 2-unit
+segments were first built from quarter units, stacks of four fingers in series, which did not hold this (Design
+failures, Ring with loads of 4 + band units).
 
 Replica bias
 ~~~~~~~~~~~~
 
-The replica half-stage has one load identical to a ring load, with its quarter on vprop, an input device like the
-ring's with its gate at vdd, and a tail like the ring's. An amplifier holds the replica's output rep at vref by
-moving vbn, the gate of every tail. vref lies V_sw below vdd, from a string of two res_xhigh_po_0p69 resistors and
-an nfet_01v8 diode that carries 20 µA at tt, and V_sw is 0.38, 0.41 and 0.44 V at ss, tt and ff. Over every band
-and the whole control window the replica holds rep within 10 mV of vref at each corner. The ring's own swing, the
-high level of outp less its low level, is 0.21 to 0.30 V, because a node does not settle within a half period. It
-is smallest in the top bands, where the quarter-unit stacks load the nodes, and does not collapse anywhere in the
-window.
+The replica half-stage has one load identical to a ring load, with the same fingers on vprop, an input device like
+the ring's with its gate at vdd, and a tail like the ring's. An amplifier holds the replica's output rep at vref by
+moving vbn, the gate of every tail. vref lies V_sw below vdd, from a string of two res_xhigh_po_0p69 resistors and an
+nfet_01v8 diode that carries 20 µA at tt, and V_sw is 0.38, 0.41 and 0.44 V at ss, tt and ff. Over every band and the
+whole control window the replica holds rep within 10 mV of vref at each corner. The ring's own swing, the high level
+of outp less its low level, is 0.23 to 0.30 V, because a node does not settle within a half period. It is smallest at
+V_e = 0.2 V and does not collapse anywhere in the window.
 
 The loop's gain from vbn to rep is the tails' transconductance over the replica node's conductance. At V_e = 0.2 V
-the loads reach saturation at V_DS = V_sw, and rep's conductance is only their output conductance. The gain there
-is 20 at ff in band 0, against 2.7 in band 31 at V_e = 0.6 V, and the poles of vbn and rep, which scale with the
+the loads reach saturation at V_DS = V_sw, and rep's conductance is only their output conductance. The gain there is
+19 at ff in band 0, against 2.7 in band 31 at V_e = 0.6 V, and the poles of vbn and rep, which scale with the
 current, are lowest in band 0. The loop is compensated in three ways:
 
 - The diode xma6 that sets vbn is a copy of a tail. vbn's pole in band 0 is then near 150 MHz at ss and 300 MHz at
@@ -155,143 +150,150 @@ current, are lowest in band 0. The loop is compensated in three ways:
   (about 1.5 kΩ at tt), whose zero near 100 MHz takes back the phase of the rep and vbn poles in band 0.
 
 The loop gain below was taken in AC with the loop broken at the gate of xma5, which is fed from ao through 1 GH and
-from the test source through 1 F, while a copy of xma5 and xma6 on ao keeps its load (runs ring_loop_CORNER of this
-work). The phase margin is least in band 0 at V_e = 0.2 V. Above 90°, the zero's lead exceeds the lag of the poles
-at the crossover.
+from the test source through 1 F, while a copy of xma5 and xma6 on ao keeps its load (runs ring2_loop_CORNER of this
+work). The phase margin is least in band 0 at V_e = 0.2 V. Above 90°, the zero's lead exceeds the lag of the poles at
+the crossover.
 
 =======================  ===========  ===========  ===========  ===========  ===========  ===========
 loop gain                tt, band 0   tt, band 31  ss, band 0   ss, band 31  ff, band 0   ff, band 31
 =======================  ===========  ===========  ===========  ===========  ===========  ===========
-crossover at V_e = 0.2   72.1 MHz     82.7 MHz     32.3 MHz     32.7 MHz     146.9 MHz    260.1 MHz
-phase margin at 0.2      67.8°        105.9°       77.2°        100.3°       52.9°        98.7°
-gain margin at 0.2       15.8 dB      14.3 dB      19.5 dB      19.2 dB      12.1 dB      10.4 dB
-crossover at V_e = 0.6   51.0 MHz     48.0 MHz     23.0 MHz     22.3 MHz     123.5 MHz    113.0 MHz
-phase margin at 0.6      98.3°        107.2°       95.2°        101.7°       98.3°        113.7°
-gain margin at 0.6       16.6 dB      17.7 dB      21.4 dB      21.4 dB      12.9 dB      14.6 dB
+crossover at V_e = 0.2   73.3 MHz     81.2 MHz     33.2 MHz     33.7 MHz     151.2 MHz    237.6 MHz
+phase margin at 0.2      69.0°        107.3°       76.1°        101.4°       56.0°        104.1°
+gain margin at 0.2       15.3 dB      13.8 dB      18.7 dB      18.6 dB      11.3 dB      10.7 dB
+crossover at V_e = 0.6   51.0 MHz     47.7 MHz     23.4 MHz     22.7 MHz     119.3 MHz    107.2 MHz
+phase margin at 0.6      98.7°        107.8°       95.3°        102.2°       99.4°        114.2°
+gain margin at 0.6       17.2 dB      18.1 dB      21.2 dB      22.5 dB      12.7 dB      15.2 dB
 =======================  ===========  ===========  ===========  ===========  ===========  ===========
 
 A transient from the operating point, started as in bench/tb_vco.sp, shows that the period settles. The mean period
-over consecutive 20 ns windows from 40 to 200 ns changes by no more than the figures below, against the 2 ppm per
-20 ns allowed beside an integral step of about 19 ppm per reference cycle (runs ring_drift_CORNER of this work,
-5 ps steps, 2 ps above 900 MHz). The bands are 0 to 4 and the band that gives 800 MHz near V_e = 0.4 V (band 7 at
-tt, 12 at ss and 4 at ff). Below 0.3 ppm the figures are at the resolution of the runs.
+over consecutive 20 ns windows from 40 to 200 ns changes by no more than the figures below, against the 2 ppm per 20
+ns allowed beside an integral step of about 19 ppm per reference cycle (runs ring2_drift_CORNER of this work, 5 ps
+steps, 2 ps above 900 MHz). The bands are 0 to 4 and the band that gives 800 MHz near V_e = 0.4 V (band 5 at tt, 12
+at ss and 2 at ff). Below 0.3 ppm the figures are at the resolution of the runs. The largest, in band 0 at ff and V_e
+= 0.6 V, changes sign from one window to the next, as the resolution does and a settling period does not.
 
 =========  ============  ============  ============  ============  ============
-V_e        tt, 0 to 4    tt, band 7    ss, 0 to 4    ss, band 12   ff, 0 to 4
+V_e        tt, 0 to 4    tt, band 5    ss, 0 to 4    ss, band 12   ff, 0 to 4
 =========  ============  ============  ============  ============  ============
-0.2 V      0.30 ppm      0.28 ppm      0.23 ppm      0.87 ppm      0.89 ppm
-0.6 V      0.84 ppm      0.31 ppm      0.76 ppm      0.74 ppm      0.67 ppm
+0.2 V      0.37 ppm      0.25 ppm      0.23 ppm      0.53 ppm      0.74 ppm
+0.6 V      0.39 ppm      0.13 ppm      0.97 ppm      0.72 ppm      1.38 ppm
 =========  ============  ============  ============  ============  ============
 
-With vdd ramped from 0 in 200 ns, vbn = 0 at the start and vctl and vprop held at 0.7 V, the ring oscillates and
-the replica holds V_sw in band 0 and in band 31 at tt, ss and ff (runs ring_startup_CORNER of this work).
+With vdd ramped from 0 in 200 ns, vbn = 0 at the start and vctl and vprop held at 0.7 V, the ring oscillates and the
+replica holds V_sw in band 0 and in band 31 at tt, ss and ff (runs ring2_startup_CORNER of this work).
 
 Range and tuning
 ~~~~~~~~~~~~~~~~
 
 An extracted ring runs at 0.45 to 0.8 of its schematic. The bare schematic is sized so that an extraction factor of
-0.55 to 0.8 still puts the top band at ss above 800 MHz and the bottom band at ff below 400 MHz at the preset
-level, whose V_e is about 0.50 V at ss and 0.28 V at ff. The top band at ss must therefore reach 1.45 GHz at
-V_e = 0.5 V, and the bottom band at ff must stay below 500 MHz at V_e = 0.28 V. The figures below are from the
-tuning runs ring_tune_CORNER of this work (every band at V_e = 0.2, 0.4 and 0.6 V, 30 ns at 10 ps steps, the
-frequency from the whole cycles after 10 ns), with the two target points run in the same way.
+0.55 to 0.8 still puts the top band at ss above 800 MHz and the bottom band at ff below 400 MHz at the preset level,
+whose V_e is about 0.50 V at ss and 0.28 V at ff. The top band at ss must therefore reach 1.45 GHz at V_e = 0.5 V,
+and the bottom band at ff must stay below 500 MHz at V_e = 0.28 V. The drawn ring runs at 0.74 of the schematic at
+every corner (Ring layout). The figures below are from the tuning runs ring2_tune_CORNER of this work (every band at
+V_e = 0.2, 0.4 and 0.6 V, 30 ns at 10 ps steps, the frequency from the whole cycles after 10 ns), with the two target
+points run in the same way.
 
-=============================================  ============  ============  ============  ============
-figure                                         tt_27C_1v80   ss_125C_1v71  ff_m40C_1v89  target
-=============================================  ============  ============  ============  ============
-lowest frequency, band 0 at V_e = 0.2 V (MHz)  220.8         149.4         310.8         ≤ 400
-highest frequency, band 28 at 0.6 V (MHz)      2876          1906          4030          ≥ 800
-least overlap of adjacent bands (%)            65.1          62.2          66.4          ≥ 25
-span, band 31 over band 0 at V_e = 0.4 V       5.36          5.44          5.28
-band 31 at V_e = 0.5 V (MHz)                   2374          1567.5        3340          ≥ 1450 at ss
-band 0 at V_e = 0.28 V (MHz)                   277.6         184.8         393.1         ≤ 500 at ff
-=============================================  ============  ============  ============  ============
+================================================  ============  ============  ============  ============
+figure                                            tt_27C_1v80   ss_125C_1v71  ff_m40C_1v89  target
+================================================  ============  ============  ============  ============
+lowest frequency, band 0 at V_e = 0.2 V (MHz)     228.4         148.0         332.0         ≤ 400
+highest frequency, band 31 at 0.6 V (MHz)         3121          2033          4425          ≥ 800
+least step between adjacent bands at 0.4 V (MHz)  44.0          29.3          61.4          > 0
+least overlap of adjacent bands (%)               84.5          83.9          84.5          ≥ 25
+span, band 31 over band 0 at V_e = 0.4 V          5.86          5.99          5.74
+band 31 at V_e = 0.5 V (MHz)                      2680.0        1744.4        3803.0        ≥ 1450 at ss
+band 0 at V_e = 0.28 V (MHz)                      287.1         184.6         416.7         ≤ 500 at ff
+================================================  ============  ============  ============  ============
+
+Every band is faster than the band below it at V_e = 0.2, 0.4 and 0.6 V at each corner, which ctrl's band search
+assumes, and band 31 is the fastest. The least step at V_e = 0.4 V lies between bands 30 and 31 at every corner,
+2.00, 2.04 and 1.96 % at tt, ss and ff, and the steps grow to 22 % between bands 0 and 1. The least overlap lies
+between bands 0 and 1.
 
 ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
 band    tt 0.2  tt 0.4  tt 0.6  ss 0.2  ss 0.4  ss 0.6  ff 0.2  ff 0.4  ff 0.6
 ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
-0       221     371     543     149     243     350     311     529     778
-1       242     406     593     163     265     382     342     578     851
-2       261     435     636     176     285     410     367     619     910
-3       276     458     669     185     299     430     388     653     959
-4       413     685     993     278     449     643     579     972     1417
-5       421     696     1007    282     454     649     592     989     1439
-6       428     704     1018    286     459     656     602     1001    1456
-7       433     710     1025    289     462     659     610     1012    1470
-8       589     966     1389    400     638     907     815     1358    1967
-9       590     964     1383    399     634     900     819     1359    1964
-10      589     958     1374    397     629     892     820     1355    1956
-11      587     953     1364    394     624     883     821     1351    1948
-12      752     1222    1745    510     807     1141    1042    1717    2467
-13      749     1212    1728    506     798     1126    1042    1708    2450
-14      744     1199    1706    500     787     1109    1038    1694    2426
-15      739     1186    1686    494     776     1094    1034    1681    2404
-16      904     1456    2066    620     970     1362    1239    2031    2904
-17      900     1443    2043    614     958     1343    1237    2018    2879
-18      891     1424    2012    606     943     1319    1230    1997    2844
-19      884     1407    1986    598     929     1299    1223    1979    2814
-20      1048    1673    2360    716     1115    1557    1439    2334    3316
-21      1042    1657    2332    710     1100    1535    1435    2318    3285
-22      1032    1634    2296    700     1082    1508    1426    2293    3243
-23      1024    1615    2266    691     1067    1485    1419    2271    3207
-24      1183    1874    2628    811     1252    1740    1620    2609    3684
-25      1177    1855    2597    803     1236    1716    1616    2589    3649
-26      1165    1830    2558    792     1216    1686    1606    2561    3603
-27      1156    1809    2525    783     1199    1661    1597    2538    3563
-28      1311    2061    2876    897     1377    1906    1798    2870    4030
-29      1304    2041    2843    889     1360    1881    1793    2849    3991
-30      1292    2014    2801    877     1339    1849    1782    2818    3941
-31      1282    1992    2765    868     1321    1823    1773    2793    3898
+0       228     384     561     148     245     355     332     556     813
+1       280     469     683     181     299     433     406     678     988
+2       330     551     801     214     352     509     478     796     1156
+3       379     630     914     246     403     581     549     909     1319
+4       427     707     1024    277     453     652     617     1020    1475
+5       473     782     1130    307     501     721     684     1127    1626
+6       519     855     1233    337     548     787     749     1231    1773
+7       564     926     1333    366     595     852     813     1332    1915
+8       608     996     1430    395     640     915     875     1430    2053
+9       651     1064    1525    423     684     977     937     1527    2187
+10      693     1130    1617    451     727     1037    997     1620    2317
+11      735     1195    1707    478     769     1096    1056    1712    2444
+12      775     1258    1794    505     811     1153    1113    1801    2568
+13      816     1320    1879    531     851     1209    1170    1889    2688
+14      855     1380    1962    557     891     1263    1226    1974    2805
+15      894     1440    2043    583     930     1317    1281    2058    2919
+16      932     1498    2122    608     968     1369    1335    2140    3030
+17      969     1555    2200    633     1005    1420    1388    2220    3139
+18      1006    1611    2275    657     1042    1470    1440    2299    3245
+19      1043    1665    2349    681     1078    1518    1491    2376    3348
+20      1079    1719    2421    705     1114    1566    1542    2451    3450
+21      1114    1772    2492    728     1148    1613    1591    2525    3548
+22      1149    1823    2561    751     1183    1659    1640    2597    3645
+23      1183    1874    2628    774     1216    1704    1689    2669    3739
+24      1217    1924    2695    797     1249    1748    1736    2738    3832
+25      1250    1973    2759    819     1282    1791    1783    2807    3922
+26      1283    2021    2823    841     1313    1833    1829    2874    4010
+27      1316    2068    2885    862     1345    1875    1875    2940    4097
+28      1348    2114    2946    884     1376    1915    1920    3005    4181
+29      1379    2160    3005    905     1406    1955    1964    3068    4264
+30      1411    2204    3064    925     1436    1994    2007    3131    4345
+31      1441    2248    3121    946     1465    2033    2050    3192    4425
 ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
 
-The frequencies are in MHz at the V_e of each column. The swing of outp and the replica's V_sw are given below in
-mV, from the same runs.
+The frequencies are in MHz at the V_e of each column. The swing of outp and the replica's V_sw are given below in mV,
+from the same runs.
 
 =====  =====================  =====================  =====================
 band   tt, V_e 0.2/0.4/0.6    ss, V_e 0.2/0.4/0.6    ff, V_e 0.2/0.4/0.6
 =====  =====================  =====================  =====================
-0      241, 260, 272          235, 249, 258          245, 267, 282
-8      247, 266, 278          238, 252, 259          252, 275, 290
-16     250, 268, 279          239, 251, 258          255, 278, 293
-31     222, 237, 243          207, 214, 214          230, 251, 263
-V_sw   400 to 410             371 to 383             431 to 441
+0      242, 261, 273          234, 249, 258          247, 269, 284
+8      247, 266, 278          237, 251, 259          255, 278, 292
+16     250, 269, 279          237, 251, 258          259, 281, 294
+31     252, 269, 278          237, 248, 251          263, 285, 297
+V_sw   400 to 410             371 to 384             431 to 441
 =====  =====================  =====================  =====================
 
 Supply and gate loads
 ~~~~~~~~~~~~~~~~~~~~~
 
-The cell's supply current (ring, replica, bias, reference and the copy of vctl) at 400 and 800 MHz is given below
-in the bands that give them near V_e = 0.35 V, beside the previous ring of 16 + band units of 0.42/0.7 µm with its
-fixed load capacitors and estimated wire (runs ring_current_CORNER of this work, interpolated to the frequency
-between points 30 mV apart). The previous ring reaches 800 MHz at ss only at V_e = 0.55 V in band 31. The ring
-draws less for the same frequency because it carries less capacitance, so its own noise, most of the jitter
-estimate at ss, rises unless the extraction's wiring moves the operating bands up. At tt and 800 MHz the cell takes
-1.13 mW against the budget of 4.0 mW.
+The cell's supply current (ring, replica, bias, reference and the copy of vctl) at 400 and 800 MHz is given below in
+the bands that give them nearest V_e = 0.35 V (runs ring2_current_CORNER of this work, interpolated to the frequency
+between points 30 mV apart). At ff band 0 gives 400 MHz only at V_e = 0.265 V. At tt and 800 MHz the cell takes 1.09
+mW against the budget of 4.0 mW.
 
-=================  ==========  ========  =====  ==========  ========  =====
-point              this ring   band      V_e    previous    band      V_e
-=================  ==========  ========  =====  ==========  ========  =====
-tt, 800 MHz        0.627 mA    8         0.316  1.090 mA    31        0.383
-tt, 400 MHz        0.367 mA    2         0.362  0.463 mA    5         0.354
-ss, 800 MHz        0.701 mA    12        0.395  1.241 mA    31        0.555
-ss, 400 MHz        0.328 mA    4         0.346  0.509 mA    16        0.348
-=================  ==========  ========  =====  ==========  ========  =====
+=================  ==========  ======  ======
+point              current     band    V_e
+=================  ==========  ======  ======
+tt, 800 MHz        0.608 mA    7       0.334
+tt, 400 MHz        0.297 mA    1       0.331
+ss, 800 MHz        0.676 mA    14      0.348
+ss, 400 MHz        0.317 mA    4       0.343
+ff, 800 MHz        0.578 mA    3       0.343
+ff, 400 MHz        0.288 mA    0       0.265
+=================  ==========  ======  ======
 
-bench/tb_vco.sp gives the gate capacitance on vprop and on vctl at V_e = 0.2 V from the admittance at 1 MHz, with
-the switches and the cell's own junctions on those nets (runs tb_vco_CORNER of this work). Band 3 has the most on
-vprop for each unit of pump_p's diode (30 fF a unit, against 7.1 fF in band 0 and 11 fF in band 31).
-bench/tb_vco.sp took 191 s of ngspice CPU time at tt, against 97 s for the previous ring run beside it, since a
-load has 28 devices in place of 11.
+bench/tb_vco.sp gives the gate capacitance on vprop and on vctl at V_e = 0.2 V from the admittance at 1 MHz, with the
+switches and the cell's own junctions on those nets (runs tb_vco_CORNER of this work, ``signoff sim``). For each unit
+of a load on vprop (1, 2 and 9 in bands 0, 3 and 31), vprop carries 21.9 to 26.4 fF, so with pump_p's diode scaled
+with those units vprop's time constant hardly moves with the band. bench/tb_vco.sp took 117 s of CPU time at tt (the
+user time of ``signoff sim``).
 
 =================  ============  ============  ============
 gate load (fF)     tt_27C_1v80   ss_125C_1v71  ff_m40C_1v89
 =================  ============  ============  ============
-vprop, band 0      28.3          30.0          26.5
-vprop, band 3      213.3         213.4         212.7
-vprop, band 31     394.8         395.9         393.4
-vctl, band 0       37.7          38.0          37.5
-vctl, band 3       412.4         408.5         416.3
-vctl, band 31      633.8         629.2         638.1
+vprop, band 0      23.1          24.3          21.9
+vprop, band 3      50.1          51.5          48.7
+vprop, band 31     235.3         237.6         233.2
+vctl, band 0       35.4          35.1          35.7
+vctl, band 3       65.2          64.8          65.4
+vctl, band 31      285.4         281.1         288.6
 =================  ============  ============  ============
 
 Blocks

@@ -161,8 +161,9 @@ Period drifting after a start while a quarter-unit segment is off
     In the bands where the 1- or 2-unit segment is off, the inner nodes of its stacks lay between off devices.
     After a start from the operating point the node next to the output moved by 13 mV over 200 ns without settling,
     and in band 0 at tt the period drifted by 8.3, 5.0, 3.1 and 2.1 ppm in consecutive 20 ns windows from 40 ns on,
-    against 2 ppm allowed. A pfet_01v8 on the band bit now holds that node at vdd while its segment is off, and the
-    drift from 40 ns on is 0.3 ppm or less in bands 0 to 2 at tt.
+    against 2 ppm allowed. A pfet_01v8 on the band bit held that node at vdd while its segment was off, and the
+    drift from 40 ns on fell to 0.3 ppm or less in bands 0 to 2 at tt. The stacks have since given way to plain
+    fingers, which have no inner nodes (Quarter-unit stacks slowing the upper bands, below).
 
 Replica loop unstable in band 0
     With the previous bias loop (a vbn diode of a tenth of a tail, 5 µA in the amplifier and 0.85 pF on ao) the
@@ -180,14 +181,24 @@ vprop switches slow near V_e = 0.2 V
     to 0.57 ns at ss to the time constant of their segments' gates at V_e = 0.2 V, where the NMOS of a pair is cut
     off by its body effect. The pairs of the 4-, 8- and 16-unit segments are now three times wider and add 0.20 and
     0.27 ns. On the quarter-unit segments, pairs twice as wide cut the time constant to 0.27 and 0.38 ns but added
-    22 and 39 fF to those segments' loads on vprop, so they were left as they were and add 0.43 and 0.56 ns.
+    22 and 39 fF to those segments' loads on vprop, so they were left as they were and added 0.43 and 0.56 ns.
+    With plain fingers the 2-unit segment has one finger on vprop in each load, and its pair of 1.5 µm adds 0.19
+    and 0.27 ns, as the others do (runs ring2_segrc_CORNER of this work).
 
-Quarter-unit segments adding little above band 4
-    The stacks of the 1- and 2-unit segments add almost as much capacitance to a ring node as conductance, so from
-    band 4 on the bands of each group of four lie within 4.5 % of each other, and from band 8 on each band after
-    the first of a group is slower than the one below it. Not fixed, since the quarter units keep the loads'
-    threshold and the range and overlap targets are still met. ctrl's band search assumes a monotonic code and must
-    be checked against the ring's tuning table.
+Quarter-unit stacks slowing the upper bands
+    The 1- and 2-unit segments were built from quarter units, stacks of four unit fingers in series, so that every
+    unit split 3:1 between vctl and vprop. A stack carries four fingers of gate area for a quarter unit of
+    conductance, and that area reaches the ring node through the stack's channel, so a quarter-unit segment added
+    almost as much capacitance to the node as conductance. From band 4 up the four bands of each group lay within
+    4.5 % of each other, from band 8 up every band after the first of a group was slower than the band below it,
+    and band 28 was the fastest, while ctrl's binary band search needs a frequency that never falls as the code
+    rises. The stacks also loaded vprop (185 fF in band 3 for 0.7 units of conductance), and their vprop switches
+    stayed slow. The 1- and 2-unit segments are now plain unit fingers, one on vctl for band[0] and one each on
+    vctl and vprop for band[1]. φ then moves with the band (0.20 to 0.33 in bands 1 to 7), and pump_p's diode is
+    scaled with the loads' fingers on vprop rather than with all their fingers, so that ΔTp/T does not depend on
+    φ. Every band is now faster than the one below it at V_e = 0.2, 0.4 and 0.6 V at tt, ss and ff, by 1.96 % or
+    more at V_e = 0.4 V (bands 30 and 31 at ff), and band 3 puts 50.1 fF on vprop at tt (runs ring2_tune_CORNER and
+    tb_vco_CORNER of this work).
 
 Controller
 ----------
