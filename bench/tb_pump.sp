@@ -6,6 +6,7 @@ tb_pump pump currents, charge per window and proportional step in each direction
 .include ../spice/vco.spice
 
 .param vdd=1.8
+.param cwire_vprop=250f
 .param vset0=0.77
 .param twin=2.42n
 .param bd4=1
@@ -75,6 +76,8 @@ xpp isq up dn pump_en boost1 boost0 alpha3 alpha2 alpha1 alpha0 band4 band3 band
 
 * the ring as the load of vctl and vprop
 xvco vctl_v vprop band4 band3 band2 band1 band0 outp outn vdd 0 vco
+* wire budget of vprop across the drawn ring, while the ring is simulated as its schematic
+cwvprop vprop 0 {cwire_vprop}
 iac 0 vprop dc 0 ac 1
 
 * cml2cmos input pair as load of the ring

@@ -6,6 +6,7 @@ tb_step proportional and integral period steps of the ring through both pumps
 .include ../spice/vco.spice
 
 .param vdd=1.8
+.param cwire_vprop=250f
 .param vc0=0.787
 .param tper=1.25n
 .param ten=40n
@@ -80,6 +81,8 @@ xpi vctl up dn fll fup win pump_en preset boost1 boost0 band4 band3 band2 band1 
 xpp isq up dn pump_en boost1 boost0 alpha3 alpha2 alpha1 alpha0 band4 band3 band2 band1 band0 vprop vdd 0 pump_p
 xlpf vctl 0 lpf
 xvco vctl vprop band4 band3 band2 band1 band0 outp outn vdd 0 vco
+* wire budget of vprop across the drawn ring, while the ring is simulated as its schematic
+cwvprop vprop 0 {cwire_vprop}
 
 * cml2cmos input pair as load of the ring
 xloadp buf_d1 outp buf_tail 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

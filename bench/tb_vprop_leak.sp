@@ -106,7 +106,7 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   let d4 = @m.xpp.xmd4.msky130_fd_pr__pfet_01v8_lvt[id]
   let d8 = @m.xpp.xmd8.msky130_fd_pr__pfet_01v8_lvt[id]
   let d16 = @m.xpp.xmd16.msky130_fd_pr__pfet_01v8_lvt[id]
-  let sink = @m.xpp.xmnc.msky130_fd_pr__nfet_01v8[id]
+  let sink = @m.xpp.xmncc.msky130_fd_pr__nfet_01v8_lvt[id]
   let diode = d0 + $b0*d1 + $b1*d2 + $b2*d4 + $b3*d8 + $b4*d16
   let seg = (1 - $b0)*d1 + (1 - $b1)*d2 + (1 - $b2)*d4 + (1 - $b3)*d8 + (1 - $b4)*d16
   let leak = net - diode + sink

@@ -1,18 +1,36 @@
+.subckt pump_i_stack d g s b units=1
+xm1 n1 g s b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units}
+xm2 n2 g n1 b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units}
+xm3 n3 g n2 b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units}
+xm4 n4 g n3 b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units}
+xm5 n5 g n4 b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units}
+xm6 n6 g n5 b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units}
+xm7 n7 g n6 b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units}
+xm8 n8 g n7 b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units}
+xm9 n9 g n8 b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units}
+xm10 n10 g n9 b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units}
+xm11 n11 g n10 b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units}
+xm12 d g n11 b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units}
+.ends
+
 .subckt pump_i vctl up dn fll fup win pump_en preset boost[1] boost[0] band[4] band[3] band[2] band[1] band[0] isq vdd vss
 
 * square-law devices, band-scaled like the loads
-xms sq vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=16 ad=1.16 as=1.305 pd=12.64 ps=14.22   $ 16 units of 0.5/4, source at vdd
-xmq isq vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=64 ad=4.64 as=4.785 pd=50.56 ps=52.14   $ four times ms, isq = 4 i_s
-xms1 ds1 vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ segment of band[0]
-xmq1 dq1 vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=4 ad=0.29 as=0.435 pd=3.16 ps=4.74
-xms2 ds2 vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
-xmq2 dq2 vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=8 ad=0.58 as=0.725 pd=6.32 ps=7.9
-xms4 ds4 vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=4 ad=0.29 as=0.435 pd=3.16 ps=4.74
-xmq4 dq4 vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=16 ad=1.16 as=1.305 pd=12.64 ps=14.22
-xms8 ds8 vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=8 ad=0.58 as=0.725 pd=6.32 ps=7.9
-xmq8 dq8 vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=32 ad=2.32 as=2.465 pd=25.28 ps=26.86
-xms16 ds16 vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=16 ad=1.16 as=1.305 pd=12.64 ps=14.22
-xmq16 dq16 vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=64 ad=4.64 as=4.785 pd=50.56 ps=52.14
+* each unit is a stack of 12 of the loads' 0.42/0.35 fingers (l = 4.2 um), which keeps the loads' threshold at
+* every corner and temperature, so i_s follows their overdrive. against the loads' conductance a single 4.2 um
+* device moved i_s by 24 to 43 % between ss and ff, the stack by 3 %.
+xms sq vctl vdd vdd pump_i_stack units=4   $ base of 4 units, source at vdd
+xmq isq vctl vdd vdd pump_i_stack units=16   $ four times ms, isq = 4 i_s
+xms1 ds1 vctl vdd vdd pump_i_stack units=1   $ segment of band[0]
+xmq1 dq1 vctl vdd vdd pump_i_stack units=4
+xms2 ds2 vctl vdd vdd pump_i_stack units=2
+xmq2 dq2 vctl vdd vdd pump_i_stack units=8
+xms4 ds4 vctl vdd vdd pump_i_stack units=4
+xmq4 dq4 vctl vdd vdd pump_i_stack units=16
+xms8 ds8 vctl vdd vdd pump_i_stack units=8
+xmq8 dq8 vctl vdd vdd pump_i_stack units=32
+xms16 ds16 vctl vdd vdd pump_i_stack units=16
+xmq16 dq16 vctl vdd vdd pump_i_stack units=64
 xmws1 sq band[0] ds1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ drain switches, no leakage path onto vctl
 xmwq1 isq band[0] dq1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 1 um a unit keeps mq saturated at v_e = 0.6 V
 xmws2 sq band[1] ds2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -24,17 +42,17 @@ xmwq8 isq band[3] dq8 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=
 xmws16 sq band[4] ds16 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmwq16 isq band[4] dq16 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* pump mirrors, one unit is i_s/37
+* pump mirrors, one unit is i_s/6
 * every ratio is made of repeated identical units, because the kit shifts a device's threshold at ss and ff by an
-* amount that depends on its total width, which moved a 37:1 mirror by 7 % at ss
-xmn0 sq sq vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=37   $ m = 1/37, r0 = 6.25 % measured on the ring
+* amount that depends on its total width, which moved a 37:1 mirror of single devices by 7 % at ss
+xmn0 sq sq vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6   $ m = 1/6 sets r0 on the ring
 xmu1 su sq vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ b = 1, l = 4 keeps its drain on vctl from pulling it off the diode
 xmu4 tu4 sq vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3   $ 3 more for b = 4
 xmu16 tu16 sq vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=12   $ 12 more for b = 16
 xmgu4 su en4 tu4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ gear switches on the drains, the current sets no drop
 xmgu16 su boost[1] tu16 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmnp p0 sq vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8   $ 8 i_s/37 to the pmos side
-xmp0 p0 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8   $ 8 units of 2/4, one unit is i_s/37
+xmnp p0 sq vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8   $ 8 i_s/6 to the pmos side
+xmp0 p0 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8   $ 8 units of 2/4, one unit is i_s/6
 xmd1 sd p0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ b = 1
 xmd4 td4 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3   $ 3 more for b = 4
 xmd16 td16 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=12   $ 12 more for b = 16
@@ -50,7 +68,7 @@ xmsd_off dummy chg sd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * dummy held at vctl
 * every steering edge moves su and sd by the dummy's offset from vctl and puts that charge on vctl, so the
 * buffer has the gain to hold it within 30 mV over the window
-xmft ft p0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=24   $ 24 i_s/37, above the 16 units of b = 16
+xmft ft p0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=18   $ 3 i_s, above the 16 units of b = 16
 xmf1 fa vctl ft ft sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   $ lvt input keeps the tail saturated with vctl near 1 V
 xmf2 dummy dummy ft ft sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmf3 fa fa vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   $ mirror load, dummy can sink or source the tail
@@ -60,9 +78,9 @@ xcdummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ 0.2 pF holds dummy th
 * vc_mid from a load replica forced to a resistor-defined conductance
 * the replica carries the string's current and nine ptat units at the string's top drop, the ring's swing, so
 * beta*v_e = (i_s + 9*i_p)/v_sw. the ptat share gives the ring the extra slope it needs over temperature.
-xmrep rd vcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.7 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84   $ two of the ring's load units in parallel
-xrtop vdd ra vss sky130_fd_pr__res_high_po_0p35 l=148
-xrbot ra rn vss sky130_fd_pr__res_high_po_0p35 l=180   $ ratio of the ring's swing reference
+xmrep rd vcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ the ring's load unit
+xrtop vdd ra vss sky130_fd_pr__res_high_po_0p35 l=191
+xrbot ra rn vss sky130_fd_pr__res_high_po_0p35 l=232   $ ratio of the ring's swing reference
 xmrn rn rn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmrk rd rn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ conductance share
 
@@ -71,7 +89,7 @@ xmtp1 ng pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 
 xmtp2 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtn1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmtn2 pg ng ns vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
-xrts ns vss vss sky130_fd_pr__res_high_po_0p35 l=91   $ sets v_e near 0.35 V at tt
+xrts ns vss vss sky130_fd_pr__res_high_po_0p35 l=117   $ sets v_e near 0.35 V at tt
 xmtk rd ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=9   $ 9 i_p, about 80 % of the replica's current
 
 * start-up of the ptat core

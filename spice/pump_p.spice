@@ -13,12 +13,12 @@ xminv4_n bandb4 band[4] vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 xminv4_p bandb4 band[4] vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * diode, band-scaled like the loads
-xmd vprop vprop vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.7 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22   $ 16 units of 1/0.7, the loads' length, c = 15.5 keeps vprop's tau under 0.5 ns at ss
-xmd1 vprop dg1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ segment of band[0]
-xmd2 vprop dg2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.7 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xmd4 vprop dg4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
-xmd8 vprop dg8 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
-xmd16 vprop dg16 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.7 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22
+xmd vprop vprop vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=32   $ 4 units of 8 of the loads' fingers, drains shared in pairs
+xmd1 vprop dg1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=8   $ segment of band[0]
+xmd2 vprop dg2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=16
+xmd4 vprop dg4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=32
+xmd8 vprop dg8 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=64
+xmd16 vprop dg16 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=128
 
 * segment gate switches
 * each gate reaches vprop through two switches in series and vdd through two more. the middle of the off
@@ -73,22 +73,29 @@ xmdg16_hu du16 band[4] hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 * every ratio is made of repeated identical units, because the kit shifts a device's threshold at ss and ff by an
 * amount that depends on its total width
 xmn0 isq isq vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8   $ isq is 4 i_s, one unit is i_s/2
-xmnc vprop isq vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=31   $ c = 15.5, with the diode's width it puts vprop near vctl at v_e = 0.4 V
-xmnb p0 isq vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ i_s/2 to the step reference
+xmnc nc isq vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=264   $ c = 132, 16.5 units a diode finger hold vprop within 40 mV of vctl
+xmncc vprop vcas nc vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=32 ad=9.28 as=9.57 pd=82.56 ps=83.14   $ cascode, or the sink's gate-drain capacitance returns to vprop multiplied by the mirror's ratio
+xmnb p0 isq vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=7   $ 3.5 i_s to the step reference
 
-* gear, b i_s/64 into n1
-xmp0 p0 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32   $ one unit is i_s/64
+* cascode bias from a regular-threshold device near the cascode's current density, so that the sink's drain sits
+* about the difference of the two thresholds above ground at every current
+xmpc vcas p0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5
+xmcb vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* gear, 7 b i_s/64 into n1
+xmp0 p0 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32   $ one unit is 7 i_s/64
 xmpg1 n1 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ b = 1
 xmpg4 pg4 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3   $ 3 more for b = 4
 xmpg16 pg16 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=12   $ 12 more for b = 16
 xmsg4 n1 en4b pg4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ gear and trim switches on the drains
 xmsg16 n1 en16b pg16 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmn1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=13   $ one unit is b i_s/832, the same unit as the steps, l = 4 against drain-voltage error in weak inversion
-xmn1b p1 n1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=13   $ b i_s/64 to the pmos step reference
+xmn1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=13   $ one unit is 7 b i_s/832, the same unit as the steps, l = 4 against drain-voltage error in weak inversion
+xmn1b p1 n1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=13   $ 7 b i_s/64 to the pmos step reference
 xmp1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=13   $ the dn units' own size
 
 * up step, 16 + alpha units sunk from vprop
-xmu16 su n1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=16   $ alpha = 24/832 at the default trim
+xmu16 su n1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=16   $ alpha = 7*24/832 = 0.20 at the default trim
 xmu1 tu1 n1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xmtu1 su alpha[0] tu1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmu2 tu2 n1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=2
@@ -116,9 +123,9 @@ xmsd_on vprop dneb sd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xmsd_off dummy dne sd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * dummy held at vprop, within 10 mV over the window
-xmft ft p0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16   $ i_s/4, above the largest step at b = 4
-xmf1 fa vprop ft ft sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   $ lvt keeps the tail saturated with vprop near 1 V
-xmf2 dummy dummy ft ft sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmft ft p0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16   $ 1.75 i_s, above the largest step at b = 4
+xmf1 fa vprop ft ft sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=2 ad=0.29 as=0.58 pd=4.32 ps=6.32   $ lvt keeps the tail saturated with vprop near 1 V
+xmf2 dummy dummy ft ft sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=2 ad=0.29 as=0.58 pd=4.32 ps=6.32
 xmf3 fa fa vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   $ mirror load, dummy can sink or source the tail
 xmf4 dummy fa vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xcdummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ 0.2 pF holds dummy through a steering edge
