@@ -151,7 +151,20 @@ let {$scratch}.cf_pf = real(imag(i(vmf)/v(cf))/(2*pi*frequency))*1e12
 setplot $scratch
 print cf_pf vc_mid_ve_mv
 
-* pump supply and vprop's small-signal time constant with every load gate on it, band 16, pumps idle
+* pump supply and vprop's small-signal time constant with every load gate on it, in the table's band, pumps idle
+setplot $scratch
+let bandnow = tableband
+let b4 = floor(bandnow/16)
+let b3 = floor(bandnow/8) - 2*floor(bandnow/16)
+let b2 = floor(bandnow/4) - 2*floor(bandnow/8)
+let b1 = floor(bandnow/2) - 2*floor(bandnow/4)
+let b0 = bandnow - 2*floor(bandnow/2)
+alterparam bd4=$&b4
+alterparam bd3=$&b3
+alterparam bd2=$&b2
+alterparam bd1=$&b1
+alterparam bd0=$&b0
+reset
 let tau = vector(3)
 let power = vector(3)
 let ve_tau = vector(3)

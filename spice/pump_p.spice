@@ -23,50 +23,50 @@ xmd16 vprop dg16 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0609 as=
 * segment gate switches
 * each gate reaches vprop through two switches in series and vdd through two more. the middle of the off
 * pair is held at a copy of vprop, so the off devices on vprop see only its offset, with their gates far off.
-xmdg1_an dm1 band[0] vprop vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ each as wide as the single gate before, so vprop's load in band 0 is unchanged
-xmdg1_ap dm1 bandb0 vprop vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ lvt passes vprop up to 1.1 v at 1.71 v
-xmdg1_bn dg1 band[0] dm1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmdg1_bp dg1 bandb0 dm1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdg1_an dm1 band[0] vprop vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ wide enough that an on segment follows vprop, or vprop's impedance peaks near 500 MHz
+xmdg1_ap dm1 bandb0 vprop vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ lvt passes vprop up to 1.1 v at 1.71 v
+xmdg1_bn dg1 band[0] dm1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmdg1_bp dg1 bandb0 dm1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmdg1_hm dm1 bandb0 hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ middle held near vprop while the segment is off
 xmdg1_hp dm1 band[0] hold vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ with a pmos beside it, since an nmos alone stops passing near 1 v at 1.71 v
-xmdg1_u1 du1 band[0] vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as wide as the pair, so the pair's leakage at 125 c leaves the off gate within a few mv of vdd
-xmdg1_u2 dg1 band[0] du1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdg1_u1 du1 band[0] vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ as wide as the pair, so the pair's leakage at 125 c leaves the off gate within a few mv of vdd
+xmdg1_u2 dg1 band[0] du1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmdg1_hu du1 band[0] hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ pull-up middle held near vprop while the segment is on
-xmdg2_an dm2 band[1] vprop vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmdg2_ap dm2 bandb1 vprop vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmdg2_bn dg2 band[1] dm2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmdg2_bp dg2 bandb1 dm2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmdg2_an dm2 band[1] vprop vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdg2_ap dm2 bandb1 vprop vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdg2_bn dg2 band[1] dm2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdg2_bp dg2 bandb1 dm2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdg2_hm dm2 bandb1 hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdg2_hp dm2 band[1] hold vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmdg2_u1 du2 band[1] vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmdg2_u2 dg2 band[1] du2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmdg2_u1 du2 band[1] vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdg2_u2 dg2 band[1] du2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdg2_hu du2 band[1] hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmdg4_an dm4 band[2] vprop vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdg4_ap dm4 bandb2 vprop vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdg4_bn dg4 band[2] dm4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdg4_bp dg4 bandb2 dm4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdg4_an dm4 band[2] vprop vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdg4_ap dm4 bandb2 vprop vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdg4_bn dg4 band[2] dm4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdg4_bp dg4 bandb2 dm4 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmdg4_hm dm4 bandb2 hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdg4_hp dm4 band[2] hold vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmdg4_u1 du4 band[2] vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdg4_u2 dg4 band[2] du4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdg4_u1 du4 band[2] vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdg4_u2 dg4 band[2] du4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmdg4_hu du4 band[2] hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmdg8_an dm8 band[3] vprop vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmdg8_ap dm8 bandb3 vprop vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmdg8_bn dg8 band[3] dm8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmdg8_bp dg8 bandb3 dm8 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdg8_an dm8 band[3] vprop vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdg8_ap dm8 bandb3 vprop vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdg8_bn dg8 band[3] dm8 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdg8_bp dg8 bandb3 dm8 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmdg8_hm dm8 bandb3 hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdg8_hp dm8 band[3] hold vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmdg8_u1 du8 band[3] vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmdg8_u2 dg8 band[3] du8 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdg8_u1 du8 band[3] vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdg8_u2 dg8 band[3] du8 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmdg8_hu du8 band[3] hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmdg16_an dm16 band[4] vprop vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmdg16_ap dm16 bandb4 vprop vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmdg16_bn dg16 band[4] dm16 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmdg16_bp dg16 bandb4 dm16 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdg16_an dm16 band[4] vprop vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmdg16_ap dm16 bandb4 vprop vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmdg16_bn dg16 band[4] dm16 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmdg16_bp dg16 bandb4 dm16 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmdg16_hm dm16 bandb4 hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdg16_hp dm16 band[4] hold vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmdg16_u1 du16 band[4] vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmdg16_u2 dg16 band[4] du16 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdg16_u1 du16 band[4] vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmdg16_u2 dg16 band[4] du16 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmdg16_hu du16 band[4] hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * c copy of i_s into the diode
@@ -76,12 +76,13 @@ xmn0 isq isq vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 p
 xmnc nc isq vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=264   $ c = 132, 16.5 units a diode finger hold vprop within 40 mV of vctl
 xmncc vprop vcas nc vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=32 ad=9.28 as=9.57 pd=82.56 ps=83.14   $ cascode, or the sink's gate-drain capacitance returns to vprop multiplied by the mirror's ratio
 xmnb p0 isq vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=7   $ 3.5 i_s to the step reference
+xcisq isq vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ what the sink's drain still moves on isq would return to vprop multiplied by c/4
 
 * cascode bias from a regular-threshold device near the cascode's current density, so that the sink's drain sits
 * about the difference of the two thresholds above ground at every current
 xmpc vcas p0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5
 xmcb vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ 1.8 pF holds vcas against the cascode's gate-drain capacitance
 
 * gear, 7 b i_s/64 into n1
 xmp0 p0 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32   $ one unit is 7 i_s/64
@@ -90,9 +91,9 @@ xmpg4 pg4 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 xmpg16 pg16 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=12   $ 12 more for b = 16
 xmsg4 n1 en4b pg4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ gear and trim switches on the drains
 xmsg16 n1 en16b pg16 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmn1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=13   $ one unit is 7 b i_s/832, the same unit as the steps, l = 4 against drain-voltage error in weak inversion
-xmn1b p1 n1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=13   $ 7 b i_s/64 to the pmos step reference
-xmp1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=13   $ the dn units' own size
+xmn1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=12   $ one unit is 7 b i_s/832, the same unit as the steps, l = 4 against drain-voltage error in weak inversion
+xmn1b p1 n1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=12   $ 7 b i_s/64 to the pmos step reference
+xmp1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=12   $ the dn units' own size
 
 * up step, 16 + alpha units sunk from vprop
 xmu16 su n1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=16   $ alpha = 7*24/832 = 0.20 at the default trim
