@@ -14,11 +14,25 @@ xminv4_p bandb4 band[4] vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 
 
 * diode, band-scaled like the loads
 xmd vprop vprop vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=32   $ 4 units of 8 of the loads' fingers, drains shared in pairs
-xmd1 vprop dg1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=8   $ segment of band[0]
-xmd2 vprop dg2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=16
-xmd4 vprop dg4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=32
-xmd8 vprop dg8 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=64
-xmd16 vprop dg16 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=128
+xmd1 dd1 dg1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=8   $ segment of band[0]
+xmd2 dd2 dg2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=16
+xmd4 dd4 dg4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=32
+xmd8 dd8 dg8 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=64
+xmd16 dd16 dg16 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=128
+
+* segment drain switches
+* an off segment's own channel current would reach vprop, which at ff, 125 c and 1.71 v was half the diode's current
+* in band 0, so the segments also reach vprop through regular-threshold drain switches
+xmdd1_n vprop band[0] dd1 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ 2.5 um a unit, so the drop stays below 0.3 V up to V_e = 0.6 V
+xmdd1_p vprop bandb0 dd1 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmdd2_n vprop band[1] dd2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmdd2_p vprop bandb1 dd2 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmdd4_n vprop band[2] dd4 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmdd4_p vprop bandb2 dd4 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmdd8_n vprop band[3] dd8 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmdd8_p vprop bandb3 dd8 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmdd16_n vprop band[4] dd16 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmdd16_p vprop bandb4 dd16 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * segment gate switches
 * each gate reaches vprop through two switches in series and vdd through two more. the middle of the off
