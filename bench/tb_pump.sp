@@ -16,7 +16,7 @@ tb_pump pump currents, charge per window and proportional step in each direction
 .param bd0=0
 * the band of the table, and the ring's period at each V_e of the table from the bench's tuning table, or 0 to
 * time the ring in a run of its own
-.param tableband=16
+.param tableband=8
 .param tper020=0 tper040=0 tper060=0
 .csparam tableband={tableband}
 .csparam tper020={tper020}

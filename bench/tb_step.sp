@@ -16,8 +16,8 @@ tb_step proportional and integral period steps of the ring through both pumps
 .param bd1=0
 .param bd0=0
 * the band of each target and the V_e where the bench's tuning table puts it, the trim's start
-.param band800=16 band400=0
-.param ve800=0.45 ve400=0.5
+.param band800=8 band400=2
+.param ve800=0.32 ve400=0.37
 .csparam band800={band800}
 .csparam band400={band400}
 .csparam ve800={ve800}

@@ -15,13 +15,18 @@ V_sw by the replica bias, a load conducts as β_L·V_e, where V_e = vdd − vctl
 T = K·C_r/(β_L·V_e), so (1/T)·dT/dvctl = −1/V_e. A lower vctl makes the ring faster.
 
 A quarter of every load (φ = 1/4) has its gate on vprop rather than vctl. vprop is the gate of a diode-connected
-pfet_01v8_lvt at the loads' length that carries c·I_S ± b·α·I_S, so it moves by V_e·b·α/(2c) and the
-proportional step is ΔTp/T = b·φ·α/(2c). The sign comes from the phase detector and is held for a whole reference
-cycle. up (fb late) raises the diode current and lowers vprop.
+pfet_01v8_lvt made of the loads' own fingers, which carries c·I_S ± b·α·I_S. With V_D the diode's overdrive, vprop
+moves by V_D·b·α/(2c), and the proportional step is ΔTp/T = (b·φ·α/(2c))·V_D/V_e. The sign comes from the phase
+detector and is held for a whole reference cycle. up (fb late) raises the diode current and lowers vprop.
 
-The integral pump takes I_S = (β_S/2)·V_e² from a long-channel pfet_01v8_lvt whose gate is on vctl. It delivers
-b·m·I_S onto the loop filter during win, a window of exactly two ring periods in every reference cycle. The charge
-is then proportional to I_S·T, and ΔTi/T = b·m·β_S·K·C_r/(β_L·C_f) for every V_e, band and N. up discharges vctl.
+The integral pump takes its current from a long-channel square-law device whose gate is on vctl and whose source
+is at vdd, so that I_S = (β_S/2)·(V_e + V_sw/2)². It delivers b·m·I_S onto the loop filter during win, a window of
+exactly two ring periods in every reference cycle. The charge is then proportional to I_S·T, and
+ΔTi/T = b·m·β_S·K·C_r/(β_L·C_f)·((V_e + V_sw/2)/V_e)². up discharges vctl. When the diode matches the square-law
+device, V_D = V_e + V_sw/2, and in this first-order picture both steps and their ratio follow
+(V_e + V_sw/2)/V_e, 1.5 times from one end of the window to the other. On the ring the ratio moves by 20 % at most
+from one end to the other in the operating bands at tt and ff, because the ring's period does not follow 1/V_e
+exactly (Pumps).
 
 Every band-scaled device (ring loads, replica load, square-law device and diode) is a base of 4 units and
 binary segments of 1, 2, 4, 8 and 16 units switched by the band code, so its strength is 4 + band units and the
@@ -59,12 +64,15 @@ of this work). vprop's own time constant depends on pump_p's diode and is taken 
 
 pump_p's diode segments are switched at their gates in the same way, with the middle of an off pair held by a
 follower of the steering dummy, which sits at vprop, so that vprop carries no more gates. The follower's tail comes
-from a resistor rather than from I_S, whose share is too small in band 0 when hot. What still reaches vprop with
-both pumps idle is the off segments' own channel current, since an off segment has vdd − vprop across it. In band 0
-at V_e = 0.2 V, where every segment is off, it is 1.5 nA at tt, 46 nA at ss_125C_1v71 and 1.05 µA at ff with 125 °C
-and 1.71 V (bench/tb_vprop_leak.sp, schematic, runs vprop_leak_CORNER_new of this work). At the hot ff point that is
-1.0 % of the diode's current and moves vprop by 2.5 mV. vprop is held by the diode rather than integrated, so the
-leakage is a small offset that the integral path takes up, not a drift.
+from a resistor rather than from I_S, whose share is too small in band 0 when hot. An off segment would still pass
+its own channel current onto vprop, since its drain would have vdd − vprop across it, and the diode's 248 lvt
+fingers that are off in band 0 passed 54 % of the diode's current at ff with 125 °C and 1.71 V (Design failures).
+Each segment therefore also reaches vprop through a regular-threshold transmission gate in its drain, and its drain
+is held at vdd while it is off. What reaches vprop with both pumps idle is then the leakage of the off drain
+switches, at most 1.7 nA at tt, 68 nA at ss_125C_1v71 and 1.5 µA at ff with 125 °C and 1.71 V, all in band 0
+(bench/tb_vprop_leak.sp, schematic, runs f2_CORNER of this work). At the hot ff point that is 0.39 % of the diode's
+current and moves vprop by 0.94 mV. vprop is held by the diode rather than integrated, so the leakage is a small
+offset that the integral path takes up, not a drift.
 
 The net current into vctl with both pumps idle is a leakage that the integral pump must undo. It is held to
 10 % of the pump's average current at the same band and V_e, which is the charge of one window at b = 1 over a
@@ -294,6 +302,74 @@ vctl, band 3       412.4         408.5         416.3
 vctl, band 31      633.8         629.2         638.1
 =================  ============  ============  ============
 
+Pumps
+-----
+
+pump_i's square-law device has 4 + band units in ms and four times as many in mq, whose copy isq = 4·I_S feeds
+pump_p. Each unit is a stack of 12 of the loads' 0.42/0.35 µm fingers in series, 4.2 µm long, which keeps the loads'
+short-channel threshold at every corner and temperature. Against the loads' conductance the stack's current moves
+by 3 % between ss and ff, where a single device of 0.42/4.2 µm moves by 24 % at V_e = 0.4 V and by 43 % at 0.2 V
+(device sweeps of this work at each corner's temperature, schematic). The segments are switched in their drains,
+so that no off device has vctl on its drain. The mirrors are made of identical units of I_S/12, and b = 1 takes one
+of them (m = 1/12).
+
+pump_p's diode has 8 of the loads' fingers in each unit. The sink that carries c·I_S is a mirror of isq with 264
+units of I_S/2 (c = 132), which holds vprop within 40 mV of vctl over the window. Its ratio to the reference diode
+is c/4 = 33, and the sink's gate-drain capacitance would come back onto vprop multiplied by it, so the sink has a
+cascode and both the cascode's gate vcas and isq are held by MIM capacitors of 1.8 pF. vcas comes from a
+regular-threshold device near the cascode's current density, which keeps the sink's drain at 0.09 to 0.22 V at
+every current. The step is 16 + α units of 7·b·I_S/768, so α = 0.22 at the default trim (alpha = 1000) and 0.15 to
+0.28 over the trim.
+
+With the ring's gate load and 250 fF of wire on vprop (parameter cwire_vprop of bench/tb_pump.sp,
+bench/tb_leak.sp and bench/tb_step.sp, the wiring budget of the drawn ring while the ring is simulated as its
+schematic), vprop's time constant exceeds 0.5 ns in band 0 at V_e = 0.2 V at tt and ss, and in bands 1 to 3 at
+ss. The off diode segments, the sink and its cascode all grow with c, so no diode size brings the time constant in
+band 0 at ss below about 0.65 ns (Design failures). Eight fingers a unit is where a larger diode starts to gain
+little (0.87 ns there before the drain switches, against 0.78 ns with ten). The pumps draw 2.49 mW at tt in band 8
+at V_e = 0.4 V, most of it in the diode, against the 0.5 mW of the budget for the
+pumps, the detector and the bias.
+
+The figures below are from the schematic of the pumps with the ring's schematic of this branch and 250 fF of wire
+on vprop. The bands are the ones that ctrl's search picks at the preset level, from the ring's frequency in every
+band at that level (runs mid_CORNER of this work). The steps come from bench/tb_step.sp with the sign alternating
+every reference cycle, in the operating band at the trimmed V_e and held at V_e = 0.2 and 0.6 V in the same band
+(runs fin_CORNER of this work), the matches and the pump supply from bench/tb_pump.sp in both operating bands
+(runs fin_CORNER), and the time constant and the leakage from bench/tb_leak.sp and bench/tb_vprop_leak.sp (runs
+f2_CORNER).
+
+==================================================  =============  =============  =============
+figure                                              tt_27C_1v80    ss_125C_1v71   ff_m40C_1v89
+==================================================  =============  =============  =============
+band and trimmed V_e for 800 MHz (mV)               8, 318.7       11, 540.5      7, 300.6
+ΔTp/T at 800 MHz (ppm)                              320.2          242.2          329.7
+ΔTi/ΔTp at 800 MHz (%)                              5.57           9.39           6.73
+ΔTp/T, ΔTi/ΔTp in that band at V_e = 0.2 V          342.8, 5.26    296.2, 6.56    347.4, 6.70
+ΔTp/T, ΔTi/ΔTp in that band at V_e = 0.6 V          273.8, 5.62    245.9, 9.25    280.0, 6.51
+band and trimmed V_e for 400 MHz (mV)               2, 368.4       3, 562.0       0, 294.1
+ΔTp/T at 400 MHz (ppm)                              321.8          273.3          343.7
+ΔTi/ΔTp at 400 MHz (%)                              5.93           8.37           5.36
+ΔTp/T, ΔTi/ΔTp in that band at V_e = 0.2 V          333.1, 5.71    not fitted     351.3, 5.44
+ΔTp/T, ΔTi/ΔTp in that band at V_e = 0.6 V          290.8, 5.95    273.8, 7.97    314.3, 4.53
+vprop step up / dn, 800 MHz band, V_e = 0.4 V (mV)  0.577 / 0.562  0.612 / 0.602  0.585 / 0.564
+worst mismatch of the vprop steps / charges (%)     3.81 / 5.98    2.87 / 3.72    5.53 / 7.37
+least charge of a window (fC)                       1.36           1.78           1.22
+pump supply, 800 MHz band, V_e = 0.4 V (mW)         2.49           2.01           3.40
+longest time constant of vprop (ns)                 0.58           0.86           0.42
+largest idle current onto vprop (nA)                1.7            68.4           0.33
+largest leakage onto vctl (nA, % of the pump)       0.054 (0.048)  0.22 (0.22)    0.052 (0.043)
+==================================================  =============  =============  =============
+
+At tt and ff the steps meet the rows at both targets and at both ends of the window. At ss ΔTi/ΔTp misses
+8.125 % at both targets and at V_e = 0.6 V. The cause is in the ring's response to vprop: with an ideal step on
+vprop the ring alone reaches 87 % of its period step within 4 ns at ss and the rest over about 20 ns, while at tt
+it reaches 97.6 % (runs rstep of this work, band 11 at V_e = 0.54 V at ss and band 8 at 0.32 V at tt). The step
+fit reads that slow part as integral step, and ΔTp/T at ss is correspondingly low. The held case at V_e = 0.2 V in
+band 3 at ss runs at about 185 MHz, where a reference cycle's second half holds fewer than two ring edges, and
+``txmeas step`` fits no step there. At ff with 125 °C and 1.71 V, outside the sign-off corners, vprop's longest
+time constant is 0.68 ns and the largest leakage onto vctl is 0.89 nA, 1.14 % of the pump current taken from ff's
+pump tables (runs f2_ffhot of this work).
+
 Blocks
 ------
 
@@ -512,8 +588,8 @@ Preset level vc_mid
 vc_mid is the gate of a replica load (xmrep in pump_i) held in the state of the ring's loads in the replica
 half-stage, and forced to a conductance set by resistors. The replica has the W/L of the load's unit and the loads'
 length, its source on vdd and its drain at rd. A string of two res_high_po_0p35 resistors and an nfet_01v8 diode
-copies the ring's swing reference, so that the drop across its top resistor R_T is the ring's swing V_sw (0.40 V
-at tt, within 14 mV of the ring's at every corner). An amplifier holds rd at the string's tap ra by moving vc_mid,
+copies the ring's swing reference, so that the drop across its top resistor R_T is the ring's swing V_sw (0.42 V
+at tt, within 21 mV of the ring's at every corner). An amplifier holds rd at the string's tap ra by moving vc_mid,
 through a follower, because its output cannot reach vc_mid with the input pair's tail near 0.9 V. Into rd flow the
 string's current I_T = V_sw/R_T and nine units of a PTAT current I_P = n·U_T·ln 8/R_S, from a core of one unit and
 eight (ΔV_GS over R_S). For a load in triode
@@ -530,9 +606,10 @@ The string and the amplifier have one operating point, since the string conducts
 amplifier. The PTAT core also has a state with no current, and its start-up (xmts1 to xmts3) pulls the core's
 PMOS gate down while the core's NMOS gate ng stays low. Once the core runs, ng holds the start-up's middle node
 below 14 mV and the start-up device is off. With vdd ramped from 0 in 5 µs, the core and vc_mid reach their
-operating points at tt, ss and ff at −40 and 125 °C. The whole loop deck (bench/tb_loop.sp, band 16, the transistor
-trim's start) finds its operating point at every corner, with vc_mid at 0.752, 0.572 and 0.891 V at tt, ss and ff.
-At tt and ss dynamic gmin stepping completes, and at ff it fails and true gmin stepping completes.
+operating points at tt, ss and ff at −40 and 125 °C. On the previous ring the whole loop deck (bench/tb_loop.sp,
+band 16, the transistor trim's start) found its operating point at every corner, with vc_mid at 0.752, 0.572 and
+0.891 V at tt, ss and ff. Dynamic gmin stepping completed at tt and ss, and at ff true gmin stepping completed after
+it failed. The loop deck has not been run with the redesigned ring.
 
 res_high_po is chosen over res_xhigh_po. Its corner spread is ±11 % against ±15 %, and its temperature coefficient
 (+0.5·10⁻³/K) is applied by the simulator. res_xhigh_po's model carries a coefficient of about −2.5·10⁻³/K on a
@@ -540,37 +617,42 @@ resistor whose value is an expression, and ngspice does not apply it (the simula
 −40 to 125 °C), so a level set by it would differ on silicon from every simulated figure by up to 1.5 times over
 the temperature range.
 
-The replica is written for the loads' unit. On the ring with loads of 0.42/0.7 µm it is two such units in
-parallel (0.84/0.7 µm), which has the W/L of the planned 0.42/0.35 µm unit. β per W/L is about 18 % lower at
-0.35 µm, measured with the threshold probe at each length, so R_S and R_T must be about 1.2 times longer with the
-shorter unit to keep the same level.
+The replica is one of the ring's load units (0.42/0.35 µm). The previous replica was two units of 0.42/0.7 µm in
+parallel, of the same W/L, and β per W/L is about 18 % lower at 0.35 µm, so R_T, the string's lower resistor and
+R_S are now 191, 232 and 117 µm, 1.29 times their previous lengths. Of that, 1.2 times makes up for β and 1.07
+times for the rest of the change in the level (runs vcm_CORNER of this work, pump_i alone).
 
 ==============================  ==========  ==========  ==========
 V_e at vc_mid (mV)              −40 °C      27 °C       125 °C
 ==============================  ==========  ==========  ==========
-tt, 1.80 V                      239         354         518
-ss, 1.71 V, res and cap high    220         337         500
-ff, 1.89 V, res and cap low     278         394         566
+tt, 1.80 V                      240.9       354.2       516.5
+ss, 1.71 V, res and cap high    225.6       343.8       508.4
+ff, 1.89 V, res and cap low     277.0       391.6       560.9
 ==============================  ==========  ==========  ==========
 
-The −40 and 125 °C columns are those of the temphold runs cr3_CORNER of this work, and the 27 °C column comes from
-the same deck's operating point (schematic, loads at 0.42/0.7 µm). The temperature hold is met with
-+10.9, +25.3 and +5.8 mV at tt, ss and ff. At tt and ff the closest case is band 0 for 400 MHz at −40 °C, which the
-ring sets and vc_mid does not move. At ss it is band 25 for 800 MHz, chosen at 125 °C, which needs V_e = 0.2253 V at
-−40 °C.
+The −40 and 125 °C columns are those of the temphold runs thf_CORNER of this work, and the 27 °C column comes from
+the runs vcm_CORNER (schematic, the redesigned ring). vc_mid's V_e grows 2.14 times from −40 to 125 °C at tt, and a
+band that gives its target at one end needs 2.03 times (band 7 for 800 MHz) and 2.09 times (band 2 for 400 MHz) at
+tt, so the level follows this ring. The temperature hold reads −61.5, +37.7 and +6.9 mV at tt, ss and ff, and is
+missed at tt. There the closest case is band 7 for 800 MHz, chosen at −40 °C, which needs V_e = 0.6615 V at
+125 °C. Bands 4 to 7 run within 4.5 % of each other and band 8 runs 1.36 times faster than band 7 at tt's preset
+level, so at −40 °C the search ends on band 7 far below 800 MHz (Ring). At ff the closest case is the same band,
+which needs 0.5931 V at 125 °C.
 
-The new circuit draws 2.7 µA in the string, 11.5 µA in the replica, 1.7 µA in the PTAT core, 0.5 µA in the
-start-up's pull-up and 1.4 µA each in the amplifier's tail and the follower at tt and 27 °C (19.3 µA, 35 µW), and
-up to 25.1 µA at ff and 125 °C. The preset buffer behind it is unchanged.
+The circuit draws 2.2 µA in the string, 9.1 µA in the replica, 1.3 µA in the PTAT core, 0.5 µA in the start-up's
+pull-up and 1.1 µA each in the amplifier's tail and the follower at tt and 27 °C (15.4 µA, 28 µW), and up to
+20.1 µA at ff and 125 °C (runs vcmi_CORNER of this work). The preset buffer behind it is unchanged.
 
 ====================================  ==============  ==============
-preset settling to 5 mV (µs)          this circuit    previous
+preset settling to 5 mV (µs)          two-unit        PNP reference
 ====================================  ==============  ==============
 tt, from vctl = 0.4 / 1.1 V           2.35 / 2.35     2.30 / 2.36
 ss, from vctl = 0.4 / 1.1 V           3.14 / 4.10     3.30 / 3.83
 ff, from vctl = 0.4 / 1.1 V           1.96 / 1.56     1.85 / 1.65
 ====================================  ==============  ==============
 
-The times run from the rise of preset, with pump_i and the loop filter alone at each corner's temperature. At ss
-vctl ends 25 mV above vc_mid (12 mV before), because vc_mid sits 0.09 V lower there and the buffer's output
-device has less headroom, and from 1.1 V it is still 19 mV from its end 3 µs after the rise.
+The settling times were taken with the replica of two 0.42/0.7 µm units, whose level was the same, against the
+earlier PNP reference, and were not run again with the single unit. They run from the rise of preset, with pump_i
+and the loop filter alone at each corner's temperature. At ss vctl ends 25 mV above vc_mid (12 mV before), because
+vc_mid sits 0.09 V lower there and the buffer's output device has less headroom, and from 1.1 V it is still 19 mV
+from its end 3 µs after the rise.

@@ -280,6 +280,80 @@ vc_mid with a PTAT share, first level
     where band 11, chosen at −40 °C, needed 0.6095 V at 125 °C (temphold runs cr2_CORNER, schematic). R_S is now
     91 µm, which lowers every level by about 4 %.
 
+Pumps for loads of 4 + band units
+---------------------------------
+
+The figures of these notes are from the schematic, with 250 fF of wire on vprop in the decks.
+
+Square-law device off the loads' threshold
+    A single pfet_01v8_lvt of 0.42/4.2 µm has a higher threshold than the loads' 0.35 µm fingers. Its current
+    against the loads' conductance moved by 24 % between ss and ff at V_e = 0.4 V and by 43 % at 0.2 V (device
+    sweeps of this work at each corner's temperature). Each unit of the square-law device is now a stack of 12 of the
+    loads' fingers, which moves by 3 %.
+
+Stacks written with fingers carrying the wrong ratio
+    A stack written as devices of nf = 4 carried 4.31 times the current of a single finger at ss, since the kit
+    shifts a device's threshold by its total width. Every unit of the stacks and of the diode is now a single finger
+    repeated with m.
+
+Slow part of every vprop step
+    The diode's current is a copy of isq with a ratio of c/4 = 33, and the sink's gate-drain capacitance came back
+    onto vprop multiplied by that ratio. vprop's impedance fell by a third between 1 and 30 MHz in band 0 at ss and
+    V_e = 0.4 V (on a draft of the new loads), and the step fit read the slow part of each proportional step as
+    integral step. In band 6 at tt, ΔTi/ΔTp read
+    12.2 % at V_e = 0.2 V and 5.9 % at 0.6 V. A cascode on the sink and MIM capacitors on its gate and on isq leave a
+    slow part below 3 %, and the two ends read 6.0 and 5.8 % (runs h6 and h6w of this work, m = 1/14, on the ring's
+    first redesigned netlist).
+
+Cascode bias starving the sink
+    A cascode gate held by one diode from a resistor's current left the sink's drain at 0.03 to 0.1 V in the upper
+    bands at V_e = 0.6 V, and vprop rose by up to 0.49 V above vctl at ss. The bias now comes from a
+    regular-threshold device fed from the step reference near the cascode's current density, which keeps the sink's
+    drain at 0.09 to 0.22 V at every current.
+
+vprop's impedance peaking
+    With segment switches of the previous diode's widths, whose segments had half the gate area, the gates of the on
+    segments lagged vprop, and its impedance peaked by 8 % near 500 MHz in band 6 at tt. The switches are twice as
+    wide.
+
+Off diode segments leaking onto vprop when hot
+    The diode has eight of the loads' lvt fingers a unit, 248 of them off in band 0. At ff with 125 °C and 1.71 V
+    their own channel current was 112.7 µA in band 0 at V_e = 0.15 V, 54 % of the diode's current, and it moved
+    vprop by 124 mV. Regular-threshold transmission gates in the segments' drains, with each off segment's drain held
+    at vdd, cut it to 1.5 µA (0.39 %, 0.94 mV, bench/tb_vprop_leak.sp, runs vl_old_ffhot and f2_ffhot of this work)
+    and add 0.07 ns to vprop's time constant in band 0 at ss.
+
+vprop's time constant above 0.5 ns in the lowest bands
+    With the ring's gate load and 250 fF of wire, vprop's time constant at ss in band 0 at V_e = 0.2 V does not fall
+    below about 0.65 ns for any diode, because the off segments, the sink and its cascode grow with c. With n of the
+    loads' fingers a unit and c = 16·n, the time constant and the pumps' supply at tt in band 8 at V_e = 0.35 V were
+    as below (runs tauv and tauw of this work, on a draft of the new loads with the previous ring's stages, before
+    the drain switches). n = 20 and n = 28 gave 0.65 ns. n = 8 is used, and the pump_power budget is missed with
+    every n.
+
+    =====  ==================  ======================
+    n      τ at ss (ns)        pump supply at tt (mW)
+    =====  ==================  ======================
+    4      1.36                1.22
+    6      1.03                1.68
+    8      0.87                2.15
+    10     0.78                2.61
+    =====  ==================  ======================
+
+ΔTi/ΔTp above the row at ss
+    At ss the step fit reads 9.39 % at 800 MHz and 8.37 % at 400 MHz, and 9.25 % at V_e = 0.6 V in the 800 MHz
+    band, against 8.125 %, while tt and ff lie between 4.53 and 6.73 % (runs fin_CORNER of this work). With an ideal
+    step on vprop the ring alone reaches 87 % of its period step within 4 ns at ss and the rest over about 20 ns, as
+    its replica loop settles, against 97.6 % at tt (runs rstep of this work). The fit reads the slow part as integral
+    step. Not mended in the pumps, since a smaller m for ss would put ff below 4.375 % at V_e = 0.6 V in band 0.
+
+Temperature hold missed at tt with the redesigned ring
+    With the level unchanged, the temperature hold reads −61.5, +37.7 and +6.9 mV at tt, ss and ff (runs thf_CORNER
+    of this work). At tt the search at −40 °C ends on band 7 for 800 MHz, far below the target, because bands 4 to 7
+    run within 4.5 % of each other and band 8 is 1.36 times faster, and band 7 then needs V_e = 0.6615 V at 125 °C.
+    vc_mid's V_e moves 2.14 times over the range, against the 2.03 to 2.09 times that the ring's bands need, so the
+    miss lies in the band code (Ring with loads of 4 + band units). Not mended here.
+
 Transistor loop with ctrl
 -------------------------
 

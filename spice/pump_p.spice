@@ -25,14 +25,19 @@ xmd16 dd16 dg16 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0609 as=0
 * in band 0, so the segments also reach vprop through regular-threshold drain switches
 xmdd1_n vprop band[0] dd1 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ 2.5 um a unit, so the drop stays below 0.3 V up to V_e = 0.6 V
 xmdd1_p vprop bandb0 dd1 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmdh1 dd1 band[0] vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ holds an off segment's drain at vdd, so it has no voltage across it and no floating node
 xmdd2_n vprop band[1] dd2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xmdd2_p vprop bandb1 dd2 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmdh2 dd2 band[1] vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdd4_n vprop band[2] dd4 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmdd4_p vprop bandb2 dd4 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmdh4 dd4 band[2] vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdd8_n vprop band[3] dd8 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmdd8_p vprop bandb3 dd8 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmdh8 dd8 band[3] vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdd16_n vprop band[4] dd16 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmdd16_p vprop bandb4 dd16 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmdh16 dd16 band[4] vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * segment gate switches
 * each gate reaches vprop through two switches in series and vdd through two more. the middle of the off
@@ -105,12 +110,12 @@ xmpg4 pg4 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 xmpg16 pg16 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=12   $ 12 more for b = 16
 xmsg4 n1 en4b pg4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ gear and trim switches on the drains
 xmsg16 n1 en16b pg16 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmn1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=12   $ one unit is 7 b i_s/832, the same unit as the steps, l = 4 against drain-voltage error in weak inversion
+xmn1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=12   $ one unit is 7 b i_s/768, the same unit as the steps, l = 4 against drain-voltage error in weak inversion
 xmn1b p1 n1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=12   $ 7 b i_s/64 to the pmos step reference
 xmp1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=12   $ the dn units' own size
 
 * up step, 16 + alpha units sunk from vprop
-xmu16 su n1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=16   $ alpha = 7*24/832 = 0.20 at the default trim
+xmu16 su n1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=16   $ alpha = 7*24/768 = 0.22 at the default trim
 xmu1 tu1 n1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xmtu1 su alpha[0] tu1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmu2 tu2 n1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=2
