@@ -6,6 +6,7 @@ tb_pump pump currents, charge per window and proportional step in each direction
 .include ../spice/vco.spice
 
 .param vdd=1.8
+.param cwire_vprop=250f
 .param vset0=0.77
 .param twin=2.42n
 .param bd4=1
@@ -15,7 +16,7 @@ tb_pump pump currents, charge per window and proportional step in each direction
 .param bd0=0
 * the band of the table, and the ring's period at each V_e of the table from the bench's tuning table, or 0 to
 * time the ring in a run of its own
-.param tableband=16
+.param tableband=8
 .param tper020=0 tper040=0 tper060=0
 .csparam tableband={tableband}
 .csparam tper020={tper020}
@@ -75,6 +76,8 @@ xpp isq up dn pump_en boost1 boost0 alpha3 alpha2 alpha1 alpha0 band4 band3 band
 
 * the ring as the load of vctl and vprop
 xvco vctl_v vprop band4 band3 band2 band1 band0 outp outn vdd 0 vco
+* wire budget of vprop across the drawn ring, while the ring is simulated as its schematic
+cwvprop vprop 0 {cwire_vprop}
 iac 0 vprop dc 0 ac 1
 
 * cml2cmos input pair as load of the ring
@@ -148,7 +151,20 @@ let {$scratch}.cf_pf = real(imag(i(vmf)/v(cf))/(2*pi*frequency))*1e12
 setplot $scratch
 print cf_pf vc_mid_ve_mv
 
-* pump supply and vprop's small-signal time constant with every load gate on it, band 16, pumps idle
+* pump supply and vprop's small-signal time constant with every load gate on it, in the table's band, pumps idle
+setplot $scratch
+let bandnow = tableband
+let b4 = floor(bandnow/16)
+let b3 = floor(bandnow/8) - 2*floor(bandnow/16)
+let b2 = floor(bandnow/4) - 2*floor(bandnow/8)
+let b1 = floor(bandnow/2) - 2*floor(bandnow/4)
+let b0 = bandnow - 2*floor(bandnow/2)
+alterparam bd4=$&b4
+alterparam bd3=$&b3
+alterparam bd2=$&b2
+alterparam bd1=$&b1
+alterparam bd0=$&b0
+reset
 let tau = vector(3)
 let power = vector(3)
 let ve_tau = vector(3)
