@@ -31,7 +31,7 @@ $(BUILD)/cosim/ctrl_cosim.so: $(COSIM_SOURCES)
 sizing:
 	$(PYTHON) sizing/sweep.py --out $(BUILD)/sizing
 
-signoff: model cosim layout
+signoff: model cosim extracted
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
