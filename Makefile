@@ -58,7 +58,7 @@ logic:
 
 .PHONY: crossings
 
-crossings: model
+crossings: model extracted
 	$(PYTHON) bench/crossings.py $(CROSSINGS_FLAGS)
 
 # the ring's layout, drawn from the kit's layers by klayout.db, and its extracted netlist with the parallel
