@@ -569,3 +569,25 @@ Joined fingers moving the ring at ss and ff
     device: one pfet_01v8_lvt of w = 5.04 µm and nf = 12 at 0.6 V gate and 1.7 V drain carried 47.8 µA at ss where
     twelve 0.42 µm fingers carried 46.7 µA, and 81.9 against 83.4 µA at ff. The joiner now writes one finger with
     m copies and the mean junction areas, which agrees within 0.001 % at every corner.
+
+Extracted ring in the blocks bench
+----------------------------------
+
+These notes come from the blocks bench on the drawn ring, extracted by Magic with its parallel fingers joined
+(``signoff sim signoff/txclk.toml blocks``, branch integ2 at commit 0362030 and after).
+
+Tuning run without a second crossing
+    Band 0 at V_e = 0.2 V runs near 100 MHz at ss on the extracted ring (99.9 MHz), where the schematic gave
+    194.7 MHz. The tuning run's 14 ns coarse run then held no second rising crossing after its 2 ns start, and the
+    whole tuning table failed at ss. The coarse run now lasts 30 ns, at the same 200 ps step, and a ring slower than
+    200 MHz runs its fine part for four of its periods after 10 ns instead of stopping at 30 ns. Faster rings run
+    exactly as before, since the coarse run's first two crossings and the fine run's length are unchanged for them.
+
+Noise bench finding devices by their schematic paths
+    The noise bench picked the ring's loads, input devices and tails, and the first stage's devices of its seeded
+    check, by their paths in the schematic (xvco.xstage1.xloadp and so on). The extracted ring is one flat cell of
+    devices X0 to X223, so the bench found no transistor under xvco.xstage1.xloadp and the jitter estimate failed at
+    ss. It now reads the netlist's nets: a load is a pfet on a ring node, an input device an nfet whose gate is a
+    ring node, a stage's tail the other net of its input devices, and a tail device an nfet on a tail with its gate
+    on vbn. On the schematic and on the extracted ring alike this finds 88 load devices, 8 input devices, 4 tails
+    and 120 others.
