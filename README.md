@@ -91,7 +91,7 @@ signoff/pending, which `make signoff` prints.
 | pump_i | spice/pump_i.spice | yes | bench/tb_pump.sp, bench/tb_step.sp | no |
 | pump_p | spice/pump_p.spice | yes | bench/tb_pump.sp, bench/tb_step.sp, bench/tb_vprop_leak.sp | no |
 | lpf | spice/lpf.spice | yes | bench/tb_lpf.sp | no |
-| vco | spice/vco.spice | yes | bench/tb_vco.sp | no |
+| vco | spice/vco.spice | yes | bench/tb_vco.sp, bench/tb_ring.sp | layout/vco.py (doc/layout.rst) |
 | cml2cmos | spice/cml2cmos.spice | yes | bench/tb_cml2cmos.sp | no |
 | presc23 | spice/presc23.spice | yes | bench/tb_presc23.sp, bench/tb_divider.sp | no |
 | swallow | spice/swallow.spice | yes | bench/tb_swallow.sp, bench/tb_divider.sp | no |
@@ -116,10 +116,13 @@ The project needs these tools:
 
 The two set-up commands are:
 
-    make signoff    # builds the model and the cosim library, runs signoff run on every configuration in signoff/, prints signoff/pending
+    make signoff    # builds the model, the cosim library and the drawn ring's extraction, runs signoff run on every configuration in signoff/, prints signoff/pending
     make test       # builds and runs the tests of the model and the measurement code, lints ctrl and runs its reset test
 
-`make logic` runs the logic bench, `make lint` and `make reset` check ctrl, and `make crossings` runs each block's
+signoff/txclk.toml judges the loop's rows with the ring simulated from its layout (Magic's extraction, capacitance
+only, with its parallel fingers joined by layout/merge.py), and signoff/vco.toml checks the drawn ring alone: DRC,
+LVS, its extraction and the row ring_fmax of bench/tb_ring.sp. `make layout` draws the ring into
+build/layout/vco.gds with `$PYTHON_EXE` (KLayout's Python), and `make extracted` extracts it. `make logic` runs the logic bench, `make lint` and `make reset` check ctrl, and `make crossings` runs each block's
 shortest bench at the crossing corners (doc/crossings.rst). `make sizing` writes the gm/ID, triode, delay and
 control-window tables of the kit's devices to build/sizing/. While designing, one bench runs at one corner with
 `signoff sim signoff/txclk.toml BENCH --corner tt_27C_1v80`. .ci/run installs what it uses, checks that the
@@ -145,6 +148,7 @@ ci_b074100), with other simulations beside it for its first 12 minutes. A 2-core
 | doc/ | design notes, the review table, failure notes and the reference pages of ctrl, the model and the noise bench |
 | tests/cases/ | test inputs written by the project |
 | tests/faults/ | deliberate test bugs, applied by signoff to a copy |
+| layout/ | the ring's layout script (klayout.db), the joiner of its extracted fingers and its plot |
 
 ## Documents
 
@@ -156,3 +160,4 @@ ci_b074100), with other simulations beside it for its first 12 minutes. A 2-core
 - doc/model.rst: the loop model's equations, tables, noise and jitter integration
 - doc/noise.rst: the noise bench and the phase-noise estimates that feed the jitter estimate
 - doc/crossings.rst: the crossing corners and their results
+- doc/layout.rst: the drawn ring, its checks, its extraction and the extraction factor
