@@ -76,3 +76,12 @@ $(BUILD)/layout/vco.gds: layout/vco.py
 extracted: layout
 	signoff extract signoff/vco.toml vco
 	$(PYTHON) layout/merge.py $(BUILD)/extracted/vco.spice $(BUILD)/extracted/vco_joined.spice
+
+# the settling run's +100 ps step on the whole loop on transistors, from a finished loop bench run; outside CI,
+# 30 to 70 minutes on one core
+WHOLE_FROM ?= $(BUILD)/signoff/txclk.sim.loop/spec/loop/tt_27C_1v80
+
+.PHONY: whole
+
+whole: model cosim
+	$(PYTHON) bench/whole.py $(WHOLE_FROM) --out $(BUILD)/whole/$(notdir $(WHOLE_FROM)) $(WHOLE_FLAGS)
