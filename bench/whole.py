@@ -46,9 +46,12 @@ def loop_run(run):
 
 
 def corner_environment(run, out):
+    """signoff's header, cells and ngspice settings of the loop bench run. The settings (ngbehavior=hsa among them)
+    come from the .spiceinit that signoff writes beside the run's folders; without them the ring ran 0.2 % fast."""
     header = run / "header.spice"
     cells = run / "cells.spice"
-    for path in (header, cells):
+    settings = run.parents[2] / "spice"
+    for path in (header, cells, settings / ".spiceinit"):
         if not path.exists():
             raise BenchError(f"{path} is missing")
     vdd = re.search(r"(?m)^\.param vdd=(\S+)$", header.read_text())
@@ -58,7 +61,8 @@ def corner_environment(run, out):
     out.mkdir(parents=True, exist_ok=True)
     os.environ.update({"SIGNOFF_DIR": str(out.resolve()), "SIGNOFF_HEADER": str(header.resolve()),
                        "SIGNOFF_NETLIST": str(cells.resolve()), "SIGNOFF_VDD": vdd[1], "SIGNOFF_TEMP": temp[1],
-                       "SIGNOFF_CORNER": run.name})
+                       "SIGNOFF_CORNER": run.name, "SPICE_USERINIT_DIR": str(settings.resolve()),
+                       "OMP_NUM_THREADS": "1"})
 
 
 def whole_run(figures, vstart, trim, cycles=None):
