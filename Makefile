@@ -78,7 +78,7 @@ extracted: layout
 	$(PYTHON) layout/merge.py $(BUILD)/extracted/vco.spice $(BUILD)/extracted/vco_joined.spice
 
 # the settling run's +100 ps step on the whole loop on transistors, from a finished loop bench run; outside CI,
-# 30 to 70 minutes on one core
+# about 20 minutes of one core at tt
 WHOLE_FROM ?= $(BUILD)/signoff/txclk.sim.loop/spec/loop/tt_27C_1v80
 
 .PHONY: whole

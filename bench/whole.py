@@ -21,8 +21,8 @@ COMPARED = ("t_cross_ns", "tau_rec_ns")
 
 
 def loop_run(run):
-    """The loop bench's figures and the parameters of its last transistor trim run, whose vstart and band bits the
-    transistor run also takes."""
+    """The loop bench's figures, and the vstart and waveform of its last transistor trim run, which the transistor
+    run also starts from."""
     log = run / "command.log"
     if not log.exists():
         raise BenchError(f"{log} is missing; run the loop bench at this corner first")

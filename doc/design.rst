@@ -476,6 +476,46 @@ the decisions that disagree with the sign of an error beyond 20 ps (a late fb mu
 correction sign(e_0)·(e_0 − e_last). ``txmeas divider`` counts the ring cycles in every fb period, rise to rise.
 The run also gives power_mw.
 
+Whole loop on transistors
+-------------------------
+
+The two closed runs stand in for one run of the whole loop on transistors, which was made once at tt outside CI.
+``make whole`` (bench/whole.py) runs bench/tb_loop.sp as the transistor run does, with the drawn ring from its
+extraction (capacitance only, parallel fingers joined), bbpd, pump_i, pump_p, lpf, cml2cmos, presc23 and swallow
+from the schematic, and ctrl through d_cosim. It starts from a finished loop bench run and takes that run's
+netlist, ngspice settings and operating band, the vstart of its last transistor trim run and the +100 ps step
+placed as in the transistor run. The run lasts as long as the settling run, and ``txmeas settle`` and
+``txmeas lock`` read it over the same span and with the same dn weight.
+
+The loop bench run is loop_tt_0362030 (``signoff sim`` of the loop bench at tt_27C_1v80, commit 0362030, band 12),
+and the whole-loop run is whole_tt_61e9e7e, which differs from 0362030 only by the script. The settling run keeps
+bbpd, pump_i, pump_p and lpf on the schematic with the ring and divider fitted to the extracted ring. The model is
+read over the same span as the settling run.
+
+===========================  ==========  ============  =======
+figure                       whole loop  settling run  model
+===========================  ==========  ============  =======
+t_cross (ns)                 227.1       239.2         234.0
+t_rec (ns)                   500         580           540
+tau_rec (ns)                 198.1       271.3         301.9
+lock point (ps)              −1.26       +1.95         −1.02
+lock_err_ps                  3.74        6.16
+lock_slope_ps (ps a cycle)   −0.163      −0.184
+start error (ps)             −102.8      −101
+ngspice CPU time (s)         1118        237
+===========================  ==========  ============  =======
+
+Against the whole loop, 100·\|a − b\|/b with b the whole loop gives 5.3 % for the settling run's t_cross and
+36.9 % for its tau_rec, and 3.0 % and 52.4 % for the model's. Both runs decide dn for the first twelve cycles,
+and their phase crosses the lock point in the twelfth. Over the next 10, 15, 20 and 25 cycles both decide up
+equally often (8, 11, 14 and 17 times), but in a different order, since the settling run's second decision after
+the crossing is dn. tau_rec, fitted to a balance that returns in a dozen whole steps, follows that order. In the
+last 30 cycles, where both runs alternate up and dn, the phase moves by 4.75 ps a cycle in the whole loop against
+7.79 ps in the settling run. A smaller proportional step would shorten tau_rec in the same direction
+(Settling figure), but this one run does not separate it from the order of the decisions. The start vctl differs as well. The transistor trim leaves the ring at −56.4 ppm and the settle trim at
+−1.1 ppm, but the model started from −56.4 ppm gives t_cross = 210.3 ns and tau_rec = 306.9 ns over the same span,
+so the start error does not explain the difference in tau_rec.
+
 Pull-in run
 -----------
 
