@@ -488,9 +488,10 @@ placed as in the transistor run. The run lasts as long as the settling run, and 
 ``txmeas lock`` read it over the same span and with the same dn weight.
 
 The loop bench run is loop_tt_0362030 (``signoff sim`` of the loop bench at tt_27C_1v80, commit 0362030, band 12),
-and the whole-loop run is whole_tt_61e9e7e, which differs from 0362030 only by the script. The settling run keeps
-bbpd, pump_i, pump_p and lpf on the schematic with the ring and divider fitted to the extracted ring. The model is
-read over the same span as the settling run.
+and the whole-loop run is whole_tt_61e9e7e, whose changes since 0362030 (the script, the noise bench and the
+benches' count of ngspice runs) leave the loop's decks and cells as they were. The settling run keeps bbpd,
+pump_i, pump_p and lpf on the schematic with the ring and divider fitted to the extracted ring. The model is read
+over the same span as the settling run.
 
 ===========================  ==========  ============  =======
 figure                       whole loop  settling run  model
