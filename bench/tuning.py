@@ -41,7 +41,7 @@ def band_lines(band):
 
 def frequency_lines(label, vctl="vnow", vprop="vnow", steps=None):
     """The ring's frequency from its whole cycles after 10 ns of a 30 ns run, at 10 ps for the loop bench's fit, or
-    with steps a ring period (found by a coarse run first) but never finer than 10 ps, for the tuning table.
+    with steps a ring period (found by a 30 ns coarse run first) but never finer than 10 ps, for the tuning table.
 
     Shorter runs were tried and dropped, because the model's lock at ff for N = 8 sits at the bottom band's end of
     the window and moves with the table's last digits. With a 20 ps step the table read 0.3 % low at 1.46 GHz and
@@ -64,15 +64,19 @@ def frequency_lines(label, vctl="vnow", vprop="vnow", steps=None):
     # step proves coarser than the ring's measured period allows is run again at that period.
     step = [f"let stepnow = tper/{steps}", "if stepnow < 10e-12", "  let stepnow = 10e-12", "end",
             'set stepnow = "$&stepnow"']
-    return lines + ["tran 200p 14n",
+    # A ring slower than 200 MHz (band 0 near V_e = 0.2 V at ss, extracted) runs for four of its periods after
+    # 10 ns instead of 30 ns in all, so that its fine run still holds whole cycles; faster rings run as before.
+    length = ["let tstop = 30e-9", "if tper gt 5e-9", "  let tstop = 10e-9 + 4*tper", "end",
+              'set tstop = "$&tstop"']
+    return lines + ["tran 200p 30n",
                     "let vdiff = v(outp) - v(outn)",
                     "meas tran ca when vdiff=0 rise=1 td=2n",
                     "meas tran cb when vdiff=0 rise=2 td=2n",
-                    "let tper = cb - ca", *step,
-                    "tran $stepnow 30n", *measure,
+                    "let tper = cb - ca", *step, *length,
+                    "tran $stepnow $tstop", *measure,
                     "let tper = (tb - ta)/cycles",
                     f"let coarse = ($stepnow gt {COARSEST}*tper/{steps})*($stepnow gt 10e-12)",
-                    "if coarse", *[f"  {line}" for line in step + ["tran $stepnow 30n", *measure]], "end",
+                    "if coarse", *[f"  {line}" for line in step + ["tran $stepnow $tstop", *measure]], "end",
                     f"echo {label} $&f"]
 
 
