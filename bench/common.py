@@ -27,11 +27,15 @@ def workers():
 
 
 def running_simulations():
+    """ngspice processes that may run on a core of this bench's, so that runs confined to other cores (taskset)
+    do not hold it back; in CI every process may use every core, and all of them count."""
+    own = os.sched_getaffinity(0)
     count = 0
     for entry in os.scandir("/proc"):
         if entry.name.isdigit():
             try:
-                count += pathlib.Path(entry.path, "comm").read_text().strip() == "ngspice"
+                if pathlib.Path(entry.path, "comm").read_text().strip() == "ngspice":
+                    count += bool(own & os.sched_getaffinity(int(entry.name)))
             except OSError:
                 continue
     return count
