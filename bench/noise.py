@@ -34,19 +34,19 @@ KICK_WIDTH = 10e-12
 P1_HARMONICS = 8
 TAIL_HARMONICS = 7
 
-# held nodes, the ring's outputs and then the tails, with the stage of each
+# held nodes, the ring's outputs and then the tails (found in the netlist, tail_nodes), with the stage of each; the
+# outputs of stage k are RING_NODES[2k] and RING_NODES[2k + 1]
 RING_NODES = ("xvco.p1", "xvco.n1", "xvco.p2", "xvco.n2", "xvco.p3", "xvco.n3", "outp", "outn")
-TAIL_NODES = ("xvco.xstage1.tail", "xvco.xstage2.tail", "xvco.xstage3.tail", "xvco.xstage4.tail")
-HELD = RING_NODES + TAIL_NODES
 STAGE = (0, 0, 1, 1, 2, 2, 3, 3, 0, 1, 2, 3)
 TAIL_WEIGHT = 2.0
 PHASES = 24
 NOISE_FREQUENCIES = (1e5, 1e6, 1e7)
 OFFSET = 1e6
 
-# seeded check at 800 MHz, with the first stage's device noise at one point of the cycle on every stage
+# seeded check at 800 MHz, with the first stage's device noise at one point of the cycle on every stage: its load
+# on p1, its input device with its drain on p1, and its tail
 CHECK_MHZ = 800
-CHECK_DEVICES = {"load": "xvco.xstage1.xloadp.", "input": "xvco.xstage1.xminn.", "tail": "xvco.xstage1.xmtail."}
+CHECK_DEVICES = ("load", "input", "tail")
 CHECK_PERIODS = 300
 CHECK_SAMPLES = 16
 
@@ -56,7 +56,7 @@ CHECK_SAMPLES = 16
 def held_lines():
     """Holds on the ring's nodes, open until rhold is altered, and their currents summed with weights on sense12."""
     lines = ["* ring nodes held through rhold, and their weighted currents"]
-    for k, node in enumerate(HELD):
+    for k, node in enumerate(held_nodes()):
         below = f"sense{k}" if k else "0"
         lines += [f"vhold{k} hold{k} 0 0", f"rhold{k} hold{k} {node} 1e12 noisy=0",
                   f"hsense{k} sense{k + 1} {below} vhold{k} 0"]
@@ -66,10 +66,10 @@ def held_lines():
 def seeded_lines():
     lines = ["* seeded noise where the loads, input pairs and tails put theirs"]
     for k, node in enumerate(RING_NODES):
-        tail = TAIL_NODES[STAGE[k]]
+        tail = tail_nodes()[STAGE[k]]
         lines += [f"iload{k} 0 {node} dc 0 trrandom(2 {{tsample}} 0 {{sigma_load}} 0)",
                   f"iinput{k} {tail} {node} dc 0 trrandom(2 {{tsample}} 0 {{sigma_input}} 0)"]
-    lines += [f"itail{k} 0 {node} dc 0 trrandom(2 {{tsample}} 0 {{sigma_tail}} 0)" for k, node in enumerate(TAIL_NODES)]
+    lines += [f"itail{k} 0 {node} dc 0 trrandom(2 {{tsample}} 0 {{sigma_tail}} 0)" for k, node in enumerate(tail_nodes())]
     return lines
 
 
@@ -85,7 +85,7 @@ def kick_schedule():
 
 
 def kick_lines():
-    nodes = {"small": RING_NODES[0], "large": RING_NODES[0], "tail": TAIL_NODES[0]}
+    nodes = {"small": RING_NODES[0], "large": RING_NODES[0], "tail": tail_nodes()[0]}
     lines = ["* triangular kicks timed in periods after tfirst"]
     for kind, node in nodes.items():
         peak = (2 if kind == "large" else 1) * KICK_CHARGE / KICK_WIDTH
@@ -95,7 +95,7 @@ def kick_lines():
                 at = f"tfirst+{slot * KICK_PERIODS + phase:.6f}*tper"
                 points += [f"{{{at}-{KICK_WIDTH:.3g}}} 0", f"{{{at}}} {peak:.6g}", f"{{{at}+{KICK_WIDTH:.3g}}} 0"]
         lines.append(f"ikick_{kind} 0 {node} pwl({' '.join(points)})")
-    lines += ["* static currents", f"istatic_p1 0 {RING_NODES[0]} dc 0", f"istatic_tail 0 {TAIL_NODES[0]} dc 0"]
+    lines += ["* static currents", f"istatic_p1 0 {RING_NODES[0]} dc 0", f"istatic_tail 0 {tail_nodes()[0]} dc 0"]
     return lines
 
 
@@ -134,7 +134,7 @@ def spectrum(output):
 
 
 def isf_control(devices, ve_mid):
-    saves = " ".join(f"v({node})" for node in HELD)
+    saves = " ".join(f"v({node})" for node in held_nodes())
     lines = ["set noaskquit", "set sqrnoise", "set wr_singlescale", "set wr_vecnames",
              f"save v(outp) v(outn) v(vdd) v(probe_g) i(vring) v(xvco.vbn) {saves}",
              "set curplot = new", "set scratch = $curplot", f"let vsup = {supply():.6g}"]
@@ -142,7 +142,7 @@ def isf_control(devices, ve_mid):
                                              "vbn0", "pring", "period_now", "first_now", "stop_now", "level",
                                              "fkept", "fabove", "fchosen", "s_load", "s_input", "s_tail", "sample_now")]
     lines += [f"let fs = vector({SEARCH_RUNS})", f"let vs = vector({SEARCH_RUNS})", "let fg = vector(6)",
-              "let fq = vector(4)", f"let hv = vector({len(HELD)})"]
+              "let fq = vector(4)", f"let hv = vector({len(held_nodes())})"]
 
     # threshold of the lvt load, as the tuning table takes it
     lines += ["op",
@@ -192,8 +192,8 @@ def isf_control(devices, ve_mid):
                   "meas tran tx when vd=0 rise=20",
                   "meas tran vbn_avg avg v(xvco.vbn) from=ta to=tb",
                   "meas tran ring_current avg i(vring) from=ta to=tb"]
-        lines += [f"meas tran held{k} find v({node}) at=tx" for k, node in enumerate(HELD)]
-        lines += [f"let {{$scratch}}.hv[{k}] = held{k}" for k in range(len(HELD))]
+        lines += [f"meas tran held{k} find v({node}) at=tx" for k, node in enumerate(held_nodes())]
+        lines += [f"let {{$scratch}}.hv[{k}] = held{k}" for k in range(len(held_nodes()))]
         lines += ["let {$scratch}.f0 = 20/(tb - ta)",
                   "let {$scratch}.vbn0 = vbn_avg",
                   "let {$scratch}.pring = -ring_current*v(vdd)[0]",
@@ -237,29 +237,27 @@ def isf_control(devices, ve_mid):
     return "\n".join(lines)
 
 
-def white_sum(devices, prefix, point):
-    """A nutmeg expression for the white noise of the transistors under a path, at one point of the sweep."""
-    chosen = [device for device in devices if device.startswith(f"onoise.m.{prefix}")]
-    if not chosen:
-        raise BenchError(f"noise: no transistor under {prefix}")
+def white_sum(chosen, point):
+    """A nutmeg expression for the white noise of some transistors, at one point of the sweep."""
     return " + ".join(f"({device}[{point}] - {device}.1overf[{point}])" for device in chosen)
 
 
 def check_control(mhz, step, devices):
     point = len(NOISE_FREQUENCIES) - 1
-    output = f"v(sense{len(HELD)})"
+    held = held_nodes()
+    output = f"v(sense{len(held)})"
     lines = ["alterparam tfirst = 1", "reset"]
-    lines += [f"alter vhold{k} dc = hv[{k}]" for k in range(len(HELD))]
-    lines += [f"alter rhold{k} = 1e-3" for k in range(len(HELD))]
+    lines += [f"alter vhold{k} dc = hv[{k}]" for k in range(len(held))]
+    lines += [f"alter rhold{k} = 1e-3" for k in range(len(held))]
 
     # device noise into the outputs, then into the tails
     lines += [f"alter hsense{k} gain = 1" for k in range(len(RING_NODES))]
     lines += [*spectrum(output),
-              f"let {{$scratch}}.s_load = {white_sum(devices, CHECK_DEVICES['load'], point)}",
-              f"let {{$scratch}}.s_input = {white_sum(devices, CHECK_DEVICES['input'], point)}",
+              f"let {{$scratch}}.s_load = {white_sum(check_devices()['load'], point)}",
+              f"let {{$scratch}}.s_input = {white_sum(check_devices()['input'], point)}",
               "destroy $curplot", "setplot $scratch"]
-    lines += [f"alter hsense{k} gain = {int(k >= len(RING_NODES))}" for k in range(len(HELD))]
-    lines += [*spectrum(output), f"let {{$scratch}}.s_tail = {white_sum(devices, CHECK_DEVICES['tail'], point)}",
+    lines += [f"alter hsense{k} gain = {int(k >= len(RING_NODES))}" for k in range(len(held))]
+    lines += [*spectrum(output), f"let {{$scratch}}.s_tail = {white_sum(check_devices()['tail'], point)}",
               "destroy $curplot", "setplot $scratch"]
 
     # seeded run, the holds open again after the reset
@@ -533,7 +531,7 @@ def bias(mhz, found):
     edges = crossings(times, wave["vd"], True)
     if len(edges) < 25:
         raise BenchError(f"noise: the free run at {mhz} MHz has {len(edges)} rising edges")
-    columns = [wave[f"v({node})"] for node in HELD]
+    columns = [wave[f"v({node})"] for node in held_nodes()]
     points = [[interpolate(times, column, edges[20] + period * j / PHASES) for column in columns]
               for j in range(PHASES)]
     cycle = [[interpolate(times, column, edges[20] + period * k / 200) for k in range(200)] for column in columns]
@@ -551,11 +549,11 @@ def plan_of(mhz, found, shape):
     """Bias points and sense weights of the noise runs, with the scale of the weights that recover each sign."""
     points, lags = bias(mhz, found)
     scale = math.sqrt(sum(sensitivity(shape, lags, node, j / PHASES) ** 2
-                          for node in range(len(HELD)) for j in range(PHASES)) / (len(HELD) * PHASES))
-    fixed = [1.0] * len(RING_NODES) + [TAIL_WEIGHT] * len(TAIL_NODES)
+                          for node in range(len(held_nodes())) for j in range(PHASES)) / (len(held_nodes()) * PHASES))
+    fixed = [1.0] * len(RING_NODES) + [TAIL_WEIGHT] * len(tail_nodes())
     weights = []
     for j in range(PHASES):
-        isf_weights = [sensitivity(shape, lags, node, j / PHASES) for node in range(len(HELD))]
+        isf_weights = [sensitivity(shape, lags, node, j / PHASES) for node in range(len(held_nodes()))]
         weights.append({"h": isf_weights, "g": fixed, "hg": [h + scale * g for h, g in zip(isf_weights, fixed)]})
     return {"vfin": need(found, mhz, "vfin"), "vbn0": need(found, mhz, "vbn0"), "band": int(need(found, mhz, "band")),
             "points": points, "lags": lags, "scale": scale, "weights": weights}
@@ -563,18 +561,22 @@ def plan_of(mhz, found, shape):
 
 # control of the noise deck
 
-def transistors(cells, cell, path):
-    for words in cells[cell]:
-        model = [word for word in words[1:] if "=" not in word][-1].lower()
+def transistors(cells, cell, path, nets):
+    """Each kit transistor under a cell as (path, model, [drain, gate, source, bulk]), its nets named as ngspice
+    names them from the top: a port by the net that it meets above, an inner net by its path."""
+    ports, lines = cells[cell]
+    for words in lines:
+        args = [word.lower() for word in words[1:] if "=" not in word]
+        model, connected = args[-1], [nets.get(net, f"{path}.{net}") for net in args[:-1]]
         here = f"{path}.{words[0].lower()}"
         if model in cells:
-            yield from transistors(cells, model, here)
+            yield from transistors(cells, model, here, dict(zip(cells[model][0], connected)))
         elif re.match(r"sky130_fd_pr__[np]fet", model):
-            yield here, model
+            yield here, model, connected
 
 
-def ring_devices():
-    """Noise vector names of every kit transistor in the vco, read from the corner's netlist."""
+def ring_transistors():
+    """Every kit transistor in the vco, read from the corner's netlist, hierarchical or flat as extracted."""
     joined = []
     for line in pathlib.Path(environment("SIGNOFF_NETLIST")).read_text().split("\n"):
         line = re.sub(r"\s\$.*$", "", line)
@@ -588,17 +590,83 @@ def ring_devices():
             continue
         if words[0].lower() == ".subckt":
             current = words[1].lower()
-            cells[current] = []
+            cells[current] = ([word.lower() for word in words[2:] if "=" not in word], [])
         elif words[0].lower() == ".ends":
             current = None
         elif current is not None and words[0][0] in "xX":
-            cells[current].append(words)
+            cells[current][1].append(words)
     if "vco" not in cells:
         raise BenchError("noise: the netlist holds no vco")
-    devices = [f"onoise.m.{path}.m{model}" for path, model in transistors(cells, "vco", "xvco")]
-    if not devices:
+    # the vco's ports meet nets of the same names in the decks
+    found = list(transistors(cells, "vco", "xvco", {port: port for port in cells["vco"][0]}))
+    if not found:
         raise BenchError("noise: the vco holds no transistors")
-    return devices
+    return found
+
+
+def ring_devices():
+    """Noise vector names of every kit transistor in the vco."""
+    return [f"onoise.m.{path}.m{model}" for path, model, _ in ring_transistors()]
+
+
+def ring_parts():
+    """The ring's devices by their nets: loads (a pfet on a ring node), input devices (an nfet whose gate is a ring
+    node), the tail of each stage (the other net of its input devices) and the tail devices (an nfet on a tail, gate
+    on vbn), so that the schematic and the flat extracted netlist read alike."""
+    groups, tails, check = {}, [None] * 4, {kind: [] for kind in CHECK_DEVICES}
+    found = ring_transistors()
+    for path, model, (drain, gate, source, _) in found:
+        if "nfet" in model and gate in RING_NODES:
+            for node, other in ((drain, source), (source, drain)):
+                if node in RING_NODES:
+                    stage = STAGE[RING_NODES.index(node)]
+                    if tails[stage] not in (None, other):
+                        raise BenchError(f"noise: stage {stage + 1}'s input devices meet two tails")
+                    tails[stage] = other
+    if None in tails:
+        raise BenchError("noise: a stage of the ring has no input devices on its outputs")
+    for path, model, (drain, gate, source, _) in found:
+        device = f"onoise.m.{path}.m{model}"
+        if "pfet" in model and (drain in RING_NODES or source in RING_NODES):
+            groups[device] = "loads"
+            if RING_NODES[0] in (drain, source):
+                check["load"].append(device)
+        elif "nfet" in model and gate in RING_NODES:
+            groups[device] = "input pairs"
+            if RING_NODES[0] in (drain, source):
+                check["input"].append(device)
+        elif "nfet" in model and gate == "xvco.vbn" and (drain in tails or source in tails):
+            groups[device] = "tails"
+            if tails[0] in (drain, source):
+                check["tail"].append(device)
+        else:
+            groups[device] = "band switches and bias"
+    for kind, chosen in check.items():
+        if not chosen:
+            raise BenchError(f"noise: the first stage has no {kind} device")
+    return {"groups": groups, "tails": tuple(tails), "check": check}
+
+
+PARTS = {}
+
+
+def parts():
+    """ring_parts of the corner's netlist, read once."""
+    if not PARTS:
+        PARTS.update(ring_parts())
+    return PARTS
+
+
+def tail_nodes():
+    return parts()["tails"]
+
+
+def held_nodes():
+    return RING_NODES + tail_nodes()
+
+
+def check_devices():
+    return parts()["check"]
 
 
 def written(output, name):
@@ -613,7 +681,7 @@ def held_ring(mhz, plan, voltages):
     lines += [f"alterparam {name} = {value:.6g}" for name, value in band_levels(plan["band"]).items()]
     lines += ["reset", "alter rc = 1e-3", f"alter vp dc = {plan['vfin']:.9g}", "alter rp = 1e-3",
               f"alter vbnhold dc = {plan['vbn0']:.9g}", "alter rbnhold = 1e-3"]
-    lines += [f"alter rhold{k} = 1e-3" for k in range(len(HELD))]
+    lines += [f"alter rhold{k} = 1e-3" for k in range(len(held_nodes()))]
     return lines + [f"alter vhold{k} dc = {value:.9g}" for k, value in enumerate(voltages)]
 
 
@@ -621,7 +689,7 @@ def ring_control(plans):
     """The ring's own devices at each point of the cycle, in tb_isf, whose smaller circuit ngspice solves about
     three times faster than tb_noise; vctl, vprop and vbn are held, so the pumps would add nothing."""
     lines = ["set noaskquit", "set sqrnoise", "set filetype=binary", "set curplot = new", "set scratch = $curplot"]
-    output = f"v(sense{len(HELD)})"
+    output = f"v(sense{len(held_nodes())})"
     for mhz, plan in plans.items():
         lines += held_ring(mhz, plan, plan["points"][0])
         for j, (voltages, weights) in enumerate(zip(plan["points"], plan["weights"])):
@@ -726,10 +794,7 @@ def ring_level(frequency, white):
 
 
 def device_group(device):
-    for pattern, group in ((".xload", "loads"), (".xmin", "input pairs"), (".xmtail", "tails")):
-        if pattern in device and ".xstage" in device:
-            return group
-    return "band switches and bias"
+    return parts()["groups"][device]
 
 
 def ring_noise(mhz, plan, devices):
@@ -798,7 +863,7 @@ def noise_check(mhz, found, shape, lags):
         tail = shifted(shape["tail"], lags[2 * STAGE[k]])
         predicted += held_square(out, share) * need(found, mhz, "s_load")
         predicted += held_square(difference(out, tail), share) * need(found, mhz, "s_input")
-    predicted += len(TAIL_NODES) * held_square(shape["tail"], share) * need(found, mhz, "s_tail")
+    predicted += len(tail_nodes()) * held_square(shape["tail"], share) * need(found, mhz, "s_tail")
     return sum(variances) / len(variances) / period, predicted / 2
 
 

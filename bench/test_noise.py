@@ -249,5 +249,31 @@ class Files(unittest.TestCase):
                 noise.ring_devices()
 
 
+    def test_parts_of_a_flat_ring(self):
+        outputs = [("p1", "n1"), ("p2", "n2"), ("p3", "n3"), ("outp", "outn")]
+        inputs = [("outn", "outp")] + outputs[:3]
+        lines = [".subckt vco vctl outp outn vdd vss"]
+        for k, ((outp, outn), (inp, inn)) in enumerate(zip(outputs, inputs)):
+            tail = f"xstage{k + 1}_tail"
+            lines += [f"X{4 * k} {outn} {inp} {tail} vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 m=16",
+                      f"X{4 * k + 1} {tail} {inn} {outp} vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 m=16",
+                      f"X{4 * k + 2} vdd vctl {outp} vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 m=3",
+                      f"X{4 * k + 3} vss vbn {tail} vss sky130_fd_pr__nfet_01v8 l=0.5 w=3 m=4"]
+        lines += ["X20 vbn vbn vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=3", ".ends"]
+        (self.path / "flat.spice").write_text("\n".join(lines) + "\n")
+        noise.PARTS.clear()
+        try:
+            with mock.patch.dict(os.environ, {"SIGNOFF_NETLIST": str(self.path / "flat.spice")}):
+                self.assertEqual(noise.tail_nodes(), tuple(f"xvco.xstage{k}_tail" for k in range(1, 5)))
+                self.assertEqual(noise.check_devices(), {
+                    "load": ["onoise.m.xvco.x2.msky130_fd_pr__pfet_01v8_lvt"],
+                    "input": ["onoise.m.xvco.x1.msky130_fd_pr__nfet_01v8"],
+                    "tail": ["onoise.m.xvco.x3.msky130_fd_pr__nfet_01v8"]})
+                self.assertEqual(noise.device_group("onoise.m.xvco.x20.msky130_fd_pr__nfet_01v8"),
+                                 "band switches and bias")
+                self.assertEqual(noise.device_group("onoise.m.xvco.x12.msky130_fd_pr__nfet_01v8"), "input pairs")
+        finally:
+            noise.PARTS.clear()
+
 if __name__ == "__main__":
     unittest.main()
