@@ -42,7 +42,7 @@ rbo1 lo boost1 1k
 rbo0 lo boost0 1k
 
 xpi vctl_i up dn fll fup win pump_en preset boost1 boost0 band4 band3 band2 band1 band0 isq vdd 0 pump_i
-xpp isq up dn pump_en boost1 boost0 alpha3 alpha2 alpha1 alpha0 band4 band3 band2 band1 band0 vprop vdd 0 pump_p
+xpp vctl isq up dn pump_en boost1 boost0 alpha3 alpha2 alpha1 alpha0 band4 band3 band2 band1 band0 vprop vdd 0 pump_p
 xvco vctl vprop band4 band3 band2 band1 band0 outp outn vdd 0 vco
 
 * cml2cmos input pair as load of the ring

@@ -44,7 +44,7 @@ ren ensource pump_en 1k
 
 xbbpd ref fb fbb up dn vdd 0 beh_bbpd
 xpumpi vctl up dn fll fup win pump_en preset boost1 boost0 b4 b3 b2 b1 b0 isq vdd 0 beh_pump_i
-xpumpp isq up dn pump_en boost1 boost0 a3 a2 a1 a0 b4 b3 b2 b1 b0 vprop vdd 0 beh_pump_p
+xpumpp vctl isq up dn pump_en boost1 boost0 a3 a2 a1 a0 b4 b3 b2 b1 b0 vprop vdd 0 beh_pump_p
 xlpf vctl 0 beh_lpf
 xvco vctl vprop b4 b3 b2 b1 b0 outp outn vdd 0 beh_vco
 xbuffer outp outn ck vdd 0 beh_cml2cmos

@@ -72,7 +72,7 @@ rbo0 lo boost0 1k
 * the pumps on their own supply, with isq through an ammeter
 xpi vctl_i up dn lo lo win pump_en preset boost1 boost0 band4 band3 band2 band1 band0 isq_i vddp 0 pump_i
 vmq isq_i isq 0
-xpp isq up dn pump_en boost1 boost0 alpha3 alpha2 alpha1 alpha0 band4 band3 band2 band1 band0 vprop vddp 0 pump_p
+xpp vctl isq up dn pump_en boost1 boost0 alpha3 alpha2 alpha1 alpha0 band4 band3 band2 band1 band0 vprop vddp 0 pump_p
 
 * the ring as the load of vctl and vprop
 xvco vctl_v vprop band4 band3 band2 band1 band0 outp outn vdd 0 vco

@@ -41,7 +41,7 @@ rbo1 lo boost1 1k
 rbo0 lo boost0 1k
 
 xpi vctl up dn fll fup win pump_en preset boost1 boost0 band4 band3 band2 band1 band0 isq vdd 0 pump_i
-xpp isq up dn pump_en boost1 boost0 alpha3 alpha2 alpha1 alpha0 band4 band3 band2 band1 band0 vprop vdd 0 pump_p
+xpp vctl isq up dn pump_en boost1 boost0 alpha3 alpha2 alpha1 alpha0 band4 band3 band2 band1 band0 vprop vdd 0 pump_p
 
 * threshold probe as tb_vco defines it (0.1 uA a square at 50 mV), servoed by a bench amplifier so that one operating point gives it
 iprobe_t probe_d 0 0.5714u
@@ -101,14 +101,13 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   dc vforce $low $high 0.05
   let net = i(vforce)
   let d0 = @m.xpp.xmd.msky130_fd_pr__pfet_01v8_lvt[id]
-  let d1 = @m.xpp.xmd1.msky130_fd_pr__pfet_01v8_lvt[id]
   let d2 = @m.xpp.xmd2.msky130_fd_pr__pfet_01v8_lvt[id]
   let d4 = @m.xpp.xmd4.msky130_fd_pr__pfet_01v8_lvt[id]
   let d8 = @m.xpp.xmd8.msky130_fd_pr__pfet_01v8_lvt[id]
   let d16 = @m.xpp.xmd16.msky130_fd_pr__pfet_01v8_lvt[id]
   let sink = @m.xpp.xmncc.msky130_fd_pr__nfet_01v8_lvt[id]
-  let diode = d0 + $b0*d1 + $b1*d2 + $b2*d4 + $b3*d8 + $b4*d16
-  let seg = (1 - $b0)*d1 + (1 - $b1)*d2 + (1 - $b2)*d4 + (1 - $b3)*d8 + (1 - $b4)*d16
+  let diode = d0 + $b1*d2 + $b2*d4 + $b3*d8 + $b4*d16
+  let seg = (1 - $b1)*d2 + (1 - $b2)*d4 + (1 - $b3)*d8 + (1 - $b4)*d16
   let leak = net - diode + sink
   let gm = -deriv(diode)
   let shift = leak/gm

@@ -1,8 +1,21 @@
-.subckt pump_p isq up dn pump_en boost[1] boost[0] alpha[3] alpha[2] alpha[1] alpha[0] band[4] band[3] band[2] band[1] band[0] vprop vdd vss
+.subckt pump_p_stack d g s b units=1
+xm1 n1 g s b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units}
+xm2 n2 g n1 b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units}
+xm3 n3 g n2 b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units}
+xm4 n4 g n3 b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units}
+xm5 n5 g n4 b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units}
+xm6 n6 g n5 b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units}
+xm7 n7 g n6 b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units}
+xm8 n8 g n7 b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units}
+xm9 n9 g n8 b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units}
+xm10 n10 g n9 b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units}
+xm11 n11 g n10 b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units}
+xm12 d g n11 b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units}
+.ends
+
+.subckt pump_p vctl isq up dn pump_en boost[1] boost[0] alpha[3] alpha[2] alpha[1] alpha[0] band[4] band[3] band[2] band[1] band[0] vprop vdd vss
 
 * band decode
-xminv0_n bandb0 band[0] vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xminv0_p bandb0 band[0] vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xminv1_n bandb1 band[1] vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xminv1_p bandb1 band[1] vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xminv2_n bandb2 band[2] vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -12,23 +25,32 @@ xminv3_p bandb3 band[3] vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 
 xminv4_n bandb4 band[4] vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xminv4_p bandb4 band[4] vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* diode, band-scaled like the loads
-xmd vprop vprop vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=32   $ 4 units of 8 of the loads' fingers, drains shared in pairs
-xmd1 dd1 dg1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=8   $ segment of band[0]
-xmd2 dd2 dg2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=16
-xmd4 dd4 dg4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=32
-xmd8 dd8 dg8 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=64
-xmd16 dd16 dg16 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=128
+* square-law replica of the loads' fingers on vprop, i_p = units on vprop times one stack unit
+* the same stacks as pump_i's square-law device, so i_p/i_s = P/s at every corner. band[0] adds no finger on vprop
+* in the loads and no unit here.
+xmr isp vctl vdd vdd pump_p_stack units=8   $ 8 stacks a unit on vprop, isp = 8 i_p
+xmr2 dr2 vctl vdd vdd pump_p_stack units=8   $ band[1]
+xmr4 dr4 vctl vdd vdd pump_p_stack units=8   $ band[2]
+xmr8 dr8 vctl vdd vdd pump_p_stack units=16   $ band[3]
+xmr16 dr16 vctl vdd vdd pump_p_stack units=32   $ band[4]
+xmwr2 isp band[1] dr2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ drain switches, no leakage path onto vctl
+xmwr4 isp band[2] dr4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmwr8 isp band[3] dr8 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmwr16 isp band[4] dr16 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* diode, scaled with the loads' fingers on vprop
+xmd vprop vprop vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=32   $ 32 of the loads' fingers a unit on vprop, drains shared in pairs
+xmd2 dd2 dg2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=32   $ segment of band[1]
+xmd4 dd4 dg4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=32   $ band[2]
+xmd8 dd8 dg8 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=64   $ band[3]
+xmd16 dd16 dg16 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=128   $ band[4]
 
 * segment drain switches
 * an off segment's own channel current would reach vprop, which at ff, 125 c and 1.71 v was half the diode's current
 * in band 0, so the segments also reach vprop through regular-threshold drain switches
-xmdd1_n vprop band[0] dd1 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ 2.5 um a unit, so the drop stays below 0.3 V up to V_e = 0.6 V
-xmdd1_p vprop bandb0 dd1 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmdh1 dd1 band[0] vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ holds an off segment's drain at vdd, so it has no voltage across it and no floating node
-xmdd2_n vprop band[1] dd2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmdd2_p vprop bandb1 dd2 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmdh2 dd2 band[1] vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdd2_n vprop band[1] dd2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 10 um for 32 fingers, so the drop stays below 0.3 V up to V_e = 0.6 V
+xmdd2_p vprop bandb1 dd2 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmdh2 dd2 band[1] vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ holds an off segment's drain at vdd, so it has no voltage across it and no floating node
 xmdd4_n vprop band[2] dd4 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmdd4_p vprop bandb2 dd4 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmdh4 dd4 band[2] vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -42,24 +64,15 @@ xmdh16 dd16 band[4] vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 * segment gate switches
 * each gate reaches vprop through two switches in series and vdd through two more. the middle of the off
 * pair is held at a copy of vprop, so the off devices on vprop see only its offset, with their gates far off.
-xmdg1_an dm1 band[0] vprop vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ wide enough that an on segment follows vprop, or vprop's impedance peaks near 500 MHz
-xmdg1_ap dm1 bandb0 vprop vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ lvt passes vprop up to 1.1 v at 1.71 v
-xmdg1_bn dg1 band[0] dm1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmdg1_bp dg1 bandb0 dm1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmdg1_hm dm1 bandb0 hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ middle held near vprop while the segment is off
-xmdg1_hp dm1 band[0] hold vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ with a pmos beside it, since an nmos alone stops passing near 1 v at 1.71 v
-xmdg1_u1 du1 band[0] vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ as wide as the pair, so the pair's leakage at 125 c leaves the off gate within a few mv of vdd
-xmdg1_u2 dg1 band[0] du1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmdg1_hu du1 band[0] hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ pull-up middle held near vprop while the segment is on
-xmdg2_an dm2 band[1] vprop vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdg2_ap dm2 bandb1 vprop vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdg2_bn dg2 band[1] dm2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdg2_bp dg2 bandb1 dm2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdg2_hm dm2 bandb1 hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmdg2_hp dm2 band[1] hold vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmdg2_u1 du2 band[1] vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdg2_u2 dg2 band[1] du2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdg2_hu du2 band[1] hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdg2_an dm2 band[1] vprop vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ wide enough that an on segment follows vprop, or vprop's impedance peaks near 500 MHz
+xmdg2_ap dm2 bandb1 vprop vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ lvt passes vprop up to 1.1 v at 1.71 v
+xmdg2_bn dg2 band[1] dm2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdg2_bp dg2 bandb1 dm2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdg2_hm dm2 bandb1 hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ middle held near vprop while the segment is off
+xmdg2_hp dm2 band[1] hold vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ with a pmos beside it, since an nmos alone stops passing near 1 v at 1.71 v
+xmdg2_u1 du2 band[1] vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ as wide as the pair, so the pair's leakage at 125 c leaves the off gate within a few mv of vdd
+xmdg2_u2 dg2 band[1] du2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdg2_hu du2 band[1] hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ pull-up middle held near vprop while the segment is on
 xmdg4_an dm4 band[2] vprop vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmdg4_ap dm4 bandb2 vprop vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmdg4_bn dg4 band[2] dm4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -88,14 +101,18 @@ xmdg16_u1 du16 band[4] vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.3
 xmdg16_u2 dg16 band[4] du16 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmdg16_hu du16 band[4] hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* c copy of i_s into the diode
+* c' copy of i_p into the diode
 * every ratio is made of repeated identical units, because the kit shifts a device's threshold at ss and ff by an
 * amount that depends on its total width
-xmn0 isq isq vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8   $ isq is 4 i_s, one unit is i_s/2
-xmnc nc isq vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=264   $ c = 132, 16.5 units a diode finger hold vprop within 40 mV of vctl
+xmn0p isp isp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4   $ isp is 8 i_p, one unit is 2 i_p
+xmnc nc isp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=264   $ c' = 528, 16.5 units a diode finger hold vprop within 40 mV of vctl
 xmncc vprop vcas nc vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=32 ad=9.28 as=9.57 pd=82.56 ps=83.14   $ cascode, or the sink's gate-drain capacitance returns to vprop multiplied by the mirror's ratio
+xcisp isp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ what the sink's drain still moves on isp would return to vprop multiplied by c'/8
+
+* step reference from isq
+xmn0 isq isq vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8   $ isq is 4 i_s, one unit is i_s/2
 xmnb p0 isq vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=7   $ 3.5 i_s to the step reference
-xcisq isq vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ what the sink's drain still moves on isq would return to vprop multiplied by c/4
+xcisq isq vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * cascode bias from a regular-threshold device near the cascode's current density, so that the sink's drain sits
 * about the difference of the two thresholds above ground at every current
@@ -175,6 +192,7 @@ xalphab3 alpha[3] vss vss vdd vdd alphab3 sky130_fd_sc_hd__inv_1
 * estimated wire
 cwvprop vprop vss 20f
 cwisq isq vss 10f
+cwisp isp vss 10f
 cwp0 p0 vss 5f
 cwn1 n1 vss 5f
 cwp1 p1 vss 5f

@@ -23,7 +23,7 @@ cwq q vss 5f   $ estimated wire
 * phase detector and pumps
 xbbpd ref fb fbb up dn vdd vss bbpd
 xpump_i vctl up dn fll fup win pump_en preset boost[1] boost[0] band[4] band[3] band[2] band[1] band[0] isq vdd vss pump_i
-xpump_p isq up dn pump_en boost[1] boost[0] alpha[3] alpha[2] alpha[1] alpha[0] band[4] band[3] band[2] band[1] band[0] vprop vdd vss pump_p
+xpump_p vctl isq up dn pump_en boost[1] boost[0] alpha[3] alpha[2] alpha[1] alpha[0] band[4] band[3] band[2] band[1] band[0] vprop vdd vss pump_p
 xlpf vctl vss lpf
 
 * copies of fb and up for ctrl
