@@ -6,7 +6,7 @@ tb_leak leakage onto vctl with both pumps idle, and the charge of one window
 .include ../spice/vco.spice
 
 .param vdd=1.8
-.param cwire_vprop=250f
+.param cwire_vprop=0
 .param vhold0=0.7
 * 1 takes the window charge in a transient of its own; the benches read it from tb_pump's table instead
 .param charge=1
@@ -56,7 +56,7 @@ rbo0 lo boost0 1k
 xpi vctl_i up dn fll fup win pump_en preset boost1 boost0 band4 band3 band2 band1 band0 isq vdd 0 pump_i
 xpp vctl isq up dn pump_en boost1 boost0 alpha3 alpha2 alpha1 alpha0 band4 band3 band2 band1 band0 vprop vdd 0 pump_p
 xvco vctl_v vprop band4 band3 band2 band1 band0 outp outn vdd 0 vco
-* wire budget of vprop across the drawn ring, while the ring is simulated as its schematic
+* wire on vprop beyond the ring, none by default since the ring is simulated from its extraction
 cwvprop vprop 0 {cwire_vprop}
 
 * cml2cmos input pair as load of the ring

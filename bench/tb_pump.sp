@@ -6,7 +6,7 @@ tb_pump pump currents, charge per window and proportional step in each direction
 .include ../spice/vco.spice
 
 .param vdd=1.8
-.param cwire_vprop=250f
+.param cwire_vprop=0
 .param vset0=0.77
 .param twin=2.42n
 .param bd4=1
@@ -16,7 +16,7 @@ tb_pump pump currents, charge per window and proportional step in each direction
 .param bd0=0
 * the band of the table, and the ring's period at each V_e of the table from the bench's tuning table, or 0 to
 * time the ring in a run of its own
-.param tableband=8
+.param tableband=11
 .param tper020=0 tper040=0 tper060=0
 .csparam tableband={tableband}
 .csparam tper020={tper020}
@@ -76,7 +76,7 @@ xpp vctl isq up dn pump_en boost1 boost0 alpha3 alpha2 alpha1 alpha0 band4 band3
 
 * the ring as the load of vctl and vprop
 xvco vctl_v vprop band4 band3 band2 band1 band0 outp outn vdd 0 vco
-* wire budget of vprop across the drawn ring, while the ring is simulated as its schematic
+* wire on vprop beyond the ring, none by default since the ring is simulated from its extraction
 cwvprop vprop 0 {cwire_vprop}
 iac 0 vprop dc 0 ac 1
 

@@ -6,7 +6,7 @@ tb_step proportional and integral period steps of the ring through both pumps
 .include ../spice/vco.spice
 
 .param vdd=1.8
-.param cwire_vprop=250f
+.param cwire_vprop=0
 .param vc0=0.787
 .param tper=1.25n
 .param ten=40n
@@ -16,8 +16,8 @@ tb_step proportional and integral period steps of the ring through both pumps
 .param bd1=0
 .param bd0=0
 * the band of each target and the V_e where the bench's tuning table puts it, the trim's start
-.param band800=8 band400=2
-.param ve800=0.32 ve400=0.37
+.param band800=11 band400=3
+.param ve800=0.38 ve400=0.37
 .csparam band800={band800}
 .csparam band400={band400}
 .csparam ve800={ve800}
@@ -81,7 +81,7 @@ xpi vctl up dn fll fup win pump_en preset boost1 boost0 band4 band3 band2 band1 
 xpp vctl isq up dn pump_en boost1 boost0 alpha3 alpha2 alpha1 alpha0 band4 band3 band2 band1 band0 vprop vdd 0 pump_p
 xlpf vctl 0 lpf
 xvco vctl vprop band4 band3 band2 band1 band0 outp outn vdd 0 vco
-* wire budget of vprop across the drawn ring, while the ring is simulated as its schematic
+* wire on vprop beyond the ring, none by default since the ring is simulated from its extraction
 cwvprop vprop 0 {cwire_vprop}
 
 * cml2cmos input pair as load of the ring
