@@ -25,9 +25,9 @@ xminv3_p bandb3 band[3] vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 
 xminv4_n bandb4 band[4] vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xminv4_p bandb4 band[4] vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* square-law replica of the loads' fingers on vprop, i_p = units on vprop times one stack unit
-* the same stacks as pump_i's square-law device, so i_p/i_s = P/s at every corner. band[0] adds no finger on vprop
-* in the loads and no unit here.
+* square-law replica of the loads' units on vprop
+* the same stacks as pump_i's square-law device, so that i_p/i_s = P/s at every corner. band[0] adds no unit on
+* vprop to the loads, and none here.
 xmr isp vctl vdd vdd pump_p_stack units=8   $ 8 stacks a unit on vprop, isp = 8 i_p
 xmr2 dr2 vctl vdd vdd pump_p_stack units=8   $ band[1]
 xmr4 dr4 vctl vdd vdd pump_p_stack units=8   $ band[2]
@@ -105,7 +105,7 @@ xmdg16_hu du16 band[4] hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 * every ratio is made of repeated identical units, because the kit shifts a device's threshold at ss and ff by an
 * amount that depends on its total width
 xmn0p isp isp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4   $ isp is 8 i_p, one unit is 2 i_p
-xmnc nc isp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=264   $ c' = 528, 16.5 units a diode finger hold vprop within 40 mV of vctl
+xmnc nc isp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=264   $ c' = 528, 16.5 stack units a diode finger hold vprop within 60 mV of vctl
 xmncc vprop vcas nc vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=32 ad=9.28 as=9.57 pd=82.56 ps=83.14   $ cascode, or the sink's gate-drain capacitance returns to vprop multiplied by the mirror's ratio
 xcisp isp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ what the sink's drain still moves on isp would return to vprop multiplied by c'/8
 
@@ -115,7 +115,8 @@ xmnb p0 isq vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps
 xcisq isq vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * cascode bias from a regular-threshold device near the cascode's current density, so that the sink's drain sits
-* about the difference of the two thresholds above ground at every current
+* about the difference of the two thresholds above ground. the bias follows s and the cascode P, which leaves the
+* drain at 0.08 to 0.22 v in every band
 xmpc vcas p0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5
 xmcb vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ 1.8 pF holds vcas against the cascode's gate-drain capacitance
