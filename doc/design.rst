@@ -14,10 +14,20 @@ The ring's loads are pfet_01v8_lvt in triode with their gates on the control vol
 V_sw by the replica bias, a load conducts as β_L·V_e, where V_e = vdd − vctl − \|V_tp\| − V_sw/2. The period is
 T = K·C_r/(β_L·V_e), so (1/T)·dT/dvctl = −1/V_e. A lower vctl makes the ring faster.
 
-A quarter of every load (φ = 1/4) has its gate on vprop rather than vctl. vprop is the gate of a diode-connected
-pfet_01v8_lvt made of the loads' own fingers, which carries c·I_S ± b·α·I_S. With V_D the diode's overdrive, vprop
-moves by V_D·b·α/(2c), and the proportional step is ΔTp/T = (b·φ·α/(2c))·V_D/V_e. The sign comes from the phase
-detector and is held for a whole reference cycle. up (fb late) raises the diode current and lowers vprop.
+A share φ = P/s of every load has its gate on vprop rather than vctl, where s = 4 + band is the load's number of
+units and P = 1 + band[1] + band[2] + 2·band[3] + 4·band[4] the number of them on vprop (Loads). φ is 1/4 in the
+bands that are multiples of 4 and lies between 0.20 and 0.33 in the others. vprop is the gate of a diode-connected
+pfet_01v8_lvt made of the loads' own fingers and scaled with P, which carries c′·I_P ± b·α·I_S. I_P comes from a
+square-law replica scaled with P and I_S from the square-law device scaled with s (below), so I_S/I_P = s/P in
+every band. With V_D the diode's overdrive, vprop moves by V_D·(s/P)·b·α/(2c′), and the proportional step is
+
+    ΔTp/T = φ·(s/P)·(b·α/(2c′))·V_D/V_e = (b·α/(2c′))·V_D/V_e
+
+in every band. A diode and bias scaled with s would move vprop by V_D·b·α/(2c) and make ΔTp/T follow φ, 0.20 in
+band 1 against 0.33 in band 2. The ring's gates on vprop and the diode's transconductance both grow with P, so
+vprop's time constant falls with the band only through the fixed wiring and switches on vprop, and it is longest in
+bands 0 and 1, where P = 1 (Pumps). The sign comes from the phase detector and is held for a whole reference cycle.
+up (fb late) raises the diode current and lowers vprop.
 
 The integral pump takes its current from a long-channel square-law device whose gate is on vctl and whose source
 is at vdd, so that I_S = (β_S/2)·(V_e + V_sw/2)². It delivers b·m·I_S onto the loop filter during win, a window of
@@ -28,10 +38,11 @@ device, V_D = V_e + V_sw/2, and in this first-order picture both steps and their
 from one end to the other in the operating bands at tt and ff, because the ring's period does not follow 1/V_e
 exactly (Pumps).
 
-Every band-scaled device (ring loads, replica load, square-law device and diode) is a base of 4 units and
-binary segments of 1, 2, 4, 8 and 16 units switched by the band code, so its strength is 4 + band units and the
-ratio of the pumps to the loads holds in every band. The ring's unit is one pfet_01v8_lvt finger of 0.42/0.35 µm
-(Ring).
+Every band-scaled device (ring loads, replica load and square-law device) is a base of 4 units and binary segments
+of 1, 2, 4, 8 and 16 units switched by the band code, so its strength is 4 + band units and the ratio of the pumps to
+the loads holds in every band. The diode and its square-law replica follow the loads' units on vprop instead, with a
+base of 1 unit and segments of 1, 1, 2 and 4 units on band[1] to band[4]. The ring's unit is one pfet_01v8_lvt
+finger of 0.42/0.35 µm (Ring).
 
 ======================  ==========================  =====================================================
 constant                value                       note
@@ -39,7 +50,7 @@ constant                value                       note
 k0 = ΔTp/T              300 ppm                     6 ps of output phase a reference cycle for every N
 r0 = ΔTi/ΔTp            1/16                        at b = 1 and the default α trim
 b                       1, 4, 16                    boost = 00, 01, 1x; scales both pumps
-φ                       1/4                         share of each load on vprop
+φ                       P/s, 0.20 to 0.33           share of each load on vprop (Loads)
 V_sw                    0.4 V                       held by the replica bias
 control window          V_e from 0.2 to 0.6 V       each band's span is taken over it
 C_f                     about 300 pF                at least 1 fC a window at V_e = 0.2 V
@@ -64,14 +75,15 @@ this work). vprop's own time constant depends on pump_p's diode and is taken by 
 pump_p's diode segments are switched at their gates in the same way, with the middle of an off pair held by a
 follower of the steering dummy, which sits at vprop, so that vprop carries no more gates. The follower's tail comes
 from a resistor rather than from I_S, whose share is too small in band 0 when hot. An off segment would still pass
-its own channel current onto vprop, since its drain would have vdd − vprop across it, and the diode's 248 lvt
-fingers that are off in band 0 passed 54 % of the diode's current at ff with 125 °C and 1.71 V (Design failures).
-Each segment therefore also reaches vprop through a regular-threshold transmission gate in its drain, and its drain
-is held at vdd while it is off. What reaches vprop with both pumps idle is then the leakage of the off drain
-switches, at most 1.7 nA at tt, 68 nA at ss_125C_1v71 and 1.5 µA at ff with 125 °C and 1.71 V, all in band 0
-(bench/tb_vprop_leak.sp, schematic, runs f2_CORNER of this work). At the hot ff point that is 0.39 % of the diode's
-current and moves vprop by 0.94 mV. vprop is held by the diode rather than integrated, so the leakage is a small
-offset that the integral path takes up, not a drift.
+its own channel current onto vprop, since its drain would have vdd − vprop across it, and in the earlier diode
+scaled with s the 248 lvt fingers that were off in band 0 passed 54 % of the diode's current at ff with 125 °C and
+1.71 V (Design failures). Each segment therefore also reaches vprop through a regular-threshold transmission gate in
+its drain, and its drain is held at vdd while it is off. What reaches vprop with both pumps idle is then the leakage
+of the off drain switches, at most 1.6 nA at tt, 65 nA at ss_125C_1v71 and 1.5 µA at ff with 125 °C and 1.71 V, in
+bands 0 and 1, where 256 of the diode's fingers are off (bench/tb_vprop_leak.sp, schematic of the pumps with the
+P-scaled diode, runs vl_CORNER of this work). At the hot ff point that is 0.40 % of the diode's current and moves
+vprop by 0.94 mV. vprop is held by the diode rather than integrated, so the leakage is a small offset that the
+integral path takes up, not a drift.
 
 The net current into vctl with both pumps idle is a leakage that the integral pump must undo. It is held to
 10 % of the pump's average current at the same band and V_e, which is the charge of one window at b = 1 over a
@@ -91,6 +103,10 @@ ss_125C_1v71 at −40 °C              0.044               0.031
 ff_m40C_1v89 at 125 °C and 1.71 V   0.45                0.48
 tt_27C_1v80 at 125 °C               0.39                0.37
 ==================================  ==================  ============
+
+These runs predate the drawn ring and pump_p's replica on vctl. With both, the blocks bench reads 0.054, 0.24 and
+0.052 nA (0.040, 0.30 and 0.041 %) at tt, ss and ff (runs blk_v3_CORNER of this work, Pumps), and the points at
+other temperatures have not been run again.
 
 Ring
 ----
@@ -308,69 +324,98 @@ Pumps
 -----
 
 pump_i's square-law device has 4 + band units in ms and four times as many in mq, whose copy isq = 4·I_S feeds
-pump_p. Each unit is a stack of 12 of the loads' 0.42/0.35 µm fingers in series, 4.2 µm long, which keeps the loads'
-short-channel threshold at every corner and temperature. Against the loads' conductance the stack's current moves
-by 3 % between ss and ff, where a single device of 0.42/4.2 µm moves by 24 % at V_e = 0.4 V and by 43 % at 0.2 V
-(device sweeps of this work at each corner's temperature, schematic). The segments are switched in their drains,
-so that no off device has vctl on its drain. The mirrors are made of identical units of I_S/12, and b = 1 takes one
-of them (m = 1/12).
+pump_p's step reference. Each unit is a stack of 12 of the loads' 0.42/0.35 µm fingers in series, 4.2 µm long, which
+keeps the loads' short-channel threshold at every corner and temperature. Against the loads' conductance the stack's
+current moves by 3 % between ss and ff, where a single device of 0.42/4.2 µm moves by 24 % at V_e = 0.4 V and by 43 %
+at 0.2 V (device sweeps of this work at each corner's temperature, schematic). The segments are switched in their
+drains, so that no off device has vctl on its drain. The mirrors are made of identical units of I_S/16, and b = 1
+takes one of them (m = 1/16).
 
-pump_p's diode has 8 of the loads' fingers in each unit. The sink that carries c·I_S is a mirror of isq with 264
-units of I_S/2 (c = 132), which holds vprop within 40 mV of vctl over the window. Its ratio to the reference diode
-is c/4 = 33, and the sink's gate-drain capacitance would come back onto vprop multiplied by it, so the sink has a
-cascode and both the cascode's gate vcas and isq are held by MIM capacitors of 1.8 pF. vcas comes from a
-regular-threshold device near the cascode's current density, which keeps the sink's drain at 0.09 to 0.22 V at
-every current. The step is 16 + α units of 7·b·I_S/768, so α = 0.22 at the default trim (alpha = 1000) and 0.15 to
-0.28 over the trim.
+pump_p's diode has 32 of the loads' fingers for each unit of the loads on vprop, a base of 32 and segments of 32,
+32, 64 and 128 fingers on band[1] to band[4]. Its bias comes from a second square-law replica made of the same
+stacks as pump_i's, 8 for each unit on vprop with the same drain switches, so that its output isp is 8·I_P and
+I_P/I_S = P/s at every corner. The replica is placed in pump_p, which takes vctl as a port, rather than in pump_i.
+The diode's bias is then made beside the diode and leaves the cell on no wire of its own, isq keeps a single job,
+and only pump_p's ports change. The replica's stacks put only their gates on vctl. The sink that carries c′·I_P is a
+mirror of isp with 264 units of 2·I_P (c′ = 528, so that each diode finger carries 16.5 times a stack unit's current
+as before), which holds vprop 6 mV below to 58 mV above vctl over the bands and the window at the three corners. Its
+ratio to the reference diode is c′/8 = 66, and the sink's gate-drain capacitance would come back onto vprop
+multiplied by it, so the sink has a cascode and both the cascode's gate vcas and isp are held by MIM capacitors of
+1.8 pF. vcas comes from a regular-threshold device fed from the step reference, which keeps the sink's drain at 0.08
+to 0.22 V in every band. The step is 16 + α units of 7·b·I_S/768 from isq, so α = 0.22 at the default trim (alpha =
+1000) and 0.15 to 0.28 over the trim, and b·α/(2c′) = 207 ppm at b = 1.
 
-With the ring's gate load and 250 fF of wire on vprop (parameter cwire_vprop of bench/tb_pump.sp,
-bench/tb_leak.sp and bench/tb_step.sp, the wiring budget of the drawn ring while the ring is simulated as its
-schematic), vprop's time constant exceeds 0.5 ns in band 0 at V_e = 0.2 V at tt and ss, and in bands 1 to 3 at
-ss. The off diode segments, the sink and its cascode all grow with c, so no diode size brings the time constant in
-band 0 at ss below about 0.65 ns (Design failures). Eight fingers a unit is where a larger diode starts to gain
-little (0.87 ns there before the drain switches, against 0.78 ns with ten). The pumps draw 2.49 mW at tt in band 8
-at V_e = 0.4 V, most of it in the diode, against the 0.5 mW of the budget for the
-pumps, the detector and the bias.
+The drawn ring's extraction puts its own wiring on vprop and on the prop segments' gate nets, so the decks add no
+wire of their own (parameter cwire_vprop of bench/tb_pump.sp, bench/tb_leak.sp and bench/tb_step.sp, 0 by
+default). vprop's time constant then lies within 0.5 ns in every band, and it is longest in bands 0 and 1, which
+have a single unit on vprop. The table gives it from the admittance of vprop at the DC operating point with both
+pumps idle, the ring and cml2cmos's input pair on the nets as in bench/tb_pump.sp (runs tau_v3_CORNER of this work,
+bands 0 to 12, 14, 16, 24 and 31 at V_e = 0.2, 0.4 and 0.6 V). The same runs give the offset and the sink's drain
+above.
 
-The figures below are from the schematic of the pumps with the ring's schematic of this branch and 250 fF of wire
-on vprop. The bands are the ones that ctrl's search picks at the preset level, from the ring's frequency in every
-band at that level (runs mid_CORNER of this work). The steps come from bench/tb_step.sp with the sign alternating
-every reference cycle, in the operating band at the trimmed V_e and held at V_e = 0.2 and 0.6 V in the same band
-(runs fin_CORNER of this work), the matches and the pump supply from bench/tb_pump.sp in both operating bands
-(runs fin_CORNER), and the time constant and the leakage from bench/tb_leak.sp and bench/tb_vprop_leak.sp (runs
-f2_CORNER).
+=====================  =============  =============  =============
+vprop's τ (ns)         tt_27C_1v80    ss_125C_1v71   ff_m40C_1v89
+=====================  =============  =============  =============
+bands 0, 1 (P = 1)     0.316, 0.313   0.464, 0.462   0.226, 0.224
+bands 2 to 5 (P = 2)   0.136 to 0.138 0.203 to 0.206 0.098, 0.099
+bands 6 to 9 (P = 3)   0.098          0.146 to 0.148 0.070
+band 31 (P = 9)        0.047          0.073          0.034
+=====================  =============  =============  =============
+
+Each figure is at V_e = 0.2 V, where the time constant is longest. At 0.6 V it is 0.150, 0.226 and 0.109 ns in band
+0 at tt, ss and ff.
+
+With 32 fingers a unit the time constant at ss in bands 0 and 1 stays below 0.5 ns by 7 %, and the off segments'
+switches grow with the diode, so a smaller diode buys little supply (Design failures). The pumps draw 3.31 mW at tt
+in the 800 MHz band at V_e = 0.4 V, most of it in the diode, against the 0.5 mW of the budget for the pumps, the
+detector and the bias.
+
+The figures below come from the blocks bench, ``signoff sim signoff/txclk.toml blocks`` at each corner (runs
+blk_v3_CORNER of this work), with the pumps' schematic and the drawn ring from its extraction. The bands are the
+ones that ctrl's search picks at the preset level. The steps come from bench/tb_step.sp with the sign alternating
+every reference cycle at the trimmed V_e, the matches and the supply from bench/tb_pump.sp in both operating bands,
+and the time constant and the leakage onto vctl from bench/tb_leak.sp. The held cases at the ends of the window in
+the same bands come from bench/tb_step.sp's held mode (runs held_CORNER of this work) and the idle current onto
+vprop from bench/tb_vprop_leak.sp (runs vl_CORNER of this work).
 
 ==================================================  =============  =============  =============
 figure                                              tt_27C_1v80    ss_125C_1v71   ff_m40C_1v89
 ==================================================  =============  =============  =============
-band and trimmed V_e for 800 MHz (mV)               8, 318.7       11, 540.5      7, 300.6
-ΔTp/T at 800 MHz (ppm)                              320.2          242.2          329.7
-ΔTi/ΔTp at 800 MHz (%)                              5.57           9.39           6.73
-ΔTp/T, ΔTi/ΔTp in that band at V_e = 0.2 V          342.8, 5.26    296.2, 6.56    347.4, 6.70
-ΔTp/T, ΔTi/ΔTp in that band at V_e = 0.6 V          273.8, 5.62    245.9, 9.25    280.0, 6.51
-band and trimmed V_e for 400 MHz (mV)               2, 368.4       3, 562.0       0, 294.1
-ΔTp/T at 400 MHz (ppm)                              321.8          273.3          343.7
-ΔTi/ΔTp at 400 MHz (%)                              5.93           8.37           5.36
-ΔTp/T, ΔTi/ΔTp in that band at V_e = 0.2 V          333.1, 5.71    not fitted     351.3, 5.44
-ΔTp/T, ΔTi/ΔTp in that band at V_e = 0.6 V          290.8, 5.95    273.8, 7.97    314.3, 4.53
-vprop step up / dn, 800 MHz band, V_e = 0.4 V (mV)  0.577 / 0.562  0.612 / 0.602  0.585 / 0.564
-worst mismatch of the vprop steps / charges (%)     3.81 / 5.98    2.87 / 3.72    5.53 / 7.37
-least charge of a window (fC)                       1.36           1.78           1.22
-pump supply, 800 MHz band, V_e = 0.4 V (mW)         2.49           2.01           3.40
-longest time constant of vprop (ns)                 0.58           0.86           0.42
-largest idle current onto vprop (nA)                1.7            68.4           0.33
-largest leakage onto vctl (nA, % of the pump)       0.054 (0.048)  0.22 (0.22)    0.052 (0.043)
+band and trimmed V_e for 800 MHz (mV)               11, 378.9      14, 529.4      9, 277.0
+ΔTp/T at 800 MHz (ppm)                              293.5          253.6          331.5
+ΔTi/ΔTp at 800 MHz (%)                              6.63           8.03           6.04
+ΔTp/T, ΔTi/ΔTp in that band at V_e = 0.2 V          345.8, 5.90    345.9, 4.50    347.3, 6.18
+ΔTp/T, ΔTi/ΔTp in that band at V_e = 0.6 V          268.2, 6.61    256.1, 8.55    278.5, 5.80
+band and trimmed V_e for 400 MHz (mV)               3, 370.8       4, 531.0       2, 278.1
+ΔTp/T at 400 MHz (ppm)                              324.5          285.0          346.1
+ΔTi/ΔTp at 400 MHz (%)                              5.42           6.97           6.21
+ΔTp/T, ΔTi/ΔTp in that band at V_e = 0.2 V          355.1, 4.78    not fitted     357.5, 5.96
+ΔTp/T, ΔTi/ΔTp in that band at V_e = 0.6 V          292.5, 5.45    285.6, 7.16    295.3, 5.07
+vprop step up / dn, 800 MHz band, V_e = 0.4 V (mV)  0.530 / 0.513  0.544 / 0.529  0.624 / 0.603
+worst mismatch of the vprop steps / charges (%)     4.79 / 6.07    3.46 / 4.02    7.16 / 7.11
+least charge of a window (fC)                       1.39           1.53           1.32
+pump supply, 800 MHz band, V_e = 0.4 V (mW)         3.31           2.62           3.80
+longest time constant of vprop in tb_leak (ns)      0.317          0.465          0.226
+largest idle current onto vprop (nA)                1.6            65.0           0.33
+largest leakage onto vctl (nA, % of the pump)       0.054 (0.040)  0.24 (0.30)    0.052 (0.041)
+model's lock from reset, worst N (µs)               35.96          52.58          48.36
 ==================================================  =============  =============  =============
 
-At tt and ff the steps meet the rows at both targets and at both ends of the window. At ss ΔTi/ΔTp misses
-8.125 % at both targets and at V_e = 0.6 V. The cause is in the ring's response to vprop: with an ideal step on
-vprop the ring alone reaches 87 % of its period step within 4 ns at ss and the rest over about 20 ns, while at tt
-it reaches 97.6 % (runs rstep of this work, band 11 at V_e = 0.54 V at ss and band 8 at 0.32 V at tt). The step
-fit reads that slow part as integral step, and ΔTp/T at ss is correspondingly low. The held case at V_e = 0.2 V in
-band 3 at ss runs at about 185 MHz, where a reference cycle's second half holds fewer than two ring edges, and
-``txmeas step`` fits no step there. At ff with 125 °C and 1.71 V, outside the sign-off corners, vprop's longest
-time constant is 0.68 ns and the largest leakage onto vctl is 0.89 nA, 1.14 % of the pump current taken from ff's
-pump tables (runs f2_ffhot of this work).
+Every row of the steps, the matches and the leakage is met at the three corners and at both targets. ΔTp/T spans
+253.6 to 346.1 ppm over them, slightly wider than the stretch band of 255 to 345 ppm, whose ends it misses at ss for
+800 MHz and at ff for 400 MHz. The spread follows V_D/V_e, since the preset level puts the operating points near
+V_e = 0.53 V at ss and 0.28 V at ff. In the held cases ΔTi/ΔTp exceeds 8.125 % only at ss in band 14 at V_e = 0.6 V
+(8.55 %), where the ring's slow response to vprop adds about 3.4 % (Design failures). The held case at V_e = 0.2 V
+in band 4 at ss runs at 185 MHz, where a reference cycle's second half holds fewer than two ring edges, and
+``txmeas step`` fits no step there.
+
+ΔTp/T no longer follows φ. Held at V_e = 0.4 V at tt, bands 0, 1 and 2 (φ = 0.25, 0.20 and 0.33) give 330.3,
+321.6 and 323.8 ppm and ΔTi/ΔTp of 4.71, 5.70 and 5.18 % (runs held_tt of this work), where a diode scaled with s
+would have given steps 0.80 and 1.33 times band 0's in bands 1 and 2.
+
+With m = 1/16 the model's lock from reset at ss takes 52.58 µs for N = 13, against 50 µs (Design failures). The
+noise bench at ss gives vprop 28.5 and 26.8 % of the jitter estimate at 800 and 400 MHz (run blk_v3_ss), which
+has not been split between the diode, its sink and the replica.
 
 Blocks
 ------
@@ -632,14 +677,13 @@ ss, 1.71 V, res and cap high    225.6       343.8       508.4
 ff, 1.89 V, res and cap low     277.0       391.6       560.9
 ==============================  ==========  ==========  ==========
 
-The −40 and 125 °C columns are those of the temphold runs thf_CORNER of this work, and the 27 °C column comes from
-the runs vcm_CORNER (schematic, the redesigned ring). vc_mid's V_e grows 2.14 times from −40 to 125 °C at tt, and a
-band that gives its target at one end needs 2.03 times (band 7 for 800 MHz) and 2.09 times (band 2 for 400 MHz) at
-tt, so the level follows this ring. The temperature hold reads −61.5, +37.7 and +6.9 mV at tt, ss and ff, and is
-missed at tt. There the closest case is band 7 for 800 MHz, chosen at −40 °C, which needs V_e = 0.6615 V at
-125 °C. Bands 4 to 7 run within 4.5 % of each other and band 8 runs 1.36 times faster than band 7 at tt's preset
-level, so at −40 °C the search ends on band 7 far below 800 MHz (Ring). At ff the closest case is the same band,
-which needs 0.5931 V at 125 °C.
+The −40 and 125 °C columns come from the temphold runs th_CORNER of this work, on the drawn ring from its extraction
+with the pumps of this branch, and the 27 °C column from the runs vcm_CORNER (schematic, pump_i alone). vc_mid's V_e
+grows 2.14 times from −40 to 125 °C at tt. The temperature hold reads +41.52, +30.48 and +49.42 mV at tt, ss and ff.
+The closest cases are band 12 for 800 MHz at tt and band 15 at ss, chosen at 125 °C, which need V_e = 0.2415 and
+0.2305 V at −40 °C, and band 9 for 800 MHz at ff, chosen at −40 °C, which needs 0.5506 V at 125 °C. On the schematic
+of the ring with quarter-unit stacks the hold read −61.5, +37.7 and +6.9 mV (runs thf_CORNER), missed at tt, where
+the search at −40 °C ended on band 7 for 800 MHz far below the target (Design failures).
 
 The circuit draws 2.2 µA in the string, 9.1 µA in the replica, 1.3 µA in the PTAT core, 0.5 µA in the start-up's
 pull-up and 1.1 µA each in the amplifier's tail and the follower at tt and 27 °C (15.4 µA, 28 µW), and up to

@@ -363,7 +363,50 @@ Temperature hold missed at tt with the redesigned ring
     of this work). At tt the search at −40 °C ends on band 7 for 800 MHz, far below the target, because bands 4 to 7
     run within 4.5 % of each other and band 8 is 1.36 times faster, and band 7 then needs V_e = 0.6615 V at 125 °C.
     vc_mid's V_e moves 2.14 times over the range, against the 2.03 to 2.09 times that the ring's bands need, so the
-    miss lies in the band code (Ring with loads of 4 + band units). Not mended here.
+    miss lies in the band code (Ring with loads of 4 + band units). With the ring's plain unit fingers and its
+    extraction the hold reads +41.52, +30.48 and +49.42 mV at the same level (temphold runs th_CORNER of this work).
+
+Pumps for loads of plain unit fingers
+-------------------------------------
+
+The figures of these notes are from the schematic of the pumps with the drawn ring from its extraction, and no
+wire of the decks' own on vprop.
+
+Proportional step following the loads' share on vprop
+    With plain unit fingers in the ring's 1- and 2-unit segments a load has P of its s units on vprop, 1 of 5 in
+    band 1 and 2 of 6 in band 2. pump_p's diode and its bias were scaled with s, so vprop moved by the same
+    V_D·b·α/(2c) in every band and ΔTp/T followed φ = P/s, which moves from 0.20 to 0.33 over bands 1 to 7. The diode
+    and its bias current are now scaled with P, from a square-law replica of P units in pump_p, while the step
+    current stays a share of I_S, so ΔTp/T = b·α/(2c′)·V_D/V_e in every band (Loop in doc/design.rst).
+
+ΔTi/ΔTp above the row with m = 1/12
+    On the drawn ring the operating bands are higher than on the schematic (11 and 3 at tt against 8 and 2), so
+    I_S is larger at the same period, and the integral step grew against the proportional one. With m = 1/12 the
+    blocks bench read ΔTi/ΔTp of 8.23 and 6.68 % at 800 and 400 MHz at tt, 9.56 and 8.25 % at ss and 7.54 and
+    7.67 % at ff (runs blk_v1_CORNER of this work), against 4.375 to 8.125 %. m is now 1/16, which gives 6.63 and
+    5.42 % at tt, 8.03 and 6.97 % at ss and 6.04 and 6.21 % at ff (runs blk_v3_CORNER). The ratio does not fall in
+    proportion to m at ss. Of its 8.03 % at 800 MHz about 3.4 % does not scale with m, which is the slow part of the
+    ring's response to vprop that the step fit reads as integral step (ΔTi/ΔTp above the row at ss). The window
+    charges of tb_pump fell by exactly the ratio of the two m.
+
+Lock time beyond 50 µs at ss with m = 1/16
+    The smaller integral step lengthens the model's lock from reset at ss from 45.8 µs (m = 1/12, run blk_v1_ss) to
+    52.58 µs (N = 13, run blk_v3_ss), against 50 µs, while tt and ff read 35.96 and 48.36 µs. txloop lock on the tables
+    of run blk_v3_ss with the window charges and the fitted integral steps scaled to other m gave 48.06, 50.14 and
+    52.34 µs for m = 1/13, 1/14 and 1/15, where the ratio at 800 MHz at ss would be about 9.1, 8.7 and 8.3 %. No m
+    meets both rows at ss while the ring's slow part stays. Not mended.
+
+Pump supply beyond its budget
+    The diode's overdrive must equal V_e + V_sw/2, so its transconductance per finger and its current per finger
+    are fixed, and vprop's time constant sets the number of fingers. In band 0 at ss and V_e = 0.2 V, with 32
+    fingers a unit on vprop, vprop carries 267 fF: 59 fF from the drawn ring, 73 fF from the off segments' drain
+    switches, 20 fF from their gate switches, 20 fF of estimated wire in pump_p and 5 fF from the dummy's input,
+    and the rest from the diode, its sink's cascode and the steering (AC runs of this work with each part taken
+    out in turn, pump_p of branch pumps, whose diode in band 0 is the same). The switches grow with the diode, so
+    the time constant is about 0.29 ns plus 4.7 ns divided by the fingers a unit, 0.46 ns with 32 fingers. A
+    smaller diode saves supply only in proportion. The pumps draw 3.31 mW at tt in band 11 (800 MHz) at V_e = 0.4 V
+    (run blk_v3_tt), and 28 fingers, about what the time constant allows, would still take about 2.9 mW against
+    0.5 mW for the pumps, the detector and the bias. Not mended.
 
 Transistor loop with ctrl
 -------------------------
