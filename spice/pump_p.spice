@@ -107,7 +107,7 @@ xmdg16_hu du16 band[4] hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 xmn0p isp isp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4   $ isp is 8 i_p, one unit is 2 i_p
 xmnc nc isp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=264   $ c' = 528, 16.5 stack units a diode finger hold vprop within 60 mV of vctl
 xmncc vprop vcas nc vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=32 ad=9.28 as=9.57 pd=82.56 ps=83.14   $ cascode, or the sink's gate-drain capacitance returns to vprop multiplied by the mirror's ratio
-xcisp isp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ what the sink's drain still moves on isp would return to vprop multiplied by c'/8
+xcisp isp vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60   $ 7 pF, since what the sink's drain still moves on isp returns to vprop multiplied by c'/8
 
 * step reference from isq
 xmn0 isq isq vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8   $ isq is 4 i_s, one unit is i_s/2
@@ -119,7 +119,7 @@ xcisq isq vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * drain at 0.08 to 0.22 v in every band
 xmpc vcas p0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5
 xmcb vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ 1.8 pF holds vcas against the cascode's gate-drain capacitance
+xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60   $ 7 pF holds vcas against the cascode's gate-drain capacitance
 
 * gear, 7 b i_s/64 into n1
 xmp0 p0 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32   $ one unit is 7 i_s/64
