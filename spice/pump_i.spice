@@ -42,17 +42,17 @@ xmwq8 isq band[3] dq8 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=
 xmws16 sq band[4] ds16 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmwq16 isq band[4] dq16 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* pump mirrors, one unit is i_s/16
+* pump mirrors, one unit is i_s/13
 * every ratio is made of repeated identical units, because the kit shifts a device's threshold at ss and ff by an
 * amount that depends on its total width, which moved a 37:1 mirror of single devices by 7 % at ss
-xmn0 sq sq vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16   $ m = 1/16 sets r0 on the drawn ring
+xmn0 sq sq vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=13   $ m = 1/13 sets r0 on the drawn ring
 xmu1 su sq vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ b = 1, l = 4 keeps its drain on vctl from pulling it off the diode
 xmu4 tu4 sq vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3   $ 3 more for b = 4
 xmu16 tu16 sq vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=12   $ 12 more for b = 16
 xmgu4 su en4 tu4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ gear switches on the drains, the current sets no drop
 xmgu16 su boost[1] tu16 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmnp p0 sq vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8   $ 8 i_s/16 to the pmos side
-xmp0 p0 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8   $ 8 units of 2/4, one unit is i_s/16
+xmnp p0 sq vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8   $ 8 i_s/13 to the pmos side
+xmp0 p0 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8   $ 8 units of 2/4, one unit is i_s/13
 xmd1 sd p0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ b = 1
 xmd4 td4 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3   $ 3 more for b = 4
 xmd16 td16 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=12   $ 12 more for b = 16
@@ -68,7 +68,7 @@ xmsd_off dummy chg sd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * dummy held at vctl
 * every steering edge moves su and sd by the dummy's offset from vctl and puts that charge on vctl, so the
 * buffer has the gain to hold it within 30 mV over the window
-xmft ft p0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=18   $ 1.125 i_s, above the 16 units of b = 16
+xmft ft p0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=18   $ 1.38 i_s, above the 16 units of b = 16
 xmf1 fa vctl ft ft sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   $ lvt input keeps the tail saturated with vctl near 1 V
 xmf2 dummy dummy ft ft sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmf3 fa fa vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   $ mirror load, dummy can sink or source the tail
