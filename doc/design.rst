@@ -105,7 +105,7 @@ tt_27C_1v80 at 125 °C               0.39                0.37
 ==================================  ==================  ============
 
 These runs predate the drawn ring and pump_p's replica on vctl. With both, the blocks bench reads 0.054, 0.24 and
-0.052 nA (0.040, 0.30 and 0.041 %) at tt, ss and ff (runs blk_v3_CORNER of this work, Pumps), and the points at
+0.052 nA (0.032, 0.24 and 0.033 %) at tt, ss and ff (runs blk_v4_CORNER of this work, Pumps), and the points at
 other temperatures have not been run again.
 
 Ring
@@ -328,94 +328,100 @@ pump_p's step reference. Each unit is a stack of 12 of the loads' 0.42/0.35 µm 
 keeps the loads' short-channel threshold at every corner and temperature. Against the loads' conductance the stack's
 current moves by 3 % between ss and ff, where a single device of 0.42/4.2 µm moves by 24 % at V_e = 0.4 V and by 43 %
 at 0.2 V (device sweeps of this work at each corner's temperature, schematic). The segments are switched in their
-drains, so that no off device has vctl on its drain. The mirrors are made of identical units of I_S/16, and b = 1
-takes one of them (m = 1/16).
+drains, so that no off device has vctl on its drain. The mirrors are made of identical units of I_S/13, and b = 1
+takes one of them (m = 1/13).
 
 pump_p's diode has 32 of the loads' fingers for each unit of the loads on vprop, a base of 32 and segments of 32,
 32, 64 and 128 fingers on band[1] to band[4]. Its bias comes from a second square-law replica made of the same
 stacks as pump_i's, 8 for each unit on vprop with the same drain switches, so that its output isp is 8·I_P and
 I_P/I_S = P/s at every corner. The replica is placed in pump_p, which takes vctl as a port, rather than in pump_i.
 The diode's bias is then made beside the diode and leaves the cell on no wire of its own, isq keeps a single job,
-and only pump_p's ports change. The replica's stacks put only their gates on vctl. The sink that carries c′·I_P is a
-mirror of isp with 264 units of 2·I_P (c′ = 528, so that each diode finger carries 16.5 times a stack unit's current
-as before), which holds vprop 6 mV below to 58 mV above vctl over the bands and the window at the three corners. Its
-ratio to the reference diode is c′/8 = 66, and the sink's gate-drain capacitance would come back onto vprop
-multiplied by it, so the sink has a cascode and both the cascode's gate vcas and isp are held by MIM capacitors of
-1.8 pF. vcas comes from a regular-threshold device fed from the step reference, which keeps the sink's drain at 0.08
-to 0.22 V in every band. The step is 16 + α units of 7·b·I_S/768 from isq, so α = 0.22 at the default trim (alpha =
-1000) and 0.15 to 0.28 over the trim, and b·α/(2c′) = 207 ppm at b = 1.
+and only pump_p's ports change. The replica's stacks put only their gates on vctl. The sink that carries c′·I_P is
+a mirror of isp with 264 units of 2·I_P (c′ = 528, so that each diode finger carries 16.5 times a stack unit's
+current as before), which holds vprop 6 mV below to 58 mV above vctl over the bands and the window at the three
+corners. Its ratio to the reference diode is c′/8 = 66, and the sink's gate-drain capacitance would come back onto
+vprop multiplied by it, so the sink has a cascode and both the cascode's gate vcas and isp are held by MIM
+capacitors of 7 pF. With 1.8 pF the sink's current still followed vprop over tens of ns, and at ss the step fit
+read that slow part as integral step (Design failures). vcas comes from a regular-threshold device fed from the
+step reference, which keeps the sink's drain at 0.08 to 0.22 V in every band. The step is 16 + α units of
+7·b·I_S/768 from isq, so α = 0.22 at the default trim (alpha = 1000) and 0.15 to 0.28 over the trim, and b·α/(2c′)
+is 207 ppm at b = 1.
 
 The drawn ring's extraction puts its own wiring on vprop and on the prop segments' gate nets, so the decks add no
 wire of their own (parameter cwire_vprop of bench/tb_pump.sp, bench/tb_leak.sp and bench/tb_step.sp, 0 by
 default). vprop's time constant then lies within 0.5 ns in every band, and it is longest in bands 0 and 1, which
 have a single unit on vprop. The table gives it from the admittance of vprop at the DC operating point with both
-pumps idle, the ring and cml2cmos's input pair on the nets as in bench/tb_pump.sp (runs tau_v3_CORNER of this work,
+pumps idle, the ring and cml2cmos's input pair on the nets as in bench/tb_pump.sp (runs tau_v4_CORNER of this work,
 bands 0 to 12, 14, 16, 24 and 31 at V_e = 0.2, 0.4 and 0.6 V). The same runs give the offset and the sink's drain
 above.
 
 =====================  =============  =============  =============
 vprop's τ (ns)         tt_27C_1v80    ss_125C_1v71   ff_m40C_1v89
 =====================  =============  =============  =============
-bands 0, 1 (P = 1)     0.316, 0.313   0.464, 0.462   0.226, 0.224
-bands 2 to 5 (P = 2)   0.136 to 0.138 0.203 to 0.206 0.098, 0.099
-bands 6 to 9 (P = 3)   0.098          0.146 to 0.148 0.070
-band 31 (P = 9)        0.047          0.073          0.034
+bands 0, 1 (P = 1)     0.312, 0.309   0.461, 0.458   0.222, 0.220
+bands 2 to 5 (P = 2)   0.136, 0.137   0.202 to 0.205 0.098, 0.099
+bands 6 to 9 (P = 3)   0.097, 0.098   0.145 to 0.147 0.070
+band 31 (P = 9)        0.047          0.072          0.034
 =====================  =============  =============  =============
 
-Each figure is at V_e = 0.2 V, where the time constant is longest. At 0.6 V it is 0.150, 0.226 and 0.109 ns in band
+Each figure is at V_e = 0.2 V, where the time constant is longest. At 0.6 V it is 0.147, 0.223 and 0.106 ns in band
 0 at tt, ss and ff.
 
-With 32 fingers a unit the time constant at ss in bands 0 and 1 stays below 0.5 ns by 7 %, and the off segments'
+With 32 fingers a unit the time constant at ss in bands 0 and 1 stays below 0.5 ns by 8 %, and the off segments'
 switches grow with the diode, so a smaller diode buys little supply (Design failures). The pumps draw 3.31 mW at tt
 in the 800 MHz band at V_e = 0.4 V, most of it in the diode, against the 0.5 mW of the budget for the pumps, the
 detector and the bias.
 
 The figures below come from the blocks bench, ``signoff sim signoff/txclk.toml blocks`` at each corner (runs
-blk_v3_CORNER of this work), with the pumps' schematic and the drawn ring from its extraction. The bands are the
+blk_v4_CORNER of this work), with the pumps' schematic and the drawn ring from its extraction. The bands are the
 ones that ctrl's search picks at the preset level. The steps come from bench/tb_step.sp with the sign alternating
 every reference cycle at the trimmed V_e, the matches and the supply from bench/tb_pump.sp in both operating bands,
 and the time constant and the leakage onto vctl from bench/tb_leak.sp. The held cases at the ends of the window in
 the same bands come from bench/tb_step.sp's held mode (runs held_CORNER of this work) and the idle current onto
-vprop from bench/tb_vprop_leak.sp (runs vl_CORNER of this work).
+vprop from bench/tb_vprop_leak.sp (runs vl_CORNER of this work, taken with 1.8 pF on isp and vcas, which carry no DC
+current).
 
 ==================================================  =============  =============  =============
 figure                                              tt_27C_1v80    ss_125C_1v71   ff_m40C_1v89
 ==================================================  =============  =============  =============
 band and trimmed V_e for 800 MHz (mV)               11, 378.9      14, 529.4      9, 277.0
-ΔTp/T at 800 MHz (ppm)                              293.5          253.6          331.5
-ΔTi/ΔTp at 800 MHz (%)                              6.63           8.03           6.04
-ΔTp/T, ΔTi/ΔTp in that band at V_e = 0.2 V          345.8, 5.90    345.9, 4.50    347.3, 6.18
-ΔTp/T, ΔTi/ΔTp in that band at V_e = 0.6 V          268.2, 6.61    256.1, 8.55    278.5, 5.80
+ΔTp/T at 800 MHz (ppm)                              302.6          263.1          336.7
+ΔTi/ΔTp at 800 MHz (%)                              5.74           6.97           5.80
+ΔTp/T, ΔTi/ΔTp in that band at V_e = 0.2 V          357.5, 4.77    357.4, 3.97    353.8, 5.65
+ΔTp/T, ΔTi/ΔTp in that band at V_e = 0.6 V          274.8, 6.04    265.4, 7.53    279.5, 6.33
 band and trimmed V_e for 400 MHz (mV)               3, 370.8       4, 531.0       2, 278.1
-ΔTp/T at 400 MHz (ppm)                              324.5          285.0          346.1
-ΔTi/ΔTp at 400 MHz (%)                              5.42           6.97           6.21
-ΔTp/T, ΔTi/ΔTp in that band at V_e = 0.2 V          355.1, 4.78    not fitted     357.5, 5.96
-ΔTp/T, ΔTi/ΔTp in that band at V_e = 0.6 V          292.5, 5.45    285.6, 7.16    295.3, 5.07
-vprop step up / dn, 800 MHz band, V_e = 0.4 V (mV)  0.530 / 0.513  0.544 / 0.529  0.624 / 0.603
-worst mismatch of the vprop steps / charges (%)     4.79 / 6.07    3.46 / 4.02    7.16 / 7.11
-least charge of a window (fC)                       1.39           1.53           1.32
-pump supply, 800 MHz band, V_e = 0.4 V (mW)         3.31           2.62           3.80
-longest time constant of vprop in tb_leak (ns)      0.317          0.465          0.226
+ΔTp/T at 400 MHz (ppm)                              331.4          289.6          353.3
+ΔTi/ΔTp at 400 MHz (%)                              4.79           6.69           5.47
+ΔTp/T, ΔTi/ΔTp in that band at V_e = 0.2 V          364.9, 4.09    not fitted     367.6, 4.83
+ΔTp/T, ΔTi/ΔTp in that band at V_e = 0.6 V          296.4, 5.28    290.0, 6.87    296.7, 5.35
+vprop step up / dn, 800 MHz band, V_e = 0.4 V (mV)  0.536 / 0.525  0.556 / 0.551  0.623 / 0.604
+worst mismatch of the vprop steps / charges (%)     2.87 / 5.00    1.77 / 3.44    4.74 / 6.12
+least charge of a window (fC)                       1.72           1.88           1.63
+pump supply, 800 MHz band, V_e = 0.4 V (mW)         3.31           2.63           3.81
+longest time constant of vprop in tb_leak (ns)      0.313          0.462          0.223
 largest idle current onto vprop (nA)                1.6            65.0           0.33
-largest leakage onto vctl (nA, % of the pump)       0.054 (0.040)  0.24 (0.30)    0.052 (0.041)
-model's lock from reset, worst N (µs)               35.96          52.58          48.36
+largest leakage onto vctl (nA, % of the pump)       0.054 (0.032)  0.24 (0.24)    0.052 (0.033)
+model's lock from reset, worst N (µs)               36.90          48.06          42.76
 ==================================================  =============  =============  =============
 
-Every row of the steps, the matches and the leakage is met at the three corners and at both targets. ΔTp/T spans
-253.6 to 346.1 ppm over them, slightly wider than the stretch band of 255 to 345 ppm, whose ends it misses at ss for
-800 MHz and at ff for 400 MHz. The spread follows V_D/V_e, since the preset level puts the operating points near
-V_e = 0.53 V at ss and 0.28 V at ff. In the held cases ΔTi/ΔTp exceeds 8.125 % only at ss in band 14 at V_e = 0.6 V
-(8.55 %), where the ring's slow response to vprop adds about 3.4 % (Design failures). The held case at V_e = 0.2 V
-in band 4 at ss runs at 185 MHz, where a reference cycle's second half holds fewer than two ring edges, and
-``txmeas step`` fits no step there.
+Every row of the steps, the matches and the leakage is met at the three corners and at both targets, and the
+model's lock from reset stays within 50 µs. ΔTp/T spans 263.1 to 353.3 ppm over them, wider than the stretch band
+of 255 to 345 ppm, whose upper end it misses at ff for 400 MHz. The spread follows V_D/V_e, since the preset level
+puts the operating points near V_e = 0.53 V at ss and 0.28 V at ff. In the held cases at the ends of the window
+ΔTi/ΔTp falls below 4.375 % at V_e = 0.2 V at tt in band 3 (4.09 %) and at ss in band 14 (3.97 %). At ss it moves
+1.90 times over the window in band 14, more than the 1.86 times between the row's limits, so no m holds both ends
+there, and m = 1/13 is set by the lock time (Design failures). The held case at V_e = 0.2 V in band 4 at ss runs at
+185 MHz, where a reference cycle's second half holds fewer than two ring edges, and ``txmeas step`` fits no step
+there (run held_ss_b4_020 of this work, before the 7 pF capacitors).
 
-ΔTp/T no longer follows φ. Held at V_e = 0.4 V at tt, bands 0, 1 and 2 (φ = 0.25, 0.20 and 0.33) give 330.3,
-321.6 and 323.8 ppm and ΔTi/ΔTp of 4.71, 5.70 and 5.18 % (runs held_tt of this work), where a diode scaled with s
-would have given steps 0.80 and 1.33 times band 0's in bands 1 and 2.
+ΔTp/T no longer follows φ. Held at V_e = 0.4 V at tt, bands 0, 1 and 2 (φ = 0.25, 0.20 and 0.33) give 336.9, 327.3
+and 330.4 ppm and ΔTi/ΔTp of 4.22, 5.35 and 4.61 % (runs held_tt of this work), where a diode scaled with s would
+have given steps 0.80 and 1.33 times band 0's in bands 1 and 2.
 
-With m = 1/16 the model's lock from reset at ss takes 52.58 µs for N = 13, against 50 µs (Design failures). The
-noise bench at ss gives vprop 28.5 and 26.8 % of the jitter estimate at 800 and 400 MHz (run blk_v3_ss), which
-has not been split between the diode, its sink and the replica.
+The noise bench at ss gives vprop 21.4 and 20.5 % of the jitter estimate at 800 and 400 MHz, which is 10.36 and
+18.89 ps (run blk_v4_ss). With the pumps alone and vctl held, vprop's noise at 1 MHz in bands 14 and 4 at ss is 11 and
+9 % below that of pump_p with the diode scaled with s, and was 7 and 8 % above it with 1.8 pF on isp and vcas
+(.noise runs nz_ss of this work, V_e = 0.53 V).
 
 Blocks
 ------
@@ -677,13 +683,15 @@ ss, 1.71 V, res and cap high    225.6       343.8       508.4
 ff, 1.89 V, res and cap low     277.0       391.6       560.9
 ==============================  ==========  ==========  ==========
 
-The −40 and 125 °C columns come from the temphold runs th_CORNER of this work, on the drawn ring from its extraction
-with the pumps of this branch, and the 27 °C column from the runs vcm_CORNER (schematic, pump_i alone). vc_mid's V_e
-grows 2.14 times from −40 to 125 °C at tt. The temperature hold reads +41.52, +30.48 and +49.42 mV at tt, ss and ff.
-The closest cases are band 12 for 800 MHz at tt and band 15 at ss, chosen at 125 °C, which need V_e = 0.2415 and
-0.2305 V at −40 °C, and band 9 for 800 MHz at ff, chosen at −40 °C, which needs 0.5506 V at 125 °C. On the schematic
-of the ring with quarter-unit stacks the hold read −61.5, +37.7 and +6.9 mV (runs thf_CORNER), missed at tt, where
-the search at −40 °C ended on band 7 for 800 MHz far below the target (Design failures).
+The −40 and 125 °C columns come from the temphold runs th_CORNER of this work, on the drawn ring from its
+extraction with the pumps of this branch (m = 1/16 and 1.8 pF on isp and vcas then, neither of which the
+bench exercises, since it holds vctl with the pumps idle), and the 27 °C column from the runs vcm_CORNER
+(schematic, pump_i alone). vc_mid's V_e grows 2.14 times from −40 to 125 °C at tt. The temperature hold
+reads +41.52, +30.48 and +49.42 mV at tt, ss and ff. The closest cases are band 12 for 800 MHz at tt and
+band 15 at ss, chosen at 125 °C, which need V_e = 0.2415 and 0.2305 V at −40 °C, and band 9 for 800 MHz at
+ff, chosen at −40 °C, which needs 0.5506 V at 125 °C. On the schematic of the ring with quarter-unit stacks
+the hold read −61.5, +37.7 and +6.9 mV (runs thf_CORNER), missed at tt, where the search at −40 °C ended on
+band 7 for 800 MHz far below the target (Design failures).
 
 The circuit draws 2.2 µA in the string, 9.1 µA in the replica, 1.3 µA in the PTAT core, 0.5 µA in the start-up's
 pull-up and 1.1 µA each in the amplifier's tail and the follower at tt and 27 °C (15.4 µA, 28 µW), and up to

@@ -377,24 +377,40 @@ Proportional step following the loads' share on vprop
     band 1 and 2 of 6 in band 2. pump_p's diode and its bias were scaled with s, so vprop moved by the same
     V_D·b·α/(2c) in every band and ΔTp/T followed φ = P/s, which moves from 0.20 to 0.33 over bands 1 to 7. The diode
     and its bias current are now scaled with P, from a square-law replica of P units in pump_p, while the step
-    current stays a share of I_S, so ΔTp/T = b·α/(2c′)·V_D/V_e in every band (Loop in doc/design.rst).
+    current stays a share of I_S, so ΔTp/T = b·α/(2c′)·V_D/V_e in every band (txclk design, Loop).
 
 ΔTi/ΔTp above the row with m = 1/12
     On the drawn ring the operating bands are higher than on the schematic (11 and 3 at tt against 8 and 2), so
     I_S is larger at the same period, and the integral step grew against the proportional one. With m = 1/12 the
     blocks bench read ΔTi/ΔTp of 8.23 and 6.68 % at 800 and 400 MHz at tt, 9.56 and 8.25 % at ss and 7.54 and
-    7.67 % at ff (runs blk_v1_CORNER of this work), against 4.375 to 8.125 %. m is now 1/16, which gives 6.63 and
-    5.42 % at tt, 8.03 and 6.97 % at ss and 6.04 and 6.21 % at ff (runs blk_v3_CORNER). The ratio does not fall in
-    proportion to m at ss. Of its 8.03 % at 800 MHz about 3.4 % does not scale with m, which is the slow part of the
-    ring's response to vprop that the step fit reads as integral step (ΔTi/ΔTp above the row at ss). The window
-    charges of tb_pump fell by exactly the ratio of the two m.
+    7.67 % at ff (runs blk_v1_CORNER of this work), against 4.375 to 8.125 %. With m = 1/16 they read 6.63 and
+    5.42 %, 8.03 and 6.97 % and 6.04 and 6.21 % (runs blk_v3_CORNER). The ratio did not fall in proportion to m at
+    ss, where about 3.4 % of the 8.03 % at 800 MHz did not scale with m, while the window charges of tb_pump fell by
+    exactly the ratio of the two m.
 
 Lock time beyond 50 µs at ss with m = 1/16
-    The smaller integral step lengthens the model's lock from reset at ss from 45.8 µs (m = 1/12, run blk_v1_ss) to
-    52.58 µs (N = 13, run blk_v3_ss), against 50 µs, while tt and ff read 35.96 and 48.36 µs. txloop lock on the tables
-    of run blk_v3_ss with the window charges and the fitted integral steps scaled to other m gave 48.06, 50.14 and
-    52.34 µs for m = 1/13, 1/14 and 1/15, where the ratio at 800 MHz at ss would be about 9.1, 8.7 and 8.3 %. No m
-    meets both rows at ss while the ring's slow part stays. Not mended.
+    The smaller integral step lengthened the model's lock from reset at ss from 45.8 µs (m = 1/12, run blk_v1_ss)
+    to 52.58 µs (N = 13, run blk_v3_ss), against 50 µs. txloop lock on the tables of run blk_v3_ss with the window
+    charges scaled to other m gave 48.06, 50.14 and 52.34 µs for m = 1/13, 1/14 and 1/15, and the model's lock
+    follows the window charges alone, not the fitted integral step. Since ΔTi/ΔTp at ss would have been 9.1 % with
+    m = 1/13, no m met both rows until the slow part below was removed. m is now 1/13.
+
+Slow part of the vprop step from the sink at ss
+    Of the part of ΔTi/ΔTp that did not scale with m at ss, much came from pump_p. vprop's impedance in band 14 at
+    V_e = 0.53 V at ss fell by 1.4 % between 1 and 30 MHz beyond its own pole, because the sink's drain still moves
+    isp and vcas through the cascode, and the 1.8 pF on each let the sink's current follow vprop over tens of ns.
+    With 7 pF on each the fall is 0.5 %, and tb_step at 800 MHz at ss with m = 1/16 read ΔTp/T of 263.0 against
+    253.6 ppm and ΔTi/ΔTp of 6.32 against 8.03 % (runs tau_zboth_ss and stepcap_ss of this work).
+    With these capacitors and m = 1/13 the blocks bench reads ΔTi/ΔTp of 5.74 and 4.79 % at 800 and 400 MHz at tt,
+    6.97 and 6.69 % at ss and 5.80 and 5.47 % at ff, and the model's lock from reset takes 36.90, 48.06 and 42.76 µs
+    (runs blk_v4_CORNER of this work).
+
+ΔTi/ΔTp below the row at the slow end of the window
+    With m = 1/13, held at V_e = 0.2 V in the operating bands, ΔTi/ΔTp reads 4.09 % at tt in band 3 and 3.97 % at
+    ss in band 14, against 4.375 %, while every operating point and the other ends lie between 4.77 and 7.53 % (runs
+    held_CORNER of this work). With m = 1/16 and 1.8 pF in pump_p the same ss band read 4.50 % at 0.2 V and 8.55 % at
+    0.6 V. At ss the ratio moves 1.90 times over the window in band 14, more than the 1.86 times between the row's
+    limits, so no m holds both ends at ss, and the lock time sets m. Not mended.
 
 Pump supply beyond its budget
     The diode's overdrive must equal V_e + V_sw/2, so its transconductance per finger and its current per finger
@@ -403,10 +419,10 @@ Pump supply beyond its budget
     switches, 20 fF from their gate switches, 20 fF of estimated wire in pump_p and 5 fF from the dummy's input,
     and the rest from the diode, its sink's cascode and the steering (AC runs of this work with each part taken
     out in turn, pump_p of branch pumps, whose diode in band 0 is the same). The switches grow with the diode, so
-    the time constant is about 0.29 ns plus 4.7 ns divided by the fingers a unit, 0.46 ns with 32 fingers. A
-    smaller diode saves supply only in proportion. The pumps draw 3.31 mW at tt in band 11 (800 MHz) at V_e = 0.4 V
-    (run blk_v3_tt), and 28 fingers, about what the time constant allows, would still take about 2.9 mW against
-    0.5 mW for the pumps, the detector and the bias. Not mended.
+    by these parts the time constant is about 0.29 ns plus 4.7 ns divided by the fingers a unit, and 0.46 ns was
+    simulated with 32. A smaller diode saves supply only in proportion. The pumps draw 3.31 mW at tt in band 11
+    (800 MHz) at V_e = 0.4 V (run blk_v4_tt), and 28 fingers, about the fewest that this estimate allows, would still
+    take about 2.9 mW against 0.5 mW for the pumps, the detector and the bias. Not mended.
 
 Transistor loop with ctrl
 -------------------------
