@@ -112,7 +112,11 @@ def pump(log, bands):
     report("vc_mid_ve_mv", found["vc_mid_ve_mv"], 4)
     report("cf_pf", found["cf_pf"], 4)
     report("preset_ua", preset, 4)
-    report("pump_uw", found["pump_uw_040"], 4)
+    # the log holds each band's run, so the largest of their supplies, not the last band's
+    powers = [float(value) for value in re.findall(r"(?m)^pump_uw_040\s*=\s*(\S+)", log)]
+    if not powers or not all(math.isfinite(power) for power in powers):
+        raise BenchError(f"{PUMP_DECK} printed no readable pump_uw_040")
+    report("pump_uw", max(powers), 4)
 
 
 def split_steps():
