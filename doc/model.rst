@@ -13,10 +13,14 @@ Loop equations
 --------------
 
 The ring runs at f(band, V_e,ring) from tuning.txt, linear in V_e between the points of a band and along the end
-segments beyond them, and it stops where that line reaches zero. A quarter of every load sits on vprop, so the ring
+segments beyond them, and it stops where that line reaches zero. A share φ of every load sits on vprop, so the ring
 sees
 
     V_e,ring = V_e + φ·(vctl − vprop),  with V_e = vc_top − vctl and φ = 1/4.
+
+On the drawn ring φ is P/s, the loads' fingers on vprop over all of their fingers, which is 1/4 in band 0 and
+between 0.2 and 0.33 in bands 1 to 7 (doc/design.rst, Loop). The model keeps 1/4, because it takes vprop's step
+from the measured ΔTp/T below, so φ cancels from the frequency step that an up or dn decision makes.
 
 With pump_en high, vprop = vctl − s·Δ, where s is the held bbpd sign (+1 for up) and
 

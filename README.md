@@ -4,19 +4,19 @@ txclk is the transmit clock PLL of a half-rate serializer for a 0.8 to 1.6 Gb/s 
 reference by N = 8 to 16 and gives 400 to 800 MHz in 50 MHz steps, in SKY130 at 1.8 V ±5 % from −40 to 125 °C.
 It is a bang-bang ring PLL whose pump currents track the oscillator's gain: the integral pump takes its current
 from a long-channel square-law device on the control voltage and acts for exactly two ring periods in every
-reference cycle, and the proportional step comes from a diode-referenced input of the ring. The period steps per
-reference cycle are therefore fixed fractions of the period over bands, corners and N. A duty-cycle corrector will
-follow the buffer.
+reference cycle, and the proportional step comes from a diode-referenced input of the ring, a diode scaled with
+the loads' fingers on that input. The period steps per reference cycle are therefore fixed fractions of the period
+over bands, corners and N. A duty-cycle corrector will follow the buffer.
 
 ```
  ref ──┬──────────► bbpd ── up/dn ──┬──────────► pump_i ── b·m·I_S during win ──► vctl ══ lpf (MIM)
        │             ▲ fb, fbb      │             ▲ square-law PMOS on vctl         │
        │             │              │             │ isq = 4·I_S                     │
        │             │              └──► pump_p ◄─┘                                 │
-       │             │                    │ diode carries c·I_S ± b·α·I_S           │
+       │             │                    │ diode carries c′·I_P ± b·α·I_S          │
        │             │                  vprop                                       │
        │             │                    ▼                                         ▼
-       │             │              vco  four differential stages, loads split 3/4 on vctl and 1/4 on vprop,
+       │             │              vco  four differential stages, loads of 4 + band fingers, about 1/4 on vprop,
        │             │                   replica bias, band[4:0] load segments ──► cml2cmos ── ck ──► (dcc)
        │             │                                                                 │
        │          swallow ◄──── presc23 ◄──────────────────────────────────────────────┘
