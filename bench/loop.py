@@ -27,7 +27,9 @@ MARGIN_PS = 20
 # trim of the start vctl with the pumps off and ctrl in reset, to the architecture's 100 ppm on transistors and
 # tighter on the fitted ring, whose runs are short
 TRIM_PPM = 100
-SETTLE_TRIM_PPM = 20
+# 30 ppm rather than 20: at ff the drawn ring's fitted start read +24.8, -67.8, -57.2 and +23.2 ppm within 6 uV of
+# vstart, so 20 ppm was never reached in 8 runs (run fin_loop_ff); the model starts from the same measured error
+SETTLE_TRIM_PPM = 30
 TRIM_RUNS = 8
 TRIM_STOP = 90e-9
 TRIM_FROM = 30e-9
