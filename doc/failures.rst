@@ -650,3 +650,15 @@ Noise bench finding devices by their schematic paths
     ring node, a stage's tail the other net of its input devices, and a tail device an nfet on a tail with its gate
     on vbn. On the schematic and on the extracted ring alike this finds 88 load devices, 8 input devices, 4 tails
     and 120 others.
+
+Jitter at 400 MHz on the drawn ring
+    On the drawn ring, extracted, the jitter estimate at ss reads 18.89 ps at 400 MHz and 10.36 ps at 800 MHz (blocks
+    bench, run fin_blocks_ss_125C_1v71 at commit 78624ca), against 12.93 and 7.22 ps on the schematic ring before it
+    was drawn; 63 % of the variance at 400 MHz is the ring's white noise and 21 % vprop. Remedies were compared on
+    the noise bench with the extraction's netlist edited (estimates): a 20 by 20 µm MIM capacitor on each tail gave
+    25.4 ps, since the ring's gain to vbn turned from +597 to −1207 MHz/V; the whole ring at twice its size 15.4 ps;
+    input pairs of 0.3 µm alone 16.0 ps; a 0.6 V swing alone 14.1 ps; both together 10.4 ps. Drawn, the last gave
+    9.97 and 5.86 ps, but with the replica loop's capacitor grown to 36 by 36 µm, the model's lock from reset at ff
+    for N = 16 did not complete in 100 µs (N = 13 to 15 in 50.3 to 55.2 µs), ΔTi/ΔTp at 800 MHz at ss read 8.29 %,
+    and isf_linearity_400 0.942. That ring is held back, and jitter_400 stays on signoff/pending, until the
+    acquisition, whose time follows where the bands fall against the target, is reworked with the lock margin.
