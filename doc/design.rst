@@ -568,6 +568,13 @@ last 30 cycles, where both runs alternate up and dn, the phase moves by 4.75 ps 
 −1.1 ppm, but the model started from −56.4 ppm gives t_cross = 210.3 ns and tau_rec = 306.9 ns over the same span,
 so the start error does not explain the difference in tau_rec.
 
+The run was made again on the cells of commit 78624ca, with pump_p's diode scaled with the loads' fingers on vprop
+(run whole_tt_78624ca, from the loop bench run loop_tt on the same cells, band 12, 836 CPU s of ngspice, 16 ring
+cycles in every fb period). The whole loop gave t_cross 227.3 ns, t_rec 540 ns, tau_rec 232.6 ns and a lock error
+of 6.56 ps, the settling run 247.1 ns, 520 ns, 236.4 ns and 6.23 ps, and the model 235.4 ns, 620 ns and 306.5 ns.
+Against the whole loop the settling run is 8.7 % off in t_cross and 1.7 % in tau_rec, and the model 3.6 % and
+31.8 %: the two closed runs now agree with the whole loop, and the model's slower return remains.
+
 Pull-in run
 -----------
 

@@ -327,8 +327,9 @@ are listed here with what covers them now.
        osc_fmax at ss.
      - osc rows fail on the drawn ring
      - The ring's redesign for its layout.
-     - rows osc_top_mid and osc_bottom_mid on the schematic
-     - open, listed (osc_top_mid, osc_bottom_mid, layout)
+     - rows osc_fmin, osc_fmax, osc_overlap, osc_top_mid and osc_bottom_mid on the extracted ring; signoff/vco.toml
+     - met at every corner on the drawn ring: top band at vc_mid 1500, 1307 and 1794 MHz, bottom band 234.9, 207.4 and
+       280 MHz at tt, ss and ff (runs fin_blocks_CORNER, commit 78624ca, extracted)
    * - T8
      - vc_mid follows an additive temperature law where the loads need a conductance law.
      - a band chosen cold loses lock hot
@@ -341,13 +342,16 @@ are listed here with what covers them now.
      - vprop_time_constant and pump_power budgets
      - The diode follows the loads in the ring's redesign.
      - tb_pump's time constant and power at every corner
-     - open, listed (vprop_time_constant, pump_power)
+     - time constant met (0.461 ns or less in every band, diode scaled with the loads' fingers on vprop); power
+       open, listed (pump_power, 3.31 mW at tt)
    * - T10
      - The tracking of ΔTi/ΔTp is shown only at the two operating points.
      - ratio rows after a temperature drift
      - Step bench at V_e = 0.2 and 0.6 V in the end bands at both temperature ends, in the ring's redesign.
-     - ``make crossings`` (not yet extended)
-     - open
+     - ``make crossings``, bench ratio_ends at −40 and 125 °C of each corner
+     - run, and missed at three places: ΔTi/ΔTp 3.99 % at tt −40 °C and 3.21 % at ss −40 °C in band 31 at
+       V_e = 0.6 V, 4.32 % at ff 125 °C in band 0 at 0.6 V; band 0 at 0.2 V too slow to fit when hot (listed,
+       crossing_ratio_ends)
    * - T11
      - Worst lock from reset was 45.8 µs at ff against 50 µs, on one set of start phases.
      - lock_time at ff has no margin

@@ -40,9 +40,10 @@ def netlist_of(run):
     """The name that signoff gave the ring's netlist in the sim folder above the run (schematic, or the extraction's
     own), so that the plot says what it was drawn from."""
     for parent in run.resolve().parents:
-        names = sorted(path.name for path in (parent / "netlists").glob("vco.*.spice"))
+        names = sorted(path.name for path in (parent / "netlists").glob("vco*.spice"))
         if names:
-            return ", ".join(name[len("vco."):-len(".spice")] for name in names)
+            # signoff names the schematic vco.schematic.spice and a layout's extraction plain vco.spice
+            return ", ".join(name[len("vco."):-len(".spice")] or "extracted" for name in names)
     raise SystemExit(f"plot_tuning: no netlists folder with the vco above {run}")
 
 

@@ -26,59 +26,47 @@ over bands, corners and N. A duty-cycle corrector will follow the buffer.
 
 ## Results
 
-The figures below come from the whole .ci/run on a clean clone of b074100 (run ci_b074100, on this 8-core machine,
-with up to four simulations of the unfinished ring redesign beside it for its first 12 minutes), which runs the blocks, loop, temperature-hold, divider and fll benches at every corner and
-the logic bench once. They are figures of the schematic with estimated wire loads, simulated by ngspice 45. None is
-from an extracted layout, since no block is drawn yet. Lock time and jitter are figures of the loop model (model/,
-txloop) run by the blocks bench on the tables that it measured at the same corner. Jitter is an estimate from the
-noise bench's impulse sensitivities and device noise, never a transient with noise. The loop bench follows the
-specification's two-run scheme (doc/design.rst), and each of its rows names the run that it comes from.
+The figures below come from benches run one corner at a time with `signoff sim` on the cells of commit 78624ca
+(runs fin_blocks_CORNER, fin_loop_ss_125C_1v71, fin_small_CORNER for temphold, tb_fll, tb_divider and tb_lpf, and
+loop_tt on the same cells), with the ring simulated from its drawn layout (Magic's extraction, capacitance only,
+parallel fingers joined) and every other block from its schematic with estimated wire loads, by ngspice 45. The
+extracted ring runs at 0.741, 0.742 and 0.742 of its schematic at tt, ss and ff (doc/layout.rst). Lock time and
+jitter are figures of the loop model run on the tables measured at the same corner; jitter is an estimate from the
+noise bench, never a transient with noise. The loop bench's run at ff on these cells stopped in its fitted ring's
+start trim (20 ppm was not reached in 8 runs; the trim now stops at 30 ppm), so its ff figures come from the CI
+run that follows this commit, and its earlier figures are not repeated here.
 
 | figure | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | limit | from |
 |---|---|---|---|---|---|
-| lowest ring frequency over the bands (MHz) | 283.2 | 194.7 | 390.2 | ≤ 400 | schematic |
-| highest ring frequency over the bands (MHz) | 1466 | 990.3 | 2076 | ≥ 800 | schematic |
-| least overlap of adjacent bands (%) | 96.2 | 96.2 | 96.2 | ≥ 15 | schematic |
-| top band at vc_mid (MHz, project row) | 1056 | 718.1 | 1476 | ≥ 800 | schematic |
-| bottom band at vc_mid (MHz, project row) | 471.2 | 318.8 | 659.0 | ≤ 400 | schematic |
-| preset level vc_mid as V_e (mV) | 353.8 | 500.1 | 277.9 | 200 to 600 | schematic |
-| bands that ctrl's search picks for 800 / 400 MHz, step bench | 19 / 0 | 26 / 0 | 13 / 0 | | schematic, tuning table |
-| ΔTp/T at 800 MHz (ppm) | 318.2 | 296.4 | 304.1 | 210 to 390 (stretch 255 to 345) | schematic |
-| ΔTi/ΔTp at 800 MHz (%) | 5.94 | 7.14 | 6.80 | 4.375 to 8.125 | schematic |
-| ΔTp/T at 400 MHz (ppm) | 334.9 | 321.6 | 321.4 | 210 to 390 (stretch 255 to 345) | schematic |
-| ΔTi/ΔTp at 400 MHz (%) | 5.81 | 5.47 | 6.99 | 4.375 to 8.125 | schematic |
-| step fit's drift against ΔTi at 800 / 400 MHz (%, project rows) | 2.12 / 2.29 | 8.64 / 4.74 | 2.04 / 6.22 | ≤ 25 | schematic |
-| vprop step up / dn at V_e = 0.4 V in the 800 MHz band (mV) | 0.616 / 0.614 | 0.658 / 0.662 | 0.593 / 0.586 | | schematic |
-| worst mismatch of the vprop steps / of the window charges (%, project rows) | 4.62 / 6.16 | 2.75 / 3.27 | 3.55 / 8.70 | ≤ 10 | schematic |
-| largest leakage onto vctl (nA, and % of the pump current, project row) | 0.064 (0.037 %) | 0.20 (0.18 %) | 0.064 (0.037 %) | ≤ 10 % | schematic |
-| lock from reset, worst N and start phase over three phase sets (µs) | 32.82 | 49.32 | 47.72 | ≤ 50 | model |
-| integrated jitter 10 kHz to 25 MHz at 800 / 400 MHz (ps rms, estimate) | | 7.22 / 12.93 | | ≤ 15 (stretch 10) at ss | model, estimate |
-| bang-bang dither alone at 800 / 400 MHz (ps rms, noiseless run) | | 3.79 / 3.88 | | | model |
-| noise bench's seeded check / ISF linearity at 800 / 400 MHz (project rows) | | 0.858 / 0.993 / 0.978 | | 0.67 to 1.33 / 0.95 to 1.05 | schematic |
-| band chosen at one end of the temperature range, margin to the window (mV, project row) | 10.9 | 25.3 | 5.8 | ≥ 0 | schematic |
-| phase detector offset in tb_bbpd (ps) | 0.43 | −5.59 | 1.37 | budget 3 | schematic |
-| loop band from ctrl's search, trimmed V_e (mV) | 20, 343 | 27, 483 | 13, 274 | 200 to 600 | schematic |
-| settling run: lock error over the last 10 cycles (ps) | 6.63 | 16.4 | 12.7 | ≤ 30 | schematic, fitted ring and divider |
-| settling run: slope of the phase error (ps a cycle, project row) | −0.11 | 0.26 | 0.13 | ±0.6 | schematic, fitted ring and divider |
-| settling run: lock point (ps) | 2.46 | −13.5 | 6.92 | | schematic, fitted ring and divider |
-| settling t_cross / tau_rec after +100 ps, run and model (ns) | 249 / 174, 230 / 292 | 222 / 173, 245 / 229 | 283 / 142, 223 / 299 | | schematic, fitted ring and divider; model |
-| settling t_cross / tau_rec after −100 ps, run and model (ns) | 233 / 332, 225 / 299 | 285 / 311, 279 / 221 | 206 / 277, 213 / 306 | | schematic, fitted ring and divider; model |
-| model against the settling run, settle_err_pct for +100 / −100 ps (%) | 67.6 / 9.87 | 32.2 / 29.0 | 111 / 10.3 | ≤ 20 on the worse | model and schematic |
-| pull-in from 0.35 % at b = 4: start error (ppm), time to lock run / model (ns) | −3613, 1600 / 1240 | +3286, 2240 / 2480 | −3573, 1260 / 1120 | | schematic, fitted ring and divider; model |
-| pull-in: slope over the last 20 cycles (ps a cycle), mean decision, falls (project rows) | 0.40, −0.1, 0 | −0.054, 0, 0 | 0.041, 0, 0 | ±2.4, ±0.5, 0 | schematic, fitted ring and divider |
-| transistor run: ring cycles a fb period, wrong decisions, correction in 10 cycles (ps) | 16, 0, 70.5 | 16, 0, 75.1 | 16, 0, 73.2 | 16, 0, ≥ 20 | schematic |
-| supply power of the analog blocks, transistor run at 800 MHz (mW) | 4.70 | 5.08 | 4.65 | ≤ 20 at tt | schematic |
-| logic bench failures / cases, reset test unknown bits | 0 / 18, 0 | | | 0, ≥ 6, 0 | Verilated ctrl and model, Icarus |
+| lowest ring frequency over the bands (MHz) | 153.9 | 99.86 | 223.9 | ≤ 400 | extracted ring |
+| highest ring frequency over the bands (MHz) | 2317 | 1510 | 3290 | ≥ 800 | extracted ring |
+| least overlap of adjacent bands (%) | 84.6 | 84.1 | 84.7 | ≥ 15 | extracted ring |
+| top / bottom band at vc_mid (MHz, project rows) | 1500 / 234.9 | 1307 / 207.4 | 1794 / 280 | ≥ 800 / ≤ 400 | extracted ring |
+| preset level vc_mid as V_e (mV) | 354.2 | 508.4 | 277 | 200 to 600 | schematic pumps, extracted ring |
+| bands for 800 / 400 MHz | 11 / 3 | 14 / 4 | 9 / 2 | | extracted ring |
+| ΔTp/T at 800 / 400 MHz (ppm) | 302.6 / 331.4 | 263.1 / 289.6 | 336.7 / 353.3 | 210 to 390 (stretch 255 to 345) | extracted ring, schematic pumps |
+| ΔTi/ΔTp at 800 / 400 MHz (%) | 5.74 / 4.79 | 6.97 / 6.69 | 5.80 / 5.47 | 4.375 to 8.125 | extracted ring, schematic pumps |
+| mismatch of vprop steps / window charges (%, project rows) | 2.87 / 5.00 | 1.77 / 3.44 | 4.74 / 6.12 | ≤ 10 | schematic |
+| leakage onto vctl (% of the pump current, project row) | 0.032 | 0.242 | 0.033 | ≤ 10 | extracted ring, schematic pumps |
+| lock from reset, worst N and start phase (µs) | 36.90 | 48.06 | 42.76 | ≤ 50 | model |
+| integrated jitter at 800 / 400 MHz (ps rms, estimate) | | 10.36 / 18.89 | | ≤ 15 (stretch 10) at ss | model, estimate |
+| band chosen at one end of the temperature range, margin (mV, project row) | 41.52 | 30.48 | 49.42 | ≥ 0 | extracted ring |
+| loop filter capacitance (pF, project row) | 300.0 | 336.6 | 265.3 | 240 to 360 | schematic |
+| settling run: lock error over the last 10 cycles (ps) | 6.23 | 16.1 | | ≤ 30 | schematic, fitted ring and divider |
+| model against the settling run (%) | 29.7 | 51.7 | | ≤ 20 | model and schematic |
+| transistor run: correction in 10 cycles (ps), wrong decisions, count errors | 84.89, 0, 0 | 69.49, 0, 0 | | ≥ 20, 0, 0 | extracted ring |
+| pull-in slope (ps a cycle), mean decision, falls | 0.037, 0, 0 | 0.84, −0.1, 0 | | ±2.4, ±0.5, 0 | schematic, fitted ring |
+| supply power at 800 MHz, transistor run (mW) | 5.62 | 6.24 | | ≤ 20 at tt | extracted ring |
 
-At ss the jitter at 800 MHz comes 81 % from the ring's own noise, 11 % from vbn and 8 % from vprop, and at 400 MHz
-80 % from the ring, 14 % from vprop and 5 % from vbn (bands 26 and 0, as ctrl picks them). Power counts every
-analog block, the buffer included, with ctrl on a supply of its own; the duty-cycle corrector is not built yet. The
-settling figure is missed at every corner. The transistor loop returns faster than the model after a +100 ps step,
-by 41 % at tt and 53 % at ff in tau_rec, most likely because the detector's dn decisions near its threshold are
-slow, and at ss the detector also locks at −13.5 ps in the loop against −5.59 ps on its own bench
-(doc/failures.rst). vc_mid now follows the loads' conductance, so its V_e is 500 mV at ss and 125 °C and 278 mV at
-ff and −40 °C. The worst lock time is 49.32 µs at ss (N = 16) and 47.72 µs at ff (N = 8), inside the 50 µs row but
-with far less than the 10 µs of margin aimed for; it was 41.74 µs with the previous vc_mid (run ci_937b207).
+jitter_400 is missed at ss on the drawn ring (18.89 ps, 63 % of it the ring's white noise), where the schematic
+ring before its drawing gave 12.93 ps; a ring with longer input pairs and a larger swing gave 9.97 ps but slowed
+the lock at ff, and is held back (doc/failures.rst, signoff/pending). model_agreement stays missed until the
+detector's sampler is redesigned. The whole loop on transistors at tt (extracted ring, cml2cmos, presc23 and
+swallow, ctrl co-simulated; `make whole`, run whole_tt_78624ca on the loop_tt run, 836 CPU s of ngspice) recovered from the
++100 ps step with tau_rec within 1.7 % of the fitted-ring settling run and 31.8 % of the model, and t_cross within
+8.7 % and 3.6 % (doc/design.rst, Whole loop on transistors). doc/tuning.png shows every band's tuning curve on the
+extracted ring at each corner (runs tuning_curves_CORNER of `make crossings`, commit 78624ca, drawn by
+doc/plot_tuning.py), and doc/layout.png the drawn ring.
 
 The rows of the specification that are not met yet, and every part not built yet, are listed with their reasons in
 signoff/pending, which `make signoff` prints.
