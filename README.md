@@ -116,11 +116,7 @@ control-window tables of the kit's devices to build/sizing/. While designing, on
 `signoff sim signoff/txclk.toml BENCH --corner tt_27C_1v80`. .ci/run installs what it uses, checks that the
 simulators and signoff are present, runs `make test` and `make signoff`, and prints its wall time and the CPU time
 of everything that it ran. Every bench prints its own wall and CPU time, and each ngspice run its CPU time. Each
-ngspice run starts only on a free core, so benches side by side share the machine. The whole .ci/run on a clean clone of 937b207 took 1727 s on this 8-core machine and
-159 CPU-minutes (run ci_937b207), and on a clean clone of 36d321b, whose code is the same, 1878 s and 180
-CPU-minutes (run ci_36d321b), against the 45 minutes and 180 CPU-minutes that it must stay within, so there is no
-CPU margin left (signoff/pending, ci_time). On a clean clone of b074100 it took 1873 s and 165 CPU-minutes (run
-ci_b074100), with other simulations beside it for its first 12 minutes. A 2-core machine was not run.
+ngspice run starts only on a free core, so benches side by side share the machine. The whole .ci/run on a clean clone of e516450, with the drawn ring extracted and its own checks in signoff/vco.toml, took 1558 s on this 8-core machine and 169 CPU-minutes (run ci_e516450), against the 45 minutes and 180 CPU-minutes that it must stay within (signoff/pending, ci_time). A 2-core machine was not run.
 
 ## Folders
 
